@@ -1,0 +1,97 @@
+# ----------------------------------------------------------------------------
+# Makefile    characterisation, holdout and Liberty per corner
+# ----------------------------------------------------------------------------
+
+PYTHON    ?= python3.11
+VENV      := build/venv
+PY        := $(VENV)/bin/python
+IVCF      := $(PY) -m ivcornerfit
+
+CORNER    ?= tt_025C_1v80
+REFERENCE := sky130_fd_sc_hd__lpflow_clkinvkapwr_1
+CELLS     := sky130_fd_sc_hd__lpflow_clkinvkapwr_1 \
+             sky130_fd_sc_hd__lpflow_clkinvkapwr_4 \
+             sky130_fd_sc_hd__lpflow_clkinvkapwr_16
+
+FIT       := build/fit/$(CORNER)
+HOLD      := build/holdout/$(CORNER)
+CELLDIR   := build/lib/$(CORNER)/cells
+LIBRARY   := build/lib/$(CORNER)/ivcornerfit__$(CORNER).lib
+SOURCES   := $(wildcard src/ivcornerfit/*.py src/ivcornerfit/*.toml src/ivcornerfit/decks/*)
+STAMP     := $(VENV)/.installed
+
+REPORT    := build/reports/$(CORNER).md
+
+.PHONY: all venv test lib holdout check-cells check-theta report signoff sample clean
+.DELETE_ON_ERROR:
+
+# fits and verdicts are records, never removed as intermediate files
+.SECONDARY:
+
+all: lib
+
+# ----------------------------------------------------------------------------
+# Environment
+# ----------------------------------------------------------------------------
+
+venv: $(STAMP)
+
+$(STAMP): pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install -q -e '.[test]'
+	touch $@
+
+test: $(STAMP)
+	$(PY) -m pytest -q
+
+# ----------------------------------------------------------------------------
+# Characterisation
+# ----------------------------------------------------------------------------
+
+# Every cell's stage parameters are fitted against the reference inverter's
+# tau and effort, so its fit comes first at each corner.
+$(FIT)/$(REFERENCE).json: $(SOURCES) | $(STAMP)
+	$(IVCF) characterise $(REFERENCE) --corner $(CORNER)
+
+$(FIT)/%.json: $(FIT)/$(REFERENCE).json $(SOURCES) | $(STAMP)
+	$(IVCF) characterise $* --corner $(CORNER)
+
+$(HOLD)/%.json: $(FIT)/%.json
+	$(IVCF) holdout $* --corner $(CORNER)
+
+$(CELLDIR)/%.status: $(HOLD)/%.json
+	$(IVCF) liberty $* --corner $(CORNER)
+
+$(LIBRARY): $(CELLS:%=$(CELLDIR)/%.status)
+	$(IVCF) merge --corner $(CORNER) --output $@
+
+holdout: $(CELLS:%=$(HOLD)/%.json)
+
+lib: $(LIBRARY)
+
+# ----------------------------------------------------------------------------
+# Checks
+# ----------------------------------------------------------------------------
+
+check-cells: $(LIBRARY)
+	$(IVCF) read-check $(wildcard $(CELLDIR)/*.lib) $(LIBRARY)
+
+check-theta: $(LIBRARY)
+	$(IVCF) second-route --corner $(CORNER)
+
+report: $(REPORT)
+
+$(REPORT): $(LIBRARY)
+	@mkdir -p $(dir $@)
+	$(IVCF) report --corner $(CORNER) --output $@
+
+signoff: $(LIBRARY)
+	signoff run signoff/ivcornerfit.toml
+
+# committed samples, refreshed from a build
+sample: $(LIBRARY) $(REPORT)
+	cp $(LIBRARY) lib/
+	cp $(REPORT) reports/
+
+clean:
+	rm -rf build/fit build/holdout build/lib build/runs

@@ -1,0 +1,211 @@
+# ----------------------------------------------------------------------------
+# cli.py    ivcornerfit command line
+# ----------------------------------------------------------------------------
+
+import argparse
+import sys
+
+from ivcornerfit import cells as cell_table
+from ivcornerfit import flow, holdout, kit, pendingcheck, readcheck, secondroute, sidereport
+from ivcornerfit.cells import CellError
+from ivcornerfit.corner import Corner
+from ivcornerfit.holdout import HoldoutError
+from ivcornerfit.liberty import LibertyError
+from ivcornerfit.spice import SpiceError
+from ivcornerfit.stagefit import FitError
+
+COMMANDS = {}
+
+
+def argument(*flags, **options):
+    return flags, options
+
+
+def command(name, help, *arguments):
+    def register(function):
+        COMMANDS[name] = (help, arguments, function)
+        return function
+    return register
+
+
+def corner_name(text):
+    try:
+        return Corner.parse(text).name
+    except ValueError as error:
+        raise argparse.ArgumentTypeError(str(error)) from None
+
+
+ROOT = argument("--root", metavar="PATH",
+                help="kit root (default $PDK_ROOT/" + kit.KIT_NAME + ")")
+
+
+# -- Commands -----------------------------------------------------------------
+
+@command("corners", "list the shipped corners or prove named corners absent",
+         ROOT,
+         argument("--absent", nargs="+", metavar="CORNER", type=corner_name,
+                  help="corners to prove absent from the kit (for example tt_025C_1v50)"))
+def corners(args):
+    if not args.absent:
+        print("\n".join(kit.corner_table(kit.shipped_corners(args.root))))
+        return 0
+
+    status = 0
+    for index, name in enumerate(args.absent):
+        absent, text = kit.prove_absent(name, args.root)
+        if index:
+            print()
+        print(text, end="")
+        if not absent:
+            status = 1
+    return status
+
+
+CELL = argument("cell", metavar="CELL", help="full cell name, as in cells.toml")
+CORNER = argument("--corner", required=True, type=corner_name, help="corner name")
+BUILD = argument("--build", default="build", metavar="PATH", help="build folder")
+
+
+@command("cells", "list the cells of cells.toml in order")
+def list_cells(args):
+    print("\n".join(cell_table.load()))
+    return 0
+
+
+@command("characterise", "sample, fit and fill the tables of one cell at one corner",
+         CELL, CORNER, BUILD, ROOT,
+         argument("--netlist", metavar="FILE", help="characterise from this netlist "
+                  "instead of the kit's (direct holdout runs still use the kit's)"))
+def characterise(args):
+    record = flow.characterise(args.cell, args.corner, args.build, args.netlist, args.root)
+    counts = record["counts"]
+    print(f"{args.cell} at {args.corner}: {counts['simulated']} points simulated in "
+          f"{counts['sessions']} sessions, {record['wall_seconds']:.0f} s")
+    return 0
+
+
+@command("holdout", "judge the written tables of one cell against direct runs",
+         CELL, CORNER, BUILD, ROOT)
+def holdout_command(args):
+    record = flow.run_holdout(args.cell, args.corner, args.build, args.root)
+    if record["accepted"]:
+        worst = record["worst"]
+        print(f"{args.cell} at {args.corner}: accepted, worst {worst['arc']} "
+              f"{worst['table']} at {worst['share']:.2f} of the bound")
+    else:
+        print(f"{args.cell} at {args.corner}: left out, {holdout.miss_text(record)}")
+    return 0
+
+
+@command("liberty", "write the one-cell library of an accepted cell",
+         CELL, CORNER, BUILD, ROOT)
+def liberty_command(args):
+    flow.write_liberty(args.cell, args.corner, args.build, args.root)
+    return 0
+
+
+@command("merge", "merge the accepted cells of a corner into one library",
+         CORNER, BUILD, ROOT, argument("--output", required=True, metavar="FILE"))
+def merge_command(args):
+    written = flow.merge_corner(args.corner, args.build, args.output, args.root)
+    print(f"{args.output}: {len(written)} cells")
+    return 0
+
+
+@command("read-check", "read each Liberty file alone in OpenSTA, failing on any complaint",
+         argument("files", nargs="+", metavar="FILE"))
+def read_check(args):
+    for path in args.files:
+        count = readcheck.read_in_sta(path)
+        print(f"{path}: {count} cells, read cleanly")
+    return 0
+
+
+def corner_records(args):
+    fits, verdicts = {}, {}
+    for cell in cell_table.load():
+        paths = flow.Paths(args.build, args.corner, cell)
+        fits[cell] = flow.read_json(paths.fit, "fit")
+        verdicts[cell] = flow.read_json(paths.holdout, "holdout verdict")
+    subcircuits = {cell: kit.subcircuit(cell, args.root) for cell in fits}
+    rows = secondroute.theta_rows(fits, subcircuits, flow.REFERENCE_CELL)
+    return fits, verdicts, rows
+
+
+@command("second-route", "compare each fitted theta with its width ratio",
+         CORNER, BUILD, ROOT)
+def second_route(args):
+    _, _, rows = corner_records(args)
+    for row in rows:
+        print(f"{row['cell']} {row['edge']}: theta {row['theta']:.3f}, width ratio "
+              f"{row['width_ratio']:.3f}, {100 * row['error']:+.2f} %"
+              f"{'' if row['passed'] else '  FAIL'}")
+    return 0 if all(row["passed"] for row in rows) else 1
+
+
+@command("report", "write the side report of a corner", CORNER, BUILD, ROOT,
+         argument("--output", required=True, metavar="FILE"))
+def report(args):
+    fits, verdicts, rows = corner_records(args)
+    text = sidereport.markdown(args.corner, fits, verdicts, rows,
+                               f"ivcornerfit report --corner {args.corner}")
+    with open(args.output, "w") as file:
+        file.write(text)
+    for verdict in verdicts.values():
+        if not verdict["accepted"]:
+            print(f"left out: {holdout.miss_text(verdict)}")
+    return 0
+
+
+@command("pending", "print the pending list and fail if an accuracy gate stands on it",
+         argument("path", nargs="?", default="signoff/pending", metavar="FILE"))
+def pending(args):
+    rows = pendingcheck.read_rows(args.path)
+    for key, reason in rows:
+        print(f"{key}  {reason}")
+    offending = pendingcheck.accuracy_rows(rows)
+    for key in offending:
+        print(f"error: accuracy gate on the pending list: {key}", file=sys.stderr)
+    print(f"{len(rows)} pending rows")
+    return 1 if offending else 0
+
+
+# -- Entry point --------------------------------------------------------------
+
+def build_parser():
+    parser = argparse.ArgumentParser(prog="ivcornerfit",
+                                     description="Re-characterise the sky130_fd_sc_hd "
+                                                 "lpflow cells at new corners")
+    subparsers = parser.add_subparsers(dest="command", metavar="COMMAND")
+    for name, (help, arguments, function) in COMMANDS.items():
+        subparser = subparsers.add_parser(name, help=help, description=help)
+        for flags, options in arguments:
+            subparser.add_argument(*flags, **options)
+        subparser.set_defaults(run=function)
+    return parser
+
+
+def main(argv=None):
+    parser = build_parser()
+
+    # argparse exits on --help and on usage errors, so its code is returned instead to keep main callable.
+    try:
+        args = parser.parse_args(argv)
+    except SystemExit as exit:
+        return exit.code
+
+    if args.command is None:
+        parser.print_usage(sys.stderr)
+        return 2
+
+    try:
+        return args.run(args)
+    except (kit.KitError, flow.FlowError, SpiceError, FitError, HoldoutError,
+            LibertyError, CellError, readcheck.ReadError,
+            secondroute.SecondRouteError, pendingcheck.PendingError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

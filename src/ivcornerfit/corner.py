@@ -1,0 +1,54 @@
+# ----------------------------------------------------------------------------
+# corner.py    PVT corner names and their parsing
+# ----------------------------------------------------------------------------
+
+import re
+from dataclasses import dataclass
+
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+
+# Temperature range the kit characterises over, in C
+TEMP_MIN = -40.0
+TEMP_MAX = 125.0
+
+NAME_PATTERN = re.compile(r"(?P<process>[a-z]{2})_(?P<sign>n?)(?P<temp>\d{2,3})C"
+                          r"_(?P<volts>\d)v(?P<hundredths>\d{2})")
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+    @property
+    def extrapolated(self):
+        return not TEMP_MIN <= self.temp <= TEMP_MAX
+
+    @classmethod
+    def parse(cls, name):
+        form = "PROCESS_TEMPC_VvMM (for example tt_025C_1v80 or ss_n40C_1v28)"
+        match = NAME_PATTERN.fullmatch(name)
+        if match is None:
+            raise ValueError(f"corner name {name!r} is not of the form {form}")
+
+        process = match["process"]
+        if process not in PROCESSES:
+            raise ValueError(f"corner name {name!r} has process {process!r}, "
+                             f"which is none of {', '.join(PROCESSES)}")
+
+        temp = float(match["temp"])
+        if match["sign"]:
+            if temp == 0:
+                raise ValueError(f"corner name {name!r} gives a negative zero temperature")
+            temp = -temp
+
+        vdd = float(f"{match['volts']}.{match['hundredths']}")
+        if vdd == 0:
+            raise ValueError(f"corner name {name!r} gives a supply of 0 V")
+
+        return cls(name=name, process=process, vdd=vdd, temp=temp)
+
+
+parse = Corner.parse

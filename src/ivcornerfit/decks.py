@@ -1,0 +1,315 @@
+# ----------------------------------------------------------------------------
+# decks.py    arc and capacitance benches from the deck templates
+# ----------------------------------------------------------------------------
+
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import kit
+from .spice import Cache, Session, SpiceError, cache_key, ngspice_version, run_batch
+
+TEMPLATES = Path(__file__).with_name("decks")
+
+RELTOL = "1e-4"
+FIRST_EDGE_NS = 0.1
+MAX_ATTEMPTS = 6
+
+# settled output must lie this close to its rail, as a share of the supply
+SETTLE_SHARE = 0.01
+
+
+def template(name):
+    return (TEMPLATES / name).read_text()
+
+
+def fill(text, **fields):
+    return text.format(**fields)
+
+
+def seconds(value_ns):
+    return f"{value_ns * 1e-9:.6e}"
+
+
+@dataclass(frozen=True)
+class Point:
+    slew: float     # ns, between the library's slew thresholds
+    load: float     # pF
+
+
+# ----------------------------------------------------------------------------
+# Shared circuit pieces
+# ----------------------------------------------------------------------------
+
+class Bench:
+    def __init__(self, cell, corner, conventions, subcircuit_text, run_folder, cache,
+                 title, root=None):
+        self.cell = cell
+        self.corner = corner
+        self.conventions = conventions
+        self.subcircuit_text = subcircuit_text
+        self.folder = Path(run_folder)
+        self.cache = cache
+        self.title = title
+        self.root = root
+        self.ports = kit.subcircuit_ports(subcircuit_text)
+        self.model_files = kit.model_files(corner.process, root)
+        self.subcircuit_name = f"{cell.name}.sub"
+        if conventions.time_scale != 1e-9 or conventions.capacitance_scale != 1e-12:
+            raise SpiceError("the benches expect library units of 1ns and 1pf, "
+                             f"the kit gives {conventions.time_unit} and "
+                             f"{conventions.capacitive_load_unit}")
+
+    def supplies(self):
+        lines = []
+        for pin in self.cell.pg_pins:
+            level = self.corner.vdd if pin.level == "supply" else 0.0
+            lines.append(f"v{pin.name.lower()} {pin.name} 0 {level:g}")
+        return "\n".join(lines)
+
+    def side_inputs(self, side_state):
+        return "\n".join(f"vside{pin.lower()} {pin} 0 {self.corner.vdd * value:g}"
+                         for pin, value in sorted(side_state.items()))
+
+    def common_fields(self):
+        return dict(title=self.title, model_library=kit.model_library(self.root),
+                    process=self.corner.process, subcircuit=self.subcircuit_name,
+                    temp=f"{self.corner.temp:g}", reltol=RELTOL, vdd=f"{self.corner.vdd:g}",
+                    supplies=self.supplies(), ports=" ".join(self.ports), cell=self.cell.name)
+
+    def prepare_folder(self):
+        self.folder.mkdir(parents=True, exist_ok=True)
+        (self.folder / self.subcircuit_name).write_text(self.subcircuit_text)
+
+    def key(self, deck_text):
+        return cache_key(deck_text, self.subcircuit_text, self.model_files, ngspice_version())
+
+    def ramp(self, slew, edge):
+        # full swing of a straight ramp whose threshold-to-threshold time is the slew
+        lower, upper = self.slew_thresholds(edge)
+        return slew * self.conventions.slew_derate_from_library / (upper - lower)
+
+    def slew_thresholds(self, edge):
+        conventions = self.conventions
+        lower = getattr(conventions, f"slew_lower_threshold_pct_{edge}") / 100
+        upper = getattr(conventions, f"slew_upper_threshold_pct_{edge}") / 100
+        return lower, upper
+
+
+# ----------------------------------------------------------------------------
+# Arc bench
+# ----------------------------------------------------------------------------
+
+class ArcBench(Bench):
+    """Delay and transition of both output edges of one arc. The related pin
+    rises first, so a negative-unate arc gives the falling output first."""
+
+    def __init__(self, cell, arc, corner, conventions, subcircuit_text, run_folder, cache,
+                 largest_load, root=None):
+        super().__init__(cell, corner, conventions, subcircuit_text, run_folder, cache,
+                         f"{cell.name} {arc.related_pin} to {arc.output_pin} at {corner.name}",
+                         root)
+        self.arc = arc
+        self.largest_load = largest_load
+        self.first_edge = "fall" if arc.sense == "negative_unate" else "rise"
+        self.second_edge = "rise" if self.first_edge == "fall" else "fall"
+        if arc.sense not in ("negative_unate", "positive_unate"):
+            raise SpiceError(f"{cell.name}: arc from {arc.related_pin} is {arc.sense}, "
+                             "which the arc bench cannot drive")
+        self.expected = [f"delay_{self.first_edge}", f"transition_{self.first_edge}",
+                         f"delay_{self.second_edge}", f"transition_{self.second_edge}",
+                         "settled_first", "settled_second"]
+        self.session = None
+        self.sessions = 0
+        self.simulated = 0
+        self.attempts = 0
+
+    def circuit(self, points_text):
+        return fill(template("arc.sp"), **self.common_fields(), related=self.arc.related_pin,
+                    side_inputs=self.side_inputs(self.arc.side_state),
+                    output=self.arc.output_pin, points=points_text)
+
+    def initial_plan(self, point):
+        ramp = max(self.ramp(point.slew, "rise"), self.ramp(point.slew, "fall"))
+        share = point.load / self.largest_load
+        window = ramp + 1.0 + 10.0 * share
+        # a low guess of the output transition keeps the first run inside the step rule
+        transition_guess = max(0.5 * (0.002 + 1.2 * share), 0.04 * point.slew)
+        step = min(ramp, transition_guess) / 10
+        return {"window": window, "step": step}
+
+    def commands(self, point, plan):
+        vdd = self.corner.vdd
+        conventions = self.conventions
+        ramp_rise = self.ramp(point.slew, "rise")
+        ramp_fall = self.ramp(point.slew, "fall")
+        t_first = FIRST_EDGE_NS
+        t_first_end = t_first + ramp_rise
+        t_second = t_first_end + plan["window"]
+        t_second_end = t_second + ramp_fall
+        t_settled = t_second_end + plan["window"]
+        t_stop = t_settled + 2 * plan["step"]
+
+        def edge_levels(edge):
+            lower, upper = self.slew_thresholds(edge)
+            return (upper, lower) if edge == "fall" else (lower, upper)
+
+        first_from, first_to = edge_levels(self.first_edge)
+        second_from, second_to = edge_levels(self.second_edge)
+        fields = dict(
+            t_first=seconds(t_first), t_first_end=seconds(t_first_end),
+            t_second=seconds(t_second), t_second_end=seconds(t_second_end),
+            t_settled=seconds(t_settled), t_stop=seconds(t_stop),
+            v_first_end=f"{vdd:g}", v_second_end="0", load=f"{point.load * 1e-12:.6e}",
+            step=seconds(plan["step"]), print_step=seconds(plan["step"] / 10),
+            related=self.arc.related_pin, output=self.arc.output_pin,
+            first_edge=self.first_edge, second_edge=self.second_edge,
+            in_first_edge="rise", in_second_edge="fall",
+            in_first=f"{vdd * conventions.input_threshold_pct_rise / 100:.6g}",
+            in_second=f"{vdd * conventions.input_threshold_pct_fall / 100:.6g}",
+            out_first=f"{vdd * getattr(conventions, f'output_threshold_pct_{self.first_edge}') / 100:.6g}",
+            out_second=f"{vdd * getattr(conventions, f'output_threshold_pct_{self.second_edge}') / 100:.6g}",
+            first_from=f"{vdd * first_from:.6g}", first_to=f"{vdd * first_to:.6g}",
+            second_from=f"{vdd * second_from:.6g}", second_to=f"{vdd * second_to:.6g}")
+        return fill(template("arc_point.cmd"), **fields).strip().splitlines()
+
+    def point_deck(self, point):
+        return self.circuit("\n".join(self.commands(point, self.initial_plan(point))))
+
+    def next_plan(self, point, plan, values):
+        """None when the run stands, else the plan of the next attempt."""
+        vdd = self.corner.vdd
+        low_first = self.first_edge == "fall"
+        first_level = 0.0 if low_first else vdd
+        second_level = vdd if low_first else 0.0
+        if (abs(values["settled_first"] - first_level) > SETTLE_SHARE * vdd
+                or abs(values["settled_second"] - second_level) > SETTLE_SHARE * vdd):
+            return {**plan, "window": 2 * plan["window"]}
+
+        transition = min(values[f"transition_{self.first_edge}"],
+                         values[f"transition_{self.second_edge}"]) * 1e9
+        if transition <= 0:
+            raise SpiceError(f"{self.cell.name} at {point}: output transition {transition} ns "
+                             "is not positive")
+        ramp = min(self.ramp(point.slew, "rise"), self.ramp(point.slew, "fall"))
+        limit = min(ramp, transition) / 10
+        if plan["step"] > limit * (1 + 1e-9):
+            return {**plan, "step": 0.9 * limit}
+        return None
+
+    def run_point(self, point):
+        if self.session is None:
+            self.prepare_folder()
+            self.session = Session(self.folder, "arc.sp", self.circuit(""))
+            self.sessions += 1
+        plan = self.initial_plan(point)
+        for attempt in range(MAX_ATTEMPTS):
+            values = self.session.measure(self.commands(point, plan), self.expected,
+                                          f"slew {point.slew:g} ns, load {point.load:g} pF")
+            self.attempts += 1
+            following = self.next_plan(point, plan, values)
+            if following is None:
+                derate = self.conventions.slew_derate_from_library
+                return {
+                    f"cell_{self.first_edge}": values[f"delay_{self.first_edge}"] * 1e9,
+                    f"cell_{self.second_edge}": values[f"delay_{self.second_edge}"] * 1e9,
+                    f"{self.first_edge}_transition":
+                        values[f"transition_{self.first_edge}"] * 1e9 / derate,
+                    f"{self.second_edge}_transition":
+                        values[f"transition_{self.second_edge}"] * 1e9 / derate,
+                    "attempts": attempt + 1, "step_ns": plan["step"], "window_ns": plan["window"],
+                }
+            plan = following
+        raise SpiceError(f"{self.folder}: slew {point.slew:g} ns, load {point.load:g} pF: "
+                         f"no settled run within the step rule after {MAX_ATTEMPTS} attempts")
+
+    def measure(self, points):
+        results = []
+        for point in points:
+            key = self.key(self.point_deck(point))
+            record = self.cache.get(key)
+            if record is None:
+                record = self.run_point(point)
+                self.simulated += 1
+                self.cache.put(key, record)
+            results.append(record)
+        return results
+
+    @property
+    def warnings(self):
+        return self.session.warnings if self.session else 0
+
+    def close(self):
+        if self.session is not None:
+            self.session.close()
+            self.session = None
+
+
+# ----------------------------------------------------------------------------
+# Capacitance bench
+# ----------------------------------------------------------------------------
+
+class CapacitanceBench(Bench):
+    """Charge drawn from the pin's source over a full rising and falling swing,
+    with the output loaded and free to switch."""
+
+    def __init__(self, cell, pin, corner, conventions, subcircuit_text, run_folder, cache,
+                 slew, load, largest_load, root=None):
+        super().__init__(cell, corner, conventions, subcircuit_text, run_folder, cache,
+                         f"{cell.name} pin {pin} capacitance at {corner.name}", root)
+        self.pin = pin
+        self.slew = slew
+        self.load = load
+        self.largest_load = largest_load
+        arcs = [arc for arc in cell.arcs if arc.related_pin == pin]
+        if not arcs:
+            raise SpiceError(f"{cell.name}: pin {pin} has no arc to hold its side state from")
+        self.arc = arcs[0]
+        self.window = self.ramp(slew, "rise") + 1.0 + 10.0 * load / largest_load
+
+    def deck(self, window, step):
+        ramp_rise = self.ramp(self.slew, "rise")
+        ramp_fall = self.ramp(self.slew, "fall")
+        t_first = FIRST_EDGE_NS
+        t_second = t_first + ramp_rise + window
+        t_stop = t_second + ramp_fall + window
+        return fill(template("capacitance.sp"), **self.common_fields(), pin=self.pin,
+                    side_inputs=self.side_inputs(self.arc.side_state), output=self.arc.output_pin,
+                    load=f"{self.load * 1e-12:.6e}", t_first=seconds(t_first),
+                    t_first_end=seconds(t_first + ramp_rise), t_second=seconds(t_second),
+                    t_second_end=seconds(t_second + ramp_fall), t_stop=seconds(t_stop),
+                    step=seconds(step), print_step=seconds(step / 10))
+
+    def measure(self):
+        """(rise_capacitance, fall_capacitance) in pF."""
+        vdd = self.corner.vdd
+        step = min(self.ramp(self.slew, "rise"), self.ramp(self.slew, "fall")) / 10
+        first_deck = self.deck(self.window, step)
+        key = self.key(first_deck)
+        record = self.cache.get(key)
+        if record is not None:
+            return record["rise"], record["fall"]
+
+        self.prepare_folder()
+        window = self.window
+        expected = ["charge_rise", "charge_fall", "settled_first", "settled_second"]
+        low_first = self.arc.sense == "negative_unate"
+        for attempt in range(MAX_ATTEMPTS):
+            values, _ = run_batch(self.folder, f"capacitance_{self.pin}.sp",
+                                  self.deck(window, step), expected, f"pin {self.pin}")
+            first_level, second_level = (0.0, vdd) if low_first else (vdd, 0.0)
+            if (abs(values["settled_first"] - first_level) <= SETTLE_SHARE * vdd
+                    and abs(values["settled_second"] - second_level) <= SETTLE_SHARE * vdd):
+                break
+            window *= 2
+        else:
+            raise SpiceError(f"{self.folder}: pin {self.pin}: output did not settle "
+                             f"after {MAX_ATTEMPTS} attempts")
+
+        # the source delivers the rising charge, so its branch current is negative there
+        rise = -values["charge_rise"] / vdd * 1e12
+        fall = values["charge_fall"] / vdd * 1e12
+        if rise <= 0 or fall <= 0:
+            raise SpiceError(f"{self.folder}: pin {self.pin}: charge over swing gave "
+                             f"{rise:g} pF rising and {fall:g} pF falling")
+        self.cache.put(key, {"rise": rise, "fall": fall})
+        return rise, fall

@@ -1,0 +1,127 @@
+# ----------------------------------------------------------------------------
+# holdout.py    written tables against direct runs at unseen points
+# ----------------------------------------------------------------------------
+
+import math
+
+import numpy as np
+
+from .stagefit import BOUND_FLOOR, BOUND_SHARE
+from .tables import bilinear
+
+TABLE_KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+# off-node point inside each kit grid cell, as shares of the cell in ln s and ln C
+OFF_NODE_SHARES = (0.3, 0.7)
+
+# an off-node point must stay this far from every dense node, as a share of
+# the dense interval in the log axis
+NODE_CLEARANCE = 0.05
+
+
+class HoldoutError(RuntimeError):
+    pass
+
+
+def bound(direct):
+    return max(BOUND_SHARE * abs(direct), BOUND_FLOOR)
+
+
+def bound_share(table_value, direct):
+    """Error of the table against a direct run, in units of the bound."""
+    if not (math.isfinite(table_value) and math.isfinite(direct)):
+        raise HoldoutError(f"value not finite: table {table_value}, direct {direct}")
+    return abs(table_value - direct) / bound(direct)
+
+
+def clearance(index, value):
+    """Smallest distance in ln from value to a node, as a share of the
+    interval that holds it."""
+    logs = np.log(index)
+    position = min(max(int(np.searchsorted(logs, math.log(value))) - 1, 0), len(logs) - 2)
+    width = logs[position + 1] - logs[position]
+    return min(abs(math.log(value) - logs[position]), abs(logs[position + 1] - math.log(value))) / width
+
+
+def holdout_points(slews, loads, trained, dense_slews, dense_loads):
+    """Every kit grid node the fit never saw, and one off-node point inside
+    each kit grid cell, the last row and column included."""
+    points = []
+    for i, slew in enumerate(slews):
+        for j, load in enumerate(loads):
+            if (i, j) not in trained:
+                points.append((f"node {i},{j}", float(slew), float(load)))
+
+    share_s, share_c = OFF_NODE_SHARES
+    for i in range(len(slews) - 1):
+        for j in range(len(loads) - 1):
+            slew = math.exp((1 - share_s) * math.log(slews[i]) + share_s * math.log(slews[i + 1]))
+            load = math.exp((1 - share_c) * math.log(loads[j]) + share_c * math.log(loads[j + 1]))
+            if (clearance(dense_slews, slew) < NODE_CLEARANCE
+                    or clearance(dense_loads, load) < NODE_CLEARANCE):
+                raise HoldoutError(f"off-node point in kit cell {i},{j} sits on a dense node")
+            points.append((f"cell {i},{j}", slew, load))
+    return points
+
+
+def judge_arc(name, written, points, measured):
+    """Worst error of each table of one arc over the holdout points."""
+    if len(points) != len(measured):
+        raise HoldoutError(f"{name}: {len(points)} points but {len(measured)} results")
+    if not points:
+        raise HoldoutError(f"{name}: no holdout points")
+    missing = [kind for kind in TABLE_KINDS if kind not in written]
+    if missing:
+        raise HoldoutError(f"{name}: no written table for {', '.join(missing)}")
+
+    figures = {}
+    for kind in TABLE_KINDS:
+        worst = None
+        for (label, slew, load), result in zip(points, measured):
+            if kind not in result:
+                raise HoldoutError(f"{name}: direct run at {label} has no {kind}")
+            table_value = bilinear(written[kind], slew, load)
+            direct = result[kind]
+            share = bound_share(table_value, direct)
+            entry = {"share": share, "label": label, "slew_ns": slew, "load_pf": load,
+                     "table_ns": table_value, "direct_ns": direct,
+                     "error_ps": (table_value - direct) * 1e3,
+                     "error_pct": 100 * (table_value - direct) / direct if direct else math.inf}
+            if worst is None or share > worst["share"]:
+                worst = entry
+        figures[kind] = {"points": len(points), "worst": worst,
+                         "accepted": worst["share"] <= 1.0}
+    return {"arc": name, "figures": figures,
+            "accepted": all(figure["accepted"] for figure in figures.values())}
+
+
+def worst_of(verdicts):
+    """The table with the largest error over a list of arc verdicts, whatever
+    their order; equal errors go to the first name in sorted order."""
+    worst = None
+    for verdict in verdicts:
+        for kind, figure in verdict["figures"].items():
+            key = (figure["worst"]["share"], verdict["arc"], kind)
+            if (worst is None or key[0] > worst[0]
+                    or (key[0] == worst[0] and (key[1], key[2]) < (worst[1], worst[2]))):
+                worst = key
+    if worst is None:
+        raise HoldoutError("no verdicts to judge")
+    return worst
+
+
+def cell_verdict(cell_name, corner_name, verdicts):
+    share, arc, kind = worst_of(verdicts)
+    return {"cell": cell_name, "corner": corner_name, "arcs": verdicts,
+            "accepted": all(verdict["accepted"] for verdict in verdicts),
+            "worst": {"arc": arc, "table": kind, "share": share}}
+
+
+def miss_text(verdict):
+    worst = verdict["worst"]
+    arc = next(item for item in verdict["arcs"] if item["arc"] == worst["arc"])
+    point = arc["figures"][worst["table"]]["worst"]
+    return (f"{verdict['cell']} at {verdict['corner']}: {worst['arc']} {worst['table']} "
+            f"misses by {point['error_ps']:+.1f} ps ({point['error_pct']:+.1f} %, "
+            f"{point['share']:.2f} of the bound) at slew {point['slew_ns']:.4g} ns, "
+            f"load {point['load_pf']:.4g} pF")

@@ -1,0 +1,255 @@
+# ----------------------------------------------------------------------------
+# stagefit.py    stage-delay model with slew term and correction
+# ----------------------------------------------------------------------------
+
+from dataclasses import dataclass, field
+
+import numpy as np
+from scipy.interpolate import RBFInterpolator
+from scipy.optimize import least_squares
+
+# bound at a point: 5 % of the value or 2 ps, whichever is larger (ns)
+BOUND_SHARE = 0.05
+BOUND_FLOOR = 0.002
+
+# the correction may not exceed this share of the stage model, or the floor
+CORRECTION_CAP = 0.30
+
+EDGES = ("rise", "fall")
+
+
+def bound(value):
+    return np.maximum(BOUND_SHARE * np.abs(value), BOUND_FLOOR)
+
+
+def correction_cap(model):
+    return np.maximum(CORRECTION_CAP * np.abs(model), BOUND_FLOOR)
+
+
+class FitError(RuntimeError):
+    """A fit that cannot stand: too few points, no convergence, bad values."""
+
+
+# ----------------------------------------------------------------------------
+# Stage parameters
+# ----------------------------------------------------------------------------
+
+@dataclass
+class Stage:
+    """The chapter's stage parameters of one output edge of one cell.
+
+    d_step = tau * (p + g * h / theta), h = C_L / c_g
+    """
+
+    tau: float          # ns, process time constant at the corner
+    c_g: float          # pF, input capacitance of the reference inverter
+    g: float            # logical effort of the edge
+    theta: float        # drive of the cell for the edge
+    p: float            # parasitic delay of the edge
+
+    def step_delay(self, load):
+        return self.tau * (self.p + self.g * (load / self.c_g) / self.theta)
+
+    @property
+    def load_slope(self):
+        return self.tau * self.g / (self.theta * self.c_g)
+
+
+def slew_share(step, slew, limits):
+    """k(r): a smooth step in ln r, r = step / slew, from the slow-input limit
+    to the fast-input limit."""
+    slow, fast, centre, steepness = limits[:4]
+    ratio = np.maximum(step, 1e-9) / slew
+    argument = np.clip(steepness * (np.log(ratio) - centre), -60, 60)
+    return slow + (fast - slow) / (1 + np.exp(-argument))
+
+
+def model_value(step, slew, limits, form="delay"):
+    """A delay adds the slew term to the step delay. A transition combines
+    its step part and its slew part as a q-norm, because under a slow input
+    the output follows the input and the two parts do not add."""
+    if form == "delay":
+        return step + slew * slew_share(step, slew, limits)
+    power = np.exp(limits[4])
+    step = np.maximum(step, 1e-9)
+    return (step ** power + np.abs(slew * slew_share(step, slew, limits)) ** power) ** (1 / power)
+
+
+# starting values and bounds of the slew term: slow, fast, centre, steepness
+# (and the transition's ln q)
+SLEW_START = {"delay": [0.0, 0.3, 0.0, 1.0], "transition": [0.07, 0.3, -2.0, 1.0, 0.7]}
+SLEW_LOWER = {"delay": [-2, -2, -12, 0.05], "transition": [-2, -2, -12, 0.05, -2]}
+SLEW_UPPER = {"delay": [2, 2, 12, 10], "transition": [2, 2, 12, 10, 3]}
+
+
+# ----------------------------------------------------------------------------
+# Fit of one figure
+# ----------------------------------------------------------------------------
+
+@dataclass
+class FigureFit:
+    """One table (a delay or a transition of one edge): the stage model with
+    its slew term, plus a bounded correction over the training residuals."""
+
+    kind: str
+    form: str                           # delay or transition
+    intercept: float                    # ns, tau * p (or the transition's own part)
+    slope: float                        # ns/pF
+    limits: tuple                       # slow, fast, centre, steepness
+    points: np.ndarray                  # (n, 2) of (slew ns, load pF)
+    values: np.ndarray                  # measured, ns
+    frame: tuple                        # ln s and ln C of the grid corners
+    correction: object = field(default=None, repr=False)
+
+    def model(self, slew, load):
+        slew = np.asarray(slew, dtype=float)
+        load = np.asarray(load, dtype=float)
+        return model_value(self.intercept + self.slope * load, slew, self.limits, self.form)
+
+    def scaled(self, slew, load):
+        ln_s0, ln_s1, ln_c0, ln_c1 = self.frame
+        return np.column_stack([(np.log(slew) - ln_s0) / (ln_s1 - ln_s0),
+                                (np.log(load) - ln_c0) / (ln_c1 - ln_c0)])
+
+    def fit_correction(self, keep=None):
+        keep = np.ones(len(self.values), bool) if keep is None else keep
+        slew, load = self.points[keep, 0], self.points[keep, 1]
+        model = self.model(slew, load)
+        share = (self.values[keep] - model) / bound(model)
+        return RBFInterpolator(self.scaled(slew, load), share,
+                               kernel="thin_plate_spline", degree=1)
+
+    def raw_correction(self, slew, load, correction=None):
+        correction = correction or self.correction
+        slew = np.atleast_1d(np.asarray(slew, dtype=float))
+        load = np.atleast_1d(np.asarray(load, dtype=float))
+        model = self.model(slew, load)
+        return model, correction(self.scaled(slew, load)) * bound(model)
+
+    def __call__(self, slew, load, correction=None):
+        model, raw = self.raw_correction(slew, load, correction)
+        cap = correction_cap(model)
+        return model + np.clip(raw, -cap, cap)
+
+    def cap_share(self, slew, load):
+        """Largest |correction| over its cap, before clipping."""
+        model, raw = self.raw_correction(slew, load)
+        return float(np.max(np.abs(raw) / correction_cap(model)))
+
+    def leave_one_out(self, candidates=None):
+        """Error of each training point, in bounds, when the correction is
+        fitted without it. With candidate points, also the largest spread of
+        those fits from the full fit at each candidate, in bounds."""
+        errors = np.zeros(len(self.values))
+        spread = None
+        if candidates is not None:
+            candidates = np.asarray(candidates, dtype=float).reshape(-1, 2)
+            full = self(candidates[:, 0], candidates[:, 1])
+            spread = np.zeros(len(candidates))
+        for index in range(len(self.values)):
+            keep = np.ones(len(self.values), bool)
+            keep[index] = False
+            correction = self.fit_correction(keep)
+            slew, load = self.points[index]
+            predicted = self(slew, load, correction)[0]
+            errors[index] = abs(predicted - self.values[index]) / bound(self.values[index])
+            if spread is not None and len(candidates):
+                others = self(candidates[:, 0], candidates[:, 1], correction)
+                spread = np.maximum(spread, np.abs(others - full) / bound(full))
+        return errors if spread is None else (errors, spread)
+
+
+def fit_figure(kind, form, points, values, frame, stage=None, free_slope=False):
+    """Fit one figure. A delay takes its load slope from the stage (tau, g,
+    theta) and only its parasitic part is free; with free_slope the slope is
+    fitted too (the reference cell, and every transition)."""
+    points = np.asarray(points, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if len(values) < 6:
+        raise FitError(f"{kind}: {len(values)} points are too few to fit")
+    if not np.all(np.isfinite(values)):
+        raise FitError(f"{kind}: a measured value is not finite")
+    slew, load = points[:, 0], points[:, 1]
+    weight = bound(values)
+
+    def unpack(parameters):
+        if free_slope:
+            return parameters[0], parameters[1], parameters[2:]
+        return parameters[0], stage.load_slope, parameters[1:]
+
+    def residual(parameters):
+        intercept, slope, limits = unpack(parameters)
+        return (model_value(intercept + slope * load, slew, limits, form) - values) / weight
+
+    fastest = np.argmin(slew)
+    start_intercept = max(values[np.argmin(slew + load)], 1e-4)
+    start_slope = max((values.max() - values[fastest]) / max(load.max(), 1e-9), 1e-3)
+    start = [start_intercept] + ([start_slope] if free_slope else []) + SLEW_START[form]
+    lower = [-1.0] + ([1e-6] if free_slope else []) + SLEW_LOWER[form]
+    upper = [10.0] + ([1e3] if free_slope else []) + SLEW_UPPER[form]
+    result = least_squares(residual, start, bounds=(lower, upper))
+    if not result.success:
+        raise FitError(f"{kind}: stage model did not converge: {result.message}")
+
+    intercept, slope, limits = unpack(result.x)
+    figure = FigureFit(kind, form, float(intercept), float(slope), tuple(float(v) for v in limits),
+                       points, values, frame)
+    figure.correction = figure.fit_correction()
+    return figure
+
+
+# ----------------------------------------------------------------------------
+# Fit of one arc
+# ----------------------------------------------------------------------------
+
+def frame_of(slews, loads):
+    return (float(np.log(slews[0])), float(np.log(slews[-1])),
+            float(np.log(loads[0])), float(np.log(loads[-1])))
+
+
+def delay_kind(edge):
+    return f"cell_{edge}"
+
+
+def transition_kind(edge):
+    return f"{edge}_transition"
+
+
+def fit_arc(points, results, slews, loads, reference=None, c_g=None):
+    """Fit the four tables of one arc.
+
+    Without a reference this is the reference inverter: tau comes from its
+    falling edge (g = 1, theta = 1) and g of the rising edge from its rise
+    slope. With a reference (its stage parameters per edge), each edge's theta
+    is fitted against the reference's tau and g.
+    """
+    points = np.asarray(points, dtype=float)
+    frame = frame_of(slews, loads)
+    figures, stages = {}, {}
+
+    for edge in ("fall", "rise"):
+        delays = np.array([result[delay_kind(edge)] for result in results])
+        if reference is None:
+            # reference cell: its own slope fixes tau (fall) and g (rise)
+            figure = fit_figure(delay_kind(edge), "delay", points, delays, frame, free_slope=True)
+            if edge == "fall":
+                tau = figure.slope * c_g
+                stage = Stage(tau=tau, c_g=c_g, g=1.0, theta=1.0, p=figure.intercept / tau)
+            else:
+                tau = stages["fall"].tau
+                stage = Stage(tau=tau, c_g=c_g, g=figure.slope * c_g / tau, theta=1.0,
+                              p=figure.intercept / tau)
+        else:
+            base = reference[edge]
+            slope = fit_figure(delay_kind(edge), "delay", points, delays, frame, free_slope=True).slope
+            stage = Stage(tau=base.tau, c_g=base.c_g, g=base.g,
+                          theta=base.tau * base.g / (base.c_g * slope), p=0.0)
+            figure = fit_figure(delay_kind(edge), "delay", points, delays, frame, stage=stage)
+            stage.p = figure.intercept / stage.tau
+        stages[edge] = stage
+        figures[delay_kind(edge)] = figure
+
+        transitions = np.array([result[transition_kind(edge)] for result in results])
+        figures[transition_kind(edge)] = fit_figure(transition_kind(edge), "transition", points,
+                                                    transitions, frame, free_slope=True)
+    return figures, stages

@@ -1,0 +1,54 @@
+# ----------------------------------------------------------------------------
+# test_corner.py    corner name parsing
+# ----------------------------------------------------------------------------
+
+import pytest
+
+from ivcornerfit.corner import Corner, parse
+
+
+@pytest.mark.parametrize("name, process, vdd, temp", [
+    ("tt_025C_1v80", "tt",  1.80,   25.0),
+    ("ss_125C_1v60", "ss",  1.60,  125.0),
+    ("ss_n40C_1v28", "ss",  1.28,  -40.0),
+    ("ff_100C_1v95", "ff",  1.95,  100.0),
+    ("sf_n55C_1v50", "sf",  1.50,  -55.0),
+    ("fs_150C_1v62", "fs",  1.62,  150.0),
+])
+def test_good_names(name, process, vdd, temp):
+    corner = parse(name)
+    assert corner == Corner(name, process, vdd, temp)
+    assert Corner.parse(name) == corner
+
+
+@pytest.mark.parametrize("name, extrapolated", [
+    ("tt_n41C_1v80", True),
+    ("tt_n40C_1v80", False),
+    ("tt_n39C_1v80", False),
+    ("tt_124C_1v80", False),
+    ("tt_125C_1v80", False),
+    ("tt_126C_1v80", True),
+])
+def test_extrapolation_edges(name, extrapolated):
+    assert parse(name).extrapolated is extrapolated
+
+
+@pytest.mark.parametrize("name", [
+    "",
+    "tt",
+    "tt_025C",
+    "tt_025C_1v8",
+    "tt_025C_1.80",
+    "tt_025_1v80",
+    "tt_-40C_1v80",
+    "tt_n00C_1v80",
+    "tt_025C_0v00",
+    "TT_025C_1v80",
+    "xx_025C_1v80",
+    "tt_025C_1v80_ccsnoise",
+    "sky130_fd_sc_hd__tt_025C_1v80",
+    " tt_025C_1v80",
+])
+def test_garbled_names(name):
+    with pytest.raises(ValueError, match="corner name"):
+        parse(name)

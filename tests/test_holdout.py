@@ -1,0 +1,148 @@
+# ----------------------------------------------------------------------------
+# test_holdout.py    holdout points, error bound and verdicts
+# ----------------------------------------------------------------------------
+
+import math
+
+import numpy as np
+import pytest
+
+from ivcornerfit import holdout, kit, sampler, tables
+from ivcornerfit.holdout import HoldoutError, TABLE_KINDS, bound_share, judge_arc
+from ivcornerfit.tables import Table
+
+INVERTER_4 = "sky130_fd_sc_hd__lpflow_clkinvkapwr_4"
+POINT      = ("cell 0,0", 0.0123, 0.00456)
+
+
+def flat_tables(value, **overrides):
+    """2x2 tables around POINT, each one value throughout."""
+    return {kind: Table([0.01, 1.5], [0.001, 0.2], np.full((2, 2), overrides.get(kind, value)))
+            for kind in TABLE_KINDS}
+
+
+def direct(value, **overrides):
+    return {kind: overrides.get(kind, value) for kind in TABLE_KINDS}
+
+
+def verdict(arc, shares):
+    return {"arc": arc, "accepted": max(shares.values()) <= 1.0,
+            "figures": {kind: {"points": 1, "worst": {"share": share},
+                               "accepted": share <= 1.0}
+                        for kind, share in shares.items()}}
+
+
+# ----------------------------------------------------------------------------
+# Worst table
+# ----------------------------------------------------------------------------
+
+def test_worst_arc_either_order():
+    first = verdict("A->Y", {"cell_rise": 0.4, "cell_fall": 0.9})
+    second = verdict("SLEEP->Y", {"cell_rise": 1.3, "rise_transition": 0.2})
+    for order in ([first, second], [second, first]):
+        assert holdout.worst_of(order) == (1.3, "SLEEP->Y", "cell_rise")
+        assert holdout.cell_verdict("cell", "tt_025C_1v50", order)["worst"] == {
+            "arc": "SLEEP->Y", "table": "cell_rise", "share": 1.3}
+
+
+def test_equal_errors_tie_the_same_way():
+    first = verdict("SLEEP->Y", {"fall_transition": 0.7, "cell_rise": 0.7})
+    second = verdict("A->Y", {"rise_transition": 0.7, "cell_fall": 0.7})
+    reversed_figures = {**second, "figures": dict(reversed(second["figures"].items()))}
+    for order in ([first, second], [second, first], [reversed_figures, first]):
+        assert holdout.worst_of(order) == (0.7, "A->Y", "cell_fall")
+
+
+# ----------------------------------------------------------------------------
+# Error bound
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("table_ns, direct_ns, accepted", [
+    (0.1 * 1.0501, 0.1, False),
+    (0.1 * 1.0499, 0.1, True),
+    (0.010 + 0.00201, 0.010, False),
+    (0.010 + 0.00199, 0.010, True),
+    (0.010 - 0.00201, 0.010, False),
+])
+def test_bound_edges(table_ns, direct_ns, accepted):
+    assert (bound_share(table_ns, direct_ns) <= 1.0) == accepted
+
+    result = judge_arc("A->Y", flat_tables(direct_ns, cell_fall=table_ns), [POINT],
+                       [direct(direct_ns)])
+    assert result["figures"]["cell_fall"]["accepted"] == accepted
+    assert result["figures"]["cell_rise"]["accepted"]
+    assert result["accepted"] == accepted
+
+
+# ----------------------------------------------------------------------------
+# Bad input
+# ----------------------------------------------------------------------------
+
+def test_missing_table_kind():
+    written = flat_tables(0.05)
+    del written["fall_transition"]
+    with pytest.raises(HoldoutError, match="fall_transition"):
+        judge_arc("A->Y", written, [POINT], [direct(0.05)])
+
+
+def test_result_lacking_a_kind():
+    measured = direct(0.05)
+    del measured["rise_transition"]
+    with pytest.raises(HoldoutError, match="rise_transition"):
+        judge_arc("A->Y", flat_tables(0.05), [POINT], [measured])
+
+
+def test_count_mismatch():
+    with pytest.raises(HoldoutError):
+        judge_arc("A->Y", flat_tables(0.05), [POINT], [direct(0.05), direct(0.05)])
+
+
+@pytest.mark.parametrize("value", [math.nan, math.inf])
+def test_non_finite_direct(value):
+    with pytest.raises(HoldoutError):
+        judge_arc("A->Y", flat_tables(0.05), [POINT], [direct(0.05, cell_rise=value)])
+
+
+# ----------------------------------------------------------------------------
+# Holdout points
+# ----------------------------------------------------------------------------
+
+def test_off_node_points_cover_last_row_and_column():
+    slews, loads = kit.index_grid(INVERTER_4)
+    dense_slews, dense_loads = tables.with_midpoints(slews), tables.with_midpoints(loads)
+    trained = set(sampler.initial_points(slews, loads))
+    points = holdout.holdout_points(slews, loads, trained, dense_slews, dense_loads)
+
+    nodes = [(slew, load) for label, slew, load in points if label.startswith("node")]
+    untrained = [(slews[i], loads[j]) for i in range(7) for j in range(7) if (i, j) not in trained]
+    assert sorted(nodes) == sorted(untrained)
+
+    off_node = [(slew, load) for label, slew, load in points if label.startswith("cell")]
+    assert len(off_node) == 36
+    assert any(slews[5] < slew < slews[6] for slew, _ in off_node)
+    assert any(loads[5] < load < loads[6] for _, load in off_node)
+    for slew, load in off_node:
+        assert not np.any(np.isclose(dense_slews, slew, rtol=1e-6))
+        assert not np.any(np.isclose(dense_loads, load, rtol=1e-6))
+
+
+def test_dense_node_on_off_node_point_raises():
+    slews, loads = kit.index_grid(INVERTER_4)
+    share = holdout.OFF_NODE_SHARES[0]
+    clash = math.exp((1 - share) * math.log(slews[2]) + share * math.log(slews[3]))
+    dense_slews = np.sort(np.append(tables.with_midpoints(slews), clash))
+    with pytest.raises(HoldoutError, match="dense node"):
+        holdout.holdout_points(slews, loads, set(), dense_slews, tables.with_midpoints(loads))
+
+
+# ----------------------------------------------------------------------------
+# Miss text
+# ----------------------------------------------------------------------------
+
+def test_miss_text():
+    result = judge_arc("A->Y", flat_tables(0.1, cell_rise=0.106), [POINT], [direct(0.1)])
+    record = holdout.cell_verdict(INVERTER_4, "ss_125C_1v60", [result])
+    text = holdout.miss_text(record)
+    for part in (INVERTER_4, "ss_125C_1v60", "A->Y", "cell_rise", "+6.0 ps", "+6.0 %",
+                 "slew 0.0123 ns", "load 0.00456 pF"):
+        assert part in text, text
