@@ -37,6 +37,7 @@ all: lib
 venv: $(STAMP)
 
 $(STAMP): pyproject.toml
+	scripts/install-tools
 	$(PYTHON) -m venv $(VENV)
 	$(VENV)/bin/pip install -q -e '.[test]'
 	touch $@

@@ -10,11 +10,12 @@ Design review
 1 Method
 ========
 
-The plan of ivcornerfit was reviewed before any design work by reviewers who
-had no part in it and were given only the requirements and the plan. They
-worked concrete cases with the kit's own cells, grids and corners through the
-plan and reported only faults that they could show with a failing case. The
-plan was then fixed, and no requirement was eased.
+Section 2 keeps the thirteen findings of the design review of the ivcornerfit
+architecture, made before any design work, each with its failing case, the fix
+in the plan and the test or run of this project that covers it. Section 3
+keeps four cases found by a second reading of the plan and the specification,
+and section 4 the findings on the changes that the first build made to the
+plan after measuring.
 
 Severity is given as H (high), M (medium) or L (low), and a range such as M-H
 lies between two grades. Section numbers refer to the ivcornerfit
@@ -42,7 +43,7 @@ the plan and the test or run that covers each one.
        (7.57 ps/fF rising, 1.62 ps/fF falling at tt), and the cell misses by
        21.8 % even with the full correction.
      - θ per cell and edge, and g per family, arc and edge (5.1).
-     - ``tests/test_stagefit.py::test_theta_per_edge_against_width_ratio``
+     - ``tests/test_secondroute.py::test_theta_per_edge_against_width_ratio``
        for the inverters. isobufsrc_2 is not built yet (pending row
        ``ivcornerfit:liberty:sky130_fd_sc_hd__lpflow_isobufsrc_2/tt_025C_1v80/present``).
    * - R2

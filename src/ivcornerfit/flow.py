@@ -68,6 +68,11 @@ def stage_from(record):
                           theta=record["theta"], p=record["p"])
 
 
+def add_counts(counts, bench):
+    for name in ("sessions", "simulated", "attempts", "warnings"):
+        counts[name] += getattr(bench, name)
+
+
 def lookup(cell_name):
     known = cell_table.load()
     if cell_name not in known:
@@ -157,10 +162,7 @@ def characterise(cell_name, corner_name, build, netlist=None, root=None):
                 rounds += 1
         finally:
             bench.close()
-        counts["sessions"] += bench.sessions
-        counts["simulated"] += bench.simulated
-        counts["attempts"] += bench.attempts
-        counts["warnings"] += bench.warnings
+        add_counts(counts, bench)
 
         # dense tables
         index_1, index_2 = tables.dense_axes(list(figures.values()), slews, loads,
@@ -238,10 +240,7 @@ def run_holdout(cell_name, corner_name, build, root=None):
             measured = bench.measure([Point(slew, load) for _, slew, load in points])
         finally:
             bench.close()
-        counts["sessions"] += bench.sessions
-        counts["simulated"] += bench.simulated
-        counts["attempts"] += bench.attempts
-        counts["warnings"] += bench.warnings
+        add_counts(counts, bench)
 
         verdicts.append(holdout.judge_arc(f"{arc.related_pin}->{arc.output_pin}", written,
                                           points, measured))

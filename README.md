@@ -1,0 +1,94 @@
+# ivcornerfit
+
+ivcornerfit re-characterises the lpflow cells of sky130_fd_sc_hd at corners for which the kit ships no Liberty. It runs ngspice on a sparse sample of input-slew and load points for each timing arc, fits the stage-delay model of the textbook chapter on propagation delay and capacitive loading (sections 7.8.7 and 7.9.2) with an input-slew term, fills NLDM tables from the fit, and proves the tables against direct ngspice runs at points that the fit never saw. A cell is written only when every such point agrees. One Liberty file is written per cell and corner, and make merges them into one library per corner that OpenSTA and Yosys read.
+
+## 1 Set-up
+
+Two commands do all the set-up on a fresh machine. Each first runs `scripts/install-tools`, which installs the Debian packages of ngspice and Yosys where they are missing and stops if OpenSTA or `signoff` is not on PATH, and then makes a Python 3.11 virtual environment in `build/venv` with the package, numpy and scipy.
+
+| purpose | command |
+|---|---|
+| main job: characterise, hold out and write the library of a corner | `make lib` (`CORNER=tt_025C_1v80` by default) |
+| tests | `make test` |
+
+`.ci/run` is the CI job. It runs the tests, builds from an empty cache, runs the checks of section 5 and `signoff`, and prints the pending list.
+
+## 2 Operation
+
+The flow runs per cell and corner, in this order. The reference inverter clkinvkapwr_1 comes first at each corner, because every other cell's drive θ is fitted against its τ_P and effort g.
+
+| step | command | writes |
+|---|---|---|
+| characterise | `ivcornerfit characterise CELL --corner C` | `build/fit/C/CELL.json` (stage parameters, training points, filled tables) |
+| holdout | `ivcornerfit holdout CELL --corner C` | `build/holdout/C/CELL.json` (worst error of each table, accept or leave out) |
+| Liberty | `ivcornerfit liberty CELL --corner C` | `build/lib/C/cells/CELL.lib`, a complete one-cell library, only for an accepted cell |
+| merge | `ivcornerfit merge --corner C --output FILE` | `build/lib/C/ivcornerfit__C.lib` |
+| side report | `ivcornerfit report --corner C --output FILE` | θ, g, p, run counts and holdout per table |
+
+`ivcornerfit corners` lists the shipped hd corners of the installed kit, and `ivcornerfit corners --absent tt_025C_1v50 ss_125C_1v60` prints the proof that each named corner is absent. It exits non-zero if a named corner is shipped.
+
+### 2.1 Measurement
+
+Delay and slew thresholds, slew derate and units are read from the header of the kit's tt_025C_1v80 Liberty (50 % delay, 20 % to 80 % slew, derate 1.0, 1 ns, 1 pF), and the index grids from the same file. No table value of a shipped file is read. The decks in `src/ivcornerfit/decks/` drive every pg pin, KAPWR included, and load the kit's combined model library with the corner's process section. One ngspice process per arc is kept alive in pipe mode for the whole sampling loop, so the models are loaded once. Every run folder holds a `.spiceinit` with `set num_threads=1`. Results are cached under a hash of the single-point deck, the subcircuit, every model file that the `.lib` section reaches, and the ngspice version. A missing, failed or garbled measure, or any ngspice error, fails the run and is never cached. Model warnings are counted.
+
+The maximum time step is a tenth of the input ramp and of the measured output transition. A point whose transition shows the step too coarse is run again at the finer step, and a point whose output has not settled to within 1 % of its rail is run again with a doubled window. After six attempts the point fails.
+
+### 2.2 Model
+
+For one output edge the step delay is d_step = τ_P · (p + g · h / θ), with h = C_L / C_G and C_G the input capacitance of clkinvkapwr_1 at the corner. θ is fixed to 1 for clkinvkapwr_1 and g to 1 for the falling edge of the inverter family. The delay at input transition s is d_step + s · k(r), r = d_step / s, where k(r) is a logistic step in ln r between a slow-input and a fast-input limit. The output transition has its own parasitic part and load slope, and its step part and slew part are combined as a q-norm, because under a slow input the two do not add. A thin-plate-spline surface through the training residuals corrects the model. It is clipped to 30 % of the model's value or 2 ps, whichever is larger, so a wrong θ shows as a miss.
+
+Each arc starts with 12 points of the kit's 7 by 7 grid (the four corners and a maximin design from seed 20261219). After each fit, the four untrained nodes where the leave-one-out fits disagree most with the full fit are added, until every leave-one-out error is below half the bound or the arc holds 36 points.
+
+### 2.3 Tables and holdout
+
+Tables are written on the kit grid with every geometric midpoint, and a row or column is inserted wherever linear interpolation along one axis uses more than 0.1 of the bound, up to 25 points per axis. The holdout runs the kit's own netlist at every grid node that the fit never saw, at one point inside each of the 36 kit grid cells (at 0.3 of the cell in ln s and 0.7 in ln C, off every dense node), and at the largest slew with the load of max_capacitance. The table, interpolated bilinearly as OpenSTA does, must lie within 5 % or 2 ps of each run, whichever is larger. An arc that misses keeps its cell out of the library, and the cell is listed in `signoff/pending` with its worst point and error.
+
+max_capacitance is the load at which the filled transition at the largest slew reaches max_transition (1.5 ns), and no more than the grid's largest load.
+
+## 3 Results at tt_025C_1v80
+
+The figures below come from one run of `.ci/run` on a clean clone of commit 2f6c4ae, with two make jobs. The full side report of that build is `reports/tt_025C_1v80.md`, and the library `lib/ivcornerfit__tt_025C_1v80.lib`.
+
+### 3.1 Accuracy
+
+The table gives the worst holdout point of each cell over its four tables, as a share of the bound (5 % or 2 ps, whichever is larger). Each arc had 36 training runs and 50 holdout points, 13 untrained grid nodes, 36 off-node points and one at max_capacitance.
+
+| cell | verdict | worst table | worst (bound) | error | point (slew, load) |
+|---|---|---|---|---|---|
+| clkinvkapwr_1 | accepted | cell_rise | 0.50 | -1.23 ps (-2.51 %) | 0.0683 ns, 2.70 fF |
+| clkinvkapwr_4 | accepted | cell_fall | 0.57 | -5.27 ps (-2.85 %) | 0.363 ns, 46.7 fF |
+| clkinvkapwr_16 | accepted | cell_fall | 0.59 | +2.21 ps (+2.96 %) | 0.0531 ns, 140 fF |
+
+Against the kit's own tables at this corner, signoff's reference check gave a median error of 13.1 % over every delay and slew table (limit 25 % for the plain netlists), and its direct runs of delay and slew passed at all 27 items. θ of clkinvkapwr_4 and _16 lies within 0.9 % of the ratio of pull-up or pull-down width to clkinvkapwr_1's. τ_P is 12.68 ps and C_G 2.448 fF.
+
+### 3.2 Cost
+
+Each cell took one live ngspice session for training, one for the holdout and one batch run for pin capacitance. Per arc this is 36 training runs and 49 holdout runs, against the 49 runs of a 7 by 7 sweep, so the holdout that proves the method costs more than the sweep it replaces.
+
+| cell | characterise (s) | holdout (s) |
+|---|---|---|
+| clkinvkapwr_1 | 25 | 16 |
+| clkinvkapwr_4 | 38 | 31 |
+| clkinvkapwr_16 | 84 | 113 |
+
+The whole `make lib` step took 247 s, and the whole `.ci/run` 347 s.
+
+## 4 Sign-off
+
+The tool `signoff` is required. It reads the merged libraries, compares them with the kit's tables at the shipped corner, and simulates delay and slew again on and off the grid. The project's configuration is `signoff/ivcornerfit.toml`, which includes the locked `signoff/ivcornerfit.limits.toml`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands on the pending list `signoff/pending`, which CI prints. No release is cut while that list holds a row.
+
+## 5 Checks of the project
+
+The checks in the table are the project's own. Each has tests in `tests/`.
+
+| check | command | limit |
+|---|---|---|
+| holdout of every table | `make holdout` | 5 % or 2 ps, whichever is larger |
+| each per-cell library read alone in OpenSTA | `make check-cells` | no warning or error |
+| θ against the ratio of pull-up or pull-down width to clkinvkapwr_1's | `make check-theta` | 5 % |
+| pin capacitance against a resistor-driven second simulation | `make test` | 1 % |
+| no accuracy gate on the pending list | `ivcornerfit pending` | none allowed |
+
+## 6 Tools
+
+The flow needs ngspice (45 was used), OpenSTA (`sta`), Yosys, `signoff`, Python 3.11 and the sky130A kit under `$PDK_ROOT`. OpenSTA has no Debian package, so `.ci/run` stops with a message when `sta` is missing.
