@@ -191,3 +191,89 @@ the case.
      - Pin capacitance had no check by a second route.
      - Compared at one input pin with a second simulation (9.2).
      - ``tests/test_capacitance.py::test_pin_capacitance_second_route``
+
+4 Findings on the changes of the first build
+============================================
+
+The first build changed the plan where measurement showed it wrong. The
+changes are: the slew term's shape is fitted per arc edge, the output
+transition combines its step and slew parts as a q-norm, the correction is a
+thin-plate-spline surface through the training residuals, refinement adds the
+nodes where the leave-one-out fits disagree most, and the holdout probes every
+untrained node and off-node points of every kit grid cell. These changes were
+then worked through by a reviewer who had no part in them, with ngspice probes
+of 13 by 13 points of the six cells at tt and of the inverters at
+ss_125C_1v60. The table keeps each finding with its fix or the reason for
+none.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 6 32 30 27
+
+   * - No
+     - Sev
+     - Failing case
+     - Fix, or reason for none
+     - Covered by
+   * - C1
+     - H
+     - The q-norm transition fit stopped at the default limit of 700
+       evaluations on clkbufkapwr_8, isobufsrc_2 and inputiso1p_1, with ln q
+       at its upper bound, and the failure stopped the whole corner.
+     - The fit is given 5000 evaluations (it stops after about 1144 there).
+       A failed fit of one cell still stops the corner, because only the
+       inverters are built.
+     - None for the three cells, which are not built yet (pending rows of
+       clkbufkapwr_8, isobufsrc_2 and inputiso1p_1). Listing a failed fit as
+       a miss is open (pending row ``project:fit_failure_as_miss``).
+   * - C2
+     - H
+     - inputiso1p_1's fall_transition table misses by 1.19 to 1.37 of the
+       bound at 0.99 ns to 1.17 ns and 0.5 fF, where one off-node point per
+       kit cell at shares (0.3, 0.7) never looks, so the holdout accepted it.
+     - A mirrored off-node point at (0.7, 0.3) is added in every kit cell,
+       so the holdout has 72 off-node points per arc. Kit midpoints as
+       refinement candidates were tried on the probes and made the fit worse
+       (clkinvkapwr_16 at tt from 0.70 to 1.32 of the bound), so they are not
+       used.
+     - ``tests/test_holdout.py::test_off_node_points_cover_last_row_and_column``.
+       The fit of inputiso1p_1 still misses on the probes (1.28 of the
+       bound), so that cell will stand on the pending list with its error
+       until its fit passes.
+   * - C3
+     - M
+     - The first step guess ignores the cell and is never made coarser. For
+       clkinvkapwr_16 at 0.01 ns and 0.5 fF it is 0.113 ps where the rule
+       allows 0.411 ps, and the point takes 5.45 s against 1.63 s.
+     - None yet. The results agree to 0.005 ps, so only run time is lost
+       (clkinvkapwr_16's holdout is the longest step of CI).
+     - Pending row ``project:step_guess``.
+   * - C4
+     - M
+     - Leave-one-out at the edge and corner nodes is an extrapolation, so
+       the stop rule never holds and every arc runs to 36 points (worst
+       leave-one-out 0.78 to 1.03 of the bound at 36 points).
+     - None yet. The holdout is the gate, and the cost is reported.
+     - Run counts in ``reports/tt_025C_1v80.md``. Pending row
+       ``project:stop_rule``.
+   * - C5
+     - M
+     - The correction of clkinvkapwr_16's cell_fall reaches 1.37 to 1.41 of
+       its cap near 1.5 ns and 8 fF, where the delay crosses zero and the cap
+       is its 2 ps floor. Clipping puts a kink in the table, and the dense
+       load axis stops at 25 points with one-axis interpolation at 0.132 of
+       the bound against its 0.1 share.
+     - The ratio to the cap and the interpolation share are now written to
+       the side report. The holdout there passes (worst 0.59 of the bound).
+       Clipping the residuals before the spline is fitted is open.
+     - ``reports/tt_025C_1v80.md``. Pending row ``project:correction_kink``.
+   * - C6
+     - L
+     - Charge over a full swing makes rise and fall capacitance equal by
+       construction (2.452 fF and 2.443 fF for clkinvkapwr_1), where the
+       kit's differ by 12 %. A lumped capacitor in its place makes
+       clkinvkapwr_1 drive clkinvkapwr_4 21 % slower than the real input.
+     - None. The method is the one signoff uses (its run gave 2.449 fF to
+       2.453 fF), and the chain clkinvkapwr_1, _4, _16 into 0.2 pF agreed
+       with ngspice within 2 %. The timed paths will measure it.
+     - ``tests/test_capacitance.py``. Pending row ``project:timed_paths``.

@@ -118,7 +118,7 @@ def test_off_node_points_cover_last_row_and_column():
     assert sorted(nodes) == sorted(untrained)
 
     off_node = [(slew, load) for label, slew, load in points if label.startswith("cell")]
-    assert len(off_node) == 36
+    assert len(off_node) == 72
     assert any(slews[5] < slew < slews[6] for slew, _ in off_node)
     assert any(loads[5] < load < loads[6] for _, load in off_node)
     for slew, load in off_node:
@@ -128,7 +128,7 @@ def test_off_node_points_cover_last_row_and_column():
 
 def test_dense_node_on_off_node_point_raises():
     slews, loads = kit.index_grid(INVERTER_4)
-    share = holdout.OFF_NODE_SHARES[0]
+    share = holdout.OFF_NODE_SHARES[1][0]
     clash = math.exp((1 - share) * math.log(slews[2]) + share * math.log(slews[3]))
     dense_slews = np.sort(np.append(tables.with_midpoints(slews), clash))
     with pytest.raises(HoldoutError, match="dense node"):

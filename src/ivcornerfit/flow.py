@@ -168,6 +168,11 @@ def characterise(cell_name, corner_name, build, netlist=None, root=None):
         index_1, index_2 = tables.dense_axes(list(figures.values()), slews, loads,
                                              stagefit.bound)
         filled = {kind: tables.fill(figure, index_1, index_2) for kind, figure in figures.items()}
+        # what interpolation alone still uses, which exceeds its share only
+        # where an axis reached its point limit
+        axis_shares = [float(np.max(tables.axis_errors(list(figures.values()), index_1, index_2,
+                                                        axis, stagefit.bound)))
+                       for axis in (0, 1)]
         dense_s, dense_c = np.meshgrid(index_1, index_2, indexing="ij")
         arcs.append({
             "related_pin": arc.related_pin, "output_pin": arc.output_pin, "sense": arc.sense,
@@ -182,6 +187,7 @@ def characterise(cell_name, corner_name, build, netlist=None, root=None):
             "training_points": [[float(slews[i]), float(loads[j])] for i, j in chosen],
             "training_results": [{kind: result[kind] for kind in figures} for result in results],
             "refinement_rounds": rounds,
+            "interpolation_axis_share": axis_shares,
             "tables": {kind: table_record(table) for kind, table in filled.items()},
         })
 

@@ -11,8 +11,10 @@ from .tables import bilinear
 
 TABLE_KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
-# off-node point inside each kit grid cell, as shares of the cell in ln s and ln C
-OFF_NODE_SHARES = (0.3, 0.7)
+# off-node points inside each kit grid cell, as shares of the cell in ln s and
+# ln C; the two mirror each other, so both the low-slew, high-load quarter and
+# the high-slew, low-load quarter are probed
+OFF_NODE_SHARES = ((0.3, 0.7), (0.7, 0.3))
 
 # an off-node point must stay this far from every dense node, as a share of
 # the dense interval in the log axis
@@ -44,7 +46,7 @@ def clearance(index, value):
 
 
 def holdout_points(slews, loads, trained, dense_slews, dense_loads):
-    """Every kit grid node the fit never saw, and one off-node point inside
+    """Every kit grid node the fit never saw, and two off-node points inside
     each kit grid cell, the last row and column included."""
     points = []
     for i, slew in enumerate(slews):
@@ -52,15 +54,15 @@ def holdout_points(slews, loads, trained, dense_slews, dense_loads):
             if (i, j) not in trained:
                 points.append((f"node {i},{j}", float(slew), float(load)))
 
-    share_s, share_c = OFF_NODE_SHARES
     for i in range(len(slews) - 1):
         for j in range(len(loads) - 1):
-            slew = math.exp((1 - share_s) * math.log(slews[i]) + share_s * math.log(slews[i + 1]))
-            load = math.exp((1 - share_c) * math.log(loads[j]) + share_c * math.log(loads[j + 1]))
-            if (clearance(dense_slews, slew) < NODE_CLEARANCE
-                    or clearance(dense_loads, load) < NODE_CLEARANCE):
-                raise HoldoutError(f"off-node point in kit cell {i},{j} sits on a dense node")
-            points.append((f"cell {i},{j}", slew, load))
+            for share_s, share_c in OFF_NODE_SHARES:
+                slew = math.exp((1 - share_s) * math.log(slews[i]) + share_s * math.log(slews[i + 1]))
+                load = math.exp((1 - share_c) * math.log(loads[j]) + share_c * math.log(loads[j + 1]))
+                if (clearance(dense_slews, slew) < NODE_CLEARANCE
+                        or clearance(dense_loads, load) < NODE_CLEARANCE):
+                    raise HoldoutError(f"off-node point in kit cell {i},{j} sits on a dense node")
+                points.append((f"cell {i},{j} at {share_s},{share_c}", slew, load))
     return points
 
 

@@ -23,6 +23,9 @@ def edge_rows(fit, verdict):
                     "worst_ps": worst["error_ps"], "slew_ns": worst["slew_ns"],
                     "load_pf": worst["load_pf"],
                     "cap_share": arc_fit["figures"][kind]["correction_cap_share"],
+                    "axis_share": max(arc_fit["interpolation_axis_share"]),
+                    "axis_points": "x".join(str(len(arc_fit["tables"][kind][index]))
+                                            for index in ("index_1", "index_2")),
                 })
     return rows
 
@@ -37,17 +40,22 @@ def markdown(corner_name, fits, verdicts, theta_rows, command):
              f"(reference inverter, falling edge). Sampler seed {sampler.SEED}.", "",
              "## 1 Tables against direct runs", "",
              "Each row gives one table with its stage parameters, training and holdout "
-             "counts, and the worst holdout point (share of the bound of 5 % or 2 ps).", "",
+             "counts, and the worst holdout point (share of the bound of 5 % or 2 ps). The "
+             "last columns give the largest correction over its cap before clipping, the "
+             "table size, and the share of the bound that one-axis interpolation still "
+             "uses (its budget is 0.1 per axis).", "",
              "| cell | table | theta | g | p | training | holdout | worst (bound) | "
-             "worst (%) | worst (ps) | slew (ns) | load (pF) | correction / cap |",
-             "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+             "worst (%) | worst (ps) | slew (ns) | load (pF) | correction / cap | size | "
+             "interpolation |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for cell, fit in fits.items():
         for row in edge_rows(fit, verdicts[cell]):
             lines.append(
                 f"| {cell.split('__')[-1]} | {row['table']} | {row['theta']:.3f} | {row['g']:.3f} "
                 f"| {row['p']:.3f} | {row['training']} | {row['holdout']} "
                 f"| {row['worst_share']:.2f} | {row['worst_pct']:+.2f} | {row['worst_ps']:+.2f} "
-                f"| {row['slew_ns']:.4g} | {row['load_pf']:.4g} | {row['cap_share']:.2f} |")
+                f"| {row['slew_ns']:.4g} | {row['load_pf']:.4g} | {row['cap_share']:.2f} "
+                f"| {row['axis_points']} | {row['axis_share']:.3f} |")
 
     lines += ["", "## 2 Run counts", "",
               f"Direct runs per cell beside the {SWEEP_POINTS} points of one 7 by 7 sweep per arc. "

@@ -17,6 +17,10 @@ CORRECTION_CAP = 0.30
 
 EDGES = ("rise", "fall")
 
+# the q-norm transition fit creeps along a flat valley, so it is given room
+# well past scipy's default before it counts as not converged
+MAX_EVALUATIONS = 5000
+
 
 def bound(value):
     return np.maximum(BOUND_SHARE * np.abs(value), BOUND_FLOOR)
@@ -187,7 +191,7 @@ def fit_figure(kind, form, points, values, frame, stage=None, free_slope=False):
     start = [start_intercept] + ([start_slope] if free_slope else []) + SLEW_START[form]
     lower = [-1.0] + ([1e-6] if free_slope else []) + SLEW_LOWER[form]
     upper = [10.0] + ([1e3] if free_slope else []) + SLEW_UPPER[form]
-    result = least_squares(residual, start, bounds=(lower, upper))
+    result = least_squares(residual, start, bounds=(lower, upper), max_nfev=MAX_EVALUATIONS)
     if not result.success:
         raise FitError(f"{kind}: stage model did not converge: {result.message}")
 

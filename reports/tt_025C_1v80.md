@@ -6,22 +6,22 @@ tau_P = 12.682 ps and C_G = 2.448 fF (reference inverter, falling edge). Sampler
 
 ## 1 Tables against direct runs
 
-Each row gives one table with its stage parameters, training and holdout counts, and the worst holdout point (share of the bound of 5 % or 2 ps).
+Each row gives one table with its stage parameters, training and holdout counts, and the worst holdout point (share of the bound of 5 % or 2 ps). The last columns give the largest correction over its cap before clipping, the table size, and the share of the bound that one-axis interpolation still uses (its budget is 0.1 per axis).
 
-| cell | table | theta | g | p | training | holdout | worst (bound) | worst (%) | worst (ps) | slew (ns) | load (pF) | correction / cap |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| lpflow_clkinvkapwr_1 | cell_rise | 1.000 | 0.844 | 0.383 | 36 | 50 | 0.50 | -2.51 | -1.23 | 0.06826 | 0.002696 | 0.32 |
-| lpflow_clkinvkapwr_1 | rise_transition | 1.000 | 0.844 | 0.383 | 36 | 50 | 0.21 | -2.12 | -0.41 | 0.05313 | 0.001347 | 0.21 |
-| lpflow_clkinvkapwr_1 | cell_fall | 1.000 | 1.000 | 0.463 | 36 | 50 | 0.48 | -2.38 | -1.12 | 0.06826 | 0.002696 | 0.57 |
-| lpflow_clkinvkapwr_1 | fall_transition | 1.000 | 1.000 | 0.463 | 36 | 50 | 0.35 | +2.40 | +0.69 | 0.06826 | 0.002696 | 0.52 |
-| lpflow_clkinvkapwr_4 | cell_rise | 3.554 | 0.844 | 0.354 | 36 | 50 | 0.50 | -2.64 | -0.99 | 0.05313 | 0.00581 | 0.50 |
-| lpflow_clkinvkapwr_4 | rise_transition | 3.554 | 0.844 | 0.354 | 36 | 50 | 0.31 | -1.57 | -9.43 | 1.5 | 0.2302 | 0.19 |
-| lpflow_clkinvkapwr_4 | cell_fall | 4.028 | 1.000 | 0.365 | 36 | 50 | 0.57 | -2.85 | -5.27 | 0.3627 | 0.04674 | 0.97 |
-| lpflow_clkinvkapwr_4 | fall_transition | 4.028 | 1.000 | 0.365 | 36 | 50 | 0.52 | -2.60 | -16.40 | 1.5 | 0.2302 | 0.43 |
-| lpflow_clkinvkapwr_16 | cell_rise | 14.238 | 0.844 | 0.340 | 36 | 50 | 0.48 | +2.38 | +1.80 | 0.05313 | 0.1403 | 0.56 |
-| lpflow_clkinvkapwr_16 | rise_transition | 14.238 | 0.844 | 0.340 | 36 | 50 | 0.28 | -6.09 | -0.55 | 0.02961 | 0.001341 | 0.25 |
-| lpflow_clkinvkapwr_16 | cell_fall | 16.137 | 1.000 | 0.350 | 36 | 50 | 0.59 | +2.96 | +2.21 | 0.05313 | 0.1403 | 1.35 |
-| lpflow_clkinvkapwr_16 | fall_transition | 16.137 | 1.000 | 0.350 | 36 | 50 | 0.43 | -2.14 | -0.92 | 0.02961 | 0.09195 | 0.49 |
+| cell | table | theta | g | p | training | holdout | worst (bound) | worst (%) | worst (ps) | slew (ns) | load (pF) | correction / cap | size | interpolation |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| lpflow_clkinvkapwr_1 | cell_rise | 1.000 | 0.844 | 0.383 | 36 | 86 | 0.50 | -2.51 | -1.23 | 0.06826 | 0.002696 | 0.32 | 23x25 | 0.094 |
+| lpflow_clkinvkapwr_1 | rise_transition | 1.000 | 0.844 | 0.383 | 36 | 86 | 0.25 | -3.61 | -0.51 | 0.04136 | 0.0006732 | 0.21 | 23x25 | 0.094 |
+| lpflow_clkinvkapwr_1 | cell_fall | 1.000 | 1.000 | 0.463 | 36 | 86 | 0.48 | -2.38 | -1.12 | 0.06826 | 0.002696 | 0.57 | 23x25 | 0.094 |
+| lpflow_clkinvkapwr_1 | fall_transition | 1.000 | 1.000 | 0.463 | 36 | 86 | 0.35 | +3.71 | +0.70 | 0.04136 | 0.001814 | 0.52 | 23x25 | 0.094 |
+| lpflow_clkinvkapwr_4 | cell_rise | 3.554 | 0.844 | 0.354 | 36 | 86 | 0.50 | -2.64 | -0.99 | 0.05313 | 0.00581 | 0.50 | 24x25 | 0.094 |
+| lpflow_clkinvkapwr_4 | rise_transition | 3.554 | 0.844 | 0.354 | 36 | 86 | 0.32 | -4.56 | -0.65 | 0.04136 | 0.002462 | 0.19 | 24x25 | 0.094 |
+| lpflow_clkinvkapwr_4 | cell_fall | 4.028 | 1.000 | 0.365 | 36 | 86 | 0.65 | -3.26 | -10.25 | 0.5065 | 0.09755 | 0.97 | 24x25 | 0.094 |
+| lpflow_clkinvkapwr_4 | fall_transition | 4.028 | 1.000 | 0.365 | 36 | 86 | 0.52 | -2.60 | -16.40 | 1.5 | 0.2302 | 0.43 | 24x25 | 0.094 |
+| lpflow_clkinvkapwr_16 | cell_rise | 14.238 | 0.844 | 0.340 | 36 | 86 | 0.48 | +2.38 | +1.80 | 0.05313 | 0.1403 | 0.56 | 25x25 | 0.132 |
+| lpflow_clkinvkapwr_16 | rise_transition | 14.238 | 0.844 | 0.340 | 36 | 86 | 0.28 | -6.09 | -0.55 | 0.02961 | 0.001341 | 0.25 | 25x25 | 0.132 |
+| lpflow_clkinvkapwr_16 | cell_fall | 16.137 | 1.000 | 0.350 | 36 | 86 | 0.59 | +2.96 | +2.21 | 0.05313 | 0.1403 | 1.35 | 25x25 | 0.132 |
+| lpflow_clkinvkapwr_16 | fall_transition | 16.137 | 1.000 | 0.350 | 36 | 86 | 0.43 | -2.14 | -0.92 | 0.02961 | 0.09195 | 0.49 | 25x25 | 0.132 |
 
 ## 2 Run counts
 
@@ -29,9 +29,9 @@ Direct runs per cell beside the 49 points of one 7 by 7 sweep per arc. Training 
 
 | cell | verdict | training runs | holdout runs | sessions | model warnings | characterise (s) | holdout (s) |
 |---|---|---|---|---|---|---|---|
-| lpflow_clkinvkapwr_1 | accepted | 0 | 0 | 0 | 0 | 5 | 1 |
-| lpflow_clkinvkapwr_4 | accepted | 0 | 0 | 0 | 0 | 4 | 2 |
-| lpflow_clkinvkapwr_16 | accepted | 0 | 0 | 0 | 0 | 5 | 2 |
+| lpflow_clkinvkapwr_1 | accepted | 0 | 36 | 1 | 0 | 4 | 12 |
+| lpflow_clkinvkapwr_4 | accepted | 0 | 36 | 1 | 0 | 4 | 25 |
+| lpflow_clkinvkapwr_16 | accepted | 0 | 36 | 1 | 0 | 5 | 60 |
 
 ## 3 Drive against width ratio
 
