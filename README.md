@@ -41,37 +41,37 @@ Each arc starts with 12 points of the kit's 7 by 7 grid (the four corners and a 
 
 ### 2.3 Tables and holdout
 
-Tables are written on the kit grid with every geometric midpoint, and a row or column is inserted wherever linear interpolation along one axis uses more than 0.1 of the bound, up to 25 points per axis. The holdout runs the kit's own netlist at every grid node that the fit never saw, at one point inside each of the 36 kit grid cells (at 0.3 of the cell in ln s and 0.7 in ln C, off every dense node), and at the largest slew with the load of max_capacitance. The table, interpolated bilinearly as OpenSTA does, must lie within 5 % or 2 ps of each run, whichever is larger. An arc that misses keeps its cell out of the library, and the cell is listed in `signoff/pending` with its worst point and error.
+Tables are written on the kit grid with every geometric midpoint, and a row or column is inserted wherever linear interpolation along one axis uses more than 0.1 of the bound, up to 25 points per axis. The holdout runs the kit's own netlist at every grid node that the fit never saw, at two points inside each of the 36 kit grid cells (at 0.3 of the cell in ln s and 0.7 in ln C, and mirrored at 0.7 and 0.3, off every dense node), and at the largest slew with the load of max_capacitance. The table, interpolated bilinearly as OpenSTA does, must lie within 5 % or 2 ps of each run, whichever is larger. An arc that misses keeps its cell out of the library, and the cell is listed in `signoff/pending` with its worst point and error.
 
 max_capacitance is the load at which the filled transition at the largest slew reaches max_transition (1.5 ns), and no more than the grid's largest load.
 
 ## 3 Results at tt_025C_1v80
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 2f6c4ae, with two make jobs. The full side report of that build is `reports/tt_025C_1v80.md`, and the library `lib/ivcornerfit__tt_025C_1v80.lib`.
+The figures below come from one run of `.ci/run` on a clean clone of commit 2138ea9, with two make jobs. The full side report of that build is `reports/tt_025C_1v80.md`, and the library `lib/ivcornerfit__tt_025C_1v80.lib`.
 
 ### 3.1 Accuracy
 
-The table gives the worst holdout point of each cell over its four tables, as a share of the bound (5 % or 2 ps, whichever is larger). Each arc had 36 training runs and 50 holdout points, 13 untrained grid nodes, 36 off-node points and one at max_capacitance.
+The table gives the worst holdout point of each cell over its four tables, as a share of the bound (5 % or 2 ps, whichever is larger). Each arc had 36 training runs and 86 holdout points (13 untrained grid nodes, 72 off-node points and one at max_capacitance).
 
 | cell | verdict | worst table | worst (bound) | error | point (slew, load) |
 |---|---|---|---|---|---|
 | clkinvkapwr_1 | accepted | cell_rise | 0.50 | -1.23 ps (-2.51 %) | 0.0683 ns, 2.70 fF |
-| clkinvkapwr_4 | accepted | cell_fall | 0.57 | -5.27 ps (-2.85 %) | 0.363 ns, 46.7 fF |
+| clkinvkapwr_4 | accepted | cell_fall | 0.65 | -10.25 ps (-3.26 %) | 0.507 ns, 97.6 fF |
 | clkinvkapwr_16 | accepted | cell_fall | 0.59 | +2.21 ps (+2.96 %) | 0.0531 ns, 140 fF |
 
 Against the kit's own tables at this corner, signoff's reference check gave a median error of 13.1 % over every delay and slew table (limit 25 % for the plain netlists), and its direct runs of delay and slew passed at all 27 items. θ of clkinvkapwr_4 and _16 lies within 0.9 % of the ratio of pull-up or pull-down width to clkinvkapwr_1's. τ_P is 12.68 ps and C_G 2.448 fF.
 
 ### 3.2 Cost
 
-Each cell took one live ngspice session for training, one for the holdout and one batch run for pin capacitance. Per arc this is 36 training runs and 49 holdout runs, against the 49 runs of a 7 by 7 sweep, so the holdout that proves the method costs more than the sweep it replaces.
+Each cell took one live ngspice session for training, one for the holdout and one batch run for pin capacitance. Per arc this is 36 training runs and 85 holdout runs (the point at max_capacitance is a trained grid corner at this corner), against the 49 runs of a 7 by 7 sweep, so the holdout that proves the method costs more than the sweep it replaces.
 
 | cell | characterise (s) | holdout (s) |
 |---|---|---|
-| clkinvkapwr_1 | 25 | 16 |
-| clkinvkapwr_4 | 38 | 31 |
-| clkinvkapwr_16 | 84 | 113 |
+| clkinvkapwr_1 | 26 | 16 |
+| clkinvkapwr_4 | 30 | 36 |
+| clkinvkapwr_16 | 60 | 136 |
 
-The whole `make lib` step took 247 s, and the whole `.ci/run` 347 s.
+The whole `make lib` step took 246 s, and the whole `.ci/run` 333 s.
 
 ## 4 Sign-off
 
@@ -89,6 +89,19 @@ The checks in the table are the project's own. Each has tests in `tests/`.
 | pin capacitance against a resistor-driven second simulation | `make test` | 1 % |
 | no accuracy gate on the pending list | `ivcornerfit pending` | none allowed |
 
-## 6 Tools
+## 6 Known limits
+
+The rows of `signoff/pending` give every cell, corner, fault and part that is not built yet, and every weakness of the built part. Those of the built part are listed below.
+
+| row | limit |
+|---|---|
+| `project:stop_rule` | leave-one-out at the grid's edge nodes is an extrapolation, so refinement always runs to 36 points |
+| `project:step_guess` | the first time-step guess ignores the cell, so some points run up to three times longer than needed |
+| `project:correction_kink` | clkinvkapwr_16's cell_fall correction is clipped near 1.5 ns and 8 fF, and its load axis reaches 25 points with interpolation at 0.132 of the bound against a 0.1 share |
+| `project:fit_failure_as_miss` | a fit that does not converge stops the corner instead of leaving its cell out |
+
+Pin capacitance is charge over the full swing, so rise_capacitance and fall_capacitance are equal within 0.4 % by construction.
+
+## 7 Tools
 
 The flow needs ngspice (45 was used), OpenSTA (`sta`), Yosys, `signoff`, Python 3.11 and the sky130A kit under `$PDK_ROOT`. OpenSTA has no Debian package, so `.ci/run` stops with a message when `sta` is missing.

@@ -29,9 +29,9 @@ Direct runs per cell beside the 49 points of one 7 by 7 sweep per arc. Training 
 
 | cell | verdict | training runs | holdout runs | sessions | model warnings | characterise (s) | holdout (s) |
 |---|---|---|---|---|---|---|---|
-| lpflow_clkinvkapwr_1 | accepted | 0 | 36 | 1 | 0 | 4 | 12 |
-| lpflow_clkinvkapwr_4 | accepted | 0 | 36 | 1 | 0 | 4 | 25 |
-| lpflow_clkinvkapwr_16 | accepted | 0 | 36 | 1 | 0 | 5 | 60 |
+| lpflow_clkinvkapwr_1 | accepted | 36 | 85 | 2 | 0 | 26 | 16 |
+| lpflow_clkinvkapwr_4 | accepted | 36 | 85 | 2 | 0 | 30 | 36 |
+| lpflow_clkinvkapwr_16 | accepted | 36 | 85 | 2 | 0 | 60 | 136 |
 
 ## 3 Drive against width ratio
 
