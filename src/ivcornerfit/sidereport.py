@@ -42,8 +42,9 @@ def markdown(corner_name, fits, verdicts, theta_rows, command):
              "Each row gives one table with its stage parameters, training and holdout "
              "counts, and the worst holdout point (share of the bound of 5 % or 2 ps). The "
              "last columns give the largest correction over its cap before clipping, the "
-             "table size, and the share of the bound that one-axis interpolation still "
-             "uses (its budget is 0.1 per axis).", "",
+             "table size, and the largest share of the bound that one-axis interpolation "
+             "still uses over the arc's four tables, which share one grid (its budget is "
+             "0.1 per axis).", "",
              "| cell | table | theta | g | p | training | holdout | worst (bound) | "
              "worst (%) | worst (ps) | slew (ns) | load (pF) | correction / cap | size | "
              "interpolation |",
