@@ -47,7 +47,7 @@ max_capacitance is the load at which the filled transition at the largest slew r
 
 ## 3 Results at tt_025C_1v80
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 2138ea9, with two make jobs. The full side report of that build is `reports/tt_025C_1v80.md`, and the library `lib/ivcornerfit__tt_025C_1v80.lib`.
+The figures below come from one run of `.ci/run` on a clean clone of commit d8d030b, with two make jobs. The full side report of that build is `reports/tt_025C_1v80.md`, and the library `lib/ivcornerfit__tt_025C_1v80.lib`.
 
 ### 3.1 Accuracy
 
@@ -67,11 +67,11 @@ Each cell took one live ngspice session for training, one for the holdout and on
 
 | cell | characterise (s) | holdout (s) |
 |---|---|---|
-| clkinvkapwr_1 | 26 | 16 |
-| clkinvkapwr_4 | 30 | 36 |
-| clkinvkapwr_16 | 60 | 136 |
+| clkinvkapwr_1 | 28 | 17 |
+| clkinvkapwr_4 | 34 | 40 |
+| clkinvkapwr_16 | 67 | 127 |
 
-The whole `make lib` step took 246 s, and the whole `.ci/run` 333 s.
+The whole `make lib` step took 248 s, and the whole `.ci/run` 336 s.
 
 ## 4 Sign-off
 

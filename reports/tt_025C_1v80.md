@@ -6,7 +6,7 @@ tau_P = 12.682 ps and C_G = 2.448 fF (reference inverter, falling edge). Sampler
 
 ## 1 Tables against direct runs
 
-Each row gives one table with its stage parameters, training and holdout counts, and the worst holdout point (share of the bound of 5 % or 2 ps). The last columns give the largest correction over its cap before clipping, the table size, and the share of the bound that one-axis interpolation still uses (its budget is 0.1 per axis).
+Each row gives one table with its stage parameters, training and holdout counts, and the worst holdout point (share of the bound of 5 % or 2 ps). The last columns give the largest correction over its cap before clipping, the table size, and the largest share of the bound that one-axis interpolation still uses over the arc's four tables, which share one grid (its budget is 0.1 per axis).
 
 | cell | table | theta | g | p | training | holdout | worst (bound) | worst (%) | worst (ps) | slew (ns) | load (pF) | correction / cap | size | interpolation |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -29,9 +29,9 @@ Direct runs per cell beside the 49 points of one 7 by 7 sweep per arc. Training 
 
 | cell | verdict | training runs | holdout runs | sessions | model warnings | characterise (s) | holdout (s) |
 |---|---|---|---|---|---|---|---|
-| lpflow_clkinvkapwr_1 | accepted | 36 | 85 | 2 | 0 | 26 | 16 |
-| lpflow_clkinvkapwr_4 | accepted | 36 | 85 | 2 | 0 | 30 | 36 |
-| lpflow_clkinvkapwr_16 | accepted | 36 | 85 | 2 | 0 | 60 | 136 |
+| lpflow_clkinvkapwr_1 | accepted | 36 | 85 | 2 | 0 | 28 | 17 |
+| lpflow_clkinvkapwr_4 | accepted | 36 | 85 | 2 | 0 | 34 | 40 |
+| lpflow_clkinvkapwr_16 | accepted | 36 | 85 | 2 | 0 | 67 | 127 |
 
 ## 3 Drive against width ratio
 
