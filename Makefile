@@ -21,8 +21,10 @@ SOURCES   := $(wildcard src/ivcornerfit/*.py src/ivcornerfit/*.toml src/ivcorner
 STAMP     := $(VENV)/.installed
 
 REPORT    := build/reports/$(CORNER).md
+HANDCHECK := build/handcheck/$(CORNER).json
+HANDCELLS := $(CELLS:%=$(FIT)/%.json)
 
-.PHONY: all venv test lib holdout check-cells check-theta report signoff sample clean
+.PHONY: all venv test lib holdout check-cells check-theta check-hand report signoff sample clean
 .DELETE_ON_ERROR:
 
 # fits and verdicts are records, never removed as intermediate files
@@ -80,9 +82,16 @@ check-cells: $(LIBRARY)
 check-theta: $(LIBRARY)
 	$(IVCF) second-route --corner $(CORNER)
 
+# Hand checks of tau_P and of the path sum, each against its own ngspice run.
+# A failed check leaves no record, so the report cannot be written from it.
+check-hand: $(HANDCHECK)
+
+$(HANDCHECK): $(HANDCELLS)
+	$(IVCF) hand-check --corner $(CORNER)
+
 report: $(REPORT)
 
-$(REPORT): $(LIBRARY)
+$(REPORT): $(LIBRARY) $(HANDCHECK)
 	@mkdir -p $(dir $@)
 	$(IVCF) report --corner $(CORNER) --output $@
 
@@ -95,4 +104,4 @@ sample: $(LIBRARY) $(REPORT)
 	cp $(REPORT) reports/
 
 clean:
-	rm -rf build/fit build/holdout build/lib build/runs
+	rm -rf build/fit build/holdout build/lib build/runs build/handcheck

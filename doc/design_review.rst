@@ -273,7 +273,14 @@ none.
        construction (2.452 fF and 2.443 fF for clkinvkapwr_1), where the
        kit's differ by 12 %. A lumped capacitor in its place makes
        clkinvkapwr_1 drive clkinvkapwr_4 21 % slower than the real input.
-     - None. The method is the one signoff uses (its run gave 2.449 fF to
-       2.453 fF), and the chain clkinvkapwr_1, _4, _16 into 0.2 pF agreed
-       with ngspice within 2 %. The timed paths will measure it.
-     - ``tests/test_capacitance.py``. Pending row ``project:timed_paths``.
+     - None yet. The method is the one signoff uses (its run gave 2.449 fF
+       to 2.453 fF). The hand check of the path sum now measures the effect
+       at every build: through clkinvkapwr_1, _4 and _16 into 0.2 pF the
+       whole path agrees with ngspice within 7 %, because falling and rising
+       stages err in opposite directions, while a falling stage into a real
+       input is over-predicted by 14 % to 27 %. Measuring rise and fall
+       capacitance over each edge's input ramp is open.
+     - ``tests/test_capacitance.py``,
+       ``tests/test_handcheck.py::test_path_case_passes`` and the stage
+       table of the hand checks in ``reports/tt_025C_1v80.md``. Pending rows
+       ``project:edge_capacitance`` and ``project:timed_paths``.

@@ -6,7 +6,8 @@ import argparse
 import sys
 
 from ivcornerfit import cells as cell_table
-from ivcornerfit import flow, holdout, kit, pendingcheck, readcheck, secondroute, sidereport
+from ivcornerfit import (analytic, flow, handcheck, holdout, kit, pendingcheck, readcheck,
+                         secondroute, sidereport)
 from ivcornerfit.cells import CellError
 from ivcornerfit.corner import Corner
 from ivcornerfit.holdout import HoldoutError
@@ -143,11 +144,42 @@ def second_route(args):
     return 0 if all(row["passed"] for row in rows) else 1
 
 
+def print_hand_check(record):
+    reference = record["reference"]
+    print(f"reference stage at h = 1, {reference['cell']} driving a copy of itself "
+          f"(within {100 * reference['tolerance']:.0f} %):")
+    for row in reference["rows"]:
+        print(f"  slew {row['slew_ns']:g} ns {row['figure']:5}: fit {row['fitted_ns'] * 1e3:7.2f} ps, "
+              f"ngspice {row['direct_ns'] * 1e3:7.2f} ps, {100 * row['error']:+6.2f} %"
+              f"{'' if row['passed'] else '  FAIL'}")
+    path = record["path"]
+    print(f"path sum, {' '.join(cell.split('__')[-1] for cell in path['cells'])} into "
+          f"{path['load_pf']:g} pF (within {100 * path['tolerance']:.0f} %):")
+    for row in path["rows"]:
+        print(f"  slew {row['slew_ns']:g} ns, input {row['input_edge']}: hand {row['hand_ns'] * 1e3:7.2f} ps, "
+              f"ngspice {row['direct_ns'] * 1e3:7.2f} ps, {100 * row['error']:+6.2f} % "
+              f"(step sum {row['step_sum_ns'] * 1e3:.2f} ps, {100 * row['step_sum_error']:+.2f} %)"
+              f"{'' if row['passed'] else '  FAIL'}")
+
+
+@command("hand-check", "check the fitted stage figures against the chapter's hand sums",
+         CORNER, BUILD, ROOT)
+def hand_check(args):
+    fits = {}
+    for cell in (handcheck.REFERENCE_CELL, *handcheck.PATH_CELLS):
+        fits[cell] = flow.read_json(flow.Paths(args.build, args.corner, cell).fit, "fit")
+    record = handcheck.run(args.corner, args.build, fits, cell_table.load(), args.root)
+    flow.write_json(flow.hand_check_path(args.build, args.corner), record)
+    print_hand_check(record)
+    return 0 if record["passed"] else 1
+
+
 @command("report", "write the side report of a corner", CORNER, BUILD, ROOT,
          argument("--output", required=True, metavar="FILE"))
 def report(args):
     fits, verdicts, rows = corner_records(args)
-    text = sidereport.markdown(args.corner, fits, verdicts, rows,
+    hand = flow.read_json(flow.hand_check_path(args.build, args.corner), "hand-check record")
+    text = sidereport.markdown(args.corner, fits, verdicts, rows, hand,
                                f"ivcornerfit report --corner {args.corner}")
     with open(args.output, "w") as file:
         file.write(text)
@@ -202,7 +234,8 @@ def main(argv=None):
         return args.run(args)
     except (kit.KitError, flow.FlowError, SpiceError, FitError, HoldoutError,
             LibertyError, CellError, readcheck.ReadError,
-            secondroute.SecondRouteError, pendingcheck.PendingError) as error:
+            secondroute.SecondRouteError, pendingcheck.PendingError,
+            handcheck.HandCheckError, analytic.AnalyticError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
 

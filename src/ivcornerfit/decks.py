@@ -313,3 +313,149 @@ class CapacitanceBench(Bench):
                              f"{rise:g} pF rising and {fall:g} pF falling")
         self.cache.put(key, {"rise": rise, "fall": fall})
         return rise, fall
+
+
+# ----------------------------------------------------------------------------
+# Chain bench
+# ----------------------------------------------------------------------------
+
+def flip(edge):
+    return "fall" if edge == "rise" else "rise"
+
+
+class ChainBench(Bench):
+    """Delay of each stage and of the whole path of a chain of cells driven
+    by one ramp, for a rising and a falling chain input. Stage i drives node
+    n(i+1) from node n(i), and the last node carries the load capacitor."""
+
+    def __init__(self, stages, corner, conventions, subcircuits, run_folder, cache,
+                 load=None, root=None):
+        if not stages:
+            raise SpiceError("a chain needs at least one stage")
+        first = stages[0][0]
+        pg_names = [pin.name for pin in first.pg_pins]
+        for cell, arc in stages:
+            if [pin.name for pin in cell.pg_pins] != pg_names:
+                raise SpiceError(f"{cell.name} has other pg pins than {first.name}, "
+                                 "so one set of supplies cannot drive the chain")
+            if arc.side_state:
+                raise SpiceError(f"{cell.name}: arc from {arc.related_pin} needs side inputs, "
+                                 "which the chain bench does not drive")
+            if arc.sense not in ("negative_unate", "positive_unate"):
+                raise SpiceError(f"{cell.name}: arc from {arc.related_pin} is {arc.sense}")
+        names = " ".join(cell.name for cell, _ in stages)
+        super().__init__(first, corner, conventions, "\n".join(subcircuits.values()),
+                         run_folder, cache, f"chain {names} at {corner.name}", root)
+        self.stages = stages
+        self.subcircuits = subcircuits
+        self.load = load
+        self.subcircuit_name = "chain.sub"
+
+        # output edge of every node for each chain input edge
+        self.edges = {}
+        for in_edge in ("rise", "fall"):
+            edges = [in_edge]
+            for _, arc in stages:
+                edges.append(flip(edges[-1]) if arc.sense == "negative_unate" else edges[-1])
+            self.edges[in_edge] = edges
+        self.printed = [name for in_edge in ("rise", "fall") for name in self.names(in_edge)]
+        self.expected = self.printed + ["settled_first", "settled_second"]
+        self.attempts = 0
+
+    def names(self, in_edge):
+        count = len(self.stages)
+        return ([f"delay_{index}_{in_edge}" for index in range(count)]
+                + [f"transition_{index}_{in_edge}" for index in range(count)]
+                + [f"path_{in_edge}"])
+
+    def stage_lines(self):
+        lines = []
+        for index, (cell, arc) in enumerate(self.stages):
+            ports = kit.subcircuit_ports(self.subcircuits[cell.name])
+            nets = {arc.related_pin: f"n{index}", arc.output_pin: f"n{index + 1}"}
+            for port in ports:
+                if port not in nets and port not in {pin.name for pin in cell.pg_pins}:
+                    raise SpiceError(f"{cell.name}: port {port} is neither the arc's pins "
+                                     "nor a pg pin")
+            lines.append(f"x{index} " + " ".join(nets.get(port, port) for port in ports)
+                         + f" {cell.name}")
+        return "\n".join(lines)
+
+    def measures(self):
+        vdd = self.corner.vdd
+        conventions = self.conventions
+        lines = []
+        for in_edge in ("rise", "fall"):
+            edges = self.edges[in_edge]
+            for index in range(len(self.stages)):
+                edge_in, edge_out = edges[index], edges[index + 1]
+                trig = vdd * getattr(conventions, f"input_threshold_pct_{edge_in}") / 100
+                targ = vdd * getattr(conventions, f"output_threshold_pct_{edge_out}") / 100
+                lines.append(f"meas tran delay_{index}_{in_edge} trig v(n{index}) val={trig:.6g} "
+                             f"{edge_in}=1 targ v(n{index + 1}) val={targ:.6g} {edge_out}=1")
+                lower, upper = self.slew_thresholds(edge_out)
+                start, end = (lower, upper) if edge_out == "rise" else (upper, lower)
+                lines.append(f"meas tran transition_{index}_{in_edge} trig v(n{index + 1}) "
+                             f"val={vdd * start:.6g} {edge_out}=1 targ v(n{index + 1}) "
+                             f"val={vdd * end:.6g} {edge_out}=1")
+            last = len(self.stages)
+            trig = vdd * getattr(conventions, f"input_threshold_pct_{in_edge}") / 100
+            targ = vdd * getattr(conventions, f"output_threshold_pct_{edges[-1]}") / 100
+            lines.append(f"meas tran path_{in_edge} trig v(n0) val={trig:.6g} {in_edge}=1 "
+                         f"targ v(n{last}) val={targ:.6g} {edges[-1]}=1")
+        return "\n".join(lines)
+
+    def deck(self, slew, window, step):
+        ramp_rise = self.ramp(slew, "rise")
+        ramp_fall = self.ramp(slew, "fall")
+        t_first = FIRST_EDGE_NS
+        t_second = t_first + ramp_rise + window
+        t_settled = t_second + ramp_fall + window
+        load = "" if self.load is None else f"cload n{len(self.stages)} 0 {self.load * 1e-12:.6e}"
+        fields = {**self.common_fields(), "subcircuits": self.subcircuit_name,
+                  "stages": self.stage_lines(), "load": load, "measures": self.measures(),
+                  "names": " ".join(self.printed),
+                  "last": f"n{len(self.stages)}",
+                  "t_first": seconds(t_first), "t_first_end": seconds(t_first + ramp_rise),
+                  "t_second": seconds(t_second), "t_second_end": seconds(t_second + ramp_fall),
+                  "t_settled": seconds(t_settled), "t_stop": seconds(t_settled + 2 * step),
+                  "step": seconds(step), "print_step": seconds(step / 10)}
+        return fill(template("chain.sp"), **fields)
+
+    def measure(self, slew):
+        """Figures in ns for one chain input slew, keyed as the deck's measures."""
+        ramp = min(self.ramp(slew, "rise"), self.ramp(slew, "fall"))
+        window = ramp + 2.0
+        step = min(ramp, 0.01) / 10
+        key = self.key(self.deck(slew, window, step))
+        record = self.cache.get(key)
+        if record is not None:
+            return record
+
+        self.prepare_folder()
+        vdd = self.corner.vdd
+        first_level = vdd if self.edges["rise"][-1] == "rise" else 0.0
+        for attempt in range(MAX_ATTEMPTS):
+            values, _ = run_batch(self.folder, "chain.sp", self.deck(slew, window, step),
+                                  self.expected, f"chain input slew {slew:g} ns")
+            self.attempts += 1
+            if (abs(values["settled_first"] - first_level) > SETTLE_SHARE * vdd
+                    or abs(values["settled_second"] - (vdd - first_level)) > SETTLE_SHARE * vdd):
+                window *= 2
+                continue
+            transitions = [values[name] * 1e9 for name in self.printed
+                           if name.startswith("transition")]
+            if min(transitions) <= 0:
+                raise SpiceError(f"{self.folder}: chain input slew {slew:g} ns: a stage "
+                                 "transition is not positive")
+            limit = min(ramp, min(transitions)) / 10
+            if step > limit * (1 + 1e-9):
+                step = 0.9 * limit
+                continue
+            derate = self.conventions.slew_derate_from_library
+            record = {name: values[name] * 1e9 / (derate if name.startswith("transition") else 1)
+                      for name in self.printed}
+            self.cache.put(key, record)
+            return record
+        raise SpiceError(f"{self.folder}: chain input slew {slew:g} ns: no settled run "
+                         f"within the step rule after {MAX_ATTEMPTS} attempts")

@@ -36,6 +36,10 @@ class Paths:
         self.cache = self.build / "cache"
 
 
+def hand_check_path(build, corner_name):
+    return Path(build) / "handcheck" / f"{corner_name}.json"
+
+
 def write_json(path, record):
     path.parent.mkdir(parents=True, exist_ok=True)
     temporary = path.with_suffix(".tmp")

@@ -30,7 +30,51 @@ def edge_rows(fit, verdict):
     return rows
 
 
-def markdown(corner_name, fits, verdicts, theta_rows, command):
+def hand_check_lines(record):
+    reference = record["reference"]
+    tau_ps = record["tau_ns"] * 1e3
+    lines = ["", "## 4 Hand checks of the stage model", "",
+             f"The reference stage is {reference['cell'].split('__')[-1]} at h = 1. Its fitted "
+             "stage model (tau_P, p and g with the slew term) at a load of C_G is set against an "
+             "ngspice run of the cell driving a copy of itself, which drives a third copy. "
+             "t_apd = (t_LH + t_HL) / 2 is formed in the analytic module for both. Each figure "
+             f"must lie within {100 * reference['tolerance']:.0f} % of the run.", "",
+             "| slew (ns) | figure | fit (ps) | ngspice (ps) | ngspice (tau_P) | error (%) | "
+             "within |", "|---|---|---|---|---|---|---|"]
+    for row in reference["rows"]:
+        lines.append(f"| {row['slew_ns']:.4g} | {row['figure']} | {row['fitted_ns'] * 1e3:.2f} "
+                     f"| {row['direct_ns'] * 1e3:.2f} | {row['direct_ns'] * 1e3 / tau_ps:.2f} "
+                     f"| {100 * row['error']:+.2f} | {'yes' if row['passed'] else 'no'} |")
+
+    path = record["path"]
+    names = ", ".join(cell.split("__")[-1] for cell in path["cells"])
+    lines += ["", f"The path sum runs through {names} into {path['load_pf']:g} pF. Each stage "
+              "adds tau_P (p + g h / theta), with h the next input's capacitance over C_G, and "
+              "its fitted slew term at the transition that the stage before it gives. The "
+              "step sum leaves the slew terms out. The hand sum must lie within "
+              f"{100 * path['tolerance']:.0f} % of the ngspice path delay.", "",
+              "| slew (ns) | input edge | hand sum (ps) | ngspice (ps) | error (%) | "
+              "step sum (ps) | step sum error (%) | within |", "|---|---|---|---|---|---|---|---|"]
+    for row in path["rows"]:
+        lines.append(f"| {row['slew_ns']:.4g} | {row['input_edge']} | {row['hand_ns'] * 1e3:.2f} "
+                     f"| {row['direct_ns'] * 1e3:.2f} | {100 * row['error']:+.2f} "
+                     f"| {row['step_sum_ns'] * 1e3:.2f} | {100 * row['step_sum_error']:+.2f} "
+                     f"| {'yes' if row['passed'] else 'no'} |")
+
+    lines += ["", "Stage by stage, the hand sum against the node-to-node delays of the same runs:",
+              "", "| slew (ns) | input edge | cell | output edge | load (pF) | hand (ps) | "
+              "ngspice (ps) | error (%) |", "|---|---|---|---|---|---|---|---|"]
+    for row in path["rows"]:
+        for stage in row["stages"]:
+            lines.append(f"| {row['slew_ns']:.4g} | {row['input_edge']} "
+                         f"| {stage['cell'].split('__')[-1]} | {stage['edge']} "
+                         f"| {stage['load_pf']:.4g} | {stage['hand_ns'] * 1e3:.2f} "
+                         f"| {stage['direct_ns'] * 1e3:.2f} "
+                         f"| {100 * (stage['hand_ns'] / stage['direct_ns'] - 1):+.2f} |")
+    return lines
+
+
+def markdown(corner_name, fits, verdicts, theta_rows, hand_check, command):
     reference = next(iter(fits.values()))
     stage = reference["arcs"][0]["stages"]["fall"]
     lines = [f"# ivcornerfit side report, {corner_name}", "",
@@ -82,4 +126,5 @@ def markdown(corner_name, fits, verdicts, theta_rows, command):
         lines.append(f"| {row['cell'].split('__')[-1]} | {row['edge']} | {row['theta']:.3f} "
                      f"| {row['width_ratio']:.3f} | {100 * row['error']:+.2f} "
                      f"| {'yes' if row['passed'] else 'no'} |")
+    lines += hand_check_lines(hand_check)
     return "\n".join(lines) + "\n"

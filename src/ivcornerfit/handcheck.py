@@ -1,0 +1,270 @@
+# ----------------------------------------------------------------------------
+# handcheck.py    fitted stage figures against the chapter's hand sums
+# ----------------------------------------------------------------------------
+
+import math
+import time
+from pathlib import Path
+
+import numpy as np
+
+from . import analytic, kit, stagefit
+from .corner import Corner
+from .decks import ChainBench
+from .spice import Cache
+
+REFERENCE_CELL = "sky130_fd_sc_hd__lpflow_clkinvkapwr_1"
+PATH_CELLS = ("sky130_fd_sc_hd__lpflow_clkinvkapwr_1",
+              "sky130_fd_sc_hd__lpflow_clkinvkapwr_4",
+              "sky130_fd_sc_hd__lpflow_clkinvkapwr_16")
+PATH_LOAD_PF = 0.2
+
+# Input slews, as indices of the kit's slew axis. The fast one (0.01 ns)
+# leaves most of the delay to tau_P (p + g h / theta), so a factor of 2 in
+# tau_P shows there. Rise and fall differ little at fast inputs, so a swapped
+# edge shows only at the slow one, where they differ by a third or more.
+REFERENCE_SLEWS = (0, 4)
+PATH_SLEWS = (0, 5)
+
+# The fit's load is a capacitor equal to the full-swing input charge, which
+# loads the falling edge more than a real input does (by up to 18 % at tt for
+# clkinvkapwr_1 driving a copy of itself), so the reference stage is held to
+# a share that this cannot reach and that a factor of 2 or a swapped edge
+# passes. Whole paths take the specification's bound for timed paths.
+REFERENCE_TOLERANCE = 0.25
+PATH_TOLERANCE = 0.10
+
+EDGES = ("rise", "fall")
+
+
+class HandCheckError(RuntimeError):
+    """A hand check that cannot be made: a missing fit, a bad figure."""
+
+
+# ----------------------------------------------------------------------------
+# Fitted stage model
+# ----------------------------------------------------------------------------
+
+def arc_of(fit):
+    if not fit.get("arcs"):
+        raise HandCheckError(f"fit of {fit.get('cell', '?')} has no arc")
+    return fit["arcs"][0]
+
+
+def stage_of(fit, edge):
+    stages = arc_of(fit).get("stages", {})
+    if edge not in stages:
+        raise HandCheckError(f"fit of {fit['cell']} has no {edge} stage")
+    stage = stages[edge]
+    for name in ("tau_ns", "c_g_pf", "g", "theta", "p"):
+        value = stage.get(name)
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise HandCheckError(f"fit of {fit['cell']}: {edge} stage {name} is {value!r}")
+    return stage
+
+
+def figure_of(fit, kind):
+    figures = arc_of(fit).get("figures", {})
+    if kind not in figures:
+        raise HandCheckError(f"fit of {fit['cell']} has no {kind} figure")
+    return figures[kind]
+
+
+def step_delay(fit, edge, load):
+    """tau_P (p + g h / theta), h = C_L / C_G, with the chapter's load delay
+    (equation 7.9-10) as its effort part."""
+    stage = stage_of(fit, edge)
+    effort = analytic.load_delay(stage["tau_ns"] * stage["g"], load, stage["c_g_pf"],
+                                 stage["theta"])
+    return stage["tau_ns"] * stage["p"] + effort
+
+
+def stage_delay(fit, edge, slew, load):
+    """Step delay plus the fitted input-slew term, in ns."""
+    limits = figure_of(fit, f"cell_{edge}")["slew_term"]
+    return float(stagefit.model_value(step_delay(fit, edge, load), slew, limits, "delay"))
+
+
+def stage_transition(fit, edge, slew, load):
+    figure = figure_of(fit, f"{edge}_transition")
+    step = figure["intercept_ns"] + figure["slope_ns_per_pf"] * load
+    return float(stagefit.model_value(step, slew, figure["slew_term"], "transition"))
+
+
+def input_capacitance(fit, pin):
+    values = fit.get("pin_capacitance_pf", {}).get(pin)
+    if not values or any(value <= 0 for value in values):
+        raise HandCheckError(f"fit of {fit['cell']} has no capacitance of pin {pin}")
+    return float(np.mean(values))
+
+
+# ----------------------------------------------------------------------------
+# Comparison
+# ----------------------------------------------------------------------------
+
+def compare(fitted, direct, tolerance):
+    """Error of a fitted or hand figure against its direct run, as a share."""
+    for name, value in (("fitted", fitted), ("direct", direct)):
+        if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise HandCheckError(f"{name} figure {value!r} is not a positive delay")
+    error = fitted / direct - 1
+    return {"error": error, "passed": abs(error) <= tolerance}
+
+
+def measured_value(values, name):
+    if name not in values:
+        raise HandCheckError(f"chain run has no figure {name}")
+    return values[name]
+
+
+def worst(rows):
+    if not rows:
+        raise HandCheckError("no row to judge")
+    return max(rows, key=lambda row: abs(row["error"]))
+
+
+def verdict(rows):
+    return {"rows": rows, "worst": worst(rows), "passed": all(row["passed"] for row in rows)}
+
+
+# ----------------------------------------------------------------------------
+# Reference stage at h = 1
+# ----------------------------------------------------------------------------
+
+def reference_rows(fit, slew, measured, output_edges, tolerance=REFERENCE_TOLERANCE):
+    """t_LH, t_HL and t_apd of the reference inverter driving its own input
+    capacitance, from the fit and from a run of it driving a copy of itself.
+    output_edges maps each chain input edge to the first stage's output edge."""
+    c_g = stage_of(fit, "fall")["c_g_pf"]
+    fitted, direct = {}, {}
+    for in_edge in EDGES:
+        edge = output_edges[in_edge]
+        fitted[edge] = stage_delay(fit, edge, slew, c_g)
+        direct[edge] = measured_value(measured, f"delay_0_{in_edge}")
+    if set(fitted) != set(EDGES):
+        raise HandCheckError("the first stage does not give both output edges")
+
+    rows = []
+    for figure, edge in (("t_LH", "rise"), ("t_HL", "fall")):
+        rows.append({"slew_ns": slew, "figure": figure, "fitted_ns": fitted[edge],
+                     "direct_ns": direct[edge], **compare(fitted[edge], direct[edge], tolerance)})
+    fitted_apd = analytic.t_apd(analytic.pair_delay(fitted["rise"], fitted["fall"]))
+    direct_apd = analytic.t_apd(analytic.pair_delay(direct["rise"], direct["fall"]))
+    rows.append({"slew_ns": slew, "figure": "t_apd", "fitted_ns": fitted_apd,
+                 "direct_ns": direct_apd, **compare(fitted_apd, direct_apd, tolerance)})
+    return rows
+
+
+# ----------------------------------------------------------------------------
+# Path sum
+# ----------------------------------------------------------------------------
+
+def path_sum(fits, pins, edges, slew, load):
+    """Hand sum of a chain, stage by stage: tau_P (p_i + g h_i / theta_i), the
+    chapter's path sum with each stage's parasitic delay, plus each stage's
+    fitted slew term at the transition that the stage before it gives.
+    fits, pins: per stage; edges: the node edges, chain input first."""
+    stages, total, step_total = [], 0.0, 0.0
+    for index, fit in enumerate(fits):
+        following = index + 1 < len(fits)
+        stage_load = input_capacitance(fits[index + 1], pins[index + 1]) if following else load
+        edge = edges[index + 1]
+        delay = stage_delay(fit, edge, slew, stage_load)
+        step = step_delay(fit, edge, stage_load)
+        stages.append({"cell": fit["cell"], "edge": edge, "load_pf": stage_load,
+                       "input_slew_ns": slew, "hand_ns": delay, "step_ns": step})
+        total += delay
+        step_total += step
+        slew = stage_transition(fit, edge, slew, stage_load)
+    return total, step_total, stages
+
+
+def path_rows(fits, pins, edges, slew, load, measured, tolerance=PATH_TOLERANCE):
+    rows = []
+    for in_edge in EDGES:
+        hand, step, stages = path_sum(fits, pins, edges[in_edge], slew, load)
+        direct = measured_value(measured, f"path_{in_edge}")
+        for index, stage in enumerate(stages):
+            stage["direct_ns"] = measured_value(measured, f"delay_{index}_{in_edge}")
+        rows.append({"slew_ns": slew, "input_edge": in_edge, "hand_ns": hand,
+                     "step_sum_ns": step, "direct_ns": direct,
+                     "step_sum_error": step / direct - 1, "stages": stages,
+                     **compare(hand, direct, tolerance)})
+    return rows
+
+
+# ----------------------------------------------------------------------------
+# Checks
+# ----------------------------------------------------------------------------
+
+def reference_check(fit, measured, output_edges, tolerance=REFERENCE_TOLERANCE):
+    """measured maps each input slew (ns) to the chain bench's figures."""
+    rows = []
+    for slew, values in measured.items():
+        rows += reference_rows(fit, slew, values, output_edges, tolerance)
+    return {"cell": fit["cell"], "tolerance": tolerance, **verdict(rows)}
+
+
+def path_check(fits, pins, edges, load, measured, tolerance=PATH_TOLERANCE):
+    rows = []
+    for slew, values in measured.items():
+        rows += path_rows(fits, pins, edges, slew, load, values, tolerance)
+    return {"cells": [fit["cell"] for fit in fits], "load_pf": load, "tolerance": tolerance,
+            **verdict(rows)}
+
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+def chain_bench(cells, corner, folder, cache, load, root):
+    stages = []
+    for cell in cells:
+        if not cell.arcs:
+            raise HandCheckError(f"{cell.name} has no timing arc")
+        stages.append((cell, cell.arcs[0]))
+    subcircuits = {cell.name: kit.subcircuit(cell.name, root) for cell in cells}
+    return ChainBench(stages, corner, kit.conventions(root), subcircuits, folder, cache,
+                      load, root)
+
+
+def run(corner_name, build, fits, cell_table, root=None):
+    """Both hand checks at one corner. fits maps cell names to fit records."""
+    started = time.monotonic()
+    corner = Corner.parse(corner_name)
+    build = Path(build)
+    cache = Cache(build / "cache")
+    runs = build / "runs" / corner_name
+    for name in (REFERENCE_CELL, *PATH_CELLS):
+        if name not in fits:
+            raise HandCheckError(f"no fit of {name} at {corner_name}")
+        if name not in cell_table:
+            raise HandCheckError(f"{name} is not in the cell table")
+    slews = fits[REFERENCE_CELL]["grid"]["slews_ns"]
+
+    # reference inverter driving a copy of itself, whose own output drives a
+    # third copy so that it moves as it would inside a chain
+    reference = cell_table[REFERENCE_CELL]
+    bench = chain_bench([reference] * 3, corner, runs / "handcheck_reference", cache, None, root)
+    output_edges = {in_edge: bench.edges[in_edge][1] for in_edge in EDGES}
+    measured = {slews[index]: bench.measure(slews[index]) for index in REFERENCE_SLEWS}
+    reference_record = reference_check(fits[REFERENCE_CELL], measured, output_edges)
+    reference_record["measured"] = [{"slew_ns": slew, **values} for slew, values in measured.items()]
+    reference_record["output_edges"] = output_edges
+
+    # path sum of the inverter chain into a fixed load
+    cells = [cell_table[name] for name in PATH_CELLS]
+    bench = chain_bench(cells, corner, runs / "handcheck_path", cache, PATH_LOAD_PF, root)
+    pins = [cell.arcs[0].related_pin for cell in cells]
+    measured = {slews[index]: bench.measure(slews[index]) for index in PATH_SLEWS}
+    path_record = path_check([fits[name] for name in PATH_CELLS], pins, bench.edges,
+                             PATH_LOAD_PF, measured)
+    path_record["measured"] = [{"slew_ns": slew, **values} for slew, values in measured.items()]
+    path_record["edges"] = bench.edges
+    path_record["pins"] = pins
+
+    stage = stage_of(fits[REFERENCE_CELL], "fall")
+    return {"corner": corner_name, "tau_ns": stage["tau_ns"], "c_g_pf": stage["c_g_pf"],
+            "reference": reference_record, "path": path_record,
+            "passed": reference_record["passed"] and path_record["passed"],
+            "wall_seconds": time.monotonic() - started}

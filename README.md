@@ -23,7 +23,8 @@ The flow runs per cell and corner, in this order. The reference inverter clkinvk
 | holdout | `ivcornerfit holdout CELL --corner C` | `build/holdout/C/CELL.json` (worst error of each table, accept or leave out) |
 | Liberty | `ivcornerfit liberty CELL --corner C` | `build/lib/C/cells/CELL.lib`, a complete one-cell library, only for an accepted cell |
 | merge | `ivcornerfit merge --corner C --output FILE` | `build/lib/C/ivcornerfit__C.lib` |
-| side report | `ivcornerfit report --corner C --output FILE` | θ, g, p, run counts and holdout per table |
+| hand checks | `ivcornerfit hand-check --corner C` | `build/handcheck/C.json` (section 2.4) |
+| side report | `ivcornerfit report --corner C --output FILE` | θ, g, p, run counts, holdout per table and the hand checks |
 
 `ivcornerfit corners` lists the shipped hd corners of the installed kit, and `ivcornerfit corners --absent tt_025C_1v50 ss_125C_1v60` prints the proof that each named corner is absent. It exits non-zero if a named corner is shipped.
 
@@ -44,6 +45,19 @@ Each arc starts with 12 points of the kit's 7 by 7 grid (the four corners and a 
 Tables are written on the kit grid with every geometric midpoint, and a row or column is inserted wherever linear interpolation along one axis uses more than 0.1 of the bound, up to 25 points per axis. The holdout runs the kit's own netlist at every grid node that the fit never saw, at two points inside each of the 36 kit grid cells (at 0.3 of the cell in ln s and 0.7 in ln C, and mirrored at 0.7 and 0.3, off every dense node), and at the largest slew with the load of max_capacitance. The table, interpolated bilinearly as OpenSTA does, must lie within 5 % or 2 ps of each run, whichever is larger. An arc that misses keeps its cell out of the library, and the cell is listed in `signoff/pending` with its worst point and error.
 
 max_capacitance is the load at which the filled transition at the largest slew reaches max_transition (1.5 ns), and no more than the grid's largest load.
+
+### 2.4 Analytic model and hand checks
+
+`src/ivcornerfit/analytic.py` holds the closed forms of the textbook chapter: the RC inverter delays t_LH = 2 R_P C_GC and t_HL = 2 R_N C_GC, the average stage delay t_apd = t_ipd / 2, the fan-out and path sums up to t_path = t_apd · Σ (m_i + f_i) / θ_i, and the cascaded-driver optimum. Its tests reproduce Examples 7.8-1, 7.9-1 and 7.9-4 to the digits the chapter prints. The optimum stage count is whichever of the floor and ceiling of ln(C_L / C_G), never below 1, gives the smaller n · α.
+
+Two hand checks compare the fitted stage parameters with ngspice runs that the fit never used. Both are run by `make check-hand`, and a check that cannot run or misses fails the build. The table gives them.
+
+| check | fitted side | ngspice side | limit |
+|---|---|---|---|
+| reference stage at h = 1 | t_LH, t_HL and t_apd of clkinvkapwr_1 from τ_P, p, g and the slew term at a load of C_G | clkinvkapwr_1 driven by a ramp and driving a copy of itself, which drives a third copy, at 0.01 ns and 0.282 ns | 25 % |
+| path sum | Σ τ_P (p_i + g · h_i / θ_i) plus each stage's slew term at the transition of the stage before it, with h_i the next input's capacitance over C_G | clkinvkapwr_1, _4 and _16 into 0.2 pF, driven at 0.01 ns and 0.651 ns | 10 % |
+
+A factor of 2 in τ_P moves the fast reference point by 40 % or more, and swapped edges move the slow one by 54 %, so both are caught. The 25 % limit sits above the one systematic difference, which is the load. The fit's load is a capacitor equal to the full-swing input charge, which loads a falling output more than a real input does. The path limit is the specification's bound for whole timed paths. The chapter's own step sum, without the slew terms, falls 30 % to 66 % short of ngspice and is reported beside the hand sum, not judged.
 
 ## 3 Results at tt_025C_1v80
 
@@ -86,6 +100,7 @@ The checks in the table are the project's own. Each has tests in `tests/`.
 | holdout of every table | `make holdout` | 5 % or 2 ps, whichever is larger |
 | each per-cell library read alone in OpenSTA | `make check-cells` | no warning or error |
 | θ against the ratio of pull-up or pull-down width to clkinvkapwr_1's | `make check-theta` | 5 % |
+| reference stage at h = 1 and path sum against ngspice (section 2.4) | `make check-hand` | 25 % and 10 % |
 | pin capacitance against a resistor-driven second simulation | `make test` | 1 % |
 | no accuracy gate on the pending list | `ivcornerfit pending` | none allowed |
 
@@ -99,6 +114,7 @@ The rows of `signoff/pending` give every cell, corner, fault and part that is no
 | `project:step_guess` | the first time-step guess ignores the cell, so some points run up to three times longer than needed |
 | `project:correction_kink` | clkinvkapwr_16's cell_fall correction is clipped near 1.5 ns and 8 fF, and its load axis reaches 25 points with interpolation at 0.132 of the bound against a 0.1 share |
 | `project:fit_failure_as_miss` | a fit that does not converge stops the corner instead of leaving its cell out |
+| `project:edge_capacitance` | pin capacitance is charge over the full swing, so a falling output into a real input is over-predicted by 14 % to 27 % per stage, and a rising one under-predicted by up to 9 % |
 
 Pin capacitance is charge over the full swing, so rise_capacitance and fall_capacitance are equal within 0.4 % by construction.
 
