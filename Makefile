@@ -45,7 +45,7 @@ $(STAMP): pyproject.toml
 	touch $@
 
 test: $(STAMP)
-	$(PY) -m pytest -q
+	$(PY) -m pytest -v
 
 # ----------------------------------------------------------------------------
 # Characterisation

@@ -14,8 +14,8 @@ Section 2 keeps the thirteen findings of the design review of the ivcornerfit
 architecture, made before any design work, each with its failing case, the fix
 in the plan and the test or run of this project that covers it. Section 3
 keeps four cases found by a second reading of the plan and the specification,
-and section 4 the findings on the changes that the first build made to the
-plan after measuring.
+section 4 the findings on the changes that the first build made to the plan
+after measuring, and section 5 the findings on the hand checks.
 
 Severity is given as H (high), M (medium) or L (low), and a range such as M-H
 lies between two grades. Section numbers refer to the ivcornerfit
@@ -278,9 +278,85 @@ none.
        at every build: through clkinvkapwr_1, _4 and _16 into 0.2 pF the
        whole path agrees with ngspice within 7 %, because falling and rising
        stages err in opposite directions, while a falling stage into a real
-       input is over-predicted by 14 % to 27 %. Measuring rise and fall
-       capacitance over each edge's input ramp is open.
+       input is over-predicted by 14 % to 27 % (finding H3). Measuring rise
+       and fall capacitance over each edge's input ramp is open.
      - ``tests/test_capacitance.py``,
        ``tests/test_handcheck.py::test_path_case_passes`` and the stage
        table of the hand checks in ``reports/tt_025C_1v80.md``. Pending rows
        ``project:edge_capacitance`` and ``project:timed_paths``.
+
+5 Findings on the hand checks
+=============================
+
+The hand checks of architecture sections 5.5 and 9.2 were worked through by
+a reviewer who had no part in them. The reviewer read the specification, the
+plan, the analytic module, the hand-check code and its tests, applied swaps
+and factors of 2 to the fit records of a build at tt, ran ngspice probes of
+clkinvkapwr_1 into a capacitor of C_G and into a copy of itself, and stopped
+at five faults. Each was checked against the build's records and fixed or
+listed. The table keeps them in the form of the sections above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 6 32 30 27
+
+   * - No
+     - Sev
+     - Failing case
+     - Fix, or reason for none
+     - Covered by
+   * - H1
+     - H
+     - With p and g of clkinvkapwr_1 taken from the other edge, and the slew
+       terms kept, the reference check erred by -9.8 % against its 25 %
+       limit. Only a swap that took the slew terms along was caught.
+     - t_LH and t_HL are judged against a run into a capacitor of C_G, the
+       load that h = 1 stands for, within 10 % at 0.023 ns and 0.282 ns.
+       The swap of p and g now errs by -16.5 %. p alone is still passed
+       (-9.5 %), because the two parasitic delays differ by 1 ps.
+     - ``tests/test_handcheck.py::test_reference_catches_swapped_p_and_g``.
+       The case of p alone is a listed miss,
+       ``tests/test_handcheck.py::test_reference_catches_swapped_p``, with
+       pending row ``project:hand_check_swaps``.
+   * - H2
+     - H-M
+     - The 25 % limit rested on a wrong figure. The capacitor run is 14 % to
+       30 % slower than the copy run on the falling edge from 0.01 ns to
+       1.5 ns, and at 0.01 ns the stage model lies 12.3 % under the
+       capacitor run, which the load's excess hid.
+     - The limit is 10 %, the specification's bound for whole timed paths.
+       The capacitor run separates the fit's error from the load's, and the
+       side report gives both. The fastest slew is not judged, because the
+       stage model's 12 % there is carried by the correction, which the
+       holdout judges.
+     - ``tests/test_handcheck.py::test_reference_case_passes`` and the
+       reference table of the hand checks in ``reports/tt_025C_1v80.md``.
+   * - H3
+     - M
+     - The path sum agrees because its stage errors cancel (+18 %, -9 % and
+       -4 % at 0.01 ns), so a clkinvkapwr_4 fit with its edges swapped
+       passes at +5.8 %.
+     - None yet. The stage errors come from the full-swing pin capacitance,
+       whose fix is rise and fall capacitance over each edge's ramp. The
+       stage table is reported.
+     - Listed miss
+       ``tests/test_handcheck.py::test_path_catches_swapped_inner_stage``.
+       Pending rows ``project:hand_check_swaps`` and
+       ``project:edge_capacitance``.
+   * - H4
+     - M
+     - No test sat just past either limit of the module. Both limits could
+       be raised (to 40 % and 15 %) with every unit test still passing.
+     - Tests at 0.999 and 1.001 of each limit, on both sides, through the
+       checks themselves, and a test that holds both limits at 10 %.
+     - ``tests/test_handcheck.py::test_reference_just_past_the_limit``,
+       ``::test_path_just_past_the_limit`` and
+       ``::test_limits_are_the_bound_for_timed_paths``.
+   * - H5
+     - L
+     - A failed hand check still left its record, and ``ivcornerfit report``
+       wrote the side report from it. A garbled record ended in an uncaught
+       JSON error.
+     - The report refuses a record that did not pass, and a record that is
+       not readable JSON fails with its path.
+     - ``tests/test_handcheck.py::test_report_refuses_a_bad_hand_check_record``

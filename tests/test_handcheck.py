@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from ivcornerfit import cells, handcheck, kit, stagefit
+from ivcornerfit import cells, cli, flow, handcheck, kit
 from ivcornerfit.corner import Corner
 from ivcornerfit.handcheck import HandCheckError
 from ivcornerfit.spice import Cache, SpiceError
@@ -22,12 +22,19 @@ def fit(cell=REFERENCE):
     return copy.deepcopy(CASE["fits"][cell])
 
 
-def measured(part):
-    return {values["slew_ns"]: values for values in CASE[part]["measured"]}
+def by_slew(runs):
+    return {values["slew_ns"]: values for values in runs}
 
 
-def reference(fit_record=None, values=None, edges=None):
-    return handcheck.reference_check(fit_record or fit(), values or measured("reference"),
+def measured(part, run=None):
+    runs = CASE[part]["measured"]
+    return by_slew(runs[run] if run else runs)
+
+
+def reference(fit_record=None, lumped=None, copy_runs=None, edges=None):
+    return handcheck.reference_check(fit_record or fit(),
+                                     lumped or measured("reference", "capacitor"),
+                                     copy_runs or measured("reference", "copy"),
                                      edges or CASE["reference"]["output_edges"])
 
 
@@ -69,6 +76,11 @@ def swap_inputs(values):
                                            (-0.0999, True), (-0.1001, False)])
 def test_tolerance_edges(share, passed):
     assert handcheck.compare(1.0 + share, 1.0, 0.10)["passed"] is passed
+
+
+def test_limits_are_the_bound_for_timed_paths():
+    assert handcheck.REFERENCE_TOLERANCE == 0.10
+    assert handcheck.PATH_TOLERANCE == 0.10
 
 
 def test_worst_row_either_order():
@@ -113,10 +125,12 @@ def test_stage_delay_by_hand():
 def test_reference_case_passes():
     result = reference()
     assert result["passed"], result["worst"]
-    for slew in measured("reference"):
+    for slew in measured("reference", "copy"):
         rows = {row["figure"]: row for row in result["rows"] if row["slew_ns"] == slew}
+        assert rows["t_apd"]["judged"] == "copy"
         assert rows["t_apd"]["direct_ns"] == pytest.approx(
-            (rows["t_LH"]["direct_ns"] + rows["t_HL"]["direct_ns"]) / 2)
+            (rows["t_LH"]["copy_ns"] + rows["t_HL"]["copy_ns"]) / 2)
+        assert rows["t_LH"]["direct_ns"] == rows["t_LH"]["lumped_ns"]
 
 
 @pytest.mark.parametrize("factor", [2.0, 0.5])
@@ -126,8 +140,47 @@ def test_reference_catches_factor_of_two_in_tau(factor):
 
 def test_reference_catches_swapped_edges():
     assert not reference(swap_edges(fit()))["passed"]
-    swapped = {"rise": "rise", "fall": "fall"}
-    assert not reference(edges=swapped)["passed"]
+    assert not reference(edges={"rise": "rise", "fall": "fall"})["passed"]
+
+
+def test_reference_catches_swapped_p_and_g():
+    record = fit()
+    stages = record["arcs"][0]["stages"]
+    for name in ("p", "g"):
+        stages["rise"][name], stages["fall"][name] = stages["fall"][name], stages["rise"][name]
+    assert not reference(record)["passed"]
+
+
+# Listed miss (pending row project:hand_check_swaps): the parasitic delays of
+# the two edges differ by 1 ps, which moves t_HL by 9.5 % only.
+@pytest.mark.xfail(strict=True, reason="a swapped p alone moves t_HL by -9.5 %")
+def test_reference_catches_swapped_p():
+    record = fit()
+    stages = record["arcs"][0]["stages"]
+    stages["rise"]["p"], stages["fall"]["p"] = stages["fall"]["p"], stages["rise"]["p"]
+    assert not reference(record)["passed"]
+
+
+def scaled_runs(runs, errors):
+    """Runs under which the fitted figures err by the given share per edge."""
+    record = fit()
+    c_g = record["arcs"][0]["stages"]["fall"]["c_g_pf"]
+    scaled = copy.deepcopy(runs)
+    for slew, values in scaled.items():
+        for in_edge, edge in CASE["reference"]["output_edges"].items():
+            fitted = handcheck.stage_delay(record, edge, slew, c_g)
+            values[f"delay_0_{in_edge}"] = fitted / (1 + errors[edge])
+    return scaled
+
+
+@pytest.mark.parametrize("share, passed", [(0.999, True), (1.001, False)])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_reference_just_past_the_limit(share, passed, sign):
+    error = sign * share * handcheck.REFERENCE_TOLERANCE
+    lumped = scaled_runs(measured("reference", "capacitor"), {"rise": error, "fall": 0.0})
+    assert reference(lumped=lumped)["passed"] is passed
+    copy_runs = scaled_runs(measured("reference", "copy"), {"rise": error, "fall": error})
+    assert reference(copy_runs=copy_runs)["passed"] is passed
 
 
 def test_reference_missing_figures_fail():
@@ -139,11 +192,13 @@ def test_reference_missing_figures_fail():
     garbled["arcs"][0]["stages"]["fall"]["tau_ns"] = math.nan
     with pytest.raises(HandCheckError):
         reference(garbled)
-    values = measured("reference")
-    for figures in values.values():
+    runs = measured("reference", "copy")
+    for figures in runs.values():
         del figures["delay_0_rise"]
     with pytest.raises(HandCheckError):
-        reference(values=values)
+        reference(copy_runs=runs)
+    with pytest.raises(HandCheckError):
+        reference(lumped=dict(list(measured("reference", "capacitor").items())[:1]))
 
 
 # ----------------------------------------------------------------------------
@@ -165,6 +220,29 @@ def test_path_catches_factor_of_two(factor):
 
 def test_path_catches_swapped_edge():
     assert not path(values=swap_inputs(measured("path")))["passed"]
+
+
+@pytest.mark.parametrize("share, passed", [(0.999, True), (1.001, False)])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_path_just_past_the_limit(share, passed, sign):
+    fits = [fit(cell) for cell in CASE["path"]["cells"]]
+    runs = copy.deepcopy(measured("path"))
+    for slew, values in runs.items():
+        for in_edge in ("rise", "fall"):
+            hand, _, _ = handcheck.path_sum(fits, CASE["path"]["pins"], CASE["path"]["edges"][in_edge],
+                                            slew, CASE["path"]["load_pf"])
+            values[f"path_{in_edge}"] = hand / (1 + sign * share * handcheck.PATH_TOLERANCE)
+    assert path(fits, runs)["passed"] is passed
+
+
+# Listed miss (pending row project:hand_check_swaps): the stage errors that
+# the full-swing pin capacitance leaves cancel over the path, so a fit of
+# clkinvkapwr_4 with its edges swapped moves the path sum by 6 % only.
+@pytest.mark.xfail(strict=True, reason="path sum passes a swapped clkinvkapwr_4 fit (+5.8 %)")
+def test_path_catches_swapped_inner_stage():
+    fits = [fit(cell) for cell in CASE["path"]["cells"]]
+    fits[1] = swap_edges(fits[1])
+    assert not path(fits)["passed"]
 
 
 def test_path_without_drive_fails():
@@ -212,3 +290,16 @@ def test_failed_chain_run_fails(tmp_path):
                                  tmp_path / "run", Cache(tmp_path / "cache"), 0.005)
     with pytest.raises(SpiceError):
         bench.measure(0.05)
+
+
+@pytest.mark.parametrize("text", ['{"passed": false}', '{"passed": tru', ""],
+                         ids=["failed", "garbled", "empty"])
+def test_report_refuses_a_bad_hand_check_record(tmp_path, text, capsys):
+    record = flow.hand_check_path(tmp_path, "tt_025C_1v80")
+    record.parent.mkdir(parents=True)
+    record.write_text(text)
+    output = tmp_path / "report.md"
+    assert cli.main(["report", "--corner", "tt_025C_1v80", "--build", str(tmp_path),
+                     "--output", str(output)]) == 2
+    assert not output.exists()
+    assert "hand" in capsys.readouterr().err

@@ -146,11 +146,12 @@ def second_route(args):
 
 def print_hand_check(record):
     reference = record["reference"]
-    print(f"reference stage at h = 1, {reference['cell']} driving a copy of itself "
-          f"(within {100 * reference['tolerance']:.0f} %):")
+    print(f"reference stage at h = 1, {reference['cell']} (within "
+          f"{100 * reference['tolerance']:.0f} % of the run marked):")
     for row in reference["rows"]:
         print(f"  slew {row['slew_ns']:g} ns {row['figure']:5}: fit {row['fitted_ns'] * 1e3:7.2f} ps, "
-              f"ngspice {row['direct_ns'] * 1e3:7.2f} ps, {100 * row['error']:+6.2f} %"
+              f"into C_G {row['lumped_ns'] * 1e3:7.2f} ps, into a copy {row['copy_ns'] * 1e3:7.2f} ps, "
+              f"{100 * row['error']:+6.2f} % against the {row['judged']}"
               f"{'' if row['passed'] else '  FAIL'}")
     path = record["path"]
     print(f"path sum, {' '.join(cell.split('__')[-1] for cell in path['cells'])} into "
@@ -177,8 +178,11 @@ def hand_check(args):
 @command("report", "write the side report of a corner", CORNER, BUILD, ROOT,
          argument("--output", required=True, metavar="FILE"))
 def report(args):
-    fits, verdicts, rows = corner_records(args)
     hand = flow.read_json(flow.hand_check_path(args.build, args.corner), "hand-check record")
+    if hand.get("passed") is not True:
+        raise handcheck.HandCheckError(f"the hand checks at {args.corner} did not pass, "
+                                       "so the side report is not written")
+    fits, verdicts, rows = corner_records(args)
     text = sidereport.markdown(args.corner, fits, verdicts, rows, hand,
                                f"ivcornerfit report --corner {args.corner}")
     with open(args.output, "w") as file:

@@ -50,7 +50,10 @@ def write_json(path, record):
 def read_json(path, what):
     if not Path(path).exists():
         raise FlowError(f"{what} {path} is missing")
-    return json.loads(Path(path).read_text())
+    try:
+        return json.loads(Path(path).read_text())
+    except json.JSONDecodeError as error:
+        raise FlowError(f"{what} {path} is not readable JSON: {error}") from None
 
 
 def table_record(table):

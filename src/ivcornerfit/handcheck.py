@@ -19,19 +19,21 @@ PATH_CELLS = ("sky130_fd_sc_hd__lpflow_clkinvkapwr_1",
               "sky130_fd_sc_hd__lpflow_clkinvkapwr_16")
 PATH_LOAD_PF = 0.2
 
-# Input slews, as indices of the kit's slew axis. The fast one (0.01 ns)
-# leaves most of the delay to tau_P (p + g h / theta), so a factor of 2 in
-# tau_P shows there. Rise and fall differ little at fast inputs, so a swapped
-# edge shows only at the slow one, where they differ by a third or more.
-REFERENCE_SLEWS = (0, 4)
+# Input slews, as indices of the kit's slew axis. At 0.023 ns the step part
+# tau_P (p + g h / theta) still carries two thirds of the reference delay, so
+# a factor of 2 in tau_P or p and g of the other edge show there. The fastest
+# slew is not used, because at 0.01 ns the stage model without its correction
+# lies 12 % under the run on the falling edge. Rise and fall differ by a third
+# at 0.28 ns, where a swapped slew term shows.
+REFERENCE_SLEWS = (1, 4)
 PATH_SLEWS = (0, 5)
 
-# The fit's load is a capacitor equal to the full-swing input charge, which
-# loads the falling edge more than a real input does (by up to 18 % at tt for
-# clkinvkapwr_1 driving a copy of itself), so the reference stage is held to
-# a share that this cannot reach and that a factor of 2 or a swapped edge
-# passes. Whole paths take the specification's bound for timed paths.
-REFERENCE_TOLERANCE = 0.25
+# Both limits are the specification's bound for whole timed paths, twice its
+# bound at a point. t_LH and t_HL are judged against a capacitor of C_G, the
+# load that h = 1 stands for, and t_apd against the cell driving a copy of
+# itself. A real input loads a falling output less than its full-swing charge
+# does (16 % at tt), and averaging the two edges halves that.
+REFERENCE_TOLERANCE = 0.10
 PATH_TOLERANCE = 0.10
 
 EDGES = ("rise", "fall")
@@ -131,27 +133,33 @@ def verdict(rows):
 # Reference stage at h = 1
 # ----------------------------------------------------------------------------
 
-def reference_rows(fit, slew, measured, output_edges, tolerance=REFERENCE_TOLERANCE):
-    """t_LH, t_HL and t_apd of the reference inverter driving its own input
-    capacitance, from the fit and from a run of it driving a copy of itself.
-    output_edges maps each chain input edge to the first stage's output edge."""
+def reference_rows(fit, slew, lumped, copy, output_edges, tolerance=REFERENCE_TOLERANCE):
+    """t_LH, t_HL and t_apd of the reference inverter at h = 1 from the fitted
+    stage model, against a run into a capacitor of C_G (lumped) and a run
+    driving a copy of itself (copy). output_edges maps each chain input edge to
+    the first stage's output edge."""
     c_g = stage_of(fit, "fall")["c_g_pf"]
-    fitted, direct = {}, {}
+    fitted, on_capacitor, on_copy = {}, {}, {}
     for in_edge in EDGES:
         edge = output_edges[in_edge]
         fitted[edge] = stage_delay(fit, edge, slew, c_g)
-        direct[edge] = measured_value(measured, f"delay_0_{in_edge}")
+        on_capacitor[edge] = measured_value(lumped, f"delay_0_{in_edge}")
+        on_copy[edge] = measured_value(copy, f"delay_0_{in_edge}")
     if set(fitted) != set(EDGES):
         raise HandCheckError("the first stage does not give both output edges")
 
-    rows = []
-    for figure, edge in (("t_LH", "rise"), ("t_HL", "fall")):
-        rows.append({"slew_ns": slew, "figure": figure, "fitted_ns": fitted[edge],
-                     "direct_ns": direct[edge], **compare(fitted[edge], direct[edge], tolerance)})
-    fitted_apd = analytic.t_apd(analytic.pair_delay(fitted["rise"], fitted["fall"]))
-    direct_apd = analytic.t_apd(analytic.pair_delay(direct["rise"], direct["fall"]))
-    rows.append({"slew_ns": slew, "figure": "t_apd", "fitted_ns": fitted_apd,
-                 "direct_ns": direct_apd, **compare(fitted_apd, direct_apd, tolerance)})
+    def row(figure, fitted_ns, lumped_ns, copy_ns, judged):
+        direct = lumped_ns if judged == "capacitor" else copy_ns
+        return {"slew_ns": slew, "figure": figure, "fitted_ns": fitted_ns,
+                "lumped_ns": lumped_ns, "copy_ns": copy_ns, "judged": judged,
+                "direct_ns": direct, "copy_error": fitted_ns / copy_ns - 1,
+                "load_error": lumped_ns / copy_ns - 1, **compare(fitted_ns, direct, tolerance)}
+
+    rows = [row("t_LH", fitted["rise"], on_capacitor["rise"], on_copy["rise"], "capacitor"),
+            row("t_HL", fitted["fall"], on_capacitor["fall"], on_copy["fall"], "capacitor")]
+    averages = [analytic.t_apd(analytic.pair_delay(figures["rise"], figures["fall"]))
+                for figures in (fitted, on_capacitor, on_copy)]
+    rows.append(row("t_apd", *averages, "copy"))
     return rows
 
 
@@ -197,11 +205,13 @@ def path_rows(fits, pins, edges, slew, load, measured, tolerance=PATH_TOLERANCE)
 # Checks
 # ----------------------------------------------------------------------------
 
-def reference_check(fit, measured, output_edges, tolerance=REFERENCE_TOLERANCE):
-    """measured maps each input slew (ns) to the chain bench's figures."""
+def reference_check(fit, lumped, copy, output_edges, tolerance=REFERENCE_TOLERANCE):
+    """lumped and copy map each input slew (ns) to a chain bench's figures."""
+    if set(lumped) != set(copy):
+        raise HandCheckError("the capacitor and copy runs are not at the same slews")
     rows = []
-    for slew, values in measured.items():
-        rows += reference_rows(fit, slew, values, output_edges, tolerance)
+    for slew in lumped:
+        rows += reference_rows(fit, slew, lumped[slew], copy[slew], output_edges, tolerance)
     return {"cell": fit["cell"], "tolerance": tolerance, **verdict(rows)}
 
 
@@ -242,14 +252,19 @@ def run(corner_name, build, fits, cell_table, root=None):
             raise HandCheckError(f"{name} is not in the cell table")
     slews = fits[REFERENCE_CELL]["grid"]["slews_ns"]
 
-    # reference inverter driving a copy of itself, whose own output drives a
-    # third copy so that it moves as it would inside a chain
+    # reference inverter into a capacitor of C_G, and driving a copy of itself
+    # whose own output drives a third copy, so that it moves as in a chain
     reference = cell_table[REFERENCE_CELL]
-    bench = chain_bench([reference] * 3, corner, runs / "handcheck_reference", cache, None, root)
-    output_edges = {in_edge: bench.edges[in_edge][1] for in_edge in EDGES}
-    measured = {slews[index]: bench.measure(slews[index]) for index in REFERENCE_SLEWS}
-    reference_record = reference_check(fits[REFERENCE_CELL], measured, output_edges)
-    reference_record["measured"] = [{"slew_ns": slew, **values} for slew, values in measured.items()]
+    c_g = stage_of(fits[REFERENCE_CELL], "fall")["c_g_pf"]
+    lumped_bench = chain_bench([reference], corner, runs / "handcheck_capacitor", cache, c_g, root)
+    copy_bench = chain_bench([reference] * 3, corner, runs / "handcheck_copy", cache, None, root)
+    output_edges = {in_edge: copy_bench.edges[in_edge][1] for in_edge in EDGES}
+    lumped = {slews[index]: lumped_bench.measure(slews[index]) for index in REFERENCE_SLEWS}
+    copy = {slews[index]: copy_bench.measure(slews[index]) for index in REFERENCE_SLEWS}
+    reference_record = reference_check(fits[REFERENCE_CELL], lumped, copy, output_edges)
+    reference_record["measured"] = {
+        "capacitor": [{"slew_ns": slew, **values} for slew, values in lumped.items()],
+        "copy": [{"slew_ns": slew, **values} for slew, values in copy.items()]}
     reference_record["output_edges"] = output_edges
 
     # path sum of the inverter chain into a fixed load

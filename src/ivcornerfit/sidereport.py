@@ -35,16 +35,22 @@ def hand_check_lines(record):
     tau_ps = record["tau_ns"] * 1e3
     lines = ["", "## 4 Hand checks of the stage model", "",
              f"The reference stage is {reference['cell'].split('__')[-1]} at h = 1. Its fitted "
-             "stage model (tau_P, p and g with the slew term) at a load of C_G is set against an "
-             "ngspice run of the cell driving a copy of itself, which drives a third copy. "
-             "t_apd = (t_LH + t_HL) / 2 is formed in the analytic module for both. Each figure "
-             f"must lie within {100 * reference['tolerance']:.0f} % of the run.", "",
-             "| slew (ns) | figure | fit (ps) | ngspice (ps) | ngspice (tau_P) | error (%) | "
-             "within |", "|---|---|---|---|---|---|---|"]
+             "stage model (tau_P, p and g with the slew term) at a load of C_G is set against "
+             "two ngspice runs of the cell, one into a capacitor of C_G and one driving a copy "
+             "of itself, which drives a third copy. t_LH and t_HL are judged against the "
+             "capacitor run, and t_apd = (t_LH + t_HL) / 2, formed in the analytic module, "
+             "against the copy run. Each must lie within "
+             f"{100 * reference['tolerance']:.0f} %. The last column gives the capacitor run "
+             "against the copy run.", "",
+             "| slew (ns) | figure | fit (ps) | into C_G (ps) | into a copy (ps) | "
+             "into a copy (tau_P) | judged against | error (%) | within | C_G over copy (%) |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
     for row in reference["rows"]:
         lines.append(f"| {row['slew_ns']:.4g} | {row['figure']} | {row['fitted_ns'] * 1e3:.2f} "
-                     f"| {row['direct_ns'] * 1e3:.2f} | {row['direct_ns'] * 1e3 / tau_ps:.2f} "
-                     f"| {100 * row['error']:+.2f} | {'yes' if row['passed'] else 'no'} |")
+                     f"| {row['lumped_ns'] * 1e3:.2f} | {row['copy_ns'] * 1e3:.2f} "
+                     f"| {row['copy_ns'] * 1e3 / tau_ps:.2f} | {row['judged']} "
+                     f"| {100 * row['error']:+.2f} | {'yes' if row['passed'] else 'no'} "
+                     f"| {100 * row['load_error']:+.2f} |")
 
     path = record["path"]
     names = ", ".join(cell.split("__")[-1] for cell in path["cells"])
