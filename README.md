@@ -62,7 +62,7 @@ Each limit is the specification's bound for whole timed paths. A factor of 2 in 
 
 ## 3 Results at tt_025C_1v80
 
-The figures below come from one run of `.ci/run` on a clean clone of commit d8d030b, with two make jobs. The full side report of that build is `reports/tt_025C_1v80.md`, and the library `lib/ivcornerfit__tt_025C_1v80.lib`.
+The figures below come from one run of `.ci/run` on a clean clone of commit 54ad663, with two make jobs. The full side report of that build is `reports/tt_025C_1v80.md`, and the library `lib/ivcornerfit__tt_025C_1v80.lib`.
 
 ### 3.1 Accuracy
 
@@ -82,11 +82,35 @@ Each cell took one live ngspice session for training, one for the holdout and on
 
 | cell | characterise (s) | holdout (s) |
 |---|---|---|
-| clkinvkapwr_1 | 28 | 17 |
-| clkinvkapwr_4 | 34 | 40 |
-| clkinvkapwr_16 | 67 | 127 |
+| clkinvkapwr_1 | 25 | 19 |
+| clkinvkapwr_4 | 33 | 38 |
+| clkinvkapwr_16 | 63 | 115 |
 
-The whole `make lib` step took 248 s, and the whole `.ci/run` 336 s.
+The whole `make lib` step took 229 s, the hand checks 66 s (six batch runs of ngspice), and the whole `.ci/run` 404 s.
+
+### 3.3 Hand checks
+
+The reference stage is clkinvkapwr_1 at h = 1. The table gives its fitted stage model against the run into a capacitor of C_G (t_LH and t_HL) and against the run driving a copy of itself (t_apd).
+
+| slew (ns) | figure | fit (ps) | into C_G (ps) | into a copy (ps) | error (%) |
+|---|---|---|---|---|---|
+| 0.0231 | t_LH | 27.29 | 28.35 | 27.59 | -3.73 against C_G |
+| 0.0231 | t_HL | 28.92 | 30.73 | 26.56 | -5.91 against C_G |
+| 0.0231 | t_apd | 28.10 | 29.54 | 27.08 | +3.80 against the copy |
+| 0.282 | t_LH | 102.05 | 101.79 | 102.38 | +0.25 against C_G |
+| 0.282 | t_HL | 76.88 | 77.04 | 66.32 | -0.21 against C_G |
+| 0.282 | t_apd | 89.46 | 89.41 | 84.35 | +6.06 against the copy |
+
+The falling output of clkinvkapwr_1 is 16 % slower into a capacitor of C_G than into a copy of itself at both slews, while the rising one differs by 3 % or less. The path sum through clkinvkapwr_1, _4 and _16 into 0.2 pF is given in the next table.
+
+| input slew (ns) | input edge | hand sum (ps) | ngspice (ps) | error (%) | step sum error (%) |
+|---|---|---|---|---|---|
+| 0.01 | rise | 240.07 | 243.58 | -1.44 | -30.38 |
+| 0.01 | fall | 228.12 | 229.87 | -0.76 | -30.15 |
+| 0.651 | rise | 438.19 | 409.96 | +6.88 | -58.63 |
+| 0.651 | fall | 481.06 | 466.38 | +3.15 | -65.57 |
+
+Stage by stage, the hand sum errs by -9 % to +27 % against the node-to-node delays of the same runs. Falling outputs into a real input are over-predicted and rising ones under-predicted, and the two largely cancel over the path. The side report gives every stage.
 
 ## 4 Sign-off
 

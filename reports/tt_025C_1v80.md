@@ -29,9 +29,9 @@ Direct runs per cell beside the 49 points of one 7 by 7 sweep per arc. Training 
 
 | cell | verdict | training runs | holdout runs | sessions | model warnings | characterise (s) | holdout (s) |
 |---|---|---|---|---|---|---|---|
-| lpflow_clkinvkapwr_1 | accepted | 36 | 85 | 2 | 0 | 28 | 17 |
-| lpflow_clkinvkapwr_4 | accepted | 36 | 85 | 2 | 0 | 34 | 40 |
-| lpflow_clkinvkapwr_16 | accepted | 36 | 85 | 2 | 0 | 67 | 127 |
+| lpflow_clkinvkapwr_1 | accepted | 36 | 85 | 2 | 0 | 25 | 19 |
+| lpflow_clkinvkapwr_4 | accepted | 36 | 85 | 2 | 0 | 33 | 38 |
+| lpflow_clkinvkapwr_16 | accepted | 36 | 85 | 2 | 0 | 63 | 115 |
 
 ## 3 Drive against width ratio
 
@@ -43,3 +43,42 @@ theta of each edge against the ratio of its pull-up (rising) or pull-down (falli
 | lpflow_clkinvkapwr_4 | fall | 4.028 | 4.000 | +0.71 | yes |
 | lpflow_clkinvkapwr_16 | rise | 14.238 | 14.286 | -0.33 | yes |
 | lpflow_clkinvkapwr_16 | fall | 16.137 | 16.000 | +0.85 | yes |
+
+## 4 Hand checks of the stage model
+
+The reference stage is lpflow_clkinvkapwr_1 at h = 1. Its fitted stage model (tau_P, p and g with the slew term) at a load of C_G is set against two ngspice runs of the cell, one into a capacitor of C_G and one driving a copy of itself, which drives a third copy. t_LH and t_HL are judged against the capacitor run, and t_apd = (t_LH + t_HL) / 2, formed in the analytic module, against the copy run. Each must lie within 10 %. The last column gives the capacitor run against the copy run.
+
+| slew (ns) | figure | fit (ps) | into C_G (ps) | into a copy (ps) | into a copy (tau_P) | judged against | error (%) | within | C_G over copy (%) |
+|---|---|---|---|---|---|---|---|---|---|
+| 0.02305 | t_LH | 27.29 | 28.35 | 27.59 | 2.18 | capacitor | -3.73 | yes | +2.75 |
+| 0.02305 | t_HL | 28.92 | 30.73 | 26.56 | 2.09 | capacitor | -5.91 | yes | +15.70 |
+| 0.02305 | t_apd | 28.10 | 29.54 | 27.08 | 2.14 | copy | +3.80 | yes | +9.10 |
+| 0.2823 | t_LH | 102.05 | 101.79 | 102.38 | 8.07 | capacitor | +0.25 | yes | -0.57 |
+| 0.2823 | t_HL | 76.88 | 77.04 | 66.32 | 5.23 | capacitor | -0.21 | yes | +16.16 |
+| 0.2823 | t_apd | 89.46 | 89.41 | 84.35 | 6.65 | copy | +6.06 | yes | +6.01 |
+
+The path sum runs through lpflow_clkinvkapwr_1, lpflow_clkinvkapwr_4, lpflow_clkinvkapwr_16 into 0.2 pF. Each stage adds tau_P (p + g h / theta), with h the next input's capacitance over C_G, and its fitted slew term at the transition that the stage before it gives. The step sum leaves the slew terms out. The hand sum must lie within 10 % of the ngspice path delay.
+
+| slew (ns) | input edge | hand sum (ps) | ngspice (ps) | error (%) | step sum (ps) | step sum error (%) | within |
+|---|---|---|---|---|---|---|---|
+| 0.01 | rise | 240.07 | 243.58 | -1.44 | 169.59 | -30.38 | yes |
+| 0.01 | fall | 228.12 | 229.87 | -0.76 | 160.56 | -30.15 | yes |
+| 0.6507 | rise | 438.19 | 409.96 | +6.88 | 169.59 | -58.63 | yes |
+| 0.6507 | fall | 481.06 | 466.38 | +3.15 | 160.56 | -65.57 | yes |
+
+Stage by stage, the hand sum against the node-to-node delays of the same runs:
+
+| slew (ns) | input edge | cell | output edge | load (pF) | hand (ps) | ngspice (ps) | error (%) |
+|---|---|---|---|---|---|---|---|
+| 0.01 | rise | lpflow_clkinvkapwr_1 | fall | 0.008957 | 57.47 | 48.51 | +18.46 |
+| 0.01 | rise | lpflow_clkinvkapwr_4 | rise | 0.03588 | 81.66 | 90.20 | -9.47 |
+| 0.01 | rise | lpflow_clkinvkapwr_16 | fall | 0.2 | 100.94 | 104.87 | -3.74 |
+| 0.01 | fall | lpflow_clkinvkapwr_1 | rise | 0.008957 | 49.51 | 52.12 | -5.01 |
+| 0.01 | fall | lpflow_clkinvkapwr_4 | fall | 0.03588 | 78.30 | 68.89 | +13.67 |
+| 0.01 | fall | lpflow_clkinvkapwr_16 | rise | 0.2 | 100.31 | 108.87 | -7.86 |
+| 0.6507 | rise | lpflow_clkinvkapwr_1 | fall | 0.008957 | 201.70 | 170.56 | +18.25 |
+| 0.6507 | rise | lpflow_clkinvkapwr_4 | rise | 0.03588 | 129.75 | 133.09 | -2.51 |
+| 0.6507 | rise | lpflow_clkinvkapwr_16 | fall | 0.2 | 106.74 | 106.31 | +0.40 |
+| 0.6507 | fall | lpflow_clkinvkapwr_1 | rise | 0.008957 | 258.23 | 265.28 | -2.66 |
+| 0.6507 | fall | lpflow_clkinvkapwr_4 | fall | 0.03588 | 114.18 | 89.66 | +27.35 |
+| 0.6507 | fall | lpflow_clkinvkapwr_16 | rise | 0.2 | 108.65 | 111.45 | -2.51 |
