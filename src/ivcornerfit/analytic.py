@@ -3,7 +3,8 @@
 # ----------------------------------------------------------------------------
 
 # Equation numbers refer to the chapter "Propagation Delay and Capacitive
-# Loading" (sections 7.8.7 and 7.9). Units are SI throughout.
+# Loading" (sections 7.8.7 and 7.9). Units are SI throughout, except that the
+# load and path forms take any consistent units, because only C_T / C_G enters.
 
 import math
 import numbers

@@ -62,7 +62,7 @@ Each limit is the specification's bound for whole timed paths. A factor of 2 in 
 
 ## 3 Results at tt_025C_1v80
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 54ad663, with two make jobs. The full side report of that build is `reports/tt_025C_1v80.md`, and the library `lib/ivcornerfit__tt_025C_1v80.lib`.
+The figures below come from one run of `.ci/run` on a clean clone of commit d927d8b, with two make jobs. The full side report of that build is `reports/tt_025C_1v80.md`, and the library `lib/ivcornerfit__tt_025C_1v80.lib`.
 
 ### 3.1 Accuracy
 
@@ -82,11 +82,11 @@ Each cell took one live ngspice session for training, one for the holdout and on
 
 | cell | characterise (s) | holdout (s) |
 |---|---|---|
-| clkinvkapwr_1 | 25 | 19 |
-| clkinvkapwr_4 | 33 | 38 |
-| clkinvkapwr_16 | 63 | 115 |
+| clkinvkapwr_1 | 22 | 17 |
+| clkinvkapwr_4 | 33 | 40 |
+| clkinvkapwr_16 | 69 | 116 |
 
-The whole `make lib` step took 229 s, the hand checks 66 s (six batch runs of ngspice), and the whole `.ci/run` 404 s.
+The whole `make lib` step took 233 s, the hand checks 61 s (six batch runs of ngspice), and the whole `.ci/run` 386 s.
 
 ### 3.3 Hand checks
 
