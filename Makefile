@@ -5,13 +5,16 @@
 PYTHON    ?= python3.11
 VENV      := build/venv
 PY        := $(VENV)/bin/python
-IVCF      := $(PY) -m ivcornerfit
+IVCF      := PYTHONPATH=src $(PY) -m ivcornerfit
 
 CORNER    ?= tt_025C_1v80
 REFERENCE := sky130_fd_sc_hd__lpflow_clkinvkapwr_1
 CELLS     := sky130_fd_sc_hd__lpflow_clkinvkapwr_1 \
              sky130_fd_sc_hd__lpflow_clkinvkapwr_4 \
-             sky130_fd_sc_hd__lpflow_clkinvkapwr_16
+             sky130_fd_sc_hd__lpflow_clkinvkapwr_16 \
+             sky130_fd_sc_hd__lpflow_clkbufkapwr_8 \
+             sky130_fd_sc_hd__lpflow_isobufsrc_2 \
+             sky130_fd_sc_hd__lpflow_inputiso1p_1
 
 FIT       := build/fit/$(CORNER)
 HOLD      := build/holdout/$(CORNER)
@@ -24,7 +27,8 @@ REPORT    := build/reports/$(CORNER).md
 HANDCHECK := build/handcheck/$(CORNER).json
 HANDCELLS := $(CELLS:%=$(FIT)/%.json)
 
-.PHONY: all venv test lib holdout check-cells check-theta check-hand report signoff sample clean
+.PHONY: all venv test lib holdout check-cells check-theta check-hand report signoff sample clean \
+        slew-form
 .DELETE_ON_ERROR:
 
 # fits and verdicts are records, never removed as intermediate files
@@ -72,6 +76,16 @@ holdout: $(CELLS:%=$(HOLD)/%.json)
 
 lib: $(LIBRARY)
 
+# Rewrite every cell's Liberty and the merged library from the records already
+# built. No source is a prerequisite, so a change to the writer alone
+# re-characterises nothing. The cells come from cells.toml, as merge reads
+# them, so no stale one-cell file of a cell missing from CELLS is merged.
+.PHONY: relib
+relib:
+	cells=$$($(IVCF) cells) && for cell in $$cells; do \
+	    $(IVCF) liberty $$cell --corner $(CORNER) || exit 1; done
+	$(IVCF) merge --corner $(CORNER) --output $(LIBRARY)
+
 # ----------------------------------------------------------------------------
 # Checks
 # ----------------------------------------------------------------------------
@@ -97,6 +111,14 @@ $(REPORT): $(LIBRARY) $(HANDCHECK)
 
 signoff: $(LIBRARY)
 	signoff run signoff/ivcornerfit.toml
+
+# the one-stage against two-stage study of the slew term, read from the build
+SLEWCELLS := sky130_fd_sc_hd__lpflow_clkbufkapwr_8 sky130_fd_sc_hd__lpflow_isobufsrc_2 \
+             sky130_fd_sc_hd__lpflow_inputiso1p_1
+
+slew-form: $(SLEWCELLS:%=$(HOLD)/%.json)
+	PYTHONPATH=src $(PY) scripts/slew_form_study.py $(SLEWCELLS) --corner $(CORNER) \
+	    --output reports/slew_form_$(CORNER).md
 
 # committed samples, refreshed from a build
 sample: $(LIBRARY) $(REPORT)

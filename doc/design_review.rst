@@ -15,7 +15,8 @@ architecture, made before any design work, each with its failing case, the fix
 in the plan and the test or run of this project that covers it. Section 3
 keeps four cases found by a second reading of the plan and the specification,
 section 4 the findings on the changes that the first build made to the plan
-after measuring, and section 5 the findings on the hand checks.
+after measuring, section 5 the findings on the hand checks, and section 6 the
+cases met in building the buffer and isolation cells.
 
 Severity is given as H (high), M (medium) or L (low), and a range such as M-H
 lies between two grades. Section numbers refer to the ivcornerfit
@@ -360,3 +361,167 @@ listed. The table keeps them in the form of the sections above.
      - The report refuses a record that did not pass, and a record that is
        not readable JSON fails with its path.
      - ``tests/test_handcheck.py::test_report_refuses_a_bad_hand_check_record``
+
+6 Cases of the buffer and isolation cells
+=========================================
+
+Building clkbufkapwr_8, isobufsrc_2 and inputiso1p_1 at tt_025C_1v80 met the
+cases in the table. Each was measured on the records of one build. The
+figures of the slew-term forms are those of
+``reports/slew_form_tt_025C_1v80.md``, written by ``make slew-form``, which
+fits each form on the build's training points and judges the fit, before
+table filling, at the build's holdout points.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 6 32 30 27
+
+   * - No
+     - Sev
+     - Failing case
+     - Fix, or reason for none
+     - Covered by
+   * - B1
+     - H
+     - A probe of inputiso1p_1 missed at 1.28 of the bound. The cause lay in
+       the model form. With r taken from the whole step delay, the output
+       transitions of both arcs missed by 1.15 and 1.48 of the bound at
+       1.17 ns and 0.67 fF, and a fitted slew term whose steepness sat at
+       its bound of 10 rose from 10 % to 90 % within 0.44 in ln r, about
+       half a kit slew interval, so a step could hide between sampled
+       slews.
+     - An arc through two or more stages takes r from the load-free part of
+       its fit, as the plan gives, for delays and transitions. The stage
+       depth is read from the kit's netlist. The slew term's steepness is
+       capped so that its 10 % to 90 % rise spans the widest slew interval
+       of the grid (5.26 on the kit grid), which leaves every inverter fit
+       as it was. With the two-stage form, isobufsrc_2's SLEEP arc, which
+       passes through one stage, missed by 10.5 of the bound, so the form
+       follows the depth.
+     - The slew-form study. ``tests/test_stagefit.py`` (stage depth of every
+       arc, the steepness limit, a fit held to it, and the two-stage form
+       failing on a one-stage inverter). Holdout of inputiso1p_1 in every CI
+       run.
+   * - B2
+     - M
+     - With the two-stage form the fit's θ of clkbufkapwr_8 lay 5.2 % and
+       6.4 % under its output-stage width ratio, and that of inputiso1p_1
+       7.4 % under it on the falling edge. The fit's load slope is a mean
+       over all slews and takes in the output stage's response to its
+       internal edge, which grows with C_L at large slew.
+     - The second route takes θ at a step input, as the chapter defines the
+       drive: the reference's load slope over the cell's, both from the
+       written table at its fastest slew between its two largest loads. It
+       lies within 0.5 % of the width ratio for clkbufkapwr_8 and within
+       3.8 % for inputiso1p_1. The fit's θ is reported beside it.
+     - ``make check-theta`` and ``tests/test_secondroute.py``.
+   * - B3
+     - M
+     - A fit that did not converge stopped the corner, so one bad arc kept
+       every cell out.
+     - The fit record names the arc and the reason and keeps the training
+       runs, the holdout makes no run for it, and the cell is left out
+       while the other cells are written. A failed reference fit stops the
+       corner, because every other fit needs its τ_P and g.
+     - ``tests/test_fit_failure.py``, with an unfittable training record and
+       with a fit held to one evaluation.
+   * - B4
+     - M
+     - rise_capacitance and fall_capacitance were each the charge over a
+       whole window of ramp and settling, so they were equal within 0.4 %,
+       and a swap of the two could not be seen.
+     - Each is the charge over its own edge's input ramp. capacitance stays
+       the full-swing figure, and C_G with it, so no stage parameter moved.
+       The SLEEP pins are checked against a resistor-driven run.
+     - ``tests/test_capacitance.py`` and ``make check-theta`` (SLEEP rows).
+   * - B5
+     - L
+     - isobufsrc_2's pin capacitance run read the settled output at the stop
+       time, where the last time point fell a rounding short, so the measure
+       failed.
+     - The settled output is read one time step before the stop time.
+     - The capacitance runs of every input in each CI build.
+
+7 Findings on the buffer and isolation cells
+============================================
+
+The changes of section 6 were read by one reviewer who had no part in them,
+with the specification, the plan, the issue and the built records, and with
+probes of clkinvkapwr_1, clkbufkapwr_8 and inputiso1p_1 at ss_125C_1v60. At
+that point the delays of an arc through two stages kept the whole step delay
+in r, because the fit's θ of clkbufkapwr_8 then met its width ratio. The
+table keeps each finding with its fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 6 32 30 27
+
+   * - No
+     - Sev
+     - Failing case
+     - Fix, or reason for none
+     - Covered by
+   * - V1
+     - H
+     - A fit counted as failed whenever the optimizer stopped at its
+       evaluation count. At ss_125C_1v60, clkbufkapwr_8 was left out so,
+       although its parameters at the stop missed no training point by
+       more than 0.18 of the correction cap. The failure record kept no
+       training runs, so it could not be replayed.
+     - A fit stands when its clipped correction brings it within 0.5 of the
+       bound, the fit's share of the budget, at every training point. The
+       optimizer's stop is kept as a note in the fit record. A failure
+       record keeps its training runs.
+     - ``tests/test_stagefit.py`` (a training miss of 0.49 and 0.51 of the
+       bound), ``tests/test_fit_failure.py``.
+   * - V2
+     - M-H
+     - The delay form of arcs through two stages was chosen to pass the θ
+       route. With the whole step delay in r the stage model lay 22 % to
+       29 % high at 1.5 ns and the largest load, its leave-one-out error
+       reached 1.65 of the bound against 1.03 with the plan's form, and at
+       ss_125C_1v60 the one-stage form missed isobufsrc_2's cell_rise by
+       2.67 of the bound. The measured slope at 0.01 ns met the width
+       ratio within 2.1 %.
+     - The plan's form for every table of an arc through two stages (B1),
+       and θ at a step input for the second route (B2). A per-table choice
+       by leave-one-out error was tried and dropped, because at
+       ss_125C_1v60 it chose the one-stage form for clkbufkapwr_8's
+       fall_transition on a difference of 0.02 of the bound, which then
+       missed by 1.09.
+     - The slew-form study. ``make check-theta``.
+   * - V3
+     - M
+     - The SLEEP capacitance route judged each edge within 5 %, but the
+       ramp figure of the rising edge lies 2.7 % to 5.2 % under the
+       resistor run at every corner, past 5 % for inputiso1p_1 at
+       ss_125C_1v60. It read the fit record, so a writer that swapped the
+       two figures passed.
+     - The mean of rise and fall must lie within 5 % of the resistor run's
+       mean, and rise minus fall must have the resistor run's sign with a
+       gap of at least 5 % of its mean. Both are read from the written
+       per-cell Liberty.
+     - ``tests/test_secondroute.py``, with a patch on a copy of the writer
+       that swaps the two figures (``tests/faults/capacitance_swap.patch``).
+   * - V4
+     - M
+     - A cell left out for a failed fit stopped ``make check-theta``,
+       ``make report`` and ``make check-hand``, so a listed miss failed CI.
+     - The second route names and skips each left-out cell and fails when
+       nothing is left to judge. The path sum is not formed from a left-out
+       cell and says so in its record and in the side report.
+     - ``tests/test_secondroute.py`` and
+       ``tests/test_handcheck.py::test_path_is_not_formed_from_a_left_out_cell``.
+   * - V5
+     - L-M
+     - The stage depth followed one device from a gate, so a pin at the
+       rail end of every stack (a21oi_1 A2, inputisolatch_1 D) reached no
+       output and stopped the target.
+     - The depth walks each channel-connected stage before going on to the
+       gates that it drives.
+     - ``tests/test_stagefit.py::test_stage_depth_of_a_pin_at_the_rail_end_of_a_stack``.
+
+At ss_125C_1v60, which is not built in CI yet, the plan's form leaves
+clkbufkapwr_8 out in a probe build: its cell_rise misses by 1.07 of the bound
+at 1.17 ns and 2.57 fF, inside a kit grid cell whose four corners were
+trained. isobufsrc_2 and inputiso1p_1 passed there at 0.66 and 0.77.

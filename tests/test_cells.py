@@ -7,7 +7,10 @@ from pathlib import Path
 
 import pytest
 
-from ivcornerfit import cells
+from ivcornerfit import cells, kit
+from ivcornerfit.corner import Corner
+from ivcornerfit.decks import ArcBench
+from ivcornerfit.spice import Cache
 
 CASES = Path(__file__).parent / "cases"
 
@@ -16,6 +19,31 @@ INVERTERS = [
     "sky130_fd_sc_hd__lpflow_clkinvkapwr_4",
     "sky130_fd_sc_hd__lpflow_clkinvkapwr_16",
 ]
+BUFFER    = "sky130_fd_sc_hd__lpflow_clkbufkapwr_8"
+ISOBUFSRC = "sky130_fd_sc_hd__lpflow_isobufsrc_2"
+INPUTISO  = "sky130_fd_sc_hd__lpflow_inputiso1p_1"
+
+KAPWR_PINS = [
+    ("KAPWR", "backup_power",   "supply", None),
+    ("VGND",  "primary_ground", "ground", "VNB"),
+    ("VNB",   "pwell",          "ground", None),
+    ("VPB",   "nwell",          "supply", None),
+    ("VPWR",  "primary_power",  "supply", "VPB"),
+]
+VPWR_PINS = KAPWR_PINS[1:]
+
+# cell: family, function, inputs, output, always_on, isolation (enable, data),
+# and per arc the related pin, sense and side state
+SHIPPED = {
+    **{name: ("clkinvkapwr", "(!A)", ["A"], "Y", True, None,
+              [("A", "negative_unate", {})]) for name in INVERTERS},
+    BUFFER:    ("clkbufkapwr", "(A)", ["A"], "X", True, None,
+                [("A", "positive_unate", {})]),
+    ISOBUFSRC: ("isobufsrc", "(A&!SLEEP)", ["A", "SLEEP"], "X", False, ("SLEEP", "A"),
+                [("A", "positive_unate", {"SLEEP": 0}), ("SLEEP", "negative_unate", {"A": 1})]),
+    INPUTISO:  ("inputiso1p", "(A|SLEEP)", ["A", "SLEEP"], "X", False, ("SLEEP", "A"),
+                [("A", "positive_unate", {"SLEEP": 0}), ("SLEEP", "positive_unate", {"A": 0})]),
+}
 
 
 def senses(function, inputs):
@@ -86,26 +114,27 @@ def test_missing_file_fails(tmp_path):
 # Shipped description
 # ----------------------------------------------------------------------------
 
-def test_inverters_load_with_five_pg_pins():
+def test_shipped_cells_load_in_order():
     loaded = cells.load()
-    assert list(loaded) == INVERTERS
+    assert list(loaded) == list(SHIPPED)
 
-    for cell in loaded.values():
+    for name, cell in loaded.items():
+        family, function, inputs, output, always_on, isolation, arcs = SHIPPED[name]
         assert (cell.family, cell.function, cell.inputs, cell.outputs) == \
-            ("clkinvkapwr", "(!A)", ["A"], ["Y"])
+            (family, function, inputs, [output])
+        assert cell.always_on == always_on
+        assert cell.is_isolation_cell == (isolation is not None)
+        assert (cell.isolation_enable_pin, cell.isolation_data_pin) == (isolation or (None, None))
+        assert [(arc.related_pin, arc.output_pin, arc.sense, arc.side_state)
+                for arc in cell.arcs] == [(pin, output, sense, side) for pin, sense, side in arcs]
+
+        # supplies
+        kapwr = family in ("clkinvkapwr", "clkbufkapwr")
+        power = "KAPWR" if kapwr else "VPWR"
         assert [(pin.name, pin.pg_type, pin.level, pin.related_bias_pin)
-                for pin in cell.pg_pins] == [
-            ("KAPWR", "backup_power",   "supply", None),
-            ("VGND",  "primary_ground", "ground", "VNB"),
-            ("VNB",   "pwell",          "ground", None),
-            ("VPB",   "nwell",          "supply", None),
-            ("VPWR",  "primary_power",  "supply", "VPB"),
-        ]
-        assert (cell.related_power_pin, cell.related_ground_pin) == ("KAPWR", "VGND")
-        assert cell.power_down_function == "(!KAPWR+VGND)"
-        assert cell.always_on
-        assert [(arc.related_pin, arc.output_pin, arc.sense) for arc in cell.arcs] == \
-            [("A", "Y", "negative_unate")]
+                for pin in cell.pg_pins] == (KAPWR_PINS if kapwr else VPWR_PINS)
+        assert (cell.related_power_pin, cell.related_ground_pin) == (power, "VGND")
+        assert cell.power_down_function == f"(!{power}+VGND)"
 
 
 def test_isolation_family_loads():
@@ -114,3 +143,25 @@ def test_isolation_family_loads():
     assert cell.is_isolation_cell
     assert (cell.isolation_enable_pin, cell.isolation_data_pin) == ("SLEEP", "A")
     assert [arc.when for arc in cell.arcs] == ["!SLEEP", "A"]
+
+
+# ----------------------------------------------------------------------------
+# Side state in the arc deck
+# ----------------------------------------------------------------------------
+
+VSIDE = re.compile(r"^vside\w+ (\w+) 0 (\S+)$", re.M)
+
+
+@pytest.mark.parametrize("corner", ["tt_025C_1v80", "ss_125C_1v60"])
+@pytest.mark.parametrize("cell_name", [ISOBUFSRC, INPUTISO])
+def test_arc_deck_holds_side_state(tmp_path, cell_name, corner):
+    cell = cells.load()[cell_name]
+    corner = Corner.parse(corner)
+    expected = {pin: side for pin, _, side in SHIPPED[cell_name][-1]}
+    for arc in cell.arcs:
+        bench = ArcBench(cell, arc, corner, kit.conventions(), kit.subcircuit(cell_name),
+                         tmp_path / "arc", Cache(tmp_path / "cache"), largest_load=0.1)
+        text = bench.circuit("")
+        held = {pin: float(volts) for pin, volts in VSIDE.findall(text)}
+        assert held == {pin: corner.vdd * level for pin, level in expected[arc.related_pin].items()}
+        assert re.search(rf"^vin {arc.related_pin} 0 pwl\(", text, re.M)

@@ -15,6 +15,7 @@ from ivcornerfit.handcheck import HandCheckError
 from ivcornerfit.spice import Cache, SpiceError
 
 CASE = json.loads((Path(__file__).parent / "cases" / "tt_025C_1v80_hand_check.json").read_text())
+ORIGINAL = copy.deepcopy(CASE)
 REFERENCE = handcheck.REFERENCE_CELL
 
 
@@ -303,3 +304,35 @@ def test_report_refuses_a_bad_hand_check_record(tmp_path, text, capsys):
                      "--output", str(output)]) == 2
     assert not output.exists()
     assert "hand" in capsys.readouterr().err
+
+
+class RecordedChain:
+    """Stands in for a chain bench and serves the case's reference runs."""
+
+    def __init__(self, stages, load):
+        self.edges = {"rise": ["rise", "fall"], "fall": ["fall", "rise"]}
+        runs = ORIGINAL["reference"]["measured"]["capacitor" if load else "copy"]
+        self.runs = by_slew(copy.deepcopy(runs))
+
+    def measure(self, slew):
+        return self.runs[slew]
+
+
+def test_path_is_not_formed_from_a_left_out_cell(tmp_path, monkeypatch):
+    monkeypatch.setattr(handcheck, "chain_bench",
+                        lambda cells, corner, folder, cache, load, root: RecordedChain(cells, load))
+    fits = {name: copy.deepcopy(ORIGINAL["fits"][name])
+            for name in (REFERENCE, *handcheck.PATH_CELLS)}
+    inverter_4 = handcheck.PATH_CELLS[1]
+    record = handcheck.run("tt_025C_1v80", tmp_path, fits, cells.load(),
+                           left_out={inverter_4: "cell_fall misses by 1.2 of the bound"})
+    assert record["path"] == {"not_run": f"{inverter_4} is left out "
+                                         "(cell_fall misses by 1.2 of the bound)"}
+    assert record["passed"] == record["reference"]["passed"] is True
+
+
+def test_failed_reference_fit_stops_the_hand_checks(tmp_path):
+    fits = {REFERENCE: {"fit_failed": {"arc": "A->Y", "reason": "no fit"}}}
+    with pytest.raises(HandCheckError, match="reference inverter's fit failed"):
+        handcheck.run("tt_025C_1v80", tmp_path, fits, cells.load(),
+                      left_out={REFERENCE: "the fit of A->Y did not stand"})

@@ -2,22 +2,30 @@
 # test_liberty.py    Liberty writer read back by OpenSTA and Yosys
 # ----------------------------------------------------------------------------
 
+import ast
 import re
 import subprocess
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from ivcornerfit import cells, liberty
+from ivcornerfit import cells, liberty, secondroute
 from ivcornerfit.corner import Corner
 from ivcornerfit.kit import Conventions
 from ivcornerfit.tables import Table
 
-CASES = Path(__file__).parent / "cases"
+TESTS = Path(__file__).parent
+CASES = TESTS / "cases"
+FAULT = TESTS / "faults" / "isobufsrc_2_sleep_sense.patch"
+WRITER = TESTS.parent / "src" / "ivcornerfit" / "liberty.py"
 
 INVERTER_1 = "sky130_fd_sc_hd__lpflow_clkinvkapwr_1"
 INVERTER_4 = "sky130_fd_sc_hd__lpflow_clkinvkapwr_4"
+BUFFER     = "sky130_fd_sc_hd__lpflow_clkbufkapwr_8"
+ISOBUFSRC  = "sky130_fd_sc_hd__lpflow_isobufsrc_2"
+INPUTISO   = "sky130_fd_sc_hd__lpflow_inputiso1p_1"
 
 CONVENTIONS = Conventions(50, 50, 50, 50, 20, 20, 80, 80, 1.0,
                           "1ns", "1V", "1mA", "1nW", "1kohm", (1.0, "pf"))
@@ -43,7 +51,8 @@ def figures(cell):
             for arc in cell.arcs]
     return liberty.CellFigures(
         area=3.7536,
-        pin_capacitance={pin: (0.00319, 0.00284) for pin in cell.inputs},
+        pin_capacitance={pin: {"capacitance": 0.00302, "rise": 0.00319, "fall": 0.00284}
+                         for pin in cell.inputs},
         max_capacitance={pin: 0.19 for pin in cell.outputs},
         max_transition=1.5,
         arcs=arcs,
@@ -54,6 +63,17 @@ def write(tmp_path, cell, corner=NOMINAL):
     path = tmp_path / f"{cell.name}.lib"
     liberty.write_cell_library(path, corner, CONVENTIONS, cell, figures(cell), "run test_liberty")
     return path
+
+
+def timing_groups(text):
+    """(related_pin, timing_sense, when, sdf_cond, tables) of every timing group."""
+    groups = []
+    for _, body in re.findall(r"^( *)timing \(\) \{\n(.*?)^\1\}$", text, re.M | re.S):
+        simple = dict(re.findall(r'^ *(\w+) : "([^"]*)";$', body, re.M))
+        tables = body[body.index("cell_rise"):]
+        groups.append((simple["related_pin"], simple["timing_sense"], simple.get("when"),
+                       simple.get("sdf_cond"), tables))
+    return groups
 
 
 def run_sta(tmp_path, commands):
@@ -76,7 +96,7 @@ def run_yosys(path):
 
 
 @pytest.fixture(scope="module")
-def inverters():
+def shipped():
     return cells.load()
 
 
@@ -84,8 +104,8 @@ def inverters():
 # One-cell libraries
 # ----------------------------------------------------------------------------
 
-def test_cell_library_reads_alone(tmp_path, inverters):
-    path = write(tmp_path, inverters[INVERTER_1])
+def test_cell_library_reads_alone(tmp_path, shipped):
+    path = write(tmp_path, shipped[INVERTER_1])
     library = liberty.cell_library_name(NOMINAL, INVERTER_1)
     output = run_sta(tmp_path, [f"read_liberty {{{path}}}",
                                 f"report_lib_cell {library}/{INVERTER_1}"])
@@ -93,8 +113,8 @@ def test_cell_library_reads_alone(tmp_path, inverters):
     run_yosys(path)
 
 
-def test_tables_read_at_grid_point(tmp_path, inverters):
-    path = write(tmp_path, inverters[INVERTER_1])
+def test_tables_read_at_grid_point(tmp_path, shipped):
+    path = write(tmp_path, shipped[INVERTER_1])
     report = "report_checks -unconstrained -from [get_ports a] -digits 6 -fields slew"
     output = run_sta(tmp_path, [
         f"read_liberty {{{path}}}",
@@ -112,17 +132,17 @@ def test_tables_read_at_grid_point(tmp_path, inverters):
     assert [float(value) for pair in found for value in pair] == pytest.approx(expected, abs=1e-6)
 
 
-def test_inverter_is_negative_unate(inverters):
-    cell = inverters[INVERTER_1]
+def test_inverter_is_negative_unate(shipped):
+    cell = shipped[INVERTER_1]
     text = liberty.cell_group(cell, figures(cell))
     assert re.findall(r"timing_sense : \"(\w+)\";", text) == ["negative_unate"]
     assert "when :" not in text
 
 
-def test_extrapolation_noted_only_outside_range(tmp_path, inverters):
+def test_extrapolation_noted_only_outside_range(tmp_path, shipped):
     (tmp_path / "hot").mkdir()
-    hot = write(tmp_path / "hot", inverters[INVERTER_1], HOT)
-    nominal = write(tmp_path, inverters[INVERTER_1], NOMINAL)
+    hot = write(tmp_path / "hot", shipped[INVERTER_1], HOT)
+    nominal = write(tmp_path, shipped[INVERTER_1], NOMINAL)
     assert "outside -40 to 125 C" in hot.read_text()
     assert "extrapolation" not in nominal.read_text()
 
@@ -140,17 +160,158 @@ def test_conditional_arcs_read_alone(tmp_path):
 
 
 # ----------------------------------------------------------------------------
+# Conditions and senses of the isolation cells
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("cell_name, expected", [
+    (ISOBUFSRC, [("A",     "positive_unate", "!SLEEP", "SLEEP == 1'b0"),
+                 ("SLEEP", "negative_unate", "A",      "A == 1'b1")]),
+    (INPUTISO,  [("A",     "positive_unate", "!SLEEP", "SLEEP == 1'b0"),
+                 ("SLEEP", "positive_unate", "!A",     "A == 1'b0")]),
+])
+def test_isolation_arc_conditions(shipped, cell_name, expected):
+    cell = shipped[cell_name]
+    groups = timing_groups(liberty.cell_group(cell, figures(cell)))
+
+    # each conditional arc follows its unconditioned twin with the same tables
+    assert [group[:4] for group in groups] == [
+        row for pin, sense, when, sdf in expected
+        for row in ((pin, sense, None, None), (pin, sense, when, sdf))]
+    for plain, conditional in zip(groups[::2], groups[1::2]):
+        assert plain[4] == conditional[4]
+
+
+def test_senses_follow_function(shipped):
+    for cell in shipped.values():
+        groups = timing_groups(liberty.cell_group(cell, figures(cell)))
+        derived = {arc.related_pin: arc.sense
+                   for arc in cells.derive_arcs(cell.function, cell.inputs, cell.outputs[0])}
+        assert {(pin, sense) for pin, sense, *_ in groups} == set(derived.items())
+
+
+# ----------------------------------------------------------------------------
+# Pin and power-intent attributes
+# ----------------------------------------------------------------------------
+
+def test_every_input_is_not_a_clock(shipped):
+    for cell in shipped.values():
+        group = liberty.cell_group(cell, figures(cell))
+        for pin in cell.inputs:
+            assert re.search(r'^ *clock : "false";$', liberty.pin_body(cell, group, pin), re.M)
+        assert group.count('clock : "false";') == len(cell.inputs)
+
+
+def test_power_intent_written(shipped):
+    buffer = shipped[BUFFER]
+    group = liberty.cell_group(buffer, figures(buffer))
+    assert "always_on : true;" in group and "isolation" not in group
+    assert re.search(r'pg_pin \("KAPWR"\) \{\s*pg_type : "backup_power";', group)
+    assert group.count('related_power_pin : "KAPWR";') == 2
+
+    for name in (ISOBUFSRC, INPUTISO):
+        cell = shipped[name]
+        group = liberty.cell_group(cell, figures(cell))
+        assert "is_isolation_cell : true;" in group and "always_on" not in group
+        assert "isolation_cell_enable_pin : true;" in liberty.pin_body(cell, group, "SLEEP")
+        assert "isolation_cell_data_pin : true;" in liberty.pin_body(cell, group, "A")
+
+
+@pytest.mark.parametrize("cell_name", [BUFFER, ISOBUFSRC, INPUTISO])
+def test_power_intent_reads_alone(tmp_path, shipped, cell_name):
+    path = write(tmp_path, shipped[cell_name])
+    library = liberty.cell_library_name(NOMINAL, cell_name)
+    run_sta(tmp_path, [f"read_liberty {{{path}}}", f"report_lib_cell {library}/{cell_name}"])
+    run_yosys(path)
+
+
+@pytest.mark.parametrize("cell_name, line", [
+    (ISOBUFSRC,  "is_isolation_cell : true;"),
+    (ISOBUFSRC,  "isolation_cell_enable_pin : true;"),
+    (ISOBUFSRC,  "isolation_cell_data_pin : true;"),
+    (INPUTISO,   "isolation_cell_enable_pin : true;"),
+    (BUFFER,     "always_on : true;"),
+])
+def test_missing_power_intent_fails(shipped, cell_name, line):
+    cell = shipped[cell_name]
+    group = liberty.cell_group(cell, figures(cell))
+    damaged = "\n".join(text for text in group.splitlines() if text.strip() != line)
+    assert damaged != group
+    with pytest.raises(liberty.LibertyError, match=line.split(" ")[0]):
+        liberty.check_power_intent(cell, damaged)
+
+
+def test_isolation_on_unmarked_cell_fails(shipped):
+    cell = shipped[BUFFER]
+    group = liberty.cell_group(cell, figures(cell))
+    damaged = group.replace("\n    always_on : true;",
+                            "\n    always_on : true;\n    is_isolation_cell : true;")
+    with pytest.raises(liberty.LibertyError, match="carries is_isolation_cell"):
+        liberty.check_power_intent(cell, damaged)
+
+
+def test_isolation_cell_without_data_pin_fails(shipped):
+    cell = replace(shipped[ISOBUFSRC], isolation_data_pin=None)
+    with pytest.raises(liberty.LibertyError, match="no pin is named for isolation_cell_data_pin"):
+        liberty.cell_group(cell, figures(cell))
+
+
+# ----------------------------------------------------------------------------
+# Pin capacitance
+# ----------------------------------------------------------------------------
+
+# Every pin and edge gets its own figure, so a swapped edge or pin shows up.
+def test_pin_capacitance_written_per_edge(tmp_path, shipped):
+    cell = shipped[ISOBUFSRC]
+    given = {pin: {"capacitance": 0.004 + 0.001 * index, "rise": 0.0039 + 0.001 * index,
+                   "fall": 0.0035 + 0.001 * index}
+             for index, pin in enumerate(cell.inputs)}
+    path = tmp_path / f"{cell.name}.lib"
+    liberty.write_cell_library(path, NOMINAL, CONVENTIONS, cell,
+                               replace(figures(cell), pin_capacitance=given), "run test_liberty")
+    for pin in cell.inputs:
+        assert secondroute.written_capacitance(path, cell.name, pin) == pytest.approx(given[pin])
+
+
+# ----------------------------------------------------------------------------
+# Planted fault
+# ----------------------------------------------------------------------------
+
+def test_sleep_sense_fault_patch(patched_copy, shipped):
+    # Patch a copy and never import it, since it would stand in for the product's
+    # writer for the rest of the session. Only its timing_sense is run, lifted
+    # from the parsed file.
+    copy = patched_copy(FAULT, WRITER)
+    patched = copy.read_text()
+    compile(patched, str(copy), "exec")
+
+    # only isobufsrc_2's SLEEP arc changes sense under the patched timing_sense
+    tree = ast.parse(patched)
+    function = next(node for node in tree.body
+                    if isinstance(node, ast.FunctionDef) and node.name == "timing_sense")
+    namespace = {"cells": cells}
+    exec(compile(ast.Module([function], []), str(copy), "exec"), namespace)
+    changed = {(cell.name, arc.related_pin) for cell in shipped.values() for arc in cell.arcs
+               if namespace["timing_sense"](arc) != arc.sense}
+    assert changed == {(ISOBUFSRC, "SLEEP")}
+
+    # the product writes the sense that the patch spoils
+    cell = shipped[ISOBUFSRC]
+    groups = timing_groups(liberty.cell_group(cell, figures(cell)))
+    assert [sense for pin, sense, *_ in groups if pin == "SLEEP"] == ["negative_unate"] * 2
+
+
+# ----------------------------------------------------------------------------
 # Merge
 # ----------------------------------------------------------------------------
 
-def test_merged_library_reads(tmp_path, inverters):
-    paths = [write(tmp_path, inverters[name]) for name in (INVERTER_1, INVERTER_4)]
+def test_merged_library_reads(tmp_path, shipped):
+    paths = [write(tmp_path, shipped[name]) for name in (INVERTER_1, INVERTER_4)]
     merged = tmp_path / "merged.lib"
     liberty.merge(paths, NOMINAL, CONVENTIONS, merged, "run test_liberty merge")
 
     text = merged.read_text()
     assert text.count("library (") == 1
-    groups = [liberty.cell_group(inverters[name], figures(inverters[name]))
+    groups = [liberty.cell_group(shipped[name], figures(shipped[name]))
               for name in (INVERTER_1, INVERTER_4)]
     assert text == liberty.library_text(liberty.library_name(NOMINAL), NOMINAL, CONVENTIONS,
                                         groups, "run test_liberty merge")
@@ -172,7 +333,7 @@ def test_merge_refuses_garbled_file(tmp_path, case, message):
     assert not (tmp_path / "merged.lib").exists()
 
 
-def test_merge_refuses_other_corner(tmp_path, inverters):
-    path = write(tmp_path, inverters[INVERTER_1], HOT)
+def test_merge_refuses_other_corner(tmp_path, shipped):
+    path = write(tmp_path, shipped[INVERTER_1], HOT)
     with pytest.raises(liberty.LibertyError, match="expected"):
         liberty.merge([path], NOMINAL, CONVENTIONS, tmp_path / "merged.lib", "run")

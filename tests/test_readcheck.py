@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from ivcornerfit import readcheck
+from ivcornerfit import cells, readcheck
 
 CASES = Path(__file__).parent / "cases"
 
@@ -31,4 +31,5 @@ def test_library_with_warning_fails(tmp_path):
 
 
 def test_committed_sample_reads():
-    assert readcheck.read_in_sta(Path(__file__).parents[1] / "lib" / "ivcornerfit__tt_025C_1v80.lib") == 3
+    sample = Path(__file__).parents[1] / "lib" / "ivcornerfit__tt_025C_1v80.lib"
+    assert readcheck.read_in_sta(sample) == len(cells.load())

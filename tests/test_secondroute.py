@@ -1,88 +1,575 @@
 # ----------------------------------------------------------------------------
-# test_secondroute.py    theta against the width ratio
+# test_secondroute.py    theta and enable-pin capacitance against a second route
 # ----------------------------------------------------------------------------
 
+import argparse
+import importlib.util
 import json
+import re
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from ivcornerfit import kit, secondroute, stagefit
+from ivcornerfit import cells, cli, flow, holdout, kit, liberty, secondroute
+from ivcornerfit.corner import Corner
+from ivcornerfit.secondroute import (CAPACITANCE_GAP, CAPACITANCE_TOLERANCE, THETA_TOLERANCE,
+                                     SecondRouteError)
+from ivcornerfit.tables import Table
 
-CASES = Path(__file__).parent / "cases"
-PREFIX = "sky130_fd_sc_hd__lpflow_clkinvkapwr_"
-REFERENCE = PREFIX + "1"
-CELLS = [PREFIX + "1", PREFIX + "4", PREFIX + "16"]
+TESTS = Path(__file__).parent
+CASES = TESTS / "cases"
+FAULT = TESTS / "faults" / "capacitance_swap.patch"
+WRITER = TESTS.parent / "src" / "ivcornerfit" / "liberty.py"
+
+# figures of the tt build with tables cut near the step-input corner
+WRITTEN = json.loads((CASES / "tt_025C_1v80_written.json").read_text())
+CORNER = WRITTEN["corner"]
+PREFIX = "sky130_fd_sc_hd__lpflow_"
+REFERENCE = PREFIX + "clkinvkapwr_1"
+INVERTER_4 = PREFIX + "clkinvkapwr_4"
+INVERTER_16 = PREFIX + "clkinvkapwr_16"
+BUFFER_8 = PREFIX + "clkbufkapwr_8"
+ISOBUF = PREFIX + "isobufsrc_2"
+INPUTISO = PREFIX + "inputiso1p_1"
+INVERTERS = [REFERENCE, INVERTER_4, INVERTER_16]
+JUDGED = [INVERTER_4, INVERTER_16, BUFFER_8, INPUTISO]
+EDGES = ("rise", "fall")
 
 
-def subcircuits():
-    return {cell: kit.subcircuit(cell) for cell in CELLS}
+@pytest.fixture(scope="module")
+def table():
+    return cells.load()
+
+
+@pytest.fixture(scope="module")
+def subcircuits(table):
+    return {cell: kit.subcircuit(cell) for cell in table}
 
 
 def fit_record(rise, fall):
     return {"arcs": [{"stages": {"rise": {"theta": rise}, "fall": {"theta": fall}}}]}
 
 
-def widths_ratio(cell):
-    pfet, nfet = secondroute.device_widths(kit.subcircuit(cell))
-    pfet_ref, nfet_ref = secondroute.device_widths(kit.subcircuit(REFERENCE))
-    return pfet / pfet_ref, nfet / nfet_ref
+# load slopes of clkinvkapwr_1's written tables at tt, fastest slew (ns/pF)
+REFERENCE_SLOPES = {"rise": 4.360, "fall": 5.136}
+LOADS = [0.05, 0.1, 0.2]
+
+
+def step_table(slope, slew=0.01):
+    """A table whose fastest row has the load slope given and whose next row
+    is steeper, so a slope read from the wrong row shows."""
+    return Table([slew, 0.1], LOADS, [[0.02 + slope * load for load in LOADS],
+                                      [0.03 + 1.3 * slope * load for load in LOADS]])
+
+
+def reference_tables():
+    return {edge: step_table(REFERENCE_SLOPES[edge]) for edge in EDGES}
+
+
+def theta_case(cell, theta):
+    """Fit record and tables of a cell whose step-input theta is given per
+    edge, the fit's theta set a little apart so the two cannot be mixed up."""
+    rise, fall = theta
+    fit = fit_record(1.01 * rise, 0.99 * fall)
+    return fit, {"rise": step_table(REFERENCE_SLOPES["rise"] / rise),
+                 "fall": step_table(REFERENCE_SLOPES["fall"] / fall)}
+
+
+def judge(cell, theta, subcircuits, table):
+    fit, tables = theta_case(cell, theta)
+    return secondroute.theta_rows({REFERENCE: fit_record(1, 1), cell: fit},
+                                  {REFERENCE: reference_tables(), cell: tables},
+                                  subcircuits, REFERENCE, table)
+
+
+def width_ratios(cell, subcircuits, table):
+    stage = secondroute.stage_of(cell, subcircuits, table)
+    reference = secondroute.stage_of(REFERENCE, subcircuits, table)
+    return stage["pfet"] / reference["pfet"], stage["nfet"] / reference["nfet"]
 
 
 # ----------------------------------------------------------------------------
-# Comparison
+# Output stage of the kit's netlists
 # ----------------------------------------------------------------------------
 
-def test_width_ratios_of_the_family():
-    assert widths_ratio(PREFIX + "4") == pytest.approx((6.0 / 1.68, 4.0))
-    assert widths_ratio(PREFIX + "16") == pytest.approx((24.0 / 1.68, 16.0))
+@pytest.mark.parametrize("cell, gates, pfet, nfet", [
+    (REFERENCE,   ["A"],                  1.68, 0.42),
+    (INVERTER_4,  ["A"],                  6.0,  1.68),
+    (INVERTER_16, ["A"],                  24.0, 6.72),
+    (BUFFER_8,    ["a_110_47#"],          8.0,  3.36),
+    (ISOBUF,      ["SLEEP", "a_251_21#"], 2.0,  2.6),
+    (INPUTISO,    ["a_68_297#"],          1.0,  0.65),
+])
+def test_output_stage_widths(cell, gates, pfet, nfet, subcircuits, table):
+    stage = secondroute.stage_of(cell, subcircuits, table)
+    assert stage["gates"] == gates
+    assert stage["pfet"] == pytest.approx(pfet)
+    assert stage["nfet"] == pytest.approx(nfet)
+
+
+def test_buffer_ratios(subcircuits, table):
+    assert width_ratios(BUFFER_8, subcircuits, table) == pytest.approx((8.0 / 1.68, 8.0))
+
+
+def test_nor_output_stage_gets_no_row_and_says_why(subcircuits, table):
+    fits, tables = {}, {}
+    for cell in (INVERTER_4, BUFFER_8):
+        fits[cell], tables[cell] = theta_case(cell, width_ratios(cell, subcircuits, table))
+    fits[ISOBUF], tables[ISOBUF] = fit_record(1.0, 1.0), None
+    tables[REFERENCE] = reference_tables()
+    rows = secondroute.theta_rows(fits, tables, subcircuits, REFERENCE, table)
+    assert {row["cell"] for row in rows} == {INVERTER_4, BUFFER_8}
+    notes = secondroute.theta_exclusions(fits, subcircuits, table)
+    assert [cell for cell, _ in notes] == [ISOBUF]
+    assert "a_251_21#" in notes[0][1] and "SLEEP" in notes[0][1]
+
+
+def test_spice_numbers():
+    assert secondroute.spice_number("840000u") == pytest.approx(0.84)
+    assert secondroute.spice_number("1e+06u") == pytest.approx(1.0)
+    assert secondroute.spice_number("0.42") == pytest.approx(0.42)
+    with pytest.raises(SecondRouteError):
+        secondroute.spice_number("wide")
+
+
+@pytest.mark.parametrize("line", [
+    "X7 X a_110_47# KAPWR VPB sky130_fd_pr__pfet_01v8_hvt l=150000u",
+    "X7 X a_110_47# KAPWR VPB sky130_fd_pr__pfet_01v8_hvt w=wide l=150000u",
+    "X7 X a_110_47# KAPWR VPB sky130_fd_pr__res_generic_po w=1e+06u l=150000u",
+    "+ w=1e+06u",
+])
+def test_unreadable_netlist_line_fails(line, subcircuits, table):
+    garbled = subcircuits[BUFFER_8].replace(".ends", line + "\n.ends")
+    with pytest.raises(SecondRouteError):
+        judge(BUFFER_8, (4.76, 8.0), {**subcircuits, BUFFER_8: garbled}, table)
+
+
+# ----------------------------------------------------------------------------
+# Theta at a step input
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("cell", JUDGED)
+@pytest.mark.parametrize("share, passed", [(0.049, True), (0.051, False),
+                                           (-0.049, True), (-0.051, False)])
+def test_theta_tolerance_edges(cell, share, passed, subcircuits, table):
+    assert THETA_TOLERANCE == 0.05
+    ratios = dict(zip(EDGES, width_ratios(cell, subcircuits, table)))
+    for edge in EDGES:
+        theta = dict(ratios)
+        theta[edge] *= 1 + share
+        rows = judge(cell, (theta["rise"], theta["fall"]), subcircuits, table)
+        assert {row["edge"]: row["passed"] for row in rows} == \
+            {other: passed if other == edge else True for other in EDGES}
+        row = next(row for row in rows if row["edge"] == edge)
+        assert row["error"] == pytest.approx(share)
+        assert row["theta"] == pytest.approx(theta[edge])
+        assert row["fit_theta"] == pytest.approx(theta[edge] * (1.01 if edge == "rise" else 0.99))
+
+
+@pytest.mark.parametrize("cell", JUDGED)
+def test_theta_factor_of_two_and_swapped_edges_fail(cell, subcircuits, table):
+    rise, fall = width_ratios(cell, subcircuits, table)
+    for theta in ((2 * rise, fall), (rise, fall / 2), (rise / 2, fall), (rise, 2 * fall)):
+        rows = judge(cell, theta, subcircuits, table)
+        assert [row["passed"] for row in rows].count(False) == 1, theta
+    assert not any(row["passed"] for row in judge(cell, (fall, rise), subcircuits, table))
+
+
+def test_theta_needs_matching_fastest_slews(subcircuits, table):
+    fit, tables = theta_case(INVERTER_4, width_ratios(INVERTER_4, subcircuits, table))
+    tables["fall"] = step_table(REFERENCE_SLOPES["fall"] / 4.0, slew=0.02)
+    with pytest.raises(SecondRouteError, match="fastest slew"):
+        secondroute.theta_rows({INVERTER_4: fit}, {REFERENCE: reference_tables(),
+                                                    INVERTER_4: tables},
+                               subcircuits, REFERENCE, table)
+
+
+@pytest.mark.parametrize("slope", [0.0, -1.0])
+def test_theta_of_a_flat_or_falling_table_fails(slope, subcircuits, table):
+    fit, tables = theta_case(INVERTER_4, width_ratios(INVERTER_4, subcircuits, table))
+    tables["rise"] = Table([0.01, 0.1], LOADS, [[0.3 + slope * load for load in LOADS]] * 2)
+    with pytest.raises(SecondRouteError, match="not positive"):
+        secondroute.theta_rows({INVERTER_4: fit}, {REFERENCE: reference_tables(),
+                                                    INVERTER_4: tables},
+                               subcircuits, REFERENCE, table)
+
+
+@pytest.mark.parametrize("fit", [
+    {},
+    {"arcs": []},
+    {"arcs": [{"stages": {"rise": {"theta": 1.0}}}]},
+    fit_record("4.76", 8.0),
+    fit_record(float("nan"), 8.0),
+    fit_record(4.76, -8.0),
+    fit_record(True, 8.0),
+])
+def test_theta_garbled_fit_fails(fit, subcircuits, table):
+    _, tables = theta_case(BUFFER_8, (4.76, 8.0))
+    with pytest.raises(SecondRouteError):
+        secondroute.theta_rows({BUFFER_8: fit}, {REFERENCE: reference_tables(), BUFFER_8: tables},
+                               subcircuits, REFERENCE, table)
+
+
+def test_theta_missing_input_fails(subcircuits, table):
+    fit, tables = theta_case(BUFFER_8, (4.76, 8.0))
+    both = {REFERENCE: reference_tables(), BUFFER_8: tables}
+    with pytest.raises(SecondRouteError, match="no written tables of the reference"):
+        secondroute.theta_rows({BUFFER_8: fit}, {BUFFER_8: tables}, subcircuits, REFERENCE, table)
+    with pytest.raises(SecondRouteError, match="no written tables of"):
+        secondroute.theta_rows({BUFFER_8: fit}, {REFERENCE: reference_tables()}, subcircuits,
+                               REFERENCE, table)
+    with pytest.raises(SecondRouteError, match="no subcircuit"):
+        secondroute.theta_rows({BUFFER_8: fit}, both, {REFERENCE: subcircuits[REFERENCE]},
+                               REFERENCE, table)
+    with pytest.raises(SecondRouteError, match="no cell besides"):
+        secondroute.theta_rows({REFERENCE: {}, ISOBUF: {}}, both, subcircuits, REFERENCE, table)
+    with pytest.raises(SecondRouteError, match="not in the cell table"):
+        secondroute.theta_rows({"sky130_fd_sc_hd__inv_1": fit}, both,
+                               {**subcircuits, "sky130_fd_sc_hd__inv_1": kit.subcircuit(
+                                   "sky130_fd_sc_hd__inv_1")}, REFERENCE, table)
+    with pytest.raises(SecondRouteError, match="no pfet or no nfet"):
+        secondroute.theta_rows({BUFFER_8: fit}, both, {**subcircuits, BUFFER_8: "* empty\n"},
+                               REFERENCE, table)
+
+
+# ----------------------------------------------------------------------------
+# Written Liberty
+# ----------------------------------------------------------------------------
+
+def case_figures(name, table, writer=liberty):
+    """The recorded figure set of one cell, for the writer module given."""
+    data = WRITTEN["cells"][name]
+    arcs = [writer.ArcTables(arc=arc, **{kind: Table(**record)
+                                          for kind, record in arc_data["tables"].items()})
+            for arc, arc_data in zip(table[name].arcs, data["arcs"])]
+    return writer.CellFigures(area=data["area_um2"], pin_capacitance=data["pin_capacitance_pf"],
+                              max_capacitance=data["max_capacitance_pf"],
+                              max_transition=data["max_transition_ns"], arcs=arcs)
+
+
+def write_case(path, name, table, writer=liberty):
+    writer.write_cell_library(path, Corner.parse(CORNER), kit.conventions(), table[name],
+                              case_figures(name, table, writer), "run test_secondroute")
+    return path
+
+
+@pytest.fixture
+def isobuf_library(tmp_path, table):
+    return write_case(tmp_path / f"{ISOBUF}.lib", ISOBUF, table)
+
+
+@pytest.mark.parametrize("name", list(WRITTEN["cells"]))
+def test_written_tables_read_back(name, tmp_path, table):
+    path = write_case(tmp_path / f"{name}.lib", name, table)
+    tables = secondroute.written_tables(path, table[name])
+    first = WRITTEN["cells"][name]["arcs"][0]["tables"]
+    for edge, kind in (("rise", "cell_rise"), ("fall", "cell_fall")):
+        for axis in ("index_1", "index_2", "values"):
+            assert np.allclose(getattr(tables[edge], axis), first[kind][axis], rtol=0, atol=1e-10)
+
+
+def test_conditional_copy_is_not_read(isobuf_library, table):
+    original = secondroute.written_tables(isobuf_library, table[ISOBUF])
+    text = isobuf_library.read_text()
+    head, tail = text.split('when : "!SLEEP";', 1)
+    first = re.search(r'values \("([-0-9.]+)', tail)
+    tail = tail[:first.start(1)] + "9.0000000000" + tail[first.end(1):]
+    isobuf_library.write_text(head + 'when : "!SLEEP";' + tail)
+    tables = secondroute.written_tables(isobuf_library, table[ISOBUF])
+    assert tables["rise"].values.tolist() == original["rise"].values.tolist()
+
+
+def first_values(text):
+    return re.search(r'cell_rise \(.*?values \("([^"]*)"', text, re.S)
+
+
+GARBLED_LIBERTY = {
+    "cell_fall missing":  lambda text: text.replace("cell_fall (", "cell_fell ("),
+    "number garbled":     lambda text: text.replace(first_values(text)[1],
+                                                    first_values(text)[1].replace("0.", "0.x", 1)),
+    "row short":          lambda text: text.replace(first_values(text)[1],
+                                                    first_values(text)[1].rsplit(",", 1)[0]),
+    "index_2 missing":    lambda text: re.sub(r"(cell_rise \([^{]*\{\s*index_1 \([^;]*;)\s*"
+                                              r"index_2 \([^;]*;", r"\1", text, count=1),
+    "no group from A":    lambda text: text.replace('related_pin : "A";', 'related_pin : "B";', 1),
+    "brace dropped":      lambda text: text.rstrip()[:-1],
+    "file cut short":     lambda text: text[:len(text) // 2],
+    "stray character":    lambda text: text.replace("area :", "area / :"),
+    "other time unit":    lambda text: text.replace('time_unit : "1ns"', 'time_unit : "1ps"'),
+    "other load unit":    lambda text: re.sub(r'capacitive_load_unit \(([0-9.]+), "pf"\)',
+                                              r'capacitive_load_unit (\1, "ff")', text),
+    "table given twice":  lambda text: re.sub(r"(\n( *)cell_rise \(.*?\n\2\}\n)", r"\1\1", text,
+                                              count=1, flags=re.S),
+}
+
+
+@pytest.mark.parametrize("garble", list(GARBLED_LIBERTY))
+def test_garbled_tables_fail(garble, isobuf_library, table):
+    text = isobuf_library.read_text()
+    changed = GARBLED_LIBERTY[garble](text)
+    assert changed != text
+    isobuf_library.write_text(changed)
+    with pytest.raises(SecondRouteError):
+        secondroute.written_tables(isobuf_library, table[ISOBUF])
+
+
+def test_missing_library_or_cell_fails(tmp_path, isobuf_library, table):
+    with pytest.raises(SecondRouteError, match="is missing"):
+        secondroute.written_tables(tmp_path / "none.lib", table[ISOBUF])
+    with pytest.raises(SecondRouteError, match="cell groups named"):
+        secondroute.written_tables(isobuf_library, table[INPUTISO])
+
+
+def test_written_capacitance_reads_back(isobuf_library):
+    for pin, figures in WRITTEN["cells"][ISOBUF]["pin_capacitance_pf"].items():
+        written = secondroute.written_capacitance(isobuf_library, ISOBUF, pin)
+        assert written == pytest.approx(figures, abs=1e-10)
+        assert written["rise"] != pytest.approx(written["fall"], rel=0.05)
+
+
+@pytest.mark.parametrize("garble, message", [
+    (lambda text: text.replace('pin ("SLEEP")', 'pin ("SLEPT")'), "pin groups named SLEEP"),
+    (lambda text: re.sub(r"(pin \(\"SLEEP\"\) \{.*?)\n *rise_capacitance : [^;]*;", r"\1", text,
+                         count=1, flags=re.S), "rise_capacitance is missing"),
+    (lambda text: re.sub(r"(pin \(\"SLEEP\"\) \{.*?fall_capacitance : )([0-9.]+)",
+                         r"\g<1>0.00x\2", text, count=1, flags=re.S), "not a number"),
+    (lambda text: re.sub(r"(pin \(\"SLEEP\"\) \{.*?fall_capacitance : )([0-9.]+)",
+                         r"\g<1>-\2", text, count=1, flags=re.S), "not a positive number"),
+    (lambda text: re.sub(r"(pin \(\"SLEEP\"\) \{.*?)(\n *rise_capacitance : [^;]*;)",
+                         r"\1\2\2", text, count=1, flags=re.S), "given twice"),
+])
+def test_garbled_capacitance_fails(garble, message, isobuf_library):
+    text = isobuf_library.read_text()
+    changed = garble(text)
+    assert changed != text
+    isobuf_library.write_text(changed)
+    with pytest.raises(SecondRouteError, match=message):
+        secondroute.written_capacitance(isobuf_library, ISOBUF, "SLEEP")
+
+
+# ----------------------------------------------------------------------------
+# Recorded build
+# ----------------------------------------------------------------------------
+
+def test_recorded_build_theta_and_capacitance(tmp_path, subcircuits, table):
+    paths = {name: write_case(tmp_path / f"{name}.lib", name, table) for name in table}
+    fits = WRITTEN["cells"]
+    tables = {name: secondroute.written_tables(paths[name], table[name]) for name in table}
+    rows = secondroute.theta_rows(fits, tables, subcircuits, REFERENCE, table)
+    assert sorted({row["cell"] for row in rows}) == sorted(JUDGED)
+    assert all(row["passed"] for row in rows), rows
+
+    routes = {(name, pin): route for name, pins in WRITTEN["routes"].items()
+              for pin, route in pins.items()}
+    written = {name: {"pin_capacitance_pf": {pin: secondroute.written_capacitance(paths[name],
+                                                                                  name, pin)}}
+               for name, pin in routes}
+    rows = secondroute.capacitance_rows(written, routes)
+    assert len(rows) == 4 and all(row["passed"] for row in rows), rows
+
+
+# ----------------------------------------------------------------------------
+# Cells left out
+# ----------------------------------------------------------------------------
+
+def missed_verdict(name):
+    arc = WRITTEN["cells"][name]["arcs"][0]
+    written = {kind: Table(**record) for kind, record in arc["tables"].items()}
+    corner = written["cell_rise"]
+    point = ("node", float(corner.index_1[0]), float(corner.index_2[-1]))
+    measured = [{kind: 1.2 * float(table.values[0, -1]) for kind, table in written.items()}]
+    verdict = holdout.judge_arc(f"{arc['related_pin']}->X", written, [point], measured)
+    return holdout.cell_verdict(name, CORNER, [verdict])
+
+
+def recorded_build(build, table, fit_failed=(), missed=()):
+    """A build of the recorded figures, with the cells named left out."""
+    for name in table:
+        paths = flow.Paths(build, CORNER, name)
+        if name in fit_failed:
+            failure = {"arc": "A->Y", "reason": "cell_rise: planted by the test"}
+            flow.write_json(paths.fit, {"cell": name, "corner": CORNER, "arcs": [],
+                                        "fit_failed": failure})
+            flow.write_json(paths.holdout, holdout.fit_failure_verdict(name, CORNER, failure))
+            continue
+        flow.write_json(paths.fit, {"cell": name, "corner": CORNER, **WRITTEN["cells"][name]})
+        if name in missed:
+            flow.write_json(paths.holdout, missed_verdict(name))
+            continue
+        flow.write_json(paths.holdout, {"cell": name, "corner": CORNER, "accepted": True})
+        paths.library.parent.mkdir(parents=True, exist_ok=True)
+        write_case(paths.library, name, table)
+    return build
+
+
+@pytest.fixture
+def second_route(monkeypatch, capsys):
+    def recorded_routes(fits, cells, *args, **kwargs):
+        return {(name, pin): WRITTEN["routes"][name][pin]
+                for name, pin in secondroute.enable_pins(cells)}
+    monkeypatch.setattr(secondroute, "resistor_routes", recorded_routes)
+
+    def run(build):
+        status = cli.main(["second-route", "--corner", CORNER, "--build", str(build)])
+        output = capsys.readouterr()
+        return status, output.out, output.err
+    return run
+
+
+def test_left_out_cells_are_named_and_skipped(tmp_path, table, second_route):
+    build = recorded_build(tmp_path, table, fit_failed=[INVERTER_16], missed=[INPUTISO])
+    status, output, error = second_route(build)
+    assert status == 0, output + error
+    assert f"{INVERTER_16}: left out, the fit of A->Y did not stand: cell_rise: planted" in output
+    assert f"{INPUTISO}: left out, the holdout did not accept it: A->X" in output
+
+    judged = {line.split()[0] for line in output.splitlines() if "theta_step" in line}
+    assert judged == {INVERTER_4, BUFFER_8}
+    assert f"{ISOBUF} SLEEP:" in output and f"{INPUTISO} SLEEP:" not in output
+
+    args = argparse.Namespace(build=str(build), corner=CORNER, root=None)
+    fits, verdicts, rows = cli.corner_records(args)
+    assert set(fits) == set(table) and {row["cell"] for row in rows} == {INVERTER_4, BUFFER_8}
+
+
+@pytest.mark.parametrize("fit_failed, missed, message", [
+    ([INVERTER_4, INVERTER_16], [BUFFER_8, INPUTISO], "no cell besides the reference"),
+    ([INPUTISO], [ISOBUF], "no cell has an isolation enable pin"),
+    ([REFERENCE], [], "the reference .* is left out"),
+])
+def test_nothing_left_to_judge_fails(fit_failed, missed, message, tmp_path, table, second_route):
+    build = recorded_build(tmp_path, table, fit_failed=fit_failed, missed=missed)
+    status, output, error = second_route(build)
+    assert status == 2
+    assert re.search(message, error), error
+    for name in fit_failed + missed:
+        assert f"{name}: left out" in output
+
+
+def test_missing_library_of_an_accepted_cell_fails(tmp_path, table, second_route):
+    build = recorded_build(tmp_path, table)
+    flow.Paths(build, CORNER, BUFFER_8).library.unlink()
+    status, _, error = second_route(build)
+    assert status == 2 and "is missing" in error
+
+
+# ----------------------------------------------------------------------------
+# Enable-pin capacitance
+# ----------------------------------------------------------------------------
+
+# resistor-run figures of isobufsrc_2's SLEEP pin at tt
+ROUTE = {edge: WRITTEN["routes"][ISOBUF]["SLEEP"][edge] for edge in EDGES}
+
+
+def capacitance_record(rise, fall, capacitance=0.004047):
+    return {"pin_capacitance_pf": {"SLEEP": {"capacitance": capacitance, "rise": rise,
+                                             "fall": fall}}}
+
+
+def compare(rise, fall, route=ROUTE):
+    return secondroute.capacitance_rows({ISOBUF: capacitance_record(rise, fall)},
+                                        {(ISOBUF, "SLEEP"): route})
+
+
+def verdict(rows):
+    assert len({row["passed"] for row in rows}) == 1, rows
+    return rows[0]["passed"]
 
 
 @pytest.mark.parametrize("share, passed", [(0.049, True), (0.051, False),
                                            (-0.049, True), (-0.051, False)])
-def test_tolerance_edges(share, passed):
-    rise, fall = widths_ratio(PREFIX + "4")
-    rows = secondroute.theta_rows({REFERENCE: {}, PREFIX + "4": fit_record(rise * (1 + share), fall)},
-                                  subcircuits(), REFERENCE)
-    assert [row["passed"] for row in rows] == [passed, True]
+def test_capacitance_mean_tolerance_edges(share, passed):
+    assert CAPACITANCE_TOLERANCE == 0.05
+    rows = compare(ROUTE["rise"] * (1 + share), ROUTE["fall"] * (1 + share))
+    assert rows[0]["mean_error"] == pytest.approx(share)
+    assert verdict(rows) is passed
 
 
-def test_factor_of_two_and_swapped_edges_fail():
-    rise, fall = widths_ratio(PREFIX + "4")
-    doubled = secondroute.theta_rows({PREFIX + "4": fit_record(2 * rise, fall)}, subcircuits(), REFERENCE)
-    swapped = secondroute.theta_rows({PREFIX + "4": fit_record(fall, rise)}, subcircuits(), REFERENCE)
-    assert not doubled[0]["passed"]
-    assert not any(row["passed"] for row in swapped)
+def test_recorded_ramp_figures_pass():
+    figures = WRITTEN["cells"][ISOBUF]["pin_capacitance_pf"]["SLEEP"]
+    rows = compare(figures["rise"], figures["fall"])
+    assert rows[0]["error"] < -0.04 and verdict(rows)
 
 
-def test_missing_input_fails():
-    with pytest.raises(secondroute.SecondRouteError):
-        secondroute.theta_rows({PREFIX + "4": fit_record(1, 1)}, {REFERENCE: kit.subcircuit(REFERENCE)},
-                               REFERENCE)
-    with pytest.raises(secondroute.SecondRouteError):
-        secondroute.theta_rows({PREFIX + "4": {"arcs": [{"stages": {"rise": {"theta": 1}}}]}},
-                               subcircuits(), REFERENCE)
-    with pytest.raises(secondroute.SecondRouteError):
-        secondroute.device_widths("* empty\n")
+def test_capacitance_swapped_doubled_or_halved_edge_fails():
+    rise, fall = ROUTE["rise"], ROUTE["fall"]
+    for written in ((fall, rise), (2 * rise, fall), (rise, 2 * fall), (rise / 2, fall),
+                    (rise, fall / 2)):
+        assert not verdict(compare(*written)), written
+    assert not compare(fall, rise)[0]["same_sign"]
+
+
+@pytest.mark.parametrize("route", [{"rise": 0.004157, "fall": 0.003591},
+                                   {"rise": 0.003591, "fall": 0.004157}])
+def test_capacitance_unequal_edges_in_both_orders(route):
+    assert verdict(compare(0.97 * route["rise"], 0.98 * route["fall"], route))
+    assert not verdict(compare(0.97 * route["fall"], 0.98 * route["rise"], route))
+
+
+def test_capacitance_edges_too_close_to_tell_a_swap_fail():
+    assert CAPACITANCE_GAP == 0.05
+    close = {"rise": 0.0040, "fall": 0.0039}
+    rows = compare(close["rise"], close["fall"], close)
+    assert rows[0]["mean_error"] == pytest.approx(0) and rows[0]["same_sign"]
+    assert not any(row["distinct"] or row["passed"] for row in rows)
+
+
+@pytest.mark.parametrize("record", [
+    {},
+    {"pin_capacitance_pf": {}},
+    {"pin_capacitance_pf": {"SLEEP": [0.004, 0.0036]}},
+    {"pin_capacitance_pf": {"SLEEP": {"rise": 0.004, "fall": 0.0036}}},
+    capacitance_record(float("nan"), 0.0036),
+    capacitance_record(0.004, "0.0036"),
+    capacitance_record(0.004, 0.0),
+])
+def test_capacitance_garbled_record_fails(record):
+    with pytest.raises(SecondRouteError):
+        secondroute.capacitance_rows({ISOBUF: record}, {(ISOBUF, "SLEEP"): ROUTE})
+
+
+@pytest.mark.parametrize("routes", [
+    {},
+    {(ISOBUF, "SLEEP"): {"rise": 0.004157}},
+    {(ISOBUF, "SLEEP"): {"rise": 0.004157, "fall": -0.0036}},
+    {(ISOBUF, "SLEEP"): None},
+    {(INPUTISO, "SLEEP"): ROUTE},
+])
+def test_capacitance_missing_route_fails(routes):
+    with pytest.raises(SecondRouteError):
+        secondroute.capacitance_rows({ISOBUF: capacitance_record(0.004, 0.0036)}, routes)
+
+
+def test_enable_pins_of_the_table(table):
+    assert secondroute.enable_pins(table) == [(ISOBUF, "SLEEP"), (INPUTISO, "SLEEP")]
+    with pytest.raises(SecondRouteError):
+        secondroute.enable_pins({cell: table[cell] for cell in INVERTERS})
 
 
 # ----------------------------------------------------------------------------
-# Fit of measured training runs
+# Planted fault
 # ----------------------------------------------------------------------------
 
-def test_theta_per_edge_against_width_ratio():
-    case = json.loads((CASES / "tt_025C_1v80_training.json").read_text())
-    fits, reference = {}, None
-    for cell in CELLS:
-        data = case["cells"][cell]
-        grid = data["grid"]
-        _, stages = stagefit.fit_arc(data["points"], data["results"], np.array(grid["slews_ns"]),
-                                     np.array(grid["loads_pf"]), reference, data["c_g_pf"])
-        if cell == REFERENCE:
-            reference = stages
-        fits[cell] = {"arcs": [{"stages": {edge: {"theta": stage.theta}
-                                           for edge, stage in stages.items()}}]}
-    rows = secondroute.theta_rows(fits, subcircuits(), REFERENCE)
-    assert len(rows) == 4
-    assert all(row["passed"] for row in rows), rows
+def judge_file(path):
+    figures = secondroute.written_capacitance(path, ISOBUF, "SLEEP")
+    rows = secondroute.capacitance_rows({ISOBUF: {"pin_capacitance_pf": {"SLEEP": figures}}},
+                                        {(ISOBUF, "SLEEP"): WRITTEN["routes"][ISOBUF]["SLEEP"]})
+    return verdict(rows)
+
+
+def test_capacitance_swap_patch_is_caught(tmp_path, table, patched_copy):
+    # The patched copy is loaded under a name of its own, so ivcornerfit.liberty
+    # stays the product's writer for the rest of the session.
+    copy = patched_copy(FAULT, WRITER)
+    spec = importlib.util.spec_from_file_location("capacitance_swap_writer", copy)
+    swapped = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(swapped)
+
+    product = write_case(tmp_path / "product.lib", ISOBUF, table)
+    planted = write_case(tmp_path / "planted.lib", ISOBUF, table, swapped)
+    written = secondroute.written_capacitance(product, ISOBUF, "SLEEP")
+    assert secondroute.written_capacitance(planted, ISOBUF, "SLEEP") == \
+        {**written, "rise": written["fall"], "fall": written["rise"]}
+    assert judge_file(product) is True
+    assert judge_file(planted) is False

@@ -161,6 +161,5 @@ def test_pin_capacitance(tmp_path):
     bench = CapacitanceBench(cell, "A", Corner.parse(CORNER), kit.conventions(),
                              kit.subcircuit(INVERTER_1), tmp_path / "capacitance",
                              Cache(tmp_path / "cache"), slews[middle], loads[middle], loads[-1])
-    rise, fall = bench.measure()
-    assert 0.001 < rise < 0.01
-    assert 0.001 < fall < 0.01
+    figures = bench.measure()
+    assert all(0.001 < figures[name] < 0.01 for name in ("capacitance", "rise", "fall"))

@@ -4,6 +4,7 @@
 
 import argparse
 import sys
+from pathlib import Path
 
 from ivcornerfit import cells as cell_table
 from ivcornerfit import (analytic, flow, handcheck, holdout, kit, pendingcheck, readcheck,
@@ -80,6 +81,10 @@ def list_cells(args):
 def characterise(args):
     record = flow.characterise(args.cell, args.corner, args.build, args.netlist, args.root)
     counts = record["counts"]
+    if "fit_failed" in record:
+        failure = record["fit_failed"]
+        print(f"{args.cell} at {args.corner}: the fit of {failure['arc']} did not stand "
+              f"({failure['reason']}), so the cell will be left out")
     print(f"{args.cell} at {args.corner}: {counts['simulated']} points simulated in "
           f"{counts['sessions']} sessions, {record['wall_seconds']:.0f} s")
     return 0
@@ -122,26 +127,88 @@ def read_check(args):
     return 0
 
 
+def corner_fits(args):
+    return {cell: flow.read_json(flow.Paths(args.build, args.corner, cell).fit, "fit")
+            for cell in cell_table.load()}
+
+
+def corner_verdicts(args, fits):
+    return {cell: flow.read_json(flow.Paths(args.build, args.corner, cell).holdout,
+                                 "holdout verdict")
+            for cell in fits}
+
+
+def theta_judgement(args, fits, verdicts):
+    """theta rows from the written tables, with the cells kept and their
+    subcircuits; a cell left out gets no row."""
+    cells = cell_table.load()
+    reasons = secondroute.left_out(fits, verdicts)
+    kept = {cell: fit for cell, fit in fits.items() if cell not in reasons}
+    if flow.REFERENCE_CELL in reasons:
+        raise secondroute.SecondRouteError(f"the reference {flow.REFERENCE_CELL} is left out, "
+                                           f"so no theta can be judged: "
+                                           f"{reasons[flow.REFERENCE_CELL]}")
+    subcircuits = {cell: kit.subcircuit(cell, args.root) for cell in kept}
+    tables = {cell: secondroute.written_tables(flow.Paths(args.build, args.corner, cell).library,
+                                               cells[cell])
+              for cell in kept}
+    rows = secondroute.theta_rows(kept, tables, subcircuits, flow.REFERENCE_CELL, cells)
+    return rows, kept, subcircuits
+
+
 def corner_records(args):
-    fits, verdicts = {}, {}
-    for cell in cell_table.load():
-        paths = flow.Paths(args.build, args.corner, cell)
-        fits[cell] = flow.read_json(paths.fit, "fit")
-        verdicts[cell] = flow.read_json(paths.holdout, "holdout verdict")
-    subcircuits = {cell: kit.subcircuit(cell, args.root) for cell in fits}
-    rows = secondroute.theta_rows(fits, subcircuits, flow.REFERENCE_CELL)
+    fits = corner_fits(args)
+    verdicts = corner_verdicts(args, fits)
+    rows, *_ = theta_judgement(args, fits, verdicts)
     return fits, verdicts, rows
 
 
-@command("second-route", "compare each fitted theta with its width ratio",
+@command("second-route", "compare theta and enable-pin capacitance with a second route",
          CORNER, BUILD, ROOT)
 def second_route(args):
-    _, _, rows = corner_records(args)
-    for row in rows:
-        print(f"{row['cell']} {row['edge']}: theta {row['theta']:.3f}, width ratio "
-              f"{row['width_ratio']:.3f}, {100 * row['error']:+.2f} %"
+    cells = cell_table.load()
+    fits = corner_fits(args)
+    verdicts = corner_verdicts(args, fits)
+
+    # cells left out
+    for cell, reason in secondroute.left_out(fits, verdicts).items():
+        print(f"{cell}: left out, {reason}")
+
+    # theta against output-stage widths
+    theta_rows, kept, subcircuits = theta_judgement(args, fits, verdicts)
+    for row in theta_rows:
+        print(f"{row['cell']} {row['edge']}: theta_step {row['theta']:.3f} "
+              f"(fit {row['fit_theta']:.3f}), width ratio {row['width_ratio']:.3f} "
+              f"({row['device']} {row['width_um']:g} um), {100 * row['error']:+.2f} %"
               f"{'' if row['passed'] else '  FAIL'}")
-    return 0 if all(row["passed"] for row in rows) else 1
+    for cell, reason in secondroute.theta_exclusions(kept, subcircuits, cells):
+        print(f"{cell}: no theta row, {reason}")
+
+    # enable pins against a resistor-driven run
+    build = Path(args.build)
+    routes = secondroute.resistor_routes(kept, {cell: cells[cell] for cell in kept},
+                                         Corner.parse(args.corner), kit.conventions(args.root),
+                                         build / "runs" / args.corner, build / "cache", args.root)
+    written = {cell: {"pin_capacitance_pf": {}} for cell, _ in routes}
+    for cell, pin in routes:
+        library = flow.Paths(args.build, args.corner, cell).library
+        written[cell]["pin_capacitance_pf"][pin] = secondroute.written_capacitance(library, cell,
+                                                                                   pin)
+    capacitance_rows = secondroute.capacitance_rows(written, routes)
+    for rise, fall in zip(capacitance_rows[0::2], capacitance_rows[1::2]):
+        route = routes[(rise["cell"], rise["pin"])]
+        print(f"{rise['cell']} {rise['pin']}: written rise {1e3 * rise['recorded_pf']:.3f} "
+              f"fall {1e3 * fall['recorded_pf']:.3f} fF, resistor rise "
+              f"{1e3 * rise['route_pf']:.3f} fall {1e3 * fall['route_pf']:.3f} fF "
+              f"(R {route['resistance_ohm'] / 1e3:.1f} kOhm, "
+              f"pin slews {1e3 * route['slew_rise_ns']:.0f} and "
+              f"{1e3 * route['slew_fall_ns']:.0f} ps); edges {100 * rise['error']:+.2f} % and "
+              f"{100 * fall['error']:+.2f} %, mean {100 * rise['mean_error']:+.2f} %, rise minus "
+              f"fall {100 * rise['written_gap']:+.2f} % of the mean against "
+              f"{100 * rise['route_gap']:+.2f} %"
+              f"{'' if rise['passed'] else '  FAIL'}"
+              f"{'' if rise['distinct'] else ' (resistor edges too close to tell a swap)'}")
+    return 0 if all(row["passed"] for row in theta_rows + capacitance_rows) else 1
 
 
 def print_hand_check(record):
@@ -154,6 +221,9 @@ def print_hand_check(record):
               f"{100 * row['error']:+6.2f} % against the {row['judged']}"
               f"{'' if row['passed'] else '  FAIL'}")
     path = record["path"]
+    if "not_run" in path:
+        print(f"path sum not run: {path['not_run']}")
+        return
     print(f"path sum, {' '.join(cell.split('__')[-1] for cell in path['cells'])} into "
           f"{path['load_pf']:g} pF (within {100 * path['tolerance']:.0f} %):")
     for row in path["rows"]:
@@ -166,10 +236,14 @@ def print_hand_check(record):
 @command("hand-check", "check the fitted stage figures against the chapter's hand sums",
          CORNER, BUILD, ROOT)
 def hand_check(args):
-    fits = {}
+    fits, left_out = {}, {}
     for cell in (handcheck.REFERENCE_CELL, *handcheck.PATH_CELLS):
-        fits[cell] = flow.read_json(flow.Paths(args.build, args.corner, cell).fit, "fit")
-    record = handcheck.run(args.corner, args.build, fits, cell_table.load(), args.root)
+        paths = flow.Paths(args.build, args.corner, cell)
+        fits[cell] = flow.read_json(paths.fit, "fit")
+        verdict = flow.read_json(paths.holdout, "holdout verdict")
+        if not verdict["accepted"]:
+            left_out[cell] = holdout.miss_text(verdict)
+    record = handcheck.run(args.corner, args.build, fits, cell_table.load(), args.root, left_out)
     flow.write_json(flow.hand_check_path(args.build, args.corner), record)
     print_hand_check(record)
     return 0 if record["passed"] else 1

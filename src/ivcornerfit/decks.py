@@ -2,6 +2,7 @@
 # decks.py    arc and capacitance benches from the deck templates
 # ----------------------------------------------------------------------------
 
+import math
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -87,6 +88,13 @@ class Bench:
         # full swing of a straight ramp whose threshold-to-threshold time is the slew
         lower, upper = self.slew_thresholds(edge)
         return slew * self.conventions.slew_derate_from_library / (upper - lower)
+
+    def arc_from(self, pin):
+        """The first arc from pin, whose side state the pin's bench holds."""
+        arcs = [arc for arc in self.cell.arcs if arc.related_pin == pin]
+        if not arcs:
+            raise SpiceError(f"{self.cell.name}: pin {pin} has no arc to hold its side state from")
+        return arcs[0]
 
     def slew_thresholds(self, edge):
         conventions = self.conventions
@@ -249,8 +257,11 @@ class ArcBench(Bench):
 # ----------------------------------------------------------------------------
 
 class CapacitanceBench(Bench):
-    """Charge drawn from the pin's source over a full rising and falling swing,
-    with the output loaded and free to switch."""
+    """Charge drawn from the pin's source over a rising and a falling swing,
+    with the output loaded and free to switch. rise and fall take the charge
+    over each input ramp alone, capacitance the mean of the two whole windows."""
+
+    FIGURES = ("capacitance", "rise", "fall")
 
     def __init__(self, cell, pin, corner, conventions, subcircuit_text, run_folder, cache,
                  slew, load, largest_load, root=None):
@@ -260,10 +271,7 @@ class CapacitanceBench(Bench):
         self.slew = slew
         self.load = load
         self.largest_load = largest_load
-        arcs = [arc for arc in cell.arcs if arc.related_pin == pin]
-        if not arcs:
-            raise SpiceError(f"{cell.name}: pin {pin} has no arc to hold its side state from")
-        self.arc = arcs[0]
+        self.arc = self.arc_from(pin)
         self.window = self.ramp(slew, "rise") + 1.0 + 10.0 * load / largest_load
 
     def deck(self, window, step):
@@ -272,26 +280,47 @@ class CapacitanceBench(Bench):
         t_first = FIRST_EDGE_NS
         t_second = t_first + ramp_rise + window
         t_stop = t_second + ramp_fall + window
+
+        # The last time point can fall a rounding short of the stop time, where
+        # a find measure fails, so the settled output is read one step earlier.
+        t_settled = t_stop - step
         return fill(template("capacitance.sp"), **self.common_fields(), pin=self.pin,
                     side_inputs=self.side_inputs(self.arc.side_state), output=self.arc.output_pin,
                     load=f"{self.load * 1e-12:.6e}", t_first=seconds(t_first),
                     t_first_end=seconds(t_first + ramp_rise), t_second=seconds(t_second),
-                    t_second_end=seconds(t_second + ramp_fall), t_stop=seconds(t_stop),
-                    step=seconds(step), print_step=seconds(step / 10))
+                    t_second_end=seconds(t_second + ramp_fall), t_settled=seconds(t_settled),
+                    t_stop=seconds(t_stop), step=seconds(step), print_step=seconds(step / 10))
+
+    @classmethod
+    def figures(cls, record, context):
+        """The three figures of a stored record, each a positive number of pF."""
+        if not isinstance(record, dict) or not set(cls.FIGURES) <= set(record):
+            raise SpiceError(f"{context}: pin capacitance {record!r} does not hold "
+                             f"{', '.join(cls.FIGURES)}")
+        figures = {}
+        for name in cls.FIGURES:
+            value = record[name]
+            if (isinstance(value, bool) or not isinstance(value, (int, float))
+                    or not math.isfinite(value) or value <= 0):
+                raise SpiceError(f"{context}: pin capacitance {name} is {value!r}, "
+                                 "not a positive number")
+            figures[name] = float(value)
+        return figures
 
     def measure(self):
-        """(rise_capacitance, fall_capacitance) in pF."""
+        """capacitance, rise and fall in pF."""
         vdd = self.corner.vdd
         step = min(self.ramp(self.slew, "rise"), self.ramp(self.slew, "fall")) / 10
         first_deck = self.deck(self.window, step)
         key = self.key(first_deck)
         record = self.cache.get(key)
         if record is not None:
-            return record["rise"], record["fall"]
+            return self.figures(record, f"{self.cell.name} pin {self.pin} cache entry {key}")
 
         self.prepare_folder()
         window = self.window
-        expected = ["charge_rise", "charge_fall", "settled_first", "settled_second"]
+        expected = ["charge_rise", "charge_fall", "ramp_charge_rise", "ramp_charge_fall",
+                    "settled_first", "settled_second"]
         low_first = self.arc.sense == "negative_unate"
         for attempt in range(MAX_ATTEMPTS):
             values, _ = run_batch(self.folder, f"capacitance_{self.pin}.sp",
@@ -306,13 +335,114 @@ class CapacitanceBench(Bench):
                              f"after {MAX_ATTEMPTS} attempts")
 
         # the source delivers the rising charge, so its branch current is negative there
-        rise = -values["charge_rise"] / vdd * 1e12
-        fall = values["charge_fall"] / vdd * 1e12
-        if rise <= 0 or fall <= 0:
+        window_rise = -values["charge_rise"] / vdd * 1e12
+        window_fall = values["charge_fall"] / vdd * 1e12
+        rise = -values["ramp_charge_rise"] / vdd * 1e12
+        fall = values["ramp_charge_fall"] / vdd * 1e12
+        if min(window_rise, window_fall, rise, fall) <= 0:
             raise SpiceError(f"{self.folder}: pin {self.pin}: charge over swing gave "
+                             f"{window_rise:g} pF and {window_fall:g} pF over the windows, "
+                             f"{rise:g} pF and {fall:g} pF over the ramps")
+        record = {"capacitance": (window_rise + window_fall) / 2, "rise": rise, "fall": fall,
+                  "window_rise": window_rise, "window_fall": window_fall}
+        self.cache.put(key, record)
+        return self.figures(record, f"{self.folder}: pin {self.pin}")
+
+
+class ResistorBench(Bench):
+    """The pin charged through a resistor from a near step, side inputs held
+    as for the pin's arc. Each edge runs from the step to where the straight
+    line through the pin's slew-threshold crossings meets the rail, and its
+    capacitance is the charge through the resistor over the pin's swing."""
+
+    STEP_NS = 0.001
+    EXPECTED = ["lower_rise", "upper_rise", "upper_fall", "lower_fall",
+                "charge_start_rise", "charge_end_rise", "charge_start_fall", "charge_end_fall",
+                "pin_start_rise", "pin_end_rise", "pin_start_fall", "pin_end_fall",
+                "pin_settled", "settled_first", "settled_second"]
+
+    def __init__(self, cell, pin, corner, conventions, subcircuit_text, run_folder, cache,
+                 slew, load, largest_load, capacitance, root=None):
+        super().__init__(cell, corner, conventions, subcircuit_text, run_folder, cache,
+                         f"{cell.name} pin {pin} through a resistor at {corner.name}", root)
+        if not capacitance > 0:
+            raise SpiceError(f"{cell.name} pin {pin}: capacitance {capacitance!r} pF cannot "
+                             "size the resistor")
+        self.pin = pin
+        self.slew = slew
+        self.load = load
+        self.arc = self.arc_from(pin)
+
+        # resistor whose RC edge spans the slew between the rising thresholds
+        lower, upper = self.slew_thresholds("rise")
+        self.time_constant = slew / math.log((1 - lower) / (1 - upper))
+        self.resistance = self.time_constant / capacitance * 1e3
+        self.window = 10 * self.time_constant + 1.0 + 10.0 * load / largest_load
+
+    def deck(self, window, step):
+        vdd = self.corner.vdd
+        t_first = FIRST_EDGE_NS
+        t_second = t_first + self.STEP_NS + window
+        t_settled = t_second + self.STEP_NS + window
+        t_stop = t_settled + 2 * step
+        rise_lower, rise_upper = self.slew_thresholds("rise")
+        fall_lower, fall_upper = self.slew_thresholds("fall")
+        return fill(template("capacitance_resistor.sp"), **self.common_fields(), pin=self.pin,
+                    resistance=f"{self.resistance:.6g}",
+                    side_inputs=self.side_inputs(self.arc.side_state), output=self.arc.output_pin,
+                    load=f"{self.load * 1e-12:.6e}", t_first=seconds(t_first),
+                    t_first_end=seconds(t_first + self.STEP_NS), t_second=seconds(t_second),
+                    t_second_end=seconds(t_second + self.STEP_NS), t_settled=seconds(t_settled),
+                    t_stop=seconds(t_stop), step=seconds(step), print_step=seconds(step / 10),
+                    lower_rise=f"{vdd * rise_lower:.6g}", upper_rise=f"{vdd * rise_upper:.6g}",
+                    lower_fall=f"{vdd * fall_lower:.6g}", upper_fall=f"{vdd * fall_upper:.6g}",
+                    end_share_rise=f"{(1 - rise_upper) / (rise_upper - rise_lower):.6g}",
+                    end_share_fall=f"{fall_lower / (fall_upper - fall_lower):.6g}",
+                    names=" ".join(self.EXPECTED))
+
+    def measure(self):
+        """rise and fall in pF, with the resistor and the pin's own slews."""
+        vdd = self.corner.vdd
+        step = self.ramp(self.slew, "rise") / 10
+        key = self.key(self.deck(self.window, step))
+        record = self.cache.get(key)
+        if record is not None:
+            return record
+
+        self.prepare_folder()
+        window = self.window
+        low_first = self.arc.sense == "negative_unate"
+        first_level, second_level = (0.0, vdd) if low_first else (vdd, 0.0)
+        for attempt in range(MAX_ATTEMPTS):
+            values, _ = run_batch(self.folder, f"capacitance_resistor_{self.pin}.sp",
+                                  self.deck(window, step), self.EXPECTED, f"pin {self.pin}")
+            settled = (abs(values["pin_start_fall"] - vdd) <= SETTLE_SHARE * vdd
+                       and abs(values["pin_settled"]) <= SETTLE_SHARE * vdd
+                       and abs(values["settled_first"] - first_level) <= SETTLE_SHARE * vdd
+                       and abs(values["settled_second"] - second_level) <= SETTLE_SHARE * vdd)
+            if settled:
+                break
+            window *= 2
+        else:
+            raise SpiceError(f"{self.folder}: pin {self.pin}: pin or output did not settle "
+                             f"after {MAX_ATTEMPTS} attempts")
+
+        swing_rise = values["pin_end_rise"] - values["pin_start_rise"]
+        swing_fall = values["pin_start_fall"] - values["pin_end_fall"]
+        if min(swing_rise, swing_fall) < 0.5 * vdd:
+            raise SpiceError(f"{self.folder}: pin {self.pin}: the pin swung {swing_rise:g} V "
+                             f"rising and {swing_fall:g} V falling by the end of its edges")
+        rise = (values["charge_end_rise"] - values["charge_start_rise"]) / swing_rise * 1e12
+        fall = (values["charge_start_fall"] - values["charge_end_fall"]) / swing_fall * 1e12
+        if min(rise, fall) <= 0:
+            raise SpiceError(f"{self.folder}: pin {self.pin}: charge through the resistor gave "
                              f"{rise:g} pF rising and {fall:g} pF falling")
-        self.cache.put(key, {"rise": rise, "fall": fall})
-        return rise, fall
+        derate = self.conventions.slew_derate_from_library
+        record = {"rise": rise, "fall": fall, "resistance_ohm": self.resistance,
+                  "slew_rise_ns": (values["upper_rise"] - values["lower_rise"]) * 1e9 / derate,
+                  "slew_fall_ns": (values["lower_fall"] - values["upper_fall"]) * 1e9 / derate}
+        self.cache.put(key, record)
+        return record
 
 
 # ----------------------------------------------------------------------------

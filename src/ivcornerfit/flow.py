@@ -134,89 +134,116 @@ def characterise(cell_name, corner_name, build, netlist=None, root=None):
     # reference stage parameters
     if cell_name == REFERENCE_CELL:
         reference = None
-        c_g = float(np.mean(capacitance["A"]))
+        c_g = capacitance["A"]["capacitance"]
     else:
         reference_fit = read_json(Paths(build, corner_name, REFERENCE_CELL).fit,
                                   "reference inverter fit")
+        if "fit_failed" in reference_fit:
+            raise FlowError(f"the reference inverter's fit at {corner_name} failed "
+                            f"({reference_fit['fit_failed']['reason']}), so no other cell "
+                            "can be fitted")
         reference = {edge: stage_from(reference_fit["arcs"][0]["stages"][edge])
                      for edge in stagefit.EDGES}
         c_g = reference["fall"].c_g
 
     arcs, counts = [], {"sessions": 0, "simulated": 0, "attempts": 0, "warnings": 0}
+    rails = {pin.name for pin in cell.pg_pins}
+    failure = None
     for arc in cell.arcs:
+        depth = kit.stage_depth(subcircuit, arc.related_pin, arc.output_pin, rails)
         bench = ArcBench(cell, arc, corner, conventions, subcircuit,
                          paths.runs / f"train_{arc.related_pin}", cache, loads[-1], root)
         try:
-            chosen = sampler.initial_points(slews, loads)
-            results = bench.measure([Point(slews[i], loads[j]) for i, j in chosen])
-            rounds = 0
-            while True:
-                points = [(slews[i], loads[j]) for i, j in chosen]
-                figures, stages = stagefit.fit_arc(points, results, slews, loads,
-                                                   reference, c_g)
-                free = sampler.free_nodes(chosen, slews, loads)
-                candidates = [(slews[i], loads[j]) for i, j in free]
-                loo, spread = {}, np.zeros(len(free))
-                for kind, figure in figures.items():
-                    loo[kind], figure_spread = figure.leave_one_out(candidates)
-                    spread = np.maximum(spread, figure_spread)
-                worst = max(float(np.max(errors)) for errors in loo.values())
-                if worst < sampler.STOP_SHARE or len(chosen) >= sampler.MAX_POINTS or not free:
-                    break
-                added = sampler.refinement_points(spread, free, slews, loads, len(chosen))
-                chosen += added
-                results += bench.measure([Point(slews[i], loads[j]) for i, j in added])
-                rounds += 1
+            arcs.append(train_arc(arc, bench, slews, loads, reference, c_g, depth))
+        except stagefit.FitError as error:
+            # a fit that cannot stand is a miss of this cell, not of the corner
+            failure = {"arc": f"{arc.related_pin}->{arc.output_pin}", "reason": str(error),
+                       **getattr(error, "training", {})}
         finally:
             bench.close()
-        add_counts(counts, bench)
-
-        # dense tables
-        index_1, index_2 = tables.dense_axes(list(figures.values()), slews, loads,
-                                             stagefit.bound)
-        filled = {kind: tables.fill(figure, index_1, index_2) for kind, figure in figures.items()}
-        # what interpolation alone still uses, which exceeds its share only
-        # where an axis reached its point limit
-        axis_shares = [float(np.max(tables.axis_errors(list(figures.values()), index_1, index_2,
-                                                        axis, stagefit.bound)))
-                       for axis in (0, 1)]
-        dense_s, dense_c = np.meshgrid(index_1, index_2, indexing="ij")
-        arcs.append({
-            "related_pin": arc.related_pin, "output_pin": arc.output_pin, "sense": arc.sense,
-            "stages": {edge: stage_record(stage) for edge, stage in stages.items()},
-            "figures": {kind: {"intercept_ns": figure.intercept, "slope_ns_per_pf": figure.slope,
-                               "slew_term": list(figure.limits),
-                               "correction_cap_share": figure.cap_share(dense_s.ravel(),
-                                                                        dense_c.ravel()),
-                               "loo_worst_bound_share": float(np.max(loo[kind]))}
-                        for kind, figure in figures.items()},
-            "training": [[int(i), int(j)] for i, j in chosen],
-            "training_points": [[float(slews[i]), float(loads[j])] for i, j in chosen],
-            "training_results": [{kind: result[kind] for kind in figures} for result in results],
-            "refinement_rounds": rounds,
-            "interpolation_axis_share": axis_shares,
-            "tables": {kind: table_record(table) for kind, table in filled.items()},
-        })
-
-    max_transition = float(slews[-1])
-    output_limits = {}
-    for pin in cell.outputs:
-        output_limits[pin] = min(
-            max_capacitance({kind: table_from(record) for kind, record in arc["tables"].items()},
-                            slews, loads, max_transition)
-            for arc in arcs if arc["output_pin"] == pin)
+            add_counts(counts, bench)
+        if failure:
+            break
 
     record = {
         "cell": cell_name, "corner": corner_name, "netlist": str(netlist) if netlist else "kit",
         "grid": {"slews_ns": slews.tolist(), "loads_pf": loads.tolist()},
         "seed": sampler.SEED, "c_g_pf": c_g,
-        "pin_capacitance_pf": {pin: list(value) for pin, value in capacitance.items()},
-        "max_capacitance_pf": output_limits, "max_transition_ns": max_transition,
+        "pin_capacitance_pf": capacitance,
         "area_um2": kit.area(cell_name, root), "arcs": arcs, "counts": counts,
-        "wall_seconds": time.monotonic() - started,
     }
+    if failure:
+        record["fit_failed"] = failure
+    else:
+        max_transition = float(slews[-1])
+        record["max_transition_ns"] = max_transition
+        record["max_capacitance_pf"] = {
+            pin: min(max_capacitance({kind: table_from(table) for kind, table
+                                      in arc["tables"].items()}, slews, loads, max_transition)
+                     for arc in arcs if arc["output_pin"] == pin)
+            for pin in cell.outputs}
+    record["wall_seconds"] = time.monotonic() - started
     write_json(paths.fit, record)
     return record
+
+
+def train_arc(arc, bench, slews, loads, reference, c_g, depth):
+    """Sample, fit and fill one arc; a fit that cannot stand raises FitError."""
+    chosen = sampler.initial_points(slews, loads)
+    results = bench.measure([Point(slews[i], loads[j]) for i, j in chosen])
+    rounds = 0
+    while True:
+        points = [(slews[i], loads[j]) for i, j in chosen]
+        try:
+            figures, stages = stagefit.fit_arc(points, results, slews, loads, reference, c_g,
+                                               depth)
+        except stagefit.FitError as error:
+            # the runs behind a fit that cannot stand are kept, so it can be replayed
+            error.training = {"training_points": [list(point) for point in points],
+                              "training_results": [dict(result) for result in results]}
+            raise
+        free = sampler.free_nodes(chosen, slews, loads)
+        candidates = [(slews[i], loads[j]) for i, j in free]
+        loo, spread = {}, np.zeros(len(free))
+        for kind, figure in figures.items():
+            loo[kind], figure_spread = figure.leave_one_out(candidates)
+            spread = np.maximum(spread, figure_spread)
+        worst = max(float(np.max(errors)) for errors in loo.values())
+        if worst < sampler.STOP_SHARE or len(chosen) >= sampler.MAX_POINTS or not free:
+            break
+        added = sampler.refinement_points(spread, free, slews, loads, len(chosen))
+        chosen += added
+        results += bench.measure([Point(slews[i], loads[j]) for i, j in added])
+        rounds += 1
+
+    # dense tables
+    index_1, index_2 = tables.dense_axes(list(figures.values()), slews, loads, stagefit.bound)
+    filled = {kind: tables.fill(figure, index_1, index_2) for kind, figure in figures.items()}
+    # what interpolation alone still uses, which exceeds its share only
+    # where an axis reached its point limit
+    axis_shares = [float(np.max(tables.axis_errors(list(figures.values()), index_1, index_2,
+                                                    axis, stagefit.bound)))
+                   for axis in (0, 1)]
+    dense_s, dense_c = np.meshgrid(index_1, index_2, indexing="ij")
+    return {
+        "related_pin": arc.related_pin, "output_pin": arc.output_pin, "sense": arc.sense,
+        "stage_depth": depth,
+        "stages": {edge: stage_record(stage) for edge, stage in stages.items()},
+        "figures": {kind: {"intercept_ns": figure.intercept, "slope_ns_per_pf": figure.slope,
+                           "slew_term": list(figure.limits),
+                           "correction_cap_share": figure.cap_share(dense_s.ravel(),
+                                                                    dense_c.ravel()),
+                           "loo_worst_bound_share": float(np.max(loo[kind])),
+                           "slew_load_share": figure.load_share,
+                           "optimizer_note": figure.note}
+                    for kind, figure in figures.items()},
+        "training": [[int(i), int(j)] for i, j in chosen],
+        "training_points": [[float(slews[i]), float(loads[j])] for i, j in chosen],
+        "training_results": [{kind: result[kind] for kind in figures} for result in results],
+        "refinement_rounds": rounds,
+        "interpolation_axis_share": axis_shares,
+        "tables": {kind: table_record(table) for kind, table in filled.items()},
+    }
 
 
 # ----------------------------------------------------------------------------
@@ -231,6 +258,11 @@ def run_holdout(cell_name, corner_name, build, root=None):
     paths = Paths(build, corner_name, cell_name)
     fit = read_json(paths.fit, "fit")
     cache = Cache(paths.cache)
+    if "fit_failed" in fit:
+        record = holdout.fit_failure_verdict(cell_name, corner_name, fit["fit_failed"])
+        record["wall_seconds"] = time.monotonic() - started
+        write_json(paths.holdout, record)
+        return record
 
     # direct runs always use the kit's own netlist
     subcircuit = kit.subcircuit(cell_name, root)
@@ -293,7 +325,8 @@ def write_liberty(cell_name, corner_name, build, root=None):
         arc_tables.append(liberty.ArcTables(arc=arc, **written))
     figures = liberty.CellFigures(
         area=fit["area_um2"],
-        pin_capacitance={pin: tuple(value) for pin, value in fit["pin_capacitance_pf"].items()},
+        pin_capacitance={pin: CapacitanceBench.figures(value, f"fit of {cell_name} pin {pin}")
+                         for pin, value in fit["pin_capacitance_pf"].items()},
         max_capacitance=fit["max_capacitance_pf"], max_transition=fit["max_transition_ns"],
         arcs=arc_tables)
     liberty.write_cell_library(paths.library, corner, kit.conventions(root), cell, figures,

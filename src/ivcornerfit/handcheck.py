@@ -6,8 +6,6 @@ import math
 import time
 from pathlib import Path
 
-import numpy as np
-
 from . import analytic, kit, stagefit
 from .corner import Corner
 from .decks import ChainBench
@@ -94,10 +92,13 @@ def stage_transition(fit, edge, slew, load):
 
 
 def input_capacitance(fit, pin):
-    values = fit.get("pin_capacitance_pf", {}).get(pin)
-    if not values or any(value <= 0 for value in values):
-        raise HandCheckError(f"fit of {fit['cell']} has no capacitance of pin {pin}")
-    return float(np.mean(values))
+    """Full-swing capacitance of a pin, the figure that C_G is measured as."""
+    record = fit.get("pin_capacitance_pf", {}).get(pin)
+    value = record.get("capacitance") if isinstance(record, dict) else None
+    if (isinstance(value, bool) or not isinstance(value, (int, float))
+            or not math.isfinite(value) or value <= 0):
+        raise HandCheckError(f"fit of {fit['cell']} has no full-swing capacitance of pin {pin}")
+    return float(value)
 
 
 # ----------------------------------------------------------------------------
@@ -238,8 +239,13 @@ def chain_bench(cells, corner, folder, cache, load, root):
                       load, root)
 
 
-def run(corner_name, build, fits, cell_table, root=None):
-    """Both hand checks at one corner. fits maps cell names to fit records."""
+def run(corner_name, build, fits, cell_table, root=None, left_out=None):
+    """Both hand checks at one corner. fits maps cell names to fit records,
+    and left_out the cells left out of the library to their reason."""
+    left_out = left_out or {}
+    if REFERENCE_CELL in left_out and "fit_failed" in fits.get(REFERENCE_CELL, {}):
+        raise HandCheckError(f"the reference inverter's fit failed at {corner_name}: "
+                             f"{left_out[REFERENCE_CELL]}")
     started = time.monotonic()
     corner = Corner.parse(corner_name)
     build = Path(build)
@@ -267,7 +273,17 @@ def run(corner_name, build, fits, cell_table, root=None):
         "copy": [{"slew_ns": slew, **values} for slew, values in copy.items()]}
     reference_record["output_edges"] = output_edges
 
-    # path sum of the inverter chain into a fixed load
+    # path sum of the inverter chain into a fixed load, which is not formed
+    # from a cell that the library leaves out
+    missing = [name for name in PATH_CELLS if name in left_out]
+    if missing:
+        stage = stage_of(fits[REFERENCE_CELL], "fall")
+        reasons = "; ".join(f"{name} is left out ({left_out[name]})" for name in missing)
+        return {"corner": corner_name, "tau_ns": stage["tau_ns"], "c_g_pf": stage["c_g_pf"],
+                "reference": reference_record, "path": {"not_run": reasons},
+                "passed": reference_record["passed"],
+                "wall_seconds": time.monotonic() - started}
+
     cells = [cell_table[name] for name in PATH_CELLS]
     bench = chain_bench(cells, corner, runs / "handcheck_path", cache, PATH_LOAD_PF, root)
     pins = [cell.arcs[0].related_pin for cell in cells]

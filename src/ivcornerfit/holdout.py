@@ -119,7 +119,22 @@ def cell_verdict(cell_name, corner_name, verdicts):
             "worst": {"arc": arc, "table": kind, "share": share}}
 
 
+def fit_failure_verdict(cell_name, corner_name, failure):
+    """A cell whose fit could not stand is left out with the reason, and no
+    direct run is made for it."""
+    for key in ("arc", "reason"):
+        if not failure.get(key):
+            raise HoldoutError(f"{cell_name} at {corner_name}: fit failure record has no {key}")
+    return {"cell": cell_name, "corner": corner_name, "arcs": [], "accepted": False,
+            "worst": None, "fit_failed": failure,
+            "counts": {"sessions": 0, "simulated": 0, "attempts": 0, "warnings": 0}}
+
+
 def miss_text(verdict):
+    if verdict.get("fit_failed"):
+        failure = verdict["fit_failed"]
+        return (f"{verdict['cell']} at {verdict['corner']}: the fit of {failure['arc']} "
+                f"did not stand: {failure['reason']}")
     worst = verdict["worst"]
     arc = next(item for item in verdict["arcs"] if item["arc"] == worst["arc"])
     point = arc["figures"][worst["table"]]["worst"]

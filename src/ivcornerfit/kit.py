@@ -475,6 +475,49 @@ def subcircuit_ports(text):
     return ports
 
 
+def transistors(text):
+    """(drain, gate, source) of every MOS device line of a subcircuit."""
+    devices = []
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0][0] not in "XxMm" or len(words) < 6:
+            continue
+        if "fet" not in words[5].lower():
+            raise KitError(f"device line {line.strip()!r} is not a transistor")
+        devices.append((words[1], words[2], words[3]))
+    return devices
+
+
+def stage_depth(text, pin, output, rails):
+    """Number of channel-connected stages from an input pin to the output:
+    1 where a device gated by the pin sits in a stage that holds the output,
+    2 where that stage drives the gates of the output's stage, and so on."""
+    devices = transistors(text)
+    if not devices:
+        raise KitError("subcircuit has no transistors")
+    gates, depth, seen = {pin}, 0, {pin}
+    while gates:
+        depth += 1
+        stage = {net for drain, gate, source in devices if gate in gates
+                 for net in (drain, source) if net not in rails}
+
+        # a device gated elsewhere still joins the stage through its channel,
+        # as the A1 device of a stack does for a pin at the rail end
+        grown = True
+        while grown:
+            grown = False
+            for drain, _, source in devices:
+                for near, far in ((drain, source), (source, drain)):
+                    if near in stage and far not in rails and far not in stage:
+                        stage.add(far)
+                        grown = True
+        if output in stage:
+            return depth
+        gates = stage - seen
+        seen |= stage
+    raise KitError(f"input {pin} reaches no device that drives {output}")
+
+
 # -- Cell area ----------------------------------------------------------------
 
 @functools.lru_cache(maxsize=None)

@@ -145,9 +145,11 @@ def cell_group(cell: cells.Cell, figures: CellFigures) -> str:
 
     # input pins
     for pin in cell.inputs:
-        rise, fall = figures.pin_capacitance[pin]
+        full, rise, fall = (figures.pin_capacitance[pin][name]
+                            for name in ("capacitance", "rise", "fall"))
         lines = ['direction : "input";',
-                 f"capacitance : {number((rise + fall) / 2)};",
+                 'clock : "false";',
+                 f"capacitance : {number(full)};",
                  f"rise_capacitance : {number(rise)};",
                  f"fall_capacitance : {number(fall)};",
                  f"max_transition : {number(figures.max_transition)};",
@@ -180,7 +182,52 @@ def cell_group(cell: cells.Cell, figures: CellFigures) -> str:
                 lines += timing_lines(arc_tables, conditional=True)
         body += [f"pin ({quoted(pin)}) {{", *(INDENT + line for line in lines), "}"]
 
-    return "\n".join([f"cell ({quoted(cell.name)}) {{", *(INDENT + line for line in body), "}"])
+    group = "\n".join([f"cell ({quoted(cell.name)}) {{", *(INDENT + line for line in body), "}"])
+    check_power_intent(cell, group)
+    return group
+
+
+# ----------------------------------------------------------------------------
+# Power intent
+# ----------------------------------------------------------------------------
+
+def pin_body(cell: cells.Cell, group: str, pin: str) -> str:
+    head = re.escape(f"{INDENT}pin ({quoted(pin)}) {{")
+    match = re.search(rf"^{head}\n(.*?)^{INDENT}\}}$", group, re.M | re.S)
+    if match is None:
+        raise LibertyError(f"{cell.name}: written cell group has no pin group for {pin}")
+    return match.group(1)
+
+
+def carries(text: str, attribute: str, indent: str) -> bool:
+    return re.search(rf"^{indent}{attribute} : true;$", text, re.M) is not None
+
+
+def pin_names(pins: list[str]) -> str:
+    return ", ".join(pins) or "no pin"
+
+
+# A power-aware flow picks isolation and always-on cells by these attributes
+# alone, so the written group is read back and held to cells.toml both ways.
+def check_power_intent(cell: cells.Cell, group: str):
+    for attribute, wanted in (("always_on",         cell.always_on),
+                              ("is_isolation_cell", cell.is_isolation_cell)):
+        if carries(group, attribute, INDENT) != wanted:
+            state = "lacks" if wanted else "carries"
+            raise LibertyError(f"{cell.name}: written cell group {state} {attribute}, "
+                               "against cells.toml")
+
+    for attribute, pin in (("isolation_cell_enable_pin", cell.isolation_enable_pin),
+                           ("isolation_cell_data_pin",   cell.isolation_data_pin)):
+        if cell.is_isolation_cell and pin is None:
+            raise LibertyError(f"{cell.name}: marked as an isolation cell, but no pin is "
+                               f"named for {attribute}")
+        found = [name for name in cell.inputs
+                 if carries(pin_body(cell, group, name), attribute, INDENT * 2)]
+        wanted = [pin] if cell.is_isolation_cell else []
+        if found != wanted:
+            raise LibertyError(f"{cell.name}: written cell group has {attribute} on "
+                               f"{pin_names(found)}, cells.toml gives {pin_names(wanted)}")
 
 
 # ----------------------------------------------------------------------------

@@ -2,58 +2,528 @@
 # secondroute.py    fitted figures against a second route
 # ----------------------------------------------------------------------------
 
+import math
 import re
+from pathlib import Path
 
-# share within which theta must meet the width ratio; the pull-up and
-# pull-down ratios of clkinvkapwr_4 differ by 12 %, so a swap fails
+import numpy as np
+
+from . import kit
+from .decks import ResistorBench
+from .spice import Cache
+from .tables import Table
+
+# Swapping the edges moves theta against its width ratio by 12 % on
+# clkinvkapwr_4 and by 40 % on clkbufkapwr_8, so a swap fails at this share.
 THETA_TOLERANCE = 0.05
 
-DEVICE = re.compile(r"^X\S+\s+(?:\S+\s+){4}(sky130_fd_pr__\S+)\s+.*\bw=([0-9.eE+-]+)u\b",
+# The ramp figure of a SLEEP pin's rising edge lies 2.7 % to 5.2 % below the
+# resistor run's at tt_025C_1v80, tt_025C_1v50 and ss_125C_1v60, and the
+# falling edge within 1.5 %, so the mean of the edges lies within 3.2 %. An
+# edge doubled or halved moves the mean by 23 % or more.
+CAPACITANCE_TOLERANCE = 0.05
+
+# A swap leaves the mean as it is and shows only in the sign of rise minus
+# fall. The resistor run's gap must be at least this share of its mean for
+# that sign to count, since the ramp figure's lower rising edge alone could
+# flip a smaller gap; the SLEEP pins give 11 % to 16 % at those corners.
+CAPACITANCE_GAP = 0.05
+
+DEVICE = re.compile(r"^X\S+\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+(sky130_fd_pr__\S+)\s+.*\bw=(\S+)",
                     re.IGNORECASE)
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+            "p": 1e-12, "f": 1e-15}
+NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpf])?$", re.IGNORECASE)
+
+EDGES        = ("rise", "fall")
+EDGE_DEVICES = (("rise", "pfet"), ("fall", "nfet"))
+EDGE_TABLES  = {"rise": "cell_rise", "fall": "cell_fall"}
 
 
 class SecondRouteError(RuntimeError):
     pass
 
 
-def device_widths(subcircuit):
-    """Total pfet and nfet width of a subcircuit, in the netlist's units."""
-    pfet = nfet = 0.0
+def positive(value, what):
+    if (isinstance(value, bool) or not isinstance(value, (int, float))
+            or not math.isfinite(value) or value <= 0):
+        raise SecondRouteError(f"{what} is {value!r}, not a positive number")
+    return float(value)
+
+
+# ----------------------------------------------------------------------------
+# Output stage
+# ----------------------------------------------------------------------------
+
+def spice_number(text):
+    match = NUMBER.match(text)
+    if match is None:
+        raise SecondRouteError(f"device width {text!r} is not a SPICE number")
+    return float(match[1]) * SUFFIXES.get((match[2] or "").lower(), 1.0)
+
+
+def devices(subcircuit):
+    """(kind, drain, gate, source, width) of every transistor. The kit's
+    netlists set scale to 1u, so widths come out in um."""
+    found = []
     for line in subcircuit.splitlines():
-        match = DEVICE.match(line.strip())
-        if match is None:
+        text = line.strip()
+        if not text or text[0] in "*.":
             continue
-        width = float(match[2])
-        if "pfet" in match[1]:
-            pfet += width
-        elif "nfet" in match[1]:
-            nfet += width
-    if pfet <= 0 or nfet <= 0:
-        raise SecondRouteError("subcircuit has no pfet or no nfet width")
-    return pfet, nfet
+        match = DEVICE.match(text)
+        if match is None:
+            raise SecondRouteError(f"netlist line {text!r} is not a transistor with a width")
+        model = match[4].lower()
+        kind = "pfet" if "pfet" in model else "nfet" if "nfet" in model else None
+        if kind is None:
+            raise SecondRouteError(f"device {line.strip()!r} is neither pfet nor nfet")
+        found.append((kind, match[1], match[2], match[3], spice_number(match[5])))
+    return found
 
 
-def theta_rows(fits, subcircuits, reference):
-    """theta of each edge against the ratio of pull-up (rising) or pull-down
-    (falling) width to the reference inverter's."""
-    if reference not in subcircuits:
-        raise SecondRouteError(f"no subcircuit for the reference {reference}")
-    pfet_ref, nfet_ref = device_widths(subcircuits[reference])
+def output_stage(subcircuit, output):
+    """Gates and total pfet and nfet width of the devices whose drain or
+    source is the output net."""
+    stage = {"gates": set(), "pfet": 0.0, "nfet": 0.0}
+    for kind, drain, gate, source, width in devices(subcircuit):
+        if output in (drain, source):
+            stage["gates"].add(gate)
+            stage[kind] += width
+    if stage["pfet"] <= 0 or stage["nfet"] <= 0:
+        raise SecondRouteError(f"no pfet or no nfet drives {output}")
+    stage["gates"] = sorted(stage["gates"])
+    return stage
+
+
+def is_inverter(stage):
+    return len(stage["gates"]) == 1
+
+
+def stage_of(cell, subcircuits, cells):
+    if cell not in subcircuits:
+        raise SecondRouteError(f"no subcircuit for {cell}")
+    if cell not in cells:
+        raise SecondRouteError(f"{cell} is not in the cell table")
+    outputs = cells[cell].outputs
+    if len(outputs) != 1:
+        raise SecondRouteError(f"{cell} has outputs {outputs}, one is handled")
+    try:
+        return output_stage(subcircuits[cell], outputs[0])
+    except SecondRouteError as error:
+        raise SecondRouteError(f"{cell}: {error}") from None
+
+
+# ----------------------------------------------------------------------------
+# Written Liberty
+# ----------------------------------------------------------------------------
+
+TOKEN = re.compile(r'(?P<space>\s+|\\\n)|(?P<comment>/\*.*?\*/)|(?P<string>"[^"\n]*")'
+                   r'|(?P<mark>[(){}:;,])|(?P<word>[^\s(){}:;,"\\/]+)', re.S)
+
+
+def tokens(text, path):
+    """(kind, text, line) of every token, strings without their quotes."""
+    found = []
+    position = line = 0
+    while position < len(text):
+        match = TOKEN.match(text, position)
+        if match is None:
+            raise SecondRouteError(f"{path}: unreadable text {text[position:position + 20]!r} "
+                                   f"on line {line + 1}")
+        kind = match.lastgroup
+        if kind == "string":
+            found.append(("string", match[0][1:-1], line + 1))
+        elif kind in ("mark", "word"):
+            found.append((kind, match[0], line + 1))
+        line += match[0].count("\n")
+        position = match.end()
+    return found
+
+
+class Parser:
+    """Groups, simple attributes and complex attributes of a Liberty file.
+    Each group is a dict of its name, arguments, attributes, complex
+    attributes and groups; a simple attribute given twice fails."""
+
+    def __init__(self, text, path):
+        self.path = path
+        self.tokens = tokens(text, path)
+        self.position = 0
+
+    def fail(self, message):
+        line = self.tokens[min(self.position, len(self.tokens) - 1)][2] if self.tokens else 1
+        raise SecondRouteError(f"{self.path}: {message} on line {line}")
+
+    def peek(self):
+        if self.position >= len(self.tokens):
+            self.fail("file ends inside a statement")
+        return self.tokens[self.position]
+
+    def next(self):
+        token = self.peek()
+        self.position += 1
+        return token
+
+    def expect(self, mark):
+        kind, value, _ = self.next()
+        if kind != "mark" or value != mark:
+            self.fail(f"expected {mark!r}, found {value!r}")
+
+    def value(self):
+        kind, value, _ = self.next()
+        if kind not in ("string", "word"):
+            self.fail(f"expected a value, found {value!r}")
+        return value
+
+    def arguments(self):
+        self.expect("(")
+        found = []
+        if self.peek()[:2] == ("mark", ")"):
+            self.position += 1
+            return found
+        while True:
+            found.append(self.value())
+            kind, value, _ = self.next()
+            if (kind, value) == ("mark", ")"):
+                return found
+            if (kind, value) != ("mark", ","):
+                self.fail(f"expected ',' or ')', found {value!r}")
+
+    def body(self, group, closed):
+        while True:
+            if self.position >= len(self.tokens):
+                if closed:
+                    self.fail(f"group {group['name']} is never closed")
+                return group
+            kind, name, _ = self.tokens[self.position]
+            if (kind, name) == ("mark", "}") and closed:
+                self.position += 1
+                return group
+            if kind != "word":
+                self.fail(f"expected a name, found {name!r}")
+            self.position += 1
+
+            kind, mark, _ = self.next()
+            if (kind, mark) == ("mark", ":"):
+                if name in group["attributes"]:
+                    self.fail(f"attribute {name} is given twice in {group['name']}")
+                group["attributes"][name] = self.value()
+                self.expect(";")
+            elif (kind, mark) == ("mark", "("):
+                self.position -= 1
+                arguments = self.arguments()
+                kind, mark, _ = self.next()
+                if (kind, mark) == ("mark", "{"):
+                    inner = {"name": name, "arguments": arguments, "attributes": {},
+                             "complex": {}, "groups": []}
+                    group["groups"].append(self.body(inner, closed=True))
+                elif (kind, mark) == ("mark", ";"):
+                    group["complex"].setdefault(name, []).append(arguments)
+                else:
+                    self.fail(f"expected '{{' or ';' after {name} (...), found {mark!r}")
+            else:
+                self.fail(f"expected ':' or '(' after {name}, found {mark!r}")
+
+
+def read_library(path):
+    """The one library group of a Liberty file."""
+    path = Path(path)
+    if not path.is_file():
+        raise SecondRouteError(f"Liberty file {path} is missing")
+    top = Parser(path.read_text(), path).body({"name": "file", "arguments": [], "attributes": {},
+                                               "complex": {}, "groups": []}, closed=False)
+    names = [group["name"] for group in top["groups"]]
+    if top["attributes"] or top["complex"] or names != ["library"]:
+        raise SecondRouteError(f"{path}: holds no single library group")
+    return top["groups"][0]
+
+
+def subgroup(group, name, argument, where):
+    found = [inner for inner in group["groups"]
+             if inner["name"] == name and inner["arguments"] == [argument]]
+    if len(found) != 1:
+        raise SecondRouteError(f"{where}: {len(found)} {name} groups named {argument}, one wanted")
+    return found[0]
+
+
+def written_number(text, what):
+    try:
+        value = float(text)
+    except (TypeError, ValueError):
+        raise SecondRouteError(f"{what} is {text!r}, not a number") from None
+    if not math.isfinite(value):
+        raise SecondRouteError(f"{what} is {text!r}, not a finite number")
+    return value
+
+
+def number_list(arguments, what):
+    return [written_number(item.strip(), what) for argument in arguments
+            for item in argument.split(",")]
+
+
+def written_table(group, what):
+    numbers = {}
+    for name in ("index_1", "index_2", "values"):
+        given = group["complex"].get(name)
+        if given is None or len(given) != 1:
+            raise SecondRouteError(f"{what}: {name} is missing or given twice")
+        if name == "values":
+            numbers[name] = [number_list([row], f"{what} values") for row in given[0]]
+        else:
+            numbers[name] = number_list(given[0], f"{what} {name}")
+    rows = {len(row) for row in numbers["values"]}
+    if len(rows) > 1:
+        raise SecondRouteError(f"{what}: rows of values differ in length")
+    try:
+        return Table(numbers["index_1"], numbers["index_2"], numbers["values"])
+    except ValueError as error:
+        raise SecondRouteError(f"{what}: {error}") from None
+
+
+# Slopes are compared in ns/pF and capacitance in pF, so other units fail.
+def written_cell(path, cell_name):
+    library = read_library(path)
+    time_unit = library["attributes"].get("time_unit")
+    load_unit = library["complex"].get("capacitive_load_unit")
+    if (time_unit != "1ns" or load_unit is None or len(load_unit) != 1
+            or len(load_unit[0]) != 2 or load_unit[0][1].lower() != "pf"
+            or written_number(load_unit[0][0], f"{path} capacitive_load_unit") != 1):
+        raise SecondRouteError(f"{path}: time_unit {time_unit!r} and capacitive_load_unit "
+                               f"{load_unit!r}, 1ns and (1, pf) wanted")
+    return subgroup(library, "cell", cell_name, path)
+
+
+def written_tables(path, cell):
+    """cell_rise and cell_fall of the timing group without a condition from
+    the cell's first input to its output, keyed by output edge."""
+    where = f"{path} cell {cell.name}"
+    output = subgroup(written_cell(path, cell.name), "pin", cell.outputs[0], where)
+    related = cell.inputs[0]
+    timings = [group for group in output["groups"]
+               if group["name"] == "timing" and "when" not in group["attributes"]
+               and group["attributes"].get("related_pin") == related]
+    if len(timings) != 1:
+        raise SecondRouteError(f"{where}: {len(timings)} timing groups from {related} without "
+                               "a condition, one wanted")
+
+    tables = {}
+    for edge, kind in EDGE_TABLES.items():
+        found = [group for group in timings[0]["groups"] if group["name"] == kind]
+        if len(found) != 1:
+            raise SecondRouteError(f"{where}: {len(found)} {kind} tables from {related}, "
+                                   "one wanted")
+        tables[edge] = written_table(found[0], f"{where} {kind}")
+    return tables
+
+
+def written_capacitance(path, cell_name, pin):
+    """capacitance, rise and fall of one input pin in pF."""
+    where = f"{path} cell {cell_name}"
+    attributes = subgroup(written_cell(path, cell_name), "pin", pin, where)["attributes"]
+    figures = {}
+    for name, attribute in (("capacitance", "capacitance"),
+                            ("rise",        "rise_capacitance"),
+                            ("fall",        "fall_capacitance")):
+        what = f"{where} pin {pin} {attribute}"
+        if attribute not in attributes:
+            raise SecondRouteError(f"{what} is missing")
+        figures[name] = positive(written_number(attributes[attribute], what), what)
+    return figures
+
+
+# ----------------------------------------------------------------------------
+# Cells left out
+# ----------------------------------------------------------------------------
+
+def left_out(fits, verdicts):
+    """Cells whose fit did not stand or whose holdout did not accept them,
+    each with the reason."""
+    reasons = {}
+    for cell, fit in fits.items():
+        failure = fit.get("fit_failed") if isinstance(fit, dict) else None
+        if failure is not None:
+            if not isinstance(failure, dict) or not failure.get("arc") or not failure.get("reason"):
+                raise SecondRouteError(f"fit of {cell}: failure record {failure!r} has no arc "
+                                       "or reason")
+            reasons[cell] = f"the fit of {failure['arc']} did not stand: {failure['reason']}"
+            continue
+
+        verdict = verdicts.get(cell)
+        if not isinstance(verdict, dict):
+            raise SecondRouteError(f"no holdout verdict of {cell}")
+        accepted = verdict.get("accepted")
+        if accepted is True:
+            continue
+        if accepted is not False:
+            raise SecondRouteError(f"holdout verdict of {cell}: accepted is {accepted!r}")
+        try:
+            worst = verdict["worst"]
+            reasons[cell] = (f"the holdout did not accept it: {worst['arc']} {worst['table']} "
+                             f"at {worst['share']:.2f} of the bound")
+        except (KeyError, TypeError, ValueError):
+            raise SecondRouteError(f"holdout verdict of {cell} leaves it out but names no "
+                                   "worst table") from None
+    return reasons
+
+
+# ----------------------------------------------------------------------------
+# Theta against width ratio
+# ----------------------------------------------------------------------------
+
+def step_slope(table, what):
+    """Load slope in ns/pF at the fastest slew, between the two largest loads."""
+    loads = table.index_2
+    if len(loads) < 2:
+        raise SecondRouteError(f"{what}: one load, no slope")
+    slope = (table.values[0, -1] - table.values[0, -2]) / (loads[-1] - loads[-2])
+    if not slope > 0:
+        raise SecondRouteError(f"{what}: load slope {slope:.4g} ns/pF at the fastest slew is "
+                               "not positive")
+    return float(slope)
+
+
+def fit_theta(fit, cell, edge):
+    try:
+        value = fit["arcs"][0]["stages"][edge]["theta"]
+    except (KeyError, IndexError, TypeError):
+        raise SecondRouteError(f"{cell}: fit has no theta of its {edge} stage") from None
+    return positive(value, f"{cell} fit {edge} theta")
+
+
+def theta_rows(fits, tables, subcircuits, reference, cells):
+    """theta at a step input of each edge of every cell with an inverter
+    output stage against the ratio of its output pfet (rising) or nfet
+    (falling) width to the reference inverter's, beside the fit's theta."""
+    reference_stage = stage_of(reference, subcircuits, cells)
+    if not is_inverter(reference_stage):
+        raise SecondRouteError(f"the reference {reference} has no inverter output stage")
+    if reference not in tables:
+        raise SecondRouteError(f"no written tables of the reference {reference}")
+    reference_tables = tables[reference]
+
+    # The chapter's drive is a step-input figure, so theta is the reference's
+    # load slope at the fastest slew over the cell's, both from written tables.
     rows = []
     for cell, fit in fits.items():
         if cell == reference:
             continue
-        if cell not in subcircuits:
-            raise SecondRouteError(f"no subcircuit for {cell}")
-        pfet, nfet = device_widths(subcircuits[cell])
-        stages = fit["arcs"][0]["stages"]
-        for edge, ratio in (("rise", pfet / pfet_ref), ("fall", nfet / nfet_ref)):
-            if edge not in stages:
-                raise SecondRouteError(f"{cell}: fit has no {edge} stage")
-            theta = stages[edge]["theta"]
+        stage = stage_of(cell, subcircuits, cells)
+        if not is_inverter(stage):
+            continue
+        if cell not in tables:
+            raise SecondRouteError(f"no written tables of {cell}")
+        for edge, kind in EDGE_DEVICES:
+            table, reference_table = tables[cell][edge], reference_tables[edge]
+            if not math.isclose(table.index_1[0], reference_table.index_1[0], rel_tol=1e-9):
+                raise SecondRouteError(f"{cell} {EDGE_TABLES[edge]}: fastest slew "
+                                       f"{table.index_1[0]:g} ns, the reference's is "
+                                       f"{reference_table.index_1[0]:g} ns")
+            slope = step_slope(table, f"{cell} {EDGE_TABLES[edge]}")
+            reference_slope = step_slope(reference_table, f"{reference} {EDGE_TABLES[edge]}")
+            theta = reference_slope / slope
+            ratio = stage[kind] / reference_stage[kind]
             error = theta / ratio - 1
-            rows.append({"cell": cell, "edge": edge, "theta": theta, "width_ratio": ratio,
-                         "error": error, "passed": abs(error) <= THETA_TOLERANCE})
+            rows.append({"cell": cell, "edge": edge, "theta": theta,
+                         "fit_theta": fit_theta(fit, cell, edge), "slope_ns_per_pf": slope,
+                         "reference_slope_ns_per_pf": reference_slope,
+                         "slew_ns": float(table.index_1[0]), "width_ratio": ratio,
+                         "device": kind, "width_um": stage[kind], "error": error,
+                         "passed": abs(error) <= THETA_TOLERANCE})
     if not rows:
-        raise SecondRouteError("no cell besides the reference to compare")
+        raise SecondRouteError("no cell besides the reference has a theta to judge")
+    return rows
+
+
+def theta_exclusions(fits, subcircuits, cells):
+    """Cells left without a theta row, each with the reason."""
+    notes = []
+    for cell in fits:
+        stage = stage_of(cell, subcircuits, cells)
+        if not is_inverter(stage):
+            notes.append((cell, f"output stage gated by {', '.join(stage['gates'])}, "
+                                "not an inverter"))
+    return notes
+
+
+# ----------------------------------------------------------------------------
+# Pin capacitance against a resistor-driven run
+# ----------------------------------------------------------------------------
+
+def enable_pins(cells):
+    pins = [(name, cell.isolation_enable_pin) for name, cell in cells.items()
+            if cell.isolation_enable_pin]
+    if not pins:
+        raise SecondRouteError("no cell has an isolation enable pin to drive")
+    return pins
+
+
+def recorded_capacitance(record, cell, pin):
+    try:
+        figures = record["pin_capacitance_pf"][pin]
+    except (KeyError, TypeError):
+        raise SecondRouteError(f"{cell} has no capacitance of pin {pin}") from None
+    if not isinstance(figures, dict):
+        raise SecondRouteError(f"{cell}: capacitance of pin {pin} is {figures!r}, "
+                               "not a record of capacitance, rise and fall")
+    return {name: positive(figures.get(name), f"{cell} pin {pin} {name}")
+            for name in ("capacitance", *EDGES)}
+
+
+def resistor_routes(fits, cells, corner, conventions, runs, cache_folder, root=None):
+    """Resistor-driven run of every isolation enable pin, at the middle slew
+    and load of the cell's grid with the resistor sized from its capacitance."""
+    routes = {}
+    cache = Cache(cache_folder)
+    for name, pin in enable_pins(cells):
+        if name not in fits:
+            raise SecondRouteError(f"no fit of {name}")
+        fit = fits[name]
+        try:
+            slews = np.array(fit["grid"]["slews_ns"])
+            loads = np.array(fit["grid"]["loads_pf"])
+        except (KeyError, TypeError):
+            raise SecondRouteError(f"fit of {name} has no grid") from None
+        middle = len(slews) // 2
+        recorded = recorded_capacitance(fit, f"fit of {name}", pin)
+        bench = ResistorBench(cells[name], pin, corner, conventions, kit.subcircuit(name, root),
+                              runs / name / f"resistor_{pin}", cache, slews[middle],
+                              loads[middle], loads[-1], recorded["capacitance"], root)
+        routes[(name, pin)] = bench.measure()
+    return routes
+
+
+def gap(figures):
+    return (figures["rise"] - figures["fall"]) / ((figures["rise"] + figures["fall"]) / 2)
+
+
+# Per pin: mean of the edges within 5 % and rise minus fall of the resistor run's sign
+def capacitance_rows(written, routes):
+    """rise_capacitance and fall_capacitance of each driven pin against the
+    resistor-driven run, one row per edge with the pin's verdict on both.
+    written maps each cell to a record whose pin_capacitance_pf holds the
+    pin's capacitance, rise and fall."""
+    if not routes:
+        raise SecondRouteError("no resistor-driven run to compare")
+    rows = []
+    for (cell, pin), route in routes.items():
+        if cell not in written:
+            raise SecondRouteError(f"no written capacitance of {cell}")
+        recorded = recorded_capacitance(written[cell], cell, pin)
+        if not isinstance(route, dict):
+            raise SecondRouteError(f"{cell} pin {pin}: resistor run {route!r} is not a record")
+        driven = {edge: positive(route.get(edge), f"{cell} pin {pin} resistor-run {edge}")
+                  for edge in EDGES}
+
+        mean_error = (recorded["rise"] + recorded["fall"]) / (driven["rise"] + driven["fall"]) - 1
+        written_gap, route_gap = gap(recorded), gap(driven)
+        distinct = abs(route_gap) >= CAPACITANCE_GAP
+        same_sign = np.sign(written_gap) == np.sign(route_gap)
+        passed = abs(mean_error) <= CAPACITANCE_TOLERANCE and distinct and bool(same_sign)
+        for edge, other in (("rise", "fall"), ("fall", "rise")):
+            rows.append({"cell": cell, "pin": pin, "edge": edge, "recorded_pf": recorded[edge],
+                         "route_pf": driven[edge], "error": recorded[edge] / driven[edge] - 1,
+                         "swap_error": recorded[other] / driven[edge] - 1,
+                         "mean_error": mean_error, "written_gap": written_gap,
+                         "route_gap": route_gap, "distinct": distinct,
+                         "same_sign": bool(same_sign), "passed": passed})
     return rows

@@ -17,6 +17,7 @@ def edge_rows(fit, verdict):
                 worst = figure["worst"]
                 rows.append({
                     "cell": fit["cell"], "arc": arc_verdict["arc"], "table": kind,
+                    "depth": arc_fit["stage_depth"],
                     "theta": stage["theta"], "g": stage["g"], "p": stage["p"],
                     "training": len(arc_fit["training"]), "holdout": figure["points"],
                     "worst_share": worst["share"], "worst_pct": worst["error_pct"],
@@ -53,6 +54,8 @@ def hand_check_lines(record):
                      f"| {100 * row['load_error']:+.2f} |")
 
     path = record["path"]
+    if "not_run" in path:
+        return lines + ["", f"The path sum was not run, because {path['not_run']}."]
     names = ", ".join(cell.split("__")[-1] for cell in path["cells"])
     lines += ["", f"The path sum runs through {names} into {path['load_pf']:g} pF. Each stage "
               "adds tau_P (p + g h / theta), with h the next input's capacitance over C_G, and "
@@ -80,6 +83,23 @@ def hand_check_lines(record):
     return lines
 
 
+def capacitance_lines(fits):
+    lines = ["", "## 5 Pin capacitance", "",
+             "Each input's capacitance is the charge drawn over a full rising and falling "
+             "swing, and rise_capacitance and fall_capacitance the charge over that edge's "
+             "input ramp alone, each over the supply, at the middle slew and load of the "
+             "cell's grid. capacitance lies above both edge figures, because the charge "
+             "drawn after each ramp counts in it.", "",
+             "| cell | pin | capacitance (fF) | rise (fF) | fall (fF) | rise over fall (%) |",
+             "|---|---|---|---|---|---|"]
+    for cell, fit in fits.items():
+        for pin, figures in fit["pin_capacitance_pf"].items():
+            lines.append(f"| {cell.split('__')[-1]} | {pin} | {figures['capacitance'] * 1e3:.3f} "
+                         f"| {figures['rise'] * 1e3:.3f} | {figures['fall'] * 1e3:.3f} "
+                         f"| {100 * (figures['rise'] / figures['fall'] - 1):+.1f} |")
+    return lines
+
+
 def markdown(corner_name, fits, verdicts, theta_rows, hand_check, command):
     reference = next(iter(fits.values()))
     stage = reference["arcs"][0]["stages"]["fall"]
@@ -95,18 +115,25 @@ def markdown(corner_name, fits, verdicts, theta_rows, hand_check, command):
              "table size, and the largest share of the bound that one-axis interpolation "
              "still uses over the arc's four tables, which share one grid (its budget is "
              "0.1 per axis).", "",
-             "| cell | table | theta | g | p | training | holdout | worst (bound) | "
-             "worst (%) | worst (ps) | slew (ns) | load (pF) | correction / cap | size | "
-             "interpolation |",
-             "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+             "| cell | arc | stages | table | theta | g | p | training | holdout | "
+             "worst (bound) | worst (%) | worst (ps) | slew (ns) | load (pF) | "
+             "correction / cap | size | interpolation |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for cell, fit in fits.items():
         for row in edge_rows(fit, verdicts[cell]):
             lines.append(
-                f"| {cell.split('__')[-1]} | {row['table']} | {row['theta']:.3f} | {row['g']:.3f} "
+                f"| {cell.split('__')[-1]} | {row['arc']} | {row['depth']} | {row['table']} "
+                f"| {row['theta']:.3f} | {row['g']:.3f} "
                 f"| {row['p']:.3f} | {row['training']} | {row['holdout']} "
                 f"| {row['worst_share']:.2f} | {row['worst_pct']:+.2f} | {row['worst_ps']:+.2f} "
                 f"| {row['slew_ns']:.4g} | {row['load_pf']:.4g} | {row['cap_share']:.2f} "
                 f"| {row['axis_points']} | {row['axis_share']:.3f} |")
+
+    failed = [fit for fit in fits.values() if "fit_failed" in fit]
+    if failed:
+        lines += ["", "Cells whose fit did not stand, left out with no holdout run:", ""]
+        lines += [f"- {fit['cell'].split('__')[-1]}: {fit['fit_failed']['arc']}, "
+                  f"{fit['fit_failed']['reason']}" for fit in failed]
 
     lines += ["", "## 2 Run counts", "",
               f"Direct runs per cell beside the {SWEEP_POINTS} points of one 7 by 7 sweep per arc. "
@@ -125,12 +152,19 @@ def markdown(corner_name, fits, verdicts, theta_rows, hand_check, command):
                      f"| {verdict['wall_seconds']:.0f} |")
 
     lines += ["", "## 3 Drive against width ratio", "",
-              "theta of each edge against the ratio of its pull-up (rising) or pull-down "
-              "(falling) width to the reference inverter's.", "",
-              "| cell | edge | theta | width ratio | error (%) | within 5 % |", "|---|---|---|---|---|---|"]
+              "theta of each edge of every cell with an inverter output stage, taken at a step "
+              "input as the reference inverter's load slope over the cell's, both from the "
+              "written cell_rise or cell_fall table at its fastest slew between its two largest "
+              "loads. It is judged against the ratio of the output stage's pull-up (rising) or "
+              "pull-down (falling) width to the reference inverter's. The fit's theta, the "
+              "load slope of the stage model over all slews, is given beside it. isobufsrc_2's "
+              "output stage is a NOR gate and has no row.", "",
+              "| cell | edge | theta at a step | fit theta | width ratio | error (%) | within 5 % |",
+              "|---|---|---|---|---|---|---|"]
     for row in theta_rows:
         lines.append(f"| {row['cell'].split('__')[-1]} | {row['edge']} | {row['theta']:.3f} "
-                     f"| {row['width_ratio']:.3f} | {100 * row['error']:+.2f} "
-                     f"| {'yes' if row['passed'] else 'no'} |")
+                     f"| {row['fit_theta']:.3f} | {row['width_ratio']:.3f} "
+                     f"| {100 * row['error']:+.2f} | {'yes' if row['passed'] else 'no'} |")
     lines += hand_check_lines(hand_check)
+    lines += capacitance_lines(fits)
     return "\n".join(lines) + "\n"

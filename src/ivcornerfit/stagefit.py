@@ -17,9 +17,14 @@ CORRECTION_CAP = 0.30
 
 EDGES = ("rise", "fall")
 
-# the q-norm transition fit creeps along a flat valley, so it is given room
-# well past scipy's default before it counts as not converged
-MAX_EVALUATIONS = 5000
+# The q-norm transition fit creeps along a flat valley near the steepness
+# limit, so it is given room well past scipy's default. A fit that stops at
+# the count is still judged by what it writes at its training points.
+MAX_EVALUATIONS = 20000
+
+# share of the bound that a fit may miss its own training points by, which
+# is the fit's share of the accuracy budget
+TRAINING_SHARE = 0.5
 
 
 def bound(value):
@@ -68,15 +73,20 @@ def slew_share(step, slew, limits):
     return slow + (fast - slow) / (1 + np.exp(-argument))
 
 
-def model_value(step, slew, limits, form="delay"):
+def model_value(step, slew, limits, form="delay", driver=None):
     """A delay adds the slew term to the step delay. A transition combines
     its step part and its slew part as a q-norm, because under a slow input
-    the output follows the input and the two parts do not add."""
+    the output follows the input and the two parts do not add.
+
+    r is driver / slew. A one-stage arc takes the whole step delay. An arc
+    through two or more stages sees the input ramp only at its first stage,
+    whose load is internal, so its driver holds less of the load term."""
+    share = slew_share(step if driver is None else driver, slew, limits)
     if form == "delay":
-        return step + slew * slew_share(step, slew, limits)
+        return step + slew * share
     power = np.exp(limits[4])
     step = np.maximum(step, 1e-9)
-    return (step ** power + np.abs(slew * slew_share(step, slew, limits)) ** power) ** (1 / power)
+    return (step ** power + np.abs(slew * share) ** power) ** (1 / power)
 
 
 # starting values and bounds of the slew term: slow, fast, centre, steepness
@@ -103,12 +113,15 @@ class FigureFit:
     points: np.ndarray                  # (n, 2) of (slew ns, load pF)
     values: np.ndarray                  # measured, ns
     frame: tuple                        # ln s and ln C of the grid corners
+    load_share: float = 1.0             # share of the load term in r's driver
+    note: str = ""                      # optimizer status when it stopped at its count
     correction: object = field(default=None, repr=False)
 
     def model(self, slew, load):
         slew = np.asarray(slew, dtype=float)
         load = np.asarray(load, dtype=float)
-        return model_value(self.intercept + self.slope * load, slew, self.limits, self.form)
+        return model_value(self.intercept + self.slope * load, slew, self.limits, self.form,
+                           self.intercept + self.load_share * self.slope * load)
 
     def scaled(self, slew, load):
         ln_s0, ln_s1, ln_c0, ln_c1 = self.frame
@@ -163,10 +176,32 @@ class FigureFit:
         return errors if spread is None else (errors, spread)
 
 
-def fit_figure(kind, form, points, values, frame, stage=None, free_slope=False):
+def load_share_for(depth):
+    """Share of the load term in r. An arc through two or more stages sees
+    the input ramp only at its first stage, whose load is internal, so its r
+    comes from the load-free part of the fit and the output stage's load
+    term stands apart."""
+    if depth < 1:
+        raise FitError(f"an arc through {depth} stages cannot be fitted")
+    return 1.0 if depth == 1 else 0.0
+
+
+def steepness_limit(slews):
+    """Steepest slew term whose 10 % to 90 % rise in ln r spans the widest
+    slew interval of the grid, so that no step hides between sampled slews."""
+    intervals = np.diff(np.log(np.asarray(slews, dtype=float)))
+    if len(intervals) == 0 or not np.all(intervals > 0):
+        raise FitError(f"slew grid {list(slews)} is not increasing")
+    return 2 * np.log(9) / float(np.max(intervals))
+
+
+def fit_figure(kind, form, points, values, frame, stage=None, free_slope=False, load_share=1.0,
+               steepest=None, judged=True):
     """Fit one figure. A delay takes its load slope from the stage (tau, g,
     theta) and only its parasitic part is free; with free_slope the slope is
-    fitted too (the reference cell, and every transition)."""
+    fitted too (the reference cell, and every transition). load_share is the
+    share of the load term that sets r, or None to fit it between 0 and 1.
+    A figure that is judged must stand at its training points."""
     points = np.asarray(points, dtype=float)
     values = np.asarray(values, dtype=float)
     if len(values) < 6:
@@ -176,14 +211,19 @@ def fit_figure(kind, form, points, values, frame, stage=None, free_slope=False):
     slew, load = points[:, 0], points[:, 1]
     weight = bound(values)
 
+    fitted_share = load_share is None
+
     def unpack(parameters):
+        share = parameters[-1] if fitted_share else load_share
+        parameters = parameters[:-1] if fitted_share else parameters
         if free_slope:
-            return parameters[0], parameters[1], parameters[2:]
-        return parameters[0], stage.load_slope, parameters[1:]
+            return parameters[0], parameters[1], parameters[2:], share
+        return parameters[0], stage.load_slope, parameters[1:], share
 
     def residual(parameters):
-        intercept, slope, limits = unpack(parameters)
-        return (model_value(intercept + slope * load, slew, limits, form) - values) / weight
+        intercept, slope, limits, share = unpack(parameters)
+        return (model_value(intercept + slope * load, slew, limits, form,
+                            intercept + share * slope * load) - values) / weight
 
     fastest = np.argmin(slew)
     start_intercept = max(values[np.argmin(slew + load)], 1e-4)
@@ -191,15 +231,39 @@ def fit_figure(kind, form, points, values, frame, stage=None, free_slope=False):
     start = [start_intercept] + ([start_slope] if free_slope else []) + SLEW_START[form]
     lower = [-1.0] + ([1e-6] if free_slope else []) + SLEW_LOWER[form]
     upper = [10.0] + ([1e3] if free_slope else []) + SLEW_UPPER[form]
+    if fitted_share:
+        start, lower, upper = start + [0.5], lower + [0.0], upper + [1.0]
+    if steepest is not None:
+        position = (2 if free_slope else 1) + 3
+        upper[position] = min(upper[position], steepest)
+        start[position] = min(start[position], steepest)
     result = least_squares(residual, start, bounds=(lower, upper), max_nfev=MAX_EVALUATIONS)
-    if not result.success:
-        raise FitError(f"{kind}: stage model did not converge: {result.message}")
+    if not np.all(np.isfinite(result.x)):
+        raise FitError(f"{kind}: stage model parameters are not finite")
+    note = "" if result.success else f"stopped after {result.nfev} evaluations: {result.message}"
 
-    intercept, slope, limits = unpack(result.x)
+    intercept, slope, limits, share = unpack(result.x)
     figure = FigureFit(kind, form, float(intercept), float(slope), tuple(float(v) for v in limits),
-                       points, values, frame)
+                       points, values, frame, float(share), note)
     figure.correction = figure.fit_correction()
+    if judged:
+        check_training(figure)
     return figure
+
+
+def check_training(figure):
+    """A fit stands when its clipped correction brings it within its share of
+    the bound at every training point, whether or not the optimizer ran to
+    its end."""
+    written = figure(figure.points[:, 0], figure.points[:, 1])
+    shares = np.abs(written - figure.values) / bound(figure.values)
+    worst = int(np.argmax(shares))
+    if not np.isfinite(shares[worst]) or shares[worst] > TRAINING_SHARE:
+        slew, load = figure.points[worst]
+        reason = f" ({figure.note})" if figure.note else ""
+        raise FitError(f"{figure.kind}: the fit misses its training point at {slew:g} ns, "
+                       f"{load:g} pF by {shares[worst]:.2f} of the bound, past "
+                       f"{TRAINING_SHARE}{reason}")
 
 
 # ----------------------------------------------------------------------------
@@ -219,23 +283,30 @@ def transition_kind(edge):
     return f"{edge}_transition"
 
 
-def fit_arc(points, results, slews, loads, reference=None, c_g=None):
+def fit_arc(points, results, slews, loads, reference=None, c_g=None, depth=1, shares=None):
     """Fit the four tables of one arc.
 
     Without a reference this is the reference inverter: tau comes from its
     falling edge (g = 1, theta = 1) and g of the rising edge from its rise
     slope. With a reference (its stage parameters per edge), each edge's theta
-    is fitted against the reference's tau and g.
+    is fitted against the reference's tau and g. Every figure takes the load
+    share of load_share_for(depth), unless shares gives one per form (delay,
+    transition), as the slew-form study does.
     """
     points = np.asarray(points, dtype=float)
     frame = frame_of(slews, loads)
+    steepest = steepness_limit(slews)
+    if shares is None:
+        shares = {form: load_share_for(depth) for form in ("delay", "transition")}
     figures, stages = {}, {}
 
     for edge in ("fall", "rise"):
         delays = np.array([result[delay_kind(edge)] for result in results])
+        share = shares["delay"]
         if reference is None:
             # reference cell: its own slope fixes tau (fall) and g (rise)
-            figure = fit_figure(delay_kind(edge), "delay", points, delays, frame, free_slope=True)
+            figure = fit_figure(delay_kind(edge), "delay", points, delays, frame, free_slope=True,
+                                load_share=share, steepest=steepest)
             if edge == "fall":
                 tau = figure.slope * c_g
                 stage = Stage(tau=tau, c_g=c_g, g=1.0, theta=1.0, p=figure.intercept / tau)
@@ -245,15 +316,19 @@ def fit_arc(points, results, slews, loads, reference=None, c_g=None):
                               p=figure.intercept / tau)
         else:
             base = reference[edge]
-            slope = fit_figure(delay_kind(edge), "delay", points, delays, frame, free_slope=True).slope
+            slope = fit_figure(delay_kind(edge), "delay", points, delays, frame, free_slope=True,
+                               load_share=share, steepest=steepest, judged=False).slope
             stage = Stage(tau=base.tau, c_g=base.c_g, g=base.g,
                           theta=base.tau * base.g / (base.c_g * slope), p=0.0)
-            figure = fit_figure(delay_kind(edge), "delay", points, delays, frame, stage=stage)
+            figure = fit_figure(delay_kind(edge), "delay", points, delays, frame, stage=stage,
+                                load_share=share, steepest=steepest)
             stage.p = figure.intercept / stage.tau
         stages[edge] = stage
         figures[delay_kind(edge)] = figure
 
         transitions = np.array([result[transition_kind(edge)] for result in results])
         figures[transition_kind(edge)] = fit_figure(transition_kind(edge), "transition", points,
-                                                    transitions, frame, free_slope=True)
+                                                    transitions, frame, free_slope=True,
+                                                    load_share=shares["transition"],
+                                                    steepest=steepest)
     return figures, stages

@@ -22,8 +22,10 @@ cload {output} 0 {load}
 tran {print_step} {t_stop} 0 {step}
 meas tran charge_rise integ i(vin) from={t_first} to={t_second}
 meas tran charge_fall integ i(vin) from={t_second} to={t_stop}
+meas tran ramp_charge_rise integ i(vin) from={t_first} to={t_first_end}
+meas tran ramp_charge_fall integ i(vin) from={t_second} to={t_second_end}
 meas tran settled_first find v({output}) at={t_second}
-meas tran settled_second find v({output}) at={t_stop}
-print charge_rise charge_fall settled_first settled_second
+meas tran settled_second find v({output}) at={t_settled}
+print charge_rise charge_fall ramp_charge_rise ramp_charge_fall settled_first settled_second
 .endc
 .end

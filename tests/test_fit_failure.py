@@ -1,0 +1,150 @@
+# ----------------------------------------------------------------------------
+# test_fit_failure.py    a fit that cannot stand leaves its cell out
+# ----------------------------------------------------------------------------
+
+import json
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from ivcornerfit import cli, flow, stagefit
+
+CASES = Path(__file__).parent / "cases"
+TRAINING = json.loads((CASES / "tt_025C_1v80_training.json").read_text())
+UNFITTABLE = json.loads((CASES / "unfittable_training.json").read_text())
+
+CORNER = "tt_025C_1v80"
+REFERENCE = flow.REFERENCE_CELL
+CELL = "sky130_fd_sc_hd__lpflow_clkinvkapwr_4"
+
+
+# ----------------------------------------------------------------------------
+# Benches that serve recorded runs
+# ----------------------------------------------------------------------------
+
+class RecordedArcs:
+    """Stands in for ArcBench and serves the runs of a training record."""
+
+    record = None
+
+    def __init__(self, *args, **kwargs):
+        self.sessions = self.simulated = self.attempts = self.warnings = 0
+        self.runs = {tuple(round(value, 9) for value in point): result
+                     for point, result in zip(self.record["points"], self.record["results"])}
+
+    def measure(self, points):
+        served = []
+        for point in points:
+            key = (round(float(point.slew), 9), round(float(point.load), 9))
+            if key not in self.runs:
+                raise AssertionError(f"no recorded run at {key}")
+            served.append(dict(self.runs[key]))
+            self.simulated += 1
+        return served
+
+    def close(self):
+        pass
+
+
+class RecordedCapacitance:
+    value = None
+
+    def __init__(self, *args, **kwargs):
+        pass
+
+    def measure(self):
+        return self.value
+
+
+def figures_of(record):
+    value = record["c_g_pf"]
+    return {"capacitance": value, "rise": value, "fall": value}
+
+
+def reference_fit(build):
+    """The reference inverter's stage record, fitted from its recorded runs."""
+    data = TRAINING["cells"][REFERENCE]
+    grid = data["grid"]
+    _, stages = stagefit.fit_arc(data["points"], data["results"], np.array(grid["slews_ns"]),
+                                 np.array(grid["loads_pf"]), None, data["c_g_pf"])
+    record = {"cell": REFERENCE, "corner": CORNER,
+              "arcs": [{"stages": {edge: flow.stage_record(stage)
+                                   for edge, stage in stages.items()}}]}
+    flow.write_json(flow.Paths(build, CORNER, REFERENCE).fit, record)
+
+
+@pytest.fixture
+def recorded(monkeypatch, tmp_path):
+    def serve(record, capacitance):
+        RecordedArcs.record = record
+        RecordedCapacitance.value = capacitance
+        monkeypatch.setattr(flow, "ArcBench", RecordedArcs)
+        monkeypatch.setattr(flow, "CapacitanceBench", RecordedCapacitance)
+        reference_fit(tmp_path)
+        return tmp_path
+    return serve
+
+
+def left_out(build, capsys):
+    assert cli.main(["characterise", CELL, "--corner", CORNER, "--build", str(build)]) == 0
+    fit = flow.read_json(flow.Paths(build, CORNER, CELL).fit, "fit")
+    assert "fit_failed" in fit and "tables" not in json.dumps(fit["arcs"])
+
+    assert cli.main(["holdout", CELL, "--corner", CORNER, "--build", str(build)]) == 0
+    assert cli.main(["liberty", CELL, "--corner", CORNER, "--build", str(build)]) == 0
+    paths = flow.Paths(build, CORNER, CELL)
+    assert not paths.library.exists()
+    status = paths.status.read_text()
+    assert status.startswith("left out: ") and "A->Y" in status
+    return fit["fit_failed"]["reason"], capsys.readouterr().out
+
+
+# ----------------------------------------------------------------------------
+# Cases
+# ----------------------------------------------------------------------------
+
+def test_unfittable_record_leaves_cell_out(recorded, capsys):
+    record = UNFITTABLE["cells"][CELL]
+    build = recorded(record, figures_of(record))
+    reason, output = left_out(build, capsys)
+    assert "not finite" in reason
+    assert "left out" in output
+
+
+def test_fit_stopped_short_of_its_points_leaves_cell_out(recorded, capsys, monkeypatch):
+    record = TRAINING["cells"][CELL]
+    build = recorded(record, figures_of(record))
+    monkeypatch.setattr(stagefit, "MAX_EVALUATIONS", 1)
+    reason, _ = left_out(build, capsys)
+    assert "misses its training point" in reason and "stopped after 1 evaluations" in reason
+    fit = flow.read_json(flow.Paths(build, CORNER, CELL).fit, "fit")
+    assert len(fit["fit_failed"]["training_points"]) == 12
+    assert len(fit["fit_failed"]["training_results"]) == 12
+
+
+def test_same_record_fits_with_the_product_count(recorded, capsys):
+    record = TRAINING["cells"][CELL]
+    build = recorded(record, figures_of(record))
+    assert cli.main(["characterise", CELL, "--corner", CORNER, "--build", str(build)]) == 0
+    fit = flow.read_json(flow.Paths(build, CORNER, CELL).fit, "fit")
+    assert "fit_failed" not in fit and len(fit["arcs"]) == 1
+
+
+def test_failed_reference_stops_other_cells(recorded, capsys):
+    record = TRAINING["cells"][CELL]
+    build = recorded(record, figures_of(record))
+    flow.write_json(flow.Paths(build, CORNER, REFERENCE).fit,
+                    {"cell": REFERENCE, "arcs": [],
+                     "fit_failed": {"arc": "A->Y", "reason": "cell_fall: no convergence"}})
+    assert cli.main(["characterise", CELL, "--corner", CORNER, "--build", str(build)]) == 2
+    assert "reference inverter's fit" in capsys.readouterr().err
+
+
+def test_fit_failure_record_without_reason_fails(recorded, capsys):
+    record = TRAINING["cells"][CELL]
+    build = recorded(record, figures_of(record))
+    paths = flow.Paths(build, CORNER, CELL)
+    flow.write_json(paths.fit, {"cell": CELL, "arcs": [], "fit_failed": {"arc": "A->Y"}})
+    assert cli.main(["holdout", CELL, "--corner", CORNER, "--build", str(build)]) == 2
+    assert "no reason" in capsys.readouterr().err

@@ -36,15 +36,23 @@ The maximum time step is a tenth of the input ramp and of the measured output tr
 
 ### 2.2 Model
 
-For one output edge the step delay is d_step = τ_P · (p + g · h / θ), with h = C_L / C_G and C_G the input capacitance of clkinvkapwr_1 at the corner. θ is fixed to 1 for clkinvkapwr_1 and g to 1 for the falling edge of the inverter family. The delay at input transition s is d_step + s · k(r), r = d_step / s, where k(r) is a logistic step in ln r between a slow-input and a fast-input limit. The output transition has its own parasitic part and load slope, and its step part and slew part are combined as a q-norm, because under a slow input the two do not add. A thin-plate-spline surface through the training residuals corrects the model. It is clipped to 30 % of the model's value or 2 ps, whichever is larger, so a wrong θ shows as a miss.
+For one output edge the step delay is d_step = τ_P · (p + g · h / θ), with h = C_L / C_G and C_G the full-swing input capacitance of clkinvkapwr_1 at the corner. θ is fixed to 1 for clkinvkapwr_1 and g to 1 for the falling edge of the inverter family. The delay at input transition s is d_step + s · k(r), r = d_step / s, where k(r) is a logistic step in ln r between a slow-input and a fast-input limit. Its 10 % to 90 % rise must span at least the widest slew interval of the grid, so that no step hides between sampled slews. The output transition has its own parasitic part and load slope, and its step part and slew part are combined as a q-norm, because under a slow input the two do not add. A thin-plate-spline surface through the training residuals corrects the model. It is clipped to 30 % of the model's value or 2 ps, whichever is larger, so a wrong θ shows as a miss.
+
+An arc through two or more stages (every positive-unate arc here, and both arcs of inputiso1p_1) sees the input ramp only at its first stage, whose load is internal. The number of stages is read from the kit's netlist. For such an arc r is taken from the load-free part of the fit, and the output stage's load term stands apart. `make slew-form` fits every arc of the three two-input and buffer cells in both forms on the same training points and writes the figures to `reports/slew_form_tt_025C_1v80.md`.
+
+A fit stands when its correction, after clipping, brings it within 0.5 of the bound at every training point. A fit that does not stand leaves its cell out with the arc and the reason, and the other cells of the corner are still written. If the reference inverter's fit fails, the corner stops.
 
 Each arc starts with 12 points of the kit's 7 by 7 grid (the four corners and a maximin design from seed 20261219). After each fit, the four untrained nodes where the leave-one-out fits disagree most with the full fit are added, until every leave-one-out error is below half the bound or the arc holds 36 points.
+
+An arc's side input is held at the one state that sensitises it (isobufsrc_2: A with SLEEP low, SLEEP with A high; inputiso1p_1: A with SLEEP low, SLEEP with A low). Pin capacitance is measured for every input with its side state held, at the middle slew and load of the cell's grid. capacitance is the charge over a full rising and falling swing, and rise_capacitance and fall_capacitance the charge over that edge's input ramp alone, each over the supply. capacitance therefore lies above both edge figures, while the kit's Liberty gives their mean, so a tool that reads only capacitance (Yosys and ABC) sees a larger load than OpenSTA does.
 
 ### 2.3 Tables and holdout
 
 Tables are written on the kit grid with every geometric midpoint, and a row or column is inserted wherever linear interpolation along one axis uses more than 0.1 of the bound, up to 25 points per axis. The holdout runs the kit's own netlist at every grid node that the fit never saw, at two points inside each of the 36 kit grid cells (at 0.3 of the cell in ln s and 0.7 in ln C, and mirrored at 0.7 and 0.3, off every dense node), and at the largest slew with the load of max_capacitance. The table, interpolated bilinearly as OpenSTA does, must lie within 5 % or 2 ps of each run, whichever is larger. An arc that misses keeps its cell out of the library, and the cell is listed in `signoff/pending` with its worst point and error.
 
 max_capacitance is the load at which the filled transition at the largest slew reaches max_transition (1.5 ns), and no more than the grid's largest load.
+
+Each cell is written with its function as in the kit's Verilog view, timing_sense derived from the function, and `clock : "false"` on every input. An arc of a two-input cell is written twice with the same tables, once with `when` and `sdf_cond` set to its side state and once without a condition. The isolation cells carry is_isolation_cell, isolation_cell_enable_pin (SLEEP) and isolation_cell_data_pin (A), and the kapwr cells always_on with KAPWR as backup_power. The writer fails if a cell's written group lacks an attribute that `cells.toml` gives it.
 
 ### 2.4 Analytic model and hand checks
 
@@ -124,9 +132,10 @@ The checks in the table are the project's own. Each has tests in `tests/`.
 |---|---|---|
 | holdout of every table | `make holdout` | 5 % or 2 ps, whichever is larger |
 | each per-cell library read alone in OpenSTA | `make check-cells` | no warning or error |
-| θ against the ratio of pull-up or pull-down width to clkinvkapwr_1's | `make check-theta` | 5 % |
+| θ at a step input (the reference's load slope over the cell's, from the written tables at the fastest slew) against the ratio of the output stage's pull-up or pull-down width to clkinvkapwr_1's, for every cell with an inverter output stage | `make check-theta` | 5 % |
+| written rise and fall capacitance of each SLEEP pin against a run driving it through a resistor: their mean, and the sign of their difference | `make check-theta` | 5 % |
 | reference stage at h = 1 and path sum against ngspice (section 2.4) | `make check-hand` | 10 % |
-| pin capacitance against a resistor-driven second simulation | `make test` | 1 % |
+| full-swing pin capacitance against a resistor-driven second simulation | `make test` | 1 % |
 | no accuracy gate on the pending list | `ivcornerfit pending` | none allowed |
 
 ## 6 Known limits
@@ -138,11 +147,8 @@ The rows of `signoff/pending` give every cell, corner, fault and part that is no
 | `project:stop_rule` | leave-one-out at the grid's edge nodes is an extrapolation, so refinement always runs to 36 points |
 | `project:step_guess` | the first time-step guess ignores the cell, so some points run up to three times longer than needed |
 | `project:correction_kink` | clkinvkapwr_16's cell_fall correction is clipped near 1.5 ns and 8 fF, and its load axis reaches 25 points with interpolation at 0.132 of the bound against a 0.1 share |
-| `project:fit_failure_as_miss` | a fit that does not converge stops the corner instead of leaving its cell out |
-| `project:edge_capacitance` | pin capacitance is charge over the full swing, so a falling output into a real input is over-predicted by up to 27 % per stage, and a rising one under-predicted by up to 9 % |
+| `project:edge_capacitance` | C_G and h of the stage model take the full-swing pin capacitance, so in the hand sum a falling output into a real input is over-predicted by up to 27 % per stage, and a rising one under-predicted by up to 9 % |
 | `project:hand_check_swaps` | the hand checks pass p of clkinvkapwr_1 taken from the other edge (-9.5 % against 10 %), and a clkinvkapwr_4 fit with its edges swapped in the path sum (+5.8 %), whose stage errors cancel over the path |
-
-Pin capacitance is charge over the full swing, so rise_capacitance and fall_capacitance are equal within 0.4 % by construction.
 
 ## 7 Tools
 

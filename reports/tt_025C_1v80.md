@@ -8,20 +8,40 @@ tau_P = 12.682 ps and C_G = 2.448 fF (reference inverter, falling edge). Sampler
 
 Each row gives one table with its stage parameters, training and holdout counts, and the worst holdout point (share of the bound of 5 % or 2 ps). The last columns give the largest correction over its cap before clipping, the table size, and the largest share of the bound that one-axis interpolation still uses over the arc's four tables, which share one grid (its budget is 0.1 per axis).
 
-| cell | table | theta | g | p | training | holdout | worst (bound) | worst (%) | worst (ps) | slew (ns) | load (pF) | correction / cap | size | interpolation |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| lpflow_clkinvkapwr_1 | cell_rise | 1.000 | 0.844 | 0.383 | 36 | 86 | 0.50 | -2.51 | -1.23 | 0.06826 | 0.002696 | 0.32 | 23x25 | 0.094 |
-| lpflow_clkinvkapwr_1 | rise_transition | 1.000 | 0.844 | 0.383 | 36 | 86 | 0.25 | -3.61 | -0.51 | 0.04136 | 0.0006732 | 0.21 | 23x25 | 0.094 |
-| lpflow_clkinvkapwr_1 | cell_fall | 1.000 | 1.000 | 0.463 | 36 | 86 | 0.48 | -2.38 | -1.12 | 0.06826 | 0.002696 | 0.57 | 23x25 | 0.094 |
-| lpflow_clkinvkapwr_1 | fall_transition | 1.000 | 1.000 | 0.463 | 36 | 86 | 0.35 | +3.71 | +0.70 | 0.04136 | 0.001814 | 0.52 | 23x25 | 0.094 |
-| lpflow_clkinvkapwr_4 | cell_rise | 3.554 | 0.844 | 0.354 | 36 | 86 | 0.50 | -2.64 | -0.99 | 0.05313 | 0.00581 | 0.50 | 24x25 | 0.094 |
-| lpflow_clkinvkapwr_4 | rise_transition | 3.554 | 0.844 | 0.354 | 36 | 86 | 0.32 | -4.56 | -0.65 | 0.04136 | 0.002462 | 0.19 | 24x25 | 0.094 |
-| lpflow_clkinvkapwr_4 | cell_fall | 4.028 | 1.000 | 0.365 | 36 | 86 | 0.65 | -3.26 | -10.25 | 0.5065 | 0.09755 | 0.97 | 24x25 | 0.094 |
-| lpflow_clkinvkapwr_4 | fall_transition | 4.028 | 1.000 | 0.365 | 36 | 86 | 0.52 | -2.60 | -16.40 | 1.5 | 0.2302 | 0.43 | 24x25 | 0.094 |
-| lpflow_clkinvkapwr_16 | cell_rise | 14.238 | 0.844 | 0.340 | 36 | 86 | 0.48 | +2.38 | +1.80 | 0.05313 | 0.1403 | 0.56 | 25x25 | 0.132 |
-| lpflow_clkinvkapwr_16 | rise_transition | 14.238 | 0.844 | 0.340 | 36 | 86 | 0.28 | -6.09 | -0.55 | 0.02961 | 0.001341 | 0.25 | 25x25 | 0.132 |
-| lpflow_clkinvkapwr_16 | cell_fall | 16.137 | 1.000 | 0.350 | 36 | 86 | 0.59 | +2.96 | +2.21 | 0.05313 | 0.1403 | 1.35 | 25x25 | 0.132 |
-| lpflow_clkinvkapwr_16 | fall_transition | 16.137 | 1.000 | 0.350 | 36 | 86 | 0.43 | -2.14 | -0.92 | 0.02961 | 0.09195 | 0.49 | 25x25 | 0.132 |
+| cell | arc | stages | table | theta | g | p | training | holdout | worst (bound) | worst (%) | worst (ps) | slew (ns) | load (pF) | correction / cap | size | interpolation |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| lpflow_clkinvkapwr_1 | A->Y | 1 | cell_rise | 1.000 | 0.844 | 0.383 | 36 | 86 | 0.50 | -2.51 | -1.23 | 0.06826 | 0.002696 | 0.32 | 23x25 | 0.094 |
+| lpflow_clkinvkapwr_1 | A->Y | 1 | rise_transition | 1.000 | 0.844 | 0.383 | 36 | 86 | 0.25 | -3.61 | -0.51 | 0.04136 | 0.0006732 | 0.21 | 23x25 | 0.094 |
+| lpflow_clkinvkapwr_1 | A->Y | 1 | cell_fall | 1.000 | 1.000 | 0.463 | 36 | 86 | 0.48 | -2.38 | -1.12 | 0.06826 | 0.002696 | 0.57 | 23x25 | 0.094 |
+| lpflow_clkinvkapwr_1 | A->Y | 1 | fall_transition | 1.000 | 1.000 | 0.463 | 36 | 86 | 0.35 | +3.71 | +0.70 | 0.04136 | 0.001814 | 0.52 | 23x25 | 0.094 |
+| lpflow_clkinvkapwr_4 | A->Y | 1 | cell_rise | 3.554 | 0.844 | 0.354 | 36 | 86 | 0.50 | -2.64 | -0.99 | 0.05313 | 0.00581 | 0.50 | 24x25 | 0.094 |
+| lpflow_clkinvkapwr_4 | A->Y | 1 | rise_transition | 3.554 | 0.844 | 0.354 | 36 | 86 | 0.32 | -4.56 | -0.65 | 0.04136 | 0.002462 | 0.19 | 24x25 | 0.094 |
+| lpflow_clkinvkapwr_4 | A->Y | 1 | cell_fall | 4.028 | 1.000 | 0.365 | 36 | 86 | 0.65 | -3.26 | -10.25 | 0.5065 | 0.09755 | 0.97 | 24x25 | 0.094 |
+| lpflow_clkinvkapwr_4 | A->Y | 1 | fall_transition | 4.028 | 1.000 | 0.365 | 36 | 86 | 0.52 | -2.60 | -16.40 | 1.5 | 0.2302 | 0.43 | 24x25 | 0.094 |
+| lpflow_clkinvkapwr_16 | A->Y | 1 | cell_rise | 14.238 | 0.844 | 0.340 | 36 | 86 | 0.48 | +2.38 | +1.80 | 0.05313 | 0.1403 | 0.56 | 25x25 | 0.132 |
+| lpflow_clkinvkapwr_16 | A->Y | 1 | rise_transition | 14.238 | 0.844 | 0.340 | 36 | 86 | 0.28 | -6.09 | -0.55 | 0.02961 | 0.001341 | 0.25 | 25x25 | 0.132 |
+| lpflow_clkinvkapwr_16 | A->Y | 1 | cell_fall | 16.137 | 1.000 | 0.350 | 36 | 86 | 0.59 | +2.96 | +2.21 | 0.05313 | 0.1403 | 1.35 | 25x25 | 0.132 |
+| lpflow_clkinvkapwr_16 | A->Y | 1 | fall_transition | 16.137 | 1.000 | 0.350 | 36 | 86 | 0.43 | -2.14 | -0.92 | 0.02961 | 0.09195 | 0.49 | 25x25 | 0.132 |
+| lpflow_clkbufkapwr_8 | A->X | 2 | cell_rise | 4.488 | 0.844 | 4.847 | 36 | 86 | 0.30 | +1.49 | +1.22 | 0.05313 | 0.00176 | 0.35 | 18x16 | 0.097 |
+| lpflow_clkbufkapwr_8 | A->X | 2 | rise_transition | 4.488 | 0.844 | 4.847 | 36 | 86 | 0.80 | -4.01 | -2.22 | 1.168 | 0.009034 | 0.34 | 18x16 | 0.097 |
+| lpflow_clkbufkapwr_8 | A->X | 2 | cell_fall | 7.440 | 1.000 | 6.558 | 36 | 86 | 0.25 | -1.26 | -6.29 | 1.168 | 0.0318 | 0.30 | 18x16 | 0.097 |
+| lpflow_clkbufkapwr_8 | A->X | 2 | fall_transition | 7.440 | 1.000 | 6.558 | 36 | 86 | 0.45 | -2.25 | -1.13 | 1.168 | 0.009034 | 0.37 | 18x16 | 0.097 |
+| lpflow_isobufsrc_2 | A->X | 2 | cell_rise | 0.568 | 0.844 | 4.280 | 36 | 86 | 0.22 | -1.12 | -2.02 | 1.168 | 0.0006634 | 0.11 | 19x13 | 0.095 |
+| lpflow_isobufsrc_2 | A->X | 2 | rise_transition | 0.568 | 0.844 | 4.280 | 36 | 86 | 0.73 | -3.63 | -1.82 | 1.168 | 0.0006634 | 0.09 | 19x13 | 0.095 |
+| lpflow_isobufsrc_2 | A->X | 2 | cell_fall | 2.731 | 1.000 | 8.842 | 36 | 86 | 0.74 | -3.68 | -19.27 | 1.168 | 0.001702 | 0.30 | 19x13 | 0.095 |
+| lpflow_isobufsrc_2 | A->X | 2 | fall_transition | 2.731 | 1.000 | 8.842 | 36 | 86 | 0.35 | +1.73 | +2.33 | 0.1225 | 0.05566 | 0.26 | 19x13 | 0.095 |
+| lpflow_isobufsrc_2 | SLEEP->X | 1 | cell_rise | 0.567 | 0.844 | 2.830 | 36 | 86 | 0.19 | +0.95 | +6.73 | 0.6507 | 0.05566 | 0.19 | 25x22 | 0.096 |
+| lpflow_isobufsrc_2 | SLEEP->X | 1 | rise_transition | 0.567 | 0.844 | 2.830 | 36 | 86 | 0.37 | +1.86 | +11.34 | 0.6507 | 0.05566 | 0.15 | 25x22 | 0.096 |
+| lpflow_isobufsrc_2 | SLEEP->X | 1 | cell_fall | 3.238 | 1.000 | 0.606 | 36 | 86 | 0.33 | +1.66 | +1.09 | 0.05313 | 0.02169 | 0.44 | 25x22 | 0.096 |
+| lpflow_isobufsrc_2 | SLEEP->X | 1 | fall_transition | 3.238 | 1.000 | 0.606 | 36 | 86 | 0.29 | -1.46 | -5.30 | 0.836 | 0.1077 | 0.63 | 25x22 | 0.096 |
+| lpflow_inputiso1p_1 | A->X | 2 | cell_rise | 0.581 | 0.844 | 2.478 | 36 | 86 | 0.32 | -1.59 | -1.69 | 1.168 | 0.0006681 | 0.30 | 19x13 | 0.097 |
+| lpflow_inputiso1p_1 | A->X | 2 | rise_transition | 0.581 | 0.844 | 2.478 | 36 | 86 | 0.30 | +1.50 | +1.03 | 1.168 | 0.004615 | 0.17 | 19x13 | 0.097 |
+| lpflow_inputiso1p_1 | A->X | 2 | cell_fall | 1.434 | 1.000 | 10.843 | 36 | 86 | 0.59 | -2.94 | -15.36 | 1.168 | 0.001756 | 0.38 | 19x13 | 0.097 |
+| lpflow_inputiso1p_1 | A->X | 2 | fall_transition | 1.434 | 1.000 | 10.843 | 36 | 86 | 0.34 | -1.71 | -0.68 | 0.3627 | 0.002585 | 0.27 | 19x13 | 0.097 |
+| lpflow_inputiso1p_1 | SLEEP->X | 2 | cell_rise | 0.583 | 0.844 | 2.743 | 36 | 86 | 0.38 | -1.88 | -2.42 | 1.168 | 0.0006681 | 0.23 | 19x13 | 0.094 |
+| lpflow_inputiso1p_1 | SLEEP->X | 2 | rise_transition | 0.583 | 0.844 | 2.743 | 36 | 86 | 0.47 | +2.35 | +1.16 | 0.6507 | 0.003454 | 0.13 | 19x13 | 0.094 |
+| lpflow_inputiso1p_1 | SLEEP->X | 2 | cell_fall | 1.437 | 1.000 | 11.776 | 36 | 86 | 0.25 | -1.25 | -7.60 | 0.836 | 0.04692 | 0.33 | 19x13 | 0.094 |
+| lpflow_inputiso1p_1 | SLEEP->X | 2 | fall_transition | 1.437 | 1.000 | 11.776 | 36 | 86 | 0.33 | +1.63 | +2.53 | 0.04136 | 0.03188 | 0.30 | 19x13 | 0.094 |
 
 ## 2 Run counts
 
@@ -29,20 +49,27 @@ Direct runs per cell beside the 49 points of one 7 by 7 sweep per arc. Training 
 
 | cell | verdict | training runs | holdout runs | sessions | model warnings | characterise (s) | holdout (s) |
 |---|---|---|---|---|---|---|---|
-| lpflow_clkinvkapwr_1 | accepted | 36 | 85 | 2 | 0 | 22 | 17 |
-| lpflow_clkinvkapwr_4 | accepted | 36 | 85 | 2 | 0 | 33 | 40 |
-| lpflow_clkinvkapwr_16 | accepted | 36 | 85 | 2 | 0 | 69 | 116 |
+| lpflow_clkinvkapwr_1 | accepted | 0 | 0 | 0 | 0 | 5 | 2 |
+| lpflow_clkinvkapwr_4 | accepted | 0 | 0 | 0 | 0 | 5 | 2 |
+| lpflow_clkinvkapwr_16 | accepted | 0 | 0 | 0 | 0 | 4 | 2 |
+| lpflow_clkbufkapwr_8 | accepted | 0 | 0 | 0 | 0 | 6 | 2 |
+| lpflow_isobufsrc_2 | accepted | 0 | 0 | 0 | 0 | 9 | 3 |
+| lpflow_inputiso1p_1 | accepted | 0 | 0 | 0 | 0 | 15 | 3 |
 
 ## 3 Drive against width ratio
 
-theta of each edge against the ratio of its pull-up (rising) or pull-down (falling) width to the reference inverter's.
+theta of each edge of every cell with an inverter output stage, taken at a step input as the reference inverter's load slope over the cell's, both from the written cell_rise or cell_fall table at its fastest slew between its two largest loads. It is judged against the ratio of the output stage's pull-up (rising) or pull-down (falling) width to the reference inverter's. The fit's theta, the load slope of the stage model over all slews, is given beside it. isobufsrc_2's output stage is a NOR gate and has no row.
 
-| cell | edge | theta | width ratio | error (%) | within 5 % |
-|---|---|---|---|---|---|
-| lpflow_clkinvkapwr_4 | rise | 3.554 | 3.571 | -0.50 | yes |
-| lpflow_clkinvkapwr_4 | fall | 4.028 | 4.000 | +0.71 | yes |
-| lpflow_clkinvkapwr_16 | rise | 14.238 | 14.286 | -0.33 | yes |
-| lpflow_clkinvkapwr_16 | fall | 16.137 | 16.000 | +0.85 | yes |
+| cell | edge | theta at a step | fit theta | width ratio | error (%) | within 5 % |
+|---|---|---|---|---|---|---|
+| lpflow_clkinvkapwr_4 | rise | 3.555 | 3.554 | 3.571 | -0.47 | yes |
+| lpflow_clkinvkapwr_4 | fall | 4.004 | 4.028 | 4.000 | +0.09 | yes |
+| lpflow_clkinvkapwr_16 | rise | 14.210 | 14.238 | 14.286 | -0.53 | yes |
+| lpflow_clkinvkapwr_16 | fall | 16.000 | 16.137 | 16.000 | -0.00 | yes |
+| lpflow_clkbufkapwr_8 | rise | 4.747 | 4.488 | 4.762 | -0.32 | yes |
+| lpflow_clkbufkapwr_8 | fall | 8.038 | 7.440 | 8.000 | +0.48 | yes |
+| lpflow_inputiso1p_1 | rise | 0.593 | 0.581 | 0.595 | -0.46 | yes |
+| lpflow_inputiso1p_1 | fall | 1.606 | 1.434 | 1.548 | +3.78 | yes |
 
 ## 4 Hand checks of the stage model
 
@@ -82,3 +109,18 @@ Stage by stage, the hand sum against the node-to-node delays of the same runs:
 | 0.6507 | fall | lpflow_clkinvkapwr_1 | rise | 0.008957 | 258.23 | 265.28 | -2.66 |
 | 0.6507 | fall | lpflow_clkinvkapwr_4 | fall | 0.03588 | 114.18 | 89.66 | +27.35 |
 | 0.6507 | fall | lpflow_clkinvkapwr_16 | rise | 0.2 | 108.65 | 111.45 | -2.51 |
+
+## 5 Pin capacitance
+
+Each input's capacitance is the charge drawn over a full rising and falling swing, and rise_capacitance and fall_capacitance the charge over that edge's input ramp alone, each over the supply, at the middle slew and load of the cell's grid. capacitance lies above both edge figures, because the charge drawn after each ramp counts in it.
+
+| cell | pin | capacitance (fF) | rise (fF) | fall (fF) | rise over fall (%) |
+|---|---|---|---|---|---|
+| lpflow_clkinvkapwr_1 | A | 2.448 | 2.272 | 2.097 | +8.4 |
+| lpflow_clkinvkapwr_4 | A | 8.957 | 8.616 | 7.995 | +7.8 |
+| lpflow_clkinvkapwr_16 | A | 35.876 | 35.713 | 34.821 | +2.6 |
+| lpflow_clkbufkapwr_8 | A | 3.411 | 3.235 | 2.951 | +9.6 |
+| lpflow_isobufsrc_2 | A | 1.087 | 1.077 | 0.934 | +15.3 |
+| lpflow_isobufsrc_2 | SLEEP | 4.047 | 3.985 | 3.582 | +11.3 |
+| lpflow_inputiso1p_1 | A | 1.087 | 1.080 | 0.865 | +24.9 |
+| lpflow_inputiso1p_1 | SLEEP | 1.076 | 1.064 | 0.942 | +12.9 |
