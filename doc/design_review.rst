@@ -366,11 +366,10 @@ listed. The table keeps them in the form of the sections above.
 =========================================
 
 Building clkbufkapwr_8, isobufsrc_2 and inputiso1p_1 at tt_025C_1v80 met the
-cases in the table. Each was measured on the records of one build. The
-figures of the slew-term forms are those of
-``reports/slew_form_tt_025C_1v80.md``, written by ``make slew-form``, which
-fits each form on the build's training points and judges the fit, before
-table filling, at the build's holdout points.
+cases in the table. The figures of the slew-term forms are those of
+``reports/slew_form_tt_025C_1v80.md``, written by ``make slew-form`` from the
+build of commit c6ae9a9, which fits each form on the build's training points
+and judges the fit, before table filling, at the build's holdout points.
 
 .. list-table::
    :header-rows: 1
@@ -385,7 +384,7 @@ table filling, at the build's holdout points.
      - H
      - A probe of inputiso1p_1 missed at 1.28 of the bound. The cause lay in
        the model form. With r taken from the whole step delay, the output
-       transitions of both arcs missed by 1.15 and 1.48 of the bound at
+       transitions of both arcs missed by 1.18 and 1.55 of the bound at
        1.17 ns and 0.67 fF, and a fitted slew term whose steepness sat at
        its bound of 10 rose from 10 % to 90 % within 0.44 in ln r, about
        half a kit slew interval, so a step could hide between sampled
@@ -395,8 +394,9 @@ table filling, at the build's holdout points.
        depth is read from the kit's netlist. The slew term's steepness is
        capped so that its 10 % to 90 % rise spans the widest slew interval
        of the grid (5.26 on the kit grid), which leaves every inverter fit
-       as it was. With the two-stage form, isobufsrc_2's SLEEP arc, which
-       passes through one stage, missed by 10.5 of the bound, so the form
+       as it was. The two-stage form cannot stand on isobufsrc_2's SLEEP
+       arc, which passes through one stage (before the fit was judged at its
+       training points, it missed there by 10.5 of the bound), so the form
        follows the depth.
      - The slew-form study. ``tests/test_stagefit.py`` (stage depth of every
        arc, the steepness limit, a fit held to it, and the two-stage form
@@ -404,9 +404,9 @@ table filling, at the build's holdout points.
        run.
    * - B2
      - M
-     - With the two-stage form the fit's θ of clkbufkapwr_8 lay 5.2 % and
-       6.4 % under its output-stage width ratio, and that of inputiso1p_1
-       7.4 % under it on the falling edge. The fit's load slope is a mean
+     - With the two-stage form the fit's θ of clkbufkapwr_8 lies 5.7 % and
+       7.0 % under its output-stage width ratio, and that of inputiso1p_1
+       7.3 % under it on the falling edge. The fit's load slope is a mean
        over all slews and takes in the output stage's response to its
        internal edge, which grows with C_L at large slew.
      - The second route takes θ at a step input, as the chapter defines the

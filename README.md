@@ -70,31 +70,44 @@ Each limit is the specification's bound for whole timed paths. A factor of 2 in 
 
 ## 3 Results at tt_025C_1v80
 
-The figures below come from one run of `.ci/run` on a clean clone of commit d927d8b, with two make jobs. The full side report of that build is `reports/tt_025C_1v80.md`, and the library `lib/ivcornerfit__tt_025C_1v80.lib`.
+The figures below come from one run of `.ci/run` on a clean clone of commit c6ae9a9, with two make jobs. The full side report of that build is `reports/tt_025C_1v80.md`, the study of the slew-term forms `reports/slew_form_tt_025C_1v80.md`, and the library `lib/ivcornerfit__tt_025C_1v80.lib`.
 
 ### 3.1 Accuracy
 
-The table gives the worst holdout point of each cell over its four tables, as a share of the bound (5 % or 2 ps, whichever is larger). Each arc had 36 training runs and 86 holdout points (13 untrained grid nodes, 72 off-node points and one at max_capacitance).
+The table gives the worst holdout point of each cell over its tables, as a share of the bound (5 % or 2 ps, whichever is larger), and the median error of its delay and slew tables against the kit's, from signoff's reference table of the same run. Each arc had 36 training runs and 86 holdout points (13 untrained grid nodes, 72 off-node points and one at max_capacitance). No cell was left out.
 
-| cell | verdict | worst table | worst (bound) | error | point (slew, load) |
+| cell | worst arc and table | worst (bound) | error | point (slew, load) | kit median (%) |
 |---|---|---|---|---|---|
-| clkinvkapwr_1 | accepted | cell_rise | 0.50 | -1.23 ps (-2.51 %) | 0.0683 ns, 2.70 fF |
-| clkinvkapwr_4 | accepted | cell_fall | 0.65 | -10.25 ps (-3.26 %) | 0.507 ns, 97.6 fF |
-| clkinvkapwr_16 | accepted | cell_fall | 0.59 | +2.21 ps (+2.96 %) | 0.0531 ns, 140 fF |
+| clkinvkapwr_1 | A->Y cell_rise | 0.50 | -1.23 ps (-2.51 %) | 0.0683 ns, 2.70 fF | 11.4 |
+| clkinvkapwr_4 | A->Y cell_fall | 0.65 | -10.25 ps (-3.26 %) | 0.507 ns, 97.6 fF | 9.4 |
+| clkinvkapwr_16 | A->Y cell_fall | 0.59 | +2.21 ps (+2.96 %) | 0.0531 ns, 140 fF | 20.8 |
+| clkbufkapwr_8 | A->X rise_transition | 0.80 | -2.22 ps (-4.01 %) | 1.17 ns, 9.03 fF | 16.7 |
+| isobufsrc_2 | A->X cell_fall | 0.74 | -19.27 ps (-3.68 %) | 1.17 ns, 1.70 fF | 4.5 |
+| inputiso1p_1 | A->X cell_fall | 0.59 | -15.36 ps (-2.94 %) | 1.17 ns, 1.76 fF | 13.3 |
 
-Against the kit's own tables at this corner, signoff's reference check gave a median error of 13.1 % over every delay and slew table (limit 25 % for the plain netlists), and its direct runs of delay and slew passed at all 27 items. θ of clkinvkapwr_4 and _16 lies within 0.9 % of the ratio of pull-up or pull-down width to clkinvkapwr_1's. τ_P is 12.68 ps and C_G 2.448 fF.
+Over every delay and slew table, signoff's reference check gave a median error of 11.1 % against the kit's tables (limit 25 % for the plain netlists). Its logic, liberty and arcs items passed for all six cells (104 arc items), and the planted fault on isobufsrc_2's SLEEP sense was caught by its liberty senses item. τ_P is 12.68 ps and C_G 2.448 fF.
+
+θ at a step input lies within 0.6 % of the width ratio for clkinvkapwr_4, _16 and clkbufkapwr_8, and within +3.8 % for inputiso1p_1's falling edge. The fit's own θ of clkbufkapwr_8 lies 5.8 % and 7.0 % under the ratio, because the two-stage fit's load slope is a mean over all slews. The written SLEEP capacitances meet the resistor-driven run within 2.3 % in their mean, with rise above fall in both routes.
+
+| pin | capacitance (fF) | rise (fF) | fall (fF) | resistor run rise, fall (fF) |
+|---|---|---|---|---|
+| isobufsrc_2 SLEEP | 4.047 | 3.985 | 3.582 | 4.157, 3.591 |
+| inputiso1p_1 SLEEP | 1.076 | 1.064 | 0.942 | 1.094, 0.956 |
 
 ### 3.2 Cost
 
-Each cell took one live ngspice session for training, one for the holdout and one batch run for pin capacitance. Per arc this is 36 training runs and 85 holdout runs (the point at max_capacitance is a trained grid corner at this corner), against the 49 runs of a 7 by 7 sweep, so the holdout that proves the method costs more than the sweep it replaces.
+Each arc took one live ngspice session for training and one for the holdout, and each cell one batch run per input for pin capacitance. Per arc this is 36 training runs and 85 or 86 holdout runs, against the 49 runs of a 7 by 7 sweep, so the holdout that proves the method costs more than the sweep it replaces.
 
-| cell | characterise (s) | holdout (s) |
-|---|---|---|
-| clkinvkapwr_1 | 22 | 17 |
-| clkinvkapwr_4 | 33 | 40 |
-| clkinvkapwr_16 | 69 | 116 |
+| cell | arcs | characterise (s) | holdout (s) |
+|---|---|---|---|
+| clkinvkapwr_1 | 1 | 22 | 17 |
+| clkinvkapwr_4 | 1 | 31 | 42 |
+| clkinvkapwr_16 | 1 | 78 | 149 |
+| clkbufkapwr_8 | 1 | 52 | 67 |
+| isobufsrc_2 | 2 | 74 | 73 |
+| inputiso1p_1 | 2 | 73 | 52 |
 
-The whole `make lib` step took 233 s, the hand checks 61 s (six batch runs of ngspice), and the whole `.ci/run` 386 s.
+The whole `make lib` step took 403 s, the hand checks 66 s, signoff 35 s and the whole `.ci/run` 638 s.
 
 ### 3.3 Hand checks
 

@@ -49,12 +49,12 @@ Direct runs per cell beside the 49 points of one 7 by 7 sweep per arc. Training 
 
 | cell | verdict | training runs | holdout runs | sessions | model warnings | characterise (s) | holdout (s) |
 |---|---|---|---|---|---|---|---|
-| lpflow_clkinvkapwr_1 | accepted | 0 | 0 | 0 | 0 | 5 | 2 |
-| lpflow_clkinvkapwr_4 | accepted | 0 | 0 | 0 | 0 | 5 | 2 |
-| lpflow_clkinvkapwr_16 | accepted | 0 | 0 | 0 | 0 | 4 | 2 |
-| lpflow_clkbufkapwr_8 | accepted | 0 | 0 | 0 | 0 | 6 | 2 |
-| lpflow_isobufsrc_2 | accepted | 0 | 0 | 0 | 0 | 9 | 3 |
-| lpflow_inputiso1p_1 | accepted | 0 | 0 | 0 | 0 | 15 | 3 |
+| lpflow_clkinvkapwr_1 | accepted | 36 | 85 | 2 | 0 | 22 | 17 |
+| lpflow_clkinvkapwr_4 | accepted | 36 | 85 | 2 | 0 | 31 | 42 |
+| lpflow_clkinvkapwr_16 | accepted | 36 | 85 | 2 | 0 | 78 | 149 |
+| lpflow_clkbufkapwr_8 | accepted | 36 | 85 | 2 | 0 | 52 | 67 |
+| lpflow_isobufsrc_2 | accepted | 72 | 172 | 4 | 0 | 74 | 73 |
+| lpflow_inputiso1p_1 | accepted | 72 | 172 | 4 | 0 | 73 | 52 |
 
 ## 3 Drive against width ratio
 
