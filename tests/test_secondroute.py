@@ -126,11 +126,11 @@ def test_nor_output_stage_gets_no_row_and_says_why(subcircuits, table):
 
 
 def test_spice_numbers():
-    assert secondroute.spice_number("840000u") == pytest.approx(0.84)
-    assert secondroute.spice_number("1e+06u") == pytest.approx(1.0)
-    assert secondroute.spice_number("0.42") == pytest.approx(0.42)
-    with pytest.raises(SecondRouteError):
-        secondroute.spice_number("wide")
+    assert kit.spice_number("840000u") == pytest.approx(0.84)
+    assert kit.spice_number("1e+06u") == pytest.approx(1.0)
+    assert kit.spice_number("0.42") == pytest.approx(0.42)
+    with pytest.raises(kit.KitError):
+        kit.spice_number("wide")
 
 
 @pytest.mark.parametrize("line", [

@@ -79,8 +79,10 @@ def test_stage_depth_fails_without_a_path():
 def test_garbled_device_line_fails():
     garbled = CHAIN.replace("sky130_fd_pr__nfet_01v8 w=420000u l=150000u\nX1",
                             "sky130_fd_pr__res_generic_po w=420000u l=150000u\nX1")
-    with pytest.raises(KitError, match="not a transistor"):
+    with pytest.raises(KitError, match="neither pfet nor nfet"):
         kit.stage_depth(garbled, "A", "X", {"VGND", "VPWR"})
+    with pytest.raises(KitError, match="not a transistor with a width"):
+        kit.stage_depth(CHAIN.replace("w=420000u ", "", 1), "A", "X", {"VGND", "VPWR"})
 
 
 # ----------------------------------------------------------------------------

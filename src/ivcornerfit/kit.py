@@ -475,17 +475,39 @@ def subcircuit_ports(text):
     return ports
 
 
+DEVICE = re.compile(r"^X\S+\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+(sky130_fd_pr__\S+)\s+.*\bw=(\S+)",
+                    re.IGNORECASE)
+SPICE_SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+                  "p": 1e-12, "f": 1e-15}
+SPICE_NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpf])?$",
+                          re.IGNORECASE)
+
+
+def spice_number(text):
+    match = SPICE_NUMBER.match(text)
+    if match is None:
+        raise KitError(f"device width {text!r} is not a SPICE number")
+    return float(match[1]) * SPICE_SUFFIXES.get((match[2] or "").lower(), 1.0)
+
+
 def transistors(text):
-    """(drain, gate, source) of every MOS device line of a subcircuit."""
-    devices = []
+    """(kind, drain, gate, source, width) of every transistor of a
+    subcircuit. The kit's netlists set scale to 1u, so widths come out in
+    um. Any other device line fails."""
+    found = []
     for line in text.splitlines():
-        words = line.split()
-        if not words or words[0][0] not in "XxMm" or len(words) < 6:
+        stripped = line.strip()
+        if not stripped or stripped[0] in "*.":
             continue
-        if "fet" not in words[5].lower():
-            raise KitError(f"device line {line.strip()!r} is not a transistor")
-        devices.append((words[1], words[2], words[3]))
-    return devices
+        match = DEVICE.match(stripped)
+        if match is None:
+            raise KitError(f"netlist line {stripped!r} is not a transistor with a width")
+        model = match[4].lower()
+        kind = "pfet" if "pfet" in model else "nfet" if "nfet" in model else None
+        if kind is None:
+            raise KitError(f"device {stripped!r} is neither pfet nor nfet")
+        found.append((kind, match[1], match[2], match[3], spice_number(match[5])))
+    return found
 
 
 def stage_depth(text, pin, output, rails):
@@ -498,7 +520,7 @@ def stage_depth(text, pin, output, rails):
     gates, depth, seen = {pin}, 0, {pin}
     while gates:
         depth += 1
-        stage = {net for drain, gate, source in devices if gate in gates
+        stage = {net for _, drain, gate, source, _ in devices if gate in gates
                  for net in (drain, source) if net not in rails}
 
         # a device gated elsewhere still joins the stage through its channel,
@@ -506,7 +528,7 @@ def stage_depth(text, pin, output, rails):
         grown = True
         while grown:
             grown = False
-            for drain, _, source in devices:
+            for _, drain, _, source, _ in devices:
                 for near, far in ((drain, source), (source, drain)):
                     if near in stage and far not in rails and far not in stage:
                         stage.add(far)

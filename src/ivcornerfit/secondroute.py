@@ -29,12 +29,6 @@ CAPACITANCE_TOLERANCE = 0.05
 # flip a smaller gap; the SLEEP pins give 11 % to 16 % at those corners.
 CAPACITANCE_GAP = 0.05
 
-DEVICE = re.compile(r"^X\S+\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+(sky130_fd_pr__\S+)\s+.*\bw=(\S+)",
-                    re.IGNORECASE)
-SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
-            "p": 1e-12, "f": 1e-15}
-NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpf])?$", re.IGNORECASE)
-
 EDGES        = ("rise", "fall")
 EDGE_DEVICES = (("rise", "pfet"), ("fall", "nfet"))
 EDGE_TABLES  = {"rise": "cell_rise", "fall": "cell_fall"}
@@ -55,37 +49,15 @@ def positive(value, what):
 # Output stage
 # ----------------------------------------------------------------------------
 
-def spice_number(text):
-    match = NUMBER.match(text)
-    if match is None:
-        raise SecondRouteError(f"device width {text!r} is not a SPICE number")
-    return float(match[1]) * SUFFIXES.get((match[2] or "").lower(), 1.0)
-
-
-def devices(subcircuit):
-    """(kind, drain, gate, source, width) of every transistor. The kit's
-    netlists set scale to 1u, so widths come out in um."""
-    found = []
-    for line in subcircuit.splitlines():
-        text = line.strip()
-        if not text or text[0] in "*.":
-            continue
-        match = DEVICE.match(text)
-        if match is None:
-            raise SecondRouteError(f"netlist line {text!r} is not a transistor with a width")
-        model = match[4].lower()
-        kind = "pfet" if "pfet" in model else "nfet" if "nfet" in model else None
-        if kind is None:
-            raise SecondRouteError(f"device {line.strip()!r} is neither pfet nor nfet")
-        found.append((kind, match[1], match[2], match[3], spice_number(match[5])))
-    return found
-
-
 def output_stage(subcircuit, output):
     """Gates and total pfet and nfet width of the devices whose drain or
     source is the output net."""
     stage = {"gates": set(), "pfet": 0.0, "nfet": 0.0}
-    for kind, drain, gate, source, width in devices(subcircuit):
+    try:
+        devices = kit.transistors(subcircuit)
+    except kit.KitError as error:
+        raise SecondRouteError(str(error)) from None
+    for kind, drain, gate, source, width in devices:
         if output in (drain, source):
             stage["gates"].add(gate)
             stage[kind] += width
