@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# Makefile    characterisation, holdout and Liberty per corner
+# Makefile    characterisation, audit, holdout and Liberty per corner
 # ----------------------------------------------------------------------------
 
 PYTHON    ?= python3.11
@@ -7,8 +7,10 @@ VENV      := build/venv
 PY        := $(VENV)/bin/python
 IVCF      := PYTHONPATH=src $(PY) -m ivcornerfit
 
-CORNER    ?= tt_025C_1v80
-REFERENCE := sky130_fd_sc_hd__lpflow_clkinvkapwr_1
+CORNER     ?= tt_025C_1v80
+VALIDATION := tt_025C_1v80
+BUILD      ?= build
+REFERENCE  := sky130_fd_sc_hd__lpflow_clkinvkapwr_1
 CELLS     := sky130_fd_sc_hd__lpflow_clkinvkapwr_1 \
              sky130_fd_sc_hd__lpflow_clkinvkapwr_4 \
              sky130_fd_sc_hd__lpflow_clkinvkapwr_16 \
@@ -16,19 +18,21 @@ CELLS     := sky130_fd_sc_hd__lpflow_clkinvkapwr_1 \
              sky130_fd_sc_hd__lpflow_isobufsrc_2 \
              sky130_fd_sc_hd__lpflow_inputiso1p_1
 
-FIT       := build/fit/$(CORNER)
-HOLD      := build/holdout/$(CORNER)
-CELLDIR   := build/lib/$(CORNER)/cells
-LIBRARY   := build/lib/$(CORNER)/ivcornerfit__$(CORNER).lib
+FIT       := $(BUILD)/fit/$(CORNER)
+AUDIT     := $(BUILD)/audit/$(CORNER)
+HOLD      := $(BUILD)/holdout/$(CORNER)
+CELLDIR   := $(BUILD)/lib/$(CORNER)/cells
+LIBRARY   := $(BUILD)/lib/$(CORNER)/ivcornerfit__$(CORNER).lib
+PRIORFIT  := $(BUILD)/fit/$(VALIDATION)
 SOURCES   := $(wildcard src/ivcornerfit/*.py src/ivcornerfit/*.toml src/ivcornerfit/decks/*)
 STAMP     := $(VENV)/.installed
 
 REPORT    := build/reports/$(CORNER).md
 HANDCHECK := build/handcheck/$(CORNER).json
-HANDCELLS := $(CELLS:%=$(FIT)/%.json)
+HANDCELLS := $(CELLS:%=$(CELLDIR)/%.status)
 
-.PHONY: all venv test lib holdout check-cells check-theta check-hand report signoff sample clean \
-        slew-form
+.PHONY: all venv test lib proof audit holdout check-cells check-theta check-hand report signoff \
+        sample clean slew-form FORCE
 .DELETE_ON_ERROR:
 
 # fits and verdicts are records, never removed as intermediate files
@@ -55,26 +59,71 @@ test: $(STAMP)
 # Characterisation
 # ----------------------------------------------------------------------------
 
+# training counts per arc, without and with the prior (default 36 and the
+# sampler's PRIOR_POINTS)
+POINTS       ?=
+PRIOR_POINTS ?=
+# the prior: auto (the validation corner's fit in this build), none, or a
+# folder of fit records
+PRIOR        ?= auto
+training   = $(if $(POINTS),--points $(POINTS)) $(if $(PRIOR_POINTS),--prior-points $(PRIOR_POINTS)) \
+             --prior $(if $(filter auto none,$(PRIOR)),$(PRIOR),$(PRIOR)/$(1).json)
+
+# At a new corner each cell carries its fit at the validation corner, so that
+# fit comes first, from its own make.
+ifneq ($(CORNER),$(VALIDATION))
+$(PRIORFIT)/$(REFERENCE).json: $(SOURCES) | $(STAMP)
+	$(MAKE) CORNER=$(VALIDATION) BUILD=$(BUILD) $@
+
+$(PRIORFIT)/%.json: $(PRIORFIT)/$(REFERENCE).json $(SOURCES) | $(STAMP)
+	$(MAKE) CORNER=$(VALIDATION) BUILD=$(BUILD) $@
+
+ifeq ($(PRIOR),auto)
+PRIORDEPS := $(PRIORFIT)/%.json
+endif
+endif
+
 # Every cell's stage parameters are fitted against the reference inverter's
 # tau and effort, so its fit comes first at each corner.
-$(FIT)/$(REFERENCE).json: $(SOURCES) | $(STAMP)
-	$(IVCF) characterise $(REFERENCE) --corner $(CORNER)
+$(FIT)/$(REFERENCE).json: $(if $(PRIORDEPS),$(PRIORFIT)/$(REFERENCE).json) $(SOURCES) | $(STAMP)
+	$(IVCF) characterise $(REFERENCE) --corner $(CORNER) --build $(BUILD) $(call training,$(REFERENCE))
 
-$(FIT)/%.json: $(FIT)/$(REFERENCE).json $(SOURCES) | $(STAMP)
-	$(IVCF) characterise $* --corner $(CORNER)
+$(FIT)/%.json: $(FIT)/$(REFERENCE).json $(PRIORDEPS) $(SOURCES) | $(STAMP)
+	$(IVCF) characterise $* --corner $(CORNER) --build $(BUILD) $(call training,$*)
+
+$(AUDIT)/%.json: $(FIT)/%.json
+	$(IVCF) audit $* --corner $(CORNER) --build $(BUILD)
 
 $(HOLD)/%.json: $(FIT)/%.json
-	$(IVCF) holdout $* --corner $(CORNER)
+	$(IVCF) holdout $* --corner $(CORNER) --build $(BUILD)
 
-$(CELLDIR)/%.status: $(HOLD)/%.json
-	$(IVCF) liberty $* --corner $(CORNER)
+# make lib writes a cell that its audit accepts. With PROOF set, the holdout
+# must accept it too. Every status is then written again, because one left by
+# make lib can be newer than a holdout record of an earlier run.
+ifdef PROOF
+JUDGED    := $(AUDIT)/%.json $(HOLD)/%.json FORCE
+PROOFFLAG := --proof
+else
+JUDGED    := $(AUDIT)/%.json
+PROOFFLAG :=
+endif
+
+$(CELLDIR)/%.status: $(JUDGED)
+	$(IVCF) liberty $* --corner $(CORNER) --build $(BUILD) $(PROOFFLAG)
 
 $(LIBRARY): $(CELLS:%=$(CELLDIR)/%.status)
-	$(IVCF) merge --corner $(CORNER) --output $@
+	$(IVCF) merge --corner $(CORNER) --build $(BUILD) --output $@ $(PROOFFLAG)
+
+audit: $(CELLS:%=$(AUDIT)/%.json)
 
 holdout: $(CELLS:%=$(HOLD)/%.json)
 
 lib: $(LIBRARY)
+
+proof:
+	$(MAKE) lib PROOF=1
+
+FORCE:
 
 # Rewrite every cell's Liberty and the merged library from the records already
 # built. No source is a prerequisite, so a change to the writer alone
@@ -83,8 +132,8 @@ lib: $(LIBRARY)
 .PHONY: relib
 relib:
 	cells=$$($(IVCF) cells) && for cell in $$cells; do \
-	    $(IVCF) liberty $$cell --corner $(CORNER) || exit 1; done
-	$(IVCF) merge --corner $(CORNER) --output $(LIBRARY)
+	    $(IVCF) liberty $$cell --corner $(CORNER) --build $(BUILD) $(PROOFFLAG) || exit 1; done
+	$(IVCF) merge --corner $(CORNER) --build $(BUILD) --output $(LIBRARY) $(PROOFFLAG)
 
 # ----------------------------------------------------------------------------
 # Checks
@@ -120,10 +169,34 @@ slew-form: $(SLEWCELLS:%=$(HOLD)/%.json)
 	PYTHONPATH=src $(PY) scripts/slew_form_study.py $(SLEWCELLS) --corner $(CORNER) \
 	    --output reports/slew_form_$(CORNER).md
 
+# The sparsity study: every cell trained at each cap and judged on the full
+# holdout, in a build of its own per corner, arm and cap. The runs come from
+# the shared cache, and the prior arm carries the validation corner's fits of
+# this build.
+STUDY         := build/study
+STUDY_CORNERS := tt_025C_1v80 tt_025C_1v50 ss_125C_1v60
+CAPS          := 12 16 20 24 28 32 36
+study_arms     = plain $(if $(filter $(VALIDATION),$(1)),,prior)
+STUDY_BUILDS  := $(foreach corner,$(STUDY_CORNERS),$(foreach arm,$(call study_arms,$(corner)),\
+                 $(foreach cap,$(CAPS),$(STUDY)/$(corner)/$(arm)-$(cap))))
+study_part     = $(word $(2),$(subst -, ,$(subst /, ,$(1))))
+
+.PHONY: study
+study: $(STUDY_BUILDS:%=%/done)
+	PYTHONPATH=src $(PY) scripts/sparsity_study.py --study $(STUDY) --corners $(STUDY_CORNERS) \
+	    --command "make study" --output reports/sparsity.md
+
+$(STUDY)/%/done: $(CELLS:%=$(BUILD)/fit/$(VALIDATION)/%.json)
+	mkdir -p $(STUDY)/$* && ln -sfn $(abspath $(BUILD)/cache) $(STUDY)/$*/cache
+	$(MAKE) holdout BUILD=$(STUDY)/$* CORNER=$(call study_part,$*,1) \
+	    POINTS=$(call study_part,$*,3) PRIOR_POINTS=$(call study_part,$*,3) \
+	    PRIOR=$(if $(filter prior,$(call study_part,$*,2)),$(BUILD)/fit/$(VALIDATION),none)
+	touch $@
+
 # committed samples, refreshed from a build
 sample: $(LIBRARY) $(REPORT)
 	cp $(LIBRARY) lib/
 	cp $(REPORT) reports/
 
 clean:
-	rm -rf build/fit build/holdout build/lib build/runs build/handcheck
+	rm -rf build/fit build/audit build/holdout build/lib build/runs build/handcheck

@@ -2,6 +2,7 @@
 # test_fit_failure.py    a fit that cannot stand leaves its cell out
 # ----------------------------------------------------------------------------
 
+import hashlib
 import json
 from pathlib import Path
 
@@ -91,12 +92,22 @@ def left_out(build, capsys):
     fit = flow.read_json(flow.Paths(build, CORNER, CELL).fit, "fit")
     assert "fit_failed" in fit and "tables" not in json.dumps(fit["arcs"])
 
-    assert cli.main(["holdout", CELL, "--corner", CORNER, "--build", str(build)]) == 0
-    assert cli.main(["liberty", CELL, "--corner", CORNER, "--build", str(build)]) == 0
+    common = [CELL, "--corner", CORNER, "--build", str(build)]
+    assert cli.main(["audit", *common]) == 0
+    assert cli.main(["holdout", *common]) == 0
     paths = flow.Paths(build, CORNER, CELL)
-    assert not paths.library.exists()
-    status = paths.status.read_text()
-    assert status.startswith("left out: ") and "A->Y" in status
+    digest = hashlib.sha256(paths.fit.read_bytes()).hexdigest()
+    for record in (paths.audit, paths.holdout):
+        verdict = flow.read_json(record, "verdict")
+        assert verdict["fit_digest"] == digest and verdict["points_per_arc"] == {}
+
+    # left out by make lib and by make proof alike
+    for flags, judges in (([], "audit"), (["--proof"], "audit and holdout")):
+        assert cli.main(["liberty", *common, *flags]) == 0
+        assert not paths.library.exists()
+        lines = paths.status.read_text().splitlines()
+        assert lines[0].startswith("left out by audit: ") and "A->Y" in lines[0]
+        assert lines[-1] == f"judged by {judges}"
     return fit["fit_failed"]["reason"], capsys.readouterr().out
 
 
@@ -146,5 +157,6 @@ def test_fit_failure_record_without_reason_fails(recorded, capsys):
     build = recorded(record, figures_of(record))
     paths = flow.Paths(build, CORNER, CELL)
     flow.write_json(paths.fit, {"cell": CELL, "arcs": [], "fit_failed": {"arc": "A->Y"}})
-    assert cli.main(["holdout", CELL, "--corner", CORNER, "--build", str(build)]) == 2
-    assert "no reason" in capsys.readouterr().err
+    for judge in ("audit", "holdout"):
+        assert cli.main([judge, CELL, "--corner", CORNER, "--build", str(build)]) == 2
+        assert "no reason" in capsys.readouterr().err

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import argparse
+import hashlib
 import importlib.util
 import json
 import re
@@ -383,23 +384,31 @@ def missed_verdict(name):
     return holdout.cell_verdict(name, CORNER, [verdict])
 
 
-def recorded_build(build, table, fit_failed=(), missed=()):
-    """A build of the recorded figures, with the cells named left out."""
+def recorded_build(build, table, fit_failed=(), missed=(), proof=True):
+    """A build of the recorded figures, with the cells named left out by the
+    holdout after make proof, or by the audit after make lib."""
     for name in table:
         paths = flow.Paths(build, CORNER, name)
         if name in fit_failed:
             failure = {"arc": "A->Y", "reason": "cell_rise: planted by the test"}
             flow.write_json(paths.fit, {"cell": name, "corner": CORNER, "arcs": [],
                                         "fit_failed": failure})
-            flow.write_json(paths.holdout, holdout.fit_failure_verdict(name, CORNER, failure))
-            continue
-        flow.write_json(paths.fit, {"cell": name, "corner": CORNER, **WRITTEN["cells"][name]})
-        if name in missed:
-            flow.write_json(paths.holdout, missed_verdict(name))
-            continue
-        flow.write_json(paths.holdout, {"cell": name, "corner": CORNER, "accepted": True})
-        paths.library.parent.mkdir(parents=True, exist_ok=True)
-        write_case(paths.library, name, table)
+            verdicts = {judge: holdout.fit_failure_verdict(name, CORNER, failure)
+                        for judge in (flow.PROOF_JUDGES if proof else flow.USE_JUDGES)}
+        else:
+            flow.write_json(paths.fit, {"cell": name, "corner": CORNER,
+                                        **WRITTEN["cells"][name]})
+            accepted = {"cell": name, "corner": CORNER, "accepted": True}
+            judged = missed_verdict(name) if name in missed else dict(accepted)
+            verdicts = {"audit": accepted, "holdout": judged} if proof else {"audit": judged}
+
+        digest = hashlib.sha256(paths.fit.read_bytes()).hexdigest()
+        for judge, verdict in verdicts.items():
+            flow.write_json(getattr(paths, judge), {**verdict, "fit_digest": digest})
+        paths.status.parent.mkdir(parents=True, exist_ok=True)
+        paths.status.write_text(flow.status_text(verdicts))
+        if all(verdict["accepted"] for verdict in verdicts.values()):
+            write_case(paths.library, name, table)
     return build
 
 
@@ -431,6 +440,31 @@ def test_left_out_cells_are_named_and_skipped(tmp_path, table, second_route):
     args = argparse.Namespace(build=str(build), corner=CORNER, root=None)
     fits, verdicts, rows = cli.corner_records(args)
     assert set(fits) == set(table) and {row["cell"] for row in rows} == {INVERTER_4, BUFFER_8}
+
+
+def test_build_without_holdout_names_the_audit(tmp_path, table, second_route):
+    build = recorded_build(tmp_path, table, missed=[INPUTISO], proof=False)
+    assert not list((tmp_path / "holdout").glob("*/*.json"))
+    status, output, error = second_route(build)
+    assert status == 0, output + error
+    assert f"{INPUTISO}: left out, the audit did not accept it: A->X" in output
+    judged = {line.split()[0] for line in output.splitlines() if "theta_step" in line}
+    assert judged == {INVERTER_4, INVERTER_16, BUFFER_8}
+
+
+def test_left_out_needs_the_audit_verdict():
+    fit = {"cell": INPUTISO, "arcs": []}
+    accepted = {"accepted": True}
+    for verdicts, message in (({}, "no audit verdict"),
+                              ({INPUTISO: {"holdout": accepted}}, "no audit verdict"),
+                              ({INPUTISO: {"audit": accepted, "holdout": None}},
+                               "no holdout verdict"),
+                              ({INPUTISO: {"audit": {"accepted": "no"}}}, "accepted is 'no'"),
+                              ({INPUTISO: {"audit": {"accepted": False}}}, "names no worst")):
+        with pytest.raises(SecondRouteError, match=message):
+            secondroute.left_out({INPUTISO: fit}, verdicts)
+    assert secondroute.left_out({INPUTISO: fit}, {INPUTISO: {"audit": accepted,
+                                                             "holdout": accepted}}) == {}
 
 
 @pytest.mark.parametrize("fit_failed, missed, message", [

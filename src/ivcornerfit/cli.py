@@ -77,9 +77,17 @@ def list_cells(args):
 @command("characterise", "sample, fit and fill the tables of one cell at one corner",
          CELL, CORNER, BUILD, ROOT,
          argument("--netlist", metavar="FILE", help="characterise from this netlist "
-                  "instead of the kit's (direct holdout runs still use the kit's)"))
+                  "instead of the kit's (direct holdout runs still use the kit's)"),
+         argument("--points", type=int, metavar="N",
+                  help="training runs per arc without a prior (default 36)"),
+         argument("--prior-points", type=int, metavar="N",
+                  help="training runs per arc with the validation corner's prior"),
+         argument("--prior", default="auto", metavar="FILE",
+                  help="fit record to carry as prior: auto (the validation corner's fit in "
+                       "this build, none at the validation corner), none, or a file"))
 def characterise(args):
-    record = flow.characterise(args.cell, args.corner, args.build, args.netlist, args.root)
+    record = flow.characterise(args.cell, args.corner, args.build, args.netlist, args.root,
+                               args.points, args.prior_points, args.prior)
     counts = record["counts"]
     if "fit_failed" in record:
         failure = record["fit_failed"]
@@ -90,30 +98,45 @@ def characterise(args):
     return 0
 
 
-@command("holdout", "judge the written tables of one cell against direct runs",
-         CELL, CORNER, BUILD, ROOT)
-def holdout_command(args):
-    record = flow.run_holdout(args.cell, args.corner, args.build, args.root)
+def print_verdict(args, judge, record):
     if record["accepted"]:
         worst = record["worst"]
-        print(f"{args.cell} at {args.corner}: accepted, worst {worst['arc']} "
+        print(f"{args.cell} at {args.corner}: accepted by {judge}, worst {worst['arc']} "
               f"{worst['table']} at {worst['share']:.2f} of the bound")
     else:
-        print(f"{args.cell} at {args.corner}: left out, {holdout.miss_text(record)}")
+        print(f"{args.cell} at {args.corner}: left out by {judge}, {holdout.miss_text(record)}")
+
+
+@command("audit", "judge the written tables of one cell at eight unseen points per arc",
+         CELL, CORNER, BUILD, ROOT)
+def audit_command(args):
+    print_verdict(args, "audit", flow.run_audit(args.cell, args.corner, args.build, args.root))
     return 0
 
 
-@command("liberty", "write the one-cell library of an accepted cell",
+@command("holdout", "judge the written tables of one cell against the full holdout",
          CELL, CORNER, BUILD, ROOT)
+def holdout_command(args):
+    print_verdict(args, "holdout", flow.run_holdout(args.cell, args.corner, args.build,
+                                                    args.root))
+    return 0
+
+
+PROOF = argument("--proof", action="store_true",
+                 help="require the holdout as well as the audit")
+
+
+@command("liberty", "write the one-cell library of an accepted cell",
+         CELL, CORNER, BUILD, ROOT, PROOF)
 def liberty_command(args):
-    flow.write_liberty(args.cell, args.corner, args.build, args.root)
+    flow.write_liberty(args.cell, args.corner, args.build, args.root, args.proof)
     return 0
 
 
 @command("merge", "merge the accepted cells of a corner into one library",
-         CORNER, BUILD, ROOT, argument("--output", required=True, metavar="FILE"))
+         CORNER, BUILD, ROOT, PROOF, argument("--output", required=True, metavar="FILE"))
 def merge_command(args):
-    written = flow.merge_corner(args.corner, args.build, args.output, args.root)
+    written = flow.merge_corner(args.corner, args.build, args.output, args.root, args.proof)
     print(f"{args.output}: {len(written)} cells")
     return 0
 
@@ -133,9 +156,7 @@ def corner_fits(args):
 
 
 def corner_verdicts(args, fits):
-    return {cell: flow.read_json(flow.Paths(args.build, args.corner, cell).holdout,
-                                 "holdout verdict")
-            for cell in fits}
+    return {cell: flow.judged_verdicts(cell, args.corner, args.build) for cell in fits}
 
 
 def theta_judgement(args, fits, verdicts):
@@ -238,11 +259,10 @@ def print_hand_check(record):
 def hand_check(args):
     fits, left_out = {}, {}
     for cell in (handcheck.REFERENCE_CELL, *handcheck.PATH_CELLS):
-        paths = flow.Paths(args.build, args.corner, cell)
-        fits[cell] = flow.read_json(paths.fit, "fit")
-        verdict = flow.read_json(paths.holdout, "holdout verdict")
-        if not verdict["accepted"]:
-            left_out[cell] = holdout.miss_text(verdict)
+        fits[cell] = flow.read_json(flow.Paths(args.build, args.corner, cell).fit, "fit")
+        miss = flow.first_miss(flow.judged_verdicts(cell, args.corner, args.build))
+        if miss:
+            left_out[cell] = f"by the {miss[0]}, {miss[1]}"
     record = handcheck.run(args.corner, args.build, fits, cell_table.load(), args.root, left_out)
     flow.write_json(flow.hand_check_path(args.build, args.corner), record)
     print_hand_check(record)
@@ -261,9 +281,10 @@ def report(args):
                                f"ivcornerfit report --corner {args.corner}")
     with open(args.output, "w") as file:
         file.write(text)
-    for verdict in verdicts.values():
-        if not verdict["accepted"]:
-            print(f"left out: {holdout.miss_text(verdict)}")
+    for judged in verdicts.values():
+        miss = flow.first_miss(judged)
+        if miss:
+            print(f"left out by {miss[0]}: {miss[1]}")
     return 0
 
 

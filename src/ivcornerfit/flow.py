@@ -1,7 +1,8 @@
 # ----------------------------------------------------------------------------
-# flow.py    characterise, holdout and Liberty of one cell
+# flow.py    characterise, audit, holdout and Liberty of one cell
 # ----------------------------------------------------------------------------
 
+import hashlib
 import json
 import time
 from pathlib import Path
@@ -10,6 +11,7 @@ import numpy as np
 
 from . import cells as cell_table
 from . import holdout, kit, liberty, sampler, stagefit, tables
+from . import prior as validation
 from .corner import Corner
 from .decks import ArcBench, CapacitanceBench, Point
 from .spice import Cache
@@ -29,6 +31,7 @@ class Paths:
     def __init__(self, build, corner_name, cell_name):
         self.build = Path(build)
         self.fit = self.build / "fit" / corner_name / f"{cell_name}.json"
+        self.audit = self.build / "audit" / corner_name / f"{cell_name}.json"
         self.holdout = self.build / "holdout" / corner_name / f"{cell_name}.json"
         self.library = self.build / "lib" / corner_name / "cells" / f"{cell_name}.lib"
         self.status = self.build / "lib" / corner_name / "cells" / f"{cell_name}.status"
@@ -112,10 +115,38 @@ def max_capacitance(arc_tables, slews, loads, max_transition):
     return float(limit)
 
 
-def characterise(cell_name, corner_name, build, netlist=None, root=None):
+def prior_path(build, cell_name, corner_name, prior):
+    """The prior record to read: the validation corner's fit in the same build
+    by default, none at the validation corner itself."""
+    if prior == "none":
+        return None
+    if prior not in (None, "auto"):
+        return Path(prior)
+    if corner_name == validation.VALIDATION_CORNER:
+        return None
+    return Paths(build, validation.VALIDATION_CORNER, cell_name).fit
+
+
+def characterise(cell_name, corner_name, build, netlist=None, root=None, points=None,
+                 prior_points=None, prior="auto"):
     started = time.monotonic()
     cell = lookup(cell_name)
     corner = Corner.parse(corner_name)
+    points = sampler.MAX_POINTS if points is None else points
+    prior_points = sampler.PRIOR_POINTS if prior_points is None else prior_points
+    if points < sampler.INITIAL_POINTS or prior_points < sampler.PRIOR_INITIAL_POINTS:
+        raise FlowError(f"training counts {points} and {prior_points} lie below the first "
+                        f"samples of {sampler.INITIAL_POINTS} and "
+                        f"{sampler.PRIOR_INITIAL_POINTS} runs")
+
+    # the validation corner's fit, read before any run
+    source = prior_path(build, cell_name, corner_name, prior)
+    carried = None
+    if source is not None:
+        try:
+            carried = validation.read(source, cell, corner_name)
+        except validation.PriorError as error:
+            raise FlowError(str(error)) from None
     conventions = kit.conventions(root)
     paths = Paths(build, corner_name, cell_name)
     cache = Cache(paths.cache)
@@ -154,7 +185,10 @@ def characterise(cell_name, corner_name, build, netlist=None, root=None):
         bench = ArcBench(cell, arc, corner, conventions, subcircuit,
                          paths.runs / f"train_{arc.related_pin}", cache, loads[-1], root)
         try:
-            arcs.append(train_arc(arc, bench, slews, loads, reference, c_g, depth))
+            priors = carried["arcs"][f"{arc.related_pin}->{arc.output_pin}"] \
+                if carried and carried["arcs"] else None
+            arcs.append(train_arc(arc, bench, slews, loads, reference, c_g, depth, points,
+                                  prior_points, priors))
         except stagefit.FitError as error:
             # a fit that cannot stand is a miss of this cell, not of the corner
             failure = {"arc": f"{arc.related_pin}->{arc.output_pin}", "reason": str(error),
@@ -171,6 +205,10 @@ def characterise(cell_name, corner_name, build, netlist=None, root=None):
         "seed": sampler.SEED, "c_g_pf": c_g,
         "pin_capacitance_pf": capacitance,
         "area_um2": kit.area(cell_name, root), "arcs": arcs, "counts": counts,
+        "training_limits": {"without_prior": points, "with_prior": prior_points},
+        "prior": None if source is None else {
+            "record": str(source), "corner": carried["corner"], "runs": carried["runs"],
+            "reason": carried["reason"]},
     }
     if failure:
         record["fit_failed"] = failure
@@ -187,34 +225,51 @@ def characterise(cell_name, corner_name, build, netlist=None, root=None):
     return record
 
 
-def train_arc(arc, bench, slews, loads, reference, c_g, depth):
-    """Sample, fit and fill one arc; a fit that cannot stand raises FitError."""
-    chosen = sampler.initial_points(slews, loads)
+def train_arc(arc, bench, slews, loads, reference, c_g, depth, points=sampler.MAX_POINTS,
+              prior_points=sampler.PRIOR_POINTS, priors=None):
+    """Sample, fit and fill one arc; a fit that cannot stand raises FitError.
+
+    With priors the arc starts from a smaller sample and trains to
+    prior_points. If a fit with the prior cannot stand at its own training
+    points, the prior is dropped and training goes on without it to points,
+    so the choice never reads a point outside training."""
+    prior_reason = None if priors else "no prior"
+    limit = prior_points if priors else points
+    initial = sampler.PRIOR_INITIAL_POINTS if priors else sampler.INITIAL_POINTS
+    chosen = sampler.initial_points(slews, loads, count=min(initial, limit))
     results = bench.measure([Point(slews[i], loads[j]) for i, j in chosen])
     rounds = 0
     while True:
-        points = [(slews[i], loads[j]) for i, j in chosen]
+        trained = [(slews[i], loads[j]) for i, j in chosen]
         try:
-            figures, stages = stagefit.fit_arc(points, results, slews, loads, reference, c_g,
-                                               depth)
+            figures, stages = stagefit.fit_arc(trained, results, slews, loads, reference, c_g,
+                                               depth, priors=priors)
         except stagefit.FitError as error:
+            if priors:
+                # the prior cannot carry this arc, so it trains as at the validation corner
+                prior_reason = f"dropped at {len(chosen)} runs: {error}"
+                priors, limit = None, points
+                added = [node for node in sampler.initial_points(slews, loads)
+                         if node not in chosen]
+                chosen += added
+                results += bench.measure([Point(slews[i], loads[j]) for i, j in added])
+                continue
             # the runs behind a fit that cannot stand are kept, so it can be replayed
-            error.training = {"training_points": [list(point) for point in points],
+            error.training = {"training_points": [list(point) for point in trained],
                               "training_results": [dict(result) for result in results]}
             raise
         free = sampler.free_nodes(chosen, slews, loads)
-        candidates = [(slews[i], loads[j]) for i, j in free]
-        loo, spread = {}, np.zeros(len(free))
-        for kind, figure in figures.items():
-            loo[kind], figure_spread = figure.leave_one_out(candidates)
-            spread = np.maximum(spread, figure_spread)
-        worst = max(float(np.max(errors)) for errors in loo.values())
-        if worst < sampler.STOP_SHARE or len(chosen) >= sampler.MAX_POINTS or not free:
+        if len(chosen) >= limit or not free:
             break
-        added = sampler.refinement_points(spread, free, slews, loads, len(chosen))
+        candidates = [(slews[i], loads[j]) for i, j in free]
+        spread = np.zeros(len(free))
+        for figure in figures.values():
+            spread = np.maximum(spread, figure.leave_one_out(candidates)[1])
+        added = sampler.refinement_points(spread, free, slews, loads, len(chosen), limit=limit)
         chosen += added
         results += bench.measure([Point(slews[i], loads[j]) for i, j in added])
         rounds += 1
+    loo = {kind: figure.leave_one_out() for kind, figure in figures.items()}
 
     # dense tables
     index_1, index_2 = tables.dense_axes(list(figures.values()), slews, loads, stagefit.bound)
@@ -235,8 +290,10 @@ def train_arc(arc, bench, slews, loads, reference, c_g, depth):
                                                                     dense_c.ravel()),
                            "loo_worst_bound_share": float(np.max(loo[kind])),
                            "slew_load_share": figure.load_share,
+                           "prior_tau_ns": figure.tau, "prior_effort_ns_per_pf": figure.effort,
                            "optimizer_note": figure.note}
                     for kind, figure in figures.items()},
+        "prior_used": priors is not None, "prior_reason": prior_reason,
         "training": [[int(i), int(j)] for i, j in chosen],
         "training_points": [[float(slews[i]), float(loads[j])] for i, j in chosen],
         "training_results": [{kind: result[kind] for kind in figures} for result in results],
@@ -247,54 +304,157 @@ def train_arc(arc, bench, slews, loads, reference, c_g, depth):
 
 
 # ----------------------------------------------------------------------------
-# Holdout
+# Audit and holdout
 # ----------------------------------------------------------------------------
 
-def run_holdout(cell_name, corner_name, build, root=None):
+def read_fit(paths):
+    """The fit record and the sha256 of its file, read from the same bytes."""
+    if not paths.fit.exists():
+        raise FlowError(f"fit {paths.fit} is missing")
+    data = paths.fit.read_bytes()
+    try:
+        fit = json.loads(data)
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise FlowError(f"fit {paths.fit} is not readable JSON: {error}") from None
+    return fit, hashlib.sha256(data).hexdigest()
+
+
+def holdout_arc_points(index, arc, arc_fit, fit, slews, loads, table):
+    trained = {tuple(node) for node in arc_fit["training"]}
+    points = holdout.holdout_points(slews, loads, trained, table.index_1, table.index_2)
+    points.append(("max_capacitance", slews[-1], fit["max_capacitance_pf"][arc.output_pin]))
+    return points
+
+
+def audit_arc_points(index, arc, arc_fit, fit, slews, loads, table):
+    return holdout.audit_points(slews, loads, table.index_1, table.index_2,
+                                holdout.audit_seed(index))
+
+
+def judge_tables(cell_name, corner_name, build, root, judge, arc_points):
+    """Direct runs of each arc at the points that arc_points gives, judged
+    against the written tables and kept as the judge's record of the cell."""
     started = time.monotonic()
     cell = lookup(cell_name)
     corner = Corner.parse(corner_name)
     conventions = kit.conventions(root)
     paths = Paths(build, corner_name, cell_name)
-    fit = read_json(paths.fit, "fit")
-    cache = Cache(paths.cache)
+    target = getattr(paths, judge)
+    fit, digest = read_fit(paths)
     if "fit_failed" in fit:
         record = holdout.fit_failure_verdict(cell_name, corner_name, fit["fit_failed"])
-        record["wall_seconds"] = time.monotonic() - started
-        write_json(paths.holdout, record)
+        record.update(fit_digest=digest, points_per_arc={},
+                      wall_seconds=time.monotonic() - started)
+        write_json(target, record)
         return record
 
     # direct runs always use the kit's own netlist
+    cache = Cache(paths.cache)
     subcircuit = kit.subcircuit(cell_name, root)
     slews = np.array(fit["grid"]["slews_ns"])
     loads = np.array(fit["grid"]["loads_pf"])
 
-    verdicts, counts = [], {"sessions": 0, "simulated": 0, "attempts": 0, "warnings": 0}
-    for arc, arc_fit in zip(cell.arcs, fit["arcs"]):
+    verdicts, per_arc = [], {}
+    counts = {"sessions": 0, "simulated": 0, "attempts": 0, "warnings": 0}
+    for index, (arc, arc_fit) in enumerate(zip(cell.arcs, fit["arcs"])):
+        name = f"{arc.related_pin}->{arc.output_pin}"
         written = {kind: table_from(record) for kind, record in arc_fit["tables"].items()}
-        any_table = next(iter(written.values()))
-        trained = {tuple(node) for node in arc_fit["training"]}
-        points = holdout.holdout_points(slews, loads, trained, any_table.index_1,
-                                        any_table.index_2)
-        limit_load = fit["max_capacitance_pf"][arc.output_pin]
-        points.append(("max_capacitance", slews[-1], limit_load))
+        points = arc_points(index, arc, arc_fit, fit, slews, loads, next(iter(written.values())))
 
         bench = ArcBench(cell, arc, corner, conventions, subcircuit,
-                         paths.runs / f"holdout_{arc.related_pin}", cache, loads[-1], root)
+                         paths.runs / f"{judge}_{arc.related_pin}", cache, loads[-1], root)
         try:
             measured = bench.measure([Point(slew, load) for _, slew, load in points])
         finally:
             bench.close()
         add_counts(counts, bench)
 
-        verdicts.append(holdout.judge_arc(f"{arc.related_pin}->{arc.output_pin}", written,
-                                          points, measured))
+        verdicts.append(holdout.judge_arc(name, written, points, measured))
+        per_arc[name] = len(points)
 
     record = holdout.cell_verdict(cell_name, corner_name, verdicts)
-    record["counts"] = counts
-    record["wall_seconds"] = time.monotonic() - started
-    write_json(paths.holdout, record)
+    record.update(counts=counts, points_per_arc=per_arc, fit_digest=digest,
+                  wall_seconds=time.monotonic() - started)
+    write_json(target, record)
     return record
+
+
+def run_audit(cell_name, corner_name, build, root=None):
+    return judge_tables(cell_name, corner_name, build, root, "audit", audit_arc_points)
+
+
+def run_holdout(cell_name, corner_name, build, root=None):
+    return judge_tables(cell_name, corner_name, build, root, "holdout", holdout_arc_points)
+
+
+# ----------------------------------------------------------------------------
+# Verdicts
+# ----------------------------------------------------------------------------
+
+# judges of a cell, in the order in which a status names them
+USE_JUDGES   = ("audit",)
+PROOF_JUDGES = ("audit", "holdout")
+
+
+def read_verdict(paths, judge, digest):
+    path = getattr(paths, judge)
+    verdict = read_json(path, f"{judge} verdict")
+    if not isinstance(verdict, dict) or not isinstance(verdict.get("accepted"), bool):
+        raise FlowError(f"{judge} verdict {path} has no accepted flag")
+    if verdict.get("fit_digest") != digest:
+        raise FlowError(f"{judge} verdict {path} is stale: it judged another fit than "
+                        f"{paths.fit}, so remove it and run make again")
+    return verdict
+
+
+def status_text(verdicts):
+    """One line per judge that left the cell out, then the judges that were
+    asked, so a status always tells a proof from an audit alone."""
+    judges = " and ".join(verdicts)
+    missed = [f"left out by {judge}: {holdout.miss_text(verdict)}"
+              for judge, verdict in verdicts.items() if not verdict["accepted"]]
+    if not missed:
+        return f"accepted by {judges}\n"
+    return "\n".join(missed + [f"judged by {judges}"]) + "\n"
+
+
+def read_status(paths, cell_name):
+    """The judges that a status file names, and whether they accepted the cell."""
+    if not paths.status.exists():
+        raise FlowError(f"{paths.status} is missing: {cell_name} was not judged")
+    lines = paths.status.read_text().splitlines()
+    if len(lines) == 1 and lines[0].startswith("accepted by "):
+        accepted, named = True, lines[0].removeprefix("accepted by ")
+    elif (len(lines) > 1 and lines[-1].startswith("judged by ")
+            and all(line.startswith("left out by ") for line in lines[:-1])):
+        accepted, named = False, lines[-1].removeprefix("judged by ")
+    else:
+        raise FlowError(f"{paths.status} is not a status of this flow, run make again")
+    judges = tuple(named.split(" and "))
+    if judges not in (USE_JUDGES, PROOF_JUDGES):
+        raise FlowError(f"{paths.status} names judges {named!r}, run make again")
+    return judges, accepted
+
+
+def judged_verdicts(cell_name, corner_name, build):
+    """The verdicts that judged a cell, as its status names them: the audit
+    always, and the holdout as well after a proof."""
+    paths = Paths(build, corner_name, cell_name)
+    judges, accepted = read_status(paths, cell_name)
+    _, digest = read_fit(paths)
+    verdicts = {judge: read_verdict(paths, judge, digest) for judge in judges}
+    if accepted != all(verdict["accepted"] for verdict in verdicts.values()):
+        raise FlowError(f"{paths.status} does not match the {' and '.join(judges)} "
+                        "verdicts, run make again")
+    return verdicts
+
+
+def first_miss(verdicts):
+    """The first judge that left the cell out, with its miss text, or None."""
+    for judge, verdict in verdicts.items():
+        if not verdict["accepted"]:
+            return judge, holdout.miss_text(verdict)
+    return None
 
 
 # ----------------------------------------------------------------------------
@@ -306,17 +466,18 @@ def comment_for(corner_name):
             "ngspice runs; generated by ivcornerfit, do not edit")
 
 
-def write_liberty(cell_name, corner_name, build, root=None):
+def write_liberty(cell_name, corner_name, build, root=None, proof=False):
     cell = lookup(cell_name)
     corner = Corner.parse(corner_name)
     paths = Paths(build, corner_name, cell_name)
-    fit = read_json(paths.fit, "fit")
-    verdict = read_json(paths.holdout, "holdout verdict")
+    fit, digest = read_fit(paths)
+    verdicts = {judge: read_verdict(paths, judge, digest)
+                for judge in (PROOF_JUDGES if proof else USE_JUDGES)}
     paths.library.parent.mkdir(parents=True, exist_ok=True)
 
-    if not verdict["accepted"]:
+    if not all(verdict["accepted"] for verdict in verdicts.values()):
         paths.library.unlink(missing_ok=True)
-        paths.status.write_text(f"left out: {holdout.miss_text(verdict)}\n")
+        paths.status.write_text(status_text(verdicts))
         return False
 
     arc_tables = []
@@ -331,19 +492,24 @@ def write_liberty(cell_name, corner_name, build, root=None):
         arcs=arc_tables)
     liberty.write_cell_library(paths.library, corner, kit.conventions(root), cell, figures,
                                comment_for(corner_name))
-    paths.status.write_text("accepted\n")
+    paths.status.write_text(status_text(verdicts))
     return True
 
 
-def merge_corner(corner_name, build, out_path, root=None):
+def merge_corner(corner_name, build, out_path, root=None, proof=False):
     corner = Corner.parse(corner_name)
     written = []
     for cell_name in cell_table.load():
         paths = Paths(build, corner_name, cell_name)
-        if not paths.status.exists():
-            raise FlowError(f"{paths.status} is missing: {cell_name} was not judged")
-        if paths.library.exists():
-            written.append(paths.library)
+        judges, accepted = read_status(paths, cell_name)
+        if proof and judges != PROOF_JUDGES:
+            raise FlowError(f"{paths.status} was judged by the audit alone, not by the "
+                            "proof, run make proof again")
+        if not accepted:
+            continue
+        if not paths.library.exists():
+            raise FlowError(f"{paths.library} is missing, although {cell_name} was accepted")
+        written.append(paths.library)
     if not written:
         raise FlowError(f"no cell was accepted at {corner_name}")
     liberty.merge(written, corner, kit.conventions(root), Path(out_path),

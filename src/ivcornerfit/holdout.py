@@ -20,6 +20,11 @@ OFF_NODE_SHARES = ((0.3, 0.7), (0.7, 0.3))
 # the dense interval in the log axis
 NODE_CLEARANCE = 0.05
 
+# audit points per arc, and the draws allowed to place one of them
+AUDIT_SEED   = 5081
+AUDIT_POINTS = 8
+AUDIT_DRAWS  = 200
+
 
 class HoldoutError(RuntimeError):
     pass
@@ -35,6 +40,10 @@ def bound_share(table_value, direct):
         raise HoldoutError(f"value not finite: table {table_value}, direct {direct}")
     return abs(table_value - direct) / bound(direct)
 
+
+# ----------------------------------------------------------------------------
+# Holdout points
+# ----------------------------------------------------------------------------
 
 def clearance(index, value):
     """Smallest distance in ln from value to a node, as a share of the
@@ -65,6 +74,78 @@ def holdout_points(slews, loads, trained, dense_slews, dense_loads):
                 points.append((f"cell {i},{j} at {share_s},{share_c}", slew, load))
     return points
 
+
+# ----------------------------------------------------------------------------
+# Audit points
+# ----------------------------------------------------------------------------
+
+def audit_seed(arc_index):
+    return [AUDIT_SEED, int(arc_index)]
+
+
+def near_holdout_point(share_s, share_c):
+    """True when a position inside a kit cell lies within NODE_CLEARANCE of a
+    holdout off-node point of the same cell, in shares of the cell."""
+    return any(max(abs(share_s - holdout_s), abs(share_c - holdout_c)) < NODE_CLEARANCE
+               for holdout_s, holdout_c in OFF_NODE_SHARES)
+
+
+def audit_position_clear(slew, load, share_s, share_c, dense_slews, dense_loads):
+    return (clearance(dense_slews, slew) >= NODE_CLEARANCE
+            and clearance(dense_loads, load) >= NODE_CLEARANCE
+            and not near_holdout_point(share_s, share_c))
+
+
+def audit_cells(rng, rows, columns, count):
+    """Kit grid cells of the audit: one in the last slew interval, one in the
+    last load interval, and the rest in distinct cells apart from both."""
+    inner = [(i, j) for i in range(rows - 1) for j in range(columns - 1)]
+    if count < 2 or len(inner) < count - 2:
+        raise HoldoutError(f"{count} audit points do not fit a grid of {rows} by {columns} "
+                           "kit cells")
+    last_row = (rows - 1, int(rng.integers(columns)))
+    column = [(i, columns - 1) for i in range(rows) if (i, columns - 1) != last_row]
+    last_column = column[int(rng.integers(len(column)))]
+    chosen = rng.choice(len(inner), size=count - 2, replace=False)
+    return [last_row, last_column] + [inner[int(k)] for k in chosen]
+
+
+def audit_points(slews, loads, dense_slews, dense_loads, seed, count=AUDIT_POINTS,
+                 draws=AUDIT_DRAWS):
+    """Unseen off-node points of one arc, each drawn in ln s and ln C inside
+    its kit cell until it clears the dense nodes and the holdout points."""
+    for name, axis in (("kit slew", slews), ("kit load", loads), ("dense slew", dense_slews),
+                       ("dense load", dense_loads)):
+        values = np.asarray(axis, dtype=float)
+        if (values.ndim != 1 or len(values) < 2 or not np.all(np.isfinite(values))
+                or np.any(values <= 0) or np.any(np.diff(values) <= 0)):
+            raise HoldoutError(f"{name} axis {values.tolist()} is not a rising list of two or "
+                               "more positive values")
+    rng = np.random.default_rng(seed)
+    log_s, log_c = np.log(slews), np.log(loads)
+
+    # kit nodes count as dense nodes even where the dense axis lacks them
+    nodes_s = np.union1d(np.asarray(dense_slews, dtype=float), np.asarray(slews, dtype=float))
+    nodes_c = np.union1d(np.asarray(dense_loads, dtype=float), np.asarray(loads, dtype=float))
+
+    points = []
+    for i, j in audit_cells(rng, len(slews) - 1, len(loads) - 1, count):
+        for _ in range(draws):
+            share_s, share_c = (float(share) for share in rng.random(2))
+            slew = math.exp(log_s[i] + share_s * (log_s[i + 1] - log_s[i]))
+            load = math.exp(log_c[j] + share_c * (log_c[j + 1] - log_c[j]))
+            if audit_position_clear(slew, load, share_s, share_c, nodes_s, nodes_c):
+                points.append((f"audit cell {i},{j} at {share_s:.3f},{share_c:.3f}", slew, load))
+                break
+        else:
+            raise HoldoutError(f"no audit point in kit cell {i},{j} clears the dense nodes "
+                               f"and the holdout points within {draws} draws")
+    return points
+
+
+# ----------------------------------------------------------------------------
+# Verdicts
+# ----------------------------------------------------------------------------
 
 def judge_arc(name, written, points, measured):
     """Worst error of each table of one arc over the holdout points."""

@@ -9,8 +9,10 @@ INITIAL_POINTS = 12
 ROUND_POINTS = 4
 MAX_POINTS = 36
 
-# refinement stops once every leave-one-out error is below this share of the bound
-STOP_SHARE = 0.5
+# with the validation corner's fit as prior, only intercepts, slopes and the
+# change of the correction are fitted, so the first sample is smaller
+PRIOR_INITIAL_POINTS = 8
+PRIOR_POINTS = 36
 
 
 def grid_distance(first, second, slews, loads):

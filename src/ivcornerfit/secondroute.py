@@ -308,8 +308,9 @@ def written_capacitance(path, cell_name, pin):
 # ----------------------------------------------------------------------------
 
 def left_out(fits, verdicts):
-    """Cells whose fit did not stand or whose holdout did not accept them,
-    each with the reason."""
+    """Cells whose fit did not stand or whose audit or holdout did not accept
+    them, each with the reason. verdicts maps each cell to the verdicts that
+    judged it, keyed by judge (flow.judged_verdicts)."""
     reasons = {}
     for cell, fit in fits.items():
         failure = fit.get("fit_failed") if isinstance(fit, dict) else None
@@ -320,21 +321,25 @@ def left_out(fits, verdicts):
             reasons[cell] = f"the fit of {failure['arc']} did not stand: {failure['reason']}"
             continue
 
-        verdict = verdicts.get(cell)
-        if not isinstance(verdict, dict):
-            raise SecondRouteError(f"no holdout verdict of {cell}")
-        accepted = verdict.get("accepted")
-        if accepted is True:
-            continue
-        if accepted is not False:
-            raise SecondRouteError(f"holdout verdict of {cell}: accepted is {accepted!r}")
-        try:
-            worst = verdict["worst"]
-            reasons[cell] = (f"the holdout did not accept it: {worst['arc']} {worst['table']} "
-                             f"at {worst['share']:.2f} of the bound")
-        except (KeyError, TypeError, ValueError):
-            raise SecondRouteError(f"holdout verdict of {cell} leaves it out but names no "
-                                   "worst table") from None
+        judged = verdicts.get(cell)
+        if not isinstance(judged, dict) or not isinstance(judged.get("audit"), dict):
+            raise SecondRouteError(f"no audit verdict of {cell}")
+        for judge, verdict in judged.items():
+            if not isinstance(verdict, dict):
+                raise SecondRouteError(f"no {judge} verdict of {cell}")
+            accepted = verdict.get("accepted")
+            if accepted is True:
+                continue
+            if accepted is not False:
+                raise SecondRouteError(f"{judge} verdict of {cell}: accepted is {accepted!r}")
+            try:
+                worst = verdict["worst"]
+                reasons[cell] = (f"the {judge} did not accept it: {worst['arc']} "
+                                 f"{worst['table']} at {worst['share']:.2f} of the bound")
+            except (KeyError, TypeError, ValueError):
+                raise SecondRouteError(f"{judge} verdict of {cell} leaves it out but names no "
+                                       "worst table") from None
+            break
     return reasons
 
 

@@ -26,6 +26,12 @@ MAX_EVALUATIONS = 20000
 # is the fit's share of the accuracy budget
 TRAINING_SHARE = 0.5
 
+# Slew-term limits fitted afresh under a prior, counted from the front of
+# slow, fast, centre, steepness (and ln q); the rest is carried. A delay's
+# centre moves with the supply, so it is fitted. A transition's centre is
+# carried, because fitting it as well overfitted at 12 runs.
+PRIOR_FREE = {"delay": 3, "transition": 2}
+
 
 def bound(value):
     return np.maximum(BOUND_SHARE * np.abs(value), BOUND_FLOOR)
@@ -116,6 +122,16 @@ class FigureFit:
     load_share: float = 1.0             # share of the load term in r's driver
     note: str = ""                      # optimizer status when it stopped at its count
     correction: object = field(default=None, repr=False)
+    prior: object = field(default=None, repr=False)
+    tau: float = None                   # ns, this corner's tau, for the prior's coordinates
+    effort: float = None                # ns/pF, the edge's stage load slope, or None for own
+
+    def carried(self, slew, load, model):
+        """The prior's correction at this corner, in ns, or zero without one."""
+        if self.prior is None:
+            return np.zeros_like(model)
+        effort = self.slope if self.effort is None else self.effort
+        return self.prior.share(slew, load, self.tau, effort) * bound(model)
 
     def model(self, slew, load):
         slew = np.asarray(slew, dtype=float)
@@ -132,7 +148,7 @@ class FigureFit:
         keep = np.ones(len(self.values), bool) if keep is None else keep
         slew, load = self.points[keep, 0], self.points[keep, 1]
         model = self.model(slew, load)
-        share = (self.values[keep] - model) / bound(model)
+        share = (self.values[keep] - model - self.carried(slew, load, model)) / bound(model)
         return RBFInterpolator(self.scaled(slew, load), share,
                                kernel="thin_plate_spline", degree=1)
 
@@ -141,7 +157,8 @@ class FigureFit:
         slew = np.atleast_1d(np.asarray(slew, dtype=float))
         load = np.atleast_1d(np.asarray(load, dtype=float))
         model = self.model(slew, load)
-        return model, correction(self.scaled(slew, load)) * bound(model)
+        return model, (correction(self.scaled(slew, load)) * bound(model)
+                       + self.carried(slew, load, model))
 
     def __call__(self, slew, load, correction=None):
         model, raw = self.raw_correction(slew, load, correction)
@@ -195,45 +212,99 @@ def steepness_limit(slews):
     return 2 * np.log(9) / float(np.max(intervals))
 
 
+@dataclass
+class PriorFigure:
+    """The same table's fit at the validation corner, carried to another
+    corner in the chapter's normalized coordinates x = ln(s / tau) and
+    y = ln(g h / theta) = ln(effort * C / tau), where effort is the edge's
+    stage load slope tau g / (theta C_G)."""
+
+    figure: FigureFit
+    tau: float          # ns, the validation corner's tau
+    effort: float       # ns/pF, the edge's stage load slope there
+
+    def share(self, slew, load, tau, effort):
+        """The validation corner's clipped correction at the point with the
+        same x and y, as a share of the bound there."""
+        if not (tau > 0 and effort > 0):
+            raise FitError(f"{self.figure.kind}: no prior coordinates for tau {tau}, "
+                           f"effort {effort}")
+        slew = np.atleast_1d(np.asarray(slew, dtype=float)) * self.tau / tau
+        load = np.atleast_1d(np.asarray(load, dtype=float)) * (effort / tau) * (self.tau / self.effort)
+
+        # the surface is held at the edge of the validation corner's grid, not
+        # extrapolated past it
+        ln_s0, ln_s1, ln_c0, ln_c1 = self.figure.frame
+        slew = np.clip(slew, np.exp(ln_s0), np.exp(ln_s1))
+        load = np.clip(load, np.exp(ln_c0), np.exp(ln_c1))
+        model, raw = self.figure.raw_correction(slew, load)
+        cap = correction_cap(model)
+        return np.clip(raw, -cap, cap) / bound(model)
+
+
 def fit_figure(kind, form, points, values, frame, stage=None, free_slope=False, load_share=1.0,
-               steepest=None, judged=True):
+               steepest=None, judged=True, prior=None, tau=None, effort=None, c_g=None):
     """Fit one figure. A delay takes its load slope from the stage (tau, g,
     theta) and only its parasitic part is free; with free_slope the slope is
     fitted too (the reference cell, and every transition). load_share is the
     share of the load term that sets r, or None to fit it between 0 and 1.
-    A figure that is judged must stand at its training points."""
+    A figure that is judged must stand at its training points.
+
+    With a prior the slew term keeps the prior's shape (steepness, and the
+    transition's centre and q) and its correction is carried, so only the
+    intercept, slope and the first PRIOR_FREE limits of the slew term are
+    fitted, against the measured values less the carried correction. tau None takes this corner's tau from the
+    fitted slope times c_g (the reference's falling edge), and effort None
+    takes the fitted slope as the stage load slope (every delay)."""
     points = np.asarray(points, dtype=float)
     values = np.asarray(values, dtype=float)
     if len(values) < 6:
         raise FitError(f"{kind}: {len(values)} points are too few to fit")
     if not np.all(np.isfinite(values)):
         raise FitError(f"{kind}: a measured value is not finite")
+    if prior is not None and load_share is None:
+        raise FitError(f"{kind}: a fitted load share cannot take a prior")
     slew, load = points[:, 0], points[:, 1]
     weight = bound(values)
 
     fitted_share = load_share is None
+    limit_count = PRIOR_FREE[form] if prior is not None else len(SLEW_START[form])
 
     def unpack(parameters):
         share = parameters[-1] if fitted_share else load_share
         parameters = parameters[:-1] if fitted_share else parameters
-        if free_slope:
-            return parameters[0], parameters[1], parameters[2:], share
-        return parameters[0], stage.load_slope, parameters[1:], share
+        intercept = parameters[0]
+        slope = parameters[1] if free_slope else stage.load_slope
+        limits = parameters[len(parameters) - limit_count:]
+        if prior is not None:
+            limits = tuple(limits) + prior.figure.limits[limit_count:]
+        return intercept, slope, tuple(limits), share
+
+    def coordinates(slope):
+        return (slope * c_g if tau is None else tau), (slope if effort is None else effort)
 
     def residual(parameters):
         intercept, slope, limits, share = unpack(parameters)
-        return (model_value(intercept + slope * load, slew, limits, form,
-                            intercept + share * slope * load) - values) / weight
+        model = model_value(intercept + slope * load, slew, limits, form,
+                            intercept + share * slope * load)
+        if prior is not None:
+            cap = correction_cap(model)
+            carried = prior.share(slew, load, *coordinates(slope)) * bound(model)
+            model = model + np.clip(carried, -cap, cap)
+        return (model - values) / weight
 
     fastest = np.argmin(slew)
     start_intercept = max(values[np.argmin(slew + load)], 1e-4)
     start_slope = max((values.max() - values[fastest]) / max(load.max(), 1e-9), 1e-3)
-    start = [start_intercept] + ([start_slope] if free_slope else []) + SLEW_START[form]
-    lower = [-1.0] + ([1e-6] if free_slope else []) + SLEW_LOWER[form]
-    upper = [10.0] + ([1e3] if free_slope else []) + SLEW_UPPER[form]
+    slew_start = list(prior.figure.limits[:limit_count]) if prior is not None else SLEW_START[form]
+    slew_lower = SLEW_LOWER[form][:limit_count]
+    slew_upper = SLEW_UPPER[form][:limit_count]
+    start = [start_intercept] + ([start_slope] if free_slope else []) + slew_start
+    lower = [-1.0] + ([1e-6] if free_slope else []) + slew_lower
+    upper = [10.0] + ([1e3] if free_slope else []) + slew_upper
     if fitted_share:
         start, lower, upper = start + [0.5], lower + [0.0], upper + [1.0]
-    if steepest is not None:
+    if steepest is not None and prior is None:
         position = (2 if free_slope else 1) + 3
         upper[position] = min(upper[position], steepest)
         start[position] = min(start[position], steepest)
@@ -245,6 +316,10 @@ def fit_figure(kind, form, points, values, frame, stage=None, free_slope=False, 
     intercept, slope, limits, share = unpack(result.x)
     figure = FigureFit(kind, form, float(intercept), float(slope), tuple(float(v) for v in limits),
                        points, values, frame, float(share), note)
+    if prior is not None:
+        figure.prior = prior
+        figure.tau, effort_value = (float(value) for value in coordinates(slope))
+        figure.effort = None if effort is None else effort_value
     figure.correction = figure.fit_correction()
     if judged:
         check_training(figure)
@@ -283,7 +358,8 @@ def transition_kind(edge):
     return f"{edge}_transition"
 
 
-def fit_arc(points, results, slews, loads, reference=None, c_g=None, depth=1, shares=None):
+def fit_arc(points, results, slews, loads, reference=None, c_g=None, depth=1, shares=None,
+            priors=None):
     """Fit the four tables of one arc.
 
     Without a reference this is the reference inverter: tau comes from its
@@ -291,44 +367,49 @@ def fit_arc(points, results, slews, loads, reference=None, c_g=None, depth=1, sh
     slope. With a reference (its stage parameters per edge), each edge's theta
     is fitted against the reference's tau and g. Every figure takes the load
     share of load_share_for(depth), unless shares gives one per form (delay,
-    transition), as the slew-form study does.
+    transition), as the slew-form study does. priors gives a PriorFigure per
+    table, from the validation corner.
     """
     points = np.asarray(points, dtype=float)
     frame = frame_of(slews, loads)
     steepest = steepness_limit(slews)
     if shares is None:
         shares = {form: load_share_for(depth) for form in ("delay", "transition")}
+    priors = priors or {}
     figures, stages = {}, {}
 
     for edge in ("fall", "rise"):
         delays = np.array([result[delay_kind(edge)] for result in results])
         share = shares["delay"]
+        prior = priors.get(delay_kind(edge))
         if reference is None:
             # reference cell: its own slope fixes tau (fall) and g (rise)
+            tau = None if edge == "fall" else stages["fall"].tau
             figure = fit_figure(delay_kind(edge), "delay", points, delays, frame, free_slope=True,
-                                load_share=share, steepest=steepest)
+                                load_share=share, steepest=steepest, prior=prior, tau=tau,
+                                c_g=c_g)
             if edge == "fall":
                 tau = figure.slope * c_g
                 stage = Stage(tau=tau, c_g=c_g, g=1.0, theta=1.0, p=figure.intercept / tau)
             else:
-                tau = stages["fall"].tau
                 stage = Stage(tau=tau, c_g=c_g, g=figure.slope * c_g / tau, theta=1.0,
                               p=figure.intercept / tau)
         else:
             base = reference[edge]
             slope = fit_figure(delay_kind(edge), "delay", points, delays, frame, free_slope=True,
-                               load_share=share, steepest=steepest, judged=False).slope
+                               load_share=share, steepest=steepest, judged=False, prior=prior,
+                               tau=base.tau).slope
             stage = Stage(tau=base.tau, c_g=base.c_g, g=base.g,
                           theta=base.tau * base.g / (base.c_g * slope), p=0.0)
             figure = fit_figure(delay_kind(edge), "delay", points, delays, frame, stage=stage,
-                                load_share=share, steepest=steepest)
+                                load_share=share, steepest=steepest, prior=prior, tau=base.tau)
             stage.p = figure.intercept / stage.tau
         stages[edge] = stage
         figures[delay_kind(edge)] = figure
 
         transitions = np.array([result[transition_kind(edge)] for result in results])
-        figures[transition_kind(edge)] = fit_figure(transition_kind(edge), "transition", points,
-                                                    transitions, frame, free_slope=True,
-                                                    load_share=shares["transition"],
-                                                    steepest=steepest)
+        figures[transition_kind(edge)] = fit_figure(
+            transition_kind(edge), "transition", points, transitions, frame, free_slope=True,
+            load_share=shares["transition"], steepest=steepest,
+            prior=priors.get(transition_kind(edge)), tau=stage.tau, effort=stage.load_slope)
     return figures, stages

@@ -1,0 +1,102 @@
+# ----------------------------------------------------------------------------
+# prior.py    validation-corner fit carried to a new corner
+# ----------------------------------------------------------------------------
+
+import json
+from pathlib import Path
+
+import numpy as np
+
+from . import stagefit
+
+VALIDATION_CORNER = "tt_025C_1v80"
+
+TABLE_KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+class PriorError(RuntimeError):
+    pass
+
+
+def edge_of(kind):
+    return "rise" if "rise" in kind else "fall"
+
+
+def form_of(kind):
+    return "delay" if kind.startswith("cell_") else "transition"
+
+
+def figure_from(kind, record, arc, frame):
+    """The validation corner's fit of one table, its correction rebuilt from
+    the arc's training runs exactly as the fit made it."""
+    points = np.asarray(arc["training_points"], dtype=float)
+    values = np.asarray([result[kind] for result in arc["training_results"]], dtype=float)
+    figure = stagefit.FigureFit(kind, form_of(kind), float(record["intercept_ns"]),
+                                float(record["slope_ns_per_pf"]),
+                                tuple(float(value) for value in record["slew_term"]),
+                                points, values, frame, float(record["slew_load_share"]))
+    figure.correction = figure.fit_correction()
+    return figure
+
+
+def read(path, cell, corner_name):
+    """The prior of every arc of one cell, as {arc name: {table: PriorFigure}},
+    with the runs that made it. A fit that did not stand gives no prior and
+    its reason; a record that cannot serve as a prior fails."""
+    path = Path(path)
+    if not path.exists():
+        raise PriorError(f"prior record {path} is missing: characterise {cell.name} at "
+                         f"{VALIDATION_CORNER} first")
+    try:
+        record = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise PriorError(f"prior record {path} is not readable JSON: {error}") from None
+    if not isinstance(record, dict):
+        raise PriorError(f"prior record {path} holds no fit record")
+
+    if record.get("cell") != cell.name:
+        raise PriorError(f"prior record {path} is the fit of {record.get('cell')}, "
+                         f"not of {cell.name}")
+    if record.get("corner") == corner_name:
+        raise PriorError(f"prior record {path} is from {corner_name} itself; a corner "
+                         "cannot be its own prior")
+    if record.get("corner") != VALIDATION_CORNER:
+        raise PriorError(f"prior record {path} is from {record.get('corner')}; only the "
+                         f"validation corner {VALIDATION_CORNER} serves as a prior")
+    if record.get("netlist") != "kit":
+        raise PriorError(f"prior record {path} was characterised from {record.get('netlist')}; "
+                         "a fit from a changed netlist never becomes a prior")
+    if record.get("prior"):
+        raise PriorError(f"prior record {path} was itself trained with a prior")
+    if "fit_failed" in record:
+        return {"corner": record["corner"], "arcs": None, "runs": {},
+                "reason": f"the fit at {record['corner']} did not stand "
+                          f"({record['fit_failed'].get('reason', 'no reason given')})"}
+
+    try:
+        slews = np.asarray(record["grid"]["slews_ns"], dtype=float)
+        loads = np.asarray(record["grid"]["loads_pf"], dtype=float)
+        frame = stagefit.frame_of(slews, loads)
+        arcs = {f"{arc['related_pin']}->{arc['output_pin']}": arc for arc in record["arcs"]}
+        priors, runs = {}, {}
+        for arc in cell.arcs:
+            name = f"{arc.related_pin}->{arc.output_pin}"
+            if name not in arcs:
+                raise PriorError(f"prior record {path} has no arc {name}")
+            fit = arcs[name]
+            if len(fit["training_points"]) != len(fit["training_results"]):
+                raise PriorError(f"prior record {path}: arc {name} has "
+                                 f"{len(fit['training_points'])} training points but "
+                                 f"{len(fit['training_results'])} results")
+            priors[name] = {}
+            for kind in TABLE_KINDS:
+                stage = fit["stages"][edge_of(kind)]
+                effort = stage["tau_ns"] * stage["g"] / (stage["theta"] * stage["c_g_pf"])
+                priors[name][kind] = stagefit.PriorFigure(
+                    figure_from(kind, fit["figures"][kind], fit, frame),
+                    tau=float(stage["tau_ns"]), effort=float(effort))
+            runs[name] = len(fit["training_points"])
+    except (KeyError, TypeError, ValueError) as error:
+        raise PriorError(f"prior record {path} is garbled: {type(error).__name__} "
+                         f"{error}") from None
+    return {"corner": record["corner"], "arcs": priors, "runs": runs, "reason": None}

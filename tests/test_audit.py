@@ -1,0 +1,675 @@
+# ----------------------------------------------------------------------------
+# test_audit.py    audit points and the verdict of a cell
+# ----------------------------------------------------------------------------
+
+import copy
+import hashlib
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from ivcornerfit import (cells, cli, flow, handcheck, holdout, kit, sampler, secondroute,
+                         sidereport, tables)
+from ivcornerfit.flow import FlowError
+from ivcornerfit.holdout import (AUDIT_SEED, NODE_CLEARANCE, OFF_NODE_SHARES, TABLE_KINDS,
+                                 HoldoutError, audit_points)
+
+CASES = Path(__file__).parent / "cases"
+WRITTEN = json.loads((CASES / "tt_025C_1v80_written.json").read_text())
+CORNER = WRITTEN["corner"]
+PREFIX = "sky130_fd_sc_hd__lpflow_"
+INVERTER_4 = PREFIX + "clkinvkapwr_4"
+ISOBUF = PREFIX + "isobufsrc_2"
+
+# shares of the bound for a verdict just inside and just past it
+INSIDE = 0.999
+PAST = 1.001
+
+
+@pytest.fixture(scope="module")
+def grid():
+    slews, loads = (np.array(values) for values in kit.index_grid(INVERTER_4))
+    return slews, loads
+
+
+def inserted(index, positions):
+    """The kit axis with its midpoints and a further midpoint in each dense
+    interval named, as dense_axes inserts them."""
+    dense = tables.with_midpoints(index)
+    for position in positions:
+        dense = np.sort(np.append(dense, math.sqrt(dense[position] * dense[position + 1])))
+    return dense
+
+
+@pytest.fixture(scope="module")
+def dense(grid):
+    slews, loads = grid
+    return inserted(slews, [11, 11, 0, 5]), inserted(loads, [10, 10, 3])
+
+
+def kit_cell(point, slews, loads):
+    """Kit cell of a point and its position inside it, in shares of ln s and ln C."""
+    _, slew, load = point
+    i, j = tables.bracket(slews, slew), tables.bracket(loads, load)
+    share_s = math.log(slew / slews[i]) / math.log(slews[i + 1] / slews[i])
+    share_c = math.log(load / loads[j]) / math.log(loads[j + 1] / loads[j])
+    return i, j, share_s, share_c
+
+
+def placed(grid, dense, arc_index=0, **options):
+    return audit_points(*grid, *dense, holdout.audit_seed(arc_index), **options)
+
+
+# ----------------------------------------------------------------------------
+# Audit points
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("arc_index", range(6))
+def test_points_clear_every_dense_node(grid, dense, arc_index):
+    points = placed(grid, dense, arc_index)
+    assert len(points) == holdout.AUDIT_POINTS
+    for _, slew, load in points:
+        assert holdout.clearance(dense[0], slew) >= NODE_CLEARANCE
+        assert holdout.clearance(dense[1], load) >= NODE_CLEARANCE
+        assert not np.any(np.isclose(dense[0], slew, rtol=1e-3))
+        assert not np.any(np.isclose(dense[1], load, rtol=1e-3))
+
+
+@pytest.mark.parametrize("arc_index", range(30))
+def test_two_points_in_last_row_or_column_and_cells_apart(grid, dense, arc_index):
+    slews, loads = grid
+    located = [kit_cell(point, slews, loads) for point in placed(grid, dense, arc_index)]
+    last_s, last_c = len(slews) - 2, len(loads) - 2
+    edge = [(i, j) for i, j, _, _ in located if i == last_s or j == last_c]
+    assert len(edge) == 2
+    assert any(i == last_s for i, _ in edge) and any(j == last_c for _, j in edge)
+    assert len({(i, j) for i, j, _, _ in located}) == holdout.AUDIT_POINTS
+
+
+def test_same_seed_same_points_other_arc_other_points(grid, dense):
+    assert holdout.audit_seed(3) == [AUDIT_SEED, 3]
+    first = placed(grid, dense, 0)
+    assert placed(grid, dense, 0) == first
+    assert audit_points(*grid, *dense, [AUDIT_SEED, 0]) == first
+    for other in (1, 2):
+        moved = placed(grid, dense, other)
+        assert {slew for _, slew, _ in moved}.isdisjoint(slew for _, slew, _ in first)
+
+
+@pytest.mark.parametrize("arc_index", range(10))
+def test_no_point_at_a_holdout_position(grid, dense, arc_index):
+    slews, loads = grid
+    held = [(slew, load) for label, slew, load
+            in holdout.holdout_points(slews, loads, set(), *dense) if label.startswith("cell")]
+    for point in placed(grid, dense, arc_index):
+        _, _, share_s, share_c = kit_cell(point, slews, loads)
+        for holdout_s, holdout_c in OFF_NODE_SHARES:
+            assert max(abs(share_s - holdout_s), abs(share_c - holdout_c)) >= NODE_CLEARANCE
+        assert not any(np.isclose(slew, point[1], rtol=1e-6) and np.isclose(load, point[2],
+                                                                            rtol=1e-6)
+                       for slew, load in held)
+
+
+# a dense interval of 1 in ln s and ln C, and a kit cell of the same size
+UNIT = np.exp([0.0, 1.0])
+
+
+@pytest.mark.parametrize("log_s, share_s, share_c, clear", [
+    (0.5, 0.5, 0.5, True),
+    (NODE_CLEARANCE + 1e-6, 0.5, 0.5, True),
+    (NODE_CLEARANCE - 1e-6, 0.5, 0.5, False),
+    (1 - NODE_CLEARANCE - 1e-6, 0.5, 0.5, True),
+    (1 - NODE_CLEARANCE + 1e-6, 0.5, 0.5, False),
+    (0.5, 0.3 + NODE_CLEARANCE + 1e-6, 0.7, True),
+    (0.5, 0.3 + NODE_CLEARANCE - 1e-6, 0.7, False),
+    (0.5, 0.7, 0.3 - NODE_CLEARANCE - 1e-6, True),
+    (0.5, 0.7, 0.3 - NODE_CLEARANCE + 1e-6, False),
+])
+def test_position_limits(log_s, share_s, share_c, clear):
+    slew = math.exp(log_s)
+    assert holdout.audit_position_clear(slew, math.exp(0.5), share_s, share_c, UNIT, UNIT) == clear
+    assert holdout.audit_position_clear(math.exp(0.5), slew, share_c, share_s, UNIT, UNIT) == clear
+
+
+def test_dense_node_just_inside_the_clearance_moves_a_point(grid, dense):
+    first = placed(grid, dense)
+    _, slew, _ = first[3]
+    logs = np.log(dense[0])
+    below = logs[np.searchsorted(logs, math.log(slew)) - 1]
+
+    # a node above the point whose clearance, in the interval it makes, is just under the limit
+    gap = NODE_CLEARANCE / (1 - NODE_CLEARANCE) * (math.log(slew) - below) * (1 - 1e-4)
+    crowded = np.sort(np.append(dense[0], slew * math.exp(gap)))
+    assert holdout.clearance(crowded, slew) < NODE_CLEARANCE
+    moved = audit_points(*grid, crowded, dense[1], holdout.audit_seed(0))
+    assert first[3] not in moved
+    assert all(holdout.clearance(crowded, point[1]) >= NODE_CLEARANCE for point in moved)
+
+
+def test_too_few_draws_raise(grid, dense):
+    needed = next(draws for draws in range(1, holdout.AUDIT_DRAWS + 1)
+                  if not raises(lambda: placed(grid, dense, draws=draws)))
+    assert needed >= 2, "this seed places every point on its first draw"
+    assert placed(grid, dense, draws=needed) == placed(grid, dense)
+    with pytest.raises(HoldoutError, match=f"within {needed - 1} draws"):
+        placed(grid, dense, draws=needed - 1)
+    with pytest.raises(HoldoutError, match="within 0 draws"):
+        placed(grid, dense, draws=0)
+
+
+def raises(call):
+    try:
+        call()
+    except HoldoutError:
+        return True
+    return False
+
+
+def test_point_count_limits():
+    # 3 by 3 nodes hold one kit cell apart from the last row and column
+    axis = np.array([0.01, 0.1, 1.0])
+    midpoints = tables.with_midpoints(axis)
+    assert len(audit_points(axis, axis, midpoints, midpoints, [AUDIT_SEED, 0], count=3)) == 3
+    for count in (4, 1):
+        with pytest.raises(HoldoutError, match="do not fit"):
+            audit_points(axis, axis, midpoints, midpoints, [AUDIT_SEED, 0], count=count)
+
+
+@pytest.mark.parametrize("axis", [[0.01], [0.01, math.nan, 1.0], [0.1, 0.01, 1.0],
+                                  [0.0, 0.1, 1.0], [[0.01, 0.1], [0.2, 1.0]]],
+                         ids=["one node", "nan", "falling", "zero", "two rows"])
+def test_garbled_axis_fails(grid, dense, axis):
+    with pytest.raises(HoldoutError, match="rising list"):
+        audit_points(grid[0], grid[1], axis, dense[1], [AUDIT_SEED, 0])
+    with pytest.raises(HoldoutError, match="rising list"):
+        audit_points(axis, grid[1], dense[0], dense[1], [AUDIT_SEED, 0])
+
+
+def test_worst_point_in_either_order():
+    table = tables.Table([0.1, 1.0], [0.01, 0.1], [[0.5, 0.6], [0.7, 0.8]])
+    written = {kind: table for kind in TABLE_KINDS}
+    points = [("audit a", 0.1, 0.01), ("audit b", 1.0, 0.1)]
+    measured = [{kind: 0.5 / 1.02 for kind in TABLE_KINDS},
+                {kind: 0.8 / 1.04 for kind in TABLE_KINDS}]
+    for order in ([0, 1], [1, 0]):
+        result = holdout.judge_arc("A->Y", written, [points[k] for k in order],
+                                   [measured[k] for k in order])
+        assert result["figures"]["cell_rise"]["worst"]["label"] == "audit b"
+        assert result["figures"]["cell_rise"]["worst"]["share"] == pytest.approx(0.8, rel=1e-9)
+
+
+# ----------------------------------------------------------------------------
+# Records of a small build
+# ----------------------------------------------------------------------------
+
+def fit_record(name):
+    record = {"cell": name, "corner": CORNER, **copy.deepcopy(WRITTEN["cells"][name])}
+    slews, loads = kit.index_grid(name)
+    record["grid"] = {"slews_ns": list(slews), "loads_pf": list(loads)}
+    record["counts"] = {"sessions": 1, "simulated": 36, "attempts": 36, "warnings": 0}
+    record["wall_seconds"] = 30.0
+    for arc in record["arcs"]:
+        arc["training"] = [list(node) for node in sampler.initial_points(slews, loads)]
+        arc["stage_depth"] = 1
+        arc["interpolation_axis_share"] = [0.05, 0.04]
+        arc["figures"] = {kind: {"correction_cap_share": 0.1} for kind in TABLE_KINDS}
+    return record
+
+
+def digest_of(path):
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
+def verdict_record(build, name, share, judge):
+    """A verdict of every arc at its written tables' last node, with each
+    table off by share of the bound there."""
+    fit = json.loads(flow.Paths(build, CORNER, name).fit.read_text())
+    arcs, per_arc = [], {}
+    for arc, cell_arc in zip(fit["arcs"], cells.load()[name].arcs):
+        written = {kind: flow.table_from(table) for kind, table in arc["tables"].items()}
+        first = written["cell_rise"]
+        point = (f"{judge} point", float(first.index_1[-1]), float(first.index_2[-1]))
+        measured = {kind: float(table.values[-1, -1]) / (1 + holdout.BOUND_SHARE * share)
+                    for kind, table in written.items()}
+        arc_name = f"{cell_arc.related_pin}->{cell_arc.output_pin}"
+        arcs.append(holdout.judge_arc(arc_name, written, [point], [measured]))
+        per_arc[arc_name] = 1
+    record = holdout.cell_verdict(name, CORNER, arcs)
+    record.update(counts={"sessions": 1, "simulated": 8, "attempts": 8, "warnings": 0},
+                  wall_seconds=2.0, points_per_arc=per_arc,
+                  fit_digest=digest_of(flow.Paths(build, CORNER, name).fit))
+    return record
+
+
+def small_build(build, audit=None, held=None, names=None):
+    """Fit, audit and holdout records of the named cells (all by default),
+    each judged at the share of the bound given; None writes no record."""
+    for name in names or WRITTEN["cells"]:
+        paths = flow.Paths(build, CORNER, name)
+        flow.write_json(paths.fit, fit_record(name))
+        for judge, share in (("audit", audit), ("holdout", held)):
+            if share is not None:
+                flow.write_json(getattr(paths, judge), verdict_record(build, name, share, judge))
+    return build
+
+
+def status_of(build, name=INVERTER_4):
+    return flow.Paths(build, CORNER, name).status.read_text()
+
+
+def liberty(build, proof, name=INVERTER_4):
+    return flow.write_liberty(name, CORNER, build, proof=proof)
+
+
+# ----------------------------------------------------------------------------
+# Verdict of a cell
+# ----------------------------------------------------------------------------
+
+def test_shares_are_just_inside_and_just_past(tmp_path):
+    small_build(tmp_path, audit=INSIDE, held=PAST, names=[INVERTER_4])
+    paths = flow.Paths(tmp_path, CORNER, INVERTER_4)
+    audit = flow.read_json(paths.audit, "audit")
+    held = flow.read_json(paths.holdout, "holdout")
+    assert audit["accepted"] and audit["worst"]["share"] == pytest.approx(INSIDE, rel=1e-9)
+    assert not held["accepted"] and held["worst"]["share"] == pytest.approx(PAST, rel=1e-9)
+
+
+def test_early_stop_with_passing_audit_and_failing_holdout(tmp_path):
+    build = small_build(tmp_path, audit=INSIDE, held=PAST)
+    paths = flow.Paths(build, CORNER, INVERTER_4)
+
+    assert liberty(build, proof=False)
+    assert paths.library.exists()
+    assert status_of(build) == "accepted by audit\n"
+
+    assert not liberty(build, proof=True)
+    assert not paths.library.exists()
+    lines = status_of(build).splitlines()
+    assert lines[0].startswith(f"left out by holdout: {INVERTER_4} at {CORNER}: A->Y")
+    assert lines[1:] == ["judged by audit and holdout"]
+
+    # in CI the cell is left out of the merged library and listed
+    for name in WRITTEN["cells"]:
+        if name != INVERTER_4:
+            flow.write_json(flow.Paths(build, CORNER, name).holdout,
+                            verdict_record(build, name, 0.5, "holdout"))
+            liberty(build, proof=True, name=name)
+    merged = tmp_path / "merged.lib"
+    written = flow.merge_corner(CORNER, build, merged, proof=True)
+    assert paths.library not in written and len(written) == len(WRITTEN["cells"]) - 1
+    assert INVERTER_4 not in merged.read_text()
+    fits = {name: flow.read_json(flow.Paths(build, CORNER, name).fit, "fit")
+            for name in WRITTEN["cells"]}
+    verdicts = {name: flow.judged_verdicts(name, CORNER, build) for name in fits}
+    assert set(secondroute.left_out(fits, verdicts)) == {INVERTER_4}
+    assert "the holdout did not accept it" in secondroute.left_out(fits, verdicts)[INVERTER_4]
+
+
+@pytest.mark.parametrize("proof, judges", [(False, "audit"), (True, "audit and holdout")])
+def test_failing_audit_leaves_the_cell_out(tmp_path, proof, judges):
+    small_build(tmp_path, audit=PAST, held=INSIDE, names=[INVERTER_4])
+    assert not liberty(tmp_path, proof)
+    lines = status_of(tmp_path).splitlines()
+    assert lines[0].startswith("left out by audit: ") and lines[1:] == [f"judged by {judges}"]
+
+
+def test_both_misses_are_named(tmp_path):
+    small_build(tmp_path, audit=PAST, held=2.0, names=[INVERTER_4])
+    assert not liberty(tmp_path, proof=True)
+    lines = status_of(tmp_path).splitlines()
+    assert [line.split(":")[0] for line in lines] == ["left out by audit", "left out by holdout",
+                                                      "judged by audit and holdout"]
+    assert "2.00 of the bound" in lines[1]
+
+
+def test_accepted_by_both(tmp_path):
+    small_build(tmp_path, audit=INSIDE, held=INSIDE, names=[INVERTER_4])
+    assert liberty(tmp_path, proof=True)
+    assert status_of(tmp_path) == "accepted by audit and holdout\n"
+
+
+@pytest.mark.parametrize("proof", [False, True])
+def test_missing_audit_record_fails(tmp_path, proof):
+    small_build(tmp_path, audit=None, held=INSIDE, names=[INVERTER_4])
+    with pytest.raises(FlowError, match="audit verdict .* is missing"):
+        liberty(tmp_path, proof)
+
+
+def test_missing_holdout_record_fails_only_the_proof(tmp_path):
+    small_build(tmp_path, audit=INSIDE, held=None, names=[INVERTER_4])
+    with pytest.raises(FlowError, match="holdout verdict .* is missing"):
+        liberty(tmp_path, proof=True)
+    assert liberty(tmp_path, proof=False)
+
+
+@pytest.mark.parametrize("judge, proof", [("audit", False), ("audit", True), ("holdout", True)])
+def test_stale_fit_digest_fails(tmp_path, judge, proof):
+    small_build(tmp_path, audit=INSIDE, held=INSIDE, names=[INVERTER_4])
+    path = getattr(flow.Paths(tmp_path, CORNER, INVERTER_4), judge)
+    record = flow.read_json(path, judge)
+    record["fit_digest"] = record["fit_digest"][:-1] + ("0" if record["fit_digest"][-1] != "0"
+                                                        else "1")
+    flow.write_json(path, record)
+    with pytest.raises(FlowError, match=f"{judge} verdict .* is stale"):
+        liberty(tmp_path, proof)
+
+
+def test_stale_holdout_is_ignored_without_the_proof(tmp_path):
+    small_build(tmp_path, audit=INSIDE, held=INSIDE, names=[INVERTER_4])
+    path = flow.Paths(tmp_path, CORNER, INVERTER_4).holdout
+    record = flow.read_json(path, "holdout")
+    del record["fit_digest"]
+    flow.write_json(path, record)
+    assert liberty(tmp_path, proof=False)
+    with pytest.raises(FlowError, match="stale"):
+        liberty(tmp_path, proof=True)
+
+
+def test_one_changed_byte_of_the_fit_makes_both_stale(tmp_path):
+    small_build(tmp_path, audit=INSIDE, held=INSIDE, names=[INVERTER_4])
+    fit = flow.Paths(tmp_path, CORNER, INVERTER_4).fit
+    fit.write_text(fit.read_text() + " ")
+    for proof in (False, True):
+        with pytest.raises(FlowError, match="audit verdict .* is stale"):
+            liberty(tmp_path, proof)
+
+
+@pytest.mark.parametrize("text", ['{"accepted": tru', "", '{"fit_digest": "x"}',
+                                  '{"accepted": "yes"}', "[]"],
+                         ids=["garbled", "empty", "no flag", "text flag", "list"])
+def test_garbled_audit_record_fails(tmp_path, text):
+    small_build(tmp_path, audit=INSIDE, held=INSIDE, names=[INVERTER_4])
+    flow.Paths(tmp_path, CORNER, INVERTER_4).audit.write_text(text)
+    with pytest.raises(FlowError, match="audit verdict"):
+        liberty(tmp_path, proof=False)
+
+
+def test_garbled_fit_fails(tmp_path):
+    small_build(tmp_path, audit=INSIDE, names=[INVERTER_4])
+    flow.Paths(tmp_path, CORNER, INVERTER_4).fit.write_bytes(b'{"cell": \xff')
+    with pytest.raises(FlowError, match="not readable JSON"):
+        liberty(tmp_path, proof=False)
+
+
+def test_fit_failure_is_left_out_by_both(tmp_path):
+    paths = flow.Paths(tmp_path, CORNER, INVERTER_4)
+    failure = {"arc": "A->Y", "reason": "cell_rise: planted by the test"}
+    flow.write_json(paths.fit, {"cell": INVERTER_4, "corner": CORNER, "arcs": [],
+                                "fit_failed": failure})
+    for judge in ("audit", "holdout"):
+        record = holdout.fit_failure_verdict(INVERTER_4, CORNER, failure)
+        record["fit_digest"] = digest_of(paths.fit)
+        flow.write_json(getattr(paths, judge), record)
+    assert not liberty(tmp_path, proof=True)
+    assert status_of(tmp_path).count("did not stand: cell_rise: planted") == 2
+
+
+# ----------------------------------------------------------------------------
+# Merge
+# ----------------------------------------------------------------------------
+
+def judged_build(build, proof_cells):
+    small_build(build, audit=INSIDE, held=INSIDE)
+    for name in WRITTEN["cells"]:
+        liberty(build, proof=name in proof_cells, name=name)
+    return build
+
+
+def test_merge_with_proof_refuses_a_status_of_make_lib(tmp_path):
+    names = list(WRITTEN["cells"])
+    build = judged_build(tmp_path, proof_cells=names[1:])
+    merged = tmp_path / "merged.lib"
+    with pytest.raises(FlowError, match=f"{names[0]}.status was judged by the audit alone"):
+        flow.merge_corner(CORNER, build, merged, proof=True)
+    assert not merged.exists()
+    assert len(flow.merge_corner(CORNER, build, merged)) == len(names)
+
+    liberty(build, proof=True, name=names[0])
+    assert len(flow.merge_corner(CORNER, build, merged, proof=True)) == len(names)
+
+
+@pytest.mark.parametrize("text", ["accepted\n", "left out: A->Y misses\n", "",
+                                  "accepted by audit and sign-off\n",
+                                  "left out by audit: x\n",
+                                  "accepted by holdout\n",
+                                  "accepted by audit\njudged by audit\n"],
+                         ids=["old accepted", "old left out", "empty", "other judge",
+                              "no judges", "holdout alone", "two lines"])
+def test_merge_refuses_a_garbled_status(tmp_path, text):
+    build = judged_build(tmp_path, proof_cells=list(WRITTEN["cells"]))
+    flow.Paths(build, CORNER, ISOBUF).status.write_text(text)
+    with pytest.raises(FlowError, match="isobufsrc_2.status"):
+        flow.merge_corner(CORNER, build, tmp_path / "merged.lib")
+
+
+def test_merge_refuses_an_accepted_cell_without_its_library(tmp_path):
+    build = judged_build(tmp_path, proof_cells=[])
+    flow.Paths(build, CORNER, ISOBUF).library.unlink()
+    with pytest.raises(FlowError, match="isobufsrc_2.lib is missing"):
+        flow.merge_corner(CORNER, build, tmp_path / "merged.lib")
+
+
+def test_cli_passes_the_proof(tmp_path, capsys):
+    build = small_build(tmp_path, audit=INSIDE, held=PAST)
+    common = ["--corner", CORNER, "--build", str(build)]
+    for name in WRITTEN["cells"]:
+        assert cli.main(["liberty", name, *common]) == 0
+    merged = str(tmp_path / "merged.lib")
+    assert cli.main(["merge", *common, "--output", merged]) == 0
+    assert cli.main(["merge", *common, "--output", merged, "--proof"]) == 2
+    assert "judged by the audit alone" in capsys.readouterr().err
+    for name in WRITTEN["cells"]:
+        assert cli.main(["liberty", name, *common, "--proof"]) == 0
+    assert cli.main(["merge", *common, "--output", merged, "--proof"]) == 2
+    assert "no cell was accepted" in capsys.readouterr().err
+
+
+# ----------------------------------------------------------------------------
+# Verdicts as judged
+# ----------------------------------------------------------------------------
+
+def test_verdicts_follow_the_status(tmp_path):
+    build = small_build(tmp_path, audit=INSIDE, held=PAST, names=[INVERTER_4])
+    liberty(build, proof=False)
+    assert list(flow.judged_verdicts(INVERTER_4, CORNER, build)) == ["audit"]
+    assert flow.first_miss(flow.judged_verdicts(INVERTER_4, CORNER, build)) is None
+
+    liberty(build, proof=True)
+    judged = flow.judged_verdicts(INVERTER_4, CORNER, build)
+    assert list(judged) == ["audit", "holdout"]
+    judge, text = flow.first_miss(judged)
+    assert judge == "holdout" and "A->Y" in text
+
+
+def test_first_miss_takes_the_audit_first(tmp_path):
+    build = small_build(tmp_path, audit=1.5, held=3.0, names=[INVERTER_4])
+    liberty(build, proof=True)
+    judge, text = flow.first_miss(flow.judged_verdicts(INVERTER_4, CORNER, build))
+    assert judge == "audit" and "1.50 of the bound" in text
+
+
+def test_verdict_rewritten_after_the_status_fails(tmp_path):
+    build = small_build(tmp_path, audit=INSIDE, names=[INVERTER_4])
+    liberty(build, proof=False)
+    flow.write_json(flow.Paths(build, CORNER, INVERTER_4).audit,
+                    verdict_record(build, INVERTER_4, PAST, "audit"))
+    with pytest.raises(FlowError, match="does not match"):
+        flow.judged_verdicts(INVERTER_4, CORNER, build)
+
+
+def test_missing_status_fails(tmp_path):
+    small_build(tmp_path, audit=INSIDE, names=[INVERTER_4])
+    with pytest.raises(FlowError, match="was not judged"):
+        flow.judged_verdicts(INVERTER_4, CORNER, tmp_path)
+
+
+# ----------------------------------------------------------------------------
+# Audit and holdout runs
+# ----------------------------------------------------------------------------
+
+class TableBench:
+    """Stands in for ArcBench and answers every point with the written
+    tables of the arc, scaled by factor."""
+
+    factor = 1.0
+    fit = None
+    calls = []
+
+    def __init__(self, cell, arc, corner, conventions, subcircuit, folder, *args):
+        self.sessions, self.simulated, self.attempts, self.warnings = 1, 0, 0, 0
+        index = [item.related_pin for item in cell.arcs].index(arc.related_pin)
+        self.tables = {kind: flow.table_from(table)
+                       for kind, table in self.fit["arcs"][index]["tables"].items()}
+        self.folder = folder
+
+    def measure(self, points):
+        TableBench.calls.append((self.folder.name, len(points)))
+        self.simulated += len(points)
+        return [{kind: tables.bilinear(table, point.slew, point.load) * self.factor
+                 for kind, table in self.tables.items()} for point in points]
+
+    def close(self):
+        pass
+
+
+@pytest.fixture
+def table_bench(monkeypatch, tmp_path):
+    small_build(tmp_path, names=[ISOBUF])
+    TableBench.fit = fit_record(ISOBUF)
+    TableBench.calls = []
+    monkeypatch.setattr(flow, "ArcBench", TableBench)
+    return tmp_path
+
+
+def test_audit_run_records_its_fit_and_counts(table_bench):
+    record = flow.run_audit(ISOBUF, CORNER, table_bench)
+    paths = flow.Paths(table_bench, CORNER, ISOBUF)
+    assert record == flow.read_json(paths.audit, "audit")
+    assert record["accepted"] and record["fit_digest"] == digest_of(paths.fit)
+    assert record["points_per_arc"] == {"A->X": 8, "SLEEP->X": 8}
+    assert record["counts"]["simulated"] == 16
+    assert TableBench.calls == [("audit_A", 8), ("audit_SLEEP", 8)]
+    labels = [arc["figures"]["cell_rise"]["worst"]["label"] for arc in record["arcs"]]
+    assert all(label.startswith("audit cell") for label in labels)
+
+
+def test_holdout_run_records_its_fit_and_counts(table_bench):
+    record = flow.run_holdout(ISOBUF, CORNER, table_bench)
+    paths = flow.Paths(table_bench, CORNER, ISOBUF)
+    assert record["fit_digest"] == digest_of(paths.fit)
+    # every untrained node, two points in each of the 36 kit cells and max_capacitance
+    count = 49 - sampler.INITIAL_POINTS + 72 + 1
+    assert record["points_per_arc"] == {"A->X": count, "SLEEP->X": count}
+    assert TableBench.calls == [("holdout_A", count), ("holdout_SLEEP", count)]
+
+
+def test_audit_run_misses_past_the_bound(table_bench):
+    TableBench.factor = 1 / (1 + holdout.BOUND_SHARE * PAST)
+    try:
+        record = flow.run_audit(ISOBUF, CORNER, table_bench)
+    finally:
+        TableBench.factor = 1.0
+    assert not record["accepted"]
+    assert record["worst"]["share"] >= PAST * (1 - 1e-9)
+
+
+def test_audit_of_a_failed_fit_runs_nothing(table_bench, capsys):
+    paths = flow.Paths(table_bench, CORNER, ISOBUF)
+    flow.write_json(paths.fit, {"cell": ISOBUF, "corner": CORNER, "arcs": [],
+                                "fit_failed": {"arc": "A->X", "reason": "planted"}})
+    assert cli.main(["audit", ISOBUF, "--corner", CORNER, "--build", str(table_bench)]) == 0
+    record = flow.read_json(paths.audit, "audit")
+    assert record["fit_digest"] == digest_of(paths.fit) and record["points_per_arc"] == {}
+    assert TableBench.calls == []
+    assert "left out by audit" in capsys.readouterr().out
+
+
+# ----------------------------------------------------------------------------
+# Side report
+# ----------------------------------------------------------------------------
+
+HAND = {"tau_ns": 0.0127, "reference": {"cell": PREFIX + "clkinvkapwr_1", "tolerance": 0.1,
+                                        "rows": []},
+        "path": {"not_run": "the test gives no path"}}
+
+
+def report(build):
+    fits = {name: flow.read_json(flow.Paths(build, CORNER, name).fit, "fit")
+            for name in WRITTEN["cells"]}
+    verdicts = {name: flow.judged_verdicts(name, CORNER, build) for name in fits}
+    return sidereport.markdown(CORNER, fits, verdicts, [], HAND, "test")
+
+
+def section(text, number):
+    return text.split(f"## {number} ")[1].split("\n## ")[0]
+
+
+def test_report_says_when_the_holdout_was_not_run(tmp_path):
+    text = report(judged_build(tmp_path, proof_cells=[]))
+    first = section(text, 1)
+    assert "The holdout was not run in this build." in first
+    assert "| training | audit |" in first and f"| {INSIDE:.2f} |" in first
+    assert "| not run |" in section(text, 2)
+    assert "fit, audit and hand-check records" in text
+
+
+def test_report_keeps_the_holdout_when_it_was_run(tmp_path):
+    build = small_build(tmp_path, audit=INSIDE, held=0.5)
+    for name in WRITTEN["cells"]:
+        liberty(build, proof=True, name=name)
+    text = report(build)
+    first = section(text, 1)
+    assert "not run" not in section(text, 2) and "not run" not in first
+    assert "| training | holdout |" in first
+    assert "| 0.50 |" in first and f"| {INSIDE:.2f} |" not in first
+    assert "fit, audit, holdout and hand-check records" in text
+
+
+def test_report_with_the_holdout_of_some_cells_uses_the_audit(tmp_path):
+    names = list(WRITTEN["cells"])
+    build = judged_build(tmp_path, proof_cells=names[:1])
+    first = section(report(build), 1)
+    assert f"run for {names[0].split('__')[-1]} only" in first
+    assert "| training | audit |" in first
+
+
+# ----------------------------------------------------------------------------
+# Commands that read the verdicts
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("proof", [False, True])
+def test_report_command_reads_either_build(tmp_path, capsys, proof):
+    build = small_build(tmp_path, audit=INSIDE, held=0.5 if proof else None)
+    for name in WRITTEN["cells"]:
+        liberty(build, proof=proof, name=name)
+    flow.write_json(flow.hand_check_path(build, CORNER), {**HAND, "passed": True})
+    output = tmp_path / "report.md"
+    assert cli.main(["report", "--corner", CORNER, "--build", str(build),
+                     "--output", str(output)]) == 0, capsys.readouterr().err
+    text = output.read_text()
+    assert ("The holdout was not run in this build." in text) != proof
+    assert ("fit, audit, holdout and hand-check records" in text) == proof
+
+
+def test_hand_check_reads_the_verdicts_as_judged(tmp_path, monkeypatch):
+    build = small_build(tmp_path, audit=INSIDE, held=PAST)
+    for name in WRITTEN["cells"]:
+        liberty(build, proof=False, name=name)
+    seen = []
+
+    def run(corner_name, build, fits, cell_table, root=None, left_out=None):
+        seen.append(dict(left_out))
+        return {"passed": True}
+    monkeypatch.setattr(handcheck, "run", run)
+    monkeypatch.setattr(cli, "print_hand_check", lambda record: None)
+    command = ["hand-check", "--corner", CORNER, "--build", str(build)]
+
+    assert cli.main(command) == 0
+    liberty(build, proof=True, name=INVERTER_4)
+    assert cli.main(command) == 0
+    assert seen[0] == {}
+    assert list(seen[1]) == [INVERTER_4]
+    assert seen[1][INVERTER_4].startswith(f"by the holdout, {INVERTER_4} at {CORNER}: A->Y")

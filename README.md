@@ -8,10 +8,11 @@ Two commands do all the set-up on a fresh machine. Each first runs `scripts/inst
 
 | purpose | command |
 |---|---|
-| main job: characterise, hold out and write the library of a corner | `make lib` (`CORNER=tt_025C_1v80` by default) |
+| main job: characterise, audit and write the library of a corner | `make lib` (`CORNER=tt_025C_1v80` by default) |
+| proof: the same with the full holdout of every cell required | `make proof` |
 | tests | `make test` |
 
-`.ci/run` is the CI job. It runs the tests, builds from an empty cache, runs the checks of section 5 and `signoff`, and prints the pending list.
+`.ci/run` is the CI job. It runs the tests, builds with `make proof` from an empty cache, runs the checks of section 5 and `signoff`, and prints the pending list.
 
 ## 2 Operation
 
@@ -20,11 +21,12 @@ The flow runs per cell and corner, in this order. The reference inverter clkinvk
 | step | command | writes |
 |---|---|---|
 | characterise | `ivcornerfit characterise CELL --corner C` | `build/fit/C/CELL.json` (stage parameters, training points, filled tables) |
-| holdout | `ivcornerfit holdout CELL --corner C` | `build/holdout/C/CELL.json` (worst error of each table, accept or leave out) |
-| Liberty | `ivcornerfit liberty CELL --corner C` | `build/lib/C/cells/CELL.lib`, a complete one-cell library, only for an accepted cell |
-| merge | `ivcornerfit merge --corner C --output FILE` | `build/lib/C/ivcornerfit__C.lib` |
+| audit | `ivcornerfit audit CELL --corner C` | `build/audit/C/CELL.json` (worst error of each table at 8 points per arc, accept or leave out) |
+| holdout (proof only) | `ivcornerfit holdout CELL --corner C` | `build/holdout/C/CELL.json` (the same over the full holdout) |
+| Liberty | `ivcornerfit liberty CELL --corner C [--proof]` | `build/lib/C/cells/CELL.status`, and `build/lib/C/cells/CELL.lib`, a complete one-cell library, only for an accepted cell |
+| merge | `ivcornerfit merge --corner C --output FILE [--proof]` | `build/lib/C/ivcornerfit__C.lib` |
 | hand checks | `ivcornerfit hand-check --corner C` | `build/handcheck/C.json` (section 2.4) |
-| side report | `ivcornerfit report --corner C --output FILE` | θ, g, p, run counts, holdout per table and the hand checks |
+| side report | `ivcornerfit report --corner C --output FILE` | θ, g, p, run counts, holdout per table (the audit's after `make lib`) and the hand checks |
 
 `ivcornerfit corners` lists the shipped hd corners of the installed kit, and `ivcornerfit corners --absent tt_025C_1v50 ss_125C_1v60` prints the proof that each named corner is absent. It exits non-zero if a named corner is shipped.
 
@@ -49,6 +51,15 @@ An arc's side input is held at the one state that sensitises it (isobufsrc_2: A 
 ### 2.3 Tables and holdout
 
 Tables are written on the kit grid with every geometric midpoint, and a row or column is inserted wherever linear interpolation along one axis uses more than 0.1 of the bound, up to 25 points per axis. The holdout runs the kit's own netlist at every grid node that the fit never saw, at two points inside each of the 36 kit grid cells (at 0.3 of the cell in ln s and 0.7 in ln C, and mirrored at 0.7 and 0.3, off every dense node), and at the largest slew with the load of max_capacitance. The table, interpolated bilinearly as OpenSTA does, must lie within 5 % or 2 ps of each run, whichever is larger. An arc that misses keeps its cell out of the library, and the cell is listed in `signoff/pending` with its worst point and error.
+
+The holdout proves the method and costs more runs than a sweep, so it is run by `make proof` and in CI, and not by `make lib`. Every build runs an audit instead, which judges each arc's tables by the same bound at 8 points that neither the fit nor the holdout uses. Two of them lie in the last slew or load interval of the kit grid, and the other six in distinct kit cells elsewhere. Each point is drawn in ln s and ln C inside its kit cell from a fixed seed and the arc's index, and drawn again until it lies at least 0.05 of its dense interval from every dense node and 0.05 of its kit cell from both holdout positions. Every audit and holdout record holds the sha256 of the fit record that it judged, and a record of another fit stops the Liberty step.
+
+The status file of each cell names what judged it, as the table shows. `merge --proof` refuses any status that does not name the holdout, and `make check-theta`, `make check-hand` and `make report` read the records that the status names.
+
+| build | cell accepted | cell left out |
+|---|---|---|
+| `make lib` | `accepted by audit` | `left out by audit: ...`, then `judged by audit` |
+| `make proof` | `accepted by audit and holdout` | one `left out by audit: ...` or `left out by holdout: ...` line per miss, then `judged by audit and holdout` |
 
 max_capacitance is the load at which the filled transition at the largest slew reaches max_transition (1.5 ns), and no more than the grid's largest load.
 
@@ -143,7 +154,8 @@ The checks in the table are the project's own. Each has tests in `tests/`.
 
 | check | command | limit |
 |---|---|---|
-| holdout of every table | `make holdout` | 5 % or 2 ps, whichever is larger |
+| audit of every table | `make lib` | 5 % or 2 ps, whichever is larger |
+| holdout of every table | `make proof` | 5 % or 2 ps, whichever is larger |
 | each per-cell library read alone in OpenSTA | `make check-cells` | no warning or error |
 | θ at a step input (the reference's load slope over the cell's, from the written tables at the fastest slew) against the ratio of the output stage's pull-up or pull-down width to clkinvkapwr_1's, for every cell with an inverter output stage | `make check-theta` | 5 % |
 | written rise and fall capacitance of each SLEEP pin against a run driving it through a resistor: their mean, and the sign of their difference | `make check-theta` | 5 % |
