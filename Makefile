@@ -31,7 +31,7 @@ REPORT    := build/reports/$(CORNER).md
 HANDCHECK := build/handcheck/$(CORNER).json
 HANDCELLS := $(CELLS:%=$(CELLDIR)/%.status)
 
-.PHONY: all venv test lib proof audit holdout check-cells check-theta check-hand report signoff \
+.PHONY: all venv test lib proof audit holdout check-cells check-runs check-theta check-hand report signoff \
         sample clean slew-form FORCE
 .DELETE_ON_ERROR:
 
@@ -141,6 +141,11 @@ relib:
 
 check-cells: $(LIBRARY)
 	$(IVCF) read-check $(wildcard $(CELLDIR)/*.lib) $(LIBRARY)
+
+# The records' run counts against the cache entries, for a build made from an
+# empty cache. At a new corner the validation corner's fits are counted too.
+check-runs: $(LIBRARY)
+	$(IVCF) run-counts --build $(BUILD) --corners $(sort $(CORNER) $(VALIDATION))
 
 check-theta: $(LIBRARY)
 	$(IVCF) second-route --corner $(CORNER)

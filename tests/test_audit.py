@@ -211,7 +211,8 @@ def fit_record(name):
     record["grid"] = {"slews_ns": list(slews), "loads_pf": list(loads)}
     record["counts"] = {"sessions": 1, "simulated": 36, "attempts": 36, "warnings": 0}
     record["wall_seconds"] = 30.0
-    for arc in record["arcs"]:
+    for arc, cell_arc in zip(record["arcs"], cells.load()[name].arcs):
+        arc["related_pin"], arc["output_pin"] = cell_arc.related_pin, cell_arc.output_pin
         arc["training"] = [list(node) for node in sampler.initial_points(slews, loads)]
         arc["stage_depth"] = 1
         arc["interpolation_axis_share"] = [0.05, 0.04]

@@ -146,3 +146,38 @@ def test_miss_text():
     for part in (INVERTER_4, "ss_125C_1v60", "A->Y", "cell_rise", "+6.0 ps", "+6.0 %",
                  "slew 0.0123 ns", "load 0.00456 pF"):
         assert part in text, text
+
+
+# ----------------------------------------------------------------------------
+# max_capacitance point
+# ----------------------------------------------------------------------------
+
+MAX_SLEWS = np.array([0.01, 0.1, 1.5])
+MAX_LOADS = np.array([0.0005, 0.01, 0.19])
+
+
+def test_max_capacitance_at_the_largest_load_adds_no_point():
+    """That point is the grid corner that training always holds."""
+    assert holdout.max_capacitance_points(MAX_SLEWS, MAX_LOADS, 0.19) == []
+
+
+def test_max_capacitance_below_the_largest_load_is_run():
+    assert holdout.max_capacitance_points(MAX_SLEWS, MAX_LOADS, 0.19 * (1 - 1e-6)) == \
+        [("max_capacitance", 1.5, 0.19 * (1 - 1e-6))]
+
+
+@pytest.mark.parametrize("limit", [0.19 * 1.001, 0.0004, float("nan")])
+def test_max_capacitance_outside_the_loads_fails(limit):
+    with pytest.raises(holdout.HoldoutError, match="outside the kit loads"):
+        holdout.max_capacitance_points(MAX_SLEWS, MAX_LOADS, limit)
+
+
+def test_no_holdout_point_is_a_training_point():
+    slews = np.array([0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5])
+    loads = np.array([0.0005, 0.00134725, 0.00363017, 0.00978149, 0.0263562, 0.0710169,
+                      0.191355])
+    trained = set(sampler.initial_points(slews, loads))
+    points = holdout.holdout_points(slews, loads, trained, slews, loads)
+    points += holdout.max_capacitance_points(slews, loads, loads[-1])
+    nodes = {(float(slews[i]), float(loads[j])) for i, j in trained}
+    assert not {(slew, load) for _, slew, load in points} & nodes

@@ -8,7 +8,7 @@ from pathlib import Path
 
 from ivcornerfit import cells as cell_table
 from ivcornerfit import (analytic, flow, handcheck, holdout, kit, pendingcheck, readcheck,
-                         secondroute, sidereport)
+                         runcount, secondroute, sidereport)
 from ivcornerfit.cells import CellError
 from ivcornerfit.corner import Corner
 from ivcornerfit.holdout import HoldoutError
@@ -288,6 +288,24 @@ def report(args):
     return 0
 
 
+@command("run-counts", "count the direct runs per arc and check them against the run cache",
+         BUILD, argument("--corners", nargs="+", required=True, type=corner_name,
+                         metavar="CORNER", help="every corner built in this build"))
+def run_counts(args):
+    cells = list(cell_table.load())
+    for corner in args.corners:
+        rows, capacitance = runcount.build_rows(args.build, corner, cells)
+        print(f"{corner}: {capacitance} pin capacitance runs")
+        for row in rows:
+            held = "not run" if row["holdout"] is None else row["holdout"]
+            print(f"{corner} {row['cell'].split('__')[-1]} {row['arc']}: training "
+                  f"{row['training']}{' with prior' if row['prior'] else ''}, audit "
+                  f"{row['audit']}, holdout {held}")
+    counted = runcount.check_cache(args.build, {corner: cells for corner in args.corners})
+    print(f"{counted} direct runs counted in the records, one cache entry each")
+    return 0
+
+
 @command("pending", "print the pending list and fail if an accuracy gate stands on it",
          argument("path", nargs="?", default="signoff/pending", metavar="FILE"))
 def pending(args):
@@ -332,6 +350,7 @@ def main(argv=None):
     try:
         return args.run(args)
     except (kit.KitError, flow.FlowError, SpiceError, FitError, HoldoutError,
+            runcount.RunCountError,
             LibertyError, CellError, readcheck.ReadError,
             secondroute.SecondRouteError, pendingcheck.PendingError,
             handcheck.HandCheckError, analytic.AnalyticError) as error:

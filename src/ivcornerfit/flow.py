@@ -322,8 +322,8 @@ def read_fit(paths):
 def holdout_arc_points(index, arc, arc_fit, fit, slews, loads, table):
     trained = {tuple(node) for node in arc_fit["training"]}
     points = holdout.holdout_points(slews, loads, trained, table.index_1, table.index_2)
-    points.append(("max_capacitance", slews[-1], fit["max_capacitance_pf"][arc.output_pin]))
-    return points
+    return points + holdout.max_capacitance_points(slews, loads,
+                                                   fit["max_capacitance_pf"][arc.output_pin])
 
 
 def audit_arc_points(index, arc, arc_fit, fit, slews, loads, table):

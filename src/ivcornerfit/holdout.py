@@ -147,6 +147,18 @@ def audit_points(slews, loads, dense_slews, dense_loads, seed, count=AUDIT_POINT
 # Verdicts
 # ----------------------------------------------------------------------------
 
+def max_capacitance_points(slews, loads, limit):
+    """The point at max_capacitance and the largest slew, unless max_capacitance
+    is the largest kit load. That point is a grid corner, which training
+    always holds, so it is neither unseen nor run again."""
+    if not (math.isfinite(limit) and loads[0] <= limit <= loads[-1] * (1 + 1e-9)):
+        raise HoldoutError(f"max_capacitance {limit} pF lies outside the kit loads "
+                           f"{loads[0]} to {loads[-1]} pF")
+    if math.isclose(limit, loads[-1], rel_tol=1e-9):
+        return []
+    return [("max_capacitance", float(slews[-1]), float(limit))]
+
+
 def judge_arc(name, written, points, measured):
     """Worst error of each table of one arc over the holdout points."""
     if len(points) != len(measured):

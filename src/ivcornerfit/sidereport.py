@@ -2,8 +2,9 @@
 # sidereport.py    fitted parameters, run counts, audit and holdout per corner
 # ----------------------------------------------------------------------------
 
-from . import sampler
+from . import runcount, sampler
 from .holdout import AUDIT_POINTS
+from .prior import VALIDATION_CORNER
 
 SWEEP_POINTS = 49
 
@@ -116,6 +117,57 @@ def verdict_text(judged):
     return "accepted"
 
 
+def arc_run_lines(corner_name, fits, verdicts):
+    """Runs per arc from the records, beside a 7 by 7 sweep, and the cost of
+    the validation corner's prior."""
+    rows = []
+    for cell, fit in fits.items():
+        judged = verdicts[cell]
+        rows += runcount.arc_rows(fit, judged.get("audit"), judged.get("holdout"))
+    lines = ["", "Direct runs per arc, counted from the records whatever the cache held. "
+             "The prior column gives the validation corner's training runs that an arc "
+             f"carried as its prior. A 7 by 7 sweep takes {runcount.SWEEP_POINTS} runs.", "",
+             "| cell | arc | training | prior | audit | holdout |", "|---|---|---|---|---|---|"]
+    for row in rows:
+        held = "not run" if row["holdout"] is None else row["holdout"]
+        audit = "not run" if row["audit"] is None else row["audit"]
+        prior = row["prior_runs"] if row["prior"] else "none"
+        lines.append(f"| {row['cell'].split('__')[-1]} | {row['arc']} | {row['training']} "
+                     f"| {prior} | {audit} | {held} |")
+
+    median = runcount.summary(rows)
+    audit = median["audit"] or 0
+    if corner_name == VALIDATION_CORNER:
+        lines += ["", f"{corner_name} is the validation corner and trains without a prior, "
+                  f"a median of {median['training']:g} runs per arc and {audit:g} audit runs. "
+                  "These training runs are the prior of every new corner."]
+        return lines
+    if not median["with_prior"]:
+        lines += ["", f"No arc at {corner_name} carried a prior, so its cost is its own "
+                  f"training and audit runs, a median of {median['training'] + audit:g} per "
+                  "arc."]
+        return lines
+    trained = median["training_with_prior"]
+    first = median["prior_runs"] + trained + audit
+    plain = sampler.MAX_POINTS + audit
+    corner = runcount.break_even(median["prior_runs"], trained, sampler.MAX_POINTS)
+    saving = (f"from the {ordinal(corner)} new corner on" if corner
+              else "at no corner, because it took as many training runs as a corner without it")
+    lines += ["", f"{median['with_prior']} of {len(rows)} arcs at {corner_name} carried the "
+              f"prior and took a median of {trained:g} training runs. The first new corner "
+              f"also pays the validation corner's {median['prior_runs']:g}, so such an arc "
+              f"costs {first:g} runs with its {audit:g} audit runs, against {plain:g} without "
+              f"a prior and {runcount.SWEEP_POINTS} for a sweep. Each further corner costs "
+              f"{trained + audit:g}. The prior saves runs {saving}. The holdout is the proof "
+              "of the method and is counted apart."]
+    return lines
+
+
+def ordinal(number):
+    suffix = {1: "st", 2: "nd", 3: "rd"}.get(number if number < 20 else number % 10, "th")
+    return f"{number}{suffix}"
+
+
 def markdown(corner_name, fits, verdicts, theta_rows, hand_check, command):
     """verdicts maps each cell to the verdicts that judged it, keyed by judge,
     as flow.judged_verdicts reads them."""
@@ -181,6 +233,7 @@ def markdown(corner_name, fits, verdicts, theta_rows, hand_check, command):
                      f"| {fit['counts']['simulated']} | {audit['counts']['simulated']} "
                      f"| {held_runs} | {sessions} | {warnings} | {fit['wall_seconds']:.0f} "
                      f"| {audit['wall_seconds']:.0f} | {held_seconds} |")
+    lines += arc_run_lines(corner_name, fits, verdicts)
 
     lines += ["", "## 3 Drive against width ratio", "",
               "theta of each edge of every cell with an inverter output stage, taken at a step "
