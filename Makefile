@@ -71,24 +71,34 @@ training   = $(if $(POINTS),--points $(POINTS)) $(if $(PRIOR_POINTS),--prior-poi
 
 # At a new corner each cell carries its fit at the validation corner, so that
 # fit comes first, from its own make.
+# The validation corner always trains at its own default count.
 ifneq ($(CORNER),$(VALIDATION))
 $(PRIORFIT)/$(REFERENCE).json: $(SOURCES) | $(STAMP)
-	$(MAKE) CORNER=$(VALIDATION) BUILD=$(BUILD) $@
+	$(MAKE) CORNER=$(VALIDATION) BUILD=$(BUILD) POINTS= PRIOR_POINTS= PRIOR=auto $@
 
 $(PRIORFIT)/%.json: $(PRIORFIT)/$(REFERENCE).json $(SOURCES) | $(STAMP)
-	$(MAKE) CORNER=$(VALIDATION) BUILD=$(BUILD) $@
+	$(MAKE) CORNER=$(VALIDATION) BUILD=$(BUILD) POINTS= PRIOR_POINTS= PRIOR=auto $@
 
 ifeq ($(PRIOR),auto)
 PRIORDEPS := $(PRIORFIT)/%.json
 endif
 endif
 
+# The training settings are kept in a file that changes only with them, so a
+# change of count or prior characterises again.
+SETTINGS  := $(FIT)/training.settings
+
+$(SETTINGS): FORCE
+	@mkdir -p $(@D)
+	@echo "$(call training,CELL)" | cmp -s - $@ || echo "$(call training,CELL)" > $@
+
 # Every cell's stage parameters are fitted against the reference inverter's
 # tau and effort, so its fit comes first at each corner.
-$(FIT)/$(REFERENCE).json: $(if $(PRIORDEPS),$(PRIORFIT)/$(REFERENCE).json) $(SOURCES) | $(STAMP)
+$(FIT)/$(REFERENCE).json: $(if $(PRIORDEPS),$(PRIORFIT)/$(REFERENCE).json) $(SOURCES) $(SETTINGS) \
+                          | $(STAMP)
 	$(IVCF) characterise $(REFERENCE) --corner $(CORNER) --build $(BUILD) $(call training,$(REFERENCE))
 
-$(FIT)/%.json: $(FIT)/$(REFERENCE).json $(PRIORDEPS) $(SOURCES) | $(STAMP)
+$(FIT)/%.json: $(FIT)/$(REFERENCE).json $(PRIORDEPS) $(SOURCES) $(SETTINGS) | $(STAMP)
 	$(IVCF) characterise $* --corner $(CORNER) --build $(BUILD) $(call training,$*)
 
 $(AUDIT)/%.json: $(FIT)/%.json

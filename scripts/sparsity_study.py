@@ -51,9 +51,13 @@ def arm_result(folder, corner_name, cells):
             raise StudyError(f"{folder}: records of {cell} name another cell")
         written += bool(verdict["accepted"])
         if "fit_failed" in fit:
+            # the arcs after a failed one are not trained, so the cell has no share
             failure = fit["fit_failed"]
-            arcs[(cell, failure["arc"])] = {"share": None, "training": None, "prior": None,
-                                           "note": "fit failed"}
+            for arc in cells[cell].arcs:
+                name = f"{arc.related_pin}->{arc.output_pin}"
+                arcs[(cell, name)] = {"share": None, "training": None, "prior": None,
+                                      "note": "fit failed" if name == failure["arc"]
+                                      else "not fitted"}
             continue
         prior_runs = (fit.get("prior") or {}).get("runs") or {}
         for arc_fit, arc_verdict in zip(fit["arcs"], verdict["arcs"]):
@@ -175,7 +179,7 @@ def main(argv=None):
     parser.add_argument("--output", required=True)
     args = parser.parse_args(argv)
     try:
-        results = collect(args.study, args.corners, list(cell_table.load()))
+        results = collect(args.study, args.corners, cell_table.load())
         text = markdown(results, args.corners, args.command)
     except StudyError as error:
         print(f"sparsity study: {error}", file=sys.stderr)

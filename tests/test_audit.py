@@ -262,7 +262,17 @@ def status_of(build, name=INVERTER_4):
 
 
 def liberty(build, proof, name=INVERTER_4):
-    return flow.write_liberty(name, CORNER, build, proof=proof)
+    """make lib leaves no holdout record, so one is set aside for a build
+    without proof and put back after it."""
+    paths = flow.Paths(build, CORNER, name)
+    if proof or not paths.holdout.exists():
+        return flow.write_liberty(name, CORNER, build, proof=proof)
+    held = paths.holdout.read_text()
+    paths.holdout.unlink()
+    try:
+        return flow.write_liberty(name, CORNER, build, proof=proof)
+    finally:
+        paths.holdout.write_text(held)
 
 
 # ----------------------------------------------------------------------------
@@ -282,9 +292,12 @@ def test_early_stop_with_passing_audit_and_failing_holdout(tmp_path):
     build = small_build(tmp_path, audit=INSIDE, held=PAST)
     paths = flow.Paths(build, CORNER, INVERTER_4)
 
+    # make lib alone writes the cell, and a holdout of the same fit leaves it out
     assert liberty(build, proof=False)
     assert paths.library.exists()
     assert status_of(build) == "accepted by audit\n"
+    assert not flow.write_liberty(INVERTER_4, CORNER, build, proof=False)
+    assert status_of(build).splitlines()[-1] == "judged by audit and holdout"
 
     assert not liberty(build, proof=True)
     assert not paths.library.exists()
@@ -454,7 +467,7 @@ def test_merge_refuses_an_accepted_cell_without_its_library(tmp_path):
 
 
 def test_cli_passes_the_proof(tmp_path, capsys):
-    build = small_build(tmp_path, audit=INSIDE, held=PAST)
+    build = small_build(tmp_path, audit=INSIDE)
     common = ["--corner", CORNER, "--build", str(build)]
     for name in WRITTEN["cells"]:
         assert cli.main(["liberty", name, *common]) == 0
@@ -462,6 +475,7 @@ def test_cli_passes_the_proof(tmp_path, capsys):
     assert cli.main(["merge", *common, "--output", merged]) == 0
     assert cli.main(["merge", *common, "--output", merged, "--proof"]) == 2
     assert "judged by the audit alone" in capsys.readouterr().err
+    small_build(tmp_path, audit=INSIDE, held=PAST)
     for name in WRITTEN["cells"]:
         assert cli.main(["liberty", name, *common, "--proof"]) == 0
     assert cli.main(["merge", *common, "--output", merged, "--proof"]) == 2

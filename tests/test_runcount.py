@@ -68,10 +68,29 @@ def test_rows_without_audit_or_holdout_say_not_run():
 
 
 def test_rows_of_a_failed_fit_count_its_training():
-    failed = {"cell": CELL, "fit_failed": {"arc": "A->X", "training_points": [[0.1, 0.2]] * 20}}
+    failed = {"cell": CELL, "arcs": [],
+              "fit_failed": {"arc": "A->X", "training_points": [[0.1, 0.2]] * 20,
+                             "dropped": [[1, 1]] * 3}}
     assert runcount.arc_rows(failed, {"points_per_arc": {}}) == [
-        {"cell": CELL, "arc": "A->X", "training": 20, "prior": False, "prior_runs": 0,
-         "audit": 0, "holdout": None}]
+        {"cell": CELL, "arc": "A->X", "training": 20, "dropped": 3, "prior": False,
+         "prior_runs": 0, "audit": 0, "holdout": None}]
+
+
+def test_rows_of_a_failed_second_arc_keep_the_first():
+    record = fit()
+    record["arcs"] = record["arcs"][:1]
+    record["fit_failed"] = {"arc": "SLEEP->X", "training_points": [[0.1, 0.2]] * 23}
+    rows = runcount.arc_rows(record, {"points_per_arc": {"A->X": 8}})
+    assert [(row["arc"], row["training"], row["audit"]) for row in rows] == \
+        [("A->X", 16, 8), ("SLEEP->X", 23, 0)]
+
+
+def test_dropped_runs_are_counted_against_the_cache(build):
+    record = fit()
+    record["arcs"][0]["dropped"] = [[2, 3], [4, 5]]
+    write(build, "fit", record)
+    fill_cache(build, TOTAL + 2)
+    assert runcount.check_cache(build, {CORNER: [CELL]}) == TOTAL + 2
 
 
 def test_rows_of_a_verdict_without_an_arc_fail():
@@ -164,8 +183,8 @@ def test_no_break_even_without_a_saving(with_prior):
 def test_side_report_counts_the_prior_in_the_first_corner():
     text = "\n".join(sidereport.arc_run_lines(CORNER, {CELL: fit()},
                                               {CELL: {"audit": verdict(8)}}))
-    assert "| lpflow_isobufsrc_2 | A->X | 16 | 36 | 8 | not run |" in text
-    assert "| lpflow_isobufsrc_2 | SLEEP->X | 36 | none | 9 | not run |" in text
+    assert "| lpflow_isobufsrc_2 | A->X | 16 | 0 | 36 | 8 | not run |" in text
+    assert "| lpflow_isobufsrc_2 | SLEEP->X | 36 | 0 | none | 9 | not run |" in text
     # the arc with the prior: 16 training and 36 prior runs, and 8.5 audit runs
     assert "costs 60.5 runs with its 8.5 audit runs" in text
     assert "from the 2nd new corner on" in text
@@ -178,4 +197,13 @@ def test_side_report_at_the_validation_corner_has_no_prior():
                                               {CELL: {"audit": verdict(8),
                                                       "holdout": verdict(100)}}))
     assert "validation corner and trains without a prior" in text
-    assert "| lpflow_isobufsrc_2 | A->X | 16 | none | 8 | 100 |" in text
+    assert "| lpflow_isobufsrc_2 | A->X | 16 | 0 | none | 8 | 100 |" in text
+
+
+def test_side_report_takes_the_build_count_without_the_prior():
+    """With 16 runs either way the prior never saves runs."""
+    record = dict(fit(), training_limits={"without_prior": 16, "with_prior": 16})
+    text = "\n".join(sidereport.arc_run_lines(CORNER, {CELL: record},
+                                              {CELL: {"audit": verdict(8)}}))
+    assert "against 24.5 without a prior" in text
+    assert "saves runs at no corner" in text

@@ -127,6 +127,10 @@ def prior_path(build, cell_name, corner_name, prior):
     return Paths(build, validation.VALIDATION_CORNER, cell_name).fit
 
 
+def netlist_digest(text):
+    return hashlib.sha256(text.encode()).hexdigest()
+
+
 def characterise(cell_name, corner_name, build, netlist=None, root=None, points=None,
                  prior_points=None, prior="auto"):
     started = time.monotonic()
@@ -144,7 +148,8 @@ def characterise(cell_name, corner_name, build, netlist=None, root=None, points=
     carried = None
     if source is not None:
         try:
-            carried = validation.read(source, cell, corner_name)
+            carried = validation.read(source, cell, corner_name,
+                                      netlist_digest(kit.subcircuit(cell_name, root)))
         except validation.PriorError as error:
             raise FlowError(str(error)) from None
     conventions = kit.conventions(root)
@@ -201,6 +206,7 @@ def characterise(cell_name, corner_name, build, netlist=None, root=None, points=
 
     record = {
         "cell": cell_name, "corner": corner_name, "netlist": str(netlist) if netlist else "kit",
+        "netlist_sha256": netlist_digest(subcircuit),
         "grid": {"slews_ns": slews.tolist(), "loads_pf": loads.tolist()},
         "seed": sampler.SEED, "c_g_pf": c_g,
         "pin_capacitance_pf": capacitance,
@@ -234,6 +240,7 @@ def train_arc(arc, bench, slews, loads, reference, c_g, depth, points=sampler.MA
     points, the prior is dropped and training goes on without it to points,
     so the choice never reads a point outside training."""
     prior_reason = None if priors else "no prior"
+    tried = []
     limit = prior_points if priors else points
     initial = sampler.PRIOR_INITIAL_POINTS if priors else sampler.INITIAL_POINTS
     chosen = sampler.initial_points(slews, loads, count=min(initial, limit))
@@ -246,17 +253,20 @@ def train_arc(arc, bench, slews, loads, reference, c_g, depth, points=sampler.MA
                                                depth, priors=priors)
         except stagefit.FitError as error:
             if priors:
-                # the prior cannot carry this arc, so it trains as at the validation corner
+                # The prior cannot carry this arc, so it trains again as at the
+                # validation corner. The runs of the prior's own picks are
+                # kept as dropped, because they were paid for.
                 prior_reason = f"dropped at {len(chosen)} runs: {error}"
+                tried = list(chosen)
                 priors, limit = None, points
-                added = [node for node in sampler.initial_points(slews, loads)
-                         if node not in chosen]
-                chosen += added
-                results += bench.measure([Point(slews[i], loads[j]) for i, j in added])
+                chosen = sampler.initial_points(slews, loads)
+                results = bench.measure([Point(slews[i], loads[j]) for i, j in chosen])
                 continue
             # the runs behind a fit that cannot stand are kept, so it can be replayed
             error.training = {"training_points": [list(point) for point in trained],
-                              "training_results": [dict(result) for result in results]}
+                              "training_results": [dict(result) for result in results],
+                              "dropped": [list(node) for node in tried if node not in chosen],
+                              "prior_reason": prior_reason}
             raise
         free = sampler.free_nodes(chosen, slews, loads)
         if len(chosen) >= limit or not free:
@@ -294,6 +304,7 @@ def train_arc(arc, bench, slews, loads, reference, c_g, depth, points=sampler.MA
                            "optimizer_note": figure.note}
                     for kind, figure in figures.items()},
         "prior_used": priors is not None, "prior_reason": prior_reason,
+        "dropped": [[int(i), int(j)] for i, j in tried if (i, j) not in chosen],
         "training": [[int(i), int(j)] for i, j in chosen],
         "training_points": [[float(slews[i]), float(loads[j])] for i, j in chosen],
         "training_results": [{kind: result[kind] for kind in figures} for result in results],
@@ -473,6 +484,15 @@ def write_liberty(cell_name, corner_name, build, root=None, proof=False):
     fit, digest = read_fit(paths)
     verdicts = {judge: read_verdict(paths, judge, digest)
                 for judge in (PROOF_JUDGES if proof else USE_JUDGES)}
+
+    # A holdout of this fit that make holdout left behind judges the cell in
+    # make lib too, so the two modes never disagree on one fit. One of an
+    # earlier fit is passed over.
+    if not proof and paths.holdout.exists():
+        try:
+            verdicts["holdout"] = read_verdict(paths, "holdout", digest)
+        except FlowError:
+            pass
     paths.library.parent.mkdir(parents=True, exist_ok=True)
 
     if not all(verdict["accepted"] for verdict in verdicts.values()):

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import stagefit
+from . import sampler, stagefit
 
 VALIDATION_CORNER = "tt_025C_1v80"
 
@@ -39,10 +39,12 @@ def figure_from(kind, record, arc, frame):
     return figure
 
 
-def read(path, cell, corner_name):
+def read(path, cell, corner_name, netlist_sha256=None):
     """The prior of every arc of one cell, as {arc name: {table: PriorFigure}},
     with the runs that made it. A fit that did not stand gives no prior and
-    its reason; a record that cannot serve as a prior fails."""
+    its reason; a record that cannot serve as a prior fails. netlist_sha256,
+    when given, is the kit netlist's digest that the prior must have been
+    characterised from."""
     path = Path(path)
     if not path.exists():
         raise PriorError(f"prior record {path} is missing: characterise {cell.name} at "
@@ -66,8 +68,17 @@ def read(path, cell, corner_name):
     if record.get("netlist") != "kit":
         raise PriorError(f"prior record {path} was characterised from {record.get('netlist')}; "
                          "a fit from a changed netlist never becomes a prior")
+    if netlist_sha256 is not None and record.get("netlist_sha256") != netlist_sha256:
+        raise PriorError(f"prior record {path} was characterised from a netlist whose digest "
+                         "differs from the kit's; a fit from a changed netlist never becomes "
+                         "a prior")
     if record.get("prior"):
         raise PriorError(f"prior record {path} was itself trained with a prior")
+    limits = record.get("training_limits")
+    if not isinstance(limits, dict) or limits.get("without_prior") != sampler.MAX_POINTS:
+        raise PriorError(f"prior record {path} was trained to "
+                         f"{(limits or {}).get('without_prior')} runs per arc, not the "
+                         f"validation corner's {sampler.MAX_POINTS}")
     if "fit_failed" in record:
         return {"corner": record["corner"], "arcs": None, "runs": {},
                 "reason": f"the fit at {record['corner']} did not stand "

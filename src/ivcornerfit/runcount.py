@@ -27,24 +27,28 @@ def read(path, what):
 
 
 def arc_rows(fit, audit=None, holdout=None):
-    """Runs of every arc of one cell: training, the validation corner's
-    training that its prior carried, audit and holdout (None when not run)."""
+    """Runs of every arc of one cell: training, runs dropped with a prior that
+    could not stand, the validation corner's training that the prior
+    carried, audit and holdout (None when not run). A failed fit adds a row
+    for its failing arc beside the arcs trained before it."""
     try:
         prior_runs = (fit.get("prior") or {}).get("runs") or {}
-        if "fit_failed" in fit:
-            failure = fit["fit_failed"]
-            return [{"cell": fit["cell"], "arc": failure["arc"],
-                     "training": len(failure.get("training_points", [])), "prior": False,
-                     "prior_runs": 0, "audit": 0 if audit else None,
-                     "holdout": 0 if holdout else None}]
         rows = []
         for arc in fit["arcs"]:
             name = f"{arc['related_pin']}->{arc['output_pin']}"
             used = bool(arc.get("prior_used"))
             rows.append({"cell": fit["cell"], "arc": name, "training": len(arc["training"]),
-                         "prior": used, "prior_runs": prior_runs.get(name, 0) if used else 0,
+                         "dropped": len(arc.get("dropped", [])), "prior": used,
+                         "prior_runs": prior_runs.get(name, 0) if used else 0,
                          "audit": audit["points_per_arc"][name] if audit else None,
                          "holdout": holdout["points_per_arc"][name] if holdout else None})
+        if "fit_failed" in fit:
+            failure = fit["fit_failed"]
+            rows.append({"cell": fit["cell"], "arc": failure["arc"],
+                         "training": len(failure.get("training_points", [])),
+                         "dropped": len(failure.get("dropped", [])), "prior": False,
+                         "prior_runs": 0, "audit": 0 if audit else None,
+                         "holdout": 0 if holdout else None})
     except (KeyError, TypeError) as error:
         raise RunCountError(f"records of {fit.get('cell')} lack {error}") from None
     return rows
@@ -88,7 +92,7 @@ def check_cache(build, corners):
     counted = 0
     for corner_name, cells in corners.items():
         rows, capacitance = build_rows(build, corner_name, cells)
-        counted += capacitance + sum(row["training"] + (row["audit"] or 0)
+        counted += capacitance + sum(row["training"] + row["dropped"] + (row["audit"] or 0)
                                      + (row["holdout"] or 0) for row in rows)
     entries = cache_entries(build)
     if counted != entries:

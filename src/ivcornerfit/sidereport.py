@@ -126,14 +126,17 @@ def arc_run_lines(corner_name, fits, verdicts):
         rows += runcount.arc_rows(fit, judged.get("audit"), judged.get("holdout"))
     lines = ["", "Direct runs per arc, counted from the records whatever the cache held. "
              "The prior column gives the validation corner's training runs that an arc "
-             f"carried as its prior. A 7 by 7 sweep takes {runcount.SWEEP_POINTS} runs.", "",
-             "| cell | arc | training | prior | audit | holdout |", "|---|---|---|---|---|---|"]
+             "carried as its prior, and dropped the runs of a prior that could not stand, "
+             "made before the arc trained again without it. A 7 by 7 sweep takes "
+             f"{runcount.SWEEP_POINTS} runs.", "",
+             "| cell | arc | training | dropped | prior | audit | holdout |",
+             "|---|---|---|---|---|---|---|"]
     for row in rows:
         held = "not run" if row["holdout"] is None else row["holdout"]
         audit = "not run" if row["audit"] is None else row["audit"]
         prior = row["prior_runs"] if row["prior"] else "none"
         lines.append(f"| {row['cell'].split('__')[-1]} | {row['arc']} | {row['training']} "
-                     f"| {prior} | {audit} | {held} |")
+                     f"| {row['dropped']} | {prior} | {audit} | {held} |")
 
     median = runcount.summary(rows)
     audit = median["audit"] or 0
@@ -148,9 +151,11 @@ def arc_run_lines(corner_name, fits, verdicts):
                   "arc."]
         return lines
     trained = median["training_with_prior"]
+    without = max(fit.get("training_limits", {}).get("without_prior", sampler.MAX_POINTS)
+                  for fit in fits.values())
     first = median["prior_runs"] + trained + audit
-    plain = sampler.MAX_POINTS + audit
-    corner = runcount.break_even(median["prior_runs"], trained, sampler.MAX_POINTS)
+    plain = without + audit
+    corner = runcount.break_even(median["prior_runs"], trained, without)
     saving = (f"from the {ordinal(corner)} new corner on" if corner
               else "at no corner, because it took as many training runs as a corner without it")
     lines += ["", f"{median['with_prior']} of {len(rows)} arcs at {corner_name} carried the "

@@ -26,11 +26,13 @@ MAX_EVALUATIONS = 20000
 # is the fit's share of the accuracy budget
 TRAINING_SHARE = 0.5
 
-# Slew-term limits fitted afresh under a prior, counted from the front of
-# slow, fast, centre, steepness (and ln q); the rest is carried. A delay's
-# centre moves with the supply, so it is fitted. A transition's centre is
-# carried, because fitting it as well overfitted at 12 runs.
+# Under a prior the slew term's first limits are fitted freely and the rest of
+# its shape is pulled towards the validation corner's, one term per limit in
+# the residuals with the spread below. A delay's centre moves with the
+# supply, so it is free. A few runs then keep the carried shape, and many
+# runs can move it.
 PRIOR_FREE = {"delay": 3, "transition": 2}
+SHAPE_SPREAD = {2: 0.5, 3: 0.5, 4: 0.25}    # centre (ln r), ln steepness, ln q
 
 
 def bound(value):
@@ -242,6 +244,19 @@ class PriorFigure:
         return np.clip(raw, -cap, cap) / bound(model)
 
 
+def shape_pull(limits, carried, form):
+    """Distance of each limit past the first PRIOR_FREE from the validation
+    corner's, in spreads, for the residuals of a fit with a prior."""
+    pull = []
+    for position in range(PRIOR_FREE[form], len(carried)):
+        if position == 3:
+            distance = np.log(limits[3] / carried[3])
+        else:
+            distance = limits[position] - carried[position]
+        pull.append(distance / SHAPE_SPREAD[position])
+    return np.array(pull)
+
+
 def fit_figure(kind, form, points, values, frame, stage=None, free_slope=False, load_share=1.0,
                steepest=None, judged=True, prior=None, tau=None, effort=None, c_g=None):
     """Fit one figure. A delay takes its load slope from the stage (tau, g,
@@ -250,12 +265,12 @@ def fit_figure(kind, form, points, values, frame, stage=None, free_slope=False, 
     share of the load term that sets r, or None to fit it between 0 and 1.
     A figure that is judged must stand at its training points.
 
-    With a prior the slew term keeps the prior's shape (steepness, and the
-    transition's centre and q) and its correction is carried, so only the
-    intercept, slope and the first PRIOR_FREE limits of the slew term are
-    fitted, against the measured values less the carried correction. tau None takes this corner's tau from the
-    fitted slope times c_g (the reference's falling edge), and effort None
-    takes the fitted slope as the stage load slope (every delay)."""
+    With a prior the correction is carried and only its change is fitted,
+    against the measured values less the carried correction. The slew term
+    keeps the prior's shape as a pull of SHAPE_SPREAD on every limit past
+    the first PRIOR_FREE. tau None takes this corner's tau from the fitted
+    slope times c_g (the reference's falling edge), and effort None takes the
+    fitted slope as the stage load slope (every delay)."""
     points = np.asarray(points, dtype=float)
     values = np.asarray(values, dtype=float)
     if len(values) < 6:
@@ -268,7 +283,7 @@ def fit_figure(kind, form, points, values, frame, stage=None, free_slope=False, 
     weight = bound(values)
 
     fitted_share = load_share is None
-    limit_count = PRIOR_FREE[form] if prior is not None else len(SLEW_START[form])
+    limit_count = len(SLEW_START[form])
 
     def unpack(parameters):
         share = parameters[-1] if fitted_share else load_share
@@ -276,8 +291,6 @@ def fit_figure(kind, form, points, values, frame, stage=None, free_slope=False, 
         intercept = parameters[0]
         slope = parameters[1] if free_slope else stage.load_slope
         limits = parameters[len(parameters) - limit_count:]
-        if prior is not None:
-            limits = tuple(limits) + prior.figure.limits[limit_count:]
         return intercept, slope, tuple(limits), share
 
     def coordinates(slope):
@@ -291,20 +304,21 @@ def fit_figure(kind, form, points, values, frame, stage=None, free_slope=False, 
             cap = correction_cap(model)
             carried = prior.share(slew, load, *coordinates(slope)) * bound(model)
             model = model + np.clip(carried, -cap, cap)
-        return (model - values) / weight
+        misses = (model - values) / weight
+        if prior is None:
+            return misses
+        return np.concatenate([misses, shape_pull(limits, prior.figure.limits, form)])
 
     fastest = np.argmin(slew)
     start_intercept = max(values[np.argmin(slew + load)], 1e-4)
     start_slope = max((values.max() - values[fastest]) / max(load.max(), 1e-9), 1e-3)
-    slew_start = list(prior.figure.limits[:limit_count]) if prior is not None else SLEW_START[form]
-    slew_lower = SLEW_LOWER[form][:limit_count]
-    slew_upper = SLEW_UPPER[form][:limit_count]
+    slew_start = list(prior.figure.limits) if prior is not None else SLEW_START[form]
     start = [start_intercept] + ([start_slope] if free_slope else []) + slew_start
-    lower = [-1.0] + ([1e-6] if free_slope else []) + slew_lower
-    upper = [10.0] + ([1e3] if free_slope else []) + slew_upper
+    lower = [-1.0] + ([1e-6] if free_slope else []) + SLEW_LOWER[form]
+    upper = [10.0] + ([1e3] if free_slope else []) + SLEW_UPPER[form]
     if fitted_share:
         start, lower, upper = start + [0.5], lower + [0.0], upper + [1.0]
-    if steepest is not None and prior is None:
+    if steepest is not None:
         position = (2 if free_slope else 1) + 3
         upper[position] = min(upper[position], steepest)
         start[position] = min(start[position], steepest)

@@ -25,7 +25,7 @@ The flow runs per cell and corner, in this order. The reference inverter clkinvk
 | holdout (proof only) | `ivcornerfit holdout CELL --corner C` | `build/holdout/C/CELL.json` (the same over the full holdout) |
 | Liberty | `ivcornerfit liberty CELL --corner C [--proof]` | `build/lib/C/cells/CELL.status`, and `build/lib/C/cells/CELL.lib`, a complete one-cell library, only for an accepted cell |
 | merge | `ivcornerfit merge --corner C --output FILE [--proof]` | `build/lib/C/ivcornerfit__C.lib` |
-| hand checks | `ivcornerfit hand-check --corner C` | `build/handcheck/C.json` (section 2.4) |
+| hand checks | `ivcornerfit hand-check --corner C` | `build/handcheck/C.json` (section 2.5) |
 | side report | `ivcornerfit report --corner C --output FILE` | θ, g, p, run counts, holdout per table (the audit's after `make lib`) and the hand checks |
 
 `ivcornerfit corners` lists the shipped hd corners of the installed kit, and `ivcornerfit corners --absent tt_025C_1v50 ss_125C_1v60` prints the proof that each named corner is absent. It exits non-zero if a named corner is shipped.
@@ -44,13 +44,19 @@ An arc through two or more stages (every positive-unate arc here, and both arcs 
 
 A fit stands when its correction, after clipping, brings it within 0.5 of the bound at every training point. A fit that does not stand leaves its cell out with the arc and the reason, and the other cells of the corner are still written. If the reference inverter's fit fails, the corner stops.
 
-Each arc starts with 12 points of the kit's 7 by 7 grid (the four corners and a maximin design from seed 20261219). After each fit, the four untrained nodes where the leave-one-out fits disagree most with the full fit are added, until every leave-one-out error is below half the bound or the arc holds 36 points.
+Each arc starts with 12 points of the kit's 7 by 7 grid (the four corners and a maximin design from seed 20261219). After each fit, the four untrained nodes where the leave-one-out fits disagree most with the full fit are added, until the arc holds its training count, 36 points by default (`POINTS=N` sets it). No stop rule ends training early. The rule of the first build, every leave-one-out error below half the bound, never held, because leaving out a node on the grid's edge is an extrapolation.
+
+### 2.3 Validation corner as prior
+
+At a new corner every arc carries the fit of the same arc at tt_025C_1v80, which `make` characterises first in the same build. The prior is carried in the chapter's normalized coordinates x = ln(s / τ_P) and y = ln(g · h / θ), in which the two corners differ mainly by τ_P, θ and p. Its correction surface is evaluated at the validation corner's point with the same x and y, held at the edge of that corner's grid, and scaled by the new corner's bound. The slew term keeps the prior's steepness, and a transition also its centre and q. Intercept, load slope and the remaining limits of the slew term are fitted from a first sample of 8 points (the four corners and a maximin design), against the measured values less the carried correction. Only the change of the correction is then fitted through the residuals. The 30 % cap applies to the carried part and the change together, against the new corner's stage model, so a wrong θ still shows. Refinement adds four points per round up to the count with the prior (`PRIOR_POINTS=N`).
+
+A fit with the prior that cannot stand at its own training points drops the prior, and the arc then trains as at the validation corner, from the same 12 first points up to its count without a prior. The choice reads only training points, and `make lib` and `make proof` share the fit records. A prior record that is missing, unreadable, of another cell or arc, from any corner but tt_025C_1v80, from a changed netlist (`--netlist`), or itself trained with a prior stops the characterisation with its reason. `PRIOR=none` trains a new corner without the prior, and `PRIOR=FOLDER` takes the fit records of another build.
 
 An arc's side input is held at the one state that sensitises it (isobufsrc_2: A with SLEEP low, SLEEP with A high; inputiso1p_1: A with SLEEP low, SLEEP with A low). Pin capacitance is measured for every input with its side state held, at the middle slew and load of the cell's grid. capacitance is the charge over a full rising and falling swing, and rise_capacitance and fall_capacitance the charge over that edge's input ramp alone, each over the supply. capacitance therefore lies above both edge figures, while the kit's Liberty gives their mean, so a tool that reads only capacitance (Yosys and ABC) sees a larger load than OpenSTA does.
 
-### 2.3 Tables and holdout
+### 2.4 Tables, audit and holdout
 
-Tables are written on the kit grid with every geometric midpoint, and a row or column is inserted wherever linear interpolation along one axis uses more than 0.1 of the bound, up to 25 points per axis. The holdout runs the kit's own netlist at every grid node that the fit never saw, at two points inside each of the 36 kit grid cells (at 0.3 of the cell in ln s and 0.7 in ln C, and mirrored at 0.7 and 0.3, off every dense node), and at the largest slew with the load of max_capacitance. The table, interpolated bilinearly as OpenSTA does, must lie within 5 % or 2 ps of each run, whichever is larger. An arc that misses keeps its cell out of the library, and the cell is listed in `signoff/pending` with its worst point and error.
+Tables are written on the kit grid with every geometric midpoint, and a row or column is inserted wherever linear interpolation along one axis uses more than 0.1 of the bound, up to 25 points per axis. The holdout runs the kit's own netlist at every grid node that the fit never saw, at two points inside each of the 36 kit grid cells (at 0.3 of the cell in ln s and 0.7 in ln C, and mirrored at 0.7 and 0.3, off every dense node), and at the largest slew with the load of max_capacitance unless that is the grid's largest load, whose node training always holds. The table, interpolated bilinearly as OpenSTA does, must lie within 5 % or 2 ps of each run, whichever is larger. An arc that misses keeps its cell out of the library, and the cell is listed in `signoff/pending` with its worst point and error.
 
 The holdout proves the method and costs more runs than a sweep, so it is run by `make proof` and in CI, and not by `make lib`. Every build runs an audit instead, which judges each arc's tables by the same bound at 8 points that neither the fit nor the holdout uses. Two of them lie in the last slew or load interval of the kit grid, and the other six in distinct kit cells elsewhere. Each point is drawn in ln s and ln C inside its kit cell from a fixed seed and the arc's index, and drawn again until it lies at least 0.05 of its dense interval from every dense node and 0.05 of its kit cell from both holdout positions. Every audit and holdout record holds the sha256 of the fit record that it judged, and a record of another fit stops the Liberty step.
 
@@ -65,7 +71,7 @@ max_capacitance is the load at which the filled transition at the largest slew r
 
 Each cell is written with its function as in the kit's Verilog view, timing_sense derived from the function, and `clock : "false"` on every input. An arc of a two-input cell is written twice with the same tables, once with `when` and `sdf_cond` set to its side state and once without a condition. The isolation cells carry is_isolation_cell, isolation_cell_enable_pin (SLEEP) and isolation_cell_data_pin (A), and the kapwr cells always_on with KAPWR as backup_power. The writer fails if a cell's written group lacks an attribute that `cells.toml` gives it.
 
-### 2.4 Analytic model and hand checks
+### 2.5 Analytic model and hand checks
 
 `src/ivcornerfit/analytic.py` holds the closed forms of the textbook chapter: the RC inverter delays t_LH = 2 R_P C_GC and t_HL = 2 R_N C_GC, the average stage delay t_apd = t_ipd / 2, the fan-out and path sums up to t_path = t_apd · Σ (m_i + f_i) / θ_i, and the cascaded-driver optimum. Its tests reproduce Examples 7.8-1, 7.9-1 and 7.9-4 to the digits the chapter prints. The optimum stage count is whichever of the floor and ceiling of ln(C_L / C_G), never below 1, gives the smaller n · α.
 
@@ -159,7 +165,8 @@ The checks in the table are the project's own. Each has tests in `tests/`.
 | each per-cell library read alone in OpenSTA | `make check-cells` | no warning or error |
 | θ at a step input (the reference's load slope over the cell's, from the written tables at the fastest slew) against the ratio of the output stage's pull-up or pull-down width to clkinvkapwr_1's, for every cell with an inverter output stage | `make check-theta` | 5 % |
 | written rise and fall capacitance of each SLEEP pin against a run driving it through a resistor: their mean, and the sign of their difference | `make check-theta` | 5 % |
-| reference stage at h = 1 and path sum against ngspice (section 2.4) | `make check-hand` | 10 % |
+| reference stage at h = 1 and path sum against ngspice (section 2.5) | `make check-hand` | 10 % |
+| direct runs per arc in the records against the entries of a run cache that started empty | `make check-runs` | equal |
 | full-swing pin capacitance against a resistor-driven second simulation | `make test` | 1 % |
 | no accuracy gate on the pending list | `ivcornerfit pending` | none allowed |
 
