@@ -199,7 +199,7 @@ study_part     = $(word $(2),$(subst -, ,$(subst /, ,$(1))))
 .PHONY: study
 study: $(STUDY_BUILDS:%=%/done)
 	PYTHONPATH=src $(PY) scripts/sparsity_study.py --study $(STUDY) --corners $(STUDY_CORNERS) \
-	    --command "make study" --output reports/sparsity.md
+	    --command "make study" --commit $$(git rev-parse --short HEAD) --output reports/sparsity.md
 
 $(STUDY)/%/done: $(CELLS:%=$(BUILD)/fit/$(VALIDATION)/%.json)
 	mkdir -p $(STUDY)/$* && ln -sfn $(abspath $(BUILD)/cache) $(STUDY)/$*/cache

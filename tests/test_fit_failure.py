@@ -101,8 +101,9 @@ def left_out(build, capsys):
         verdict = flow.read_json(record, "verdict")
         assert verdict["fit_digest"] == digest and verdict["points_per_arc"] == {}
 
-    # left out by make lib and by make proof alike
-    for flags, judges in (([], "audit"), (["--proof"], "audit and holdout")):
+    # left out by make lib and by make proof alike; a current holdout record
+    # judges in make lib too
+    for flags, judges in (([], "audit and holdout"), (["--proof"], "audit and holdout")):
         assert cli.main(["liberty", *common, *flags]) == 0
         assert not paths.library.exists()
         lines = paths.status.read_text().splitlines()

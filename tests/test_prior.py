@@ -203,8 +203,6 @@ def test_prior_starts_smaller_and_trains_to_its_count(carried):
         sampler.initial_points(SLEWS, LOADS, count=sampler.PRIOR_INITIAL_POINTS)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: at 12 runs the prior's fall_transition "
-                   "misses an untrained node by 1.04 of the bound (project:sparse_training)")
 def test_prior_carries_the_arc_at_twelve_runs(carried):
     """At twelve runs the prior's tables meet the bound at every untrained
     kit node of the recorded ss_125C_1v60 runs."""
@@ -244,6 +242,57 @@ def test_a_prior_that_cannot_stand_is_dropped(carried):
     assert len(record["training"]) == 16
     assert {tuple(node) for node in record["training"][:12]} == \
         set(sampler.initial_points(SLEWS, LOADS))
+
+
+def test_a_prior_dropped_after_refinement_restarts_from_the_first_sample(carried, monkeypatch):
+    """The nodes that the prior's refinement picked are kept as dropped runs,
+    and the arc trains again from the 12 first points."""
+    original = stagefit.fit_arc
+
+    def fit_arc(points, *args, priors=None, **kwargs):
+        if priors and len(points) > sampler.PRIOR_INITIAL_POINTS:
+            raise stagefit.FitError("planted: the prior cannot stand past the first sample")
+        return original(points, *args, priors=priors, **kwargs)
+    monkeypatch.setattr(stagefit, "fit_arc", fit_arc)
+
+    record, bench = train(carried["arcs"]["A->Y"], points=16)
+    assert not record["prior_used"]
+    assert record["prior_reason"].startswith("dropped at 12 runs: planted")
+    assert [tuple(node) for node in record["training"][:12]] == \
+        sampler.initial_points(SLEWS, LOADS)
+    picked = bench.asked[sampler.PRIOR_INITIAL_POINTS:12]
+    assert {tuple(node) for node in record["dropped"]} == \
+        {node for node in picked if list(node) not in record["training"]}
+    assert len(set(bench.asked)) == len(record["training"]) + len(record["dropped"])
+
+
+def test_a_failed_fit_after_a_dropped_prior_keeps_its_reason(carried, monkeypatch):
+    def fit_arc(*args, **kwargs):
+        raise stagefit.FitError("planted: no fit stands")
+    monkeypatch.setattr(stagefit, "fit_arc", fit_arc)
+    with pytest.raises(stagefit.FitError) as caught:
+        train(carried["arcs"]["A->Y"], points=16)
+    assert caught.value.training["prior_reason"].startswith("dropped at 8 runs: planted")
+    assert len(caught.value.training["training_points"]) == 12
+
+
+def test_prior_from_another_netlist_digest_is_refused(tmp_path):
+    with pytest.raises(prior.PriorError, match="digest differs from the kit's"):
+        prior.read(write_prior(tmp_path), CELL, CORNER, "0" * 64)
+    digest = CASE["prior"]["netlist_sha256"]
+    assert prior.read(write_prior(tmp_path), CELL, CORNER, digest)["arcs"]
+
+
+def test_prior_matches_the_kit_netlist_digest():
+    assert CASE["prior"]["netlist_sha256"] == flow.netlist_digest(flow.kit.subcircuit(CELL.name))
+
+
+@pytest.mark.parametrize("count", [sampler.MAX_POINTS - 4, sampler.MAX_POINTS + 4, None])
+def test_prior_trained_to_another_count_is_refused(tmp_path, count):
+    record = copy.deepcopy(CASE["prior"])
+    record["training_limits"]["without_prior"] = count
+    with pytest.raises(prior.PriorError, match=f"trained to {count} runs per arc"):
+        prior.read(write_prior(tmp_path, record), CELL, CORNER)
 
 
 def test_training_counts_below_the_first_sample_fail(tmp_path):

@@ -9,10 +9,11 @@ INITIAL_POINTS = 12
 ROUND_POINTS = 4
 MAX_POINTS = 36
 
-# with the validation corner's fit as prior, only intercepts, slopes and the
-# change of the correction are fitted, so the first sample is smaller
+# With the validation corner's fit as prior the first sample is smaller. 20
+# runs is the smallest count of the sparsity study at which every cell passed
+# the full holdout at both new corners.
 PRIOR_INITIAL_POINTS = 8
-PRIOR_POINTS = 36
+PRIOR_POINTS = 20
 
 
 def grid_distance(first, second, slews, loads):
