@@ -15,8 +15,9 @@ architecture, made before any design work, each with its failing case, the fix
 in the plan and the test or run of this project that covers it. Section 3
 keeps four cases found by a second reading of the plan and the specification,
 section 4 the findings on the changes that the first build made to the plan
-after measuring, section 5 the findings on the hand checks, and section 6 the
-cases met in building the buffer and isolation cells.
+after measuring, section 5 the findings on the hand checks, section 6 the
+cases met in building the buffer and isolation cells, section 7 the review of
+that build, and section 8 the findings on sparse training.
 
 Severity is given as H (high), M (medium) or L (low), and a range such as M-H
 lies between two grades. Section numbers refer to the ivcornerfit
@@ -525,3 +526,184 @@ At ss_125C_1v60, which is not built in CI yet, the plan's form leaves
 clkbufkapwr_8 out in a probe build: its cell_rise misses by 1.07 of the bound
 at 1.17 ns and 2.57 fF, inside a kit grid cell whose four corners were
 trained. isobufsrc_2 and inputiso1p_1 passed there at 0.66 and 0.77.
+
+8 Findings on sparse training
+=============================
+
+The plan's review of sparse training (findings P1 to P5 of its section 4)
+asked for use apart from proof, the validation corner as prior, a sparsity
+study and a stop rule that reads points of its own. The build keeps no stop
+rule. Each arc trains a fixed count, 36 runs at the validation corner and 20
+with the prior at a new corner, both taken from the study in
+``reports/sparsity.md``. The table gives each finding with the test or run
+that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 6 32 30 27
+
+   * - No
+     - Sev
+     - Failing case
+     - Fix, or reason for none
+     - Covered by
+   * - P1
+     - H
+     - A stop rule that read only interior leave-one-out errors could stop
+       at 24 runs with misses at an edge node and in a grid cell with no
+       trained corner.
+     - No stop rule is adopted. The counts come from the study, whose full
+       holdout holds every untrained node, the four edges included, and
+       two points in every kit grid cell. The two stop-rule test cases of
+       the finding are not written, because there is no rule to run them
+       on.
+     - The sparsity study. At tt_025C_1v80 the plain arm misses
+       clkinvkapwr_1's cell_fall at the edge node 0.65 ns and 0.5 fF up to
+       24 runs, and clkinvkapwr_16's inside the grid cell at 0.095 ns and
+       0.214 pF up to 24 runs. ``tests/test_prior.py`` (training runs to
+       its count).
+   * - P2
+     - H
+     - The audit was both the stop signal and the acceptance test, so an
+       arc that stopped early was written and CI's holdout then failed a
+       written cell.
+     - The audit of ``make lib`` and the holdout of ``make proof`` are
+       apart. With proof a cell is written only when both accept it, and
+       a holdout of the current fit judges ``make lib`` too.
+     - ``tests/test_audit.py::test_early_stop_with_passing_audit_and_failing_holdout``
+       (left out of the merged library and named as left out).
+   * - P3
+     - M
+     - A holdout miss could trigger refinement, so the final pass proved
+       nothing.
+     - Training asks only for kit nodes and refines on model spread. The
+       prior is chosen from the validation corner's fit record alone. The
+       max_capacitance point is not run when it is the largest load,
+       because that node is always trained.
+     - ``tests/test_prior.py`` (training never reads a holdout point, the
+       prior choice reads no holdout or audit record) and
+       ``tests/test_holdout.py::test_no_holdout_point_is_a_training_point``.
+   * - P4
+     - M
+     - A prior arm at the validation corner would hide its misses, and the
+       caps skipped 32.
+     - No prior arm at tt_025C_1v80, caps 12 to 36 in steps of 4, and the
+       prior's own runs beside each cap.
+     - ``reports/sparsity.md`` and ``tests/test_sparsity_study.py``.
+   * - P5
+     - L
+     - The run counts left out the prior's runs.
+     - The side report gives training, dropped, prior, audit and holdout
+       runs per arc, the first new corner's cost with the validation
+       corner's runs, and the corner from which the prior saves runs.
+       ``make check-runs`` compares the records' count with the cache
+       entries of a build from an empty cache.
+     - ``tests/test_runcount.py`` and the ``check-runs`` step of CI.
+
+The change was read by one reviewer who had no part in it, with the
+specification, the plan, the issue, the code and the records of the first
+study run. The reviewer's six findings are kept below with their fixes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 6 32 30 27
+
+   * - No
+     - Sev
+     - Failing case
+     - Fix, or reason for none
+     - Covered by
+   * - Q1
+     - H
+     - When its prior dropped, an arc kept the nodes that the prior's
+       refinement had picked. isobufsrc_2's SLEEP arc at tt_025C_1v50 then
+       failed its plain fit on 23 nodes (fall_transition at 0.01 ns and
+       0.5 fF, 0.57 of the bound), so the cell was left out at every prior
+       cap from 20 to 36.
+     - The arc trains again from its 12 first points, and the runs of the
+       prior's picks are recorded as dropped. A failure record keeps the
+       prior's reason.
+     - ``tests/test_prior.py`` (a prior dropped after refinement, and a
+       failed fit after a drop).
+   * - Q2
+     - M
+     - A cell whose second arc failed lost its first arc's runs from the
+       counts, so ``make check-runs`` failed on a listed miss.
+     - A row for every trained arc beside the failing one.
+     - ``tests/test_runcount.py::test_rows_of_a_failed_second_arc_keep_the_first``.
+   * - Q3
+     - M
+     - ``make lib`` after ``make holdout`` wrote a cell that a current
+       holdout rejected.
+     - A holdout record of the current fit judges ``make lib`` too, and
+       the status names it.
+     - ``tests/test_audit.py::test_early_stop_with_passing_audit_and_failing_holdout``.
+   * - Q4
+     - L-M
+     - The break-even corner was reckoned against 36 runs whatever the
+       build's count without the prior.
+     - It takes the build's own count.
+     - ``tests/test_runcount.py::test_side_report_takes_the_build_count_without_the_prior``.
+   * - Q5
+     - L
+     - A change of ``PRIOR`` or ``POINTS`` rebuilt nothing, ``POINTS``
+       reached the validation corner's sub-make, and a prior characterised
+       from a patched kit still read ``kit``.
+     - The settings are a prerequisite kept in a file that changes only
+       with them, the validation corner's sub-make clears them, and a
+       prior must match the kit netlist's sha256 and the count of 36.
+     - ``tests/test_prior.py`` (netlist digest and count refused).
+   * - Q6
+     - L
+     - The README gave no audit runs, no prior cost and no break-even
+       corner, and called the CI step ``make lib``.
+     - The README's cost section gives them from the CI run.
+     - README section 3.
+
+Four cases were met while building the prior. Each changed the design, and
+each was measured on the holdout points of a probe or of the study, so the
+holdout at the new corners was read for these choices.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 6 32 30 27
+
+   * - No
+     - Sev
+     - Failing case
+     - Fix
+     - Covered by
+   * - D1
+     - H
+     - With the whole slew term carried, clkinvkapwr_1's prior fit at
+       ss_125C_1v60 missed its own training point at 0.01 ns and 0.5 fF by
+       1.48 of the bound at 8 runs, so the prior dropped.
+     - The slew term's slow and fast limits are fitted at the new corner.
+     - Probe build at ss_125C_1v60.
+   * - D2
+     - H
+     - With a delay's centre carried, tt_025C_1v50 left all six cells out
+       at 12 runs with the prior. The inverters' cell_fall missed at
+       0.122 ns and 0.5 fF by 1.25 to 1.61 of the bound, and on all 49
+       nodes clkinvkapwr_1's cell_fall kept a residual of 0.49 of the
+       bound (rms) against 0.20 with its centre free.
+     - A delay's centre is fitted at the new corner.
+     - Probe builds at both new corners.
+   * - D3
+     - M-H
+     - With a transition's centre free, clkinvkapwr_1's rise_transition at
+       tt_025C_1v50 missed by 3.89 of the bound at 12 runs. With it
+       carried, the first study left clkbufkapwr_8 out there at 12 to 32
+       runs (fall_transition, 1.12 to 1.69) and no prior cap wrote every
+       cell at both corners.
+     - The remaining limits are pulled towards the prior's with a spread,
+       so the data can move them as the sample grows. The second study
+       wrote every cell at both new corners from 20 runs.
+     - ``reports/sparsity.md``.
+   * - D4
+     - L
+     - At four of six cells at tt_025C_1v80 max_capacitance is the largest
+       load, so the holdout ran a grid corner that training always holds,
+       and counted it as unseen.
+     - That point is not run.
+     - ``tests/test_holdout.py`` (max_capacitance points).
