@@ -154,7 +154,8 @@ def test_audit_of_another_cell_fails(build):
 # ----------------------------------------------------------------------------
 
 def cost(corners, prior_runs, with_prior, without_prior, audit=8):
-    """Runs per arc over a number of new corners, counted by hand."""
+    """Runs per arc over a number of new corners, summed from the counts
+    apart from break_even."""
     return (prior_runs + corners * (with_prior + audit), corners * (without_prior + audit))
 
 

@@ -237,8 +237,9 @@ def train_arc(arc, bench, slews, loads, reference, c_g, depth, points=sampler.MA
 
     With priors the arc starts from a smaller sample and trains to
     prior_points. If a fit with the prior cannot stand at its own training
-    points, the prior is dropped and training goes on without it to points,
-    so the choice never reads a point outside training."""
+    points, the prior is dropped and the arc trains again without it, from
+    the first sample up to points, so the choice never reads a point outside
+    training."""
     prior_reason = None if priors else "no prior"
     tried = []
     limit = prior_points if priors else points
@@ -261,6 +262,7 @@ def train_arc(arc, bench, slews, loads, reference, c_g, depth, points=sampler.MA
                 priors, limit = None, points
                 chosen = sampler.initial_points(slews, loads)
                 results = bench.measure([Point(slews[i], loads[j]) for i, j in chosen])
+                rounds = 0
                 continue
             # the runs behind a fit that cannot stand are kept, so it can be replayed
             error.training = {"training_points": [list(point) for point in trained],
