@@ -7,6 +7,11 @@ VENV      := build/venv
 PY        := $(VENV)/bin/python
 IVCF      := PYTHONPATH=src $(PY) -m ivcornerfit
 
+# numeric libraries on one thread
+export OPENBLAS_NUM_THREADS = 1
+export OMP_NUM_THREADS      = 1
+export MKL_NUM_THREADS      = 1
+
 CORNER     ?= tt_025C_1v80
 VALIDATION := tt_025C_1v80
 BUILD      ?= build

@@ -17,7 +17,8 @@ keeps four cases found by a second reading of the plan and the specification,
 section 4 the findings on the changes that the first build made to the plan
 after measuring, section 5 the findings on the hand checks, section 6 the
 cases met in building the buffer and isolation cells, section 7 the review of
-that build, and section 8 the findings on sparse training.
+that build, section 8 the findings on sparse training, and section 9 the
+finding on tables that moved between machines.
 
 Severity is given as H (high), M (medium) or L (low), and a range such as M-H
 lies between two grades. Section numbers refer to the ivcornerfit
@@ -707,3 +708,61 @@ holdout at the new corners was read for these choices.
        and counted it as unseen.
      - That point is not run.
      - ``tests/test_holdout.py`` (max_capacitance points).
+
+9 Findings on reproducible tables
+=================================
+
+The plan's review of the change for unseen corners (finding G3 of its
+section 5) asked for a perturbation of one print quantum on recorded cases of
+every cell, fits that do not stand when they stop at their evaluation count,
+and the numeric libraries on one thread. The cause of the move was measured
+first. The committed tt_025C_1v80 library equals this machine's runs to its
+printed digits at 35 of clkbufkapwr_8's training nodes and at one node that
+this machine did not train, (0.122 ns, 76.7 fF), and a fit here on that
+training set gives the committed tables to 5e-8. So the runs did not differ
+between the machines, and the fit of a given set did not either. One
+refinement pick differed: the committed build trained (0.122 ns, 76.7 fF)
+where this machine trained (0.023 ns, 270 fF). Replays of the arc's training
+from a run at every kit node, with every figure moved by one print quantum,
+changed the same pick and gave the committed tables. In one of them
+rise_transition's fit at 24 runs stopped at scipy's default tolerances on a
+plateau where the slew term's centre lies past the sampled range (slow limit
+-1.99, centre -8.45 in ln r), at a cost 1 % above the optimum that the same
+start reaches at tight tolerances (slow limit 0.026, centre -4.07). Its
+leave-one-out spread at (0.053 ns, 0.5 fF) rose from 0.451 to 0.489 of the
+bound, past the candidate at 0.473, so round 24 picked another node and the
+last round differed by the node above. clkbufkapwr_8 alone moved because its
+ranking held that near tie. The other cells' refits at fixed points moved by
+0.016 % at most before the fix, but only clkbufkapwr_8's training was
+replayed from every kit node, so a near tie in another arc's ranking is not
+ruled out.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 6 32 30 27
+
+   * - No
+     - Sev
+     - Failing case
+     - Fix, or reason for none
+     - Covered by
+   * - G3
+     - M-H
+     - A clean clone on a machine of another kind wrote clkbufkapwr_8 at
+       tt_025C_1v80 with 1012 of its 1295 numbers changed, up to 1.59 %
+       (6.9 ps), past the rebuilt bound of 1 %. Replaying that arc's
+       training from a run at every kit node with every figure moved by
+       one print quantum changed the same pick in 5 of 32 replays (seeds 1
+       to 16, both signs), each moving cell_fall by 1.61 %.
+     - Every stage-model fit runs to convergence at tolerances of 1e-15,
+       and a fit that reaches its 20000 evaluations fails as a fit that
+       cannot stand. The numeric libraries run on one thread, and the side
+       report names the ngspice, numpy and scipy versions and the
+       processor of the build. No bound, table or rounding was changed.
+     - ``tests/test_reproduce.py``: refits of every arc of every cell at
+       tt_025C_1v80 in both signs, and clkbufkapwr_8's replayed training at
+       four seeds in both signs, each held to 0.1 % or 0.05 ps of every
+       written entry; the limit tested just inside and just past.
+       ``tests/test_stagefit.py``: a fit one evaluation short of
+       convergence fails. A clean clone on a machine of another kind has
+       not been run here.

@@ -2,12 +2,19 @@
 # conftest.py    shared fixtures of the tests
 # ----------------------------------------------------------------------------
 
+import os
 import re
 import shutil
 import subprocess
 from pathlib import Path
 
 import pytest
+
+# Test modules import numpy ahead of ivcornerfit, so the package's own thread
+# settings come too late for them and are made here as well.
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+os.environ.setdefault("OMP_NUM_THREADS", "1")
+os.environ.setdefault("MKL_NUM_THREADS", "1")
 
 ROOT = Path(__file__).parents[1]
 

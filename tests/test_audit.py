@@ -28,6 +28,8 @@ ISOBUF = PREFIX + "isobufsrc_2"
 INSIDE = 0.999
 PAST = 1.001
 
+ENVIRONMENT = {"ngspice": "45", "numpy": "2.4.6", "scipy": "1.17.1", "processor": "AMD EPYC"}
+
 
 @pytest.fixture(scope="module")
 def grid():
@@ -211,6 +213,7 @@ def fit_record(name):
     record["grid"] = {"slews_ns": list(slews), "loads_pf": list(loads)}
     record["counts"] = {"sessions": 1, "simulated": 36, "attempts": 36, "warnings": 0}
     record["wall_seconds"] = 30.0
+    record["environment"] = dict(ENVIRONMENT)
     for arc, cell_arc in zip(record["arcs"], cells.load()[name].arcs):
         arc["related_pin"], arc["output_pin"] = cell_arc.related_pin, cell_arc.output_pin
         arc["training"] = [list(node) for node in sampler.initial_points(slews, loads)]

@@ -129,7 +129,7 @@ def test_fit_stopped_short_of_its_points_leaves_cell_out(recorded, capsys, monke
     build = recorded(record, figures_of(record))
     monkeypatch.setattr(stagefit, "MAX_EVALUATIONS", 1)
     reason, _ = left_out(build, capsys)
-    assert "misses its training point" in reason and "stopped after 1 evaluations" in reason
+    assert "did not converge" in reason and "stopped after 1 evaluations" in reason
     fit = flow.read_json(flow.Paths(build, CORNER, CELL).fit, "fit")
     assert len(fit["fit_failed"]["training_points"]) == 12
     assert len(fit["fit_failed"]["training_results"]) == 12

@@ -173,13 +173,13 @@ def test_fit_keeps_the_steepness_limit():
 # A fit judged at its own training points
 # ----------------------------------------------------------------------------
 
-def figure_missing_by(share, note=""):
+def figure_missing_by(share):
     """A delay figure with no correction whose one training point lies
     share of the bound above its model (0.1 ns, so the bound is 5 ps)."""
     limits = (0.0, 0.0, 0.0, 1.0)
     figure = stagefit.FigureFit("cell_rise", "delay", 0.1, 0.0, limits,
                                 np.array([[0.05, 0.01]]), np.array([0.1]),
-                                stagefit.frame_of(SLEWS, LOADS), note=note)
+                                stagefit.frame_of(SLEWS, LOADS))
     figure.correction = lambda scaled: np.zeros(len(scaled))
     figure.values = np.array([0.1 + share * 0.005 / (1 - 0.05 * share)])
     return figure
@@ -194,9 +194,47 @@ def test_training_miss_just_past_fails():
         stagefit.check_training(figure_missing_by(0.51))
 
 
-def test_training_miss_names_the_optimizer_stop():
-    with pytest.raises(FitError, match="stopped after 7 evaluations"):
-        stagefit.check_training(figure_missing_by(2.0, "stopped after 7 evaluations"))
+# ----------------------------------------------------------------------------
+# A fit that stops at its evaluation count
+# ----------------------------------------------------------------------------
+
+def reference_fall_case():
+    case = json.loads((Path(__file__).parent / "cases" / "tt_025C_1v80_training.json").read_text())
+    record = case["cells"]["sky130_fd_sc_hd__lpflow_clkinvkapwr_1"]
+    slews = np.array(record["grid"]["slews_ns"])
+    loads = np.array(record["grid"]["loads_pf"])
+    values = [result["fall_transition"] for result in record["results"]]
+    return (record["points"], values, stagefit.frame_of(slews, loads),
+            stagefit.steepness_limit(slews))
+
+
+def fit_reference_fall(monkeypatch, evaluations=None):
+    counts = []
+    solver = stagefit.least_squares
+
+    def counted(*args, **kwargs):
+        result = solver(*args, **kwargs)
+        counts.append(result.nfev)
+        return result
+
+    monkeypatch.setattr(stagefit, "least_squares", counted)
+    if evaluations is not None:
+        monkeypatch.setattr(stagefit, "MAX_EVALUATIONS", evaluations)
+    points, values, frame, steepest = reference_fall_case()
+    stagefit.fit_figure("fall_transition", "transition", points, values, frame,
+                        free_slope=True, steepest=steepest)
+    return counts[-1]
+
+
+def test_fit_that_converges_at_its_last_evaluation_stands(monkeypatch):
+    needed = fit_reference_fall(monkeypatch)
+    assert fit_reference_fall(monkeypatch, needed) == needed
+
+
+def test_fit_stopped_one_evaluation_short_does_not_stand(monkeypatch):
+    needed = fit_reference_fall(monkeypatch)
+    with pytest.raises(FitError, match=f"did not converge, it stopped after {needed - 1} "):
+        fit_reference_fall(monkeypatch, needed - 1)
 
 
 def test_non_finite_training_fit_fails():

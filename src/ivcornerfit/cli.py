@@ -7,8 +7,8 @@ import sys
 from pathlib import Path
 
 from ivcornerfit import cells as cell_table
-from ivcornerfit import (analytic, flow, handcheck, holdout, kit, pendingcheck, readcheck,
-                         runcount, secondroute, sidereport)
+from ivcornerfit import (analytic, environment, flow, handcheck, holdout, kit, pendingcheck,
+                         readcheck, reproduce, runcount, secondroute, sidereport)
 from ivcornerfit.cells import CellError
 from ivcornerfit.corner import Corner
 from ivcornerfit.holdout import HoldoutError
@@ -306,6 +306,42 @@ def run_counts(args):
     return 0
 
 
+def seed_list(text):
+    try:
+        seeds = [int(part) for part in text.split(",")]
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a comma-separated list of "
+                                         "seeds") from None
+    return seeds
+
+
+@command("reproduce", "refit recorded runs moved by one print quantum and give the largest "
+         "table moves",
+         argument("case", metavar="CASE", help="training case of every cell at one corner"),
+         argument("--nodes", nargs="*", default=[], metavar="FILE",
+                  help="runs of one arc at every kit node, whose training is replayed"),
+         argument("--seeds", type=seed_list, default=[reproduce.PERTURBATION_SEED],
+                  metavar="N,N", help="seeds of the perturbation, each run in both signs"))
+def reproduce_moves(args):
+    case = reproduce.read_case(args.case, "training case")
+    node_cases = [reproduce.read_case(path, "node case") for path in args.nodes]
+    per_cell, rows = reproduce.survey(case, node_cases, args.seeds)
+    worst = [per_cell[cell] for cell in sorted(per_cell)] + [row["move"] for row in rows]
+    for cell in sorted(per_cell):
+        move = per_cell[cell]
+        print(f"refit {move.where}: {move.share:.3f} of the limit ({100 * move.relative:.4f} %) "
+              f"at {move.slew:.4g} ns, {move.load:.4g} pF {move.note}".rstrip())
+    for row in rows:
+        move = row["move"]
+        changed = " ".join(f"{i},{j}" for i, j in row["changed"]) or "none"
+        print(f"replay {row['cell']} seed {row['seed']} sign {row['sign']:+d}: picks changed "
+              f"{changed}, {move.where.split()[-1]} {move.share:.3f} of the limit "
+              f"({100 * move.relative:.4f} %) {move.note}".rstrip())
+    past = [move for move in worst if move.share > 1]
+    print(f"{len(past)} of {len(worst)} largest moves past a tenth of the rebuilt bound")
+    return 1 if past else 0
+
+
 @command("pending", "print the pending list and fail if an accuracy gate stands on it",
          argument("path", nargs="?", default="signoff/pending", metavar="FILE"))
 def pending(args):
@@ -353,7 +389,8 @@ def main(argv=None):
             runcount.RunCountError,
             LibertyError, CellError, readcheck.ReadError,
             secondroute.SecondRouteError, pendingcheck.PendingError,
-            handcheck.HandCheckError, analytic.AnalyticError) as error:
+            handcheck.HandCheckError, analytic.AnalyticError,
+            reproduce.ReproduceError, environment.BuildEnvironmentError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
 

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from . import cells as cell_table
-from . import holdout, kit, liberty, sampler, stagefit, tables
+from . import environment, holdout, kit, liberty, sampler, stagefit, tables
 from . import prior as validation
 from .corner import Corner
 from .decks import ArcBench, CapacitanceBench, Point
@@ -209,6 +209,7 @@ def characterise(cell_name, corner_name, build, netlist=None, root=None, points=
         "netlist_sha256": netlist_digest(subcircuit),
         "grid": {"slews_ns": slews.tolist(), "loads_pf": loads.tolist()},
         "seed": sampler.SEED, "c_g_pf": c_g,
+        "environment": environment.describe(),
         "pin_capacitance_pf": capacitance,
         "area_um2": kit.area(cell_name, root), "arcs": arcs, "counts": counts,
         "training_limits": {"without_prior": points, "with_prior": prior_points},
@@ -229,6 +230,12 @@ def characterise(cell_name, corner_name, build, netlist=None, root=None, points=
     record["wall_seconds"] = time.monotonic() - started
     write_json(paths.fit, record)
     return record
+
+
+def fill_arc(figures, slews, loads):
+    """The dense tables of one arc, on axes shared by its four figures."""
+    index_1, index_2 = tables.dense_axes(list(figures.values()), slews, loads, stagefit.bound)
+    return {kind: tables.fill(figure, index_1, index_2) for kind, figure in figures.items()}
 
 
 def train_arc(arc, bench, slews, loads, reference, c_g, depth, points=sampler.MAX_POINTS,
@@ -284,8 +291,9 @@ def train_arc(arc, bench, slews, loads, reference, c_g, depth, points=sampler.MA
     loo = {kind: figure.leave_one_out() for kind, figure in figures.items()}
 
     # dense tables
-    index_1, index_2 = tables.dense_axes(list(figures.values()), slews, loads, stagefit.bound)
-    filled = {kind: tables.fill(figure, index_1, index_2) for kind, figure in figures.items()}
+    filled = fill_arc(figures, slews, loads)
+    first = next(iter(filled.values()))
+    index_1, index_2 = first.index_1, first.index_2
     # what interpolation alone still uses, which exceeds its share only
     # where an axis reached its point limit
     axis_shares = [float(np.max(tables.axis_errors(list(figures.values()), index_1, index_2,
@@ -302,8 +310,7 @@ def train_arc(arc, bench, slews, loads, reference, c_g, depth, points=sampler.MA
                                                                     dense_c.ravel()),
                            "loo_worst_bound_share": float(np.max(loo[kind])),
                            "slew_load_share": figure.load_share,
-                           "prior_tau_ns": figure.tau, "prior_effort_ns_per_pf": figure.effort,
-                           "optimizer_note": figure.note}
+                           "prior_tau_ns": figure.tau, "prior_effort_ns_per_pf": figure.effort}
                     for kind, figure in figures.items()},
         "prior_used": priors is not None, "prior_reason": prior_reason,
         "dropped": [[int(i), int(j)] for i, j in tried if (i, j) not in chosen],

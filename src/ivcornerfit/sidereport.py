@@ -2,7 +2,8 @@
 # sidereport.py    fitted parameters, run counts, audit and holdout per corner
 # ----------------------------------------------------------------------------
 
-from . import runcount, sampler
+from . import environment, runcount, sampler
+from .flow import FlowError
 from .holdout import AUDIT_POINTS
 from .prior import VALIDATION_CORNER
 
@@ -99,6 +100,30 @@ def capacitance_lines(fits):
             lines.append(f"| {cell.split('__')[-1]} | {pin} | {figures['capacitance'] * 1e3:.3f} "
                          f"| {figures['rise'] * 1e3:.3f} | {figures['fall'] * 1e3:.3f} "
                          f"| {100 * (figures['rise'] / figures['fall'] - 1):+.1f} |")
+    return lines
+
+
+def environment_lines(corner_name, fits):
+    """One row per distinct environment. A fit record without a readable
+    environment stops the report, because its tables could not be traced."""
+    built = {}
+    for cell, fit in fits.items():
+        try:
+            named = environment.read(fit)
+        except environment.BuildEnvironmentError as error:
+            raise FlowError(f"the fit record of {cell} at {corner_name} names no build "
+                            f"environment ({error}), so the cell must be characterised "
+                            "again") from None
+        built.setdefault(tuple(named[key] for key in environment.KEYS), []).append(cell)
+
+    lines = ["", "## 6 Build environment", "",
+             "Every fit record names the ngspice, numpy and scipy versions and the processor "
+             "it was characterised with. The cells are grouped below by that environment. "
+             "Tables of cells in different rows can differ for that reason alone.", "",
+             "| ngspice | numpy | scipy | processor | cells |", "|---|---|---|---|---|"]
+    for named, cells in built.items():
+        names = ", ".join(cell.split("__")[-1] for cell in cells)
+        lines.append(f"| {' | '.join(named)} | {names} |")
     return lines
 
 
@@ -256,4 +281,5 @@ def markdown(corner_name, fits, verdicts, theta_rows, hand_check, command):
                      f"| {100 * row['error']:+.2f} | {'yes' if row['passed'] else 'no'} |")
     lines += hand_check_lines(hand_check)
     lines += capacitance_lines(fits)
+    lines += environment_lines(corner_name, fits)
     return "\n".join(lines) + "\n"

@@ -17,10 +17,15 @@ CORRECTION_CAP = 0.30
 
 EDGES = ("rise", "fall")
 
-# The q-norm transition fit creeps along a flat valley near the steepness
-# limit, so it is given room well past scipy's default. A fit that stops at
-# the count is still judged by what it writes at its training points.
+# Where the slew term's centre drifts past the sampled range its other limits
+# barely move the cost, and scipy's default tolerances stopped the fit on
+# that plateau. One print quantum in the runs then stopped clkbufkapwr_8's
+# rise_transition at 24 runs with its slow limit at -1.99 instead of 0.026,
+# at a cost 1 % above the optimum, which changed a refinement pick and moved
+# cell_fall by 1.6 %. The fit therefore runs to convergence near machine
+# precision, and one that reaches its evaluation count does not stand.
 MAX_EVALUATIONS = 20000
+FIT_TOLERANCE = 1e-15
 
 # share of the bound that a fit may miss its own training points by, which
 # is the fit's share of the accuracy budget
@@ -122,7 +127,6 @@ class FigureFit:
     values: np.ndarray                  # measured, ns
     frame: tuple                        # ln s and ln C of the grid corners
     load_share: float = 1.0             # share of the load term in r's driver
-    note: str = ""                      # optimizer status when it stopped at its count
     correction: object = field(default=None, repr=False)
     prior: object = field(default=None, repr=False)
     tau: float = None                   # ns, this corner's tau, for the prior's coordinates
@@ -322,14 +326,17 @@ def fit_figure(kind, form, points, values, frame, stage=None, free_slope=False, 
         position = (2 if free_slope else 1) + 3
         upper[position] = min(upper[position], steepest)
         start[position] = min(start[position], steepest)
-    result = least_squares(residual, start, bounds=(lower, upper), max_nfev=MAX_EVALUATIONS)
+    result = least_squares(residual, start, bounds=(lower, upper), max_nfev=MAX_EVALUATIONS,
+                           ftol=FIT_TOLERANCE, xtol=FIT_TOLERANCE, gtol=FIT_TOLERANCE)
     if not np.all(np.isfinite(result.x)):
         raise FitError(f"{kind}: stage model parameters are not finite")
-    note = "" if result.success else f"stopped after {result.nfev} evaluations: {result.message}"
+    if not result.success:
+        raise FitError(f"{kind}: the stage model did not converge, it stopped after "
+                       f"{result.nfev} evaluations ({result.message})")
 
     intercept, slope, limits, share = unpack(result.x)
     figure = FigureFit(kind, form, float(intercept), float(slope), tuple(float(v) for v in limits),
-                       points, values, frame, float(share), note)
+                       points, values, frame, float(share))
     if prior is not None:
         figure.prior = prior
         figure.tau, effort_value = (float(value) for value in coordinates(slope))
@@ -341,18 +348,16 @@ def fit_figure(kind, form, points, values, frame, stage=None, free_slope=False, 
 
 
 def check_training(figure):
-    """A fit stands when its clipped correction brings it within its share of
-    the bound at every training point, whether or not the optimizer ran to
-    its end."""
+    """A converged fit stands when its clipped correction brings it within its
+    share of the bound at every training point."""
     written = figure(figure.points[:, 0], figure.points[:, 1])
     shares = np.abs(written - figure.values) / bound(figure.values)
     worst = int(np.argmax(shares))
     if not np.isfinite(shares[worst]) or shares[worst] > TRAINING_SHARE:
         slew, load = figure.points[worst]
-        reason = f" ({figure.note})" if figure.note else ""
         raise FitError(f"{figure.kind}: the fit misses its training point at {slew:g} ns, "
                        f"{load:g} pF by {shares[worst]:.2f} of the bound, past "
-                       f"{TRAINING_SHARE}{reason}")
+                       f"{TRAINING_SHARE}")
 
 
 # ----------------------------------------------------------------------------

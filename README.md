@@ -42,7 +42,7 @@ For one output edge the step delay is d_step = τ_P · (p + g · h / θ), with h
 
 An arc through two or more stages (every positive-unate arc here, and both arcs of inputiso1p_1) sees the input ramp only at its first stage, whose load is internal. The number of stages is read from the kit's netlist. For such an arc r is taken from the load-free part of the fit, and the output stage's load term stands apart. `make slew-form` fits every arc of the three two-input and buffer cells in both forms on the same training points and writes the figures to `reports/slew_form_tt_025C_1v80.md`.
 
-A fit stands when its correction, after clipping, brings it within 0.5 of the bound at every training point. A fit that does not stand leaves its cell out with the arc and the reason, and the other cells of the corner are still written. If the reference inverter's fit fails, the corner stops.
+A fit stands when its least-squares solution converges (scipy's least_squares at tolerances of 1e-15, within 20000 evaluations) and its correction, after clipping, brings it within 0.5 of the bound at every training point. A fit that does not stand leaves its cell out with the arc and the reason, and the other cells of the corner are still written. If the reference inverter's fit fails, the corner stops.
 
 Each arc starts with 12 points of the kit's 7 by 7 grid (the four corners and a maximin design from seed 20261219). After each fit, the four untrained nodes where the leave-one-out fits disagree most with the full fit are added, until the arc holds its training count, 36 points by default (`POINTS=N` sets it). No stop rule ends training early. The rule of the first build, every leave-one-out error below half the bound, never held, because leaving out a node on the grid's edge is an extrapolation.
 
@@ -82,6 +82,12 @@ Two hand checks compare the fitted stage parameters with ngspice runs that the f
 | path sum | Σ τ_P (p_i + g · h_i / θ_i) plus each stage's slew term at the transition of the stage before it, with h_i the next input's capacitance over C_G | clkinvkapwr_1, _4 and _16 into 0.2 pF, driven at 0.01 ns and 0.651 ns | 10 % |
 
 Each limit is the specification's bound for whole timed paths. A factor of 2 in τ_P, p and g taken from the other edge, and a swapped slew term each move a reference figure past it. The fastest slew is not used for the reference stage, because at 0.01 ns the stage model without its correction lies 12 % under the run on the falling edge. A real input loads a falling output less than its full-swing charge does, so t_apd is judged against the copy and the single edges against the capacitor. The chapter's own step sum, without the slew terms, falls 30 % to 66 % short of ngspice and is reported beside the hand sum, not judged.
+
+### 2.6 Reproducible tables
+
+A build gives the same tables from the same runs on any machine. ngspice prints 7 significant digits, so two machines whose runs differ at all differ by at least one step of the last digit (one print quantum). `tests/test_reproduce.py` refits every arc of every cell at tt_025C_1v80 from its recorded training runs with each figure moved by one print quantum, up or down from a fixed seed and then the other way, and replays clkbufkapwr_8's whole training from a recorded run at every kit node, with its refinement picks, at four seeds in both signs. No written table entry may move by more than 0.1 % or 0.05 ps, whichever is larger, a tenth of signoff's rebuilt bound. `ivcornerfit reproduce CASE [--nodes FILE] [--seeds N,N]` gives the same figures for any recorded case, and `tests/cases/make_reproduce_case.py` and `tests/cases/make_node_case.py` record the cases from a build.
+
+The numeric libraries run on one thread (`OPENBLAS_NUM_THREADS`, `OMP_NUM_THREADS` and `MKL_NUM_THREADS` are 1), and the side report names the ngspice, numpy and scipy versions and the processor of the build, so a difference between two builds can be traced to its machine.
 
 ## 3 Results at tt_025C_1v80
 
@@ -187,6 +193,7 @@ The checks in the table are the project's own. Each has tests in `tests/`.
 | reference stage at h = 1 and path sum against ngspice (section 2.5) | `make check-hand` | 10 % |
 | direct runs per arc in the records against the entries of a run cache that started empty | `make check-runs` | equal |
 | full-swing pin capacitance against a resistor-driven second simulation | `make test` | 1 % |
+| move of every written table entry when every run moves by one print quantum (section 2.6) | `make test` | 0.1 % or 0.05 ps, whichever is larger |
 | no accuracy gate on the pending list | `ivcornerfit pending` | none allowed |
 
 ## 6 Known limits
