@@ -732,10 +732,28 @@ start reaches at tight tolerances (slow limit 0.026, centre -4.07). Its
 leave-one-out spread at (0.053 ns, 0.5 fF) rose from 0.451 to 0.489 of the
 bound, past the candidate at 0.473, so round 24 picked another node and the
 last round differed by the node above. clkbufkapwr_8 alone moved because its
-ranking held that near tie. The other cells' refits at fixed points moved by
-0.016 % at most before the fix, but only clkbufkapwr_8's training was
-replayed from every kit node, so a near tie in another arc's ranking is not
-ruled out.
+ranking held that near tie. Every one of the eight arcs at tt_025C_1v80 was
+replayed from a run at every kit node at seeds 1 to 16 in both signs, 256
+replays in all. Before the fix 5 of them changed a pick, all in
+clkbufkapwr_8 and all the same one, each moving cell_fall by 1.61 %, and the
+largest move of any other arc was 0.016 % (inputiso1p_1's A rise_transition).
+After the fix none changed a pick, and no table entry of any arc moved by
+more than 0.002 of the limit of 0.1 % or 0.05 ps.
+
+The fix was judged on the corner set of architecture section 9.4 as far as
+it has been run (tt_025C_1v80, tt_025C_1v50, ss_125C_1v60, ss_n40C_1v50,
+ff_125C_1v95 and sf_100C_1v65) with `make proof`. Each corner wrote the same
+cells before and after (6, 6, 6, 2, 4 and 4 of 6), with the same worst holdout
+share per cell but for two. At ss_n40C_1v50 isobufsrc_2's A fall_transition
+no longer converges within 20000 evaluations, so the cell is left out for
+that reason instead of for a holdout miss of 1.62 of the bound. At
+sf_100C_1v65 the same table, which before stopped at its count and stood,
+drops the prior for that arc, trains 36 runs without it and passes at 0.76
+(0.78 before). The fit at ss_n40C_1v50 was traced: it creeps with the fast
+limit of the slew share at zero, where the q-norm term loses its slope, and
+its cost falls by 3e-6 of itself over 19900 evaluations. The one at
+sf_100C_1v65 (fast limit -0.002 before) was not traced. This stands in the
+pending list as ``project:transition_share_zero``.
 
 .. list-table::
    :header-rows: 1

@@ -15,7 +15,7 @@ from ivcornerfit.reproduce import ReproduceError
 
 CASES = Path(__file__).parent / "cases"
 CASE_PATH = CASES / "tt_025C_1v80_reproduce.json"
-NODES_PATH = CASES / "tt_025C_1v80_clkbufkapwr_8_nodes.json"
+NODES_PATH = CASES / "tt_025C_1v80_clkbufkapwr_8_A_nodes.json"
 CASE = json.loads(CASE_PATH.read_text())
 NODES = json.loads(NODES_PATH.read_text())
 
@@ -94,6 +94,15 @@ def test_replay_reaches_the_recorded_training_set():
     picks, _ = replay()
     recorded = CASE["cells"][NODES["cell"]]["arcs"][0]["points"]
     slews, loads = NODES["grid"]["slews_ns"], NODES["grid"]["loads_pf"]
+    assert [[slews[i], loads[j]] for i, j in picks] == recorded
+
+
+def test_replay_of_the_reference_inverter_takes_no_reference():
+    nodes = json.loads((CASES / "tt_025C_1v80_clkinvkapwr_1_A_nodes.json").read_text())
+    reference, c_g = reproduce.reference_fit(CASE)
+    picks, _ = reproduce.replay_training(nodes, reference, c_g)
+    recorded = CASE["cells"][flow.REFERENCE_CELL]["arcs"][0]["points"]
+    slews, loads = nodes["grid"]["slews_ns"], nodes["grid"]["loads_pf"]
     assert [[slews[i], loads[j]] for i, j in picks] == recorded
 
 

@@ -198,7 +198,8 @@ class ReplayBench:
 def replay_training(node_case, reference, c_g, seed=None, sign=1):
     """Train one arc as make does, from the sampler's first points through
     every refinement round, with each run answered from the node case.
-    Returns the training nodes and the written tables."""
+    Returns the training nodes and the written tables. The reference
+    inverter's own arc takes no reference, as at its characterisation."""
     cell = flow.lookup(node_case["cell"])
     arcs = [arc for arc in cell.arcs if arc.related_pin == node_case["related_pin"]
             and arc.output_pin == node_case["output_pin"]]
@@ -213,6 +214,8 @@ def replay_training(node_case, reference, c_g, seed=None, sign=1):
                              f"each of the {expected} kit nodes")
     results = case_results(node_case, seed, sign)
     bench = ReplayBench(node_case["nodes"], results)
+    if node_case["cell"] == flow.REFERENCE_CELL:
+        reference = None
     record = flow.train_arc(arcs[0], bench, slews, loads, reference, c_g,
                             node_case["stage_depth"])
     written = {kind: flow.table_from(table) for kind, table in record["tables"].items()}

@@ -85,13 +85,13 @@ Each limit is the specification's bound for whole timed paths. A factor of 2 in 
 
 ### 2.6 Reproducible tables
 
-A build gives the same tables from the same runs on any machine. ngspice prints 7 significant digits, so two machines whose runs differ at all differ by at least one step of the last digit (one print quantum). `tests/test_reproduce.py` refits every arc of every cell at tt_025C_1v80 from its recorded training runs with each figure moved by one print quantum, up or down from a fixed seed and then the other way, and replays clkbufkapwr_8's whole training from a recorded run at every kit node, with its refinement picks, at four seeds in both signs. No written table entry may move by more than 0.1 % or 0.05 ps, whichever is larger, a tenth of signoff's rebuilt bound. `ivcornerfit reproduce CASE [--nodes FILE] [--seeds N,N]` gives the same figures for any recorded case, and `tests/cases/make_reproduce_case.py` and `tests/cases/make_node_case.py` record the cases from a build.
+A build gives the same tables from the same runs on any machine. ngspice prints 7 significant digits, so two machines whose runs differ at all differ by at least one step of the last digit (one print quantum). `tests/test_reproduce.py` refits every arc of every cell at tt_025C_1v80 from its recorded training runs with each figure moved by one print quantum, up or down from a fixed seed and then the other way, and replays clkbufkapwr_8's whole training from a recorded run at every kit node, with its refinement picks, at four seeds in both signs. No written table entry may move by more than 0.1 % or 0.05 ps, whichever is larger, a tenth of signoff's rebuilt bound. `ivcornerfit reproduce CASE [--nodes FILE ...] [--seeds N,N]` gives the same figures for any recorded case, and `tests/cases/make_reproduce_case.py` and `tests/cases/make_node_case.py` record the cases from a build. The tests hold a node case of every arc at tt_025C_1v80, and the design review (section 9) gives the replays of all eight arcs at 16 seeds before and after the fits ran to convergence.
 
 The numeric libraries run on one thread (`OPENBLAS_NUM_THREADS`, `OMP_NUM_THREADS` and `MKL_NUM_THREADS` are 1), and the side report names the ngspice, numpy and scipy versions and the processor of the build, so a difference between two builds can be traced to its machine.
 
 ## 3 Results at tt_025C_1v80
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 519062c, with two make jobs, except where a section names another run. Its library is byte-identical to that of commit c6ae9a9, whose run gave the figures of the earlier README. The full side report of that build is `reports/tt_025C_1v80.md`, the study of the slew-term forms `reports/slew_form_tt_025C_1v80.md`, the sparsity study `reports/sparsity.md`, and the library `lib/ivcornerfit__tt_025C_1v80.lib`.
+The figures below come from one run of `.ci/run` on a clean clone of commit ed66469, pinned to two cores (`taskset -c 0,1`) with two make jobs, except where a section names another run. Its library is byte-identical to the committed sample. Against the sample of commit 519062c, which another machine had written, clkbufkapwr_8's tables moved by up to 1.59 % (6.9 ps) and every other cell's by 0.002 % at most, because the fits now run to convergence (section 2.6). The full side report of that build is `reports/tt_025C_1v80.md`, the study of the slew-term forms `reports/slew_form_tt_025C_1v80.md`, the sparsity study `reports/sparsity.md`, and the library `lib/ivcornerfit__tt_025C_1v80.lib`.
 
 ### 3.1 Accuracy
 
@@ -102,13 +102,13 @@ The table gives the worst holdout point of each cell over its tables, as a share
 | clkinvkapwr_1 | A->Y cell_rise | 0.50 | -1.23 ps (-2.51 %) | 0.0683 ns, 2.70 fF | 11.4 |
 | clkinvkapwr_4 | A->Y cell_fall | 0.65 | -10.25 ps (-3.26 %) | 0.507 ns, 97.6 fF | 9.4 |
 | clkinvkapwr_16 | A->Y cell_fall | 0.59 | +2.21 ps (+2.96 %) | 0.0531 ns, 140 fF | 20.8 |
-| clkbufkapwr_8 | A->X rise_transition | 0.80 | -2.22 ps (-4.01 %) | 1.17 ns, 9.03 fF | 16.7 |
+| clkbufkapwr_8 | A->X rise_transition | 0.81 | -1.82 ps (-4.06 %) | 1.17 ns, 2.57 fF | 16.7 |
 | isobufsrc_2 | A->X cell_fall | 0.74 | -19.27 ps (-3.68 %) | 1.17 ns, 1.70 fF | 4.5 |
 | inputiso1p_1 | A->X cell_fall | 0.59 | -15.36 ps (-2.94 %) | 1.17 ns, 1.76 fF | 13.3 |
 
 Over every delay and slew table, signoff's reference check gave a median error of 11.1 % against the kit's tables (limit 25 % for the plain netlists). Its logic, liberty and arcs items passed for all six cells (104 arc items), and the planted fault on isobufsrc_2's SLEEP sense was caught by its liberty senses item. τ_P is 12.68 ps and C_G 2.448 fF.
 
-θ at a step input lies within 0.6 % of the width ratio for clkinvkapwr_4, _16 and clkbufkapwr_8, and within +3.8 % for inputiso1p_1's falling edge. The fit's own θ of clkbufkapwr_8 lies 5.8 % and 7.0 % under the ratio, because the two-stage fit's load slope is a mean over all slews. The written SLEEP capacitances meet the resistor-driven run within 2.3 % in their mean, with rise above fall in both routes.
+θ at a step input lies within 0.6 % of the width ratio for clkinvkapwr_4, _16 and clkbufkapwr_8, and within +3.8 % for inputiso1p_1's falling edge. The fit's own θ of clkbufkapwr_8 lies 5.5 % and 7.0 % under the ratio, because the two-stage fit's load slope is a mean over all slews. The written SLEEP capacitances meet the resistor-driven run within 2.3 % in their mean, with rise above fall in both routes.
 
 | pin | capacitance (fF) | rise (fF) | fall (fF) | resistor run rise, fall (fF) |
 |---|---|---|---|---|
@@ -128,14 +128,25 @@ A user's `make lib` at a new corner therefore costs 28 runs per arc, and the fir
 
 | cell | arcs | characterise (s) | audit (s) | holdout (s) |
 |---|---|---|---|---|
-| clkinvkapwr_1 | 1 | 21 | 9 | 20 |
-| clkinvkapwr_4 | 1 | 39 | 13 | 42 |
-| clkinvkapwr_16 | 1 | 86 | 22 | 148 |
-| clkbufkapwr_8 | 1 | 58 | 16 | 76 |
-| isobufsrc_2 | 2 | 76 | 22 | 61 |
-| inputiso1p_1 | 2 | 73 | 14 | 38 |
+| clkinvkapwr_1 | 1 | 17 | 6 | 11 |
+| clkinvkapwr_4 | 1 | 23 | 9 | 29 |
+| clkinvkapwr_16 | 1 | 48 | 12 | 100 |
+| clkbufkapwr_8 | 1 | 41 | 10 | 45 |
+| isobufsrc_2 | 2 | 53 | 15 | 44 |
+| inputiso1p_1 | 2 | 55 | 13 | 32 |
 
-The whole `make proof` step took 452 s, the hand checks 61 s, signoff 25 s and the whole `.ci/run` 683 s.
+The table gives the steps of that `.ci/run`.
+
+| step | time (s) |
+|---|---|
+| set-up (`make venv`) | 21 |
+| tests (`make test`) | 158 |
+| `make proof` from an empty cache | 310 |
+| run counts, per-cell reads and θ checks | 14 |
+| hand checks | 53 |
+| side report | 1 |
+| signoff | 21 |
+| whole `.ci/run` | 579 |
 
 ### 3.3 Hand checks
 
@@ -207,6 +218,8 @@ The rows of `signoff/pending` give every cell, corner, fault and part that is no
 | `project:correction_kink` | clkinvkapwr_16's cell_fall correction is clipped near 1.5 ns and 8 fF, and its load axis reaches 25 points with interpolation at 0.132 of the bound against a 0.1 share |
 | `project:edge_capacitance` | C_G and h of the stage model take the full-swing pin capacitance, so in the hand sum a falling output into a real input is over-predicted by up to 27 % per stage, and a rising one under-predicted by up to 9 % |
 | `project:hand_check_swaps` | the hand checks pass p of clkinvkapwr_1 taken from the other edge (-9.5 % against 10 %), and a clkinvkapwr_4 fit with its edges swapped in the path sum (+5.8 %), whose stage errors cancel over the path |
+| `project:reproduce_cases_new_corners` | the perturbation test of section 2.6 holds recorded training cases at tt_025C_1v80 only, because the two new corners are not built in CI yet |
+| `project:transition_share_zero` | a transition fit whose slew share reaches zero creeps without converging and then does not stand (isobufsrc_2's A fall_transition at ss_n40C_1v50, not a corner of CI) |
 
 ## 7 Tools
 

@@ -22,10 +22,10 @@ Each row gives one table with its stage parameters, training and holdout counts,
 | lpflow_clkinvkapwr_16 | A->Y | 1 | rise_transition | 14.238 | 0.844 | 0.340 | 36 | 85 | 0.28 | -6.09 | -0.55 | 0.02961 | 0.001341 | 0.25 | 25x25 | 0.132 |
 | lpflow_clkinvkapwr_16 | A->Y | 1 | cell_fall | 16.137 | 1.000 | 0.350 | 36 | 85 | 0.59 | +2.96 | +2.21 | 0.05313 | 0.1403 | 1.35 | 25x25 | 0.132 |
 | lpflow_clkinvkapwr_16 | A->Y | 1 | fall_transition | 16.137 | 1.000 | 0.350 | 36 | 85 | 0.43 | -2.14 | -0.92 | 0.02961 | 0.09195 | 0.49 | 25x25 | 0.132 |
-| lpflow_clkbufkapwr_8 | A->X | 2 | cell_rise | 4.488 | 0.844 | 4.847 | 36 | 85 | 0.30 | +1.49 | +1.22 | 0.05313 | 0.00176 | 0.35 | 18x16 | 0.097 |
-| lpflow_clkbufkapwr_8 | A->X | 2 | rise_transition | 4.488 | 0.844 | 4.847 | 36 | 85 | 0.80 | -4.01 | -2.22 | 1.168 | 0.009034 | 0.34 | 18x16 | 0.097 |
-| lpflow_clkbufkapwr_8 | A->X | 2 | cell_fall | 7.440 | 1.000 | 6.558 | 36 | 85 | 0.25 | -1.26 | -6.29 | 1.168 | 0.0318 | 0.30 | 18x16 | 0.097 |
-| lpflow_clkbufkapwr_8 | A->X | 2 | fall_transition | 7.440 | 1.000 | 6.558 | 36 | 85 | 0.45 | -2.25 | -1.13 | 1.168 | 0.009034 | 0.37 | 18x16 | 0.097 |
+| lpflow_clkbufkapwr_8 | A->X | 2 | cell_rise | 4.501 | 0.844 | 4.859 | 36 | 85 | 0.30 | +1.52 | +1.25 | 0.05313 | 0.00176 | 0.35 | 18x16 | 0.097 |
+| lpflow_clkbufkapwr_8 | A->X | 2 | rise_transition | 4.501 | 0.844 | 4.859 | 36 | 85 | 0.81 | -4.06 | -1.82 | 1.168 | 0.002567 | 0.34 | 18x16 | 0.097 |
+| lpflow_clkbufkapwr_8 | A->X | 2 | cell_fall | 7.443 | 1.000 | 6.582 | 36 | 85 | 0.50 | -2.51 | -12.48 | 1.168 | 0.0318 | 0.30 | 18x16 | 0.097 |
+| lpflow_clkbufkapwr_8 | A->X | 2 | fall_transition | 7.443 | 1.000 | 6.582 | 36 | 85 | 0.45 | -2.25 | -1.13 | 1.168 | 0.009034 | 0.37 | 18x16 | 0.097 |
 | lpflow_isobufsrc_2 | A->X | 2 | cell_rise | 0.568 | 0.844 | 4.280 | 36 | 86 | 0.22 | -1.12 | -2.02 | 1.168 | 0.0006634 | 0.11 | 19x13 | 0.095 |
 | lpflow_isobufsrc_2 | A->X | 2 | rise_transition | 0.568 | 0.844 | 4.280 | 36 | 86 | 0.73 | -3.63 | -1.82 | 1.168 | 0.0006634 | 0.09 | 19x13 | 0.095 |
 | lpflow_isobufsrc_2 | A->X | 2 | cell_fall | 2.731 | 1.000 | 8.842 | 36 | 86 | 0.74 | -3.68 | -19.27 | 1.168 | 0.001702 | 0.30 | 19x13 | 0.095 |
@@ -40,7 +40,7 @@ Each row gives one table with its stage parameters, training and holdout counts,
 | lpflow_inputiso1p_1 | A->X | 2 | fall_transition | 1.434 | 1.000 | 10.843 | 36 | 86 | 0.34 | -1.71 | -0.68 | 0.3627 | 0.002585 | 0.27 | 19x13 | 0.097 |
 | lpflow_inputiso1p_1 | SLEEP->X | 2 | cell_rise | 0.583 | 0.844 | 2.743 | 36 | 86 | 0.38 | -1.88 | -2.42 | 1.168 | 0.0006681 | 0.23 | 19x13 | 0.094 |
 | lpflow_inputiso1p_1 | SLEEP->X | 2 | rise_transition | 0.583 | 0.844 | 2.743 | 36 | 86 | 0.47 | +2.35 | +1.16 | 0.6507 | 0.003454 | 0.13 | 19x13 | 0.094 |
-| lpflow_inputiso1p_1 | SLEEP->X | 2 | cell_fall | 1.437 | 1.000 | 11.776 | 36 | 86 | 0.25 | -1.25 | -7.60 | 0.836 | 0.04692 | 0.33 | 19x13 | 0.094 |
+| lpflow_inputiso1p_1 | SLEEP->X | 2 | cell_fall | 1.437 | 1.000 | 11.776 | 36 | 86 | 0.25 | -1.25 | -7.59 | 0.836 | 0.04692 | 0.33 | 19x13 | 0.094 |
 | lpflow_inputiso1p_1 | SLEEP->X | 2 | fall_transition | 1.437 | 1.000 | 11.776 | 36 | 86 | 0.33 | +1.63 | +2.53 | 0.04136 | 0.03188 | 0.30 | 19x13 | 0.094 |
 
 ## 2 Run counts
@@ -49,12 +49,12 @@ Direct runs per cell beside the 49 points of one 7 by 7 sweep per arc. Training,
 
 | cell | verdict | training runs | audit runs | holdout runs | sessions | model warnings | characterise (s) | audit (s) | holdout (s) |
 |---|---|---|---|---|---|---|---|---|---|
-| lpflow_clkinvkapwr_1 | accepted | 36 | 8 | 85 | 3 | 0 | 21 | 9 | 20 |
-| lpflow_clkinvkapwr_4 | accepted | 36 | 8 | 85 | 3 | 0 | 39 | 13 | 42 |
-| lpflow_clkinvkapwr_16 | accepted | 36 | 8 | 85 | 3 | 0 | 86 | 22 | 148 |
-| lpflow_clkbufkapwr_8 | accepted | 36 | 8 | 85 | 3 | 0 | 58 | 16 | 76 |
-| lpflow_isobufsrc_2 | accepted | 72 | 16 | 172 | 6 | 0 | 76 | 22 | 61 |
-| lpflow_inputiso1p_1 | accepted | 72 | 16 | 172 | 6 | 0 | 73 | 14 | 38 |
+| lpflow_clkinvkapwr_1 | accepted | 36 | 8 | 85 | 3 | 0 | 17 | 6 | 11 |
+| lpflow_clkinvkapwr_4 | accepted | 36 | 8 | 85 | 3 | 0 | 23 | 9 | 29 |
+| lpflow_clkinvkapwr_16 | accepted | 36 | 8 | 85 | 3 | 0 | 48 | 12 | 100 |
+| lpflow_clkbufkapwr_8 | accepted | 36 | 8 | 85 | 3 | 0 | 41 | 10 | 45 |
+| lpflow_isobufsrc_2 | accepted | 72 | 16 | 172 | 6 | 0 | 53 | 15 | 44 |
+| lpflow_inputiso1p_1 | accepted | 72 | 16 | 172 | 6 | 0 | 55 | 13 | 32 |
 
 Direct runs per arc, counted from the records whatever the cache held. The prior column gives the validation corner's training runs that an arc carried as its prior, and dropped the runs of a prior that could not stand, made before the arc trained again without it. A 7 by 7 sweep takes 49 runs.
 
@@ -81,8 +81,8 @@ theta of each edge of every cell with an inverter output stage, taken at a step 
 | lpflow_clkinvkapwr_4 | fall | 4.004 | 4.028 | 4.000 | +0.09 | yes |
 | lpflow_clkinvkapwr_16 | rise | 14.210 | 14.238 | 14.286 | -0.53 | yes |
 | lpflow_clkinvkapwr_16 | fall | 16.000 | 16.137 | 16.000 | -0.00 | yes |
-| lpflow_clkbufkapwr_8 | rise | 4.747 | 4.488 | 4.762 | -0.32 | yes |
-| lpflow_clkbufkapwr_8 | fall | 8.038 | 7.440 | 8.000 | +0.48 | yes |
+| lpflow_clkbufkapwr_8 | rise | 4.745 | 4.501 | 4.762 | -0.36 | yes |
+| lpflow_clkbufkapwr_8 | fall | 8.032 | 7.443 | 8.000 | +0.40 | yes |
 | lpflow_inputiso1p_1 | rise | 0.593 | 0.581 | 0.595 | -0.46 | yes |
 | lpflow_inputiso1p_1 | fall | 1.606 | 1.434 | 1.548 | +3.78 | yes |
 
@@ -139,3 +139,11 @@ Each input's capacitance is the charge drawn over a full rising and falling swin
 | lpflow_isobufsrc_2 | SLEEP | 4.047 | 3.985 | 3.582 | +11.3 |
 | lpflow_inputiso1p_1 | A | 1.087 | 1.080 | 0.865 | +24.9 |
 | lpflow_inputiso1p_1 | SLEEP | 1.076 | 1.064 | 0.942 | +12.9 |
+
+## 6 Build environment
+
+Every fit record names the ngspice, numpy and scipy versions and the processor it was characterised with. The cells are grouped below by that environment. Tables of cells in different rows can differ for that reason alone.
+
+| ngspice | numpy | scipy | processor | cells |
+|---|---|---|---|---|
+| 45 | 2.4.6 | 1.17.1 | AMD EPYC | lpflow_clkinvkapwr_1, lpflow_clkinvkapwr_4, lpflow_clkinvkapwr_16, lpflow_clkbufkapwr_8, lpflow_isobufsrc_2, lpflow_inputiso1p_1 |
