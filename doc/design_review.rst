@@ -738,7 +738,12 @@ replays in all. Before the fix 5 of them changed a pick, all in
 clkbufkapwr_8 and all the same one, each moving cell_fall by 1.61 %, and the
 largest move of any other arc was 0.016 % (inputiso1p_1's A rise_transition).
 After the fix none changed a pick, and no table entry of any arc moved by
-more than 0.002 of the limit of 0.1 % or 0.05 ps.
+more than 0.002 of the limit of 0.1 % or 0.05 ps, in the replays or in 32
+refits of every arc at fixed training points. The figures after the fix are
+the output of ``ivcornerfit reproduce`` on ``tt_025C_1v80_reproduce.json``
+with the eight node cases of ``tests/cases`` at seeds 1 to 16, run at commit
+412ad1e. Those before ran the same replay and refit functions with the
+``stagefit.py`` of commit 664315b.
 
 The fix was judged on the corner set of architecture section 9.4 as far as
 it has been run (tt_025C_1v80, tt_025C_1v50, ss_125C_1v60, ss_n40C_1v50,
@@ -778,9 +783,78 @@ pending list as ``project:transition_share_zero``.
        report names the ngspice, numpy and scipy versions and the
        processor of the build. No bound, table or rounding was changed.
      - ``tests/test_reproduce.py``: refits of every arc of every cell at
-       tt_025C_1v80 in both signs, and clkbufkapwr_8's replayed training at
-       four seeds in both signs, each held to 0.1 % or 0.05 ps of every
-       written entry; the limit tested just inside and just past.
-       ``tests/test_stagefit.py``: a fit one evaluation short of
-       convergence fails. A clean clone on a machine of another kind has
-       not been run here.
+       tt_025C_1v80 in both signs, clkbufkapwr_8's replayed training at
+       four seeds and every other arc's at one seed, in both signs, each
+       held to 0.1 % or 0.05 ps of every written entry, and the unperturbed
+       refit held to the committed library by the same limit; the limit
+       tested just inside and just past. ``tests/test_stagefit.py``: a fit
+       one evaluation short of convergence fails. A clean clone on a
+       machine of another kind has not been run here.
+
+The change was read by one reviewer who had no part in it, with the diff of
+its two commits. The reviewer worked cases on copies, re-ran the tests with
+the stage-model code of commit 664315b (the replay at seed 3 in the negative
+sign failed with the 1.61 % move), replayed all eight arcs at seeds 17 to 40
+in both signs (384 replays, no pick changed, no entry past 0.002 of the
+limit), and reported five faults. Each was fixed as the table gives.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 6 32 30 27
+
+   * - No
+     - Sev
+     - Failing case
+     - Fix
+     - Covered by
+   * - E1
+     - H
+     - On arm64 the kernel prints no model name and ``platform.processor()``
+       is empty (as it is on this machine), so the processor lookup raised
+       and ``characterise`` stopped every cell before writing its fit.
+     - The processor is named by its model name, else by the cpuinfo
+       fields of its core, else by the platform, else as an unnamed
+       processor of its architecture. The build never stops over the name.
+     - ``tests/test_environment.py`` (arm64 cpuinfo, empty and
+       ``unknown`` platform names).
+   * - E2
+     - M-H
+     - The refit and the replay fit without the prior, so a case recorded
+       at a new corner, where every arc trains with it, was refitted with a
+       model that make never fits (axes changed in 6 of 8 arcs, and both
+       isobufsrc_2 arcs failed to fit). README section 2.6 claimed any
+       recorded case.
+     - Cases record whether each arc used the prior, and the refit and the
+       replay refuse an arc that did, or a case that does not say. A fit
+       that cannot stand names its cell and arc. The pending row
+       ``project:reproduce_cases_new_corners`` names the missing prior.
+     - ``tests/test_reproduce.py`` (prior refused, fit failure named).
+   * - E3
+     - M
+     - Every check compared this machine with itself. With the fit's
+       tolerance at 3e-7 in a copy, inputiso1p_1's SLEEP rise_transition
+       moved 0.72 % from the committed tables and the refit and replay
+       tests still passed.
+     - The unperturbed refit of the case is held to the committed
+       library's tables, read from the written Liberty, to 0.1 % or
+       0.05 ps. Axes match to the tenth decimal that the library prints.
+     - ``test_refit_gives_the_committed_library``, which fails on the
+       same copy.
+   * - E4
+     - M
+     - Only clkbufkapwr_8's node case was replayed under perturbation,
+       although the README said the tests held every arc, and three arcs
+       have nearer picks (inputiso1p_1 SLEEP at 28 runs with a gap of
+       0.25 %, isobufsrc_2 A at 16 runs with 0.47 %, clkinvkapwr_16 at 32
+       runs with 1.4 %, against 0.89 % for clkbufkapwr_8).
+     - Every other arc is replayed at the fixed seed in both signs.
+     - ``test_replayed_training_of_every_other_arc_holds`` and
+       ``test_every_arc_has_a_node_case``.
+   * - E5
+     - L
+     - Replay rows named only the cell, an axis that moved without changing
+       its length read as unchanged in the note, and the environment named
+       no BLAS, so two BLAS libraries on one processor showed as one row.
+     - Rows name the arc, the note names the axis that changed, and the
+       environment names numpy's and scipy's BLAS and versions.
+     - ``tests/test_reproduce.py`` (axis notes), ``tests/test_environment.py``.

@@ -28,7 +28,9 @@ ISOBUF = PREFIX + "isobufsrc_2"
 INSIDE = 0.999
 PAST = 1.001
 
-ENVIRONMENT = {"ngspice": "45", "numpy": "2.4.6", "scipy": "1.17.1", "processor": "AMD EPYC"}
+ENVIRONMENT = {"ngspice": "45", "numpy": "2.4.6", "scipy": "1.17.1",
+               "blas": "numpy scipy-openblas 0.3.31.188.0; scipy scipy-openblas 0.3.30",
+               "processor": "AMD EPYC"}
 
 
 @pytest.fixture(scope="module")

@@ -24,8 +24,11 @@ INVERTER_1 = PREFIX + "clkinvkapwr_1"
 INVERTER_4 = PREFIX + "clkinvkapwr_4"
 ISOBUF = PREFIX + "isobufsrc_2"
 
-HOME = {"ngspice": "45", "numpy": "2.4.6", "scipy": "1.17.1", "processor": "AMD EPYC"}
+HOME = {"ngspice": "45", "numpy": "2.4.6", "scipy": "1.17.1",
+        "blas": "numpy scipy-openblas 0.3.31.188.0; scipy scipy-openblas 0.3.30",
+        "processor": "AMD EPYC"}
 OTHER = {"ngspice": "44.2", "numpy": "2.4.6", "scipy": "1.17.1",
+         "blas": "numpy scipy-openblas 0.3.31.188.0; scipy scipy-openblas 0.3.30",
          "processor": "Intel(R) Xeon(R) Gold 6248R CPU @ 3.00GHz"}
 
 HAND = {"tau_ns": 0.0127, "reference": {"cell": INVERTER_1, "tolerance": 0.1, "rows": []},
@@ -45,21 +48,46 @@ def test_describe_names_every_part():
     assert environment.read({"environment": described}) == described
 
 
-def test_processor_falls_back_to_the_platform(tmp_path, monkeypatch):
+ARM64_CPUINFO = """processor\t: 0
+BogoMIPS\t: 243.75
+Features\t: fp asimd evtstrm aes pmull sha1 sha2 crc32 atomics
+CPU implementer\t: 0x41
+CPU architecture: 8
+CPU variant\t: 0x3
+CPU part\t: 0xd0c
+CPU revision\t: 1
+"""
+
+
+def test_processor_is_named_by_its_model_name(tmp_path):
     cpuinfo = tmp_path / "cpuinfo"
     cpuinfo.write_text("processor\t: 0\nmodel name\t: Test Core 9000\n")
     assert environment.processor(cpuinfo) == "Test Core 9000"
 
-    monkeypatch.setattr(environment.platform, "processor", lambda: "aarch64")
-    cpuinfo.write_text("processor\t: 0\nBogoMIPS\t: 50.00\n")
-    assert environment.processor(cpuinfo) == "aarch64"
-    assert environment.processor(tmp_path / "absent") == "aarch64"
 
-
-def test_unnamed_processor_fails(tmp_path, monkeypatch):
+def test_processor_without_a_model_name_is_named_by_its_core(tmp_path, monkeypatch):
     monkeypatch.setattr(environment.platform, "processor", lambda: "")
-    with pytest.raises(BuildEnvironmentError, match="names the processor"):
-        environment.processor(tmp_path / "absent")
+    monkeypatch.setattr(environment.platform, "machine", lambda: "aarch64")
+    cpuinfo = tmp_path / "cpuinfo"
+    cpuinfo.write_text(ARM64_CPUINFO)
+    assert environment.processor(cpuinfo) == ("aarch64, CPU implementer 0x41, CPU architecture "
+                                              "8, CPU variant 0x3, CPU part 0xd0c")
+
+
+@pytest.mark.parametrize("platform_name, named", [
+    ("Graviton", "Graviton"),
+    ("", "unnamed aarch64 processor"),
+    ("unknown", "unnamed aarch64 processor"),
+])
+def test_processor_falls_back_to_the_platform(tmp_path, monkeypatch, platform_name, named):
+    monkeypatch.setattr(environment.platform, "processor", lambda: platform_name)
+    monkeypatch.setattr(environment.platform, "machine", lambda: "aarch64")
+    assert environment.processor(tmp_path / "absent") == named
+
+
+def test_blas_names_both_libraries():
+    described = environment.blas()
+    assert described.startswith("numpy ") and "; scipy " in described
 
 
 def test_fresh_process_runs_one_thread():
@@ -157,7 +185,7 @@ def environment_rows(text):
     assert text.count("## 6 Build environment") == 1
     section = text.split("## 6 Build environment")[1]
     rows = [line for line in section.splitlines() if line.startswith("| ")]
-    assert rows[0] == "| ngspice | numpy | scipy | processor | cells |"
+    assert rows[0] == "| ngspice | numpy | scipy | BLAS | processor | cells |"
     return rows[1:]
 
 
@@ -166,15 +194,16 @@ def test_two_environments_give_two_rows():
             INVERTER_4: fit_record(INVERTER_4, OTHER),
             ISOBUF: fit_record(ISOBUF, HOME)}
     home, other = environment_rows(report(fits))
-    assert home == "| 45 | 2.4.6 | 1.17.1 | AMD EPYC | lpflow_clkinvkapwr_1, lpflow_isobufsrc_2 |"
-    assert other == ("| 44.2 | 2.4.6 | 1.17.1 | Intel(R) Xeon(R) Gold 6248R CPU @ 3.00GHz "
-                     "| lpflow_clkinvkapwr_4 |")
+    assert home == ("| 45 | 2.4.6 | 1.17.1 | numpy scipy-openblas 0.3.31.188.0; scipy scipy-openblas 0.3.30 | AMD EPYC "
+                    "| lpflow_clkinvkapwr_1, lpflow_isobufsrc_2 |")
+    assert other == ("| 44.2 | 2.4.6 | 1.17.1 | numpy scipy-openblas 0.3.31.188.0; scipy scipy-openblas 0.3.30 "
+                     "| Intel(R) Xeon(R) Gold 6248R CPU @ 3.00GHz | lpflow_clkinvkapwr_4 |")
 
 
 def test_shared_environment_gives_one_row():
     fits = {INVERTER_1: fit_record(INVERTER_1, HOME), INVERTER_4: fit_record(INVERTER_4, HOME)}
     text = report(fits)
-    assert environment_rows(text) == ["| 45 | 2.4.6 | 1.17.1 | AMD EPYC "
+    assert environment_rows(text) == ["| 45 | 2.4.6 | 1.17.1 | numpy scipy-openblas 0.3.31.188.0; scipy scipy-openblas 0.3.30 | AMD EPYC "
                                       "| lpflow_clkinvkapwr_1, lpflow_clkinvkapwr_4 |"]
     assert text.index("## 5 Pin capacitance") < text.index("## 6 Build environment")
 

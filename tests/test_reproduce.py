@@ -16,8 +16,11 @@ from ivcornerfit.reproduce import ReproduceError
 CASES = Path(__file__).parent / "cases"
 CASE_PATH = CASES / "tt_025C_1v80_reproduce.json"
 NODES_PATH = CASES / "tt_025C_1v80_clkbufkapwr_8_A_nodes.json"
+LIBRARY = Path(__file__).parents[1] / "lib" / "ivcornerfit__tt_025C_1v80.lib"
 CASE = json.loads(CASE_PATH.read_text())
 NODES = json.loads(NODES_PATH.read_text())
+OTHER_ARCS = sorted(path.name for path in CASES.glob("tt_025C_1v80_*_nodes.json")
+                    if path != NODES_PATH)
 
 # Each seed runs in both signs. Before the fit ran to convergence, seed 3 in
 # the negative sign changed clkbufkapwr_8's last refinement pick.
@@ -37,11 +40,12 @@ def refit(seed=None, sign=1):
     return REFITS[seed, sign]
 
 
-def replay(seed=None, sign=1):
-    if (seed, sign) not in REPLAYS:
+def replay(seed=None, sign=1, name=NODES_PATH.name):
+    if (name, seed, sign) not in REPLAYS:
+        nodes = json.loads((CASES / name).read_text())
         reference, c_g = reproduce.reference_fit(CASE, seed, sign)
-        REPLAYS[seed, sign] = reproduce.replay_training(NODES, reference, c_g, seed, sign)
-    return REPLAYS[seed, sign]
+        REPLAYS[name, seed, sign] = reproduce.replay_training(nodes, reference, c_g, seed, sign)
+    return REPLAYS[name, seed, sign]
 
 
 def test_case_holds_every_arc_of_every_cell():
@@ -62,6 +66,13 @@ def test_refit_gives_the_recorded_training_values_back():
                     table = arc_tables[kind]
                     assert tables.bilinear(table, slew, load) == pytest.approx(
                         value, rel=stagefit.TRAINING_SHARE * stagefit.BOUND_SHARE, abs=0.001)
+
+
+def test_refit_gives_the_committed_library():
+    base, _, _ = refit()
+    committed = reproduce.library_tables(LIBRARY, CASE)
+    worst = reproduce.largest(reproduce.cell_moves(committed, base))
+    assert worst.share <= 1, worst
 
 
 @pytest.mark.parametrize("sign", (1, -1))
@@ -88,6 +99,24 @@ def test_replayed_training_holds_its_picks_or_its_tables(seed, sign):
     assert moved_picks == picks or worst.share <= 1, (sorted(set(picks) ^ set(moved_picks)),
                                                        worst)
     assert worst.share <= 1, worst
+
+
+@pytest.mark.parametrize("sign", (1, -1))
+@pytest.mark.parametrize("name", OTHER_ARCS)
+def test_replayed_training_of_every_other_arc_holds(name, sign):
+    picks, written = replay(name=name)
+    moved_picks, moved = replay(reproduce.PERTURBATION_SEED, sign, name)
+    worst = reproduce.largest([reproduce.table_move(kind, table, moved[kind])
+                               for kind, table in written.items()])
+    assert worst.share <= 1, (sorted(set(picks) ^ set(moved_picks)), worst)
+
+
+def test_every_arc_has_a_node_case():
+    named = {(json.loads((CASES / name).read_text())["cell"],
+              json.loads((CASES / name).read_text())["related_pin"])
+             for name in OTHER_ARCS + [NODES_PATH.name]}
+    assert named == {(name, arc.related_pin) for name, cell in cells.load().items()
+                     for arc in cell.arcs}
 
 
 def test_replay_reaches_the_recorded_training_set():
@@ -183,7 +212,20 @@ def test_changed_axes_are_past_every_limit():
     wider = tables.Table([0.01, 0.1, 0.5, 1.5], table.index_2,
                          np.vstack([table.values[:2], [[0.2, 0.25, 0.5]], table.values[2:]]))
     move = reproduce.table_move("t", table, wider)
-    assert math.isinf(move.share) and "axes changed" in move.note
+    assert math.isinf(move.share) and move.note == "index_1 changed from 3 to 4 points"
+
+
+def test_axis_rounded_to_ten_decimals_is_the_same_axis():
+    table = corner_table()
+    rounded = tables.Table([0.01, 0.1 + 4e-11, 1.5], table.index_2, table.values)
+    assert reproduce.table_move("t", table, rounded).share == 0
+
+
+def test_moved_axis_of_the_same_length_is_past_every_limit():
+    table = corner_table()
+    shifted = tables.Table(table.index_1, [0.001, 0.02, 0.1], table.values)
+    move = reproduce.table_move("t", table, shifted)
+    assert math.isinf(move.share) and move.note == "index_2 changed from 3 to 3 points"
 
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
@@ -216,6 +258,55 @@ def test_case_without_the_reference_inverter_fails():
     del case["cells"][flow.REFERENCE_CELL]
     with pytest.raises(ReproduceError, match="no sky130_fd_sc_hd__lpflow_clkinvkapwr_1"):
         reproduce.refit_case(case)
+
+
+@pytest.mark.parametrize("prior_used, message", [
+    (True, "trained with the validation corner's prior"),
+    (None, "trained with the validation corner's prior"),
+    ("missing", "does not say whether"),
+])
+def test_case_trained_with_the_prior_is_refused(prior_used, message):
+    case = copy.deepcopy(CASE)
+    arc = case["cells"]["sky130_fd_sc_hd__lpflow_isobufsrc_2"]["arcs"][1]
+    if prior_used == "missing":
+        del arc["prior_used"]
+    else:
+        arc["prior_used"] = prior_used
+    with pytest.raises(ReproduceError, match=f"isobufsrc_2 SLEEP->X: .*{message}"):
+        reproduce.refit_case(case)
+
+
+def test_node_case_trained_with_the_prior_is_refused():
+    reference, c_g = reproduce.reference_fit(CASE)
+    nodes = copy.deepcopy(NODES)
+    nodes["prior_used"] = True
+    with pytest.raises(ReproduceError, match="clkbufkapwr_8 A->X: .*prior"):
+        reproduce.replay_training(nodes, reference, c_g)
+
+
+def test_fit_that_cannot_stand_names_its_cell_and_arc():
+    case = copy.deepcopy(CASE)
+    arc = case["cells"]["sky130_fd_sc_hd__lpflow_clkinvkapwr_4"]["arcs"][0]
+    arc["points"], arc["results"] = arc["points"][:5], arc["results"][:5]
+    with pytest.raises(ReproduceError, match="clkinvkapwr_4 A->Y: .*too few"):
+        reproduce.refit_case(case)
+
+
+def test_library_without_a_cell_of_the_case_fails(tmp_path):
+    text = LIBRARY.read_text()
+    start = text.index('cell ("sky130_fd_sc_hd__lpflow_isobufsrc_2")')
+    end = text.index('cell ("sky130_fd_sc_hd__lpflow_inputiso1p_1")')
+    shorter = tmp_path / "shorter.lib"
+    shorter.write_text(text[:start] + text[end:])
+    with pytest.raises(ReproduceError, match="isobufsrc_2"):
+        reproduce.library_tables(shorter, CASE)
+
+
+def test_garbled_library_fails(tmp_path):
+    garbled = tmp_path / "garbled.lib"
+    garbled.write_text(LIBRARY.read_text()[:20000])
+    with pytest.raises(ReproduceError):
+        reproduce.library_tables(garbled, CASE)
 
 
 def test_node_case_short_of_a_node_fails():
@@ -255,3 +346,8 @@ def test_case_of_another_shape_fails_in_the_command(tmp_path, capsys):
 def test_missing_case_fails_in_the_command(tmp_path, capsys):
     assert cli.main(["reproduce", str(tmp_path / "none.json")]) == 2
     assert "is missing" in capsys.readouterr().err
+
+
+def test_garbled_seed_list_fails_in_the_command(capsys):
+    assert cli.main(["reproduce", str(CASE_PATH), "--seeds", "1,x"]) == 2
+    assert "comma-separated list of seeds" in capsys.readouterr().err

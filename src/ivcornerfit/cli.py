@@ -321,12 +321,20 @@ def seed_list(text):
          argument("--nodes", nargs="*", default=[], metavar="FILE",
                   help="runs of one arc at every kit node, whose training is replayed"),
          argument("--seeds", type=seed_list, default=[reproduce.PERTURBATION_SEED],
-                  metavar="N,N", help="seeds of the perturbation, each run in both signs"))
+                  metavar="N,N", help="seeds of the perturbation, each run in both signs"),
+         argument("--library", metavar="FILE",
+                  help="written library whose tables the unperturbed refit must give"))
 def reproduce_moves(args):
     case = reproduce.read_case(args.case, "training case")
     node_cases = [reproduce.read_case(path, "node case") for path in args.nodes]
-    per_cell, rows = reproduce.survey(case, node_cases, args.seeds)
+    per_cell, rows, against = reproduce.survey(case, node_cases, args.seeds, args.library)
     worst = [per_cell[cell] for cell in sorted(per_cell)] + [row["move"] for row in rows]
+    for cell in sorted(against or {}):
+        move = against[cell]
+        worst.append(move)
+        print(f"library {move.where}: {move.share:.3f} of the limit "
+              f"({100 * move.relative:.4f} %) at {move.slew:.4g} ns, {move.load:.4g} pF "
+              f"{move.note}".rstrip())
     for cell in sorted(per_cell):
         move = per_cell[cell]
         print(f"refit {move.where}: {move.share:.3f} of the limit ({100 * move.relative:.4f} %) "
@@ -334,7 +342,8 @@ def reproduce_moves(args):
     for row in rows:
         move = row["move"]
         changed = " ".join(f"{i},{j}" for i, j in row["changed"]) or "none"
-        print(f"replay {row['cell']} seed {row['seed']} sign {row['sign']:+d}: picks changed "
+        print(f"replay {row['cell']} {row['arc']} seed {row['seed']} sign {row['sign']:+d}: "
+              f"picks changed "
               f"{changed}, {move.where.split()[-1]} {move.share:.3f} of the limit "
               f"({100 * move.relative:.4f} %) {move.note}".rstrip())
     past = [move for move in worst if move.share > 1]

@@ -10,8 +10,13 @@ import scipy
 
 from .spice import ngspice_version
 
-KEYS = ("ngspice", "numpy", "scipy", "processor")
+KEYS = ("ngspice", "numpy", "scipy", "blas", "processor")
 CPUINFO = Path("/proc/cpuinfo")
+
+# fields that name the core where a kernel prints no model name (arm64 among
+# them)
+CORE_FIELDS = ("CPU implementer", "CPU architecture", "CPU variant", "CPU part", "Hardware",
+               "cpu model", "uarch")
 
 
 class BuildEnvironmentError(RuntimeError):
@@ -23,26 +28,44 @@ class BuildEnvironmentError(RuntimeError):
 # ----------------------------------------------------------------------------
 
 def processor(cpuinfo=CPUINFO):
+    """The processor's model name, or the fields that name its core, or the
+    platform's name for it. A machine that names none of them is written as
+    an unnamed processor of its architecture, so the build still runs."""
     try:
         lines = Path(cpuinfo).read_text().splitlines()
     except OSError:
         lines = []
+    fields = {}
     for line in lines:
         name, _, value = line.partition(":")
-        if name.strip() == "model name" and value.strip():
-            return value.strip()
+        fields.setdefault(name.strip(), value.strip())
+    if fields.get("model name"):
+        return fields["model name"]
 
-    # no model name line on some kernels and architectures
-    fallback = platform.processor().strip()
-    if not fallback:
-        raise BuildEnvironmentError(f"neither {cpuinfo} nor platform.processor() names the "
-                                    "processor of this machine")
-    return fallback
+    machine = platform.machine() or "unknown architecture"
+    core = [f"{name} {fields[name]}" for name in CORE_FIELDS if fields.get(name)]
+    if core:
+        return ", ".join([machine] + core)
+    named = platform.processor().strip()
+    if named and named != "unknown":
+        return named
+    return f"unnamed {machine} processor"
+
+
+def blas():
+    """The BLAS that numpy and scipy were built with, since each carries its
+    own and their kernels can differ between machines."""
+    parts = []
+    for module in (numpy, scipy):
+        found = module.show_config(mode="dicts").get("Build Dependencies", {}).get("blas", {})
+        parts.append(f"{module.__name__} {found.get('name', 'unnamed')} "
+                     f"{found.get('version', 'of unknown version')}")
+    return "; ".join(parts)
 
 
 def describe():
     return {"ngspice": ngspice_version(), "numpy": numpy.__version__,
-            "scipy": scipy.__version__, "processor": processor()}
+            "scipy": scipy.__version__, "blas": blas(), "processor": processor()}
 
 
 # ----------------------------------------------------------------------------

@@ -8,7 +8,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from . import flow, stagefit
+from . import flow, secondroute, stagefit
 
 # ngspice prints 7 significant digits unless a deck sets numdgt, so two
 # machines whose runs differ at all differ by at least one step of the last
@@ -20,6 +20,11 @@ MOVE_SHARE = 0.001
 MOVE_FLOOR = 0.00005        # ns
 
 PERTURBATION_SEED = 20261220
+
+KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+# axis points written with ten decimals (ns and pF)
+AXIS_TOLERANCE = 1e-9
 
 
 class ReproduceError(RuntimeError):
@@ -71,13 +76,22 @@ class Move:
     note: str = ""
 
 
+def same_axis(first, second):
+    """Equal in length and in every point to within the tenth decimal that a
+    written library prints."""
+    return len(first) == len(second) and bool(np.allclose(first, second, rtol=0,
+                                                          atol=AXIS_TOLERANCE))
+
+
 def table_move(where, base, other):
     """A table whose axes changed has moved past every limit, because the
     written entries no longer match one for one."""
-    if (base.values.shape != other.values.shape or not np.array_equal(base.index_1, other.index_1)
-            or not np.array_equal(base.index_2, other.index_2)):
+    changed = [name for name in ("index_1", "index_2")
+               if not same_axis(getattr(base, name), getattr(other, name))]
+    if changed:
         return Move(where, math.inf, math.inf,
-                    note=f"axes changed from {base.values.shape} to {other.values.shape}")
+                    note=" and ".join(f"{name} changed from {len(getattr(base, name))} to "
+                                      f"{len(getattr(other, name))} points" for name in changed))
     limits = np.maximum(MOVE_SHARE * np.abs(base.values), MOVE_FLOOR)
     shares = np.abs(other.values - base.values) / limits
     i, j = np.unravel_index(int(np.argmax(shares)), shares.shape)
@@ -116,6 +130,17 @@ def case_results(arc_case, seed=None, sign=1):
     return results if seed is None else perturbed(results, seed, sign)
 
 
+def without_prior(arc_case, where):
+    """A case trained with the validation corner's prior cannot be refitted
+    here, because the refit and the replay fit without one."""
+    if "prior_used" not in arc_case:
+        raise ReproduceError(f"{where}: the case does not say whether the arc was trained "
+                             "with the prior")
+    if arc_case["prior_used"] is not False:
+        raise ReproduceError(f"{where}: the arc was trained with the validation corner's "
+                             "prior, which the refit does not carry")
+
+
 def reference_capacitance(case, seed=None, sign=1):
     cells = case["cells"]
     if flow.REFERENCE_CELL not in cells:
@@ -152,11 +177,15 @@ def refit_case(case, seed=None, sign=1):
         written[cell_name] = {}
         for arc_case in record["arcs"]:
             count += 1
-            results = case_results(arc_case, None if seed is None else seed + count, sign)
-            figures, stages = stagefit.fit_arc(arc_case["points"], results, slews, loads,
-                                               reference if cell_name != flow.REFERENCE_CELL
-                                               else None, c_g, arc_case["stage_depth"])
             name = f"{arc_case['related_pin']}->{arc_case['output_pin']}"
+            without_prior(arc_case, f"{cell_name} {name}")
+            results = case_results(arc_case, None if seed is None else seed + count, sign)
+            try:
+                figures, stages = stagefit.fit_arc(arc_case["points"], results, slews, loads,
+                                                   reference if cell_name != flow.REFERENCE_CELL
+                                                   else None, c_g, arc_case["stage_depth"])
+            except stagefit.FitError as error:
+                raise ReproduceError(f"{cell_name} {name}: {error}") from None
             written[cell_name][name] = flow.fill_arc(figures, slews, loads)
             if cell_name == flow.REFERENCE_CELL:
                 reference = stages
@@ -212,14 +241,54 @@ def replay_training(node_case, reference, c_g, seed=None, sign=1):
     if len(node_case["nodes"]) != expected:
         raise ReproduceError(f"the node case holds {len(node_case['nodes'])} runs, not one at "
                              f"each of the {expected} kit nodes")
+    where = f"{node_case['cell']} {node_case['related_pin']}->{node_case['output_pin']}"
+    without_prior(node_case, where)
     results = case_results(node_case, seed, sign)
     bench = ReplayBench(node_case["nodes"], results)
     if node_case["cell"] == flow.REFERENCE_CELL:
         reference = None
-    record = flow.train_arc(arcs[0], bench, slews, loads, reference, c_g,
-                            node_case["stage_depth"])
+    try:
+        record = flow.train_arc(arcs[0], bench, slews, loads, reference, c_g,
+                                node_case["stage_depth"])
+    except stagefit.FitError as error:
+        raise ReproduceError(f"{where}: {error}") from None
     written = {kind: flow.table_from(table) for kind, table in record["tables"].items()}
     return [tuple(node) for node in record["training"]], written
+
+
+# ----------------------------------------------------------------------------
+# Tables of a written library
+# ----------------------------------------------------------------------------
+
+def library_tables(path, case):
+    """The four tables of every arc of the case's cells, from the timing
+    group without a condition of a written library, in the refit's form."""
+    found = {}
+    try:
+        library = secondroute.read_library(path)
+        for cell_name, record in case["cells"].items():
+            cell = secondroute.subgroup(library, "cell", cell_name, path)
+            found[cell_name] = {}
+            for arc_case in record["arcs"]:
+                name = f"{arc_case['related_pin']}->{arc_case['output_pin']}"
+                where = f"{path} {cell_name} {name}"
+                pin = secondroute.subgroup(cell, "pin", arc_case["output_pin"], where)
+                timings = [group for group in pin["groups"] if group["name"] == "timing"
+                           and "when" not in group["attributes"]
+                           and group["attributes"].get("related_pin") == arc_case["related_pin"]]
+                if len(timings) != 1:
+                    raise ReproduceError(f"{where}: {len(timings)} timing groups without a "
+                                         "condition, one wanted")
+                found[cell_name][name] = {}
+                for kind in KINDS:
+                    groups = [group for group in timings[0]["groups"] if group["name"] == kind]
+                    if len(groups) != 1:
+                        raise ReproduceError(f"{where}: {len(groups)} {kind} tables, one wanted")
+                    found[cell_name][name][kind] = secondroute.written_table(groups[0],
+                                                                             f"{where} {kind}")
+    except secondroute.SecondRouteError as error:
+        raise ReproduceError(str(error)) from None
+    return found
 
 
 # ----------------------------------------------------------------------------
@@ -236,30 +305,41 @@ def read_case(path, what):
         raise ReproduceError(f"{what} {path} is not readable JSON: {error}") from None
 
 
-def survey(case, node_cases=(), seeds=(PERTURBATION_SEED,)):
+def largest_per_cell(moves):
+    per_cell = {}
+    for move in moves:
+        cell_name = move.where.split()[0]
+        if cell_name not in per_cell or move.share > per_cell[cell_name].share:
+            per_cell[cell_name] = move
+    return per_cell
+
+
+def survey(case, node_cases=(), seeds=(PERTURBATION_SEED,), library=None):
     """Refit the case, and replay training of each node case, at every seed in
-    both signs. Returns the largest move per cell over all refits, and one
-    row per replay with the training nodes that changed and its largest
-    move."""
+    both signs. Returns the largest move per cell over all refits, one row
+    per replay with the training nodes that changed and its largest move,
+    and, given a written library, the largest move per cell of the
+    unperturbed refit from that library's tables."""
     try:
         base, reference, c_g = refit_case(case)
+        against = None if library is None else largest_per_cell(
+            cell_moves(library_tables(library, case), base))
         replays = [replay_training(nodes, reference, c_g) for nodes in node_cases]
-        per_cell, rows = {}, []
+        moves, rows = [], []
         for seed in seeds:
             for sign in (1, -1):
                 tables, reference, c_g = refit_case(case, seed, sign)
-                for move in cell_moves(base, tables):
-                    cell_name = move.where.split()[0]
-                    if cell_name not in per_cell or move.share > per_cell[cell_name].share:
-                        per_cell[cell_name] = move
+                moves += cell_moves(base, tables)
                 for nodes, (picks, written) in zip(node_cases, replays):
                     moved_picks, moved = replay_training(nodes, reference, c_g, seed, sign)
-                    moves = [table_move(f"{nodes['cell']} {kind}", table, moved[kind])
-                             for kind, table in written.items()]
-                    rows.append({"cell": nodes["cell"], "seed": seed, "sign": sign,
+                    arc_moves = [table_move(f"{nodes['cell']} {kind}", table, moved[kind])
+                                 for kind, table in written.items()]
+                    rows.append({"cell": nodes["cell"],
+                                 "arc": f"{nodes['related_pin']}->{nodes['output_pin']}",
+                                 "seed": seed, "sign": sign,
                                  "changed": sorted(set(picks) ^ set(moved_picks)),
-                                 "move": largest(moves)})
+                                 "move": largest(arc_moves)})
     except (KeyError, TypeError, IndexError) as error:
         raise ReproduceError(f"the case is not a training case of this flow: "
                              f"{type(error).__name__} {error}") from None
-    return per_cell, rows
+    return largest_per_cell(moves), rows, against

@@ -117,10 +117,11 @@ def environment_lines(corner_name, fits):
         built.setdefault(tuple(named[key] for key in environment.KEYS), []).append(cell)
 
     lines = ["", "## 6 Build environment", "",
-             "Every fit record names the ngspice, numpy and scipy versions and the processor "
-             "it was characterised with. The cells are grouped below by that environment. "
-             "Tables of cells in different rows can differ for that reason alone.", "",
-             "| ngspice | numpy | scipy | processor | cells |", "|---|---|---|---|---|"]
+             "Every fit record names the ngspice, numpy and scipy versions, their BLAS and "
+             "the processor it was characterised with. The cells are grouped below by that "
+             "environment. Tables of cells in different rows can differ for that reason alone.",
+             "", "| ngspice | numpy | scipy | BLAS | processor | cells |",
+             "|---|---|---|---|---|---|"]
     for named, cells in built.items():
         names = ", ".join(cell.split("__")[-1] for cell in cells)
         lines.append(f"| {' | '.join(named)} | {names} |")

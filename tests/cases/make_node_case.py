@@ -6,7 +6,7 @@
 # Usage: make_node_case.py BUILD CORNER CELL RELATED_PIN OUTPUT
 # Runs the arc at each of the 49 nodes of the kit grid through the build's
 # run cache, so after `make proof` every node is a cache hit, and writes the
-# measured values.
+# measured values with whether the build trained the arc with the prior.
 
 import json
 import sys
@@ -33,10 +33,13 @@ try:
     results = bench.measure([Point(slew, load) for slew, load in nodes])
 finally:
     bench.close()
+fit = json.loads(paths.fit.read_text())
+trained = next(record for record in fit["arcs"] if record["related_pin"] == related_pin)
 kinds = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 record = {"generator": "tests/cases/make_node_case.py", "corner": corner_name, "cell": cell_name,
           "related_pin": arc.related_pin, "output_pin": arc.output_pin,
           "stage_depth": kit.stage_depth(subcircuit, arc.related_pin, arc.output_pin, rails),
+          "prior_used": trained["prior_used"],
           "grid": {"slews_ns": slews.tolist(), "loads_pf": loads.tolist()},
           "nodes": nodes,
           "results": [{kind: result[kind] for kind in kinds} for result in results]}

@@ -20,7 +20,8 @@ for path in sorted((Path(build) / "fit" / corner).glob("*.json")):
     record["cells"][fit["cell"]] = {
         "c_g_pf": fit["c_g_pf"], "grid": fit["grid"],
         "arcs": [{"related_pin": arc["related_pin"], "output_pin": arc["output_pin"],
-                  "stage_depth": arc["stage_depth"], "points": arc["training_points"],
+                  "stage_depth": arc["stage_depth"], "prior_used": arc["prior_used"],
+                  "points": arc["training_points"],
                   "results": arc["training_results"]}
                  for arc in fit["arcs"]],
     }

@@ -85,9 +85,9 @@ Each limit is the specification's bound for whole timed paths. A factor of 2 in 
 
 ### 2.6 Reproducible tables
 
-A build gives the same tables from the same runs on any machine. ngspice prints 7 significant digits, so two machines whose runs differ at all differ by at least one step of the last digit (one print quantum). `tests/test_reproduce.py` refits every arc of every cell at tt_025C_1v80 from its recorded training runs with each figure moved by one print quantum, up or down from a fixed seed and then the other way, and replays clkbufkapwr_8's whole training from a recorded run at every kit node, with its refinement picks, at four seeds in both signs. No written table entry may move by more than 0.1 % or 0.05 ps, whichever is larger, a tenth of signoff's rebuilt bound. `ivcornerfit reproduce CASE [--nodes FILE ...] [--seeds N,N]` gives the same figures for any recorded case, and `tests/cases/make_reproduce_case.py` and `tests/cases/make_node_case.py` record the cases from a build. The tests hold a node case of every arc at tt_025C_1v80, and the design review (section 9) gives the replays of all eight arcs at 16 seeds before and after the fits ran to convergence.
+A build gives the same tables from the same runs on any machine. ngspice prints 7 significant digits, so two machines whose runs differ at all differ by at least one step of the last digit (one print quantum). `tests/test_reproduce.py` refits every arc of every cell at tt_025C_1v80 from its recorded training runs with each figure moved by one print quantum, up or down from a fixed seed and then the other way, and replays each arc's whole training, with its refinement picks, from a recorded run at every kit node (clkbufkapwr_8 at four seeds, every other arc at one, both signs). No written table entry may move by more than 0.1 % or 0.05 ps, whichever is larger, a tenth of signoff's rebuilt bound. The unperturbed refit must also give the committed library's tables to the same limit, so a machine whose fit lands elsewhere fails the tests before it writes a library. `ivcornerfit reproduce CASE [--nodes FILE ...] [--seeds N,N] [--library FILE]` gives the same figures for a recorded case, and `tests/cases/make_reproduce_case.py` and `tests/cases/make_node_case.py` record the cases from a build. A case whose arcs were trained with the validation corner's prior is refused, because the refit does not carry the prior yet. The design review (section 9) gives the replays of all eight arcs at 16 seeds before and after the fits ran to convergence.
 
-The numeric libraries run on one thread (`OPENBLAS_NUM_THREADS`, `OMP_NUM_THREADS` and `MKL_NUM_THREADS` are 1), and the side report names the ngspice, numpy and scipy versions and the processor of the build, so a difference between two builds can be traced to its machine.
+The numeric libraries run on one thread (`OPENBLAS_NUM_THREADS`, `OMP_NUM_THREADS` and `MKL_NUM_THREADS` are 1), and the side report names the ngspice, numpy and scipy versions, their BLAS and the processor of the build, so a difference between two builds can be traced to its machine.
 
 ## 3 Results at tt_025C_1v80
 
@@ -204,7 +204,7 @@ The checks in the table are the project's own. Each has tests in `tests/`.
 | reference stage at h = 1 and path sum against ngspice (section 2.5) | `make check-hand` | 10 % |
 | direct runs per arc in the records against the entries of a run cache that started empty | `make check-runs` | equal |
 | full-swing pin capacitance against a resistor-driven second simulation | `make test` | 1 % |
-| move of every written table entry when every run moves by one print quantum (section 2.6) | `make test` | 0.1 % or 0.05 ps, whichever is larger |
+| move of every written table entry when every run moves by one print quantum, and of the committed library's entries against the unperturbed refit (section 2.6) | `make test` | 0.1 % or 0.05 ps, whichever is larger |
 | no accuracy gate on the pending list | `ivcornerfit pending` | none allowed |
 
 ## 6 Known limits
@@ -218,7 +218,7 @@ The rows of `signoff/pending` give every cell, corner, fault and part that is no
 | `project:correction_kink` | clkinvkapwr_16's cell_fall correction is clipped near 1.5 ns and 8 fF, and its load axis reaches 25 points with interpolation at 0.132 of the bound against a 0.1 share |
 | `project:edge_capacitance` | C_G and h of the stage model take the full-swing pin capacitance, so in the hand sum a falling output into a real input is over-predicted by up to 27 % per stage, and a rising one under-predicted by up to 9 % |
 | `project:hand_check_swaps` | the hand checks pass p of clkinvkapwr_1 taken from the other edge (-9.5 % against 10 %), and a clkinvkapwr_4 fit with its edges swapped in the path sum (+5.8 %), whose stage errors cancel over the path |
-| `project:reproduce_cases_new_corners` | the perturbation test of section 2.6 holds recorded training cases at tt_025C_1v80 only, because the two new corners are not built in CI yet |
+| `project:reproduce_cases_new_corners` | the perturbation test of section 2.6 holds recorded training cases at tt_025C_1v80 only, because the two new corners are not built in CI yet and the refit does not carry the prior with which their arcs train |
 | `project:transition_share_zero` | a transition fit whose slew share reaches zero creeps without converging and then does not stand (isobufsrc_2's A fall_transition at ss_n40C_1v50, not a corner of CI) |
 
 ## 7 Tools
