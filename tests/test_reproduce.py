@@ -351,3 +351,10 @@ def test_missing_case_fails_in_the_command(tmp_path, capsys):
 def test_garbled_seed_list_fails_in_the_command(capsys):
     assert cli.main(["reproduce", str(CASE_PATH), "--seeds", "1,x"]) == 2
     assert "comma-separated list of seeds" in capsys.readouterr().err
+
+
+def test_library_in_other_units_fails(tmp_path):
+    other = tmp_path / "other.lib"
+    other.write_text(LIBRARY.read_text().replace('time_unit : "1ns"', 'time_unit : "1ps"', 1))
+    with pytest.raises(ReproduceError, match="1ns and"):
+        reproduce.library_tables(other, CASE)

@@ -60,10 +60,6 @@ def perturbed(results, seed, sign=1):
 # Table moves
 # ----------------------------------------------------------------------------
 
-def move_limit(value):
-    return max(MOVE_SHARE * abs(value), MOVE_FLOOR)
-
-
 @dataclass
 class Move:
     """The largest move of one table from its base, as a share of the limit."""
@@ -155,9 +151,9 @@ def reference_capacitance(case, seed=None, sign=1):
 def reference_fit(case, seed=None, sign=1):
     """The reference inverter's stage parameters and C_G, refitted from the
     case as refit_case does, without the other cells."""
-    reference = {"cells": {flow.REFERENCE_CELL: case["cells"][flow.REFERENCE_CELL]}} \
-        if flow.REFERENCE_CELL in case.get("cells", {}) else case
-    _, stages, c_g = refit_case(reference, seed, sign)
+    reference_capacitance(case)
+    alone = {"cells": {flow.REFERENCE_CELL: case["cells"][flow.REFERENCE_CELL]}}
+    _, stages, c_g = refit_case(alone, seed, sign)
     return stages, c_g
 
 
@@ -204,7 +200,6 @@ class ReplayBench:
             raise ReproduceError(f"{len(nodes)} nodes but {len(results)} results")
         self.results = {self.key(slew, load): dict(result)
                         for (slew, load), result in zip(nodes, results)}
-        self.asked = []
 
     @staticmethod
     def key(slew, load):
@@ -216,7 +211,6 @@ class ReplayBench:
             key = self.key(point.slew, point.load)
             if key not in self.results:
                 raise ReproduceError(f"no recorded run at {point.slew:g} ns, {point.load:g} pF")
-            self.asked.append(key)
             found.append(dict(self.results[key]))
         return found
 
@@ -265,27 +259,15 @@ def library_tables(path, case):
     group without a condition of a written library, in the refit's form."""
     found = {}
     try:
-        library = secondroute.read_library(path)
+        library = secondroute.written_library(path)
         for cell_name, record in case["cells"].items():
             cell = secondroute.subgroup(library, "cell", cell_name, path)
             found[cell_name] = {}
             for arc_case in record["arcs"]:
                 name = f"{arc_case['related_pin']}->{arc_case['output_pin']}"
-                where = f"{path} {cell_name} {name}"
-                pin = secondroute.subgroup(cell, "pin", arc_case["output_pin"], where)
-                timings = [group for group in pin["groups"] if group["name"] == "timing"
-                           and "when" not in group["attributes"]
-                           and group["attributes"].get("related_pin") == arc_case["related_pin"]]
-                if len(timings) != 1:
-                    raise ReproduceError(f"{where}: {len(timings)} timing groups without a "
-                                         "condition, one wanted")
-                found[cell_name][name] = {}
-                for kind in KINDS:
-                    groups = [group for group in timings[0]["groups"] if group["name"] == kind]
-                    if len(groups) != 1:
-                        raise ReproduceError(f"{where}: {len(groups)} {kind} tables, one wanted")
-                    found[cell_name][name][kind] = secondroute.written_table(groups[0],
-                                                                             f"{where} {kind}")
+                found[cell_name][name] = secondroute.arc_tables(
+                    cell, arc_case["output_pin"], arc_case["related_pin"], KINDS,
+                    f"{path} {cell_name} {name}")
     except secondroute.SecondRouteError as error:
         raise ReproduceError(str(error)) from None
     return found

@@ -253,7 +253,7 @@ def written_table(group, what):
 
 
 # Slopes are compared in ns/pF and capacitance in pF, so other units fail.
-def written_cell(path, cell_name):
+def written_library(path):
     library = read_library(path)
     time_unit = library["attributes"].get("time_unit")
     load_unit = library["complex"].get("capacitive_load_unit")
@@ -262,16 +262,18 @@ def written_cell(path, cell_name):
             or written_number(load_unit[0][0], f"{path} capacitive_load_unit") != 1):
         raise SecondRouteError(f"{path}: time_unit {time_unit!r} and capacitive_load_unit "
                                f"{load_unit!r}, 1ns and (1, pf) wanted")
-    return subgroup(library, "cell", cell_name, path)
+    return library
 
 
-def written_tables(path, cell):
-    """cell_rise and cell_fall of the timing group without a condition from
-    the cell's first input to its output, keyed by output edge."""
-    where = f"{path} cell {cell.name}"
-    output = subgroup(written_cell(path, cell.name), "pin", cell.outputs[0], where)
-    related = cell.inputs[0]
-    timings = [group for group in output["groups"]
+def written_cell(path, cell_name):
+    return subgroup(written_library(path), "cell", cell_name, path)
+
+
+def arc_tables(cell_group, output, related, kinds, where):
+    """Tables of the timing group without a condition from related to output,
+    keyed by kind."""
+    output_group = subgroup(cell_group, "pin", output, where)
+    timings = [group for group in output_group["groups"]
                if group["name"] == "timing" and "when" not in group["attributes"]
                and group["attributes"].get("related_pin") == related]
     if len(timings) != 1:
@@ -279,13 +281,22 @@ def written_tables(path, cell):
                                "a condition, one wanted")
 
     tables = {}
-    for edge, kind in EDGE_TABLES.items():
+    for kind in kinds:
         found = [group for group in timings[0]["groups"] if group["name"] == kind]
         if len(found) != 1:
             raise SecondRouteError(f"{where}: {len(found)} {kind} tables from {related}, "
                                    "one wanted")
-        tables[edge] = written_table(found[0], f"{where} {kind}")
+        tables[kind] = written_table(found[0], f"{where} {kind}")
     return tables
+
+
+def written_tables(path, cell):
+    """cell_rise and cell_fall of the timing group without a condition from
+    the cell's first input to its output, keyed by output edge."""
+    where = f"{path} cell {cell.name}"
+    found = arc_tables(written_cell(path, cell.name), cell.outputs[0], cell.inputs[0],
+                       EDGE_TABLES.values(), where)
+    return {edge: found[kind] for edge, kind in EDGE_TABLES.items()}
 
 
 def written_capacitance(path, cell_name, pin):
