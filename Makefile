@@ -74,37 +74,80 @@ PRIOR        ?= auto
 training   = $(if $(POINTS),--points $(POINTS)) $(if $(PRIOR_POINTS),--prior-points $(PRIOR_POINTS)) \
              --prior $(if $(filter auto none,$(PRIOR)),$(PRIOR),$(PRIOR)/$(1).json)
 
+# A cell can be characterised from a netlist of its own, given as
+# NETLIST_<cell>=FILE, while its audit and holdout still run the kit's. The
+# file's path and sha256 are kept in a record per cell, so a new file or an
+# edit of it characterises that cell again, and so does a return to the
+# kit's. A cell that never had a netlist of its own has no record.
+netlist        = $(NETLIST_$(1))
+options        = $(call training,$(1))$(if $(call netlist,$(1)), --netlist $(call netlist,$(1)))
+netlist_record = $(FIT)/$(1).netlist
+netlist_digest = $(if $(wildcard $(1)),$(firstword $(shell sha256sum $(1))),\
+                 $(error netlist $(1) does not exist))
+netlist_text   = $(if $(call netlist,$(1)),$(call netlist,$(1)) $(call netlist_digest,$(call netlist,$(1))),kit)
+
 # At a new corner each cell carries its fit at the validation corner, so that
 # fit comes first, from its own make.
-# The validation corner always trains at its own default count.
+# The validation corner always trains at its own default count and from the
+# kit's netlist, because a fit from a changed netlist never becomes a prior.
+# A prior fit last made from another netlist is therefore made again.
+# $(MAKE) is written out in each recipe, since make treats a recipe as a
+# recursive make only where it names $(MAKE) itself.
 ifneq ($(CORNER),$(VALIDATION))
+VALIDATION_MAKE := CORNER=$(VALIDATION) BUILD=$(BUILD) POINTS= PRIOR_POINTS= PRIOR=auto \
+                   $(foreach variable,$(filter NETLIST_%,$(.VARIABLES)),$(variable)=)
+
 $(PRIORFIT)/$(REFERENCE).json: $(SOURCES) | $(STAMP)
-	$(MAKE) CORNER=$(VALIDATION) BUILD=$(BUILD) POINTS= PRIOR_POINTS= PRIOR=auto $@
+	$(MAKE) $(VALIDATION_MAKE) $@
 
 $(PRIORFIT)/%.json: $(PRIORFIT)/$(REFERENCE).json $(SOURCES) | $(STAMP)
-	$(MAKE) CORNER=$(VALIDATION) BUILD=$(BUILD) POINTS= PRIOR_POINTS= PRIOR=auto $@
+	$(MAKE) $(VALIDATION_MAKE) $@
+
+$(foreach cell,$(CELLS),$(if $(filter-out kit,$(file < $(PRIORFIT)/$(cell).netlist)),\
+    $(eval $(PRIORFIT)/$(cell).json: FORCE)))
 
 ifeq ($(PRIOR),auto)
 PRIORDEPS := $(PRIORFIT)/%.json
 endif
 endif
 
-# The training settings are kept in a file that changes only with them, so a
-# change of count or prior characterises again.
-SETTINGS  := $(FIT)/training.settings
+# The training settings and each netlist record are written only when their
+# text changes, so a change characterises again. The texts are compared as
+# the Makefile is read, because under make -n a recipe that would run counts
+# as a change.
+SETTINGS      := $(FIT)/training.settings
+SETTINGS_TEXT := $(strip $(call training,CELL))
 
+ifneq ($(strip $(file < $(SETTINGS))),$(SETTINGS_TEXT))
 $(SETTINGS): FORCE
+endif
+
+$(SETTINGS):
 	@mkdir -p $(@D)
-	@echo "$(call training,CELL)" | cmp -s - $@ || echo "$(call training,CELL)" > $@
+	@echo "$(SETTINGS_TEXT)" > $@
+
+define netlist_rules
+ifneq ($$(strip $$(file < $(call netlist_record,$(1)))),$(call netlist_text,$(1)))
+$(call netlist_record,$(1)): FORCE
+endif
+$(FIT)/$(1).json: $(call netlist_record,$(1))
+endef
+
+$(foreach cell,$(CELLS),$(if $(call netlist,$(cell))$(wildcard $(call netlist_record,$(cell))),\
+    $(eval $(call netlist_rules,$(cell)))))
+
+$(FIT)/%.netlist:
+	@mkdir -p $(@D)
+	@echo "$(call netlist_text,$*)" > $@
 
 # Every cell's stage parameters are fitted against the reference inverter's
 # tau and effort, so its fit comes first at each corner.
 $(FIT)/$(REFERENCE).json: $(if $(PRIORDEPS),$(PRIORFIT)/$(REFERENCE).json) $(SOURCES) $(SETTINGS) \
                           | $(STAMP)
-	$(IVCF) characterise $(REFERENCE) --corner $(CORNER) --build $(BUILD) $(call training,$(REFERENCE))
+	$(IVCF) characterise $(REFERENCE) --corner $(CORNER) --build $(BUILD) $(call options,$(REFERENCE))
 
 $(FIT)/%.json: $(FIT)/$(REFERENCE).json $(PRIORDEPS) $(SOURCES) $(SETTINGS) | $(STAMP)
-	$(IVCF) characterise $* --corner $(CORNER) --build $(BUILD) $(call training,$*)
+	$(IVCF) characterise $* --corner $(CORNER) --build $(BUILD) $(call options,$*)
 
 $(AUDIT)/%.json: $(FIT)/%.json
 	$(IVCF) audit $* --corner $(CORNER) --build $(BUILD)
@@ -138,6 +181,19 @@ lib: $(LIBRARY)
 proof:
 	$(MAKE) lib PROOF=1
 
+# Every corner of CORNERS in proof. The validation corner comes first, and
+# the new corners then run side by side, because each carries its fits.
+CORNERS    ?= $(CORNER)
+NEWCORNERS  = $(filter-out $(VALIDATION),$(CORNERS))
+
+.PHONY: proof-corners
+proof-corners:
+	$(if $(filter $(VALIDATION),$(CORNERS)),$(MAKE) proof CORNER=$(VALIDATION))
+	$(if $(NEWCORNERS),$(MAKE) $(NEWCORNERS:%=proof-at-%))
+
+proof-at-%:
+	$(MAKE) proof CORNER=$*
+
 FORCE:
 
 # Rewrite every cell's Liberty and the merged library from the records already
@@ -158,18 +214,21 @@ check-cells: $(LIBRARY)
 	$(IVCF) read-check $(wildcard $(CELLDIR)/*.lib) $(LIBRARY)
 
 # The records' run counts against the cache entries, for a build made from an
-# empty cache. At a new corner the validation corner's fits are counted too.
+# empty cache. Every corner of CORNERS is counted, and the validation
+# corner's fits always.
 check-runs: $(LIBRARY)
-	$(IVCF) run-counts --build $(BUILD) --corners $(sort $(CORNER) $(VALIDATION))
+	$(IVCF) run-counts --build $(BUILD) --corners $(sort $(CORNERS) $(VALIDATION))
 
+# A failing theta row is a listed miss while signoff/pending names it, and a
+# row listed there that passes fails the check.
 check-theta: $(LIBRARY)
-	$(IVCF) second-route --corner $(CORNER)
+	$(IVCF) second-route --corner $(CORNER) --pending signoff/pending
 
 # Hand checks of tau_P and of the path sum, each against its own ngspice run.
 # A failed check leaves no record, so the report cannot be written from it.
 check-hand: $(HANDCHECK)
 
-$(HANDCHECK): $(HANDCELLS)
+$(HANDCHECK): $(HANDCELLS) $(SOURCES)
 	$(IVCF) hand-check --corner $(CORNER)
 
 report: $(REPORT)

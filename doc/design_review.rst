@@ -47,8 +47,8 @@ the plan and the test or run that covers each one.
        21.8 % even with the full correction.
      - θ per cell and edge, and g per family, arc and edge (5.1).
      - ``tests/test_secondroute.py::test_theta_per_edge_against_width_ratio``
-       for the inverters. isobufsrc_2 is not built yet (pending row
-       ``ivcornerfit:liberty:sky130_fd_sc_hd__lpflow_isobufsrc_2/tt_025C_1v80/present``).
+       for the inverters, and the holdout of isobufsrc_2 at all three corners
+       of CI, which writes the cell at each.
    * - R2
      - H
      - ngspice starts two OpenMP threads whatever OMP_NUM_THREADS says. Two
@@ -71,10 +71,12 @@ the plan and the test or run that covers each one.
      - Set per corner at the load where the filled transition at the largest
        slew reaches max_transition, and confirmed by a direct run (7.2, 9.2).
      - The rule in
-       ``tests/test_liberty_figures.py::test_max_capacitance_rule``. The
-       direct run at each new corner is not built yet (pending rows
-       ``ivcornerfit:liberty:tt_025C_1v50/present`` and
-       ``ivcornerfit:liberty:ss_125C_1v60/present``).
+       ``tests/test_liberty_figures.py::test_max_capacitance_rule``, and the
+       direct run of every written cell at its max_capacitance and the
+       largest slew at each corner of CI (``make check-hand``), with its
+       limits in
+       ``tests/test_handcheck.py::test_limit_below_the_largest_load_is_two_sided``
+       and ``test_limit_at_the_largest_load_fails_an_excess_only``.
    * - R5
      - M-H
      - Holdout points placed on dense-table nodes never test interpolation,
@@ -97,16 +99,18 @@ the plan and the test or run that covers each one.
        2.8 % to 6.2 % and can pass between the points that sign-off samples.
      - pfet X0 is lengthened instead, at tt only, and the holdout always
        runs the reference netlist (8.4).
-     - The ``[[fault]]`` entry, not built yet (pending row
-       ``project:faults:clkinvkapwr_4_x0_long``).
+     - The ``[[fault]]`` entry ``clkinvkapwr_4_x0_long``, which
+       characterises clkinvkapwr_4 at tt from the changed netlist and must
+       leave the cell out, and
+       ``tests/test_faults.py::test_x0_long_doubles_only_x0_length``.
    * - R8
      - M
      - A sense fault patched into ``cells.toml`` is undone by the derivation
        from the function, or it stops the build.
      - The patch changes the code in the Liberty writer that emits
        timing_sense (8.4).
-     - The ``[[fault]]`` entry, not built yet (pending row
-       ``project:faults:isobufsrc_2_sleep_sense``).
+     - The ``[[fault]]`` entry ``isobufsrc_2_sleep_sense.patch``, caught by
+       the liberty senses item of isobufsrc_2.
    * - R9
      - M
      - The accuracy budget had no share for simulation error, and a time step
@@ -115,9 +119,10 @@ the plan and the test or run that covers each one.
      - Budget shares per part, a step of a tenth of the ramp and of the
        expected output transition with reltol 1e-4, and a cap of 36 points
        (4.2, 5.4, 10.1).
-     - ``tests/test_spice.py::test_step_rule_against_four_times_finer`` and
-       the holdout of clkinvkapwr_16 at tt. The two new corners are not
-       built yet (pending rows of tt_025C_1v50 and ss_125C_1v60).
+     - ``tests/test_spice.py::test_step_rule_against_four_times_finer``, the
+       holdout of clkinvkapwr_16 at all three corners of CI, and the
+       ``[[fault]]`` entry ``no_theta_term.patch``, which must leave
+       clkinvkapwr_16 out at tt.
    * - R10
      - L-M
      - Every shipped Liberty has process 1.0, so comparing it proves nothing.

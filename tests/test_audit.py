@@ -613,7 +613,12 @@ def test_audit_of_a_failed_fit_runs_nothing(table_bench, capsys):
 
 HAND = {"tau_ns": 0.0127, "reference": {"cell": PREFIX + "clkinvkapwr_1", "tolerance": 0.1,
                                         "rows": []},
-        "path": {"not_run": "the test gives no path"}}
+        "path": {"not_run": "the test gives no path"},
+        "max_capacitance": {"rows": [{"cell": PREFIX + "clkinvkapwr_1", "pin": "Y", "max_capacitance_pf": 0.19,
+                                       "limit": "grid", "arc": "A->Y", "edge": "fall",
+                                       "direct_ns": 1.34, "max_transition_ns": 1.5,
+                                       "share": 2.34, "passed": True}],
+                            "left_out": {}, "passed": True}}
 
 
 def report(build):

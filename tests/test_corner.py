@@ -21,16 +21,29 @@ def test_good_names(name, process, vdd, temp):
     assert Corner.parse(name) == corner
 
 
-@pytest.mark.parametrize("name, extrapolated", [
+# each edge and one degree past it, in every process section of the kit's models
+EDGE_CORNERS = [
     ("tt_n41C_1v80", True),
     ("tt_n40C_1v80", False),
     ("tt_n39C_1v80", False),
     ("tt_124C_1v80", False),
     ("tt_125C_1v80", False),
     ("tt_126C_1v80", True),
-])
+    ("ss_n40C_1v60", False),
+    ("ss_n41C_1v60", True),
+    ("ff_125C_1v95", False),
+    ("ff_126C_1v95", True),
+    ("sf_n41C_1v65", True),
+    ("fs_126C_1v65", True),
+]
+
+
+@pytest.mark.parametrize("name, extrapolated", EDGE_CORNERS)
 def test_extrapolation_edges(name, extrapolated):
-    assert parse(name).extrapolated is extrapolated
+    corner = parse(name)
+    assert corner.extrapolated is extrapolated
+    ending = "are an extrapolation." if extrapolated else "are not an extrapolation."
+    assert corner.temperature_note.endswith(ending)
 
 
 @pytest.mark.parametrize("name", [

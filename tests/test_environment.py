@@ -32,7 +32,12 @@ OTHER = {"ngspice": "44.2", "numpy": "2.4.6", "scipy": "1.17.1",
          "processor": "Intel(R) Xeon(R) Gold 6248R CPU @ 3.00GHz"}
 
 HAND = {"tau_ns": 0.0127, "reference": {"cell": INVERTER_1, "tolerance": 0.1, "rows": []},
-        "path": {"not_run": "the test gives no path"}}
+        "path": {"not_run": "the test gives no path"},
+        "max_capacitance": {"rows": [{"cell": INVERTER_1, "pin": "Y", "max_capacitance_pf": 0.19,
+                                       "limit": "grid", "arc": "A->Y", "edge": "fall",
+                                       "direct_ns": 1.34, "max_transition_ns": 1.5,
+                                       "share": 2.34, "passed": True}],
+                            "left_out": {}, "passed": True}}
 
 
 # ----------------------------------------------------------------------------
@@ -176,9 +181,9 @@ def audit_of(fit):
     return record
 
 
-def report(fits):
+def report(fits, corner=CORNER):
     verdicts = {name: {"audit": audit_of(fit)} for name, fit in fits.items()}
-    return sidereport.markdown(CORNER, fits, verdicts, [], HAND, "test")
+    return sidereport.markdown(corner, fits, verdicts, [], HAND, "test")
 
 
 def environment_rows(text):
@@ -225,3 +230,18 @@ def test_record_without_environment_stops_the_report(broken, record):
     with pytest.raises(FlowError, match=f"fit record of {ISOBUF} at {CORNER} .* must be "
                                         "characterised again"):
         report(fits)
+
+
+# the temperature flag at each edge of -40 to 125 C and one degree past it
+@pytest.mark.parametrize("name, flagged", [
+    ("ss_n40C_1v60", False),
+    ("ss_n41C_1v60", True),
+    ("ff_125C_1v95", False),
+    ("ff_126C_1v95", True),
+])
+def test_side_report_names_the_temperature_flag(name, flagged):
+    text = report({INVERTER_1: fit_record(INVERTER_1, HOME)}, name)
+    head = text.split("## 1 ")[0]
+    ending = "are an extrapolation." if flagged else "are not an extrapolation."
+    assert head.count(f"Corner {name} temperature") == 1
+    assert ending in head

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from ivcornerfit import cells, cli, flow, handcheck, kit
+from ivcornerfit import cells, cli, flow, handcheck, kit, sidereport
 from ivcornerfit.corner import Corner
 from ivcornerfit.handcheck import HandCheckError
 from ivcornerfit.spice import Cache, SpiceError
@@ -17,6 +17,7 @@ from ivcornerfit.spice import Cache, SpiceError
 CASE = json.loads((Path(__file__).parent / "cases" / "tt_025C_1v80_hand_check.json").read_text())
 ORIGINAL = copy.deepcopy(CASE)
 REFERENCE = handcheck.REFERENCE_CELL
+MAX_TRANSITION = 1.5
 
 
 def fit(cell=REFERENCE):
@@ -307,27 +308,72 @@ def test_report_refuses_a_bad_hand_check_record(tmp_path, text, capsys):
 
 
 class RecordedChain:
-    """Stands in for a chain bench and serves the case's reference runs."""
+    """Stands in for a chain bench and serves the case's reference and path runs."""
 
     def __init__(self, stages, load):
-        self.edges = {"rise": ["rise", "fall"], "fall": ["fall", "rise"]}
-        runs = ORIGINAL["reference"]["measured"]["capacitor" if load else "copy"]
+        if load == handcheck.PATH_LOAD_PF:
+            self.edges = copy.deepcopy(ORIGINAL["path"]["edges"])
+            runs = ORIGINAL["path"]["measured"]
+        else:
+            self.edges = {"rise": ["rise", "fall"], "fall": ["fall", "rise"]}
+            runs = ORIGINAL["reference"]["measured"]["capacitor" if load else "copy"]
         self.runs = by_slew(copy.deepcopy(runs))
 
     def measure(self, slew):
         return self.runs[slew]
 
 
-def test_path_is_not_formed_from_a_left_out_cell(tmp_path, monkeypatch):
+class SetTransitions:
+    """Stands in for an arc bench at max_capacitance: each arc's run gives
+    the transitions set for its cell and related pin, max_transition unless
+    set otherwise."""
+
+    transitions = {}
+
+    def __init__(self, cell, arc, corner, folder, cache, largest_load, root):
+        self.key = (cell.name, arc.related_pin)
+        self.simulated = 0
+
+    def measure(self, points):
+        rise, fall = self.transitions.get(self.key, (MAX_TRANSITION, MAX_TRANSITION))
+        return [{"rise_transition": rise, "fall_transition": fall} for _ in points]
+
+    def close(self):
+        pass
+
+
+def every_fit():
+    """The case's fits for the hand-check cells and a grid for every other
+    cell, each with max_capacitance inside its grid."""
+    fits = {}
+    for name, cell in cells.load().items():
+        record = copy.deepcopy(ORIGINAL["fits"].get(name, ORIGINAL["fits"][REFERENCE]))
+        record["cell"] = name
+        loads = record["grid"]["loads_pf"]
+        record["max_transition_ns"] = MAX_TRANSITION
+        record["max_capacitance_pf"] = {pin: (loads[-2] + loads[-1]) / 2 for pin in cell.outputs}
+        fits[name] = record
+    return fits
+
+
+@pytest.fixture
+def recorded_runs(monkeypatch):
     monkeypatch.setattr(handcheck, "chain_bench",
                         lambda cells, corner, folder, cache, load, root: RecordedChain(cells, load))
-    fits = {name: copy.deepcopy(ORIGINAL["fits"][name])
-            for name in (REFERENCE, *handcheck.PATH_CELLS)}
+    monkeypatch.setattr(handcheck, "arc_bench", SetTransitions)
+    monkeypatch.setattr(SetTransitions, "transitions", {})
+    return SetTransitions
+
+
+def test_path_is_not_formed_from_a_left_out_cell(tmp_path, recorded_runs):
     inverter_4 = handcheck.PATH_CELLS[1]
-    record = handcheck.run("tt_025C_1v80", tmp_path, fits, cells.load(),
+    record = handcheck.run("tt_025C_1v80", tmp_path, every_fit(), cells.load(),
                            left_out={inverter_4: "cell_fall misses by 1.2 of the bound"})
     assert record["path"] == {"not_run": f"{inverter_4} is left out "
                                          "(cell_fall misses by 1.2 of the bound)"}
+    assert record["max_capacitance"]["left_out"] == {
+        inverter_4: "cell_fall misses by 1.2 of the bound"}
+    assert inverter_4 not in {row["cell"] for row in record["max_capacitance"]["rows"]}
     assert record["passed"] == record["reference"]["passed"] is True
 
 
@@ -336,3 +382,193 @@ def test_failed_reference_fit_stops_the_hand_checks(tmp_path):
     with pytest.raises(HandCheckError, match="reference inverter's fit failed"):
         handcheck.run("tt_025C_1v80", tmp_path, fits, cells.load(),
                       left_out={REFERENCE: "the fit of A->Y did not stand"})
+
+
+def test_one_failed_max_capacitance_row_fails_the_record(tmp_path, recorded_runs):
+    passing = handcheck.run("tt_025C_1v80", tmp_path, every_fit(), cells.load())
+    assert passing["passed"] is True
+    isobuf = "sky130_fd_sc_hd__lpflow_isobufsrc_2"
+    recorded_runs.transitions = {(isobuf, "SLEEP"): (MAX_TRANSITION, 1.2 * MAX_TRANSITION)}
+    record = handcheck.run("tt_025C_1v80", tmp_path, every_fit(), cells.load())
+    failed = [row for row in record["max_capacitance"]["rows"] if not row["passed"]]
+    assert [(row["cell"], row["arc"], row["edge"]) for row in failed] == [(isobuf, "SLEEP->X",
+                                                                           "fall")]
+    assert record["reference"]["passed"] and record["path"]["passed"]
+    assert record["max_capacitance"]["passed"] is False
+    assert record["passed"] is False
+
+
+# ----------------------------------------------------------------------------
+# max_capacitance against a direct run
+# ----------------------------------------------------------------------------
+
+HAIR = 1e-6
+
+
+@pytest.mark.parametrize("direct, passed", [
+    (MAX_TRANSITION / 0.95 * (1 + HAIR), False),
+    (MAX_TRANSITION / 0.95 * (1 - HAIR), True),
+    (MAX_TRANSITION / 1.05 * (1 - HAIR), False),
+    (MAX_TRANSITION / 1.05 * (1 + HAIR), True),
+], ids=["above, past", "above, inside", "below, past", "below, inside"])
+def test_limit_below_the_largest_load_is_two_sided(direct, passed):
+    row = handcheck.max_capacitance_row(handcheck.REACHES_MAX_TRANSITION, direct, MAX_TRANSITION)
+    assert row["passed"] is passed
+    assert (row["share"] <= 1) is passed
+
+
+@pytest.mark.parametrize("direct, passed", [
+    (0.002 + 0.01 * (1 + HAIR), False),
+    (0.002 + 0.01 * (1 - HAIR), True),
+    (-0.002 + 0.01 * (1 - HAIR), False),
+    (-0.002 + 0.01 * (1 + HAIR), True),
+], ids=["above, past", "above, inside", "below, past", "below, inside"])
+def test_two_ps_floor_of_the_bound(direct, passed):
+    row = handcheck.max_capacitance_row(handcheck.REACHES_MAX_TRANSITION, direct, 0.01)
+    assert row["passed"] is passed
+
+
+@pytest.mark.parametrize("direct, passed", [
+    (0.3 * MAX_TRANSITION, True),
+    (MAX_TRANSITION / 0.95 * (1 - HAIR), True),
+    (MAX_TRANSITION / 0.95 * (1 + HAIR), False),
+], ids=["far below", "above, inside", "above, past"])
+def test_limit_at_the_largest_load_fails_an_excess_only(direct, passed):
+    row = handcheck.max_capacitance_row(handcheck.LARGEST_LOAD, direct, MAX_TRANSITION)
+    assert row["passed"] is passed
+    assert row["limit"] == handcheck.LARGEST_LOAD
+
+
+@pytest.mark.parametrize("limit, direct, max_transition", [
+    ("nearest", 1.5, 1.5), (handcheck.LARGEST_LOAD, math.nan, 1.5),
+    (handcheck.LARGEST_LOAD, None, 1.5), (handcheck.REACHES_MAX_TRANSITION, 1.5, math.inf),
+    (handcheck.REACHES_MAX_TRANSITION, 0.0, 1.5), (handcheck.REACHES_MAX_TRANSITION, 1.5, True),
+])
+def test_undecided_comparison_fails(limit, direct, max_transition):
+    with pytest.raises(HandCheckError):
+        handcheck.max_capacitance_row(limit, direct, max_transition)
+
+
+# the largest value in each of the four places, with the arcs in both orders
+@pytest.mark.parametrize("place", range(4))
+@pytest.mark.parametrize("reverse", [False, True], ids=["A first", "SLEEP first"])
+def test_largest_transition_either_order(place, reverse):
+    values = [1.20, 1.31, 1.13, 1.07]
+    values.insert(place, 1.42)
+    values.pop()
+    runs = [("A->X", {"rise_transition": values[0], "fall_transition": values[1]}),
+            ("SLEEP->X", {"rise_transition": values[2], "fall_transition": values[3]})]
+    if reverse:
+        runs.reverse()
+    arc = "A->X" if place < 2 else "SLEEP->X"
+    kind = handcheck.TRANSITIONS[place % 2]
+    assert handcheck.largest_transition(dict(runs)) == (arc, kind, 1.42)
+
+
+def test_largest_transition_of_one_arc_both_orders():
+    assert handcheck.largest_transition({"A->Y": {"rise_transition": 1.1,
+                                                  "fall_transition": 1.3}})[1:] == (
+        "fall_transition", 1.3)
+    assert handcheck.largest_transition({"A->Y": {"rise_transition": 1.3,
+                                                  "fall_transition": 1.1}})[1:] == (
+        "rise_transition", 1.3)
+
+
+@pytest.mark.parametrize("runs", [
+    {"A->X": {"rise_transition": 1.4}},
+    {"A->X": {"rise_transition": 1.4, "fall_transition": 1.3}, "SLEEP->X": {}},
+    {"A->X": {"rise_transition": 1.4, "fall_transition": math.nan}},
+    {"A->X": {"rise_transition": 1.4, "fall_transition": None}},
+    {},
+], ids=["no fall", "empty run", "not finite", "none", "no run"])
+def test_missing_measure_fails(runs):
+    with pytest.raises(HandCheckError):
+        handcheck.largest_transition(runs)
+
+
+def capacitance_fit():
+    return every_fit()["sky130_fd_sc_hd__lpflow_isobufsrc_2"]
+
+
+def arc_runs(rise=1.5, fall=1.2):
+    return {"A->X": {"rise_transition": 1.1, "fall_transition": fall},
+            "SLEEP->X": {"rise_transition": rise, "fall_transition": fall}}
+
+
+def test_max_capacitance_row_of_a_pin():
+    row = handcheck.max_capacitance_check("isobufsrc_2", "X", capacitance_fit(), arc_runs())
+    loads = capacitance_fit()["grid"]["loads_pf"]
+    assert row["limit"] == handcheck.REACHES_MAX_TRANSITION
+    assert row["max_capacitance_pf"] == pytest.approx((loads[-2] + loads[-1]) / 2)
+    assert row["slew_ns"] == capacitance_fit()["grid"]["slews_ns"][-1]
+    assert (row["arc"], row["edge"], row["direct_ns"]) == ("SLEEP->X", "rise", 1.5)
+    assert row["passed"] is True
+
+    at_grid = capacitance_fit()
+    at_grid["max_capacitance_pf"]["X"] = at_grid["grid"]["loads_pf"][-1]
+    row = handcheck.max_capacitance_check("isobufsrc_2", "X", at_grid, arc_runs(rise=1.0))
+    assert row["limit"] == handcheck.LARGEST_LOAD and row["passed"] is True
+
+
+def garbled(change):
+    record = capacitance_fit()
+    change(record)
+    return record
+
+
+@pytest.mark.parametrize("record", [
+    garbled(lambda record: record["max_capacitance_pf"].pop("X")),
+    garbled(lambda record: record.pop("max_capacitance_pf")),
+    garbled(lambda record: record["max_capacitance_pf"].update(X=None)),
+    garbled(lambda record: record["max_capacitance_pf"].update(X=math.nan)),
+    garbled(lambda record: record.pop("max_transition_ns")),
+    garbled(lambda record: record.update(max_transition_ns="1.5")),
+    garbled(lambda record: record["max_capacitance_pf"].update(
+        X=record["grid"]["loads_pf"][-1] * 1.01)),
+    garbled(lambda record: record["max_capacitance_pf"].update(
+        X=record["grid"]["loads_pf"][0] * 0.99)),
+    garbled(lambda record: record.pop("grid")),
+], ids=["no pin", "no max_capacitance", "none", "not finite", "no max_transition",
+        "text max_transition", "past the largest load", "below the smallest load", "no grid"])
+def test_garbled_fit_record_fails(record):
+    with pytest.raises(HandCheckError):
+        handcheck.max_capacitance_check("isobufsrc_2", "X", record, arc_runs())
+
+
+def test_cell_without_fit_fails(tmp_path, recorded_runs):
+    fits = every_fit()
+    del fits["sky130_fd_sc_hd__lpflow_inputiso1p_1"]
+    with pytest.raises(HandCheckError, match="no fit of sky130_fd_sc_hd__lpflow_inputiso1p_1"):
+        handcheck.max_capacitance_run("tt_025C_1v80", tmp_path, fits, cells.load())
+
+
+def test_no_written_cell_fails(tmp_path, recorded_runs):
+    left_out = {name: "left out by the audit" for name in cells.load()}
+    with pytest.raises(HandCheckError, match="no cell is written"):
+        handcheck.max_capacitance_run("tt_025C_1v80", tmp_path, every_fit(), cells.load(),
+                                      left_out=left_out)
+
+
+# ----------------------------------------------------------------------------
+# Side report
+# ----------------------------------------------------------------------------
+
+def test_side_report_gives_every_row(tmp_path, recorded_runs):
+    record = handcheck.run("tt_025C_1v80", tmp_path, every_fit(), cells.load(),
+                           left_out={"sky130_fd_sc_hd__lpflow_inputiso1p_1": "by the audit"})
+    text = "\n".join(sidereport.max_capacitance_lines(record))
+    assert text.count("### 4.1 max_capacitance against a direct run") == 1
+    rows = [line for line in text.splitlines() if line.startswith("| lpflow_")]
+    assert len(rows) == len(cells.load()) - 1
+    assert "| lpflow_isobufsrc_2 | X |" in text and "reaches max_transition" in text
+    assert "not run: lpflow_inputiso1p_1." in text
+
+
+@pytest.mark.parametrize("part", [None, {"rows": [], "left_out": {}, "passed": True}],
+                         ids=["missing", "empty"])
+def test_side_report_refuses_a_record_without_max_capacitance(part):
+    record = {"passed": True}
+    if part is not None:
+        record["max_capacitance"] = part
+    with pytest.raises(flow.FlowError, match="max_capacitance"):
+        sidereport.max_capacitance_lines(record)

@@ -20,7 +20,7 @@ def test_noise_twin_folded():
     assert (twin.process, twin.vdd, twin.temp) == ("ff", 1.95, -40.0)
 
 
-@pytest.mark.parametrize("name", ["tt_025C_1v80", "ss_100C_1v60"])
+@pytest.mark.parametrize("name", ["tt_025C_1v80", "ss_100C_1v60", "tt_100C_1v80"])
 def test_shipped_corner_refused(name, capsys):
     absent, text = kit.prove_absent(name)
     assert not absent
@@ -38,6 +38,14 @@ def test_absent_corner_proved(name, capsys):
     assert f"{name} is absent" in text
 
     assert main(["corners", "--absent", name]) == 0
+
+
+@pytest.mark.parametrize("name", ["tt_025C_1v5", "ss_125C_1.60", "nokit_025C_1v80"])
+def test_unparsed_corner_refused(name, capsys):
+    assert main(["corners", "--absent", "tt_025C_1v50", name]) == 2
+    output = capsys.readouterr()
+    assert f"corner name {name!r} is not of the form" in output.err
+    assert "verdict" not in output.out
 
 
 def test_missing_kit(tmp_path, capsys):

@@ -147,6 +147,20 @@ def test_extrapolation_noted_only_outside_range(tmp_path, shipped):
     assert "extrapolation" not in nominal.read_text()
 
 
+# each edge of the range and one degree past it
+@pytest.mark.parametrize("name, flagged", [
+    ("ss_n40C_1v60", False),
+    ("ss_n41C_1v60", True),
+    ("ff_125C_1v95", False),
+    ("ff_126C_1v95", True),
+])
+def test_extrapolation_in_header_comment(tmp_path, shipped, name, flagged):
+    text = write(tmp_path, shipped[INVERTER_1], Corner.parse(name)).read_text()
+    header = text[:text.index("*/")]
+    assert (f"Corner {name} temperature" in header) is flagged
+    assert ("its tables are an extrapolation" in header) is flagged
+
+
 def test_conditional_arcs_read_alone(tmp_path):
     cell = cells.load(CASES / "isolation_cells.toml")["sky130_fd_sc_hd__lpflow_isobufsrc_2"]
     path = write(tmp_path, cell)

@@ -5,22 +5,36 @@
 import copy
 import json
 import math
+import multiprocessing
+import re
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from ivcornerfit import cells, cli, flow, reproduce, stagefit, tables
+from ivcornerfit import cells, cli, flow, reproduce, sampler, stagefit, tables
 from ivcornerfit.reproduce import ReproduceError
 
 CASES = Path(__file__).parent / "cases"
+LIBRARIES = Path(__file__).parents[1] / "lib"
 CASE_PATH = CASES / "tt_025C_1v80_reproduce.json"
 NODES_PATH = CASES / "tt_025C_1v80_clkbufkapwr_8_A_nodes.json"
-LIBRARY = Path(__file__).parents[1] / "lib" / "ivcornerfit__tt_025C_1v80.lib"
+LIBRARY = LIBRARIES / "ivcornerfit__tt_025C_1v80.lib"
 CASE = json.loads(CASE_PATH.read_text())
 NODES = json.loads(NODES_PATH.read_text())
 OTHER_ARCS = sorted(path.name for path in CASES.glob("tt_025C_1v80_*_nodes.json")
                     if path != NODES_PATH)
+
+NEW_CORNERS = ("tt_025C_1v50", "ss_125C_1v60")
+CORNERS = ("tt_025C_1v80",) + NEW_CORNERS
+CORNER_CASES = {corner: json.loads((CASES / f"{corner}_reproduce.json").read_text())
+                for corner in CORNERS}
+NODE_NAMES = {corner: sorted(path.name for path in CASES.glob(f"{corner}_*_nodes.json"))
+              for corner in CORNERS}
+NODE_CASES = {name: json.loads((CASES / name).read_text())
+              for names in NODE_NAMES.values() for name in names}
+NEW_ARCS = [(corner, name) for corner in NEW_CORNERS for name in NODE_NAMES[corner]]
 
 # Each seed runs in both signs. Before the fit ran to convergence, seed 3 in
 # the negative sign changed clkbufkapwr_8's last refinement pick.
@@ -48,12 +62,30 @@ def replay(seed=None, sign=1, name=NODES_PATH.name):
     return REPLAYS[name, seed, sign]
 
 
-def test_case_holds_every_arc_of_every_cell():
+def arc_names(case):
+    return [(name, [(arc["related_pin"], arc["output_pin"]) for arc in record["arcs"]])
+            for name, record in sorted(case["cells"].items())]
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_case_holds_every_arc_of_every_cell(corner):
     known = cells.load()
-    assert set(CASE["cells"]) == set(known)
-    for name, cell in known.items():
-        recorded = [(arc["related_pin"], arc["output_pin"]) for arc in CASE["cells"][name]["arcs"]]
-        assert recorded == [(arc.related_pin, arc.output_pin) for arc in cell.arcs]
+    assert arc_names(CORNER_CASES[corner]) == [
+        (name, [(arc.related_pin, arc.output_pin) for arc in known[name].arcs])
+        for name in sorted(known)]
+
+
+@pytest.mark.parametrize("corner", NEW_CORNERS)
+def test_every_arc_at_a_new_corner_trained_with_the_prior(corner):
+    case = CORNER_CASES[corner]
+    for record in case["cells"].values():
+        assert record["prior"]["corner"] == "tt_025C_1v80"
+        assert [arc["prior_used"] for arc in record["arcs"]] == [True] * len(record["arcs"])
+    for name in NODE_NAMES[corner]:
+        nodes = NODE_CASES[name]
+        prior = case["cells"][nodes["cell"]]["prior"]
+        assert nodes["prior_used"] and nodes["prior"]["sha256"] == reproduce.prior_digest(
+            prior["fit"])
 
 
 def test_refit_gives_the_recorded_training_values_back():
@@ -68,9 +100,11 @@ def test_refit_gives_the_recorded_training_values_back():
                         value, rel=stagefit.TRAINING_SHARE * stagefit.BOUND_SHARE, abs=0.001)
 
 
-def test_refit_gives_the_committed_library():
-    base, _, _ = refit()
-    committed = reproduce.library_tables(LIBRARY, CASE)
+@pytest.mark.parametrize("corner", CORNERS)
+def test_refit_gives_the_committed_library(corner):
+    case = CORNER_CASES[corner]
+    base = refit()[0] if corner == CASE["corner"] else new_corner_run(corner, "refit")[0]
+    committed = reproduce.library_tables(LIBRARIES / f"ivcornerfit__{corner}.lib", case)
     worst = reproduce.largest(reproduce.cell_moves(committed, base))
     assert worst.share <= 1, worst
 
@@ -92,35 +126,36 @@ def test_reference_fit_alone_matches_the_whole_refit():
 @pytest.mark.parametrize("sign", (1, -1))
 @pytest.mark.parametrize("seed", REPLAY_SEEDS)
 def test_replayed_training_holds_its_picks_or_its_tables(seed, sign):
-    picks, written = replay()
-    moved_picks, moved = replay(seed, sign)
-    worst = reproduce.largest([reproduce.table_move(kind, table, moved[kind])
-                               for kind, table in written.items()])
-    assert moved_picks == picks or worst.share <= 1, (sorted(set(picks) ^ set(moved_picks)),
-                                                       worst)
+    base = replay()
+    moved = replay(seed, sign)
+    worst = reproduce.largest([reproduce.table_move(kind, table, moved.tables[kind])
+                               for kind, table in base.tables.items()])
+    assert moved.picks == base.picks or worst.share <= 1, (
+        sorted(set(base.picks) ^ set(moved.picks)), worst)
     assert worst.share <= 1, worst
 
 
 @pytest.mark.parametrize("sign", (1, -1))
 @pytest.mark.parametrize("name", OTHER_ARCS)
 def test_replayed_training_of_every_other_arc_holds(name, sign):
-    picks, written = replay(name=name)
-    moved_picks, moved = replay(reproduce.PERTURBATION_SEED, sign, name)
-    worst = reproduce.largest([reproduce.table_move(kind, table, moved[kind])
-                               for kind, table in written.items()])
-    assert worst.share <= 1, (sorted(set(picks) ^ set(moved_picks)), worst)
+    base = replay(name=name)
+    moved = replay(reproduce.PERTURBATION_SEED, sign, name)
+    worst = reproduce.largest([reproduce.table_move(kind, table, moved.tables[kind])
+                               for kind, table in base.tables.items()])
+    assert worst.share <= 1, (sorted(set(base.picks) ^ set(moved.picks)), worst)
 
 
-def test_every_arc_has_a_node_case():
-    named = {(json.loads((CASES / name).read_text())["cell"],
-              json.loads((CASES / name).read_text())["related_pin"])
-             for name in OTHER_ARCS + [NODES_PATH.name]}
+@pytest.mark.parametrize("corner", CORNERS)
+def test_every_arc_has_a_node_case(corner):
+    named = {(NODE_CASES[name]["cell"], NODE_CASES[name]["related_pin"])
+             for name in NODE_NAMES[corner]}
     assert named == {(name, arc.related_pin) for name, cell in cells.load().items()
                      for arc in cell.arcs}
+    assert {NODE_CASES[name]["corner"] for name in NODE_NAMES[corner]} == {corner}
 
 
 def test_replay_reaches_the_recorded_training_set():
-    picks, _ = replay()
+    picks = replay().picks
     recorded = CASE["cells"][NODES["cell"]]["arcs"][0]["points"]
     slews, loads = NODES["grid"]["slews_ns"], NODES["grid"]["loads_pf"]
     assert [[slews[i], loads[j]] for i, j in picks] == recorded
@@ -129,10 +164,90 @@ def test_replay_reaches_the_recorded_training_set():
 def test_replay_of_the_reference_inverter_takes_no_reference():
     nodes = json.loads((CASES / "tt_025C_1v80_clkinvkapwr_1_A_nodes.json").read_text())
     reference, c_g = reproduce.reference_fit(CASE)
-    picks, _ = reproduce.replay_training(nodes, reference, c_g)
+    picks = reproduce.replay_training(nodes, reference, c_g).picks
     recorded = CASE["cells"][flow.REFERENCE_CELL]["arcs"][0]["points"]
     slews, loads = nodes["grid"]["slews_ns"], nodes["grid"]["loads_pf"]
     assert [[slews[i], loads[j]] for i, j in picks] == recorded
+
+
+# ----------------------------------------------------------------------------
+# Refits and replays at the new corners
+# ----------------------------------------------------------------------------
+
+# The new corners' refits and replays take about 150 s on one core, so they
+# run on two processes, the share of the machine that a test run may take. A
+# run that fails is kept with its error, so one failure is not run again by
+# every test that reads it.
+WORKERS = 2
+PERTURBATIONS = ((None, 1), (reproduce.PERTURBATION_SEED, 1), (reproduce.PERTURBATION_SEED, -1))
+NEW_RUNS = {}
+
+
+def new_corner_runs():
+    context = multiprocessing.get_context("spawn")
+    with ProcessPoolExecutor(WORKERS, mp_context=context) as pool:
+        futures = {}
+        for corner in NEW_CORNERS:
+            case = CORNER_CASES[corner]
+            for seed, sign in PERTURBATIONS:
+                futures[corner, "refit", seed, sign] = pool.submit(reproduce.refit_case, case,
+                                                                   seed, sign)
+            for seed, sign in PERTURBATIONS:
+                reference, c_g = reproduce.reference_fit(case, seed, sign)
+                for name in NODE_NAMES[corner]:
+                    nodes = NODE_CASES[name]
+                    futures[corner, name, seed, sign] = pool.submit(
+                        reproduce.replay_training, nodes, reference, c_g, seed, sign,
+                        case["cells"][nodes["cell"]]["prior"])
+        for key, future in futures.items():
+            error = future.exception()
+            NEW_RUNS[key] = error if error is not None else future.result()
+
+
+def new_corner_run(corner, what, seed=None, sign=1):
+    if not NEW_RUNS:
+        new_corner_runs()
+    found = NEW_RUNS[corner, what, seed, sign]
+    if isinstance(found, Exception):
+        raise found
+    return found
+
+
+@pytest.mark.parametrize("sign", (1, -1))
+@pytest.mark.parametrize("corner", NEW_CORNERS)
+def test_refit_at_a_new_corner_moves_no_entry_past_the_limit(corner, sign):
+    base, _, _ = new_corner_run(corner, "refit")
+    moved, _, _ = new_corner_run(corner, "refit", reproduce.PERTURBATION_SEED, sign)
+    worst = reproduce.largest(reproduce.cell_moves(base, moved))
+    assert worst.share <= 1, worst
+
+
+@pytest.mark.parametrize("sign", (1, -1))
+@pytest.mark.parametrize("corner, name", NEW_ARCS)
+def test_replayed_training_at_a_new_corner_holds(corner, name, sign):
+    nodes = NODE_CASES[name]
+    base = new_corner_run(corner, name)
+    moved = new_corner_run(corner, name, reproduce.PERTURBATION_SEED, sign)
+    row = reproduce.replay_move(nodes, base, moved, reproduce.PERTURBATION_SEED, sign)
+    assert row["move"].share <= 1, (row["changed"], row["move"])
+
+
+@pytest.mark.parametrize("corner, name", NEW_ARCS)
+def test_replay_at_a_new_corner_reaches_the_recorded_training_set(corner, name):
+    nodes = NODE_CASES[name]
+    base = new_corner_run(corner, name)
+    recorded = next(arc for arc in CORNER_CASES[corner]["cells"][nodes["cell"]]["arcs"]
+                    if arc["related_pin"] == nodes["related_pin"])
+    slews, loads = nodes["grid"]["slews_ns"], nodes["grid"]["loads_pf"]
+    assert [[slews[i], loads[j]] for i, j in base.picks] == recorded["points"]
+    assert base.prior_used and base.prior_reason is None
+
+
+def test_refit_of_a_new_corner_in_one_process_matches_the_workers():
+    corner = NEW_CORNERS[0]
+    stages, c_g = reproduce.reference_fit(CORNER_CASES[corner], reproduce.PERTURBATION_SEED, -1)
+    _, pooled, pooled_c_g = new_corner_run(corner, "refit", reproduce.PERTURBATION_SEED, -1)
+    assert (stages, c_g) == (pooled, pooled_c_g)
 
 
 # ----------------------------------------------------------------------------
@@ -261,11 +376,11 @@ def test_case_without_the_reference_inverter_fails():
 
 
 @pytest.mark.parametrize("prior_used, message", [
-    (True, "trained with the validation corner's prior"),
-    (None, "trained with the validation corner's prior"),
+    (True, "trained with the validation corner's prior, which the case does not carry"),
+    (None, "does not say whether"),
     ("missing", "does not say whether"),
 ])
-def test_case_trained_with_the_prior_is_refused(prior_used, message):
+def test_case_trained_with_a_prior_that_it_does_not_carry_is_refused(prior_used, message):
     case = copy.deepcopy(CASE)
     arc = case["cells"]["sky130_fd_sc_hd__lpflow_isobufsrc_2"]["arcs"][1]
     if prior_used == "missing":
@@ -276,11 +391,12 @@ def test_case_trained_with_the_prior_is_refused(prior_used, message):
         reproduce.refit_case(case)
 
 
-def test_node_case_trained_with_the_prior_is_refused():
+def test_node_case_trained_with_a_prior_that_it_does_not_carry_is_refused():
     reference, c_g = reproduce.reference_fit(CASE)
     nodes = copy.deepcopy(NODES)
     nodes["prior_used"] = True
-    with pytest.raises(ReproduceError, match="clkbufkapwr_8 A->X: .*prior"):
+    with pytest.raises(ReproduceError, match="clkbufkapwr_8 A->X: .*prior, which the case "
+                                             "does not carry"):
         reproduce.replay_training(nodes, reference, c_g)
 
 
@@ -358,3 +474,209 @@ def test_library_in_other_units_fails(tmp_path):
     other.write_text(LIBRARY.read_text().replace('time_unit : "1ns"', 'time_unit : "1ps"', 1))
     with pytest.raises(ReproduceError, match="1ns and"):
         reproduce.library_tables(other, CASE)
+
+
+# ----------------------------------------------------------------------------
+# Prior of a case
+# ----------------------------------------------------------------------------
+
+NEW_CASE = CORNER_CASES["ss_125C_1v60"]
+NEW_NODES = NODE_CASES["ss_125C_1v60_inputiso1p_1_SLEEP_nodes.json"]
+REFERENCE_ARC = "A->Y"
+
+
+def reference_case():
+    """The reference inverter alone, whose refit takes under a second."""
+    return {"corner": NEW_CASE["corner"],
+            "cells": {flow.REFERENCE_CELL: copy.deepcopy(NEW_CASE["cells"][flow.REFERENCE_CELL])}}
+
+
+def reference_prior(case):
+    return case["cells"][flow.REFERENCE_CELL]["prior"]
+
+
+def test_case_at_a_new_corner_without_its_prior_fails():
+    case = reference_case()
+    del case["cells"][flow.REFERENCE_CELL]["prior"]
+    with pytest.raises(ReproduceError, match="clkinvkapwr_1: the case at ss_125C_1v60 does "
+                                             "not record the prior"):
+        reproduce.refit_case(case)
+
+
+@pytest.mark.parametrize("garble, message", [
+    (lambda entry: entry.update(fit="{"), "holds no fit record"),
+    (lambda entry: entry.pop("fit"), "holds no fit record"),
+    (lambda entry: entry["fit"].pop("grid"), "the recorded prior is garbled: KeyError 'grid'"),
+    (lambda entry: entry["fit"]["arcs"][0].pop("training_results"),
+     "the recorded prior is garbled: KeyError 'training_results'"),
+    (lambda entry: entry["fit"]["arcs"][0]["figures"]["cell_rise"].update(slew_term="x"),
+     "the recorded prior is garbled"),
+    (lambda entry: entry["fit"]["arcs"].clear(), "the recorded prior has no arc A->Y"),
+    (lambda entry: entry["fit"].update(corner="ss_125C_1v60"), "is from ss_125C_1v60 itself"),
+    (lambda entry: entry["fit"].update(cell="sky130_fd_sc_hd__lpflow_clkinvkapwr_4"),
+     "is the fit of sky130_fd_sc_hd__lpflow_clkinvkapwr_4"),
+    (lambda entry: entry["fit"]["training_limits"].update(without_prior=20),
+     "trained to 20 runs per arc"),
+    (lambda entry: entry["fit"].update(netlist_sha256="0" * 64), "digest differs"),
+    (lambda entry: entry.update(runs={REFERENCE_ARC: 20}),
+     "gives runs {'A->Y': 36}, but the build read {'A->Y': 20}"),
+    (lambda entry: entry.update(reason="planted"), "gives reason None, but the build read"),
+    (lambda entry: entry.pop("corner"), "gives corner 'tt_025C_1v80', but the build read None"),
+])
+def test_garbled_or_inconsistent_prior_fails(garble, message):
+    case = reference_case()
+    garble(reference_prior(case))
+    with pytest.raises(ReproduceError, match=f"clkinvkapwr_1: .*{re.escape(message)}"):
+        reproduce.refit_case(case)
+
+
+def test_case_without_the_netlist_digest_fails():
+    case = reference_case()
+    del case["cells"][flow.REFERENCE_CELL]["netlist_sha256"]
+    with pytest.raises(ReproduceError, match="records no netlist digest"):
+        reproduce.refit_case(case)
+
+
+def test_arc_trained_with_a_prior_that_the_case_left_out_fails():
+    case = reference_case()
+    case["cells"][flow.REFERENCE_CELL]["prior"] = None
+    with pytest.raises(ReproduceError, match="clkinvkapwr_1 A->Y: .*prior, which the case does "
+                                             "not carry"):
+        reproduce.refit_case(case)
+
+
+def test_arc_that_neither_kept_nor_dropped_its_prior_fails():
+    case = reference_case()
+    arc = case["cells"][flow.REFERENCE_CELL]["arcs"][0]
+    arc["prior_used"], arc["prior_reason"] = False, "no prior"
+    with pytest.raises(ReproduceError, match="says neither that the arc kept it nor that it "
+                                             "was dropped"):
+        reproduce.refit_case(case)
+
+
+def test_refit_of_a_dropped_prior_fits_without_it():
+    case = reference_case()
+    kept, _, _ = reproduce.refit_case(case)
+    record = case["cells"][flow.REFERENCE_CELL]
+    arc = record["arcs"][0]
+    arc["prior_used"], arc["prior_reason"] = False, "dropped at 8 runs: planted"
+    dropped, _, _ = reproduce.refit_case(case)
+    slews = np.array(record["grid"]["slews_ns"])
+    loads = np.array(record["grid"]["loads_pf"])
+    figures, _ = stagefit.fit_arc(arc["points"], arc["results"], slews, loads, None,
+                                  record["c_g_pf"], arc["stage_depth"])
+    alone = {flow.REFERENCE_CELL: {REFERENCE_ARC: flow.fill_arc(figures, slews, loads)}}
+    assert reproduce.largest(reproduce.cell_moves(alone, dropped)).share == 0
+    assert reproduce.largest(reproduce.cell_moves(kept, dropped)).share > 1
+
+
+# ----------------------------------------------------------------------------
+# Prior of a node case
+# ----------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def new_reference():
+    return reproduce.reference_fit(NEW_CASE)
+
+
+def node_prior():
+    return NEW_CASE["cells"][NEW_NODES["cell"]]["prior"]
+
+
+@pytest.mark.parametrize("change, given, message", [
+    (lambda nodes: nodes["prior"].update(sha256="0" * 64), True,
+     "not the one that the node case was trained with"),
+    (lambda nodes: nodes.pop("prior"), True, "at ss_125C_1v60 does not record the prior"),
+    (lambda nodes: None, False, "trained with a prior that the training case does not carry"),
+    (lambda nodes: nodes.update(prior=None), True, "trained without a prior, but one was given"),
+    (lambda nodes: nodes.pop("training_limits"), True, "does not record its training counts"),
+    (lambda nodes: nodes.pop("netlist_sha256"), True, "records no netlist digest"),
+])
+def test_node_case_with_its_prior_missing_or_mismatched_fails(new_reference, change, given,
+                                                              message):
+    nodes = copy.deepcopy(NEW_NODES)
+    change(nodes)
+    with pytest.raises(ReproduceError, match=re.escape(message)):
+        reproduce.replay_training(nodes, *new_reference, prior=node_prior() if given else None)
+
+
+def test_node_case_of_another_corner_fails_in_the_survey():
+    with pytest.raises(ReproduceError, match="has no cell in the training case at ss_125C_1v60"):
+        reproduce.survey(NEW_CASE, [NODE_CASES["tt_025C_1v50_inputiso1p_1_SLEEP_nodes.json"]])
+
+
+def planted_drop(monkeypatch):
+    """Every fit with a prior fails, so train_arc drops the prior at its
+    first sample."""
+    original = stagefit.fit_arc
+
+    def fit_arc(points, *args, priors=None, **kwargs):
+        if priors:
+            raise stagefit.FitError("planted: the prior cannot stand")
+        return original(points, *args, priors=priors, **kwargs)
+    monkeypatch.setattr(stagefit, "fit_arc", fit_arc)
+
+
+def dropped_nodes():
+    """The node case as a build that dropped the prior at 8 runs records it,
+    trained to 16 runs without the prior to keep the replay short."""
+    nodes = copy.deepcopy(NEW_NODES)
+    nodes["training_limits"]["without_prior"] = 16
+    nodes["prior_used"], nodes["prior_reason"] = False, "dropped at 8 runs: planted"
+    return nodes
+
+
+def test_replay_drops_the_prior_as_the_build_did(new_reference, monkeypatch):
+    planted_drop(monkeypatch)
+    replayed = reproduce.replay_training(dropped_nodes(), *new_reference, prior=node_prior())
+    assert not replayed.prior_used
+    assert replayed.prior_reason.startswith("dropped at 8 runs: planted")
+    slews = np.array(NEW_NODES["grid"]["slews_ns"])
+    loads = np.array(NEW_NODES["grid"]["loads_pf"])
+    assert len(replayed.picks) == 16
+    assert replayed.picks[:12] == [tuple(node) for node in sampler.initial_points(slews, loads)]
+
+
+def test_replay_that_drops_a_prior_which_the_build_kept_fails(new_reference, monkeypatch):
+    planted_drop(monkeypatch)
+    nodes = dropped_nodes()
+    nodes["prior_used"], nodes["prior_reason"] = True, None
+    with pytest.raises(ReproduceError, match="the replay's prior was dropped at 8 runs, the "
+                                             "build's kept"):
+        reproduce.replay_training(nodes, *new_reference, prior=node_prior())
+
+
+def test_replay_that_keeps_a_prior_which_the_build_dropped_fails(new_reference):
+    with pytest.raises(ReproduceError, match="the replay's prior was kept, the build's dropped "
+                                             "at 8 runs"):
+        reproduce.replay_training(dropped_nodes(), *new_reference, prior=node_prior())
+
+
+@pytest.mark.parametrize("base_used, moved_used", [(True, False), (False, True)])
+def test_prior_kept_in_one_replay_and_dropped_in_the_other_is_past_every_limit(base_used,
+                                                                                moved_used):
+    table = corner_table()
+    kinds = dict.fromkeys(reproduce.KINDS, table)
+
+    def replayed(used):
+        return reproduce.Replay([(0, 0)], kinds, used, None if used else "dropped at 8 runs: x")
+    row = reproduce.replay_move(NEW_NODES, replayed(base_used), replayed(moved_used), 1, 1)
+    assert math.isinf(row["move"].share)
+    same = reproduce.replay_move(NEW_NODES, replayed(base_used), replayed(base_used), 1, 1)
+    assert same["move"].share == 0
+
+
+def test_new_corner_case_without_its_prior_fails_in_the_command(tmp_path, capsys):
+    case = copy.deepcopy(NEW_CASE)
+    del case["cells"][flow.REFERENCE_CELL]["prior"]
+    path = tmp_path / "case.json"
+    path.write_text(json.dumps(case))
+    assert cli.main(["reproduce", str(path)]) == 2
+    assert "does not record the prior" in capsys.readouterr().err
+
+
+def test_garbled_new_corner_case_fails_in_the_command(tmp_path, capsys):
+    garbled = tmp_path / "case.json"
+    garbled.write_text((CASES / "ss_125C_1v60_reproduce.json").read_text()[:30000])
+    assert cli.main(["reproduce", str(garbled)]) == 2
+    assert "not readable JSON" in capsys.readouterr().err

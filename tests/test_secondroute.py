@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ivcornerfit import cells, cli, flow, holdout, kit, liberty, secondroute
+from ivcornerfit import cells, cli, flow, holdout, kit, liberty, pendingcheck, secondroute
 from ivcornerfit.corner import Corner
 from ivcornerfit.secondroute import (CAPACITANCE_GAP, CAPACITANCE_TOLERANCE, THETA_TOLERANCE,
                                      SecondRouteError)
@@ -175,6 +175,38 @@ def test_theta_factor_of_two_and_swapped_edges_fail(cell, subcircuits, table):
         rows = judge(cell, theta, subcircuits, table)
         assert [row["passed"] for row in rows].count(False) == 1, theta
     assert not any(row["passed"] for row in judge(cell, (fall, rise), subcircuits, table))
+
+
+# listed misses: a failing row that signoff/pending names, at its own corner only
+MISS_ROWS = [{"cell": INPUTISO, "edge": "fall", "passed": False},
+             {"cell": INPUTISO, "edge": "rise", "passed": True}]
+MISS_KEY = f"project:theta:{INPUTISO}/ss_125C_1v60/fall"
+
+
+@pytest.mark.parametrize("pending, unlisted, stale", [
+    ([(MISS_KEY, "slow internal node")], [], []),
+    ([], [MISS_KEY], []),
+    ([(MISS_KEY.replace("ss_125C_1v60", "tt_025C_1v80"), "another corner")], [MISS_KEY], []),
+    ([(MISS_KEY, "slow internal node"), (MISS_KEY.replace("fall", "rise"), "passes")],
+     [], [MISS_KEY.replace("fall", "rise")]),
+])
+def test_theta_listed_misses(pending, unlisted, stale):
+    assert secondroute.theta_misses(MISS_ROWS, "ss_125C_1v60", pending) == (unlisted, stale)
+
+
+def test_theta_listed_row_that_passes_is_stale():
+    rows = [{**row, "passed": True} for row in MISS_ROWS]
+    assert secondroute.theta_misses(rows, "ss_125C_1v60", [(MISS_KEY, "fixed")]) == \
+        ([], [MISS_KEY])
+
+
+def test_theta_garbled_pending_list_fails(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text(f"{MISS_KEY}\n")
+    with pytest.raises(pendingcheck.PendingError, match="KEY and a reason"):
+        pendingcheck.read_rows(pending)
+    with pytest.raises(pendingcheck.PendingError, match="no pending list"):
+        pendingcheck.read_rows(tmp_path / "absent")
 
 
 def test_theta_needs_matching_fastest_slews(subcircuits, table):

@@ -185,7 +185,10 @@ def corner_records(args):
 
 
 @command("second-route", "compare theta and enable-pin capacitance with a second route",
-         CORNER, BUILD, ROOT)
+         CORNER, BUILD, ROOT,
+         argument("--pending", metavar="FILE",
+                  help="pending list whose project:theta rows name failing theta rows as "
+                       "listed misses"))
 def second_route(args):
     cells = cell_table.load()
     fits = corner_fits(args)
@@ -197,13 +200,18 @@ def second_route(args):
 
     # theta against output-stage widths
     theta_rows, kept, subcircuits = theta_judgement(args, fits, verdicts)
+    pending = pendingcheck.read_rows(args.pending) if args.pending else []
+    unlisted, stale = secondroute.theta_misses(theta_rows, args.corner, pending)
     for row in theta_rows:
+        key = secondroute.theta_key(row, args.corner)
+        verdict = "" if row["passed"] else "  FAIL" if key in unlisted else "  FAIL, listed miss"
         print(f"{row['cell']} {row['edge']}: theta_step {row['theta']:.3f} "
               f"(fit {row['fit_theta']:.3f}), width ratio {row['width_ratio']:.3f} "
-              f"({row['device']} {row['width_um']:g} um), {100 * row['error']:+.2f} %"
-              f"{'' if row['passed'] else '  FAIL'}")
+              f"({row['device']} {row['width_um']:g} um), {100 * row['error']:+.2f} %{verdict}")
     for cell, reason in secondroute.theta_exclusions(kept, subcircuits, cells):
         print(f"{cell}: no theta row, {reason}")
+    for key in stale:
+        print(f"{key}: pending row under which no theta row fails, remove it")
 
     # enable pins against a resistor-driven run
     build = Path(args.build)
@@ -229,7 +237,8 @@ def second_route(args):
               f"{100 * rise['route_gap']:+.2f} %"
               f"{'' if rise['passed'] else '  FAIL'}"
               f"{'' if rise['distinct'] else ' (resistor edges too close to tell a swap)'}")
-    return 0 if all(row["passed"] for row in theta_rows + capacitance_rows) else 1
+    passed = not unlisted and not stale and all(row["passed"] for row in capacitance_rows)
+    return 0 if passed else 1
 
 
 def print_hand_check(record):
@@ -244,21 +253,36 @@ def print_hand_check(record):
     path = record["path"]
     if "not_run" in path:
         print(f"path sum not run: {path['not_run']}")
-        return
-    print(f"path sum, {' '.join(cell.split('__')[-1] for cell in path['cells'])} into "
-          f"{path['load_pf']:g} pF (within {100 * path['tolerance']:.0f} %):")
-    for row in path["rows"]:
-        print(f"  slew {row['slew_ns']:g} ns, input {row['input_edge']}: hand {row['hand_ns'] * 1e3:7.2f} ps, "
-              f"ngspice {row['direct_ns'] * 1e3:7.2f} ps, {100 * row['error']:+6.2f} % "
-              f"(step sum {row['step_sum_ns'] * 1e3:.2f} ps, {100 * row['step_sum_error']:+.2f} %)"
+    else:
+        print(f"path sum, {' '.join(cell.split('__')[-1] for cell in path['cells'])} into "
+              f"{path['load_pf']:g} pF (within {100 * path['tolerance']:.0f} %):")
+        for row in path["rows"]:
+            print(f"  slew {row['slew_ns']:g} ns, input {row['input_edge']}: hand {row['hand_ns'] * 1e3:7.2f} ps, "
+                  f"ngspice {row['direct_ns'] * 1e3:7.2f} ps, {100 * row['error']:+6.2f} % "
+                  f"(step sum {row['step_sum_ns'] * 1e3:.2f} ps, {100 * row['step_sum_error']:+.2f} %)"
+                  f"{'' if row['passed'] else '  FAIL'}")
+
+    capacitance = record["max_capacitance"]
+    print("max_capacitance at the largest slew, largest direct transition against "
+          "max_transition (within the bound of 5 % or 2 ps):")
+    for row in capacitance["rows"]:
+        limit = ("reaches max_transition" if row["limit"] == handcheck.REACHES_MAX_TRANSITION
+                 else "grid's largest load, excess only")
+        source = ("from the cache" if row["simulated"] == 0
+                  else f"{row['simulated']} of {row['arcs']} arcs run")
+        print(f"  {row['cell'].split('__')[-1]} {row['pin']}: {row['max_capacitance_pf']:.4f} pF "
+              f"({limit}), {row['arc']} {row['edge']} {row['direct_ns']:.4f} ns against "
+              f"{row['max_transition_ns']:g} ns, {row['share']:.2f} of the bound, {source}"
               f"{'' if row['passed'] else '  FAIL'}")
+    for cell, reason in capacitance["left_out"].items():
+        print(f"  {cell.split('__')[-1]}: not checked, left out {reason}")
 
 
-@command("hand-check", "check the fitted stage figures against the chapter's hand sums",
-         CORNER, BUILD, ROOT)
+@command("hand-check", "check the fitted stage figures against the chapter's hand sums "
+         "and max_capacitance against a direct run", CORNER, BUILD, ROOT)
 def hand_check(args):
     fits, left_out = {}, {}
-    for cell in (handcheck.REFERENCE_CELL, *handcheck.PATH_CELLS):
+    for cell in cell_table.load():
         fits[cell] = flow.read_json(flow.Paths(args.build, args.corner, cell).fit, "fit")
         miss = flow.first_miss(flow.judged_verdicts(cell, args.corner, args.build))
         if miss:
@@ -317,9 +341,12 @@ def seed_list(text):
 
 @command("reproduce", "refit recorded runs moved by one print quantum and give the largest "
          "table moves",
-         argument("case", metavar="CASE", help="training case of every cell at one corner"),
+         argument("case", metavar="CASE",
+                  help="training case of every cell at one corner, with the prior that each "
+                       "cell read at a new corner"),
          argument("--nodes", nargs="*", default=[], metavar="FILE",
-                  help="runs of one arc at every kit node, whose training is replayed"),
+                  help="runs of one arc at every kit node at the case's corner, whose training "
+                       "is replayed with its cell's prior from CASE"),
          argument("--seeds", type=seed_list, default=[reproduce.PERTURBATION_SEED],
                   metavar="N,N", help="seeds of the perturbation, each run in both signs"),
          argument("--library", metavar="FILE",
@@ -342,8 +369,8 @@ def reproduce_moves(args):
     for row in rows:
         move = row["move"]
         changed = " ".join(f"{i},{j}" for i, j in row["changed"]) or "none"
-        print(f"replay {row['cell']} {row['arc']} seed {row['seed']} sign {row['sign']:+d}: "
-              f"picks changed "
+        print(f"replay {row['cell']} {row['arc']} seed {row['seed']} sign {row['sign']:+d}, "
+              f"prior {row['prior']}: picks changed "
               f"{changed}, {move.where.split()[-1]} {move.share:.3f} of the limit "
               f"({100 * move.relative:.4f} %) {move.note}".rstrip())
     past = [move for move in worst if move.share > 1]

@@ -26,6 +26,14 @@ class Corner:
     def extrapolated(self):
         return not TEMP_MIN <= self.temp <= TEMP_MAX
 
+    @property
+    def temperature_note(self):
+        if self.extrapolated:
+            return (f"Corner {self.name} temperature {self.temp:g} C is outside "
+                    f"{TEMP_MIN:g} to {TEMP_MAX:g} C and its tables are an extrapolation.")
+        return (f"Corner {self.name} temperature {self.temp:g} C lies within "
+                f"{TEMP_MIN:g} to {TEMP_MAX:g} C, so its tables are not an extrapolation.")
+
     @classmethod
     def parse(cls, name):
         form = "PROCESS_TEMPC_VvMM (for example tt_025C_1v80 or ss_n40C_1v28)"

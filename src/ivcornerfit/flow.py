@@ -131,6 +131,12 @@ def netlist_digest(text):
     return hashlib.sha256(text.encode()).hexdigest()
 
 
+def arc_priors(carried, name):
+    """One arc's priors from a cell's carried prior, or None when the prior
+    did not stand or there is none."""
+    return carried["arcs"][name] if carried and carried["arcs"] else None
+
+
 def characterise(cell_name, corner_name, build, netlist=None, root=None, points=None,
                  prior_points=None, prior="auto"):
     started = time.monotonic()
@@ -190,8 +196,7 @@ def characterise(cell_name, corner_name, build, netlist=None, root=None, points=
         bench = ArcBench(cell, arc, corner, conventions, subcircuit,
                          paths.runs / f"train_{arc.related_pin}", cache, loads[-1], root)
         try:
-            priors = carried["arcs"][f"{arc.related_pin}->{arc.output_pin}"] \
-                if carried and carried["arcs"] else None
+            priors = arc_priors(carried, f"{arc.related_pin}->{arc.output_pin}")
             arcs.append(train_arc(arc, bench, slews, loads, reference, c_g, depth, points,
                                   prior_points, priors))
         except stagefit.FitError as error:

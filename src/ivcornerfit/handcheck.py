@@ -1,14 +1,14 @@
 # ----------------------------------------------------------------------------
-# handcheck.py    fitted stage figures against the chapter's hand sums
+# handcheck.py    stage figures and max_capacitance against hand sums and runs
 # ----------------------------------------------------------------------------
 
 import math
 import time
 from pathlib import Path
 
-from . import analytic, kit, stagefit
+from . import analytic, holdout, kit, stagefit
 from .corner import Corner
-from .decks import ChainBench
+from .decks import ArcBench, ChainBench, Point
 from .spice import Cache
 
 REFERENCE_CELL = "sky130_fd_sc_hd__lpflow_clkinvkapwr_1"
@@ -35,6 +35,11 @@ REFERENCE_TOLERANCE = 0.10
 PATH_TOLERANCE = 0.10
 
 EDGES = ("rise", "fall")
+
+# limits of max_capacitance, and the tables whose largest value is judged
+REACHES_MAX_TRANSITION = "max_transition"
+LARGEST_LOAD           = "grid"
+TRANSITIONS            = ("rise_transition", "fall_transition")
 
 
 class HandCheckError(RuntimeError):
@@ -225,6 +230,88 @@ def path_check(fits, pins, edges, load, measured, tolerance=PATH_TOLERANCE):
 
 
 # ----------------------------------------------------------------------------
+# max_capacitance against a direct run
+# ----------------------------------------------------------------------------
+
+def positive(value, what):
+    if (isinstance(value, bool) or not isinstance(value, (int, float))
+            or not math.isfinite(value) or value <= 0):
+        raise HandCheckError(f"{what} is {value!r}, not a positive number")
+    return float(value)
+
+
+def max_capacitance_row(limit, direct, max_transition):
+    """Largest direct transition at max_capacitance against max_transition.
+    Below the grid's largest load the transition must reach max_transition,
+    so both signs count. At the largest load it never reaches it on the
+    grid, so only an excess fails."""
+    direct = positive(direct, "direct transition")
+    max_transition = positive(max_transition, "max_transition")
+    share = holdout.bound_share(max_transition, direct)
+    if limit == REACHES_MAX_TRANSITION:
+        passed = share <= 1
+    elif limit == LARGEST_LOAD:
+        passed = direct <= max_transition or share <= 1
+    else:
+        raise HandCheckError(f"max_capacitance limit {limit!r} is neither "
+                             f"{REACHES_MAX_TRANSITION!r} nor {LARGEST_LOAD!r}")
+    return {"limit": limit, "direct_ns": direct, "max_transition_ns": max_transition,
+            "share": share, "passed": passed}
+
+
+def largest_transition(measured):
+    """The largest rise_transition or fall_transition over the runs of an
+    output's arcs, as (arc, table, value); measured maps each arc to its run."""
+    largest = None
+    for arc, values in measured.items():
+        for kind in TRANSITIONS:
+            if not isinstance(values, dict) or kind not in values:
+                raise HandCheckError(f"direct run of {arc} has no {kind}")
+            value = positive(values[kind], f"{kind} of the direct run of {arc}")
+            if largest is None or value > largest[2]:
+                largest = (arc, kind, value)
+    if largest is None:
+        raise HandCheckError("no direct run to take a transition from")
+    return largest
+
+
+def capacitance_limit(fit, pin):
+    """max_capacitance of a pin with its limit, the largest slew of the grid
+    and max_transition, read from a fit record."""
+    cell = fit.get("cell", "?")
+    grid = fit.get("grid") or {}
+    slews, loads = grid.get("slews_ns"), grid.get("loads_pf")
+    if not slews or not loads:
+        raise HandCheckError(f"fit of {cell} has no slew and load grid")
+    slew = positive(slews[-1], f"largest slew of the grid of {cell}")
+    smallest = positive(loads[0], f"smallest load of the grid of {cell}")
+    largest = positive(loads[-1], f"largest load of the grid of {cell}")
+    max_transition = positive(fit.get("max_transition_ns"), f"max_transition of {cell}")
+    limits = fit.get("max_capacitance_pf")
+    if not isinstance(limits, dict) or pin not in limits:
+        raise HandCheckError(f"fit of {cell} has no max_capacitance of pin {pin}")
+    load = positive(limits[pin], f"max_capacitance of {cell} pin {pin}")
+
+    # the same tolerance as the holdout's point at max_capacitance
+    if not smallest <= load <= largest * (1 + 1e-9):
+        raise HandCheckError(f"max_capacitance {load} pF of {cell} pin {pin} lies outside "
+                             f"the grid's loads {smallest} to {largest} pF")
+    limit = LARGEST_LOAD if math.isclose(load, largest, rel_tol=1e-9) else REACHES_MAX_TRANSITION
+    return {"load_pf": load, "limit": limit, "slew_ns": slew, "largest_load_pf": largest,
+            "max_transition_ns": max_transition}
+
+
+def max_capacitance_check(cell, pin, fit, measured):
+    """One row of a pin: measured maps each arc ending at the pin to its
+    direct run at max_capacitance and the grid's largest slew."""
+    figures = capacitance_limit(fit, pin)
+    arc, kind, direct = largest_transition(measured)
+    return {"cell": cell, "pin": pin, "max_capacitance_pf": figures["load_pf"],
+            "slew_ns": figures["slew_ns"], "arc": arc, "edge": kind.split("_")[0],
+            **max_capacitance_row(figures["limit"], direct, figures["max_transition_ns"])}
+
+
+# ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
 
@@ -239,8 +326,62 @@ def chain_bench(cells, corner, folder, cache, load, root):
                       load, root)
 
 
+def arc_bench(cell, arc, corner, folder, cache, largest_load, root):
+    # direct runs always use the kit's own netlist, as the holdout's do
+    return ArcBench(cell, arc, corner, kit.conventions(root), kit.subcircuit(cell.name, root),
+                    folder, cache, largest_load, root)
+
+
+def max_capacitance_run(corner_name, build, fits, cell_table, root=None, left_out=None):
+    """Every output of every cell written at one corner, each arc run once
+    at max_capacitance and the grid's largest slew. A cell left out is named
+    with its reason and not run."""
+    left_out = left_out or {}
+    corner = Corner.parse(corner_name)
+    cache = Cache(Path(build) / "cache")
+    runs = Path(build) / "runs" / corner_name
+    rows, skipped = [], {}
+    for name, cell in cell_table.items():
+        if name in left_out:
+            skipped[name] = left_out[name]
+            continue
+        if name not in fits:
+            raise HandCheckError(f"no fit of {name} at {corner_name}")
+        for pin in cell.outputs:
+            figures = capacitance_limit(fits[name], pin)
+            arcs = [arc for arc in cell.arcs if arc.output_pin == pin]
+            if not arcs:
+                raise HandCheckError(f"{name} has no timing arc to pin {pin}")
+
+            measured, simulated = {}, 0
+            for arc in arcs:
+                folder = (runs / f"handcheck_max_capacitance_{name}_{pin}"
+                          / f"from_{arc.related_pin}")
+                bench = arc_bench(cell, arc, corner, folder, cache, figures["largest_load_pf"],
+                                  root)
+                try:
+                    results = bench.measure([Point(figures["slew_ns"], figures["load_pf"])])
+                finally:
+                    bench.close()
+                if len(results) != 1:
+                    raise HandCheckError(f"{name} {arc.related_pin}->{pin}: {len(results)} "
+                                         "results for one point")
+                measured[f"{arc.related_pin}->{pin}"] = results[0]
+                simulated += bench.simulated
+
+            row = max_capacitance_check(name, pin, fits[name], measured)
+            row.update(simulated=simulated, arcs=len(arcs),
+                       measured={arc: {kind: values[kind] for kind in TRANSITIONS}
+                                 for arc, values in measured.items()})
+            rows.append(row)
+    if not rows:
+        raise HandCheckError(f"no cell is written at {corner_name}, so no max_capacitance "
+                             "can be confirmed")
+    return {"rows": rows, "left_out": skipped, "passed": all(row["passed"] for row in rows)}
+
+
 def run(corner_name, build, fits, cell_table, root=None, left_out=None):
-    """Both hand checks at one corner. fits maps cell names to fit records,
+    """Every hand check at one corner. fits maps cell names to fit records,
     and left_out the cells left out of the library to their reason."""
     left_out = left_out or {}
     if REFERENCE_CELL in left_out and "fit_failed" in fits.get(REFERENCE_CELL, {}):
@@ -277,25 +418,29 @@ def run(corner_name, build, fits, cell_table, root=None, left_out=None):
     # from a cell that the library leaves out
     missing = [name for name in PATH_CELLS if name in left_out]
     if missing:
-        stage = stage_of(fits[REFERENCE_CELL], "fall")
         reasons = "; ".join(f"{name} is left out ({left_out[name]})" for name in missing)
-        return {"corner": corner_name, "tau_ns": stage["tau_ns"], "c_g_pf": stage["c_g_pf"],
-                "reference": reference_record, "path": {"not_run": reasons},
-                "passed": reference_record["passed"],
-                "wall_seconds": time.monotonic() - started}
+        path_record = {"not_run": reasons}
+    else:
+        cells = [cell_table[name] for name in PATH_CELLS]
+        bench = chain_bench(cells, corner, runs / "handcheck_path", cache, PATH_LOAD_PF, root)
+        pins = [cell.arcs[0].related_pin for cell in cells]
+        measured = {slews[index]: bench.measure(slews[index]) for index in PATH_SLEWS}
+        path_record = path_check([fits[name] for name in PATH_CELLS], pins, bench.edges,
+                                 PATH_LOAD_PF, measured)
+        path_record["measured"] = [{"slew_ns": slew, **values}
+                                   for slew, values in measured.items()]
+        path_record["edges"] = bench.edges
+        path_record["pins"] = pins
 
-    cells = [cell_table[name] for name in PATH_CELLS]
-    bench = chain_bench(cells, corner, runs / "handcheck_path", cache, PATH_LOAD_PF, root)
-    pins = [cell.arcs[0].related_pin for cell in cells]
-    measured = {slews[index]: bench.measure(slews[index]) for index in PATH_SLEWS}
-    path_record = path_check([fits[name] for name in PATH_CELLS], pins, bench.edges,
-                             PATH_LOAD_PF, measured)
-    path_record["measured"] = [{"slew_ns": slew, **values} for slew, values in measured.items()]
-    path_record["edges"] = bench.edges
-    path_record["pins"] = pins
+    # max_capacitance of every written cell
+    capacitance_record = max_capacitance_run(corner_name, build, fits, cell_table, root,
+                                             left_out)
 
+    # a path not run for a left-out cell is no miss of the corner
+    path_passed = True if "not_run" in path_record else path_record["passed"]
     stage = stage_of(fits[REFERENCE_CELL], "fall")
     return {"corner": corner_name, "tau_ns": stage["tau_ns"], "c_g_pf": stage["c_g_pf"],
             "reference": reference_record, "path": path_record,
-            "passed": reference_record["passed"] and path_record["passed"],
+            "max_capacitance": capacitance_record,
+            "passed": reference_record["passed"] and path_passed and capacitance_record["passed"],
             "wall_seconds": time.monotonic() - started}

@@ -8,7 +8,6 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ivcornerfit import cells
-from ivcornerfit.corner import TEMP_MAX, TEMP_MIN
 from ivcornerfit.tables import Table
 
 INDENT = "    "
@@ -245,8 +244,7 @@ def comment_block(text: str, corner) -> list[str]:
         raise LibertyError("library comment must not hold '*/'")
     lines = text.splitlines() or [""]
     if corner.extrapolated:
-        lines.append(f"Corner {corner.name} temperature {corner.temp:g} C is outside "
-                     f"{TEMP_MIN:g} to {TEMP_MAX:g} C and its tables are an extrapolation.")
+        lines.append(corner.temperature_note)
     return ["/*", *(f" * {line}".rstrip() for line in lines), " */"]
 
 

@@ -53,30 +53,35 @@ def read(path, cell, corner_name, netlist_sha256=None):
         record = json.loads(path.read_text())
     except json.JSONDecodeError as error:
         raise PriorError(f"prior record {path} is not readable JSON: {error}") from None
+    return from_record(record, cell, corner_name, netlist_sha256, f"prior record {path}")
+
+
+def from_record(record, cell, corner_name, netlist_sha256=None, where="prior record"):
+    """The prior of one cell from a fit record already read, as read gives it."""
     if not isinstance(record, dict):
-        raise PriorError(f"prior record {path} holds no fit record")
+        raise PriorError(f"{where} holds no fit record")
 
     if record.get("cell") != cell.name:
-        raise PriorError(f"prior record {path} is the fit of {record.get('cell')}, "
+        raise PriorError(f"{where} is the fit of {record.get('cell')}, "
                          f"not of {cell.name}")
     if record.get("corner") == corner_name:
-        raise PriorError(f"prior record {path} is from {corner_name} itself; a corner "
+        raise PriorError(f"{where} is from {corner_name} itself; a corner "
                          "cannot be its own prior")
     if record.get("corner") != VALIDATION_CORNER:
-        raise PriorError(f"prior record {path} is from {record.get('corner')}; only the "
+        raise PriorError(f"{where} is from {record.get('corner')}; only the "
                          f"validation corner {VALIDATION_CORNER} serves as a prior")
     if record.get("netlist") != "kit":
-        raise PriorError(f"prior record {path} was characterised from {record.get('netlist')}; "
+        raise PriorError(f"{where} was characterised from {record.get('netlist')}; "
                          "a fit from a changed netlist never becomes a prior")
     if netlist_sha256 is not None and record.get("netlist_sha256") != netlist_sha256:
-        raise PriorError(f"prior record {path} was characterised from a netlist whose digest "
+        raise PriorError(f"{where} was characterised from a netlist whose digest "
                          "differs from the kit's; a fit from a changed netlist never becomes "
                          "a prior")
     if record.get("prior"):
-        raise PriorError(f"prior record {path} was itself trained with a prior")
+        raise PriorError(f"{where} was itself trained with a prior")
     limits = record.get("training_limits")
     if not isinstance(limits, dict) or limits.get("without_prior") != sampler.MAX_POINTS:
-        raise PriorError(f"prior record {path} was trained to "
+        raise PriorError(f"{where} was trained to "
                          f"{(limits or {}).get('without_prior')} runs per arc, not the "
                          f"validation corner's {sampler.MAX_POINTS}")
     if "fit_failed" in record:
@@ -93,10 +98,10 @@ def read(path, cell, corner_name, netlist_sha256=None):
         for arc in cell.arcs:
             name = f"{arc.related_pin}->{arc.output_pin}"
             if name not in arcs:
-                raise PriorError(f"prior record {path} has no arc {name}")
+                raise PriorError(f"{where} has no arc {name}")
             fit = arcs[name]
             if len(fit["training_points"]) != len(fit["training_results"]):
-                raise PriorError(f"prior record {path}: arc {name} has "
+                raise PriorError(f"{where}: arc {name} has "
                                  f"{len(fit['training_points'])} training points but "
                                  f"{len(fit['training_results'])} results")
             priors[name] = {}
@@ -108,6 +113,6 @@ def read(path, cell, corner_name, netlist_sha256=None):
                     tau=float(stage["tau_ns"]), effort=float(effort))
             runs[name] = len(fit["training_points"])
     except (KeyError, TypeError, ValueError) as error:
-        raise PriorError(f"prior record {path} is garbled: {type(error).__name__} "
+        raise PriorError(f"{where} is garbled: {type(error).__name__} "
                          f"{error}") from None
     return {"corner": record["corner"], "arcs": priors, "runs": runs, "reason": None}

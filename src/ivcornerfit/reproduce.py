@@ -2,13 +2,16 @@
 # reproduce.py    table moves under a one-quantum change of every run
 # ----------------------------------------------------------------------------
 
+import hashlib
 import json
 import math
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 
-from . import flow, secondroute, stagefit
+from . import flow, sampler, secondroute, stagefit
+from . import prior as validation
 
 # ngspice prints 7 significant digits unless a deck sets numdgt, so two
 # machines whose runs differ at all differ by at least one step of the last
@@ -25,6 +28,13 @@ KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 # axis points written with ten decimals (ns and pF)
 AXIS_TOLERANCE = 1e-9
+
+# fields of a validation-corner fit record that prior.read uses
+PRIOR_FIELDS        = ("cell", "corner", "netlist", "netlist_sha256", "prior",
+                       "training_limits", "grid")
+PRIOR_ARC_FIELDS    = ("related_pin", "output_pin", "stages", "training_points",
+                       "training_results")
+PRIOR_FIGURE_FIELDS = ("intercept_ns", "slope_ns_per_pf", "slew_term", "slew_load_share")
 
 
 class ReproduceError(RuntimeError):
@@ -118,23 +128,109 @@ def cell_moves(base, other):
 
 
 # ----------------------------------------------------------------------------
+# Prior of a recorded case
+# ----------------------------------------------------------------------------
+
+def prior_fit(record):
+    """The fields of a validation-corner fit record that prior.read uses."""
+    kept = {name: record[name] for name in PRIOR_FIELDS if name in record}
+    if "fit_failed" in record:
+        kept["fit_failed"] = {"reason": record["fit_failed"].get("reason")}
+        return kept
+    kept["arcs"] = [{**{name: arc[name] for name in PRIOR_ARC_FIELDS},
+                     "figures": {kind: {name: figure[name] for name in PRIOR_FIGURE_FIELDS}
+                                 for kind, figure in arc["figures"].items()}}
+                    for arc in record["arcs"]]
+    return kept
+
+
+def prior_digest(fit):
+    text = json.dumps(fit, sort_keys=True, separators=(",", ":"))
+    return hashlib.sha256(text.encode()).hexdigest()
+
+
+def recorded_prior(fit, build):
+    """The prior entry of a case: what the build read as prior for the cell
+    of a fit record, or None when it read none. The record's path is kept
+    relative to the folder that make ran in, the parent of the build."""
+    summary = fit.get("prior")
+    if summary is None:
+        return None
+    source = Path(summary["record"])
+    if not source.is_absolute():
+        source = Path(build).resolve().parent / source
+    if not source.exists():
+        raise ReproduceError(f"{fit['cell']} at {fit['corner']}: prior record {source} "
+                             "is missing")
+    return {"corner": summary["corner"], "runs": summary["runs"], "reason": summary["reason"],
+            "fit": prior_fit(json.loads(source.read_text()))}
+
+
+def carried_prior(entry, cell_name, corner_name, netlist_sha256, where):
+    """The validation corner's prior of one cell, read from a case's prior
+    entry by prior.read as characterise reads it, and checked against what
+    the build read."""
+    if entry is None:
+        return None
+    if not isinstance(entry, dict) or not isinstance(entry.get("fit"), dict):
+        raise ReproduceError(f"{where}: the case's prior entry holds no fit record")
+    if not isinstance(netlist_sha256, str):
+        raise ReproduceError(f"{where}: the case records no netlist digest to check the "
+                             "prior against")
+
+    try:
+        carried = validation.from_record(entry["fit"], flow.lookup(cell_name), corner_name,
+                                         netlist_sha256, "the recorded prior")
+    except validation.PriorError as error:
+        raise ReproduceError(f"{where}: {error}") from None
+
+    for name in ("corner", "runs", "reason"):
+        if carried[name] != entry.get(name):
+            raise ReproduceError(f"{where}: the recorded prior gives {name} {carried[name]!r}, "
+                                 f"but the build read {entry.get(name)!r}")
+    return carried
+
+
+def cell_prior(case, cell_name):
+    """The carried prior of one cell of a training case. Only a case at the
+    validation corner, where characterise reads no prior, may leave the
+    entry out."""
+    record = case["cells"][cell_name]
+    if "prior" not in record:
+        if case["corner"] != validation.VALIDATION_CORNER:
+            raise ReproduceError(f"{cell_name}: the case at {case['corner']} does not record "
+                                 "the prior that the build read")
+        return None
+    return carried_prior(record["prior"], cell_name, case["corner"],
+                         record.get("netlist_sha256"), cell_name)
+
+
+
+
+def trained_priors(arc_case, priors, where):
+    """The priors that the arc's final fit took: the carried ones if the arc
+    kept them, none if it dropped them or had none."""
+    used = arc_case.get("prior_used")
+    if not isinstance(used, bool):
+        raise ReproduceError(f"{where}: the case does not say whether the arc was trained "
+                             "with the prior")
+    if used and priors is None:
+        raise ReproduceError(f"{where}: the arc was trained with the validation corner's "
+                             "prior, which the case does not carry")
+    if not used and priors is not None and not str(arc_case.get("prior_reason")).startswith(
+            "dropped at "):
+        raise ReproduceError(f"{where}: the case carries a prior for the arc, but says "
+                             "neither that the arc kept it nor that it was dropped")
+    return priors if used else None
+
+
+# ----------------------------------------------------------------------------
 # Refit of a recorded training case
 # ----------------------------------------------------------------------------
 
 def case_results(arc_case, seed=None, sign=1):
     results = [dict(result) for result in arc_case["results"]]
     return results if seed is None else perturbed(results, seed, sign)
-
-
-def without_prior(arc_case, where):
-    """A case trained with the validation corner's prior cannot be refitted
-    here, because the refit and the replay fit without one."""
-    if "prior_used" not in arc_case:
-        raise ReproduceError(f"{where}: the case does not say whether the arc was trained "
-                             "with the prior")
-    if arc_case["prior_used"] is not False:
-        raise ReproduceError(f"{where}: the arc was trained with the validation corner's "
-                             "prior, which the refit does not carry")
 
 
 def reference_capacitance(case, seed=None, sign=1):
@@ -152,16 +248,19 @@ def reference_fit(case, seed=None, sign=1):
     """The reference inverter's stage parameters and C_G, refitted from the
     case as refit_case does, without the other cells."""
     reference_capacitance(case)
-    alone = {"cells": {flow.REFERENCE_CELL: case["cells"][flow.REFERENCE_CELL]}}
+    alone = {"corner": case["corner"],
+             "cells": {flow.REFERENCE_CELL: case["cells"][flow.REFERENCE_CELL]}}
     _, stages, c_g = refit_case(alone, seed, sign)
     return stages, c_g
 
 
 def refit_case(case, seed=None, sign=1):
     """Fit and fill every arc of every cell of a training case, the reference
-    inverter first, as make does. With a seed every recorded figure and the
-    reference's input capacitance move by one print quantum. Returns the
-    tables, and the reference's stage parameters and C_G as refitted."""
+    inverter first, as make does, each arc with the prior that its final fit
+    took. With a seed every recorded figure and the reference's input
+    capacitance move by one print quantum, and the prior stays as recorded.
+    Returns the tables, and the reference's stage parameters and C_G as
+    refitted."""
     cells = case["cells"]
     c_g = reference_capacitance(case, seed, sign)
     order = [flow.REFERENCE_CELL] + sorted(name for name in cells if name != flow.REFERENCE_CELL)
@@ -170,16 +269,18 @@ def refit_case(case, seed=None, sign=1):
         record = cells[cell_name]
         slews = np.array(record["grid"]["slews_ns"])
         loads = np.array(record["grid"]["loads_pf"])
+        carried = cell_prior(case, cell_name)
         written[cell_name] = {}
         for arc_case in record["arcs"]:
             count += 1
             name = f"{arc_case['related_pin']}->{arc_case['output_pin']}"
-            without_prior(arc_case, f"{cell_name} {name}")
+            priors = trained_priors(arc_case, flow.arc_priors(carried, name), f"{cell_name} {name}")
             results = case_results(arc_case, None if seed is None else seed + count, sign)
             try:
                 figures, stages = stagefit.fit_arc(arc_case["points"], results, slews, loads,
                                                    reference if cell_name != flow.REFERENCE_CELL
-                                                   else None, c_g, arc_case["stage_depth"])
+                                                   else None, c_g, arc_case["stage_depth"],
+                                                   priors=priors)
             except stagefit.FitError as error:
                 raise ReproduceError(f"{cell_name} {name}: {error}") from None
             written[cell_name][name] = flow.fill_arc(figures, slews, loads)
@@ -218,11 +319,70 @@ class ReplayBench:
         pass
 
 
-def replay_training(node_case, reference, c_g, seed=None, sign=1):
+@dataclass
+class Replay:
+    """One arc's training as replayed: its nodes, tables and prior state."""
+
+    picks: list                 # training nodes (i, j) in the order trained
+    tables: dict                # kind: Table
+    prior_used: bool
+    prior_reason: object        # None, "no prior" or "dropped at N runs: ..."
+
+
+def training_limits(node_case):
+    """The counts to train to without and with the prior. A case at the
+    validation corner may leave them out, because a fit there serves as a
+    prior only when trained to sampler.MAX_POINTS."""
+    limits = node_case.get("training_limits")
+    if limits is None:
+        if node_case["corner"] != validation.VALIDATION_CORNER:
+            raise ReproduceError(f"the node case at {node_case['corner']} does not record its "
+                                 "training counts")
+        return sampler.MAX_POINTS, sampler.PRIOR_POINTS
+    return int(limits["without_prior"]), int(limits["with_prior"])
+
+
+def node_prior(node_case, prior, where):
+    """The carried prior of a node case. The case names its prior by the
+    digest of the fit in the training case's prior entry, which is given."""
+    if "prior" not in node_case:
+        if node_case["corner"] != validation.VALIDATION_CORNER:
+            raise ReproduceError(f"{where}: the node case at {node_case['corner']} does not "
+                                 "record the prior that the build read")
+        expected = None
+    else:
+        expected = node_case["prior"]
+    if expected is None:
+        if prior is not None:
+            raise ReproduceError(f"{where}: the node case was trained without a prior, but "
+                                 "one was given")
+        return None
+    if prior is None:
+        raise ReproduceError(f"{where}: the node case was trained with a prior that the "
+                             "training case does not carry")
+    if not isinstance(prior, dict) or not isinstance(prior.get("fit"), dict) \
+            or prior_digest(prior["fit"]) != expected.get("sha256"):
+        raise ReproduceError(f"{where}: the prior given is not the one that the node case "
+                             f"was trained with (sha256 {expected.get('sha256')})")
+    return carried_prior(prior, node_case["cell"], node_case["corner"],
+                         node_case.get("netlist_sha256"), where)
+
+
+def drop_state(prior_used, prior_reason):
+    """Whether the prior was kept, dropped (and at how many runs) or absent,
+    without the fit's message, whose figures may differ in the last digits."""
+    if prior_used:
+        return "kept"
+    return str(prior_reason).split(":")[0]
+
+
+def replay_training(node_case, reference, c_g, seed=None, sign=1, prior=None):
     """Train one arc as make does, from the sampler's first points through
-    every refinement round, with each run answered from the node case.
-    Returns the training nodes and the written tables. The reference
-    inverter's own arc takes no reference, as at its characterisation."""
+    every refinement round, with each run answered from the node case and
+    with the prior entry of the training case. train_arc drops a prior that
+    cannot stand, so an unperturbed replay must keep or drop it as the build
+    did. The reference inverter's own arc takes no reference, as at its
+    characterisation."""
     cell = flow.lookup(node_case["cell"])
     arcs = [arc for arc in cell.arcs if arc.related_pin == node_case["related_pin"]
             and arc.output_pin == node_case["output_pin"]]
@@ -235,19 +395,28 @@ def replay_training(node_case, reference, c_g, seed=None, sign=1):
     if len(node_case["nodes"]) != expected:
         raise ReproduceError(f"the node case holds {len(node_case['nodes'])} runs, not one at "
                              f"each of the {expected} kit nodes")
-    where = f"{node_case['cell']} {node_case['related_pin']}->{node_case['output_pin']}"
-    without_prior(node_case, where)
+    name = f"{node_case['related_pin']}->{node_case['output_pin']}"
+    where = f"{node_case['cell']} {name}"
+    priors = flow.arc_priors(node_prior(node_case, prior, where), name)
+    trained_priors(node_case, priors, where)
+    points, prior_points = training_limits(node_case)
     results = case_results(node_case, seed, sign)
     bench = ReplayBench(node_case["nodes"], results)
     if node_case["cell"] == flow.REFERENCE_CELL:
         reference = None
     try:
         record = flow.train_arc(arcs[0], bench, slews, loads, reference, c_g,
-                                node_case["stage_depth"])
+                                node_case["stage_depth"], points, prior_points, priors)
     except stagefit.FitError as error:
         raise ReproduceError(f"{where}: {error}") from None
-    written = {kind: flow.table_from(table) for kind, table in record["tables"].items()}
-    return [tuple(node) for node in record["training"]], written
+
+    replayed = drop_state(record["prior_used"], record["prior_reason"])
+    built = drop_state(node_case["prior_used"], node_case.get("prior_reason", "no prior"))
+    if seed is None and replayed != built:
+        raise ReproduceError(f"{where}: the replay's prior was {replayed}, the build's {built}")
+    return Replay([tuple(node) for node in record["training"]],
+                  {kind: flow.table_from(table) for kind, table in record["tables"].items()},
+                  record["prior_used"], record["prior_reason"])
 
 
 # ----------------------------------------------------------------------------
@@ -296,32 +465,51 @@ def largest_per_cell(moves):
     return per_cell
 
 
+def replay_move(node_case, base, moved, seed, sign):
+    """One survey row: the training nodes that changed and the arc's largest
+    move. A replay that keeps the prior where the base dropped it, or the
+    other way, has moved past every limit."""
+    where = f"{node_case['cell']} {node_case['related_pin']}->{node_case['output_pin']}"
+    if drop_state(base.prior_used, base.prior_reason) != drop_state(moved.prior_used,
+                                                                   moved.prior_reason):
+        move = Move(f"{node_case['cell']} prior", math.inf, math.inf,
+                    note=f"prior {drop_state(base.prior_used, base.prior_reason)} in the base "
+                         f"and {drop_state(moved.prior_used, moved.prior_reason)} moved")
+    else:
+        move = largest([table_move(f"{node_case['cell']} {kind}", table, moved.tables[kind])
+                        for kind, table in base.tables.items()])
+    return {"cell": node_case["cell"], "arc": where.split()[1], "seed": seed, "sign": sign,
+            "prior": drop_state(base.prior_used, base.prior_reason),
+            "changed": sorted(set(base.picks) ^ set(moved.picks)), "move": move}
+
+
 def survey(case, node_cases=(), seeds=(PERTURBATION_SEED,), library=None):
-    """Refit the case, and replay training of each node case, at every seed in
-    both signs. Returns the largest move per cell over all refits, one row
-    per replay with the training nodes that changed and its largest move,
-    and, given a written library, the largest move per cell of the
-    unperturbed refit from that library's tables."""
+    """Refit the case, and replay training of each node case with the prior
+    of its cell in the case, at every seed in both signs. Returns the largest
+    move per cell over all refits, one row per replay with the training nodes
+    that changed and its largest move, and, given a written library, the
+    largest move per cell of the unperturbed refit from that library's
+    tables."""
     try:
+        for nodes in node_cases:
+            if nodes["corner"] != case["corner"] or nodes["cell"] not in case["cells"]:
+                raise ReproduceError(f"node case of {nodes['cell']} at {nodes['corner']} has "
+                                     f"no cell in the training case at {case['corner']}")
+        priors = [case["cells"][nodes["cell"]].get("prior") for nodes in node_cases]
         base, reference, c_g = refit_case(case)
         against = None if library is None else largest_per_cell(
             cell_moves(library_tables(library, case), base))
-        replays = [replay_training(nodes, reference, c_g) for nodes in node_cases]
+        replays = [replay_training(nodes, reference, c_g, prior=prior)
+                   for nodes, prior in zip(node_cases, priors)]
         moves, rows = [], []
         for seed in seeds:
             for sign in (1, -1):
                 tables, reference, c_g = refit_case(case, seed, sign)
                 moves += cell_moves(base, tables)
-                for nodes, (picks, written) in zip(node_cases, replays):
-                    moved_picks, moved = replay_training(nodes, reference, c_g, seed, sign)
-                    arc_moves = [table_move(f"{nodes['cell']} {kind}", table, moved[kind])
-                                 for kind, table in written.items()]
-                    rows.append({"cell": nodes["cell"],
-                                 "arc": f"{nodes['related_pin']}->{nodes['output_pin']}",
-                                 "seed": seed, "sign": sign,
-                                 "changed": sorted(set(picks) ^ set(moved_picks)),
-                                 "move": largest(arc_moves)})
-    except (KeyError, TypeError, IndexError) as error:
+                for nodes, prior, replayed in zip(node_cases, priors, replays):
+                    moved = replay_training(nodes, reference, c_g, seed, sign, prior)
+                    rows.append(replay_move(nodes, replayed, moved, seed, sign))
+    except (KeyError, TypeError, IndexError, ValueError) as error:
         raise ReproduceError(f"the case is not a training case of this flow: "
                              f"{type(error).__name__} {error}") from None
     return largest_per_cell(moves), rows, against

@@ -422,6 +422,22 @@ def theta_rows(fits, tables, subcircuits, reference, cells):
     return rows
 
 
+def theta_key(row, corner):
+    return f"project:theta:{row['cell']}/{corner}/{row['edge']}"
+
+
+def theta_misses(rows, corner, pending):
+    """Failing theta rows that no pending row lists, and pending rows of this
+    corner under which nothing fails. pending holds (key, reason) pairs as
+    pendingcheck.read_rows gives them."""
+    listed = {key for key, _ in pending
+              if key.startswith("project:theta:") and f"/{corner}/" in key}
+    failing = {theta_key(row, corner) for row in rows if not row["passed"]}
+    unlisted = sorted(failing - listed)
+    stale = sorted(listed - failing)
+    return unlisted, stale
+
+
 def theta_exclusions(fits, subcircuits, cells):
     """Cells left without a theta row, each with the reason."""
     notes = []

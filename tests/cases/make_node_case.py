@@ -3,10 +3,12 @@
 # make_node_case.py    runs of one arc at every kit node
 # ----------------------------------------------------------------------------
 
-# Usage: make_node_case.py BUILD CORNER CELL RELATED_PIN OUTPUT
+# Usage: PYTHONPATH=src make_node_case.py BUILD CORNER CELL RELATED_PIN OUTPUT
 # Runs the arc at each of the 49 nodes of the kit grid through the build's
 # run cache, so after `make proof` every node is a cache hit, and writes the
-# measured values with whether the build trained the arc with the prior.
+# measured values with the arc's training counts and prior state. A prior is
+# named by the sha256 of its entry's fit in the training case that
+# make_reproduce_case.py writes from the same build.
 
 import json
 import sys
@@ -14,7 +16,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ivcornerfit import flow, kit
+from ivcornerfit import flow, kit, reproduce
 from ivcornerfit.corner import Corner
 from ivcornerfit.decks import ArcBench, Point
 from ivcornerfit.spice import Cache
@@ -33,13 +35,18 @@ try:
     results = bench.measure([Point(slew, load) for slew, load in nodes])
 finally:
     bench.close()
+print(f"{bench.simulated} of {len(nodes)} nodes simulated, the rest read from the cache")
+
 fit = json.loads(paths.fit.read_text())
 trained = next(record for record in fit["arcs"] if record["related_pin"] == related_pin)
+prior = reproduce.recorded_prior(fit, build)
 kinds = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 record = {"generator": "tests/cases/make_node_case.py", "corner": corner_name, "cell": cell_name,
           "related_pin": arc.related_pin, "output_pin": arc.output_pin,
           "stage_depth": kit.stage_depth(subcircuit, arc.related_pin, arc.output_pin, rails),
-          "prior_used": trained["prior_used"],
+          "netlist_sha256": fit["netlist_sha256"], "training_limits": fit["training_limits"],
+          "prior": None if prior is None else {"sha256": reproduce.prior_digest(prior["fit"])},
+          "prior_used": trained["prior_used"], "prior_reason": trained["prior_reason"],
           "grid": {"slews_ns": slews.tolist(), "loads_pf": loads.tolist()},
           "nodes": nodes,
           "results": [{kind: result[kind] for kind in kinds} for result in results]}

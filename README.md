@@ -10,9 +10,10 @@ Two commands do all the set-up on a fresh machine. Each first runs `scripts/inst
 |---|---|
 | main job: characterise, audit and write the library of a corner | `make lib` (`CORNER=tt_025C_1v80` by default) |
 | proof: the same with the full holdout of every cell required | `make proof` |
+| proof at several corners, the validation corner first | `make proof-corners CORNERS="tt_025C_1v80 tt_025C_1v50 ss_125C_1v60"` |
 | tests | `make test` |
 
-`.ci/run` is the CI job. It runs the tests, builds with `make proof` from an empty cache, runs the checks of section 5 and `signoff`, and prints the pending list.
+`.ci/run` is the CI job. It proves both new corners absent from the kit, runs the tests, builds the validation corner tt_025C_1v80 and the new corners tt_025C_1v50 and ss_125C_1v60 with `make proof-corners` from an empty cache, runs the checks of section 5 at each corner and `signoff`, and prints the pending list. It runs one make job per core (`nproc`), and every ngspice run keeps to one thread.
 
 ## 2 Operation
 
@@ -25,10 +26,10 @@ The flow runs per cell and corner, in this order. The reference inverter clkinvk
 | holdout (proof only) | `ivcornerfit holdout CELL --corner C` | `build/holdout/C/CELL.json` (the same over the full holdout) |
 | Liberty | `ivcornerfit liberty CELL --corner C [--proof]` | `build/lib/C/cells/CELL.status`, and `build/lib/C/cells/CELL.lib`, a complete one-cell library, only for an accepted cell |
 | merge | `ivcornerfit merge --corner C --output FILE [--proof]` | `build/lib/C/ivcornerfit__C.lib` |
-| hand checks | `ivcornerfit hand-check --corner C` | `build/handcheck/C.json` (section 2.5) |
+| hand checks | `ivcornerfit hand-check --corner C` | `build/handcheck/C.json` (section 2.5, with the max_capacitance runs) |
 | side report | `ivcornerfit report --corner C --output FILE` | θ, g, p, run counts, holdout per table (the audit's after `make lib`) and the hand checks |
 
-`ivcornerfit corners` lists the shipped hd corners of the installed kit, and `ivcornerfit corners --absent tt_025C_1v50 ss_125C_1v60` prints the proof that each named corner is absent. It exits non-zero if a named corner is shipped.
+`ivcornerfit corners` lists the shipped hd corners of the installed kit, and `ivcornerfit corners --absent tt_025C_1v50 ss_125C_1v60` prints the proof that each named corner is absent. It exits non-zero if a named corner is shipped (tt_100C_1v80, for example) or a name is not of the form PROCESS_TEMPC_VvMM. A corner whose temperature lies outside -40 to 125 C is characterised all the same, and both the library's header comment and the side report flag its tables as an extrapolation. The three corners of CI lie inside that range, and the side report says so.
 
 ### 2.1 Measurement
 
@@ -65,7 +66,9 @@ A holdout record of the current fit, left by `make holdout`, judges the cell in 
 | `make lib` | `accepted by audit` | `left out by audit: ...`, then `judged by audit` |
 | `make proof` | `accepted by audit and holdout` | one `left out by audit: ...` or `left out by holdout: ...` line per miss, then `judged by audit and holdout` |
 
-max_capacitance is the load at which the filled transition at the largest slew reaches max_transition (1.5 ns), and no more than the grid's largest load.
+max_capacitance is the load at which the filled transition at the largest slew reaches max_transition (1.5 ns), and no more than the grid's largest load. `make check-hand` confirms it at each corner with one direct run of every arc of the output at that load and the largest slew, on the kit's own netlist. The largest transition of those runs must lie within 5 % or 2 ps of max_transition where max_capacitance lies below the grid's largest load, and must not exceed max_transition by more than that bound where it is the largest load. The runs are taken from the run cache when the holdout or training already holds the point.
+
+`NETLIST_<cell>=FILE` characterises one cell from a netlist of its own (for example `make proof CORNER=tt_025C_1v80 CELLS=sky130_fd_sc_hd__lpflow_clkinvkapwr_4 NETLIST_sky130_fd_sc_hd__lpflow_clkinvkapwr_4=FILE`), while its audit and holdout still run the kit's netlist, so a changed netlist is judged against the kit's. The path and sha256 of the file are kept in `build/fit/C/CELL.netlist`, so a new file, an edit of it or a return to the kit's netlist characterises that cell again. The validation corner's fits are always made from the kit's netlist, because they serve as the prior.
 
 Each cell is written with its function as in the kit's Verilog view, timing_sense derived from the function, and `clock : "false"` on every input. An arc of a two-input cell is written twice with the same tables, once with `when` and `sdf_cond` set to its side state and once without a condition. The isolation cells carry is_isolation_cell, isolation_cell_enable_pin (SLEEP) and isolation_cell_data_pin (A), and the kapwr cells always_on with KAPWR as backup_power. The writer fails if a cell's written group lacks an attribute that `cells.toml` gives it.
 
@@ -73,19 +76,22 @@ Each cell is written with its function as in the kit's Verilog view, timing_sens
 
 `src/ivcornerfit/analytic.py` holds the closed forms of the textbook chapter: the RC inverter delays t_LH = 2 R_P C_GC and t_HL = 2 R_N C_GC, the average stage delay t_apd = t_ipd / 2, the fan-out and path sums up to t_path = t_apd · Σ (m_i + f_i) / θ_i, and the cascaded-driver optimum. Its tests reproduce Examples 7.8-1, 7.9-1 and 7.9-4 to the digits the chapter prints. The optimum stage count is whichever of the floor and ceiling of ln(C_L / C_G), never below 1, gives the smaller n · α.
 
-Two hand checks compare the fitted stage parameters with ngspice runs that the fit never used. Both are run by `make check-hand`, and a check that cannot run or misses fails the build. The table gives them.
+The hand checks compare the fitted stage parameters with ngspice runs that the fit never used, and max_capacitance with a direct run at that load. All are run by `make check-hand`, and a check that cannot run or misses fails the build. The table gives them.
 
 | check | fitted side | ngspice side | limit |
 |---|---|---|---|
 | reference stage at h = 1 | t_LH and t_HL of clkinvkapwr_1 from τ_P, p, g and the slew term at a load of C_G | clkinvkapwr_1 driven by a ramp into a capacitor of C_G, at 0.023 ns and 0.282 ns | 10 % |
 | reference t_apd | t_apd = (t_LH + t_HL) / 2 of the same figures, formed in the analytic module | clkinvkapwr_1 driving a copy of itself, which drives a third copy, at the same slews | 10 % |
 | path sum | Σ τ_P (p_i + g · h_i / θ_i) plus each stage's slew term at the transition of the stage before it, with h_i the next input's capacitance over C_G | clkinvkapwr_1, _4 and _16 into 0.2 pF, driven at 0.01 ns and 0.651 ns | 10 % |
+| max_capacitance | max_transition, reached by the filled transition table at max_capacitance and the largest slew | each arc of every written cell's output at that load and slew (section 2.4) | 5 % or 2 ps |
 
-Each limit is the specification's bound for whole timed paths. A factor of 2 in τ_P, p and g taken from the other edge, and a swapped slew term each move a reference figure past it. The fastest slew is not used for the reference stage, because at 0.01 ns the stage model without its correction lies 12 % under the run on the falling edge. A real input loads a falling output less than its full-swing charge does, so t_apd is judged against the copy and the single edges against the capacitor. The chapter's own step sum, without the slew terms, falls 30 % to 66 % short of ngspice and is reported beside the hand sum, not judged.
+Each limit of the first three rows is the specification's bound for whole timed paths. A factor of 2 in τ_P, p and g taken from the other edge, and a swapped slew term each move a reference figure past it. The fastest slew is not used for the reference stage, because at 0.01 ns the stage model without its correction lies 12 % under the run on the falling edge. A real input loads a falling output less than its full-swing charge does, so t_apd is judged against the copy and the single edges against the capacitor. The chapter's own step sum, without the slew terms, falls 30 % to 66 % short of ngspice and is reported beside the hand sum, not judged.
 
 ### 2.6 Reproducible tables
 
-A build gives the same tables from the same runs on any machine. ngspice prints 7 significant digits, so two machines whose runs differ at all differ by at least one step of the last digit (one print quantum). `tests/test_reproduce.py` refits every arc of every cell at tt_025C_1v80 from its recorded training runs with each figure moved by one print quantum, up or down from a fixed seed and then the other way, and replays each arc's whole training, with its refinement picks, from a recorded run at every kit node (clkbufkapwr_8 at four seeds, every other arc at one, both signs). No written table entry may move by more than 0.1 % or 0.05 ps, whichever is larger, a tenth of signoff's rebuilt bound. The unperturbed refit must also give the committed library's tables to the same limit, so a machine whose fit lands elsewhere fails the tests before it writes a library. `ivcornerfit reproduce CASE [--nodes FILE ...] [--seeds N,N] [--library FILE]` gives the same figures for a recorded case, and `tests/cases/make_reproduce_case.py` and `tests/cases/make_node_case.py` record the cases from a build. A case whose arcs were trained with the validation corner's prior is refused, because the refit does not carry the prior yet. The design review (section 9) gives the replays of all eight arcs at 16 seeds before and after the fits ran to convergence.
+A build gives the same tables from the same runs on any machine. ngspice prints 7 significant digits, so two machines whose runs differ at all differ by at least one step of the last digit (one print quantum). `tests/test_reproduce.py` refits every arc of every cell at tt_025C_1v80, tt_025C_1v50 and ss_125C_1v60 from its recorded training runs, with each figure moved by one print quantum, up or down from a fixed seed and then the other way. It also replays each arc's whole training, with its refinement picks, from a recorded run at every kit node (at tt_025C_1v80 clkbufkapwr_8 at four seeds and every other arc at one, at the new corners every arc at one, always with both signs). No written table entry may move by more than 0.1 % or 0.05 ps, whichever is larger, a tenth of signoff's rebuilt bound. The unperturbed refit must also give the committed library's tables to the same limit, so a machine whose fit lands elsewhere fails the tests before it writes a library.
+
+At a new corner each cell of a training case carries the prior that `characterise` read: the fields of the validation corner's fit record that the prior reader uses, with the corner, runs and reason that the new corner's fit record names. The refit and the replay pass it through the same reader and give each arc its priors as `characterise` does, so a replay drops a prior that cannot stand, and an unperturbed replay that keeps or drops the prior otherwise than the build fails. The recorded prior's own runs are not moved by the test. A node case names its prior by the sha256 of that fit and takes it from the training case of its corner, and a case whose prior is missing, garbled, of another cell or corner, or read otherwise than the build recorded is refused with its reason. `ivcornerfit reproduce CASE [--nodes FILE ...] [--seeds N,N] [--library FILE]` gives the same figures for a recorded case, and `tests/cases/make_reproduce_case.py` and `tests/cases/make_node_case.py` record the cases from a build. The design review (section 9) gives the replays of all eight arcs at 16 seeds before and after the fits ran to convergence.
 
 The numeric libraries run on one thread (`OPENBLAS_NUM_THREADS`, `OMP_NUM_THREADS` and `MKL_NUM_THREADS` are 1), and the side report names the ngspice, numpy and scipy versions, their BLAS and the processor of the build, so a difference between two builds can be traced to its machine.
 
@@ -202,6 +208,8 @@ The checks in the table are the project's own. Each has tests in `tests/`.
 | θ at a step input (the reference's load slope over the cell's, from the written tables at the fastest slew) against the ratio of the output stage's pull-up or pull-down width to clkinvkapwr_1's, for every cell with an inverter output stage | `make check-theta` | 5 % |
 | written rise and fall capacitance of each SLEEP pin against a run driving it through a resistor: their mean, and the sign of their difference | `make check-theta` | 5 % |
 | reference stage at h = 1 and path sum against ngspice (section 2.5) | `make check-hand` | 10 % |
+| largest output transition of a direct run at max_capacitance and the largest slew against max_transition, for every written cell (section 2.4) | `make check-hand` | 5 % or 2 ps, whichever is larger |
+| both new corners absent from the kit | `ivcornerfit corners --absent tt_025C_1v50 ss_125C_1v60` | no shipped name or process, voltage and temperature |
 | direct runs per arc in the records against the entries of a run cache that started empty | `make check-runs` | equal |
 | full-swing pin capacitance against a resistor-driven second simulation | `make test` | 1 % |
 | move of every written table entry when every run moves by one print quantum, and of the committed library's entries against the unperturbed refit (section 2.6) | `make test` | 0.1 % or 0.05 ps, whichever is larger |
@@ -218,8 +226,8 @@ The rows of `signoff/pending` give every cell, corner, fault and part that is no
 | `project:correction_kink` | clkinvkapwr_16's cell_fall correction is clipped near 1.5 ns and 8 fF, and its load axis reaches 25 points with interpolation at 0.132 of the bound against a 0.1 share |
 | `project:edge_capacitance` | C_G and h of the stage model take the full-swing pin capacitance, so in the hand sum a falling output into a real input is over-predicted by up to 27 % per stage, and a rising one under-predicted by up to 9 % |
 | `project:hand_check_swaps` | the hand checks pass p of clkinvkapwr_1 taken from the other edge (-9.5 % against 10 %), and a clkinvkapwr_4 fit with its edges swapped in the path sum (+5.8 %), whose stage errors cancel over the path |
-| `project:reproduce_cases_new_corners` | the perturbation test of section 2.6 holds recorded training cases at tt_025C_1v80 only, because the two new corners are not built in CI yet and the refit does not carry the prior with which their arcs train |
 | `project:transition_share_zero` | a transition fit whose slew share reaches zero creeps without converging and then does not stand (isobufsrc_2's A fall_transition at ss_n40C_1v50, not a corner of CI) |
+| `project:theta:...inputiso1p_1/ss_125C_1v60/fall` | θ at a step input of inputiso1p_1's falling edge lies 13.4 % above the width ratio of its output nfet to the reference's at ss_125C_1v60 (limit 5 %), because the kit's nfet models are binned by width and the 0.65 um device draws 1.73 to 1.75 times the on-current of the 0.42 um one there (1.60 at tt_025C_1v80). `make check-theta` prints the row as a listed miss while the pending list names it. |
 
 ## 7 Tools
 
