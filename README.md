@@ -95,11 +95,11 @@ At a new corner each cell of a training case carries the prior that `characteris
 
 The numeric libraries run on one thread (`OPENBLAS_NUM_THREADS`, `OMP_NUM_THREADS` and `MKL_NUM_THREADS` are 1), and the side report names the ngspice, numpy and scipy versions, their BLAS and the processor of the build, so a difference between two builds can be traced to its machine.
 
-## 3 Results at tt_025C_1v80
+## 3 Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit ed66469, pinned to two cores (`taskset -c 0,1`) with two make jobs, except where a section names another run. Its library is byte-identical to the committed sample. Against the sample of commit 519062c, which another machine had written, clkbufkapwr_8's tables moved by up to 1.59 % (6.9 ps) and every other cell's by 0.002 % at most, because the fits now run to convergence (section 2.6). The full side report of that build is `reports/tt_025C_1v80.md`, the study of the slew-term forms `reports/slew_form_tt_025C_1v80.md`, the sparsity study `reports/sparsity.md`, and the library `lib/ivcornerfit__tt_025C_1v80.lib`.
+The figures below come from one run of `.ci/run` on a clean clone of commit 9213a30, pinned to two cores (`taskset -c 0,1`) with one make job per core, except where a section names another run. Its three libraries are byte-identical to the committed samples `lib/ivcornerfit__tt_025C_1v80.lib`, `lib/ivcornerfit__tt_025C_1v50.lib` and `lib/ivcornerfit__ss_125C_1v60.lib`, and its side reports are `reports/tt_025C_1v80.md`, `reports/tt_025C_1v50.md` and `reports/ss_125C_1v60.md`. The tt_025C_1v80 library is also byte-identical to the sample of commit ed66469. Against the sample of commit 519062c, which another machine had written, clkbufkapwr_8's tables moved by up to 1.59 % (6.9 ps) and every other cell's by 0.002 % at most, because the fits now run to convergence (section 2.6). The study of the slew-term forms is `reports/slew_form_tt_025C_1v80.md` and the sparsity study `reports/sparsity.md`.
 
-### 3.1 Accuracy
+### 3.1 Accuracy at tt_025C_1v80
 
 The table gives the worst holdout point of each cell over its tables, as a share of the bound (5 % or 2 ps, whichever is larger), and the median error of its delay and slew tables against the kit's, from signoff's reference table of the same run. Each arc had 36 training runs, 8 audit points and 85 or 86 holdout points (13 untrained grid nodes, 72 off-node points, and one at max_capacitance for the two cells whose max_capacitance lies below the largest load). No cell was left out. The audit's worst point per cell lay between 0.22 and 0.48 of the bound.
 
@@ -121,40 +121,66 @@ Over every delay and slew table, signoff's reference check gave a median error o
 | isobufsrc_2 SLEEP | 4.047 | 3.985 | 3.582 | 4.157, 3.591 |
 | inputiso1p_1 SLEEP | 1.076 | 1.064 | 0.942 | 1.094, 0.956 |
 
-### 3.2 Cost
+### 3.2 Accuracy at the new corners
 
-Each arc took one live ngspice session for training, one for the audit and one for the holdout, and each cell one batch run per input for pin capacitance. The table gives the direct runs per arc at tt_025C_1v80 beside the 49 runs of a 7 by 7 sweep. The holdout proves the method and is run by `make proof` and in CI. `make check-runs` found the 1044 runs that the records count (8 for pin capacitance, 352 for training and audit, 684 for the holdout) equal to the entries of the run cache.
+Both new corners were proved absent from the kit, and every cell was written at both. Each arc had 20 training runs with the validation corner's prior, 8 audit points and 102 holdout points (29 untrained grid nodes, 72 off-node points and one at max_capacitance, which lies below the grid's largest load for every cell at both corners). The table gives each cell's worst holdout point as a share of the bound, and max_capacitance with the largest output transition of its direct run at the largest slew (1.5 ns) as a share of the bound around max_transition.
+
+| corner | cell | worst arc and table | worst (bound) | error | point (slew, load) | max_capacitance (fF) | direct run at max_capacitance |
+|---|---|---|---|---|---|---|---|
+| tt_025C_1v50 | clkinvkapwr_1 | A->Y cell_fall | 0.75 | -4.45 ps (-3.74 %) | 0.651 ns, 0.50 fF | 161.9 | rise 1488 ps, 0.16 |
+| tt_025C_1v50 | clkinvkapwr_4 | A->Y cell_fall | 0.84 | -3.92 ps (-4.21 %) | 0.651 ns, 0.50 fF | 573.8 | rise 1492 ps, 0.10 |
+| tt_025C_1v50 | clkinvkapwr_16 | A->Y fall_transition | 0.79 | -1.58 ps (-4.74 %) | 0.0414 ns, 52.3 fF | 2305.3 | rise 1499 ps, 0.01 |
+| tt_025C_1v50 | clkbufkapwr_8 | A->X fall_transition | 0.54 | -1.07 ps (-4.27 %) | 0.507 ns, 0.73 fF | 765.9 | rise 1499 ps, 0.01 |
+| tt_025C_1v50 | isobufsrc_2 | SLEEP->X rise_transition | 0.62 | +12.39 ps (+3.12 %) | 0.651 ns, 21.7 fF | 89.1 | SLEEP->X rise 1483 ps, 0.23 |
+| tt_025C_1v50 | inputiso1p_1 | A->X fall_transition | 0.69 | -2.19 ps (-3.44 %) | 0.507 ns, 4.62 fF | 95.7 | SLEEP->X rise 1497 ps, 0.03 |
+| ss_125C_1v60 | clkinvkapwr_1 | A->Y fall_transition | 0.67 | +1.34 ps (+3.71 %) | 0.0953 ns, 1.81 fF | 124.1 | fall 1480 ps, 0.27 |
+| ss_125C_1v60 | clkinvkapwr_4 | A->Y cell_rise | 0.65 | -7.46 ps (-3.25 %) | 1.5 ns, 5.81 fF | 496.7 | fall 1481 ps, 0.26 |
+| ss_125C_1v60 | clkinvkapwr_16 | A->Y cell_rise | 0.64 | -17.48 ps (-3.22 %) | 0.836 ns, 376 fF | 2005.4 | fall 1494 ps, 0.09 |
+| ss_125C_1v60 | clkbufkapwr_8 | A->X rise_transition | 0.66 | +1.31 ps (+4.82 %) | 0.220 ns, 2.57 fF | 863.6 | rise 1500 ps, 0.00 |
+| ss_125C_1v60 | isobufsrc_2 | SLEEP->X rise_transition | 0.56 | -2.04 ps (-2.82 %) | 0.220 ns, 1.70 fF | 100.6 | SLEEP->X rise 1478 ps, 0.29 |
+| ss_125C_1v60 | inputiso1p_1 | A->X cell_fall | 0.47 | +17.04 ps (+2.33 %) | 1.17 ns, 4.62 fF | 108.1 | SLEEP->X rise 1499 ps, 0.01 |
+
+At tt_025C_1v80 max_capacitance lies below the grid's largest load only for isobufsrc_2 (140.6 fF, direct 1499 ps) and inputiso1p_1 (142.2 fF, direct 1500 ps). The other four cells keep the grid's largest load, where the direct transition lies below max_transition (1084 ps to 1397 ps). At ss_125C_1v60 clkinvkapwr_4's max_capacitance is 496.7 fF, against the 784.6 fF of the tt grid, whose transition there would lie far past 1.5 ns. signoff's arcs check passed all 312 items over the three corners, and its reference check, which only the validation corner has, gave the kit median of section 3.1. The θ check at a step input passed every row at both new corners but inputiso1p_1's falling edge at ss_125C_1v60 (+13.4 % against 5 %), a listed miss of section 6.
+
+### 3.3 Cost
+
+Each arc took one live ngspice session for training, one for the audit and one for the holdout, and each cell one batch run per input for pin capacitance. The table gives the direct runs per arc beside the 49 runs of a 7 by 7 sweep. The holdout proves the method and is run by `make proof` and in CI. `make check-runs` found the 3140 runs that the records of the three corners count equal to the entries of the run cache.
 
 | arc | training | audit | holdout | sweep |
 |---|---|---|---|---|
 | every arc at tt_025C_1v80 (validation corner) | 36 | 8 | 85 or 86 | 49 |
-| every arc at a new corner, with the prior | 20 | 8 | 85 or 86 | 49 |
+| every arc at tt_025C_1v50 and ss_125C_1v60, with the prior | 20 | 8 | 102 | 49 |
 
 A user's `make lib` at a new corner therefore costs 28 runs per arc, and the first new corner also pays the validation corner's 36, 64 in all. Without the prior a new corner would cost 44 per arc (and the study shows one cell missing at each new corner at that count), so once the validation corner has been run for its own sake the prior saves runs from the first new corner on. Counting the validation corner's runs in the cost, it saves them from the third new corner on (36 + 3 · 28 = 120 against 3 · 44 = 132).
 
-| cell | arcs | characterise (s) | audit (s) | holdout (s) |
-|---|---|---|---|---|
-| clkinvkapwr_1 | 1 | 17 | 6 | 11 |
-| clkinvkapwr_4 | 1 | 23 | 9 | 29 |
-| clkinvkapwr_16 | 1 | 48 | 12 | 100 |
-| clkbufkapwr_8 | 1 | 41 | 10 | 45 |
-| isobufsrc_2 | 2 | 53 | 15 | 44 |
-| inputiso1p_1 | 2 | 55 | 13 | 32 |
+The next table gives the wall time of each cell's steps in that run, two make jobs side by side.
 
-The table gives the steps of that `.ci/run`.
+| cell | arcs | characterise (s), tt_025C_1v80 / tt_025C_1v50 / ss_125C_1v60 | audit (s) | holdout (s) |
+|---|---|---|---|---|
+| clkinvkapwr_1 | 1 | 18 / 13 / 14 | 7 / 6 / 5 | 13 / 11 / 13 |
+| clkinvkapwr_4 | 1 | 26 / 18 / 20 | 7 / 7 / 7 | 25 / 26 / 26 |
+| clkinvkapwr_16 | 1 | 49 / 47 / 44 | 15 / 12 / 13 | 112 / 96 / 95 |
+| clkbufkapwr_8 | 1 | 35 / 31 / 29 | 10 / 7 / 7 | 49 / 49 / 48 |
+| isobufsrc_2 | 2 | 48 / 43 / 41 | 17 / 15 / 14 | 50 / 57 / 51 |
+| inputiso1p_1 | 2 | 43 / 31 / 35 | 14 / 16 / 16 | 33 / 45 / 46 |
+
+The table gives the steps of that `.ci/run`, which took 1471 s (24.5 min) of its 60 min limit.
 
 | step | time (s) |
 |---|---|
-| set-up (`make venv`) | 21 |
-| tests (`make test`) | 158 |
-| `make proof` from an empty cache | 310 |
-| run counts, per-cell reads and θ checks | 14 |
-| hand checks | 53 |
-| side report | 1 |
-| signoff | 21 |
-| whole `.ci/run` | 579 |
+| set-up (`make venv`) | 14 |
+| absence proof of both new corners | 0 |
+| tests (`make test`) | 336 |
+| `make proof-corners` of the three corners from an empty cache | 869 |
+| run counts and per-cell reads in OpenSTA | 5 |
+| θ and SLEEP capacitance checks, three corners | 48 |
+| hand checks with the max_capacitance runs, three corners | 134 |
+| side reports | 3 |
+| signoff, with its three planted faults | 61 |
+| pending-list check | 1 |
+| whole `.ci/run` | 1471 |
 
-### 3.3 Hand checks
+### 3.4 Hand checks
 
 The reference stage is clkinvkapwr_1 at h = 1. The table gives its fitted stage model against the run into a capacitor of C_G (t_LH and t_HL) and against the run driving a copy of itself (t_apd).
 
@@ -178,9 +204,11 @@ The falling output of clkinvkapwr_1 is 16 % slower into a capacitor of C_G than 
 
 Stage by stage, the hand sum errs by -9 % to +27 % against the node-to-node delays of the same runs. Falling outputs into a real input are over-predicted and rising ones under-predicted, and the two largely cancel over the path. The side report gives every stage.
 
-### 3.4 Sparse training at the new corners
+At tt_025C_1v50 and ss_125C_1v60 the same checks passed with the reference figures between -5.92 % and +4.93 % and the path sums between -2.16 % and +4.59 % (τ_P of 15.28 ps and 21.55 ps). Their side reports give every row.
 
-`make study` characterises every cell with training capped at 12 to 36 runs in steps of 4 and judges each on the full holdout, at tt_025C_1v80 without a prior and at the two new corners with and without it. Its run at commit cdd6da3 gave the counts of cells written below (of 6). The new corners are built locally and are not yet in CI.
+### 3.5 Sparse training at the new corners
+
+`make study` characterises every cell with training capped at 12 to 36 runs in steps of 4 and judges each on the full holdout, at tt_025C_1v80 without a prior and at the two new corners with and without it. Its run at commit cdd6da3 gave the counts of cells written below (of 6).
 
 | corner | arm | 12 | 16 | 20 | 24 | 28 | 32 | 36 |
 |---|---|---|---|---|---|---|---|---|
@@ -195,6 +223,14 @@ No count writes every cell at every corner without the prior, so the default wit
 ## 4 Sign-off
 
 The tool `signoff` is required. It reads the merged libraries, compares them with the kit's tables at the shipped corner, and simulates delay and slew again on and off the grid. The project's configuration is `signoff/ivcornerfit.toml`, which includes the locked `signoff/ivcornerfit.limits.toml`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands on the pending list `signoff/pending`, which CI prints. No release is cut while that list holds a row.
+
+The configuration names a library for each of the three corners and the planted faults in the table. signoff plants each in a copy of the project and its build, and the item named must fail there. The figures in brackets come from the faults' logs of the run of section 3.
+
+| fault | how it is planted | item that must fail |
+|---|---|---|
+| no 1/θ in the regression | `tests/faults/no_theta_term.patch` on `stagefit.py`, then clkinvkapwr_16 is made again at tt_025C_1v80 from the cache | clkinvkapwr_16 present at tt_025C_1v80 (its cell_fall fit misses its own training point at 0.01 ns and 2.35 pF by 201 times the bound) |
+| pfet X0 of clkinvkapwr_4 at twice its length | `tests/faults/clkinvkapwr_4_x0_long.py` writes the changed subcircuit, and clkinvkapwr_4 is characterised from it at tt_025C_1v80 with `NETLIST_<cell>` | clkinvkapwr_4 present at tt_025C_1v80 (its holdout against the kit's netlist misses cell_rise by +9.4 %, 1.89 of the bound, at 1.17 ns and 0.72 fF) |
+| wrong timing sense on isobufsrc_2's SLEEP arc | `tests/faults/isobufsrc_2_sleep_sense.patch` on the Liberty writer, then `make relib` | liberty senses of isobufsrc_2 |
 
 ## 5 Checks of the project
 
