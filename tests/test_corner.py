@@ -51,6 +51,8 @@ def test_extrapolation_edges(name, extrapolated):
     "tt",
     "tt_025C",
     "tt_025C_1v8",
+    "tt_25C_1v50",
+    "tt_0025C_1v50",
     "tt_025C_1.80",
     "tt_025_1v80",
     "tt_-40C_1v80",

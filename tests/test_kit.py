@@ -40,7 +40,7 @@ def test_absent_corner_proved(name, capsys):
     assert main(["corners", "--absent", name]) == 0
 
 
-@pytest.mark.parametrize("name", ["tt_025C_1v5", "ss_125C_1.60", "nokit_025C_1v80"])
+@pytest.mark.parametrize("name", ["tt_25C_1v50", "tt_025C_1v5", "ss_125C_1.60", "nokit_025C_1v80"])
 def test_unparsed_corner_refused(name, capsys):
     assert main(["corners", "--absent", "tt_025C_1v50", name]) == 2
     output = capsys.readouterr()

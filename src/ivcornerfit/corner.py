@@ -11,7 +11,8 @@ PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 TEMP_MIN = -40.0
 TEMP_MAX = 125.0
 
-NAME_PATTERN = re.compile(r"(?P<process>[a-z]{2})_(?P<sign>n?)(?P<temp>\d{2,3})C"
+# three digits for a temperature (025C), or n and two or three (n40C)
+NAME_PATTERN = re.compile(r"(?P<process>[a-z]{2})_(?:(?P<sign>n)(?P<cold>\d{2,3})|(?P<temp>\d{3}))C"
                           r"_(?P<volts>\d)v(?P<hundredths>\d{2})")
 
 
@@ -46,11 +47,12 @@ class Corner:
             raise ValueError(f"corner name {name!r} has process {process!r}, "
                              f"which is none of {', '.join(PROCESSES)}")
 
-        temp = float(match["temp"])
         if match["sign"]:
+            temp = -float(match["cold"])
             if temp == 0:
                 raise ValueError(f"corner name {name!r} gives a negative zero temperature")
-            temp = -temp
+        else:
+            temp = float(match["temp"])
 
         vdd = float(f"{match['volts']}.{match['hundredths']}")
         if vdd == 0:
