@@ -281,13 +281,14 @@ def print_hand_check(record):
 @command("hand-check", "check the fitted stage figures against the chapter's hand sums "
          "and max_capacitance against a direct run", CORNER, BUILD, ROOT)
 def hand_check(args):
+    cells = cell_table.load()
     fits, left_out = {}, {}
-    for cell in cell_table.load():
+    for cell in cells:
         fits[cell] = flow.read_json(flow.Paths(args.build, args.corner, cell).fit, "fit")
         miss = flow.first_miss(flow.judged_verdicts(cell, args.corner, args.build))
         if miss:
             left_out[cell] = f"by the {miss[0]}, {miss[1]}"
-    record = handcheck.run(args.corner, args.build, fits, cell_table.load(), args.root, left_out)
+    record = handcheck.run(args.corner, args.build, fits, cells, args.root, left_out)
     flow.write_json(flow.hand_check_path(args.build, args.corner), record)
     print_hand_check(record)
     return 0 if record["passed"] else 1

@@ -205,8 +205,6 @@ def cell_prior(case, cell_name):
                          record.get("netlist_sha256"), cell_name)
 
 
-
-
 def trained_priors(arc_case, priors, where):
     """The priors that the arc's final fit took: the carried ones if the arc
     kept them, none if it dropped them or had none."""
