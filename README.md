@@ -263,6 +263,7 @@ The rows of `signoff/pending` give every cell, corner, fault and part that is no
 | `project:edge_capacitance` | C_G and h of the stage model take the full-swing pin capacitance, so in the hand sum a falling output into a real input is over-predicted by up to 27 % per stage, and a rising one under-predicted by up to 9 % |
 | `project:hand_check_swaps` | the hand checks pass p of clkinvkapwr_1 taken from the other edge (-9.5 % against 10 %), and a clkinvkapwr_4 fit with its edges swapped in the path sum (+5.8 %), whose stage errors cancel over the path |
 | `project:transition_share_zero` | a transition fit whose slew share reaches zero creeps without converging and then does not stand (isobufsrc_2's A fall_transition at ss_n40C_1v50, not a corner of CI) |
+| `project:audit_false_accepts` | the 8-point audit of `make lib` caught none of the misses of `make proof` at ss_n40C_1v50, ff_125C_1v95 and sf_100C_1v65 (corners outside CI), where `make lib` wrote 6, 5 and 5 of 6 cells against 2, 4 and 4, so a user's library there can hold a cell that misses by up to 3.20 of the bound |
 | `project:theta:...inputiso1p_1/ss_125C_1v60/fall` | θ at a step input of inputiso1p_1's falling edge lies 13.4 % above the width ratio of its output nfet to the reference's at ss_125C_1v60 (limit 5 %), because the kit's nfet models are binned by width and the 0.65 um device draws 1.73 to 1.75 times the on-current of the 0.42 um one there (1.60 at tt_025C_1v80). `make check-theta` prints the row as a listed miss while the pending list names it. |
 
 ## 7 Tools
