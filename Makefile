@@ -272,6 +272,47 @@ $(STUDY)/%/done: $(CELLS:%=$(BUILD)/fit/$(VALIDATION)/%.json)
 	    PRIOR=$(if $(filter prior,$(call study_part,$*,2)),$(BUILD)/fit/$(VALIDATION),none)
 	touch $@
 
+# The corner study: every cell at each corner of one set of
+# scripts/corner_sets.toml, once per arm, in a build of its own that shares the
+# run cache. Each build runs make lib, keeps the cells' status files in use/,
+# and then runs make proof. An arm is plain-N (no prior, N runs) or prior-N (the
+# validation corner's fits of this build, N runs with the prior).
+CORNER_SETS  := scripts/corner_sets.toml
+CORNER_STUDY := build/corners
+CORNER_ARMS  := plain-36 prior-20 prior-36
+SET          ?= choosing
+STUDY_SETS   ?= choosing
+CORNER_PY     = PYTHONPATH=src $(PY) scripts/corner_study.py
+arm_options   = BUILD=$(CORNER_STUDY)/$(1) CORNER=$(call study_part,$(1),1) \
+                $(if $(filter prior,$(call study_part,$(1),2)),\
+                PRIOR=$(abspath $(BUILD)/fit/$(VALIDATION)) POINTS= PRIOR_POINTS=$(call study_part,$(1),3),\
+                PRIOR=none POINTS=$(call study_part,$(1),3) PRIOR_POINTS=)
+
+.PHONY: corners corners-report
+corners: $(CELLS:%=$(BUILD)/fit/$(VALIDATION)/%.json)
+	corners=$$($(CORNER_PY) corners --sets $(CORNER_SETS) --set $(SET)) && \
+	    $(MAKE) $$(for corner in $$corners; do for arm in $(CORNER_ARMS); do \
+	        echo $(CORNER_STUDY)/$$corner/$$arm/done; done; done)
+	$(MAKE) corners-report
+
+corners-report:
+	$(CORNER_PY) report --sets $(CORNER_SETS) --study $(CORNER_STUDY) --arms $(CORNER_ARMS) \
+	    --run $(STUDY_SETS) --command-text "make corners" --commit $$(git rev-parse --short HEAD) \
+	    --output reports/corners.md --summary reports/corners.json \
+	    $(if $(EARLIER),--earlier $(EARLIER))
+
+# A build keeps going past a cell that fails, because a corner whose
+# reference inverter cannot be fitted is a result of the study. The study's
+# script reads every status and record and fails on any that is missing.
+$(CORNER_STUDY)/%/done: FORCE
+	mkdir -p $(CORNER_STUDY)/$* && ln -sfn $(abspath $(BUILD)/cache) $(CORNER_STUDY)/$*/cache
+	rm -rf $(CORNER_STUDY)/$*/holdout $(CORNER_STUDY)/$*/use $(CORNER_STUDY)/$*/lib
+	-$(MAKE) -k lib $(call arm_options,$*)
+	mkdir -p $(CORNER_STUDY)/$*/use
+	-cp $(CORNER_STUDY)/$*/lib/$(call study_part,$*,1)/cells/*.status $(CORNER_STUDY)/$*/use/
+	-$(MAKE) -k proof $(call arm_options,$*)
+	touch $@
+
 # committed samples, refreshed from a build
 sample: $(LIBRARY) $(REPORT)
 	cp $(LIBRARY) lib/
