@@ -14,8 +14,7 @@ import pytest
 from ivcornerfit import (cells, cli, flow, handcheck, holdout, kit, sampler, secondroute,
                          sidereport, tables)
 from ivcornerfit.flow import FlowError
-from ivcornerfit.holdout import (AUDIT_SEED, NODE_CLEARANCE, OFF_NODE_SHARES, TABLE_KINDS,
-                                 HoldoutError, audit_points)
+from ivcornerfit.holdout import NODE_CLEARANCE, TABLE_KINDS, HoldoutError
 
 CASES = Path(__file__).parent / "cases"
 WRITTEN = json.loads((CASES / "tt_025C_1v80_written.json").read_text())
@@ -63,123 +62,117 @@ def kit_cell(point, slews, loads):
     return i, j, share_s, share_c
 
 
-def placed(grid, dense, arc_index=0, **options):
-    return audit_points(*grid, *dense, holdout.audit_seed(arc_index), **options)
+def candidates_of(grid, dense, spread=None):
+    slews, loads = grid
+    every = holdout.audit_candidates(slews, loads)
+    values = spread if spread is not None else np.random.default_rng(7).random(len(every))
+    return holdout.clear_candidates(every, values, slews, loads, *dense)
+
+
+def first_points(grid, dense, trained, spread=None):
+    slews, loads = grid
+    candidates, values = candidates_of(grid, dense, spread)
+    chosen = holdout.first_audit_points(candidates, values, len(slews) - 1, len(loads) - 1,
+                                        trained)
+    return [holdout.point_of(candidates[index]) for index in chosen]
+
+
+# a flat table of 1 ns, so a direct run of 1 / (1 + 0.05 share) is off by share
+FLAT = {kind: tables.Table([0.01, 1.5], [0.0005, 0.5], [[1.0, 1.0], [1.0, 1.0]])
+        for kind in TABLE_KINDS}
+
+
+def direct(share):
+    return {kind: 1.0 / (1 + holdout.BOUND_SHARE * share) for kind in TABLE_KINDS}
 
 
 # ----------------------------------------------------------------------------
 # Audit points
 # ----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("arc_index", range(6))
-def test_points_clear_every_dense_node(grid, dense, arc_index):
-    points = placed(grid, dense, arc_index)
+@pytest.mark.parametrize("seed", range(4))
+def test_points_apart_from_training_holdout_and_dense_nodes(grid, dense, seed):
+    slews, loads = grid
+    trained = set(sampler.initial_points(slews, loads))
+    spread = np.random.default_rng(seed).random(len(holdout.audit_candidates(slews, loads)))
+    points = first_points(grid, dense, trained, spread)
     assert len(points) == holdout.AUDIT_POINTS
-    for _, slew, load in points:
-        assert holdout.clearance(dense[0], slew) >= NODE_CLEARANCE
-        assert holdout.clearance(dense[1], load) >= NODE_CLEARANCE
-        assert not np.any(np.isclose(dense[0], slew, rtol=1e-3))
-        assert not np.any(np.isclose(dense[1], load, rtol=1e-3))
-
-
-@pytest.mark.parametrize("arc_index", range(30))
-def test_two_points_in_last_row_or_column_and_cells_apart(grid, dense, arc_index):
-    slews, loads = grid
-    located = [kit_cell(point, slews, loads) for point in placed(grid, dense, arc_index)]
-    last_s, last_c = len(slews) - 2, len(loads) - 2
-    edge = [(i, j) for i, j, _, _ in located if i == last_s or j == last_c]
-    assert len(edge) == 2
-    assert any(i == last_s for i, _ in edge) and any(j == last_c for _, j in edge)
-    assert len({(i, j) for i, j, _, _ in located}) == holdout.AUDIT_POINTS
-
-
-def test_same_seed_same_points_other_arc_other_points(grid, dense):
-    assert holdout.audit_seed(3) == [AUDIT_SEED, 3]
-    first = placed(grid, dense, 0)
-    assert placed(grid, dense, 0) == first
-    assert audit_points(*grid, *dense, [AUDIT_SEED, 0]) == first
-    for other in (1, 2):
-        moved = placed(grid, dense, other)
-        assert {slew for _, slew, _ in moved}.isdisjoint(slew for _, slew, _ in first)
-
-
-@pytest.mark.parametrize("arc_index", range(10))
-def test_no_point_at_a_holdout_position(grid, dense, arc_index):
-    slews, loads = grid
-    held = [(slew, load) for label, slew, load
-            in holdout.holdout_points(slews, loads, set(), *dense) if label.startswith("cell")]
-    for point in placed(grid, dense, arc_index):
+    held = holdout.holdout_points(slews, loads, trained, *dense)
+    nodes = [(slews[i], loads[j]) for i, j in trained]
+    for point in points:
+        _, slew, load = point
+        assert holdout.clearance(np.union1d(dense[0], slews), slew) >= NODE_CLEARANCE
+        assert holdout.clearance(np.union1d(dense[1], loads), load) >= NODE_CLEARANCE
         _, _, share_s, share_c = kit_cell(point, slews, loads)
-        for holdout_s, holdout_c in OFF_NODE_SHARES:
-            assert max(abs(share_s - holdout_s), abs(share_c - holdout_c)) >= NODE_CLEARANCE
-        assert not any(np.isclose(slew, point[1], rtol=1e-6) and np.isclose(load, point[2],
-                                                                            rtol=1e-6)
-                       for slew, load in held)
+        assert not holdout.near_holdout_point(share_s, share_c)
+        for other_s, other_c in nodes + [(s, c) for _, s, c in held]:
+            assert not (np.isclose(slew, other_s, rtol=1e-6) and np.isclose(load, other_c,
+                                                                             rtol=1e-6))
+    located = [kit_cell(point, slews, loads) for point in points]
+    assert any(i == len(slews) - 2 for i, _, _, _ in located)
+    assert any(j == 0 for _, j, _, _ in located)
+    assert (len(slews) - 2, 0) in {(i, j) for i, j, _, _ in located}
 
 
-# a dense interval of 1 in ln s and ln C, and a kit cell of the same size
-UNIT = np.exp([0.0, 1.0])
+def test_regions_in_order_with_equal_spread(grid, dense):
+    slews, loads = grid
+    rows, columns = len(slews) - 1, len(loads) - 1
+    trained = set(sampler.initial_points(slews, loads))
+    points = first_points(grid, dense, trained, np.zeros(len(
+        holdout.audit_candidates(slews, loads))))
+    located = [kit_cell(point, slews, loads) for point in points]
+    nodes = [holdout.near_node((i, j, round(share_s, 6), round(share_c, 6)))
+             for i, j, share_s, share_c in located]
+    assert located[0][:2] == located[1][:2] == (rows - 1, 0)
+    assert nodes[2][0] == nodes[4][0] == rows and nodes[2][1] < nodes[4][1]
+    assert nodes[3][1] == nodes[5][1] == 0 and nodes[3][0] > nodes[5][0]
+    assert not {nodes[2], nodes[3], nodes[4], nodes[5]} & trained
+    assert located[6][0] == rows - 1 and located[7][1] == 0
+    assert located[8][:2] in {(0, 0), (0, columns - 1), (rows - 1, columns - 1)}
 
 
-@pytest.mark.parametrize("log_s, share_s, share_c, clear", [
-    (0.5, 0.5, 0.5, True),
-    (NODE_CLEARANCE + 1e-6, 0.5, 0.5, True),
-    (NODE_CLEARANCE - 1e-6, 0.5, 0.5, False),
-    (1 - NODE_CLEARANCE - 1e-6, 0.5, 0.5, True),
-    (1 - NODE_CLEARANCE + 1e-6, 0.5, 0.5, False),
-    (0.5, 0.3 + NODE_CLEARANCE + 1e-6, 0.7, True),
-    (0.5, 0.3 + NODE_CLEARANCE - 1e-6, 0.7, False),
-    (0.5, 0.7, 0.3 - NODE_CLEARANCE - 1e-6, True),
-    (0.5, 0.7, 0.3 - NODE_CLEARANCE + 1e-6, False),
-])
-def test_position_limits(log_s, share_s, share_c, clear):
-    slew = math.exp(log_s)
-    assert holdout.audit_position_clear(slew, math.exp(0.5), share_s, share_c, UNIT, UNIT) == clear
-    assert holdout.audit_position_clear(math.exp(0.5), slew, share_c, share_s, UNIT, UNIT) == clear
+def test_no_first_point_beside_a_trained_node(grid, dense):
+    slews, loads = grid
+    trained = set(sampler.initial_points(slews, loads))
+    for point in first_points(grid, dense, trained):
+        i, j, share_s, share_c = kit_cell(point, slews, loads)
+        assert holdout.near_node((i, j, round(share_s, 6), round(share_c, 6))) not in trained
 
 
-def test_dense_node_just_inside_the_clearance_moves_a_point(grid, dense):
-    first = placed(grid, dense)
-    _, slew, _ = first[3]
-    logs = np.log(dense[0])
-    below = logs[np.searchsorted(logs, math.log(slew)) - 1]
-
-    # a node above the point whose clearance, in the interval it makes, is just under the limit
-    gap = NODE_CLEARANCE / (1 - NODE_CLEARANCE) * (math.log(slew) - below) * (1 - 1e-4)
-    crowded = np.sort(np.append(dense[0], slew * math.exp(gap)))
-    assert holdout.clearance(crowded, slew) < NODE_CLEARANCE
-    moved = audit_points(*grid, crowded, dense[1], holdout.audit_seed(0))
-    assert first[3] not in moved
-    assert all(holdout.clearance(crowded, point[1]) >= NODE_CLEARANCE for point in moved)
-
-
-def test_too_few_draws_raise(grid, dense):
-    needed = next(draws for draws in range(1, holdout.AUDIT_DRAWS + 1)
-                  if not raises(lambda: placed(grid, dense, draws=draws)))
-    assert needed >= 2, "this seed places every point on its first draw"
-    assert placed(grid, dense, draws=needed) == placed(grid, dense)
-    with pytest.raises(HoldoutError, match=f"within {needed - 1} draws"):
-        placed(grid, dense, draws=needed - 1)
-    with pytest.raises(HoldoutError, match="within 0 draws"):
-        placed(grid, dense, draws=0)
+@pytest.mark.parametrize("larger_first", [True, False])
+def test_placement_takes_the_larger_spread_in_either_order(grid, dense, larger_first):
+    slews, loads = grid
+    every = holdout.audit_candidates(slews, loads)
+    spread = np.zeros(len(every))
+    corner = [index for index, candidate in enumerate(every)
+              if candidate[:2] == (len(slews) - 2, 0)]
+    first, second = corner[5], corner[10]
+    spread[first], spread[second] = (0.9, 0.4) if larger_first else (0.4, 0.9)
+    point = first_points(grid, dense, set(), spread)[0]
+    expected = every[first if larger_first else second]
+    assert point[1:] == (expected[4], expected[5])
 
 
-def raises(call):
-    try:
-        call()
-    except HoldoutError:
-        return True
-    return False
+def test_untrained_edge_node_is_audited_just_off(grid, dense):
+    slews, loads = grid
+    rows, columns = len(slews) - 1, len(loads) - 1
+    every = holdout.audit_candidates(slews, loads)
+    trained = {(i, j) for i in range(rows + 1) for j in range(columns + 1)} - {(3, 0)}
+    spread = np.zeros(len(every))
+    points = first_points(grid, dense, trained, spread)
+    near = [point for point in points if holdout.near_node(
+        tuple(round(value, 6) for value in kit_cell(point, slews, loads))) == (3, 0)]
+    assert near, "no point just off the untrained edge node"
 
 
-def test_point_count_limits():
-    # 3 by 3 nodes hold one kit cell apart from the last row and column
-    axis = np.array([0.01, 0.1, 1.0])
-    midpoints = tables.with_midpoints(axis)
-    assert len(audit_points(axis, axis, midpoints, midpoints, [AUDIT_SEED, 0], count=3)) == 3
-    for count in (4, 1):
-        with pytest.raises(HoldoutError, match="do not fit"):
-            audit_points(axis, axis, midpoints, midpoints, [AUDIT_SEED, 0], count=count)
+@pytest.mark.parametrize("spread, message", [
+    ([math.nan], "not a finite share"), ([-0.1], "not a finite share"), ([], "spreads for")])
+def test_garbled_spread_fails(grid, dense, spread, message):
+    slews, loads = grid
+    candidates, values = candidates_of(grid, dense)
+    values = (list(values[:-1]) + spread) if spread else values[:-1]
+    with pytest.raises(HoldoutError, match=message):
+        holdout.first_audit_points(candidates, values, len(slews) - 1, len(loads) - 1, set())
 
 
 @pytest.mark.parametrize("axis", [[0.01], [0.01, math.nan, 1.0], [0.1, 0.01, 1.0],
@@ -187,9 +180,88 @@ def test_point_count_limits():
                          ids=["one node", "nan", "falling", "zero", "two rows"])
 def test_garbled_axis_fails(grid, dense, axis):
     with pytest.raises(HoldoutError, match="rising list"):
-        audit_points(grid[0], grid[1], axis, dense[1], [AUDIT_SEED, 0])
+        holdout.audit_candidates(axis, grid[1])
+    every = holdout.audit_candidates(*grid)
     with pytest.raises(HoldoutError, match="rising list"):
-        audit_points(axis, grid[1], dense[0], dense[1], [AUDIT_SEED, 0])
+        holdout.clear_candidates(every, np.zeros(len(every)), *grid, axis, dense[1])
+
+
+# ----------------------------------------------------------------------------
+# Points added past the trigger
+# ----------------------------------------------------------------------------
+
+def audited(grid, dense, first_share, added_share, trigger_at=0):
+    """The audit of a flat table whose first points are off by 0.3 of the
+    bound, one of them by first_share, and every added point by added_share."""
+    slews, loads = grid
+    candidates, spread = candidates_of(grid, dense)
+    runs = []
+
+    def measure(points):
+        runs.append(len(points))
+        if len(runs) == 1:
+            return [direct(first_share if index == trigger_at else 0.3)
+                    for index in range(len(points))]
+        return [direct(added_share) for _ in points]
+
+    points, verdict = holdout.directed_audit("A->Y", FLAT, candidates, spread, len(slews) - 1,
+                                             len(loads) - 1, set(), measure)
+    return points, verdict, runs
+
+
+def test_point_past_the_trigger_adds_points_that_find_a_miss(grid, dense):
+    points, verdict, runs = audited(grid, dense, holdout.AUDIT_TRIGGER + 0.001, 1.2)
+    added = min(holdout.AUDIT_AROUND, holdout.AUDIT_EXTRA)
+    assert runs == [holdout.AUDIT_POINTS, added]
+    assert verdict["added"] == added and not verdict["accepted"]
+    assert verdict["figures"]["cell_rise"]["worst"]["share"] == pytest.approx(1.2)
+    assert len(points) == holdout.AUDIT_POINTS + added
+    assert not holdout.cell_verdict(INVERTER_4, CORNER, [verdict])["accepted"]
+
+
+def test_point_just_below_the_trigger_adds_none(grid, dense):
+    points, verdict, runs = audited(grid, dense, holdout.AUDIT_TRIGGER - 0.001, 1.2)
+    assert runs == [holdout.AUDIT_POINTS] and verdict["added"] == 0 and verdict["accepted"]
+
+
+def test_added_points_stop_at_the_count(grid, dense):
+    # every added point triggers again, so only the count stops the audit
+    points, verdict, runs = audited(grid, dense, 0.9, 0.9)
+    assert sum(runs) == holdout.AUDIT_POINTS + holdout.AUDIT_EXTRA
+    assert verdict["added"] == holdout.AUDIT_EXTRA and verdict["accepted"]
+    assert len({point[1:] for point in points}) == len(points)
+
+
+def test_a_miss_among_the_first_points_adds_none(grid, dense):
+    _, verdict, runs = audited(grid, dense, 1.001, 0.0)
+    assert runs == [holdout.AUDIT_POINTS] and not verdict["accepted"]
+
+
+def test_added_points_lie_on_the_sides_in_order(grid, dense):
+    slews, loads = grid
+    points, _, _ = audited(grid, dense, 0.8, 0.3)
+    trigger = kit_cell(points[0], slews, loads)
+    sides = []
+    for point in points[holdout.AUDIT_POINTS:]:
+        other = kit_cell(point, slews, loads)
+        step_s = other[0] + other[2] - trigger[0] - trigger[2]
+        step_c = other[1] + other[3] - trigger[1] - trigger[3]
+        major, minor = sorted((abs(step_s), abs(step_c)), reverse=True)
+        assert minor <= holdout.AROUND_CONE * major and major < 1.0
+        sides.append(("slower" if step_s > 0 else "faster") if abs(step_s) >= abs(step_c)
+                     else ("larger" if step_c > 0 else "smaller"))
+    assert sides == list(holdout.AROUND_SIDES[:len(sides)]) and len(sides) == \
+        min(holdout.AUDIT_AROUND, holdout.AUDIT_EXTRA)
+
+
+def test_a_diagonal_neighbour_does_not_stand_for_a_side(grid, dense):
+    # beside the holdout's free diagonal the nearer smaller-load candidate is
+    # diagonal, so the side takes the one straight below
+    slews, loads = grid
+    candidates, _ = candidates_of(grid, dense)
+    index = candidates.index(next(c for c in candidates if c[:4] == (5, 0, 0.7, 0.7)))
+    around = [candidates[k][:4] for k in holdout.points_around(index, candidates, {index})]
+    assert (5, 0, 0.7, 0.08) in around and (5, 0, 0.92, 0.3) not in around
 
 
 def test_worst_point_in_either_order():
@@ -222,6 +294,7 @@ def fit_record(name):
         arc["stage_depth"] = 1
         arc["interpolation_axis_share"] = [0.05, 0.04]
         arc["figures"] = {kind: {"correction_cap_share": 0.1} for kind in TABLE_KINDS}
+        arc["audit_spread"] = [0.0] * len(holdout.audit_candidates(slews, loads))
     return record
 
 
@@ -569,9 +642,10 @@ def test_audit_run_records_its_fit_and_counts(table_bench):
     paths = flow.Paths(table_bench, CORNER, ISOBUF)
     assert record == flow.read_json(paths.audit, "audit")
     assert record["accepted"] and record["fit_digest"] == digest_of(paths.fit)
-    assert record["points_per_arc"] == {"A->X": 8, "SLEEP->X": 8}
-    assert record["counts"]["simulated"] == 16
-    assert TableBench.calls == [("audit_A", 8), ("audit_SLEEP", 8)]
+    count = holdout.AUDIT_POINTS
+    assert record["points_per_arc"] == {"A->X": count, "SLEEP->X": count}
+    assert record["counts"]["simulated"] == 2 * count
+    assert TableBench.calls == [("audit_A", count), ("audit_SLEEP", count)]
     labels = [arc["figures"]["cell_rise"]["worst"]["label"] for arc in record["arcs"]]
     assert all(label.startswith("audit cell") for label in labels)
 
@@ -584,6 +658,15 @@ def test_holdout_run_records_its_fit_and_counts(table_bench):
     count = 49 - sampler.INITIAL_POINTS + 72 + 1
     assert record["points_per_arc"] == {"A->X": count, "SLEEP->X": count}
     assert TableBench.calls == [("holdout_A", count), ("holdout_SLEEP", count)]
+
+
+def test_audit_of_a_fit_without_spread_fails(table_bench):
+    paths = flow.Paths(table_bench, CORNER, ISOBUF)
+    fit = flow.read_json(paths.fit, "fit")
+    del fit["arcs"][1]["audit_spread"]
+    flow.write_json(paths.fit, fit)
+    with pytest.raises(FlowError, match="SLEEP->X has no audit spread"):
+        flow.run_audit(ISOBUF, CORNER, table_bench)
 
 
 def test_audit_run_misses_past_the_bound(table_bench):

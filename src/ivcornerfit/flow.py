@@ -293,7 +293,14 @@ def train_arc(arc, bench, slews, loads, reference, c_g, depth, points=sampler.MA
         chosen += added
         results += bench.measure([Point(slews[i], loads[j]) for i, j in added])
         rounds += 1
-    loo = {kind: figure.leave_one_out() for kind, figure in figures.items()}
+    # leave-one-out errors at the training points, and the spread of those
+    # fits at every audit candidate, which places the audit's points
+    candidates = holdout.audit_candidates(slews, loads)
+    positions = [(candidate[4], candidate[5]) for candidate in candidates]
+    loo, audit_spread = {}, np.zeros(len(candidates))
+    for kind, figure in figures.items():
+        loo[kind], spread = figure.leave_one_out(positions)
+        audit_spread = np.maximum(audit_spread, spread)
 
     # dense tables
     filled = fill_arc(figures, slews, loads)
@@ -324,6 +331,7 @@ def train_arc(arc, bench, slews, loads, reference, c_g, depth, points=sampler.MA
         "training_results": [{kind: result[kind] for kind in figures} for result in results],
         "refinement_rounds": rounds,
         "interpolation_axis_share": axis_shares,
+        "audit_spread": audit_spread.tolist(),
         "tables": {kind: table_record(table) for kind, table in filled.items()},
     }
 
@@ -344,20 +352,36 @@ def read_fit(paths):
     return fit, hashlib.sha256(data).hexdigest()
 
 
-def holdout_arc_points(index, arc, arc_fit, fit, slews, loads, table):
+def holdout_arc(arc, arc_fit, fit, slews, loads, written, measure):
+    """Every unseen kit node and off-node point of one arc, and the
+    max_capacitance point, run at once."""
+    name = f"{arc.related_pin}->{arc.output_pin}"
+    table = next(iter(written.values()))
     trained = {tuple(node) for node in arc_fit["training"]}
     points = holdout.holdout_points(slews, loads, trained, table.index_1, table.index_2)
-    return points + holdout.max_capacitance_points(slews, loads,
-                                                   fit["max_capacitance_pf"][arc.output_pin])
+    points += holdout.max_capacitance_points(slews, loads,
+                                             fit["max_capacitance_pf"][arc.output_pin])
+    return points, holdout.judge_arc(name, written, points, measure(points))
 
 
-def audit_arc_points(index, arc, arc_fit, fit, slews, loads, table):
-    return holdout.audit_points(slews, loads, table.index_1, table.index_2,
-                                holdout.audit_seed(index))
+def audit_arc(arc, arc_fit, fit, slews, loads, written, measure):
+    """The directed audit of one arc, placed by the spread of its
+    leave-one-out fits at the audit candidates."""
+    name = f"{arc.related_pin}->{arc.output_pin}"
+    table = next(iter(written.values()))
+    if "audit_spread" not in arc_fit:
+        raise FlowError(f"the fit of {fit['cell']} {name} has no audit spread, so it was made "
+                        "by an earlier flow; run make again")
+    candidates, spread = holdout.clear_candidates(
+        holdout.audit_candidates(slews, loads), arc_fit["audit_spread"], slews, loads,
+        table.index_1, table.index_2)
+    trained = {tuple(node) for node in arc_fit["training"]}
+    return holdout.directed_audit(name, written, candidates, spread, len(slews) - 1,
+                                  len(loads) - 1, trained, measure)
 
 
-def judge_tables(cell_name, corner_name, build, root, judge, arc_points):
-    """Direct runs of each arc at the points that arc_points gives, judged
+def judge_tables(cell_name, corner_name, build, root, judge, arc_judge):
+    """Direct runs of each arc at the points that arc_judge places, judged
     against the written tables and kept as the judge's record of the cell."""
     started = time.monotonic()
     cell = lookup(cell_name)
@@ -381,20 +405,20 @@ def judge_tables(cell_name, corner_name, build, root, judge, arc_points):
 
     verdicts, per_arc = [], {}
     counts = {"sessions": 0, "simulated": 0, "attempts": 0, "warnings": 0}
-    for index, (arc, arc_fit) in enumerate(zip(cell.arcs, fit["arcs"])):
+    for arc, arc_fit in zip(cell.arcs, fit["arcs"]):
         name = f"{arc.related_pin}->{arc.output_pin}"
         written = {kind: table_from(record) for kind, record in arc_fit["tables"].items()}
-        points = arc_points(index, arc, arc_fit, fit, slews, loads, next(iter(written.values())))
-
         bench = ArcBench(cell, arc, corner, conventions, subcircuit,
                          paths.runs / f"{judge}_{arc.related_pin}", cache, loads[-1], root)
         try:
-            measured = bench.measure([Point(slew, load) for _, slew, load in points])
+            points, verdict = arc_judge(
+                arc, arc_fit, fit, slews, loads, written,
+                lambda points: bench.measure([Point(slew, load) for _, slew, load in points]))
         finally:
             bench.close()
         add_counts(counts, bench)
 
-        verdicts.append(holdout.judge_arc(name, written, points, measured))
+        verdicts.append(verdict)
         per_arc[name] = len(points)
 
     record = holdout.cell_verdict(cell_name, corner_name, verdicts)
@@ -405,11 +429,11 @@ def judge_tables(cell_name, corner_name, build, root, judge, arc_points):
 
 
 def run_audit(cell_name, corner_name, build, root=None):
-    return judge_tables(cell_name, corner_name, build, root, "audit", audit_arc_points)
+    return judge_tables(cell_name, corner_name, build, root, "audit", audit_arc)
 
 
 def run_holdout(cell_name, corner_name, build, root=None):
-    return judge_tables(cell_name, corner_name, build, root, "holdout", holdout_arc_points)
+    return judge_tables(cell_name, corner_name, build, root, "holdout", holdout_arc)
 
 
 # ----------------------------------------------------------------------------

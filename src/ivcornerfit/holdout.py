@@ -20,10 +20,19 @@ OFF_NODE_SHARES = ((0.3, 0.7), (0.7, 0.3))
 # the dense interval in the log axis
 NODE_CLEARANCE = 0.05
 
-# audit points per arc, and the draws allowed to place one of them
-AUDIT_SEED   = 5081
-AUDIT_POINTS = 8
-AUDIT_DRAWS  = 200
+# The audit's candidates sit at these shares of each kit cell in ln s and
+# ln C: just off each node and either side of the dense midpoint, apart from
+# the holdout's off-node points.
+AUDIT_SHARES  = (0.08, 0.3, 0.7, 0.92)
+AUDIT_POINTS  = 9
+AUDIT_TRIGGER = 0.7
+AUDIT_EXTRA   = 3
+AUDIT_AROUND  = 4
+AROUND_CONE   = 0.5
+
+# Points added around a trigger go towards smaller loads and slower slews
+# first, where the fits of the choosing corners missed most.
+AROUND_SIDES = ("smaller", "slower", "faster", "larger")
 
 
 class HoldoutError(RuntimeError):
@@ -79,8 +88,25 @@ def holdout_points(slews, loads, trained, dense_slews, dense_loads):
 # Audit points
 # ----------------------------------------------------------------------------
 
-def audit_seed(arc_index):
-    return [AUDIT_SEED, int(arc_index)]
+def check_axis(name, axis):
+    values = np.asarray(axis, dtype=float)
+    if (values.ndim != 1 or len(values) < 2 or not np.all(np.isfinite(values))
+            or np.any(values <= 0) or np.any(np.diff(values) <= 0)):
+        raise HoldoutError(f"{name} axis {values.tolist()} is not a rising list of two or "
+                           "more positive values")
+    return values
+
+
+def audit_candidates(slews, loads):
+    """Every audit candidate of a kit grid in a fixed order, as (kit cell i,
+    kit cell j, share in ln s, share in ln C, slew, load)."""
+    log_s = np.log(check_axis("kit slew", slews))
+    log_c = np.log(check_axis("kit load", loads))
+    return [(i, j, share_s, share_c,
+             math.exp(log_s[i] + share_s * (log_s[i + 1] - log_s[i])),
+             math.exp(log_c[j] + share_c * (log_c[j + 1] - log_c[j])))
+            for i in range(len(slews) - 1) for j in range(len(loads) - 1)
+            for share_s in AUDIT_SHARES for share_c in AUDIT_SHARES]
 
 
 def near_holdout_point(share_s, share_c):
@@ -96,51 +122,178 @@ def audit_position_clear(slew, load, share_s, share_c, dense_slews, dense_loads)
             and not near_holdout_point(share_s, share_c))
 
 
-def audit_cells(rng, rows, columns, count):
-    """Kit grid cells of the audit: one in the last slew interval, one in the
-    last load interval, and the rest in distinct cells apart from both."""
-    inner = [(i, j) for i in range(rows - 1) for j in range(columns - 1)]
-    if count < 2 or len(inner) < count - 2:
-        raise HoldoutError(f"{count} audit points do not fit a grid of {rows} by {columns} "
-                           "kit cells")
-    last_row = (rows - 1, int(rng.integers(columns)))
-    column = [(i, columns - 1) for i in range(rows) if (i, columns - 1) != last_row]
-    last_column = column[int(rng.integers(len(column)))]
-    chosen = rng.choice(len(inner), size=count - 2, replace=False)
-    return [last_row, last_column] + [inner[int(k)] for k in chosen]
+def near_node(candidate):
+    """The kit node that a candidate sits just off, or None. Beside a trained
+    node the fit is held by that node's run, and the leave-one-out fits
+    disagree most there, so such candidates are passed over."""
+    i, j, share_s, share_c = candidate[:4]
+    if min(share_s, 1 - share_s) > 0.25 or min(share_c, 1 - share_c) > 0.25:
+        return None
+    return (i + round(share_s), j + round(share_c))
 
 
-def audit_points(slews, loads, dense_slews, dense_loads, seed, count=AUDIT_POINTS,
-                 draws=AUDIT_DRAWS):
-    """Unseen off-node points of one arc, each drawn in ln s and ln C inside
-    its kit cell until it clears the dense nodes and the holdout points."""
-    for name, axis in (("kit slew", slews), ("kit load", loads), ("dense slew", dense_slews),
-                       ("dense load", dense_loads)):
-        values = np.asarray(axis, dtype=float)
-        if (values.ndim != 1 or len(values) < 2 or not np.all(np.isfinite(values))
-                or np.any(values <= 0) or np.any(np.diff(values) <= 0)):
-            raise HoldoutError(f"{name} axis {values.tolist()} is not a rising list of two or "
-                               "more positive values")
-    rng = np.random.default_rng(seed)
-    log_s, log_c = np.log(slews), np.log(loads)
+def inside(candidate):
+    """True for a candidate away from every kit line, on the diagonal that
+    the holdout leaves free."""
+    return all(min(share, 1 - share) > 0.25 for share in candidate[2:4])
 
-    # kit nodes count as dense nodes even where the dense axis lacks them
-    nodes_s = np.union1d(np.asarray(dense_slews, dtype=float), np.asarray(slews, dtype=float))
-    nodes_c = np.union1d(np.asarray(dense_loads, dtype=float), np.asarray(loads, dtype=float))
 
-    points = []
-    for i, j in audit_cells(rng, len(slews) - 1, len(loads) - 1, count):
-        for _ in range(draws):
-            share_s, share_c = (float(share) for share in rng.random(2))
-            slew = math.exp(log_s[i] + share_s * (log_s[i + 1] - log_s[i]))
-            load = math.exp(log_c[j] + share_c * (log_c[j + 1] - log_c[j]))
-            if audit_position_clear(slew, load, share_s, share_c, nodes_s, nodes_c):
-                points.append((f"audit cell {i},{j} at {share_s:.3f},{share_c:.3f}", slew, load))
+def audit_regions(rows, columns, trained):
+    """Where the first points go, in order, each as a test of a candidate and
+    a rank that comes before the spread: twice the kit cell where the slowest
+    slew meets the smallest load; just off the untrained nodes of the slowest-slew
+    edge and of the smallest-load edge, two each, nearest that kit cell
+    first; the slowest-slew row; the smallest-load column; one of the three
+    other corner kit cells; and then wherever the fits disagree most."""
+    last_i, last_j = rows - 1, columns - 1
+    corners = {(0, 0), (0, last_j), (last_i, last_j)}
+
+    def untrained(candidate):
+        node = near_node(candidate)
+        return node if node is not None and node not in trained else None
+
+    def slow_edge(candidate):
+        node = untrained(candidate)
+        return node is not None and node[0] == rows
+
+    def small_edge(candidate):
+        node = untrained(candidate)
+        return node is not None and node[1] == 0
+
+    def no_rank(candidate):
+        return 0
+
+    slow = (slow_edge, lambda candidate: -near_node(candidate)[1])
+    small = (small_edge, lambda candidate: near_node(candidate)[0])
+    corner = (lambda c: (c[0], c[1]) == (last_i, 0) and inside(c), no_rank)
+    return [
+        corner, corner, slow, small, slow, small,
+        (lambda c: c[0] == last_i and inside(c), no_rank),
+        (lambda c: c[1] == 0 and inside(c), no_rank),
+        (lambda c: (c[0], c[1]) in corners and inside(c), no_rank),
+        (lambda c: inside(c) or untrained(c) is not None, no_rank),
+    ]
+
+
+def first_audit_points(candidates, spread, rows, columns, trained, count=AUDIT_POINTS):
+    """The first points of one arc: in each region in turn the candidate of
+    highest rank and then largest spread, the last region repeated until
+    count are placed. A candidate just off a trained node, or just off a node
+    that an earlier point sits beside, is passed over, and equal spreads go
+    to the earlier candidate."""
+    if len(spread) != len(candidates):
+        raise HoldoutError(f"{len(spread)} spreads for {len(candidates)} audit candidates")
+    if not all(math.isfinite(value) and value >= 0 for value in spread):
+        raise HoldoutError("an audit spread is not a finite share")
+    chosen, beside = [], set(trained)
+
+    def pick(region, rank):
+        best, best_key = None, None
+        for index, candidate in enumerate(candidates):
+            if index in chosen or near_node(candidate) in beside or not region(candidate):
+                continue
+            key = (rank(candidate), spread[index])
+            if best is None or key > best_key:
+                best, best_key = index, key
+        if best is not None:
+            chosen.append(best)
+            if near_node(candidates[best]) is not None:
+                beside.add(near_node(candidates[best]))
+        return best
+
+    regions = audit_regions(rows, columns, trained)
+    for region, rank in regions:
+        if len(chosen) < count:
+            pick(region, rank)
+    while len(chosen) < count and pick(*regions[-1]) is not None:
+        pass
+    if len(chosen) < count:
+        raise HoldoutError(f"{count} audit points do not fit {len(candidates)} candidates")
+    return chosen
+
+
+def points_around(index, candidates, taken, count=AUDIT_AROUND):
+    """The nearest candidate on each side of one point, in kit-index units and
+    apart from those taken, the sides in the order of AROUND_SIDES. A side
+    holds the candidates within AROUND_CONE of its axis, so a diagonal
+    neighbour does not stand for a side. Equal distances go to the earlier
+    candidate."""
+    i, j, share_s, share_c = candidates[index][:4]
+    nearest = {}
+    for position, other in enumerate(candidates):
+        if position in taken:
+            continue
+        step_s, step_c = other[0] + other[2] - i - share_s, other[1] + other[3] - j - share_c
+        major, minor = sorted((abs(step_s), abs(step_c)), reverse=True)
+        if major == 0 or minor > AROUND_CONE * major:
+            continue
+        side = (("slower" if step_s > 0 else "faster") if abs(step_s) >= abs(step_c)
+                else ("larger" if step_c > 0 else "smaller"))
+        key = (math.hypot(step_s, step_c), position)
+        if side not in nearest or key < nearest[side]:
+            nearest[side] = key
+    return [nearest[side][1] for side in AROUND_SIDES if side in nearest][:count]
+
+
+def point_of(candidate):
+    i, j, share_s, share_c, slew, load = candidate
+    return (f"audit cell {i},{j} at {share_s:g},{share_c:g}", slew, load)
+
+
+def point_share(written, point, result):
+    _, slew, load = point
+    return max(bound_share(bilinear(written[kind], slew, load), result[kind])
+               for kind in TABLE_KINDS)
+
+
+def directed_audit(name, written, candidates, spread, rows, columns, trained, measure,
+                   trigger=AUDIT_TRIGGER, extra=AUDIT_EXTRA):
+    """The audit of one arc. Its first points are run, and each point past
+    trigger and within the bound adds the points around it, up to extra in
+    all, until no new point passes trigger. A point past the bound stops it,
+    because the cell is then left out whatever else is found."""
+    chosen = first_audit_points(candidates, spread, rows, columns, trained)
+    points = [point_of(candidates[index]) for index in chosen]
+    measured = list(measure(points))
+    expanded, added = set(), 0
+    while added < extra:
+        shares = [point_share(written, point, result) for point, result in zip(points, measured)]
+        if max(shares) > 1.0:
+            break
+        triggers = sorted((position for position, share in enumerate(shares)
+                           if share > trigger and position not in expanded),
+                          key=lambda position: (-shares[position], position))
+        new = []
+        for position in triggers:
+            expanded.add(position)
+            room = min(AUDIT_AROUND, extra - added - len(new))
+            new += points_around(chosen[position], candidates, set(chosen + new), room)
+            if added + len(new) >= extra:
                 break
-        else:
-            raise HoldoutError(f"no audit point in kit cell {i},{j} clears the dense nodes "
-                               f"and the holdout points within {draws} draws")
-    return points
+        if not new:
+            break
+        chosen += new
+        fresh = [point_of(candidates[index]) for index in new]
+        points += fresh
+        measured += list(measure(fresh))
+        added += len(new)
+    verdict = judge_arc(name, written, points, measured)
+    verdict["added"] = added
+    return points, verdict
+
+
+def clear_candidates(candidates, spread, slews, loads, dense_slews, dense_loads):
+    """The candidates, with their spreads, that clear every dense node and
+    the holdout's off-node points. Kit nodes count as dense nodes even where
+    a dense axis lacks them."""
+    nodes_s = np.union1d(check_axis("dense slew", dense_slews), check_axis("kit slew", slews))
+    nodes_c = np.union1d(check_axis("dense load", dense_loads), check_axis("kit load", loads))
+    if len(spread) != len(candidates):
+        raise HoldoutError(f"{len(spread)} spreads for {len(candidates)} audit candidates")
+    kept = [index for index, candidate in enumerate(candidates)
+            if audit_position_clear(candidate[4], candidate[5], candidate[2], candidate[3],
+                                    nodes_s, nodes_c)]
+    return [candidates[index] for index in kept], [float(spread[index]) for index in kept]
 
 
 # ----------------------------------------------------------------------------

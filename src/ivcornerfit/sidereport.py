@@ -5,7 +5,7 @@
 from . import environment, runcount, sampler
 from .corner import Corner
 from .flow import FlowError
-from .holdout import AUDIT_POINTS
+from .holdout import AUDIT_EXTRA, AUDIT_POINTS
 from .prior import VALIDATION_CORNER
 
 SWEEP_POINTS = 49
@@ -250,8 +250,9 @@ def markdown(corner_name, fits, verdicts, theta_rows, hand_check, command):
              "## 1 Tables against direct runs", ""]
     if not proof:
         lines += [f"{holdout_note(verdicts)} The worst point of each table below is "
-                  f"therefore the worst of the audit's {AUDIT_POINTS} points of its arc, a far "
-                  "thinner sample than the holdout's. `make proof` runs the holdout.", ""]
+                  f"therefore the worst of the audit's {AUDIT_POINTS} to "
+                  f"{AUDIT_POINTS + AUDIT_EXTRA} points of its arc, a far thinner sample than "
+                  "the holdout's. `make proof` runs the holdout.", ""]
     lines += [f"Each row gives one table with its stage parameters, training and {judge} "
               f"counts, and the worst {judge} point (share of the bound of 5 % or 2 ps). The "
               "last columns give the largest correction over its cap before clipping, the "
