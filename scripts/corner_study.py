@@ -359,13 +359,22 @@ def set_table(results, corners, arms, earlier=None):
                     f"{count['false_accepts']} false accepts")
             if count["audit_alone"]:
                 text += f", {count['audit_alone']} left out by the audit alone"
-            before = (earlier or {}).get(corner_name, {}).get(arm)
+            before = earlier_totals(earlier, row, arm)
             if before:
                 text += (f" (first audit: {before['lib']} / {before['proof']}, "
                          f"{before['false_accepts']} false accepts)")
             entries.append(text)
         lines.append(f"| {corner_name} | " + " | ".join(entries) + " |")
     return lines
+
+
+def earlier_totals(earlier, corners, arm):
+    """An earlier run's figures of one arm summed over corners, or None when
+    it lacks one of them."""
+    entries = [(earlier or {}).get(corner_name, {}).get(arm) for corner_name in corners]
+    if not entries or None in entries:
+        return None
+    return {key: sum(entry[key] for entry in entries) for key in ("lib", "proof", "false_accepts")}
 
 
 def corner_rows(sets, name):

@@ -191,3 +191,12 @@ def test_equal_cells_go_to_fewer_training_runs(order):
 def test_garbled_arm_fails(name):
     with pytest.raises(study.StudyError, match="is not plain-N or prior-N"):
         study.arm_parts(name)
+
+
+def test_earlier_figures_are_summed_only_when_every_corner_has_them():
+    earlier = {"a": {"prior-20": {"lib": 5, "proof": 2, "false_accepts": 3}},
+               "b": {"prior-20": {"lib": 6, "proof": 6, "false_accepts": 0}}}
+    assert study.earlier_totals(earlier, ["a", "b"], "prior-20") == \
+        {"lib": 11, "proof": 8, "false_accepts": 3}
+    assert study.earlier_totals(earlier, ["a", "c"], "prior-20") is None
+    assert study.earlier_totals(None, ["a"], "prior-20") is None
