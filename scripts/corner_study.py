@@ -33,10 +33,13 @@ class StudyError(RuntimeError):
 # ----------------------------------------------------------------------------
 
 def check_sets(data, shipped_names):
-    """The two sets of a corner file, checked: every name parses, none is
-    named twice or in both sets, the validation corner is in neither, and a
-    corner is listed as shipped exactly when the kit ships it."""
-    sets = {}
+    """The two sets of a corner file, checked: every name parses, no corner
+    is named twice or in both sets under any spelling, the validation corner
+    is in neither, and a corner is listed as shipped exactly when the kit
+    ships its process, supply and temperature."""
+    sets, seen = {}, {}
+    validation = pvt(Corner.parse(VALIDATION_CORNER))
+    shipped_pvt = {pvt(Corner.parse(corner_name)): corner_name for corner_name in shipped_names}
     for name in SETS:
         entry = data.get(name)
         corners = entry.get("corners") if isinstance(entry, dict) else None
@@ -46,19 +49,21 @@ def check_sets(data, shipped_names):
             if not isinstance(corner_name, str):
                 raise StudyError(f"the {name} set names {corner_name!r}, which is not a corner")
             try:
-                Corner.parse(corner_name)
+                key = pvt(Corner.parse(corner_name))
             except ValueError as error:
                 raise StudyError(f"the {name} set: {error}") from None
-            if corners.count(corner_name) > 1:
-                raise StudyError(f"the {name} set names {corner_name} twice")
-            if corner_name == VALIDATION_CORNER:
+            if key == validation:
                 raise StudyError(f"the {name} set names the validation corner {corner_name}, "
                                  "whose prior would be its own fit")
+            if key in seen:
+                other_set, other = seen[key]
+                if other_set == name:
+                    raise StudyError(f"the {name} set names {corner_name} twice"
+                                     + ("" if other == corner_name else f", once as {other}"))
+                raise StudyError(f"{corner_name} stands in both sets"
+                                 + ("" if other == corner_name else f", once as {other}"))
+            seen[key] = (name, corner_name)
         sets[name] = list(corners)
-
-    both = sorted(set(sets["choosing"]) & set(sets["judging"]))
-    if both:
-        raise StudyError(f"{', '.join(both)} stands in both sets")
 
     listed = data["choosing"].get("shipped", [])
     if not isinstance(listed, list):
@@ -68,12 +73,19 @@ def check_sets(data, shipped_names):
             raise StudyError(f"shipped corner {corner_name} is not in the choosing set")
     for name in SETS:
         for corner_name in sets[name]:
-            if (corner_name in shipped_names) != (corner_name in listed):
-                state = "is shipped by the kit" if corner_name in shipped_names else \
+            shipped = shipped_pvt.get(pvt(Corner.parse(corner_name)))
+            if (shipped is not None) != (corner_name in listed):
+                state = f"is shipped by the kit as {shipped}" if shipped else \
                     "is not shipped by the kit"
                 raise StudyError(f"{corner_name} {state}, but the corner file says otherwise")
     sets["shipped"] = list(listed)
     return sets
+
+
+def pvt(corner):
+    """Process, supply and temperature, which name a corner whatever its
+    spelling (n40C and n040C are one temperature)."""
+    return corner.process, round(corner.vdd, 3), round(corner.temp, 3)
 
 
 def read_sets(path, shipped_names=None):
@@ -297,6 +309,12 @@ def short(cell):
     return cell.split("__")[-1]
 
 
+def largest_spent(results, corner_name, arm):
+    runs = [entry["training"] + entry["audit"]
+            for entry in results[(corner_name, arm)]["arcs"].values()]
+    return f"{max(runs)}" if runs else "none"
+
+
 def corner_table(results, corner_name, arms, cells):
     lines = ["| cell | arc | " + " | ".join(arms) + " |", "|---|---|" + "---|" * len(arms)]
     names = [(cell, f"{arc.related_pin}->{arc.output_pin}") for cell in cells
@@ -306,7 +324,9 @@ def corner_table(results, corner_name, arms, cells):
         for arm in arms:
             entry = results[(corner_name, arm)]["arcs"].get((cell, arc))
             if entry is None:
-                entries.append("not fitted")
+                stopped = results[(corner_name, arm)]["cells"][cell]["miss"]
+                entries.append("not fitted" if stopped and stopped["text"].startswith(
+                    "not fitted") else "fit failed")
                 continue
             worst = entry["worst"]
             mark = " x" if worst["share"] > 1.0 else ""
@@ -319,6 +339,8 @@ def corner_table(results, corner_name, arms, cells):
                        ("left out by the audit alone", "audit_alone")):
         lines.append(f"| {label} | | " + " | ".join(
             str(totals(results, [corner_name], arm)[key]) for arm in arms) + " |")
+    lines.append("| training and audit runs per arc (largest) | | " + " | ".join(
+        largest_spent(results, corner_name, arm) for arm in arms) + " |")
     for label, key in (("training runs per arc (median)", "training"),
                        ("audit runs per arc (median)", "audit"),
                        ("holdout runs per arc (median)", "holdout")):
@@ -402,14 +424,17 @@ def markdown(results, sets, arms, cells, run_sets, medians, command, commit, ear
              "holdout accepts it. A share is the worst error of an arc's four tables "
              f"over the holdout, in units of the bound of 5 % or 2 ps, and x marks a miss. A "
              f"7 by 7 sweep costs {SWEEP_POINTS} runs per arc.", "",
-             f"The audit of `make lib` runs {AUDIT_POINTS} points per arc, placed where the fit "
-             "is least determined: twice in the kit cell where the slowest slew meets the "
-             "smallest load, once each in the slowest-slew row and the smallest-load column, "
-             "just off an untrained edge node, in the three other corner kit cells, and "
-             "elsewhere where the leave-one-out fits disagree most. A point past "
-             f"{AUDIT_TRIGGER} of the bound adds the nearest point on each of its four sides, "
-             f"up to {AUDIT_EXTRA} per arc. No audit point lies on a training, holdout or "
-             "dense-table node.", "",
+             f"The audit of `make lib` runs {AUDIT_POINTS} first points per arc, placed where "
+             "the fit is least determined: twice in the kit cell where the slowest slew meets "
+             "the smallest load, just off the two untrained nodes of the slowest-slew edge "
+             "and the two of the smallest-load edge that lie nearest that cell, once each in "
+             "the slowest-slew row and the smallest-load column, and once in one of the three "
+             "other corner kit cells, taking in each place the candidate where the "
+             "leave-one-out fits disagree most. A point past "
+             f"{AUDIT_TRIGGER} of the bound adds the nearest point on each side, towards "
+             "smaller loads, slower slews, faster slews and larger loads in that order, up to "
+             f"{AUDIT_EXTRA} per arc and no further than 48 runs of training and audit. No "
+             "audit point lies on a training, holdout or dense-table node.", "",
              "The corners were named in `scripts/corner_sets.toml` before any was run. The "
              "choosing set chooses the defaults. The judging set is run once after that choice "
              "and its figures stand as they fall."]

@@ -254,6 +254,30 @@ def test_added_points_lie_on_the_sides_in_order(grid, dense):
         min(holdout.AUDIT_AROUND, holdout.AUDIT_EXTRA)
 
 
+@pytest.mark.parametrize("trigger_at", range(holdout.AUDIT_POINTS))
+def test_added_points_clear_nodes_already_held(grid, dense, trigger_at):
+    slews, loads = grid
+    trained = set(sampler.initial_points(slews, loads))
+    candidates, spread = candidates_of(grid, dense)
+
+    def measure(points):
+        return [direct(0.8 if len(points) == holdout.AUDIT_POINTS and index == trigger_at
+                       else 0.3) for index in range(len(points))]
+
+    points, verdict = holdout.directed_audit("A->Y", FLAT, candidates, spread, len(slews) - 1,
+                                             len(loads) - 1, trained, measure)
+    assert verdict["added"] > 0
+    held = set(trained)
+    for index, point in enumerate(points):
+        node = holdout.near_node(tuple(round(value, 6) for value in kit_cell(point, slews, loads)))
+        assert node is None or node not in held, f"point {index} sits beside {node}"
+        if node is not None:
+            held.add(node)
+        _, slew, load = point
+        assert holdout.clearance(np.union1d(dense[0], slews), slew) >= NODE_CLEARANCE
+        assert holdout.clearance(np.union1d(dense[1], loads), load) >= NODE_CLEARANCE
+
+
 def test_a_diagonal_neighbour_does_not_stand_for_a_side(grid, dense):
     # beside the holdout's free diagonal the nearer smaller-load candidate is
     # diagonal, so the side takes the one straight below
@@ -667,6 +691,48 @@ def test_audit_of_a_fit_without_spread_fails(table_bench):
     flow.write_json(paths.fit, fit)
     with pytest.raises(FlowError, match="SLEEP->X has no audit spread"):
         flow.run_audit(ISOBUF, CORNER, table_bench)
+
+
+def near_miss(share):
+    return 1 / (1 + holdout.BOUND_SHARE * share)
+
+
+@pytest.mark.parametrize("dropped, added", [(0, 3), (24, 3), (25, 2), (27, 0), (30, 0)])
+def test_added_points_stop_at_a_sweep_of_runs(table_bench, dropped, added):
+    # 12 training runs, the runs of a dropped prior and the audit stay below 49
+    paths = flow.Paths(table_bench, CORNER, ISOBUF)
+    fit = flow.read_json(paths.fit, "fit")
+    for arc in fit["arcs"]:
+        arc["dropped"] = [[6, 6]] * dropped
+    flow.write_json(paths.fit, fit)
+    TableBench.factor = near_miss(0.8)
+    try:
+        record = flow.run_audit(ISOBUF, CORNER, table_bench)
+    finally:
+        TableBench.factor = 1.0
+    assert record["points_per_arc"] == {"A->X": holdout.AUDIT_POINTS + added,
+                                        "SLEEP->X": holdout.AUDIT_POINTS + added}
+    assert all(arc["added"] == added for arc in record["arcs"])
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda fit: fit["arcs"].pop(), "holds arcs"),
+    (lambda fit: fit["arcs"].reverse(), "holds arcs"),
+    (lambda fit: fit["arcs"][0].update(training=[[0, 0], [0, 0]]), "not distinct nodes"),
+    (lambda fit: fit["arcs"][0].update(training=[[99, 99]]), "not distinct nodes"),
+    (lambda fit: fit["arcs"][0]["tables"]["cell_fall"].update(
+        index_1=[value * 1.001 for value in fit["arcs"][0]["tables"]["cell_fall"]["index_1"]]),
+     "the axes of .* differ"),
+])
+@pytest.mark.parametrize("judge", ["audit", "holdout"])
+def test_garbled_arcs_of_a_fit_fail(table_bench, change, message, judge):
+    paths = flow.Paths(table_bench, CORNER, ISOBUF)
+    fit = flow.read_json(paths.fit, "fit")
+    change(fit)
+    flow.write_json(paths.fit, fit)
+    run = flow.run_audit if judge == "audit" else flow.run_holdout
+    with pytest.raises(FlowError, match=message):
+        run(ISOBUF, CORNER, table_bench)
 
 
 def test_audit_run_misses_past_the_bound(table_bench):

@@ -57,6 +57,10 @@ def test_good_sets_pass():
     (sets([], ["fs_125C_1v50"]), "choosing set has no list"),
     ({"choosing": {"corners": ["tt_025C_1v50"]}}, "judging set has no list"),
     (sets([125], ["fs_125C_1v50"]), "not a corner"),
+    (sets(["ss_n40C_1v50", "ss_n040C_1v50"], ["fs_125C_1v50"]),
+     "names ss_n040C_1v50 twice, once as ss_n40C_1v50"),
+    (sets(["ss_n40C_1v50"], ["ss_n040C_1v50"]), "stands in both sets, once as ss_n40C_1v50"),
+    (sets(["ff_n040C_1v65"], ["fs_125C_1v50"]), "shipped by the kit as ff_n40C_1v65"),
 ])
 def test_bad_sets_fail(data, message):
     with pytest.raises(study.StudyError, match=message):

@@ -352,13 +352,33 @@ def read_fit(paths):
     return fit, hashlib.sha256(data).hexdigest()
 
 
+def shared_axes(name, written):
+    """The dense axes of an arc's four tables, which the fill gives them all."""
+    first = next(iter(written.values()))
+    for kind, table in written.items():
+        if not (np.array_equal(table.index_1, first.index_1)
+                and np.array_equal(table.index_2, first.index_2)):
+            raise FlowError(f"{name}: the axes of {kind} differ from those of the arc's "
+                            "other tables")
+    return first.index_1, first.index_2
+
+
+def trained_nodes(name, arc_fit, slews, loads):
+    nodes = [tuple(node) for node in arc_fit["training"]]
+    if (not nodes or len(set(nodes)) != len(nodes)
+            or not all(len(node) == 2 and 0 <= node[0] < len(slews) and 0 <= node[1] < len(loads)
+                       for node in nodes)):
+        raise FlowError(f"{name}: the training nodes of the fit are not distinct nodes of the "
+                        f"{len(slews)} by {len(loads)} grid")
+    return set(nodes)
+
+
 def holdout_arc(arc, arc_fit, fit, slews, loads, written, measure):
     """Every unseen kit node and off-node point of one arc, and the
     max_capacitance point, run at once."""
     name = f"{arc.related_pin}->{arc.output_pin}"
-    table = next(iter(written.values()))
-    trained = {tuple(node) for node in arc_fit["training"]}
-    points = holdout.holdout_points(slews, loads, trained, table.index_1, table.index_2)
+    trained = trained_nodes(name, arc_fit, slews, loads)
+    points = holdout.holdout_points(slews, loads, trained, *shared_axes(name, written))
     points += holdout.max_capacitance_points(slews, loads,
                                              fit["max_capacitance_pf"][arc.output_pin])
     return points, holdout.judge_arc(name, written, points, measure(points))
@@ -366,18 +386,32 @@ def holdout_arc(arc, arc_fit, fit, slews, loads, written, measure):
 
 def audit_arc(arc, arc_fit, fit, slews, loads, written, measure):
     """The directed audit of one arc, placed by the spread of its
-    leave-one-out fits at the audit candidates."""
+    leave-one-out fits at the audit candidates. Points added past the
+    trigger stop where training, the runs of a dropped prior and the audit
+    would reach a 7 by 7 sweep."""
     name = f"{arc.related_pin}->{arc.output_pin}"
-    table = next(iter(written.values()))
     if "audit_spread" not in arc_fit:
         raise FlowError(f"the fit of {fit['cell']} {name} has no audit spread, so it was made "
                         "by an earlier flow; run make again")
     candidates, spread = holdout.clear_candidates(
         holdout.audit_candidates(slews, loads), arc_fit["audit_spread"], slews, loads,
-        table.index_1, table.index_2)
-    trained = {tuple(node) for node in arc_fit["training"]}
+        *shared_axes(name, written))
+    trained = trained_nodes(name, arc_fit, slews, loads)
+    spent = len(trained) + len(arc_fit.get("dropped", []))
+    room = len(slews) * len(loads) - 1 - spent - holdout.AUDIT_POINTS
     return holdout.directed_audit(name, written, candidates, spread, len(slews) - 1,
-                                  len(loads) - 1, trained, measure)
+                                  len(loads) - 1, trained, measure,
+                                  extra=max(0, min(holdout.AUDIT_EXTRA, room)))
+
+
+def fit_arcs(cell, fit):
+    """The cell's arcs paired with the fit's, which must name the same pins
+    in the same order."""
+    named = [(arc.related_pin, arc.output_pin) for arc in cell.arcs]
+    fitted = [(arc_fit.get("related_pin"), arc_fit.get("output_pin")) for arc_fit in fit["arcs"]]
+    if named != fitted:
+        raise FlowError(f"the fit of {cell.name} holds arcs {fitted}, against the cell's {named}")
+    return list(zip(cell.arcs, fit["arcs"]))
 
 
 def judge_tables(cell_name, corner_name, build, root, judge, arc_judge):
@@ -405,7 +439,7 @@ def judge_tables(cell_name, corner_name, build, root, judge, arc_judge):
 
     verdicts, per_arc = [], {}
     counts = {"sessions": 0, "simulated": 0, "attempts": 0, "warnings": 0}
-    for arc, arc_fit in zip(cell.arcs, fit["arcs"]):
+    for arc, arc_fit in fit_arcs(cell, fit):
         name = f"{arc.related_pin}->{arc.output_pin}"
         written = {kind: table_from(record) for kind, record in arc_fit["tables"].items()}
         bench = ArcBench(cell, arc, corner, conventions, subcircuit,
@@ -539,7 +573,7 @@ def write_liberty(cell_name, corner_name, build, root=None, proof=False):
         return False
 
     arc_tables = []
-    for arc, arc_fit in zip(cell.arcs, fit["arcs"]):
+    for arc, arc_fit in fit_arcs(cell, fit):
         written = {kind: table_from(record) for kind, record in arc_fit["tables"].items()}
         arc_tables.append(liberty.ArcTables(arc=arc, **written))
     figures = liberty.CellFigures(

@@ -212,16 +212,16 @@ def first_audit_points(candidates, spread, rows, columns, trained, count=AUDIT_P
     return chosen
 
 
-def points_around(index, candidates, taken, count=AUDIT_AROUND):
-    """The nearest candidate on each side of one point, in kit-index units and
-    apart from those taken, the sides in the order of AROUND_SIDES. A side
-    holds the candidates within AROUND_CONE of its axis, so a diagonal
-    neighbour does not stand for a side. Equal distances go to the earlier
-    candidate."""
+def points_around(index, candidates, taken, beside=frozenset(), count=AUDIT_AROUND):
+    """The nearest candidate on each side of one point, in kit-index units,
+    apart from those taken and from candidates just off a node in beside, the
+    sides in the order of AROUND_SIDES. A side holds the candidates within
+    AROUND_CONE of its axis, so a diagonal neighbour does not stand for a
+    side. Equal distances go to the earlier candidate."""
     i, j, share_s, share_c = candidates[index][:4]
     nearest = {}
     for position, other in enumerate(candidates):
-        if position in taken:
+        if position in taken or near_node(other) in beside:
             continue
         step_s, step_c = other[0] + other[2] - i - share_s, other[1] + other[3] - j - share_c
         major, minor = sorted((abs(step_s), abs(step_c)), reverse=True)
@@ -251,7 +251,8 @@ def directed_audit(name, written, candidates, spread, rows, columns, trained, me
     """The audit of one arc. Its first points are run, and each point past
     trigger and within the bound adds the points around it, up to extra in
     all, until no new point passes trigger. A point past the bound stops it,
-    because the cell is then left out whatever else is found."""
+    because the cell is then left out whatever else is found. No point is
+    added just off a trained node or a node that an audit point sits beside."""
     chosen = first_audit_points(candidates, spread, rows, columns, trained)
     points = [point_of(candidates[index]) for index in chosen]
     measured = list(measure(points))
@@ -267,7 +268,9 @@ def directed_audit(name, written, candidates, spread, rows, columns, trained, me
         for position in triggers:
             expanded.add(position)
             room = min(AUDIT_AROUND, extra - added - len(new))
-            new += points_around(chosen[position], candidates, set(chosen + new), room)
+            beside = set(trained) | {near_node(candidates[index]) for index in chosen + new
+                                     if near_node(candidates[index]) is not None}
+            new += points_around(chosen[position], candidates, set(chosen + new), beside, room)
             if added + len(new) >= extra:
                 break
         if not new:
