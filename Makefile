@@ -276,12 +276,15 @@ $(STUDY)/%/done: $(CELLS:%=$(BUILD)/fit/$(VALIDATION)/%.json)
 # scripts/corner_sets.toml, once per arm, in a build of its own that shares the
 # run cache. Each build runs make lib, keeps the cells' status files in use/,
 # and then runs make proof. An arm is plain-N (no prior, N runs) or prior-N (the
-# validation corner's fits of this build, N runs with the prior).
+# validation corner's fits of this build, N runs with the prior). The report
+# sets beside its figures those of the first, random audit, which make corners
+# gave at commit 0d33bc4 (EARLIER).
 CORNER_SETS  := scripts/corner_sets.toml
 CORNER_STUDY := build/corners
 CORNER_ARMS  := plain-36 prior-20 prior-36
 SET          ?= choosing
 STUDY_SETS   ?= choosing
+EARLIER      ?= reports/corners_first_audit.json
 CORNER_PY     = PYTHONPATH=src $(PY) scripts/corner_study.py
 arm_options   = BUILD=$(CORNER_STUDY)/$(1) CORNER=$(call study_part,$(1),1) \
                 $(if $(filter prior,$(call study_part,$(1),2)),\
