@@ -341,7 +341,8 @@ def corner_table(results, corner_name, arms, cells):
             str(totals(results, [corner_name], arm)[key]) for arm in arms) + " |")
     lines.append("| training and audit runs per arc (largest) | | " + " | ".join(
         largest_spent(results, corner_name, arm) for arm in arms) + " |")
-    for label, key in (("training runs per arc (median)", "training"),
+    for label, key in (("training runs per arc, a dropped prior's included (median)",
+                        "training"),
                        ("audit runs per arc (median)", "audit"),
                        ("holdout runs per arc (median)", "holdout")):
         values = [median_runs(results, [corner_name], arm, key) for arm in arms]
@@ -460,6 +461,14 @@ def markdown(results, sets, arms, cells, run_sets, medians, command, commit, ear
                   f"{median_runs(results, sets['choosing'], chosen, 'training'):g} training runs "
                   "per arc. Of arms that write as many, the one with fewer training runs is "
                   "taken."]
+        if "judging" in run_sets:
+            counts = ", ".join(f"{arm} {totals(results, sets['judging'], arm)['proof']}"
+                               for arm in arms)
+            lines += ["", "Over the judging set, run once after that choice, make proof wrote "
+                      f"these cells of {totals(results, sets['judging'], arms[0])['cells']} per "
+                      f"arm: {counts}. The choice is not revisited on these figures, because a "
+                      "change made after reading them would move the judging corners into the "
+                      "choosing set."]
     for name in SETS:
         if name not in run_sets:
             continue
