@@ -17,8 +17,9 @@ keeps four cases found by a second reading of the plan and the specification,
 section 4 the findings on the changes that the first build made to the plan
 after measuring, section 5 the findings on the hand checks, section 6 the
 cases met in building the buffer and isolation cells, section 7 the review of
-that build, section 8 the findings on sparse training, and section 9 the
-finding on tables that moved between machines.
+that build, section 8 the findings on sparse training, section 9 the
+finding on tables that moved between machines, and section 10 the findings on
+the audit and the corner study.
 
 Severity is given as H (high), M (medium) or L (low), and a range such as M-H
 lies between two grades. Section numbers refer to the ivcornerfit
@@ -863,3 +864,76 @@ limit), and reported five faults. Each was fixed as the table gives.
      - Rows name the arc, the note names the axis that changed, and the
        environment names numpy's and scipy's BLAS and versions.
      - ``tests/test_reproduce.py`` (axis notes), ``tests/test_environment.py``.
+
+
+10 Findings on the audit and the corner study
+=============================================
+
+The plan's review of the change for unseen corners (findings G4 and G5 of its
+section 5) asked for an audit trigger at 0.7 of the bound with training and
+audit below a 7 by 7 sweep, audit points just off their nodes, and a corner
+study whose judging corners had shaped nothing. The corner sets were committed
+in ``scripts/corner_sets.toml`` at commit 814155a before any of their corners
+was run. ``make corners`` then built every cell at the eight corners of the
+choosing set in three arms (36 runs without the prior, and 20 or 36 with it),
+first with the 8-point random audit at commit 0d33bc4 and then with the
+directed audit. The counts of the audit were chosen on those builds. The
+judging set was run once after that, with the audit and the default fixed.
+A first start of the judging set was stopped before its figures were read,
+because a code review of the audit asked for fixes (added points kept off
+nodes already held, a cap of 48 runs with a dropped prior's runs, checks of a
+fit's arcs, training nodes and axes, and corners compared by process, supply
+and temperature). Only one log line of that start was seen (clkinvkapwr_4
+accepted by the holdout at ff_025C_1v50), and the fixes were judged on the
+choosing set again before the judging set ran.
+
+With the default of 20 runs and the prior, the first audit wrote 42 cell
+corners of 48 over the choosing set where the holdout wrote 35, so 7 were
+false accepts. The directed audit wrote 35 and had 1 false accept
+(clkinvkapwr_16 at ss_n40C_1v50, 1.12 of the bound in an inner kit cell), and
+it left out one cell that the holdout accepts, at a point past the bound that
+the holdout does not hold. Over the judging set it had 2 false accepts of 24
+(1.03 and 1.01 of the bound). ``reports/corners.md`` gives every figure, and
+the remaining false accepts stand in the pending list as
+``project:audit_false_accepts``. The table gives each finding with the test or
+run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 6 32 30 27
+
+   * - No
+     - Sev
+     - Failing case
+     - Fix, or reason for none
+     - Covered by
+   * - G4
+     - M
+     - An audit that adds points past half the bound would grow on most
+       arcs, because 5 of 8 arcs at tt with 36 runs have a holdout worst past
+       0.5, and a user's path would then cost more than a 7 by 7 sweep.
+       Audit points at untrained edge nodes would fall on holdout nodes.
+     - A point past 0.7 of the bound and within it adds the nearest candidate
+       on each side, smaller loads and slower slews first, up to 3 per arc
+       after the first 9, so training and audit stay at 48 runs or fewer for
+       36 training runs and at 32 or fewer for the 20 of a new corner. Edge
+       points sit at 0.08 of a kit interval off their node, and every
+       candidate clears the holdout's positions and the dense nodes.
+     - ``tests/test_audit.py`` (``test_point_past_the_trigger_adds_points_that_find_a_miss``,
+       ``test_point_just_below_the_trigger_adds_none``,
+       ``test_added_points_stop_at_the_count``,
+       ``test_points_apart_from_training_holdout_and_dense_nodes``), and the
+       audit's runs per arc over the choosing set in ``reports/corners.md``.
+   * - G5
+     - M
+     - A corner study judged on the corners that had shaped the method would
+       report what the method was fitted to: the CI corners chose the prior's
+       count, and three corners outside CI shaped this change.
+     - Two sets named before any run: a choosing set that holds every corner
+       used so far and spans tt, ss, ff, sf and fs, -40 to 125 C and 1.40 to
+       1.95 V, with two shipped corners characterised as if new, and a judging
+       set of four corners disjoint from all of them, run once after the
+       defaults are chosen.
+     - ``scripts/corner_sets.toml`` at commit 814155a, the set checks in
+       ``tests/test_corner_study.py::test_bad_sets_fail`` (a corner named
+       twice, in both sets, or unparseable), and ``reports/corners.md``.

@@ -11,6 +11,7 @@ Two commands do all the set-up on a fresh machine. Each first runs `scripts/inst
 | main job: characterise, audit and write the library of a corner | `make lib` (`CORNER=tt_025C_1v80` by default) |
 | proof: the same with the full holdout of every cell required | `make proof` |
 | proof at several corners, the validation corner first | `make proof-corners CORNERS="tt_025C_1v80 tt_025C_1v50 ss_125C_1v60"` |
+| corner study of the method's defaults (section 3.6), not part of CI | `make corners`, then `make corners SET=judging STUDY_SETS="choosing judging"` |
 | tests | `make test` |
 
 `.ci/run` is the CI job. It proves both new corners absent from the kit, runs the tests, builds the validation corner tt_025C_1v80 and the new corners tt_025C_1v50 and ss_125C_1v60 with `make proof-corners` from an empty cache, runs the checks of section 5 at each corner and `signoff`, and prints the pending list. It runs one make job per core (`nproc`), and every ngspice run keeps to one thread.
@@ -22,7 +23,7 @@ The flow runs per cell and corner, in this order. The reference inverter clkinvk
 | step | command | writes |
 |---|---|---|
 | characterise | `ivcornerfit characterise CELL --corner C` | `build/fit/C/CELL.json` (stage parameters, training points, filled tables) |
-| audit | `ivcornerfit audit CELL --corner C` | `build/audit/C/CELL.json` (worst error of each table at 8 points per arc, accept or leave out) |
+| audit | `ivcornerfit audit CELL --corner C` | `build/audit/C/CELL.json` (worst error of each table at 9 to 12 points per arc, accept or leave out) |
 | holdout (proof only) | `ivcornerfit holdout CELL --corner C` | `build/holdout/C/CELL.json` (the same over the full holdout) |
 | Liberty | `ivcornerfit liberty CELL --corner C [--proof]` | `build/lib/C/cells/CELL.status`, and `build/lib/C/cells/CELL.lib`, a complete one-cell library, only for an accepted cell |
 | merge | `ivcornerfit merge --corner C --output FILE [--proof]` | `build/lib/C/ivcornerfit__C.lib` |
@@ -49,7 +50,7 @@ Each arc starts with 12 points of the kit's 7 by 7 grid (the four corners and a 
 
 ### 2.3 Validation corner as prior
 
-At a new corner every arc carries the fit of the same arc at tt_025C_1v80, which `make` characterises first in the same build at its default count. The prior is carried in the chapter's normalized coordinates x = ln(s / τ_P) and y = ln(g · h / θ), in which the two corners differ mainly by τ_P, θ and p. Its correction surface is evaluated at the validation corner's point with the same x and y, held at the edge of that corner's grid, and scaled by the new corner's bound. Intercept, load slope and the slew term are fitted from a first sample of 8 points (the four corners and a maximin design), against the measured values less the carried correction. The slew term's slow and fast limits are free, and so is a delay's centre. Its other limits are pulled towards the prior's by one residual each, with a spread of 0.5 for the centre (in ln r), 0.5 for ln steepness and 0.25 for ln q, so a small sample keeps the prior's shape and a large one can move it. Only the change of the correction is then fitted through the residuals. The 30 % cap applies to the carried part and the change together, against the new corner's stage model, so a wrong θ still shows. Refinement adds four points per round up to 20 points by default (`PRIOR_POINTS=N`), the smallest count at which the sparsity study wrote every cell at both new corners.
+At a new corner every arc carries the fit of the same arc at tt_025C_1v80, which `make` characterises first in the same build at its default count. The prior is carried in the chapter's normalized coordinates x = ln(s / τ_P) and y = ln(g · h / θ), in which the two corners differ mainly by τ_P, θ and p. Its correction surface is evaluated at the validation corner's point with the same x and y, held at the edge of that corner's grid, and scaled by the new corner's bound. Intercept, load slope and the slew term are fitted from a first sample of 8 points (the four corners and a maximin design), against the measured values less the carried correction. The slew term's slow and fast limits are free, and so is a delay's centre. Its other limits are pulled towards the prior's by one residual each, with a spread of 0.5 for the centre (in ln r), 0.5 for ln steepness and 0.25 for ln q, so a small sample keeps the prior's shape and a large one can move it. Only the change of the correction is then fitted through the residuals. The 30 % cap applies to the carried part and the change together, against the new corner's stage model, so a wrong θ still shows. Refinement adds four points per round up to 20 points by default (`PRIOR_POINTS=N`), the smallest count at which the sparsity study wrote every cell at both new corners. The corner study of section 3.6 keeps that default, because over its choosing set it writes more cells than 36 runs with or without the prior.
 
 A fit with the prior that cannot stand at its own training points drops the prior. The arc then trains again as at the validation corner, from its 12 first points up to its count without a prior, and the runs of the prior's own picks are kept in the record as dropped. The choice reads only training points, and `make lib` and `make proof` share the fit records. A prior record that is missing, unreadable, of another cell or arc, from any corner but tt_025C_1v80, trained to another count than 36, from a changed netlist (`--netlist`, or a netlist whose digest differs from the kit's), or itself trained with a prior stops the characterisation with its reason. `PRIOR=none` trains a new corner without the prior, and `PRIOR=FOLDER` takes the fit records of another build. The training settings are kept in `build/fit/C/training.settings`, so a change of count or prior characterises again.
 
@@ -57,7 +58,7 @@ A fit with the prior that cannot stand at its own training points drops the prio
 
 Tables are written on the kit grid with every geometric midpoint, and a row or column is inserted wherever linear interpolation along one axis uses more than 0.1 of the bound, up to 25 points per axis. The holdout runs the kit's own netlist at every grid node that the fit never saw, at two points inside each of the 36 kit grid cells (at 0.3 of the cell in ln s and 0.7 in ln C, and mirrored at 0.7 and 0.3, off every dense node), and at the largest slew with the load of max_capacitance unless that is the grid's largest load, whose node training always holds. The table, interpolated bilinearly as OpenSTA does, must lie within 5 % or 2 ps of each run, whichever is larger. An arc that misses keeps its cell out of the library, and the cell is listed in `signoff/pending` with its worst point and error.
 
-The holdout proves the method and costs more runs than a sweep, so it is run by `make proof` and in CI, and not by `make lib`. Every build runs an audit instead, which judges each arc's tables by the same bound at 8 points that neither the fit nor the holdout uses. Two of them lie in the last slew or load interval of the kit grid, and the other six in distinct kit cells elsewhere. Each point is drawn in ln s and ln C inside its kit cell from a fixed seed and the arc's index, and drawn again until it lies at least 0.05 of its dense interval from every dense node and 0.05 of its kit cell from both holdout positions. Every audit and holdout record holds the sha256 of the fit record that it judged, and a record of another fit stops the Liberty step.
+The holdout proves the method and costs more runs than a sweep, so it is run by `make proof` and in CI, and not by `make lib`. Every build runs an audit instead, which judges each arc's tables by the same bound at points that neither the fit nor the holdout uses, placed where the fit is least determined. Its candidates sit at 0.08, 0.3, 0.7 and 0.92 of each kit grid cell in ln s and ln C, apart from the holdout's two positions, at least 0.05 of a dense interval from every dense node, and never just off a trained node. The first 9 points go, in this order, twice into the kit cell where the slowest slew meets the smallest load, just off the two untrained nodes of the slowest-slew edge and the two of the smallest-load edge that lie nearest that cell, once each into the slowest-slew row and the smallest-load column, and once into one of the three other corner kit cells. Within each place the candidate where the leave-one-out fits of training disagree most with the full fit is taken, and that spread is kept in the fit record. A point whose error lies past 0.7 of the bound (the fit's 0.5 and interpolation's 0.2 of the budget) and within the bound adds the nearest candidate on each side of it, towards smaller loads, slower slews, faster slews and larger loads in that order, up to 3 more points per arc and never past 48 runs of training, a dropped prior's runs and audit together, one below the 49 runs of a 7 by 7 sweep. The audit therefore runs 9 to 12 points per arc, and only an arc whose dropped prior left it more than 39 training runs can pass 48 with its first 9. A point past the bound ends the audit, because the cell is then left out. Every audit and holdout record holds the sha256 of the fit record that it judged, and a record of another fit stops the Liberty step.
 
 A holdout record of the current fit, left by `make holdout`, judges the cell in `make lib` as well, so the two modes never disagree on one fit. The status file of each cell names what judged it, as the table shows. `merge --proof` refuses any status that does not name the holdout, and `make check-theta`, `make check-hand` and `make report` read the records that the status names.
 
@@ -97,11 +98,11 @@ The numeric libraries run on one thread (`OPENBLAS_NUM_THREADS`, `OMP_NUM_THREAD
 
 ## 3 Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 9213a30, pinned to two cores (`taskset -c 0,1`) with one make job per core, except where a section names another run. Its three libraries are byte-identical to the committed samples `lib/ivcornerfit__tt_025C_1v80.lib`, `lib/ivcornerfit__tt_025C_1v50.lib` and `lib/ivcornerfit__ss_125C_1v60.lib`, and its side reports are `reports/tt_025C_1v80.md`, `reports/tt_025C_1v50.md` and `reports/ss_125C_1v60.md`. The tt_025C_1v80 library is also byte-identical to the sample of commit ed66469. Against the sample of commit 519062c, which another machine had written, clkbufkapwr_8's tables moved by up to 1.59 % (6.9 ps) and every other cell's by 0.002 % at most, because the fits now run to convergence (section 2.6). The study of the slew-term forms is `reports/slew_form_tt_025C_1v80.md` and the sparsity study `reports/sparsity.md`.
+The figures below come from one run of `.ci/run` on a clean clone of commit 9213a30, pinned to two cores (`taskset -c 0,1`) with one make job per core, except where a section names another run. Its three libraries are byte-identical to the committed samples `lib/ivcornerfit__tt_025C_1v80.lib`, `lib/ivcornerfit__tt_025C_1v50.lib` and `lib/ivcornerfit__ss_125C_1v60.lib`, and its side reports were `reports/tt_025C_1v80.md`, `reports/tt_025C_1v50.md` and `reports/ss_125C_1v60.md`, which have since been written again by the `.ci/run` of this issue's last code change with the directed audit's counts (section 3.3). The tt_025C_1v80 library is also byte-identical to the sample of commit ed66469. Against the sample of commit 519062c, which another machine had written, clkbufkapwr_8's tables moved by up to 1.59 % (6.9 ps) and every other cell's by 0.002 % at most, because the fits now run to convergence (section 2.6). The study of the slew-term forms is `reports/slew_form_tt_025C_1v80.md`, the sparsity study `reports/sparsity.md` and the corner study `reports/corners.md`.
 
 ### 3.1 Accuracy at tt_025C_1v80
 
-The table gives the worst holdout point of each cell over its tables, as a share of the bound (5 % or 2 ps, whichever is larger), and the median error of its delay and slew tables against the kit's, from signoff's reference table of the same run. Each arc had 36 training runs, 8 audit points and 85 or 86 holdout points (13 untrained grid nodes, 72 off-node points, and one at max_capacitance for the two cells whose max_capacitance lies below the largest load). No cell was left out. The audit's worst point per cell lay between 0.22 and 0.48 of the bound.
+The table gives the worst holdout point of each cell over its tables, as a share of the bound (5 % or 2 ps, whichever is larger), and the median error of its delay and slew tables against the kit's, from signoff's reference table of the same run. Each arc had 36 training runs and 85 or 86 holdout points (13 untrained grid nodes, 72 off-node points, and one at max_capacitance for the two cells whose max_capacitance lies below the largest load). No cell was left out. The directed audit of section 2.4, run by `make proof` at commit b53fe85 on the same fits, gave 9 points to six arcs and 12 to clkbufkapwr_8 and isobufsrc_2's A arc, whose points past 0.7 of the bound added 3 each, and its worst point per cell lay between 0.22 and 0.78 of the bound (the first, random audit of 8 points gave 0.22 to 0.48).
 
 | cell | worst arc and table | worst (bound) | error | point (slew, load) | kit median (%) |
 |---|---|---|---|---|---|
@@ -123,7 +124,7 @@ Over every delay and slew table, signoff's reference check gave a median error o
 
 ### 3.2 Accuracy at the new corners
 
-Both new corners were proved absent from the kit, and every cell was written at both. Each arc had 20 training runs with the validation corner's prior, 8 audit points and 102 holdout points (29 untrained grid nodes, 72 off-node points and one at max_capacitance, which lies below the grid's largest load for every cell at both corners). The table gives each cell's worst holdout point as a share of the bound, and max_capacitance with the largest output transition of its direct run at the largest slew (1.5 ns) as a share of the bound around max_transition.
+Both new corners were proved absent from the kit, and every cell was written at both. Each arc had 20 training runs with the validation corner's prior and 102 holdout points (29 untrained grid nodes, 72 off-node points and one at max_capacitance, which lies below the grid's largest load for every cell at both corners). The table gives each cell's worst holdout point as a share of the bound, and max_capacitance with the largest output transition of its direct run at the largest slew (1.5 ns) as a share of the bound around max_transition. The directed audit, in the prior-20 builds of `make corners` at commit b53fe85, which are the builds of CI, ran 9 points per arc but 12 for clkinvkapwr_1 and _4 at tt_025C_1v50, with a worst point per cell of 0.33 to 0.91 of the bound there and 0.36 to 0.63 at ss_125C_1v60.
 
 | corner | cell | worst arc and table | worst (bound) | error | point (slew, load) | max_capacitance (fF) | direct run at max_capacitance |
 |---|---|---|---|---|---|---|---|
@@ -148,10 +149,10 @@ Each arc took one live ngspice session for training, one for the audit and one f
 
 | arc | training | audit | holdout | sweep |
 |---|---|---|---|---|
-| every arc at tt_025C_1v80 (validation corner) | 36 | 8 | 85 or 86 | 49 |
-| every arc at tt_025C_1v50 and ss_125C_1v60, with the prior | 20 | 8 | 102 | 49 |
+| every arc at tt_025C_1v80 (validation corner) | 36 | 9 to 12 | 85 or 86 | 49 |
+| every arc at tt_025C_1v50 and ss_125C_1v60, with the prior | 20 | 9 to 12 | 102 | 49 |
 
-A user's `make lib` at a new corner therefore costs 28 runs per arc, and the first new corner also pays the validation corner's 36, 64 in all. Without the prior a new corner would cost 44 per arc (and the study shows one cell missing at each new corner at that count), so once the validation corner has been run for its own sake the prior saves runs from the first new corner on. Counting the validation corner's runs in the cost, it saves them from the third new corner on (36 + 3 · 28 = 120 against 3 · 44 = 132).
+The audit counts are those of the directed audit at commit b53fe85 (sections 3.1 and 3.2), and the other figures those of the run of 9213a30, whose fits are the same. A user's `make lib` at a new corner therefore costs 29 to 32 runs per arc, and the first new corner also pays the validation corner's 36, 65 to 68 in all. Without the prior a new corner would cost 45 to 48 per arc (the sparsity study of commit cdd6da3 left one cell out at each new corner at that count, and the corner study three, whose fall_transition fits did not converge), so once the validation corner has been run for its own sake the prior saves runs from the first new corner on. Counting the validation corner's runs in the cost, it saves them from the third new corner on (36 + 3 · 29 = 123 against 3 · 45 = 135 with 9 audit points per arc).
 
 The next table gives the wall time of each cell's steps in that run, two make jobs side by side.
 
@@ -220,6 +221,21 @@ At tt_025C_1v50 and ss_125C_1v60 the same checks passed with the reference figur
 
 No count writes every cell at every corner without the prior, so the default without it stays at 36. With the prior every cell is written at both new corners from 20 runs, so 20 is the default there, with a worst holdout share of 0.84 (clkinvkapwr_4 at tt_025C_1v50) and 0.67 (clkinvkapwr_1 at ss_125C_1v60). The aim of 12 runs per arc is not met. At 36 runs without the prior, inputiso1p_1 misses at tt_025C_1v50 (1.13 of the bound) and clkbufkapwr_8 at ss_125C_1v60 (1.07). The shape of the prior's slew term and its count were chosen on these holdout figures, so the study is not an unseen test of that choice.
 
+### 3.6 Corner study
+
+`make corners` characterises every cell, as a user would at a new corner, at the corners of `scripts/corner_sets.toml`, in three arms (36 runs without the prior, and 20 or 36 with it), each in a build of its own that runs `make lib` and then `make proof`. It writes `reports/corners.md` with the cells written by each, every arc's worst holdout share with its point, the audit's false accepts (cells that `make lib` writes and the holdout leaves out), the runs per arc, the kit median at the two shipped corners from signoff's reference check on a configuration of the study's own, and every cell left out with its worst point. The corner file was committed at 814155a, before any of its corners was run. The choosing set holds tt_025C_1v50, ss_125C_1v60, ss_n40C_1v50, ff_125C_1v95, sf_100C_1v65, fs_n40C_1v70 and the shipped ss_100C_1v40 and ff_n40C_1v65. The judging set holds tt_n40C_1v60, ff_025C_1v50, sf_n40C_1v95 and fs_125C_1v50. The table gives the cells written by `make lib` and `make proof` over each set (of 48 and of 24) and the false accepts, from the report written at commit b720319, whose builds ran the source of commit b53fe85, and for the first audit from the run of commit 0d33bc4.
+
+| set | arm | first audit: lib / proof, false accepts | directed audit: lib / proof, false accepts |
+|---|---|---|---|
+| choosing | plain-36 | 25 / 25, 0 | 25 / 25, 0 |
+| choosing | prior-20 | 42 / 35, 7 | 35 / 34, 1 |
+| choosing | prior-36 | 36 / 34, 2 | 33 / 33, 0 |
+| judging | plain-36 | not run | 10 / 9, 1 |
+| judging | prior-20 | not run | 12 / 10, 2 |
+| judging | prior-36 | not run | 14 / 13, 1 |
+
+The default at a new corner stays 20 runs with the prior, which writes the most cells over the choosing set. Over the judging set 36 runs with the prior wrote more (13 against 10), and that figure is reported as it fell. The directed audit ran a median of 9 points per arc in every arm, and no arc's training and audit exceeded 48 runs. Two cells at the choosing corners were left out by the audit alone, at points that the holdout does not hold. Most cells left out in both sets are lost to a fall_transition fit that does not converge (section 6) or, at sf_100C_1v65, fs_125C_1v50 and in the plain arm, to the reference inverter's fit, which stops the whole corner.
+
 ## 4 Sign-off
 
 The tool `signoff` is required. It reads the merged libraries, compares them with the kit's tables at the shipped corner, and simulates delay and slew again on and off the grid. The project's configuration is `signoff/ivcornerfit.toml`, which includes the locked `signoff/ivcornerfit.limits.toml`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands on the pending list `signoff/pending`, which CI prints. No release is cut while that list holds a row.
@@ -246,6 +262,7 @@ The checks in the table are the project's own. Each has tests in `tests/`.
 | reference stage at h = 1 and path sum against ngspice (section 2.5) | `make check-hand` | 10 % |
 | largest output transition of a direct run at max_capacitance and the largest slew against max_transition, for every written cell (section 2.4) | `make check-hand` | 5 % or 2 ps, whichever is larger |
 | both new corners absent from the kit | `ivcornerfit corners --absent tt_025C_1v50 ss_125C_1v60` | no shipped name or process, voltage and temperature |
+| corner sets of the corner study: every name parses, no corner named twice or in both sets under any spelling, the validation corner in neither, and shipped corners marked as the kit ships them | `make corners` | none allowed |
 | direct runs per arc in the records against the entries of a run cache that started empty | `make check-runs` | equal |
 | full-swing pin capacitance against a resistor-driven second simulation | `make test` | 1 % |
 | move of every written table entry when every run moves by one print quantum, and of the committed library's entries against the unperturbed refit (section 2.6) | `make test` | 0.1 % or 0.05 ps, whichever is larger |
@@ -262,8 +279,8 @@ The rows of `signoff/pending` give every cell, corner, fault and part that is no
 | `project:correction_kink` | clkinvkapwr_16's cell_fall correction is clipped near 1.5 ns and 8 fF, and its load axis reaches 25 points with interpolation at 0.132 of the bound against a 0.1 share |
 | `project:edge_capacitance` | C_G and h of the stage model take the full-swing pin capacitance, so in the hand sum a falling output into a real input is over-predicted by up to 27 % per stage, and a rising one under-predicted by up to 9 % |
 | `project:hand_check_swaps` | the hand checks pass p of clkinvkapwr_1 taken from the other edge (-9.5 % against 10 %), and a clkinvkapwr_4 fit with its edges swapped in the path sum (+5.8 %), whose stage errors cancel over the path |
-| `project:transition_share_zero` | a transition fit whose slew share reaches zero creeps without converging and then does not stand (isobufsrc_2's A fall_transition at ss_n40C_1v50, not a corner of CI) |
-| `project:audit_false_accepts` | the 8-point audit of `make lib` caught none of the misses of `make proof` at ss_n40C_1v50, ff_125C_1v95 and sf_100C_1v65 (corners outside CI), where `make lib` wrote 6, 5 and 5 of 6 cells against 2, 4 and 4, so a user's library there can hold a cell that misses by up to 3.20 of the bound |
+| `project:transition_share_zero` | a transition fit whose slew share reaches zero creeps without converging and then does not stand. In the corner study a two-stage arc's A fall_transition did so in 16 of 48 cell corners of the choosing set without the prior and in 4 of 48 with the default prior, each time leaving its cell out |
+| `project:audit_false_accepts` | the directed audit of `make lib` still writes a cell that `make proof` leaves out at 1 of 48 cell corners of the corner study's choosing set and 2 of 24 of its judging set with the default prior (up to 1.12 of the bound), all outside CI |
 | `project:theta:...inputiso1p_1/ss_125C_1v60/fall` | θ at a step input of inputiso1p_1's falling edge lies 13.4 % above the width ratio of its output nfet to the reference's at ss_125C_1v60 (limit 5 %), because the kit's nfet models are binned by width and the 0.65 um device draws 1.73 to 1.75 times the on-current of the 0.42 um one there (1.60 at tt_025C_1v80). `make check-theta` prints the row as a listed miss while the pending list names it. |
 
 ## 7 Tools
