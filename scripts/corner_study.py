@@ -13,10 +13,10 @@ import tomllib
 from pathlib import Path
 
 from ivcornerfit import cells as cell_table
-from ivcornerfit import kit
+from ivcornerfit import flow, kit
 from ivcornerfit.corner import Corner
-from ivcornerfit.prior import VALIDATION_CORNER
 from ivcornerfit.flow import REFERENCE_CELL
+from ivcornerfit.prior import VALIDATION_CORNER
 from ivcornerfit.holdout import AUDIT_EXTRA, AUDIT_POINTS, AUDIT_TRIGGER
 
 SETS = ("choosing", "judging")
@@ -106,12 +106,10 @@ def read_sets(path, shipped_names=None):
 # ----------------------------------------------------------------------------
 
 def read_record(path, what):
-    if not path.exists():
-        raise StudyError(f"{what} {path} is missing")
     try:
-        return json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise StudyError(f"{what} {path} is not readable JSON: {error}") from None
+        return flow.read_json(path, what)
+    except flow.FlowError as error:
+        raise StudyError(str(error)) from None
 
 
 def library_cells(path):

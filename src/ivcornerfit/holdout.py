@@ -21,9 +21,13 @@ OFF_NODE_SHARES = ((0.3, 0.7), (0.7, 0.3))
 NODE_CLEARANCE = 0.05
 
 # The audit's candidates sit at these shares of each kit cell in ln s and
-# ln C: just off each node and either side of the dense midpoint, apart from
-# the holdout's off-node points.
+# ln C: just off each node, and at the holdout's depth on the diagonal that
+# its off-node points leave free.
 AUDIT_SHARES  = (0.08, 0.3, 0.7, 0.92)
+
+# 9 first points and up to 3 more keep 36 training runs and the audit at 48,
+# one below a 7 by 7 sweep. The trigger is the fit's 0.5 and interpolation's
+# 0.2 of the bound.
 AUDIT_POINTS  = 9
 AUDIT_TRIGGER = 0.7
 AUDIT_EXTRA   = 3
