@@ -893,8 +893,9 @@ false accepts. The directed audit wrote 35 and had 1 false accept
 (clkinvkapwr_16 at ss_n40C_1v50, 1.12 of the bound in an inner kit cell), and
 it left out one cell that the holdout accepts, at a point past the bound that
 the holdout does not hold. Over the judging set it had 2 false accepts of 24
-(1.03 and 1.01 of the bound). ``reports/corners.md`` gives every figure, and
-the remaining false accepts stand in the pending list as
+(1.03 and 1.01 of the bound), where the first audit, run there afterwards
+at commit 0d33bc4 for comparison only, had 5. ``reports/corners.md`` gives
+every figure, and the remaining false accepts stand in the pending list as
 ``project:audit_false_accepts``. The table gives each finding with the test or
 run that covers it.
 
