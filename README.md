@@ -98,7 +98,7 @@ The numeric libraries run on one thread (`OPENBLAS_NUM_THREADS`, `OMP_NUM_THREAD
 
 ## 3 Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 9213a30, pinned to two cores (`taskset -c 0,1`) with one make job per core, except where a section names another run. Its three libraries are byte-identical to the committed samples `lib/ivcornerfit__tt_025C_1v80.lib`, `lib/ivcornerfit__tt_025C_1v50.lib` and `lib/ivcornerfit__ss_125C_1v60.lib`, and its side reports were `reports/tt_025C_1v80.md`, `reports/tt_025C_1v50.md` and `reports/ss_125C_1v60.md`, which have since been written again by the `.ci/run` of this issue's last code change with the directed audit's counts (section 3.3). The tt_025C_1v80 library is also byte-identical to the sample of commit ed66469. Against the sample of commit 519062c, which another machine had written, clkbufkapwr_8's tables moved by up to 1.59 % (6.9 ps) and every other cell's by 0.002 % at most, because the fits now run to convergence (section 2.6). The study of the slew-term forms is `reports/slew_form_tt_025C_1v80.md`, the sparsity study `reports/sparsity.md` and the corner study `reports/corners.md`.
+The figures below come from one run of `.ci/run` on a clean clone of commit 9213a30, pinned to two cores (`taskset -c 0,1`) with one make job per core, except where a section names another run. Its three libraries are byte-identical to the committed samples `lib/ivcornerfit__tt_025C_1v80.lib`, `lib/ivcornerfit__tt_025C_1v50.lib` and `lib/ivcornerfit__ss_125C_1v60.lib`, and its side reports were `reports/tt_025C_1v80.md`, `reports/tt_025C_1v50.md` and `reports/ss_125C_1v60.md`, which have since been written again, with the directed audit's counts and wall times, by the `.ci/run` of commit ed5292f on a clean clone with eight make jobs (872 s in all, SIGNOFF PASS, libraries byte-identical to the samples). The tt_025C_1v80 library is also byte-identical to the sample of commit ed66469. Against the sample of commit 519062c, which another machine had written, clkbufkapwr_8's tables moved by up to 1.59 % (6.9 ps) and every other cell's by 0.002 % at most, because the fits now run to convergence (section 2.6). The study of the slew-term forms is `reports/slew_form_tt_025C_1v80.md`, the sparsity study `reports/sparsity.md` and the corner study `reports/corners.md`.
 
 ### 3.1 Accuracy at tt_025C_1v80
 

@@ -51,27 +51,27 @@ Direct runs per cell beside the 49 points of one 7 by 7 sweep per arc. Training,
 
 | cell | verdict | training runs | audit runs | holdout runs | sessions | model warnings | characterise (s) | audit (s) | holdout (s) |
 |---|---|---|---|---|---|---|---|---|---|
-| lpflow_clkinvkapwr_1 | accepted | 20 | 8 | 102 | 3 | 0 | 14 | 5 | 13 |
-| lpflow_clkinvkapwr_4 | accepted | 20 | 8 | 102 | 3 | 0 | 20 | 7 | 26 |
-| lpflow_clkinvkapwr_16 | accepted | 20 | 8 | 102 | 3 | 0 | 44 | 13 | 95 |
-| lpflow_clkbufkapwr_8 | accepted | 20 | 8 | 102 | 3 | 0 | 29 | 7 | 48 |
-| lpflow_isobufsrc_2 | accepted | 40 | 16 | 204 | 6 | 0 | 41 | 14 | 51 |
-| lpflow_inputiso1p_1 | accepted | 40 | 16 | 204 | 6 | 0 | 35 | 16 | 46 |
+| lpflow_clkinvkapwr_1 | accepted | 20 | 9 | 102 | 3 | 0 | 12 | 5 | 11 |
+| lpflow_clkinvkapwr_4 | accepted | 20 | 9 | 102 | 3 | 0 | 17 | 6 | 21 |
+| lpflow_clkinvkapwr_16 | accepted | 20 | 9 | 102 | 3 | 0 | 31 | 12 | 86 |
+| lpflow_clkbufkapwr_8 | accepted | 20 | 9 | 102 | 3 | 0 | 18 | 8 | 43 |
+| lpflow_isobufsrc_2 | accepted | 40 | 18 | 204 | 6 | 0 | 26 | 12 | 38 |
+| lpflow_inputiso1p_1 | accepted | 40 | 18 | 204 | 6 | 0 | 25 | 11 | 34 |
 
 Direct runs per arc, counted from the records whatever the cache held. The prior column gives the validation corner's training runs that an arc carried as its prior, and dropped the runs of a prior that could not stand, made before the arc trained again without it. A 7 by 7 sweep takes 49 runs.
 
 | cell | arc | training | dropped | prior | audit | holdout |
 |---|---|---|---|---|---|---|
-| lpflow_clkinvkapwr_1 | A->Y | 20 | 0 | 36 | 8 | 102 |
-| lpflow_clkinvkapwr_4 | A->Y | 20 | 0 | 36 | 8 | 102 |
-| lpflow_clkinvkapwr_16 | A->Y | 20 | 0 | 36 | 8 | 102 |
-| lpflow_clkbufkapwr_8 | A->X | 20 | 0 | 36 | 8 | 102 |
-| lpflow_isobufsrc_2 | A->X | 20 | 0 | 36 | 8 | 102 |
-| lpflow_isobufsrc_2 | SLEEP->X | 20 | 0 | 36 | 8 | 102 |
-| lpflow_inputiso1p_1 | A->X | 20 | 0 | 36 | 8 | 102 |
-| lpflow_inputiso1p_1 | SLEEP->X | 20 | 0 | 36 | 8 | 102 |
+| lpflow_clkinvkapwr_1 | A->Y | 20 | 0 | 36 | 9 | 102 |
+| lpflow_clkinvkapwr_4 | A->Y | 20 | 0 | 36 | 9 | 102 |
+| lpflow_clkinvkapwr_16 | A->Y | 20 | 0 | 36 | 9 | 102 |
+| lpflow_clkbufkapwr_8 | A->X | 20 | 0 | 36 | 9 | 102 |
+| lpflow_isobufsrc_2 | A->X | 20 | 0 | 36 | 9 | 102 |
+| lpflow_isobufsrc_2 | SLEEP->X | 20 | 0 | 36 | 9 | 102 |
+| lpflow_inputiso1p_1 | A->X | 20 | 0 | 36 | 9 | 102 |
+| lpflow_inputiso1p_1 | SLEEP->X | 20 | 0 | 36 | 9 | 102 |
 
-8 of 8 arcs at ss_125C_1v60 carried the prior and took a median of 20 training runs. The first new corner also pays the validation corner's 36, so such an arc costs 64 runs with its 8 audit runs, against 44 without a prior and 49 for a sweep. Each further corner costs 28. The prior saves runs from the 3rd new corner on. The holdout is the proof of the method and is counted apart.
+8 of 8 arcs at ss_125C_1v60 carried the prior and took a median of 20 training runs. The first new corner also pays the validation corner's 36, so such an arc costs 65 runs with its 9 audit runs, against 45 without a prior and 49 for a sweep. Each further corner costs 29. The prior saves runs from the 3rd new corner on. The holdout is the proof of the method and is counted apart.
 
 ## 3 Drive against width ratio
 

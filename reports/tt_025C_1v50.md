@@ -51,27 +51,27 @@ Direct runs per cell beside the 49 points of one 7 by 7 sweep per arc. Training,
 
 | cell | verdict | training runs | audit runs | holdout runs | sessions | model warnings | characterise (s) | audit (s) | holdout (s) |
 |---|---|---|---|---|---|---|---|---|---|
-| lpflow_clkinvkapwr_1 | accepted | 20 | 8 | 102 | 3 | 0 | 13 | 6 | 11 |
-| lpflow_clkinvkapwr_4 | accepted | 20 | 8 | 102 | 3 | 0 | 18 | 7 | 26 |
-| lpflow_clkinvkapwr_16 | accepted | 20 | 8 | 102 | 3 | 0 | 47 | 12 | 96 |
-| lpflow_clkbufkapwr_8 | accepted | 20 | 8 | 102 | 3 | 0 | 31 | 7 | 49 |
-| lpflow_isobufsrc_2 | accepted | 40 | 16 | 204 | 6 | 0 | 43 | 15 | 57 |
-| lpflow_inputiso1p_1 | accepted | 40 | 16 | 204 | 6 | 0 | 31 | 16 | 45 |
+| lpflow_clkinvkapwr_1 | accepted | 20 | 12 | 102 | 3 | 0 | 12 | 5 | 10 |
+| lpflow_clkinvkapwr_4 | accepted | 20 | 12 | 102 | 3 | 0 | 15 | 6 | 21 |
+| lpflow_clkinvkapwr_16 | accepted | 20 | 9 | 102 | 3 | 0 | 33 | 14 | 83 |
+| lpflow_clkbufkapwr_8 | accepted | 20 | 9 | 102 | 3 | 0 | 19 | 9 | 38 |
+| lpflow_isobufsrc_2 | accepted | 40 | 18 | 204 | 6 | 0 | 29 | 10 | 38 |
+| lpflow_inputiso1p_1 | accepted | 40 | 18 | 204 | 6 | 0 | 26 | 10 | 31 |
 
 Direct runs per arc, counted from the records whatever the cache held. The prior column gives the validation corner's training runs that an arc carried as its prior, and dropped the runs of a prior that could not stand, made before the arc trained again without it. A 7 by 7 sweep takes 49 runs.
 
 | cell | arc | training | dropped | prior | audit | holdout |
 |---|---|---|---|---|---|---|
-| lpflow_clkinvkapwr_1 | A->Y | 20 | 0 | 36 | 8 | 102 |
-| lpflow_clkinvkapwr_4 | A->Y | 20 | 0 | 36 | 8 | 102 |
-| lpflow_clkinvkapwr_16 | A->Y | 20 | 0 | 36 | 8 | 102 |
-| lpflow_clkbufkapwr_8 | A->X | 20 | 0 | 36 | 8 | 102 |
-| lpflow_isobufsrc_2 | A->X | 20 | 0 | 36 | 8 | 102 |
-| lpflow_isobufsrc_2 | SLEEP->X | 20 | 0 | 36 | 8 | 102 |
-| lpflow_inputiso1p_1 | A->X | 20 | 0 | 36 | 8 | 102 |
-| lpflow_inputiso1p_1 | SLEEP->X | 20 | 0 | 36 | 8 | 102 |
+| lpflow_clkinvkapwr_1 | A->Y | 20 | 0 | 36 | 12 | 102 |
+| lpflow_clkinvkapwr_4 | A->Y | 20 | 0 | 36 | 12 | 102 |
+| lpflow_clkinvkapwr_16 | A->Y | 20 | 0 | 36 | 9 | 102 |
+| lpflow_clkbufkapwr_8 | A->X | 20 | 0 | 36 | 9 | 102 |
+| lpflow_isobufsrc_2 | A->X | 20 | 0 | 36 | 9 | 102 |
+| lpflow_isobufsrc_2 | SLEEP->X | 20 | 0 | 36 | 9 | 102 |
+| lpflow_inputiso1p_1 | A->X | 20 | 0 | 36 | 9 | 102 |
+| lpflow_inputiso1p_1 | SLEEP->X | 20 | 0 | 36 | 9 | 102 |
 
-8 of 8 arcs at tt_025C_1v50 carried the prior and took a median of 20 training runs. The first new corner also pays the validation corner's 36, so such an arc costs 64 runs with its 8 audit runs, against 44 without a prior and 49 for a sweep. Each further corner costs 28. The prior saves runs from the 3rd new corner on. The holdout is the proof of the method and is counted apart.
+8 of 8 arcs at tt_025C_1v50 carried the prior and took a median of 20 training runs. The first new corner also pays the validation corner's 36, so such an arc costs 65 runs with its 9 audit runs, against 45 without a prior and 49 for a sweep. Each further corner costs 29. The prior saves runs from the 3rd new corner on. The holdout is the proof of the method and is counted apart.
 
 ## 3 Drive against width ratio
 

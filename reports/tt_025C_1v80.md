@@ -51,27 +51,27 @@ Direct runs per cell beside the 49 points of one 7 by 7 sweep per arc. Training,
 
 | cell | verdict | training runs | audit runs | holdout runs | sessions | model warnings | characterise (s) | audit (s) | holdout (s) |
 |---|---|---|---|---|---|---|---|---|---|
-| lpflow_clkinvkapwr_1 | accepted | 36 | 8 | 85 | 3 | 0 | 18 | 7 | 13 |
-| lpflow_clkinvkapwr_4 | accepted | 36 | 8 | 85 | 3 | 0 | 26 | 7 | 25 |
-| lpflow_clkinvkapwr_16 | accepted | 36 | 8 | 85 | 3 | 0 | 49 | 15 | 112 |
-| lpflow_clkbufkapwr_8 | accepted | 36 | 8 | 85 | 3 | 0 | 35 | 10 | 49 |
-| lpflow_isobufsrc_2 | accepted | 72 | 16 | 172 | 6 | 0 | 48 | 17 | 50 |
-| lpflow_inputiso1p_1 | accepted | 72 | 16 | 172 | 6 | 0 | 43 | 14 | 33 |
+| lpflow_clkinvkapwr_1 | accepted | 36 | 9 | 85 | 3 | 0 | 15 | 6 | 11 |
+| lpflow_clkinvkapwr_4 | accepted | 36 | 9 | 85 | 3 | 0 | 23 | 7 | 22 |
+| lpflow_clkinvkapwr_16 | accepted | 36 | 9 | 85 | 3 | 0 | 44 | 15 | 81 |
+| lpflow_clkbufkapwr_8 | accepted | 36 | 12 | 85 | 3 | 0 | 34 | 9 | 39 |
+| lpflow_isobufsrc_2 | accepted | 72 | 21 | 172 | 6 | 0 | 41 | 13 | 36 |
+| lpflow_inputiso1p_1 | accepted | 72 | 18 | 172 | 6 | 0 | 40 | 12 | 27 |
 
 Direct runs per arc, counted from the records whatever the cache held. The prior column gives the validation corner's training runs that an arc carried as its prior, and dropped the runs of a prior that could not stand, made before the arc trained again without it. A 7 by 7 sweep takes 49 runs.
 
 | cell | arc | training | dropped | prior | audit | holdout |
 |---|---|---|---|---|---|---|
-| lpflow_clkinvkapwr_1 | A->Y | 36 | 0 | none | 8 | 85 |
-| lpflow_clkinvkapwr_4 | A->Y | 36 | 0 | none | 8 | 85 |
-| lpflow_clkinvkapwr_16 | A->Y | 36 | 0 | none | 8 | 85 |
-| lpflow_clkbufkapwr_8 | A->X | 36 | 0 | none | 8 | 85 |
-| lpflow_isobufsrc_2 | A->X | 36 | 0 | none | 8 | 86 |
-| lpflow_isobufsrc_2 | SLEEP->X | 36 | 0 | none | 8 | 86 |
-| lpflow_inputiso1p_1 | A->X | 36 | 0 | none | 8 | 86 |
-| lpflow_inputiso1p_1 | SLEEP->X | 36 | 0 | none | 8 | 86 |
+| lpflow_clkinvkapwr_1 | A->Y | 36 | 0 | none | 9 | 85 |
+| lpflow_clkinvkapwr_4 | A->Y | 36 | 0 | none | 9 | 85 |
+| lpflow_clkinvkapwr_16 | A->Y | 36 | 0 | none | 9 | 85 |
+| lpflow_clkbufkapwr_8 | A->X | 36 | 0 | none | 12 | 85 |
+| lpflow_isobufsrc_2 | A->X | 36 | 0 | none | 12 | 86 |
+| lpflow_isobufsrc_2 | SLEEP->X | 36 | 0 | none | 9 | 86 |
+| lpflow_inputiso1p_1 | A->X | 36 | 0 | none | 9 | 86 |
+| lpflow_inputiso1p_1 | SLEEP->X | 36 | 0 | none | 9 | 86 |
 
-tt_025C_1v80 is the validation corner and trains without a prior, a median of 36 runs per arc and 8 audit runs. These training runs are the prior of every new corner.
+tt_025C_1v80 is the validation corner and trains without a prior, a median of 36 runs per arc and 9 audit runs. These training runs are the prior of every new corner.
 
 ## 3 Drive against width ratio
 
