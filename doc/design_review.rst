@@ -880,10 +880,9 @@ first with the 8-point random audit at commit 0d33bc4 and then with the
 directed audit. The counts of the audit were chosen on those builds. The
 judging set was run once after that, with the audit and the default fixed.
 A first start of the judging set was stopped before its figures were read,
-because a code review of the audit asked for fixes (added points kept off
-nodes already held, a cap of 48 runs with a dropped prior's runs, checks of a
-fit's arcs, training nodes and axes, and corners compared by process, supply
-and temperature). Only one log line of that start was seen (clkinvkapwr_4
+because a second reading of the audit's code by one reader who had no part in
+it, with probes on copies of the study's records, found the seven faults A1 to
+A7 below. Only one log line of that start was seen (clkinvkapwr_4
 accepted by the holdout at ff_025C_1v50), and the fixes were judged on the
 choosing set again before the judging set ran.
 
@@ -938,3 +937,51 @@ run that covers it.
      - ``scripts/corner_sets.toml`` at commit 814155a, the set checks in
        ``tests/test_corner_study.py::test_bad_sets_fail`` (a corner named
        twice, in both sets, or unparseable), and ``reports/corners.md``.
+   * - A1
+     - M
+     - An arc whose prior was dropped kept the dropped runs and still ran the
+       whole audit, so isobufsrc_2's A arc at sf_100C_1v65 cost 51 runs of
+       training and audit.
+     - Points added past the trigger stop at 48 runs of training, dropped
+       runs and audit together, and the study reports the largest sum per
+       arc.
+     - ``test_added_points_stop_at_a_sweep_of_runs``, and the row of the
+       largest training and audit runs per arc in ``reports/corners.md``
+       (48 at most).
+   * - A2
+     - M
+     - The corner sets compared names as text, so ss_n40C_1v50 and
+       ss_n040C_1v50 passed as two corners, and ff_n040C_1v65 as not shipped.
+     - Corners are compared by process, supply and temperature.
+     - ``test_bad_sets_fail`` (the three spellings).
+   * - A3
+     - M
+     - The audit paired the cell's arcs with the fit's without comparing
+       them, so a fit with an arc missing was accepted on the other alone,
+       and training nodes off the grid passed.
+     - The audit, the holdout and the Liberty writer refuse a fit whose arcs
+       differ from the cell's, and the audit and holdout refuse training
+       nodes that are not distinct nodes of the grid.
+     - ``test_garbled_arcs_of_a_fit_fail``.
+   * - A4
+     - L
+     - Dense-node clearance was checked on the first table's axes only.
+     - The four tables of an arc must share their axes, or the arc fails.
+     - ``test_garbled_arcs_of_a_fit_fail`` (axes).
+   * - A5
+     - L
+     - The study's table said "not fitted" for a cell whose own fit failed.
+     - "fit failed" for a cell's own failure, "not fitted" only after the
+       reference inverter's.
+     - ``reports/corners.md``.
+   * - A6
+     - L
+     - The report's text on the audit's placement disagreed with the code.
+     - The text was written again from the code's regions.
+     - ``reports/corners.md``.
+   * - A7
+     - L
+     - A point added past the trigger could sit beside a node that an audit
+       point already sat beside.
+     - Added points keep off trained nodes and nodes already held.
+     - ``test_added_points_clear_nodes_already_held``.
