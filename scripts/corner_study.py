@@ -16,8 +16,8 @@ from ivcornerfit import cells as cell_table
 from ivcornerfit import flow, kit
 from ivcornerfit.corner import Corner
 from ivcornerfit.flow import REFERENCE_CELL
-from ivcornerfit.prior import VALIDATION_CORNER
 from ivcornerfit.holdout import AUDIT_EXTRA, AUDIT_POINTS, AUDIT_TRIGGER
+from ivcornerfit.prior import VALIDATION_CORNER
 
 SETS = ("choosing", "judging")
 SWEEP_POINTS = 49
@@ -197,7 +197,7 @@ def build_result(folder, corner_name, cells):
                 "audit": holdout_count(audit, name), "holdout": holdout_count(holdout, name),
                 "prior": bool(arc_fit.get("prior_used")),
                 "prior_runs": prior_runs.get(name, 0) if arc_fit.get("prior_used") else 0,
-                "worst": worst_point(hold_arc), "audit_worst": worst_point(audit_arc)}
+                "worst": worst_point(hold_arc)}
     return result
 
 
@@ -307,6 +307,12 @@ def short(cell):
     return cell.split("__")[-1]
 
 
+def prior_runs(results, corner_name, arm):
+    runs = [entry["prior_runs"] for entry in results[(corner_name, arm)]["arcs"].values()
+            if entry["prior"]]
+    return f"{statistics.median(runs):g}" if runs else "none"
+
+
 def largest_spent(results, corner_name, arm):
     runs = [entry["training"] + entry["audit"]
             for entry in results[(corner_name, arm)]["arcs"].values()]
@@ -337,6 +343,11 @@ def corner_table(results, corner_name, arms, cells):
                        ("left out by the audit alone", "audit_alone")):
         lines.append(f"| {label} | | " + " | ".join(
             str(totals(results, [corner_name], arm)[key]) for arm in arms) + " |")
+    lines.append("| arcs that kept the prior | | " + " | ".join(
+        str(sum(entry["prior"] for entry in results[(corner_name, arm)]["arcs"].values()))
+        for arm in arms) + " |")
+    lines.append("| the prior's own runs per arc, where kept (median) | | " + " | ".join(
+        prior_runs(results, corner_name, arm) for arm in arms) + " |")
     lines.append("| training and audit runs per arc (largest) | | " + " | ".join(
         largest_spent(results, corner_name, arm) for arm in arms) + " |")
     for label, key in (("training runs per arc, a dropped prior's included (median)",
