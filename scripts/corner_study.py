@@ -329,8 +329,8 @@ def corner_table(results, corner_name, arms, cells):
             entry = results[(corner_name, arm)]["arcs"].get((cell, arc))
             if entry is None:
                 stopped = results[(corner_name, arm)]["cells"][cell]["miss"]
-                entries.append("not fitted" if stopped and stopped["text"].startswith(
-                    "not fitted") else "fit failed")
+                failed = stopped and stopped["text"].startswith(f"the fit of {arc} ")
+                entries.append("fit failed" if failed else "not fitted")
                 continue
             worst = entry["worst"]
             mark = " x" if worst["share"] > 1.0 else ""
