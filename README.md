@@ -234,7 +234,7 @@ No count writes every cell at every corner without the prior, so the default wit
 | judging | prior-20 | 15 / 10, 5 | 12 / 10, 2 |
 | judging | prior-36 | 16 / 13, 3 | 14 / 13, 1 |
 
-The default at a new corner stays 20 runs with the prior, which writes the most cells over the choosing set. Over the judging set 36 runs with the prior wrote more (13 against 10), and that figure is reported as it fell. The directed audit ran a median of 9 points per arc in every arm, and no arc's training and audit exceeded 48 runs. Two cells at the choosing corners were left out by the audit alone, at points that the holdout does not hold. Most cells left out in both sets are lost to a fall_transition fit that does not converge (section 6) or, at sf_100C_1v65, fs_125C_1v50 and in the plain arm, to the reference inverter's fit, which stops the whole corner.
+The default at a new corner stays 20 runs with the prior, which writes the most cells over the choosing set. Over the judging set 36 runs with the prior wrote more (13 against 10), and that figure is reported as it fell. The directed audit ran a median of 9 points per arc over each set in every arm, and no arc's training and audit exceeded 48 runs. Two cells at the choosing corners were left out by the audit alone, at points that the holdout does not hold. Most cells left out in both sets are lost to a fall_transition fit that does not converge (section 6) or to a failed fit of the reference inverter, which stops the whole corner (sf_100C_1v65 without the prior and with 36 runs, and fs_125C_1v50 in every arm).
 
 ## 4 Sign-off
 
