@@ -5,7 +5,6 @@
 
 import argparse
 import json
-import re
 import statistics
 import subprocess
 import sys
@@ -21,7 +20,6 @@ from ivcornerfit.prior import VALIDATION_CORNER
 
 SETS = ("choosing", "judging")
 SWEEP_POINTS = 49
-CELL_LINE = re.compile(r'^\s*cell \("([^"]+)"\) \{\s*$')
 
 
 class StudyError(RuntimeError):
@@ -37,9 +35,9 @@ def check_sets(data, shipped_names):
     is named twice or in both sets under any spelling, the validation corner
     is in neither, and a corner is listed as shipped exactly when the kit
     ships its process, supply and temperature."""
-    sets, seen = {}, {}
-    validation = pvt(Corner.parse(VALIDATION_CORNER))
-    shipped_pvt = {pvt(Corner.parse(corner_name)): corner_name for corner_name in shipped_names}
+    sets, seen = {}, []
+    validation = Corner.parse(VALIDATION_CORNER)
+    shipped = [Corner.parse(corner_name) for corner_name in sorted(shipped_names)]
     for name in SETS:
         entry = data.get(name)
         corners = entry.get("corners") if isinstance(entry, dict) else None
@@ -49,20 +47,19 @@ def check_sets(data, shipped_names):
             if not isinstance(corner_name, str):
                 raise StudyError(f"the {name} set names {corner_name!r}, which is not a corner")
             try:
-                key = pvt(Corner.parse(corner_name))
+                corner = Corner.parse(corner_name)
             except ValueError as error:
                 raise StudyError(f"the {name} set: {error}") from None
-            if key == validation:
+            if corner.same_conditions(validation):
                 raise StudyError(f"the {name} set names the validation corner {corner_name}, "
                                  "whose prior would be its own fit")
-            if key in seen:
-                other_set, other = seen[key]
-                if other_set == name:
-                    raise StudyError(f"the {name} set names {corner_name} twice"
-                                     + ("" if other == corner_name else f", once as {other}"))
-                raise StudyError(f"{corner_name} stands in both sets"
-                                 + ("" if other == corner_name else f", once as {other}"))
-            seen[key] = (name, corner_name)
+            for other_set, other in seen:
+                if corner.same_conditions(other):
+                    alias = "" if other.name == corner_name else f", once as {other.name}"
+                    raise StudyError(f"the {name} set names {corner_name} twice{alias}"
+                                     if other_set == name else
+                                     f"{corner_name} stands in both sets{alias}")
+            seen.append((name, corner))
         sets[name] = list(corners)
 
     listed = data["choosing"].get("shipped", [])
@@ -71,21 +68,14 @@ def check_sets(data, shipped_names):
     for corner_name in listed:
         if corner_name not in sets["choosing"]:
             raise StudyError(f"shipped corner {corner_name} is not in the choosing set")
-    for name in SETS:
-        for corner_name in sets[name]:
-            shipped = shipped_pvt.get(pvt(Corner.parse(corner_name)))
-            if (shipped is not None) != (corner_name in listed):
-                state = f"is shipped by the kit as {shipped}" if shipped else \
-                    "is not shipped by the kit"
-                raise StudyError(f"{corner_name} {state}, but the corner file says otherwise")
+    for _, corner in seen:
+        twin = next((other for other in shipped if other.same_conditions(corner)), None)
+        if (twin is not None) != (corner.name in listed):
+            state = f"is shipped by the kit as {twin.name}" if twin else \
+                "is not shipped by the kit"
+            raise StudyError(f"{corner.name} {state}, but the corner file says otherwise")
     sets["shipped"] = list(listed)
     return sets
-
-
-def pvt(corner):
-    """Process, supply and temperature, which name a corner whatever its
-    spelling (n40C and n040C are one temperature)."""
-    return corner.process, round(corner.vdd, 3), round(corner.temp, 3)
 
 
 def read_sets(path, shipped_names=None):
@@ -110,14 +100,6 @@ def read_record(path, what):
         return flow.read_json(path, what)
     except flow.FlowError as error:
         raise StudyError(str(error)) from None
-
-
-def library_cells(path):
-    """Names of the cell groups of a written library."""
-    if not path.exists():
-        raise StudyError(f"library {path} is missing")
-    return {match[1] for line in path.read_text().splitlines()
-            if (match := CELL_LINE.match(line))}
 
 
 def status_of(path, judges):
@@ -239,17 +221,20 @@ def signoff_configuration(corner_name, library, cells):
             f'lib     = ["{library}"]\n\n[library]\ncells = [{names}]\n')
 
 
-def kit_median(study, corner_name, arm, cells):
+def kit_median(study, corner_name, arm, result):
     """signoff's reference check on the proof library of one build, from a
-    configuration of the study's own."""
-    library = Path(study) / corner_name / arm / "lib" / corner_name / \
-        f"ivcornerfit__{corner_name}.lib"
-    written = library_cells(library)
+    configuration of the study's own that names the cells make proof wrote."""
+    written = {cell for cell, entry in result["cells"].items() if entry["proof"]}
     if not written:
         return None
+    library = Path(study) / corner_name / arm / "lib" / corner_name / \
+        f"ivcornerfit__{corner_name}.lib"
+    if not library.exists():
+        raise StudyError(f"library {library} is missing, although make proof wrote "
+                         f"{len(written)} cells")
     name = f"corners_{corner_name}_{arm.replace('-', '_')}"
     path = Path(study) / f"{name}.toml"
-    path.write_text(signoff_configuration(corner_name, library, written & set(cells)))
+    path.write_text(signoff_configuration(corner_name, library, written))
     run = subprocess.run(["signoff", "run", str(path), "--only", "reference"],
                          capture_output=True, text=True)
     report = Path("build/signoff") / name / "report.json"
@@ -261,8 +246,7 @@ def kit_median(study, corner_name, arm, cells):
     if key not in figures:
         raise StudyError(f"signoff's report for {corner_name} {arm} has no {key}: "
                          f"{run.stdout[-400:]}")
-    return {"median_pct": float(figures[key]), "cells": len(written),
-            "verdict": run.stdout.strip().splitlines()[-1] if run.stdout.strip() else ""}
+    return {"median_pct": float(figures[key]), "cells": len(written)}
 
 
 # ----------------------------------------------------------------------------
@@ -545,7 +529,8 @@ def main(argv=None):
         cells = cell_table.load()
         corners = [corner_name for name in args.run for corner_name in sets[name]]
         results = collect(args.study, corners, args.arms, cells)
-        medians = {(corner_name, arm): kit_median(args.study, corner_name, arm, cells)
+        medians = {(corner_name, arm): kit_median(args.study, corner_name, arm,
+                                                         results[(corner_name, arm)])
                    for corner_name in sets["shipped"] if corner_name in corners
                    for arm in args.arms}
         earlier = read_record(Path(args.earlier), "earlier summary") if args.earlier else None

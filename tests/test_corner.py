@@ -67,3 +67,14 @@ def test_extrapolation_edges(name, extrapolated):
 def test_garbled_names(name):
     with pytest.raises(ValueError, match="corner name"):
         parse(name)
+
+
+@pytest.mark.parametrize("first, second, same", [
+    ("ss_n40C_1v50", "ss_n040C_1v50", True),
+    ("ss_n40C_1v50", "ss_n41C_1v50", False),
+    ("ss_n40C_1v50", "ss_n40C_1v51", False),
+    ("ss_n40C_1v50", "ff_n40C_1v50", False),
+])
+def test_same_conditions_whatever_the_spelling(first, second, same):
+    assert Corner.parse(first).same_conditions(Corner.parse(second)) == same
+    assert Corner.parse(second).same_conditions(Corner.parse(first)) == same

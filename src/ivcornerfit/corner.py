@@ -2,6 +2,7 @@
 # corner.py    PVT corner names and their parsing
 # ----------------------------------------------------------------------------
 
+import math
 import re
 from dataclasses import dataclass
 
@@ -22,6 +23,13 @@ class Corner:
     process: str
     vdd: float
     temp: float
+
+    def same_conditions(self, other):
+        """True when two corners share process, supply and temperature,
+        whatever their names (n40C and n040C are one temperature)."""
+        return (self.process == other.process
+                and math.isclose(self.vdd, other.vdd, abs_tol=1e-6)
+                and math.isclose(self.temp, other.temp, abs_tol=1e-6))
 
     @property
     def extrapolated(self):

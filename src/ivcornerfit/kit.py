@@ -4,7 +4,6 @@
 
 import dataclasses
 import functools
-import math
 import os
 import re
 from dataclasses import dataclass
@@ -169,9 +168,7 @@ class ShippedCorner:
         return (plain or list(self.files))[0]
 
     def same_conditions(self, corner):
-        return (self.process == corner.process
-                and math.isclose(self.vdd, corner.vdd, abs_tol=1e-6)
-                and math.isclose(self.temp, corner.temp, abs_tol=1e-6))
+        return self.corner.same_conditions(corner)
 
 
 def operating_conditions(header):
