@@ -223,7 +223,7 @@ No count writes every cell at every corner without the prior, so the default wit
 
 ### 3.6 Corner study
 
-`make corners` characterises every cell, as a user would at a new corner, at the corners of `scripts/corner_sets.toml`, in three arms (36 runs without the prior, and 20 or 36 with it), each in a build of its own that runs `make lib` and then `make proof`. It writes `reports/corners.md` with the cells written by each, every arc's worst holdout share with its point, the audit's false accepts (cells that `make lib` writes and the holdout leaves out), the runs per arc, the kit median at the two shipped corners from signoff's reference check on a configuration of the study's own, and every cell left out with its worst point. The corner file was committed at 814155a, before any of its corners was run. The choosing set holds tt_025C_1v50, ss_125C_1v60, ss_n40C_1v50, ff_125C_1v95, sf_100C_1v65, fs_n40C_1v70 and the shipped ss_100C_1v40 and ff_n40C_1v65. The judging set holds tt_n40C_1v60, ff_025C_1v50, sf_n40C_1v95 and fs_125C_1v50. The table gives the cells written by `make lib` and `make proof` over each set (of 48 and of 24) and the false accepts, from the report written at commit fb4dc71, whose builds ran the source of commit b53fe85. The first audit's figures come from `make corners` at commit 0d33bc4 on the same fits, over the judging set run after the choice and for comparison only.
+`make corners` characterises every cell, as a user would at a new corner, at the corners of `scripts/corner_sets.toml`, in three arms (36 runs without the prior, and 20 or 36 with it), each in a build of its own that runs `make lib` and then `make proof`. It writes `reports/corners.md` with the cells written by each, every arc's worst holdout share with its point, the audit's false accepts (cells that `make lib` writes and the holdout leaves out), the runs per arc, the kit median at the two shipped corners from signoff's reference check on a configuration of the study's own, and every cell left out with its worst point. The corner file was committed at 814155a, before any of its corners was run. The choosing set holds tt_025C_1v50, ss_125C_1v60, ss_n40C_1v50, ff_125C_1v95, sf_100C_1v65, fs_n40C_1v70 and the shipped ss_100C_1v40 and ff_n40C_1v65. The judging set holds tt_n40C_1v60, ff_025C_1v50, sf_n40C_1v95 and fs_125C_1v50. The table gives the cells written by `make lib` and `make proof` over each set (of 48 and of 24) and the false accepts, from the report written at commit 8642dc5, whose builds ran the source of commit b53fe85. The first audit's figures come from `make corners` at commit 0d33bc4 on the same fits, over the judging set run after the choice and for comparison only.
 
 | set | arm | first audit: lib / proof, false accepts | directed audit: lib / proof, false accepts |
 |---|---|---|---|
