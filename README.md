@@ -281,6 +281,8 @@ The rows of `signoff/pending` give every cell, corner, fault and part that is no
 | `project:hand_check_swaps` | the hand checks pass p of clkinvkapwr_1 taken from the other edge (-9.5 % against 10 %), and a clkinvkapwr_4 fit with its edges swapped in the path sum (+5.8 %), whose stage errors cancel over the path |
 | `project:transition_share_zero` | a transition fit whose slew share reaches zero creeps without converging and then does not stand. In the corner study a two-stage arc's A fall_transition did so in 16 of 48 cell corners of the choosing set without the prior and in 4 of 48 with the default prior, each time leaving its cell out |
 | `project:audit_false_accepts` | the directed audit of `make lib` still writes a cell that `make proof` leaves out at 1 of 48 cell corners of the corner study's choosing set and 2 of 24 of its judging set with the default prior (up to 1.12 of the bound), all outside CI |
+| `project:slow_input_load` | the slow-input term has no load dependence of its own, so at sf_100C_1v65 clkinvkapwr_1 misses cell_fall by 3.20 of the bound with the prior and its fit fails without it, which stops the corner, and at fs_125C_1v50 the reference fit fails in every arm (both outside CI) |
+| `project:stage_chain` | two-stage arcs are fitted as one stage, so their output transitions miss at the slowest slews and smallest loads of ss_n40C_1v50 (up to 1.44 of the bound, outside CI) |
 | `project:theta:...inputiso1p_1/ss_125C_1v60/fall` | θ at a step input of inputiso1p_1's falling edge lies 13.4 % above the width ratio of its output nfet to the reference's at ss_125C_1v60 (limit 5 %), because the kit's nfet models are binned by width and the 0.65 um device draws 1.73 to 1.75 times the on-current of the 0.42 um one there (1.60 at tt_025C_1v80). `make check-theta` prints the row as a listed miss while the pending list names it. |
 
 ## 7 Tools
