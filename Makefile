@@ -277,14 +277,16 @@ $(STUDY)/%/done: $(CELLS:%=$(BUILD)/fit/$(VALIDATION)/%.json)
 # run cache. Each build runs make lib, keeps the cells' status files in use/,
 # and then runs make proof. An arm is plain-N (no prior, N runs) or prior-N (the
 # validation corner's fits of this build, N runs with the prior). The report
-# sets beside its figures those of the first, random audit, which make corners
-# gave at commit 0d33bc4 (EARLIER).
+# sets beside its figures those of the study before the convergence repair,
+# which make corners gave at commit f176dc2 (EARLIER, a copy of that commit's
+# reports/corners.json).
 CORNER_SETS  := scripts/corner_sets.toml
 CORNER_STUDY := build/corners
 CORNER_ARMS  := plain-36 prior-20 prior-36
 SET          ?= choosing
 STUDY_SETS   ?= choosing
-EARLIER      ?= reports/corners_first_audit.json
+EARLIER      ?= reports/corners_before_repair.json
+EARLIER_TEXT ?= before the convergence repair
 CORNER_PY     = PYTHONPATH=src $(PY) scripts/corner_study.py
 arm_options   = BUILD=$(CORNER_STUDY)/$(1) CORNER=$(call study_part,$(1),1) \
                 $(if $(filter prior,$(call study_part,$(1),2)),\
@@ -302,7 +304,7 @@ corners-report:
 	$(CORNER_PY) report --sets $(CORNER_SETS) --study $(CORNER_STUDY) --arms $(CORNER_ARMS) \
 	    --run $(STUDY_SETS) --command-text "make corners" --commit $$(git rev-parse --short HEAD) \
 	    --output reports/corners.md --summary reports/corners.json \
-	    $(if $(EARLIER),--earlier $(EARLIER))
+	    $(if $(EARLIER),--earlier $(EARLIER) --earlier-text "$(EARLIER_TEXT)")
 
 # A build keeps going past a cell that fails, because a corner whose
 # reference inverter cannot be fitted is a result of the study. The study's

@@ -12,7 +12,7 @@ import tomllib
 from pathlib import Path
 
 from ivcornerfit import cells as cell_table
-from ivcornerfit import flow, kit
+from ivcornerfit import flow, kit, stagefit
 from ivcornerfit.corner import Corner
 from ivcornerfit.flow import REFERENCE_CELL
 from ivcornerfit.holdout import AUDIT_EXTRA, AUDIT_POINTS, AUDIT_TRIGGER
@@ -136,7 +136,7 @@ def build_result(folder, corner_name, cells):
     not fitted only when the reference inverter's fit failed."""
     reference = read_record(folder / "fit" / corner_name / f"{REFERENCE_CELL}.json", "fit")
     stopped = reference.get("fit_failed")
-    result = {"cells": {}, "arcs": {}}
+    result = {"cells": {}, "arcs": {}, "fits": {"stopped": 0, "reduced": 0, "dropped": 0}}
     for cell in cells:
         status = folder / "lib" / corner_name / "cells" / f"{cell}.status"
         use, proof = (status_of(folder / "use" / status.name, "audit"),
@@ -167,6 +167,7 @@ def build_result(folder, corner_name, cells):
                                  "holdout": bool(holdout["accepted"]),
                                  "miss": None if holdout["accepted"] else miss_of(holdout),
                                  "audit_miss": None if audit["accepted"] else miss_of(audit)}
+        fit_counts(fit, result["fits"], folder)
         if "fit_failed" in fit:
             continue
         prior_runs = (fit.get("prior") or {}).get("runs") or {}
@@ -181,6 +182,23 @@ def build_result(folder, corner_name, cells):
                 "prior_runs": prior_runs.get(name, 0) if arc_fit.get("prior_used") else 0,
                 "worst": worst_point(hold_arc)}
     return result
+
+
+def fit_counts(fit, counts, folder):
+    """Adds to counts one cell's fits that stopped at their evaluation count
+    (which leave the cell out), its figures ended in reduced form, and its
+    arcs whose prior was dropped."""
+    failure = fit.get("fit_failed")
+    arcs = list(fit["arcs"]) + ([failure] if failure else [])
+    counts["stopped"] += bool(failure and "did not converge" in failure.get("reason", ""))
+    counts["dropped"] += sum(str(arc.get("prior_reason")).startswith("dropped at ")
+                             for arc in arcs)
+    for arc in fit["arcs"]:
+        for kind, figure in arc["figures"].items():
+            if not isinstance(figure.get("faded"), dict):
+                raise StudyError(f"{folder}: the fit of {fit['cell']} names no faded terms of "
+                                 f"{kind}, so it was made by an earlier flow")
+            counts["reduced"] += bool(figure["faded"])
 
 
 def holdout_count(verdict, name):
@@ -377,17 +395,38 @@ def set_table(results, corners, arms, earlier=None):
                 text += f", {count['audit_alone']} left out by the audit alone"
             before = earlier_totals(earlier, row, arm)
             if before:
-                text += (f" (first audit: {before['lib']} / {before['proof']}, "
+                text += (f" (before: {before['lib']} / {before['proof']}, "
                          f"{before['false_accepts']} false accepts)")
             entries.append(text)
         lines.append(f"| {corner_name} | " + " | ".join(entries) + " |")
     return lines
 
 
+def fit_totals(results, corners, arm):
+    return {key: sum(results[(corner_name, arm)]["fits"][key] for corner_name in corners)
+            for key in ("stopped", "reduced", "dropped")}
+
+
+def fit_table(results, sets, run_sets, arms):
+    lines = ["| set | " + " | ".join(arms) + " |", "|---|" + "---|" * len(arms)]
+    for name in run_sets:
+        entries = []
+        for arm in arms:
+            count = fit_totals(results, sets[name], arm)
+            entries.append(f"{count['stopped']} stopped, {count['reduced']} reduced, "
+                           f"{count['dropped']} priors dropped")
+        lines.append(f"| {name} | " + " | ".join(entries) + " |")
+    return lines
+
+
 def earlier_totals(earlier, corners, arm):
     """An earlier run's figures of one arm summed over corners, or None when
-    it lacks one of them."""
-    entries = [(earlier or {}).get(corner_name, {}).get(arm) for corner_name in corners]
+    it lacks one of them. The earlier run's corners are found in any of its
+    sets, since a corner moves from the judging set to the choosing set
+    once it has been read."""
+    by_corner = {corner_name: entry for named in (earlier or {}).values()
+                 for corner_name, entry in named.items()}
+    entries = [by_corner.get(corner_name, {}).get(arm) for corner_name in corners]
     if not entries or None in entries:
         return None
     return {key: sum(entry[key] for entry in entries) for key in ("lib", "proof", "false_accepts")}
@@ -404,7 +443,7 @@ def corner_rows(sets, name):
 
 
 def markdown(results, sets, arms, cells, run_sets, medians, command, commit, earlier=None,
-             earlier_commit=None):
+             earlier_commit=None, earlier_text=""):
     lines = ["# Corner study", "",
              f"Generated by `{command}` at commit {commit} from the records of its builds; do "
              "not edit.", "",
@@ -430,9 +469,8 @@ def markdown(results, sets, arms, cells, run_sets, medians, command, commit, ear
              "smaller loads, slower slews, faster slews and larger loads in that order, up to "
              f"{AUDIT_EXTRA} per arc and no further than 48 runs of training and audit. No "
              "audit point lies on a training, holdout or dense-table node.", "",
-             *([f"Figures in brackets are those of the first audit, 8 points per arc drawn at "
-                f"random inside kit cells, from `make corners` at commit {earlier_commit} on the "
-                "same fits and holdouts.", ""] if earlier else []),
+             *([f"Figures in brackets marked before are those of `make corners` at commit "
+                f"{earlier_commit}, {earlier_text}.", ""] if earlier else []),
              "The corners were named in `scripts/corner_sets.toml` before any was run. The "
              "choosing set chooses the defaults. The judging set is run once after that choice "
              "and its figures stand as they fall."]
@@ -447,7 +485,14 @@ def markdown(results, sets, arms, cells, run_sets, medians, command, commit, ear
             continue
         lines += ["", "Cells written by make lib / make proof, and the audit's false accepts, "
                   "per corner and arm:", ""]
-        lines += set_table(results, sets[name], arms, (earlier or {}).get(name))
+        lines += set_table(results, sets[name], arms, earlier)
+    section += 1
+    lines += ["", f"## {section} Fits that stopped or ended in reduced form", "",
+              "Per set and arm: the cells left out because a fit stopped at its evaluation "
+              f"count of {stagefit.MAX_EVALUATIONS}, the tables whose fit ended in reduced "
+              "form because a term faded (README, section 2.2), and the arcs whose prior "
+              "was dropped because a fit with it did not stand:", ""]
+    lines += fit_table(results, sets, [name for name in SETS if name in run_sets], arms)
     if "choosing" in run_sets:
         section += 1
         chosen = choose_default(results, sets["choosing"], arms)
@@ -518,6 +563,8 @@ def main(argv=None):
     report.add_argument("--output", required=True)
     report.add_argument("--summary", required=True, help="JSON of the cells written per arm")
     report.add_argument("--earlier", help="summary of an earlier run, shown beside the figures")
+    report.add_argument("--earlier-text", default="",
+                        help="what the earlier run was, for the report's text")
     args = parser.parse_args(argv)
     try:
         sets = read_sets(args.sets)
@@ -536,10 +583,12 @@ def main(argv=None):
         earlier = read_record(Path(args.earlier), "earlier summary") if args.earlier else None
         text = markdown(results, sets, args.arms, cells, args.run, medians, args.command_text,
                         args.commit, earlier and earlier.get("corners"),
-                        earlier and earlier.get("commit"))
+                        earlier and earlier.get("commit"), args.earlier_text)
         record = {"commit": args.commit, "arms": args.arms,
                   "corners": {name: totals_by_corner(results, sets[name], args.arms)
-                              for name in args.run}}
+                              for name in args.run},
+                  "fits": {name: {arm: fit_totals(results, sets[name], arm) for arm in args.arms}
+                           for name in args.run}}
     except StudyError as error:
         print(f"corner study: {error}", file=sys.stderr)
         return 1

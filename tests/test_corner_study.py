@@ -91,12 +91,17 @@ def verdict(cell, judge, share, count):
             "points_per_arc": {arc["arc"]: count for arc in arcs}}
 
 
+FIGURES = {kind: {"faded": {}} for kind in ("cell_rise", "cell_fall", "rise_transition",
+                                            "fall_transition")}
+
+
 def write_build(folder, audit, held):
     """Records and statuses of every cell, as make lib and make proof leave
     them, with each cell's audit and holdout at the shares given."""
     for cell in CELLS:
         arcs = [{"related_pin": arc.related_pin, "output_pin": arc.output_pin,
-                 "training": [[0, 0]] * 36, "prior_used": False} for arc in CELLS[cell].arcs]
+                 "training": [[0, 0]] * 36, "prior_used": False, "figures": FIGURES}
+                for arc in CELLS[cell].arcs]
         records = {"fit": {"cell": cell, "arcs": arcs},
                    "audit": verdict(cell, "audit", audit[cell], 8),
                    "holdout": verdict(cell, "holdout", held[cell], 85)}
@@ -125,6 +130,36 @@ def test_false_accept_and_miss_of_the_audit_alone_are_counted(tmp_path):
     assert result["arcs"][(ISOBUF, "A->X")]["audit"] == 8
     assert result["arcs"][(ISOBUF, "A->X")]["holdout"] == 85
     assert result["arcs"][(REFERENCE, "A->Y")]["worst"]["share"] == 1.3
+
+
+def test_stopped_reduced_and_dropped_fits_are_counted(tmp_path):
+    write_build(tmp_path, {REFERENCE: 0.5, ISOBUF: 0.5}, {REFERENCE: 0.5, ISOBUF: 0.5})
+    path = tmp_path / "fit" / CORNER / f"{ISOBUF}.json"
+    fit = json.loads(path.read_text())
+    fit["arcs"][0]["figures"] = {**FIGURES, "fall_transition": {"faded": {"fast": 0.0}},
+                                 "rise_transition": {"faded": {"fast": 0.0}}}
+    fit["arcs"][1]["prior_reason"] = "dropped at 8 runs: rise_transition: planted"
+    path.write_text(json.dumps(fit))
+    reference = tmp_path / "fit" / CORNER / f"{REFERENCE}.json"
+    record = json.loads(reference.read_text())
+    record["fit_failed"] = {"arc": "A->Y", "prior_reason": "dropped at 20 runs: planted",
+                            "reason": "fall_transition: the stage model did not converge, "
+                                      "it stopped after 20000 evaluations"}
+    reference.write_text(json.dumps(record))
+    result = study.build_result(tmp_path, CORNER, CELLS)
+    assert result["fits"] == {"stopped": 1, "reduced": 2, "dropped": 2}
+    totals = study.fit_totals({(CORNER, "prior-20"): result}, [CORNER], "prior-20")
+    assert totals == result["fits"]
+
+
+def test_fit_without_its_faded_terms_fails(tmp_path):
+    write_build(tmp_path, {REFERENCE: 0.5, ISOBUF: 0.5}, {REFERENCE: 0.5, ISOBUF: 0.5})
+    path = tmp_path / "fit" / CORNER / f"{ISOBUF}.json"
+    fit = json.loads(path.read_text())
+    fit["arcs"][0]["figures"] = {"cell_rise": {}}
+    path.write_text(json.dumps(fit))
+    with pytest.raises(study.StudyError, match="names no faded terms"):
+        study.build_result(tmp_path, CORNER, CELLS)
 
 
 def test_status_against_its_verdict_fails(tmp_path):
@@ -198,8 +233,10 @@ def test_garbled_arm_fails(name):
 
 
 def test_earlier_figures_are_summed_only_when_every_corner_has_them():
-    earlier = {"a": {"prior-20": {"lib": 5, "proof": 2, "false_accepts": 3}},
-               "b": {"prior-20": {"lib": 6, "proof": 6, "false_accepts": 0}}}
+    """The earlier run's corners are found in either of its sets, as a
+    judging corner once read moves to the choosing set."""
+    earlier = {"choosing": {"a": {"prior-20": {"lib": 5, "proof": 2, "false_accepts": 3}}},
+               "judging": {"b": {"prior-20": {"lib": 6, "proof": 6, "false_accepts": 0}}}}
     assert study.earlier_totals(earlier, ["a", "b"], "prior-20") == \
         {"lib": 11, "proof": 8, "false_accepts": 3}
     assert study.earlier_totals(earlier, ["a", "c"], "prior-20") is None

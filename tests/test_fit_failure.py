@@ -161,3 +161,53 @@ def test_fit_failure_record_without_reason_fails(recorded, capsys):
     for judge in ("audit", "holdout"):
         assert cli.main([judge, CELL, "--corner", CORNER, "--build", str(build)]) == 2
         assert "no reason" in capsys.readouterr().err
+
+
+# ----------------------------------------------------------------------------
+# A reference inverter whose fit converged but missed a training point
+# ----------------------------------------------------------------------------
+
+def reference_missed(build, change=None):
+    """The reference inverter's record as characterise writes it when its
+    fits converged and one missed a training point: left out, with its
+    stage parameters. change edits the falling stage."""
+    record = flow.read_json(flow.Paths(build, CORNER, REFERENCE).fit, "fit")
+    stages = record["arcs"][0]["stages"]
+    if change:
+        stages["fall"].update(change)
+    record = {"cell": REFERENCE, "corner": CORNER, "arcs": [],
+              "fit_failed": {"arc": "A->Y", "reason": "cell_rise: the fit misses its training "
+                             "point at 0.650743 ns, 0.0005 pF by 0.52 of the bound, past 0.5",
+                             "converged": {"stages": stages, "figures": {}}}}
+    flow.write_json(flow.Paths(build, CORNER, REFERENCE).fit, record)
+    return stages
+
+
+def test_reference_training_miss_leaves_only_itself_out(recorded, capsys):
+    record = TRAINING["cells"][CELL]
+    build = recorded(record, figures_of(record))
+    stages = reference_missed(build)
+    assert cli.main(["characterise", CELL, "--corner", CORNER, "--build", str(build)]) == 0
+    fit = flow.read_json(flow.Paths(build, CORNER, CELL).fit, "fit")
+    assert "fit_failed" not in fit
+    for edge in ("rise", "fall"):
+        assert fit["arcs"][0]["stages"][edge]["tau_ns"] == stages[edge]["tau_ns"]
+        assert fit["arcs"][0]["stages"][edge]["g"] == stages[edge]["g"]
+    assert fit["c_g_pf"] == stages["fall"]["c_g_pf"]
+
+    # the reference itself is left out by its own judges
+    common = [REFERENCE, "--corner", CORNER, "--build", str(build)]
+    assert cli.main(["audit", *common]) == 0
+    verdict = flow.read_json(flow.Paths(build, CORNER, REFERENCE).audit, "audit")
+    assert verdict["accepted"] is False and "0.52 of the bound" in verdict["fit_failed"]["reason"]
+
+
+@pytest.mark.parametrize("change", [{"tau_ns": -0.01}, {"tau_ns": float("inf")}, {"g": 0.0},
+                                    {"c_g_pf": float("nan")}, {"theta": None}])
+def test_reference_slope_not_finite_and_positive_stops_the_corner(recorded, capsys, change):
+    record = TRAINING["cells"][CELL]
+    build = recorded(record, figures_of(record))
+    reference_missed(build, change)
+    assert cli.main(["characterise", CELL, "--corner", CORNER, "--build", str(build)]) == 2
+    error = capsys.readouterr().err
+    assert "reference inverter" in error and "fall" in error

@@ -78,6 +78,55 @@ def stage_from(record):
                           theta=record["theta"], p=record["p"])
 
 
+def figure_record(figure):
+    """The fitted stage model of one table, as the fit record keeps it."""
+    return {"intercept_ns": figure.intercept, "slope_ns_per_pf": figure.slope,
+            "slew_term": list(figure.limits), "slew_load_share": figure.load_share,
+            "prior_tau_ns": figure.tau, "prior_effort_ns_per_pf": figure.effort,
+            "faded": {stagefit.SLEW_NAMES[position]: value
+                      for position, value in sorted(figure.fixed.items())},
+            "fade": figure.fade}
+
+
+def converged_record(stages, figures):
+    """Stage parameters and figures of an arc whose fits converged."""
+    return {"stages": {edge: stage_record(stage) for edge, stage in stages.items()},
+            "figures": {kind: figure_record(figure) for kind, figure in figures.items()}}
+
+
+def reference_stages(reference_fit, corner_name):
+    """The reference inverter's stage parameters per edge, which every other
+    cell of the corner is fitted against. A reference whose fits converged
+    but missed a training point is left out itself and still gives them.
+    The corner stops only when they cannot be had: a fit that did not
+    converge, or a load slope that is not finite and positive."""
+    failure = reference_fit.get("fit_failed")
+    if failure is None:
+        source = reference_fit["arcs"][0]
+    elif isinstance(failure, dict) and "converged" in failure:
+        source = failure["converged"]
+    else:
+        reason = failure.get("reason") if isinstance(failure, dict) else failure
+        raise FlowError(f"the reference inverter's fit at {corner_name} failed ({reason}), "
+                        "so no other cell can be fitted")
+    stages = {}
+    for edge in stagefit.EDGES:
+        try:
+            stage = stage_from(source["stages"][edge])
+            values = [float(value) for value in (stage.tau, stage.c_g, stage.g, stage.theta,
+                                                 stage.p)]
+        except (KeyError, TypeError, ValueError) as error:
+            raise FlowError(f"the reference inverter's {edge} stage at {corner_name} is "
+                            f"garbled: {type(error).__name__} {error}") from None
+        if not np.all(np.isfinite(values)) or min(values[:4]) <= 0:
+            raise FlowError(f"the reference inverter's {edge} load slope at {corner_name} is "
+                            f"not finite and positive (tau {stage.tau}, C_G {stage.c_g}, "
+                            f"g {stage.g}, theta {stage.theta}), so no other cell can be "
+                            "fitted")
+        stages[edge] = stage
+    return stages
+
+
 def add_counts(counts, bench):
     for name in ("sessions", "simulated", "attempts", "warnings"):
         counts[name] += getattr(bench, name)
@@ -178,14 +227,8 @@ def characterise(cell_name, corner_name, build, netlist=None, root=None, points=
         reference = None
         c_g = capacitance["A"]["capacitance"]
     else:
-        reference_fit = read_json(Paths(build, corner_name, REFERENCE_CELL).fit,
-                                  "reference inverter fit")
-        if "fit_failed" in reference_fit:
-            raise FlowError(f"the reference inverter's fit at {corner_name} failed "
-                            f"({reference_fit['fit_failed']['reason']}), so no other cell "
-                            "can be fitted")
-        reference = {edge: stage_from(reference_fit["arcs"][0]["stages"][edge])
-                     for edge in stagefit.EDGES}
+        reference = reference_stages(read_json(Paths(build, corner_name, REFERENCE_CELL).fit,
+                                               "reference inverter fit"), corner_name)
         c_g = reference["fall"].c_g
 
     arcs, counts = [], {"sessions": 0, "simulated": 0, "attempts": 0, "warnings": 0}
@@ -281,6 +324,8 @@ def train_arc(arc, bench, slews, loads, reference, c_g, depth, points=sampler.MA
                               "training_results": [dict(result) for result in results],
                               "dropped": [list(node) for node in tried if node not in chosen],
                               "prior_reason": prior_reason}
+            if hasattr(error, "stages"):
+                error.training["converged"] = converged_record(error.stages, error.figures)
             raise
         free = sampler.free_nodes(chosen, slews, loads)
         if len(chosen) >= limit or not free:
@@ -316,13 +361,10 @@ def train_arc(arc, bench, slews, loads, reference, c_g, depth, points=sampler.MA
         "related_pin": arc.related_pin, "output_pin": arc.output_pin, "sense": arc.sense,
         "stage_depth": depth,
         "stages": {edge: stage_record(stage) for edge, stage in stages.items()},
-        "figures": {kind: {"intercept_ns": figure.intercept, "slope_ns_per_pf": figure.slope,
-                           "slew_term": list(figure.limits),
+        "figures": {kind: {**figure_record(figure),
                            "correction_cap_share": figure.cap_share(dense_s.ravel(),
                                                                     dense_c.ravel()),
-                           "loo_worst_bound_share": float(np.max(loo[kind])),
-                           "slew_load_share": figure.load_share,
-                           "prior_tau_ns": figure.tau, "prior_effort_ns_per_pf": figure.effort}
+                           "loo_worst_bound_share": float(np.max(loo[kind]))}
                     for kind, figure in figures.items()},
         "prior_used": priors is not None, "prior_reason": prior_reason,
         "dropped": [[int(i), int(j)] for i, j in tried if (i, j) not in chosen],

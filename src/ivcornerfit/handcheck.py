@@ -51,7 +51,13 @@ class HandCheckError(RuntimeError):
 # ----------------------------------------------------------------------------
 
 def arc_of(fit):
-    if not fit.get("arcs"):
+    """The first arc's fitted stage model: of a fit that stands, or of one
+    whose fits converged but missed a training point, as the reference
+    inverter's record keeps it when the corner goes on without its tables."""
+    failure = fit.get("fit_failed")
+    if isinstance(failure, dict) and isinstance(failure.get("converged"), dict):
+        return failure["converged"]
+    if failure is not None or not fit.get("arcs"):
         raise HandCheckError(f"fit of {fit.get('cell', '?')} has no arc")
     return fit["arcs"][0]
 
@@ -384,9 +390,10 @@ def run(corner_name, build, fits, cell_table, root=None, left_out=None):
     """Every hand check at one corner. fits maps cell names to fit records,
     and left_out the cells left out of the library to their reason."""
     left_out = left_out or {}
-    if REFERENCE_CELL in left_out and "fit_failed" in fits.get(REFERENCE_CELL, {}):
+    failure = fits.get(REFERENCE_CELL, {}).get("fit_failed")
+    if failure is not None and "converged" not in failure:
         raise HandCheckError(f"the reference inverter's fit failed at {corner_name}: "
-                             f"{left_out[REFERENCE_CELL]}")
+                             f"{left_out.get(REFERENCE_CELL, failure)}")
     started = time.monotonic()
     corner = Corner.parse(corner_name)
     build = Path(build)

@@ -34,9 +34,27 @@ def figure_from(kind, record, arc, frame):
     figure = stagefit.FigureFit(kind, form_of(kind), float(record["intercept_ns"]),
                                 float(record["slope_ns_per_pf"]),
                                 tuple(float(value) for value in record["slew_term"]),
-                                points, values, frame, float(record["slew_load_share"]))
+                                points, values, frame, float(record["slew_load_share"]),
+                                fixed=faded_positions(kind, record))
     figure.correction = figure.fit_correction()
     return figure
+
+
+def faded_positions(kind, record):
+    """The slew-term positions that the fit fixed where a term faded, which
+    are never carried as the prior's shape. A record written before terms
+    could fade names none."""
+    faded = record.get("faded", {})
+    if not isinstance(faded, dict):
+        raise PriorError(f"{kind}: faded terms {faded!r} are not a mapping")
+    positions = {}
+    for name, value in faded.items():
+        if name not in stagefit.SLEW_NAMES or isinstance(value, bool) \
+                or not isinstance(value, (int, float)):
+            raise PriorError(f"{kind}: faded term {name!r} = {value!r} is not a slew-term "
+                             "value")
+        positions[stagefit.SLEW_NAMES.index(name)] = float(value)
+    return positions
 
 
 def read(path, cell, corner_name, netlist_sha256=None):

@@ -131,6 +131,16 @@ def cell_moves(base, other):
 # Prior of a recorded case
 # ----------------------------------------------------------------------------
 
+def prior_figure(figure):
+    """The fields of one figure that prior.read uses; the faded terms only
+    where a term faded, as a record written before terms could fade has
+    none."""
+    kept = {name: figure[name] for name in PRIOR_FIGURE_FIELDS}
+    if figure.get("faded"):
+        kept["faded"] = figure["faded"]
+    return kept
+
+
 def prior_fit(record):
     """The fields of a validation-corner fit record that prior.read uses."""
     kept = {name: record[name] for name in PRIOR_FIELDS if name in record}
@@ -138,7 +148,7 @@ def prior_fit(record):
         kept["fit_failed"] = {"reason": record["fit_failed"].get("reason")}
         return kept
     kept["arcs"] = [{**{name: arc[name] for name in PRIOR_ARC_FIELDS},
-                     "figures": {kind: {name: figure[name] for name in PRIOR_FIGURE_FIELDS}
+                     "figures": {kind: prior_figure(figure)
                                  for kind, figure in arc["figures"].items()}}
                     for arc in record["arcs"]]
     return kept
@@ -511,3 +521,50 @@ def survey(case, node_cases=(), seeds=(PERTURBATION_SEED,), library=None):
         raise ReproduceError(f"the case is not a training case of this flow: "
                              f"{type(error).__name__} {error}") from None
     return largest_per_cell(moves), rows, against
+
+
+# ----------------------------------------------------------------------------
+# Recorded training fits that did not stand in the corner study
+# ----------------------------------------------------------------------------
+
+FADE_CASE_FIELDS = ("cell", "corner", "arc", "stage_depth", "grid", "c_g_pf",
+                    "reference_stages", "prior", "attempts")
+
+
+def fade_case_fit(case, attempt):
+    """Fit one recorded training fit of a fade case (tests/cases/
+    make_fade_cases.py) as train_arc makes it: with the validation corner's
+    prior where the attempt took it, against the reference inverter's stage
+    parameters that the corner's own fit gave. Returns fit_arc's figures and
+    stages, or raises its FitError. A garbled case fails."""
+    where = f"fade case {case.get('cell')} at {case.get('corner')}"
+    if not isinstance(case, dict) or any(name not in case for name in FADE_CASE_FIELDS):
+        raise ReproduceError(f"{where} lacks one of {', '.join(FADE_CASE_FIELDS)}")
+    if not isinstance(attempt, dict) or not isinstance(attempt.get("points"), list) \
+            or not isinstance(attempt.get("results"), list) \
+            or len(attempt["points"]) != len(attempt["results"]) or not attempt["points"]:
+        raise ReproduceError(f"{where}: an attempt's points and results are missing or of "
+                             "different counts")
+    try:
+        slews = np.array(case["grid"]["slews_ns"], dtype=float)
+        loads = np.array(case["grid"]["loads_pf"], dtype=float)
+        reference = None
+        if case["reference_stages"] is not None:
+            reference = {edge: flow.stage_from(case["reference_stages"][edge])
+                         for edge in stagefit.EDGES}
+        results = [{kind: float(result[kind]) for kind in KINDS} for result in attempt["results"]]
+    except (KeyError, TypeError, ValueError) as error:
+        raise ReproduceError(f"{where} is garbled: {type(error).__name__} {error}") from None
+    priors = None
+    if attempt.get("prior"):
+        if case["prior"] is None:
+            raise ReproduceError(f"{where}: an attempt took a prior that the case does not "
+                                 "carry")
+        try:
+            carried = validation.from_record(case["prior"], flow.lookup(case["cell"]),
+                                             case["corner"])
+        except validation.PriorError as error:
+            raise ReproduceError(f"{where}: {error}") from None
+        priors = flow.arc_priors(carried, case["arc"])
+    return stagefit.fit_arc(attempt["points"], results, slews, loads, reference,
+                            float(case["c_g_pf"]), case["stage_depth"], priors=priors)

@@ -2,7 +2,7 @@
 # sidereport.py    fitted parameters, run counts, audit and holdout per corner
 # ----------------------------------------------------------------------------
 
-from . import environment, runcount, sampler
+from . import environment, flow, runcount, sampler
 from .corner import Corner
 from .flow import FlowError
 from .holdout import AUDIT_EXTRA, AUDIT_POINTS
@@ -234,8 +234,7 @@ def ordinal(number):
 def markdown(corner_name, fits, verdicts, theta_rows, hand_check, command):
     """verdicts maps each cell to the verdicts that judged it, keyed by judge,
     as flow.judged_verdicts reads them."""
-    reference = next(iter(fits.values()))
-    stage = reference["arcs"][0]["stages"]["fall"]
+    stage = flow.reference_stages(fits[flow.REFERENCE_CELL], corner_name)["fall"]
     proof = all("holdout" in verdicts[cell] for cell in fits)
     judge = "holdout" if proof else "audit"
     records = "fit, audit, holdout and hand-check" if proof else "fit, audit and hand-check"
@@ -245,7 +244,7 @@ def markdown(corner_name, fits, verdicts, theta_rows, hand_check, command):
              "do not edit.", "",
              f"Process {corner.process}, {corner.vdd:.2f} V, {corner.temp:g} C. "
              f"{corner.temperature_note}", "",
-             f"tau_P = {stage['tau_ns'] * 1e3:.3f} ps and C_G = {stage['c_g_pf'] * 1e3:.3f} fF "
+             f"tau_P = {stage.tau * 1e3:.3f} ps and C_G = {stage.c_g * 1e3:.3f} fF "
              f"(reference inverter, falling edge). Sampler seed {sampler.SEED}.", "",
              "## 1 Tables against direct runs", ""]
     if not proof:

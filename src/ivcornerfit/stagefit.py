@@ -40,6 +40,21 @@ PRIOR_FREE = {"delay": 3, "transition": 2}
 SHAPE_SPREAD = {2: 0.5, 3: 0.5, 4: 0.25}    # centre (ln r), ln steepness, ln q
 
 
+# A term that can fade out at the optimum, with the value it is fixed at.
+# A transition's share at a fast input is its fast limit. Through two stages
+# the output's transition owes nothing to a fast input's, so that share
+# reaches zero, and where the share then changes sign the |s k| of the q-norm
+# has a kink along which least_squares creeps to its evaluation count (every
+# such stop in the corner study at commit f176dc2 had a fast limit between
+# -0.043 and 0). Fixed at zero the share keeps one sign and the fit converges.
+FADING = {"transition": {1: 0.0}}
+
+# A reduced form stands for a full fit that stopped when its root mean
+# square miss per training point exceeds the stopped fit's by no more than
+# this share of the bound. The study's stops were within 0.003 of it.
+FADE_LIMIT = 0.01
+
+
 def bound(value):
     return np.maximum(BOUND_SHARE * np.abs(value), BOUND_FLOOR)
 
@@ -104,6 +119,7 @@ def model_value(step, slew, limits, form="delay", driver=None):
 
 # starting values and bounds of the slew term: slow, fast, centre, steepness
 # (and the transition's ln q)
+SLEW_NAMES = ("slow", "fast", "centre", "steepness", "ln_q")
 SLEW_START = {"delay": [0.0, 0.3, 0.0, 1.0], "transition": [0.07, 0.3, -2.0, 1.0, 0.7]}
 SLEW_LOWER = {"delay": [-2, -2, -12, 0.05], "transition": [-2, -2, -12, 0.05, -2]}
 SLEW_UPPER = {"delay": [2, 2, 12, 10], "transition": [2, 2, 12, 10, 3]}
@@ -127,6 +143,8 @@ class FigureFit:
     values: np.ndarray                  # measured, ns
     frame: tuple                        # ln s and ln C of the grid corners
     load_share: float = 1.0             # share of the load term in r's driver
+    fixed: dict = field(default_factory=dict)   # slew-term positions fixed where a term faded
+    fade: dict = None                   # the fade decision of a reduced fit, or None
     correction: object = field(default=None, repr=False)
     prior: object = field(default=None, repr=False)
     tau: float = None                   # ns, this corner's tau, for the prior's coordinates
@@ -248,11 +266,15 @@ class PriorFigure:
         return np.clip(raw, -cap, cap) / bound(model)
 
 
-def shape_pull(limits, carried, form):
+def shape_pull(limits, carried, form, unpulled=()):
     """Distance of each limit past the first PRIOR_FREE from the validation
-    corner's, in spreads, for the residuals of a fit with a prior."""
+    corner's, in spreads, for the residuals of a fit with a prior. The
+    positions in unpulled (fixed here, or fixed by the prior's own fit) are
+    not pulled."""
     pull = []
     for position in range(PRIOR_FREE[form], len(carried)):
+        if position in unpulled:
+            continue
         if position == 3:
             distance = np.log(limits[3] / carried[3])
         else:
@@ -262,7 +284,8 @@ def shape_pull(limits, carried, form):
 
 
 def fit_figure(kind, form, points, values, frame, stage=None, free_slope=False, load_share=1.0,
-               steepest=None, judged=True, prior=None, tau=None, effort=None, c_g=None):
+               steepest=None, judged=True, prior=None, tau=None, effort=None, c_g=None,
+               fixed=None):
     """Fit one figure. A delay takes its load slope from the stage (tau, g,
     theta) and only its parasitic part is free; with free_slope the slope is
     fitted too (the reference cell, and every transition). load_share is the
@@ -274,7 +297,11 @@ def fit_figure(kind, form, points, values, frame, stage=None, free_slope=False, 
     keeps the prior's shape as a pull of SHAPE_SPREAD on every limit past
     the first PRIOR_FREE. tau None takes this corner's tau from the fitted
     slope times c_g (the reference's falling edge), and effort None takes the
-    fitted slope as the stage load slope (every delay)."""
+    fitted slope as the stage load slope (every delay).
+
+    fixed maps slew-term positions to values held out of the fit. A full
+    fit that reaches its evaluation count where a term of FADING fades is
+    ended as that reduced form (fade_decision)."""
     points = np.asarray(points, dtype=float)
     values = np.asarray(values, dtype=float)
     if len(values) < 6:
@@ -285,58 +312,84 @@ def fit_figure(kind, form, points, values, frame, stage=None, free_slope=False, 
         raise FitError(f"{kind}: a fitted load share cannot take a prior")
     slew, load = points[:, 0], points[:, 1]
     weight = bound(values)
-
     fitted_share = load_share is None
-    limit_count = len(SLEW_START[form])
-
-    def unpack(parameters):
-        share = parameters[-1] if fitted_share else load_share
-        parameters = parameters[:-1] if fitted_share else parameters
-        intercept = parameters[0]
-        slope = parameters[1] if free_slope else stage.load_slope
-        limits = parameters[len(parameters) - limit_count:]
-        return intercept, slope, tuple(limits), share
 
     def coordinates(slope):
         return (slope * c_g if tau is None else tau), (slope if effort is None else effort)
 
-    def residual(parameters):
-        intercept, slope, limits, share = unpack(parameters)
-        model = model_value(intercept + slope * load, slew, limits, form,
-                            intercept + share * slope * load)
-        if prior is not None:
-            cap = correction_cap(model)
-            carried = prior.share(slew, load, *coordinates(slope)) * bound(model)
-            model = model + np.clip(carried, -cap, cap)
-        misses = (model - values) / weight
-        if prior is None:
-            return misses
-        return np.concatenate([misses, shape_pull(limits, prior.figure.limits, form)])
+    def solve(fixed):
+        free = [position for position in range(len(SLEW_START[form])) if position not in fixed]
 
-    fastest = np.argmin(slew)
-    start_intercept = max(values[np.argmin(slew + load)], 1e-4)
-    start_slope = max((values.max() - values[fastest]) / max(load.max(), 1e-9), 1e-3)
-    slew_start = list(prior.figure.limits) if prior is not None else SLEW_START[form]
-    start = [start_intercept] + ([start_slope] if free_slope else []) + slew_start
-    lower = [-1.0] + ([1e-6] if free_slope else []) + SLEW_LOWER[form]
-    upper = [10.0] + ([1e3] if free_slope else []) + SLEW_UPPER[form]
-    if fitted_share:
-        start, lower, upper = start + [0.5], lower + [0.0], upper + [1.0]
-    if steepest is not None:
-        position = (2 if free_slope else 1) + 3
-        upper[position] = min(upper[position], steepest)
-        start[position] = min(start[position], steepest)
-    result = least_squares(residual, start, bounds=(lower, upper), max_nfev=MAX_EVALUATIONS,
-                           ftol=FIT_TOLERANCE, xtol=FIT_TOLERANCE, gtol=FIT_TOLERANCE)
-    if not np.all(np.isfinite(result.x)):
-        raise FitError(f"{kind}: stage model parameters are not finite")
+        def unpack(parameters):
+            share = parameters[-1] if fitted_share else load_share
+            parameters = parameters[:-1] if fitted_share else parameters
+            intercept = parameters[0]
+            slope = parameters[1] if free_slope else stage.load_slope
+            limits = dict(fixed)
+            limits.update(zip(free, parameters[len(parameters) - len(free):]))
+            return intercept, slope, tuple(limits[position] for position in sorted(limits)), share
+
+        def residual(parameters):
+            intercept, slope, limits, share = unpack(parameters)
+            model = model_value(intercept + slope * load, slew, limits, form,
+                                intercept + share * slope * load)
+            if prior is not None:
+                cap = correction_cap(model)
+                carried = prior.share(slew, load, *coordinates(slope)) * bound(model)
+                model = model + np.clip(carried, -cap, cap)
+            misses = (model - values) / weight
+            if prior is None:
+                return misses
+            return np.concatenate([misses, shape_pull(limits, prior.figure.limits, form,
+                                                      unpulled)])
+
+        # A prior's shape starts the fit and pulls on it, except where the
+        # prior's own fit fixed a faded term: that term starts from the
+        # neutral values and is fitted in full.
+        slew_start = list(SLEW_START[form])
+        unpulled = set(fixed)
+        if prior is not None:
+            unpulled |= set(prior.figure.fixed)
+            slew_start = [SLEW_START[form][position] if position in prior.figure.fixed else value
+                          for position, value in enumerate(prior.figure.limits)]
+        slew_lower, slew_upper = list(SLEW_LOWER[form]), list(SLEW_UPPER[form])
+        if steepest is not None:
+            slew_upper[3] = min(slew_upper[3], steepest)
+            slew_start[3] = min(slew_start[3], steepest)
+
+        fastest = np.argmin(slew)
+        start_intercept = max(values[np.argmin(slew + load)], 1e-4)
+        start_slope = max((values.max() - values[fastest]) / max(load.max(), 1e-9), 1e-3)
+        start = ([start_intercept] + ([start_slope] if free_slope else [])
+                 + [slew_start[position] for position in free])
+        lower = ([-1.0] + ([1e-6] if free_slope else [])
+                 + [slew_lower[position] for position in free])
+        upper = ([10.0] + ([1e3] if free_slope else [])
+                 + [slew_upper[position] for position in free])
+        if fitted_share:
+            start, lower, upper = start + [0.5], lower + [0.0], upper + [1.0]
+        result = least_squares(residual, start, bounds=(lower, upper), max_nfev=MAX_EVALUATIONS,
+                               ftol=FIT_TOLERANCE, xtol=FIT_TOLERANCE, gtol=FIT_TOLERANCE)
+        if not np.all(np.isfinite(result.x)):
+            raise FitError(f"{kind}: stage model parameters are not finite")
+        return result, unpack
+
+    fixed = dict(fixed or {})
+    result, unpack = solve(fixed)
+    fade = None
     if not result.success:
-        raise FitError(f"{kind}: the stage model did not converge, it stopped after "
-                       f"{result.nfev} evaluations ({result.message})")
+        stopped = (f"{kind}: the stage model did not converge, it stopped after "
+                   f"{result.nfev} evaluations ({result.message})")
+        if result.status != 0 or form not in FADING or fixed:
+            raise FitError(stopped)
+        fixed = dict(FADING[form])
+        reduced, unpack = solve(fixed)
+        fade = fade_decision(stopped, result, reduced, len(values), form)
+        result = reduced
 
     intercept, slope, limits, share = unpack(result.x)
     figure = FigureFit(kind, form, float(intercept), float(slope), tuple(float(v) for v in limits),
-                       points, values, frame, float(share))
+                       points, values, frame, float(share), fixed=fixed, fade=fade)
     if prior is not None:
         figure.prior = prior
         figure.tau, effort_value = (float(value) for value in coordinates(slope))
@@ -345,6 +398,32 @@ def fit_figure(kind, form, points, values, frame, stage=None, free_slope=False, 
     if judged:
         check_training(figure)
     return figure
+
+
+def rms_share(cost, count):
+    """The root mean square of a fit's residuals per training point, in
+    bounds, from least_squares' cost (half the sum of squares)."""
+    return float(np.sqrt(2 * cost / count))
+
+
+def fade_decision(stopped, full, reduced, count, form):
+    """A full fit that reached its evaluation count stands as its reduced
+    form when the reduced form converges and fits the training points no
+    worse than the full fit where it stopped, within FADE_LIMIT of the bound
+    in root mean square. Otherwise the full fit's stop is the reason it
+    does not stand."""
+    faded = ", ".join(f"{SLEW_NAMES[position]} {value:g}"
+                      for position, value in FADING[form].items())
+    if not reduced.success:
+        raise FitError(f"{stopped}; its reduced form ({faded}) did not converge either, it "
+                       f"stopped after {reduced.nfev} evaluations")
+    full_rms, reduced_rms = rms_share(full.cost, count), rms_share(reduced.cost, count)
+    if not reduced_rms - full_rms <= FADE_LIMIT:
+        raise FitError(f"{stopped}; its reduced form ({faded}) fits the training points "
+                       f"{reduced_rms - full_rms:.3g} of the bound worse in root mean square, "
+                       f"past {FADE_LIMIT}")
+    return {"stopped_evaluations": int(full.nfev), "stopped_rms_share": full_rms,
+            "reduced_rms_share": reduced_rms}
 
 
 def check_training(figure):
@@ -405,8 +484,8 @@ def fit_arc(points, results, slews, loads, reference=None, c_g=None, depth=1, sh
             # reference cell: its own slope fixes tau (fall) and g (rise)
             tau = None if edge == "fall" else stages["fall"].tau
             figure = fit_figure(delay_kind(edge), "delay", points, delays, frame, free_slope=True,
-                                load_share=share, steepest=steepest, prior=prior, tau=tau,
-                                c_g=c_g)
+                                load_share=share, steepest=steepest, judged=False, prior=prior,
+                                tau=tau, c_g=c_g)
             if edge == "fall":
                 tau = figure.slope * c_g
                 stage = Stage(tau=tau, c_g=c_g, g=1.0, theta=1.0, p=figure.intercept / tau)
@@ -421,7 +500,8 @@ def fit_arc(points, results, slews, loads, reference=None, c_g=None, depth=1, sh
             stage = Stage(tau=base.tau, c_g=base.c_g, g=base.g,
                           theta=base.tau * base.g / (base.c_g * slope), p=0.0)
             figure = fit_figure(delay_kind(edge), "delay", points, delays, frame, stage=stage,
-                                load_share=share, steepest=steepest, prior=prior, tau=base.tau)
+                                load_share=share, steepest=steepest, judged=False, prior=prior,
+                                tau=base.tau)
             stage.p = figure.intercept / stage.tau
         stages[edge] = stage
         figures[delay_kind(edge)] = figure
@@ -429,6 +509,18 @@ def fit_arc(points, results, slews, loads, reference=None, c_g=None, depth=1, sh
         transitions = np.array([result[transition_kind(edge)] for result in results])
         figures[transition_kind(edge)] = fit_figure(
             transition_kind(edge), "transition", points, transitions, frame, free_slope=True,
-            load_share=shares["transition"], steepest=steepest,
+            load_share=shares["transition"], steepest=steepest, judged=False,
             prior=priors.get(transition_kind(edge)), tau=stage.tau, effort=stage.load_slope)
+
+    # Every figure converged, so the stage parameters stand whatever the
+    # training check finds. A miss carries them, because the reference
+    # inverter's tau_P, C_G and g serve the other cells of its corner even
+    # when its own tables are left out.
+    for kind in (delay_kind("fall"), transition_kind("fall"), delay_kind("rise"),
+                 transition_kind("rise")):
+        try:
+            check_training(figures[kind])
+        except FitError as error:
+            error.stages, error.figures = stages, figures
+            raise
     return figures, stages
