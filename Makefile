@@ -277,9 +277,9 @@ $(STUDY)/%/done: $(CELLS:%=$(BUILD)/fit/$(VALIDATION)/%.json)
 # run cache. Each build runs make lib, keeps the cells' status files in use/,
 # and then runs make proof. An arm is plain-N (no prior, N runs) or prior-N (the
 # validation corner's fits of this build, N runs with the prior). The report
-# sets beside its figures those of the study before the convergence repair,
-# which make corners gave at commit f176dc2 (EARLIER, a copy of that commit's
-# reports/corners.json).
+# sets beside its figures those of the study before the convergence repair
+# (EARLIER, a copy of reports/corners.json as committed at f176dc2, which
+# make corners wrote at 8642dc5).
 CORNER_SETS  := scripts/corner_sets.toml
 CORNER_STUDY := build/corners
 CORNER_ARMS  := plain-36 prior-20 prior-36

@@ -38,10 +38,9 @@ def study_cell(cell, corner_name, build, root=None):
     conventions = kit.conventions(root)
     paths = flow.Paths(build, corner_name, cell.name)
     fit = flow.read_json(paths.fit, "fit")
-    reference_fit = flow.read_json(flow.Paths(build, corner_name, flow.REFERENCE_CELL).fit,
-                                   "reference inverter fit")
-    reference = {edge: flow.stage_from(reference_fit["arcs"][0]["stages"][edge])
-                 for edge in stagefit.EDGES}
+    reference = flow.reference_stages(
+        flow.read_json(flow.Paths(build, corner_name, flow.REFERENCE_CELL).fit,
+                       "reference inverter fit"), corner_name)
     slews = np.array(fit["grid"]["slews_ns"])
     loads = np.array(fit["grid"]["loads_pf"])
     subcircuit = kit.subcircuit(cell.name, root)

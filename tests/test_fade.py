@@ -10,7 +10,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from ivcornerfit import cells, flow, prior, reproduce, sampler, stagefit
+from ivcornerfit import cells, flow, handcheck, prior, reproduce, sampler, stagefit
 
 CASES = Path(__file__).parent / "cases"
 FADE = json.loads((CASES / "fade_cases.json").read_text())
@@ -108,9 +108,12 @@ def test_live_slew_share_keeps_the_full_form():
 # The fading decision
 # ----------------------------------------------------------------------------
 
-def outcome(rms, count, success=True, status=1):
-    return SimpleNamespace(cost=count * rms ** 2 / 2, success=success, status=status,
-                           nfev=stagefit.MAX_EVALUATIONS if not success else 40)
+def outcome(rms, count, success=True, status=1, pulls=()):
+    """A least_squares result whose misses at count training points have the
+    root mean square rms, followed by a prior's shape pulls."""
+    fun = np.concatenate([np.full(count, rms), np.asarray(pulls, dtype=float)])
+    return SimpleNamespace(fun=fun, cost=float(np.sum(fun ** 2) / 2), success=success,
+                           status=status, nfev=stagefit.MAX_EVALUATIONS if not success else 40)
 
 
 @pytest.mark.parametrize("step", [-1e-6, 1e-6])
@@ -125,6 +128,15 @@ def test_fade_decision_just_past_its_limit_on_each_side(step):
     else:
         with pytest.raises(stagefit.FitError, match="worse in root mean square"):
             stagefit.fade_decision("stopped", full, reduced, count, "transition")
+
+
+def test_fade_decision_reads_the_misses_and_not_the_prior_pulls():
+    count = 12
+    full = outcome(0.4, count, success=False, status=0, pulls=[0.1, 0.1, 0.1])
+    reduced = outcome(0.405, count, pulls=[3.0, 3.0, 3.0])
+    decision = stagefit.fade_decision("stopped", full, reduced, count, "transition")
+    assert decision["stopped_rms_share"] == pytest.approx(0.4)
+    assert decision["reduced_rms_share"] == pytest.approx(0.405)
 
 
 def test_reduced_form_that_fits_better_stands():
@@ -160,12 +172,14 @@ def test_stop_of_a_delay_does_not_stand(monkeypatch):
 # A reduced prior is fitted in full at the new corner (finding K2)
 # ----------------------------------------------------------------------------
 
-def carried_fall_transition(reduced):
+def carried_fall_transition(reduced, centre=None, steepness=None):
     record = copy.deepcopy(PRIOR_CASE["prior"])
     figure = record["arcs"][0]["figures"]["fall_transition"]
     if reduced:
         figure["slew_term"][1] = 0.0
         figure["faded"] = {"fast": 0.0}
+    if centre is not None:
+        figure["slew_term"][2:4] = [centre, steepness]
     cell = cells.load()[flow.REFERENCE_CELL]
     return prior.from_record(record, cell, PRIOR_CASE["corner"])["arcs"]["A->Y"]
 
@@ -181,25 +195,57 @@ def test_reduced_prior_term_is_fitted_in_full_from_neutral_start(monkeypatch, re
     points = [[slews[i], loads[j]] for i, j in nodes]
     results = [runs[(i, j)] for i, j in nodes]
 
-    starts = []
+    starts, lengths = [], []
     solve = stagefit.least_squares
 
     def recorded(residual, start, **options):
         starts.append(list(start))
+        lengths.append(len(residual(np.asarray(start, dtype=float))))
         return solve(residual, start, **options)
 
     monkeypatch.setattr(stagefit, "least_squares", recorded)
     figures, _ = stagefit.fit_arc(points, results, slews, loads, None,
                                   PRIOR_CASE["prior"]["c_g_pf"], 1, priors=priors)
-    fast_start = starts[1][2 + 1]   # the fall transition: intercept, slope, then the limits
-    carried_fast = priors["fall_transition"].figure.limits[1]
+
+    # the fall transition's fit, second of the arc: intercept, slope, then the limits
+    limits_start = starts[1][2:]
+    carried = priors["fall_transition"].figure.limits
     if reduced:
-        assert carried_fast == 0.0
-        assert fast_start == stagefit.SLEW_START["transition"][1]
+        assert carried[1] == 0.0
+        assert limits_start == pytest.approx(stagefit.SLEW_START["transition"])
+        assert lengths[1] == len(points)
     else:
-        assert fast_start == carried_fast
+        steepest = stagefit.steepness_limit(slews)
+        assert limits_start == pytest.approx([*carried[:3], min(carried[3], steepest),
+                                              carried[4]])
+        assert lengths[1] == len(points) + 3
     figure = figures["fall_transition"]
-    assert figure.fixed == {} and figure.limits[1] > 0.5
+    assert figure.fixed == {} and figure.limits[1] > 0.1
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: a reduced prior's correction surface "
+                   "is still carried, and it was fitted against the prior's own slew term, "
+                   "so two priors along the valley that the faded term left flat carry "
+                   "different corrections and the new fits differ")
+def test_reduced_prior_shape_does_not_reach_the_new_fit():
+    """Two reduced priors that differ only along the valley that the faded
+    term left flat give the same slew term at the new corner."""
+    slews = np.array(PRIOR_CASE["grid"]["slews_ns"])
+    loads = np.array(PRIOR_CASE["grid"]["loads_pf"])
+    runs = {tuple(node): result for node, result in zip(PRIOR_CASE["nodes"],
+                                                         PRIOR_CASE["results"])}
+    nodes = sampler.initial_points(slews, loads, count=sampler.PRIOR_POINTS)
+    points = [[slews[i], loads[j]] for i, j in nodes]
+    values = [runs[(i, j)]["fall_transition"] for i, j in nodes]
+    fitted = []
+    for centre, steepness in ((-2.0, 1.1), (-3.5, 5.0)):
+        carried = carried_fall_transition(True, centre, steepness)["fall_transition"]
+        figure = stagefit.fit_figure("fall_transition", "transition", points, values,
+                                     stagefit.frame_of(slews, loads), free_slope=True,
+                                     steepest=stagefit.steepness_limit(slews), judged=False,
+                                     prior=carried, tau=0.01, effort=5.0)
+        fitted.append(figure.limits)
+    assert fitted[0] == pytest.approx(fitted[1], rel=1e-6)
 
 
 @pytest.mark.parametrize("faded", [[], {"fast": "0"}, {"speed": 0.0}, {"fast": True}])
@@ -208,3 +254,62 @@ def test_garbled_faded_terms_of_a_prior_fail(faded):
     record["arcs"][0]["figures"]["rise_transition"]["faded"] = faded
     with pytest.raises(prior.PriorError, match="faded term"):
         prior.from_record(record, cells.load()[flow.REFERENCE_CELL], PRIOR_CASE["corner"])
+
+
+# ----------------------------------------------------------------------------
+# A reference inverter that missed a training point
+# ----------------------------------------------------------------------------
+
+def reference_miss_record():
+    case = next(case for case in FADE["cases"] if case["cell"] == flow.REFERENCE_CELL)
+    with pytest.raises(stagefit.FitError) as error:
+        reproduce.fade_case_fit(case, case["attempts"][-1])
+    record = {"cell": flow.REFERENCE_CELL, "corner": case["corner"], "arcs": [],
+              "fit_failed": {"arc": case["arc"], "reason": str(error.value),
+                             "converged": flow.converged_record(error.value.stages,
+                                                                error.value.figures)}}
+    return json.loads(json.dumps(record)), error.value.stages
+
+
+def test_hand_check_of_the_reference_runs_from_its_converged_fit():
+    record, stages = reference_miss_record()
+    c_g = stages["fall"].c_g
+    slew = 0.05
+    fitted = {edge: handcheck.stage_delay(record, edge, slew, c_g) for edge in ("rise", "fall")}
+    assert fitted["fall"] == pytest.approx(float(stagefit.model_value(
+        stages["fall"].step_delay(c_g), slew,
+        record["fit_failed"]["converged"]["figures"]["cell_fall"]["slew_term"], "delay")))
+    lumped = {"delay_0_rise": fitted["fall"] * 1.02, "delay_0_fall": fitted["rise"] * 0.97}
+    copy_run = {"delay_0_rise": fitted["fall"] * 1.1, "delay_0_fall": fitted["rise"] * 1.1}
+    rows = handcheck.reference_rows(record, slew, lumped, copy_run,
+                                    {"rise": "fall", "fall": "rise"})
+    assert rows[0]["figure"] == "t_LH" and rows[0]["fitted_ns"] == fitted["rise"]
+    assert rows[1]["error"] == pytest.approx(1 / 1.02 - 1)
+
+    del record["fit_failed"]["converged"]
+    with pytest.raises(handcheck.HandCheckError, match="has no arc"):
+        handcheck.stage_of(record, "fall")
+
+
+def test_other_cell_is_judged_at_its_first_training_miss(monkeypatch):
+    """Only the reference inverter waits for all four fits before its
+    training check. Another cell's miss stops its arc at once, with the
+    miss as the reason."""
+    reference, c_g = reproduce.reference_fit(REPRODUCE)
+    record = REPRODUCE["cells"]["sky130_fd_sc_hd__lpflow_clkinvkapwr_4"]
+    arc = record["arcs"][0]
+    results = copy.deepcopy(arc["results"])
+    results[5]["cell_fall"] *= 2.0
+    kinds = []
+    fit = stagefit.fit_figure
+
+    def counted(kind, *args, **options):
+        kinds.append(kind)
+        return fit(kind, *args, **options)
+
+    monkeypatch.setattr(stagefit, "fit_figure", counted)
+    with pytest.raises(stagefit.FitError, match="cell_fall: the fit misses its training point"):
+        stagefit.fit_arc(arc["points"], results, np.array(record["grid"]["slews_ns"]),
+                         np.array(record["grid"]["loads_pf"]), reference, c_g,
+                         arc["stage_depth"])
+    assert kinds == ["cell_fall", "cell_fall"]

@@ -211,3 +211,8 @@ def test_reference_slope_not_finite_and_positive_stops_the_corner(recorded, caps
     assert cli.main(["characterise", CELL, "--corner", CORNER, "--build", str(build)]) == 2
     error = capsys.readouterr().err
     assert "reference inverter" in error and "fall" in error
+
+
+def test_reference_record_without_an_arc_is_garbled():
+    with pytest.raises(flow.FlowError, match="stage at tt_025C_1v80 is garbled"):
+        flow.reference_stages({"cell": REFERENCE, "arcs": []}, CORNER)

@@ -101,21 +101,18 @@ def reference_stages(reference_fit, corner_name):
     The corner stops only when they cannot be had: a fit that did not
     converge, or a load slope that is not finite and positive."""
     failure = reference_fit.get("fit_failed")
-    if failure is None:
-        source = reference_fit["arcs"][0]
-    elif isinstance(failure, dict) and "converged" in failure:
-        source = failure["converged"]
-    else:
+    if failure is not None and not (isinstance(failure, dict) and "converged" in failure):
         reason = failure.get("reason") if isinstance(failure, dict) else failure
         raise FlowError(f"the reference inverter's fit at {corner_name} failed ({reason}), "
                         "so no other cell can be fitted")
     stages = {}
     for edge in stagefit.EDGES:
         try:
+            source = reference_fit["arcs"][0] if failure is None else failure["converged"]
             stage = stage_from(source["stages"][edge])
             values = [float(value) for value in (stage.tau, stage.c_g, stage.g, stage.theta,
                                                  stage.p)]
-        except (KeyError, TypeError, ValueError) as error:
+        except (KeyError, IndexError, TypeError, ValueError) as error:
             raise FlowError(f"the reference inverter's {edge} stage at {corner_name} is "
                             f"garbled: {type(error).__name__} {error}") from None
         if not np.all(np.isfinite(values)) or min(values[:4]) <= 0:

@@ -45,13 +45,15 @@ SHAPE_SPREAD = {2: 0.5, 3: 0.5, 4: 0.25}    # centre (ln r), ln steepness, ln q
 # the output's transition owes nothing to a fast input's, so that share
 # reaches zero, and where the share then changes sign the |s k| of the q-norm
 # has a kink along which least_squares creeps to its evaluation count (every
-# such stop in the corner study at commit f176dc2 had a fast limit between
-# -0.043 and 0). Fixed at zero the share keeps one sign and the fit converges.
+# such stop in a rerun of the corner study at commit f176dc2 had a fast limit
+# between -0.043 and 0). Fixed at zero, the share keeps one sign and the fit
+# converges.
 FADING = {"transition": {1: 0.0}}
 
 # A reduced form stands for a full fit that stopped when its root mean
 # square miss per training point exceeds the stopped fit's by no more than
-# this share of the bound. The study's stops were within 0.003 of it.
+# this share of the bound. The recorded stops of that rerun gave 0.0004 at
+# most.
 FADE_LIMIT = 0.01
 
 
@@ -343,15 +345,16 @@ def fit_figure(kind, form, points, values, frame, stage=None, free_slope=False, 
             return np.concatenate([misses, shape_pull(limits, prior.figure.limits, form,
                                                       unpulled)])
 
-        # A prior's shape starts the fit and pulls on it, except where the
-        # prior's own fit fixed a faded term: that term starts from the
-        # neutral values and is fitted in full.
+        # A prior's shape starts the fit and pulls on it. Where the prior's
+        # own fit ended in reduced form, the rest of its slew term lay in a
+        # valley that the faded term left flat, so none of it is carried: the
+        # term starts from the neutral values and is fitted in full.
         slew_start = list(SLEW_START[form])
         unpulled = set(fixed)
-        if prior is not None:
-            unpulled |= set(prior.figure.fixed)
-            slew_start = [SLEW_START[form][position] if position in prior.figure.fixed else value
-                          for position, value in enumerate(prior.figure.limits)]
+        if prior is not None and prior.figure.fixed:
+            unpulled = set(range(len(slew_start)))
+        elif prior is not None:
+            slew_start = list(prior.figure.limits)
         slew_lower, slew_upper = list(SLEW_LOWER[form]), list(SLEW_UPPER[form])
         if steepest is not None:
             slew_upper[3] = min(slew_upper[3], steepest)
@@ -400,10 +403,10 @@ def fit_figure(kind, form, points, values, frame, stage=None, free_slope=False, 
     return figure
 
 
-def rms_share(cost, count):
-    """The root mean square of a fit's residuals per training point, in
-    bounds, from least_squares' cost (half the sum of squares)."""
-    return float(np.sqrt(2 * cost / count))
+def rms_share(result, count):
+    """The root mean square of a fit's misses at its training points, in
+    bounds: the first count residuals, without a prior's shape pulls."""
+    return float(np.sqrt(np.mean(np.square(result.fun[:count]))))
 
 
 def fade_decision(stopped, full, reduced, count, form):
@@ -417,7 +420,7 @@ def fade_decision(stopped, full, reduced, count, form):
     if not reduced.success:
         raise FitError(f"{stopped}; its reduced form ({faded}) did not converge either, it "
                        f"stopped after {reduced.nfev} evaluations")
-    full_rms, reduced_rms = rms_share(full.cost, count), rms_share(reduced.cost, count)
+    full_rms, reduced_rms = rms_share(full, count), rms_share(reduced, count)
     if not reduced_rms - full_rms <= FADE_LIMIT:
         raise FitError(f"{stopped}; its reduced form ({faded}) fits the training points "
                        f"{reduced_rms - full_rms:.3g} of the bound worse in root mean square, "
@@ -471,6 +474,7 @@ def fit_arc(points, results, slews, loads, reference=None, c_g=None, depth=1, sh
     points = np.asarray(points, dtype=float)
     frame = frame_of(slews, loads)
     steepest = steepness_limit(slews)
+    judged = reference is not None
     if shares is None:
         shares = {form: load_share_for(depth) for form in ("delay", "transition")}
     priors = priors or {}
@@ -484,7 +488,7 @@ def fit_arc(points, results, slews, loads, reference=None, c_g=None, depth=1, sh
             # reference cell: its own slope fixes tau (fall) and g (rise)
             tau = None if edge == "fall" else stages["fall"].tau
             figure = fit_figure(delay_kind(edge), "delay", points, delays, frame, free_slope=True,
-                                load_share=share, steepest=steepest, judged=False, prior=prior,
+                                load_share=share, steepest=steepest, judged=judged, prior=prior,
                                 tau=tau, c_g=c_g)
             if edge == "fall":
                 tau = figure.slope * c_g
@@ -500,8 +504,7 @@ def fit_arc(points, results, slews, loads, reference=None, c_g=None, depth=1, sh
             stage = Stage(tau=base.tau, c_g=base.c_g, g=base.g,
                           theta=base.tau * base.g / (base.c_g * slope), p=0.0)
             figure = fit_figure(delay_kind(edge), "delay", points, delays, frame, stage=stage,
-                                load_share=share, steepest=steepest, judged=False, prior=prior,
-                                tau=base.tau)
+                                load_share=share, steepest=steepest, prior=prior, tau=base.tau)
             stage.p = figure.intercept / stage.tau
         stages[edge] = stage
         figures[delay_kind(edge)] = figure
@@ -509,13 +512,15 @@ def fit_arc(points, results, slews, loads, reference=None, c_g=None, depth=1, sh
         transitions = np.array([result[transition_kind(edge)] for result in results])
         figures[transition_kind(edge)] = fit_figure(
             transition_kind(edge), "transition", points, transitions, frame, free_slope=True,
-            load_share=shares["transition"], steepest=steepest, judged=False,
+            load_share=shares["transition"], steepest=steepest, judged=judged,
             prior=priors.get(transition_kind(edge)), tau=stage.tau, effort=stage.load_slope)
 
-    # Every figure converged, so the stage parameters stand whatever the
-    # training check finds. A miss carries them, because the reference
-    # inverter's tau_P, C_G and g serve the other cells of its corner even
-    # when its own tables are left out.
+    # The reference inverter's training check waits until its four figures
+    # have converged, so that a miss carries their stage parameters: its
+    # tau_P, C_G and g serve the other cells of the corner even when its own
+    # tables are left out.
+    if judged:
+        return figures, stages
     for kind in (delay_kind("fall"), transition_kind("fall"), delay_kind("rise"),
                  transition_kind("rise")):
         try:
