@@ -18,8 +18,9 @@ section 4 the findings on the changes that the first build made to the plan
 after measuring, section 5 the findings on the hand checks, section 6 the
 cases met in building the buffer and isolation cells, section 7 the review of
 that build, section 8 the findings on sparse training, section 9 the
-finding on tables that moved between machines, and section 10 the findings on
-the audit and the corner study.
+finding on tables that moved between machines, section 10 the findings on
+the audit and the corner study, and section 11 the findings on fits that
+converge.
 
 Severity is given as H (high), M (medium) or L (low), and a range such as M-H
 lies between two grades. Section numbers refer to the ivcornerfit
@@ -985,3 +986,100 @@ run that covers it.
        point already sat beside.
      - Added points keep off trained nodes and nodes already held.
      - ``test_added_points_clear_nodes_already_held``.
+
+11 Findings on convergence
+==========================
+
+The plan's review of the changes for convergence (finding K2 of its section 6)
+asked that a fit ended in reduced form never pass its fixed parameters to
+another corner as a prior's shape. The change of architecture section 5.8 ends
+a transition fit that stops at its evaluation count as its reduced form, with
+the fast-input share fixed at 0, when the reduced form converges and fits the
+training points within 0.01 of the bound, in root mean square, of where the
+full fit stopped. It also lets the reference inverter's converged stage
+parameters serve the other cells of its corner when its own fit misses a
+training point. The recorded fits of ``tests/cases/fade_cases.json`` were taken
+from a rerun of ``make corners`` at commit f176dc2, whose report matched the
+committed one in every figure. The change was then read by one reviewer who
+had no part in it, with probes on those cases. The reviewer found the faults
+R1 to R7 below, and each was fixed before ``make corners`` was run with it.
+The table gives each finding with the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 6 32 30 27
+
+   * - No
+     - Sev
+     - Failing case
+     - Fix
+     - Covered by
+   * - K2
+     - M
+     - A fit ended in reduced form at tt_025C_1v80 would be carried to a new
+       corner with placeholder values of its faded term, where the same
+       slew term is live, and its error would land in the slowest-slew row.
+     - Faded terms are named in the fit record under ``faded``. A prior
+       whose fit was reduced carries no slew-term shape (see R1).
+     - ``test_reduced_prior_term_is_fitted_in_full_from_neutral_start``,
+       ``test_garbled_faded_terms_of_a_prior_fail``.
+   * - R1
+     - M
+     - The first guard against K2 left only the faded fast limit out of the
+       prior's start. That limit was never pulled, while the reduced fit's
+       centre, steepness and q, which lie in a valley that the faded term
+       left flat, were still pulled. Two reduced fits of the same runs at
+       equal root mean square gave tables 1.39 and 2.06 of the bound apart
+       at an untrained node.
+     - A reduced prior gives no slew-term shape at all: the whole term starts
+       from the neutral values with no pull.
+     - ``test_reduced_prior_term_is_fitted_in_full_from_neutral_start``
+       (start and residual count). The reduced prior's correction surface
+       is still carried, so two such priors give different fits
+       (``test_reduced_prior_shape_does_not_reach_the_new_fit``, a listed
+       miss).
+   * - R2
+     - M
+     - At a corner whose reference inverter is left out, ``make
+       check-theta`` and ``make report`` still stop, and the slew-form study
+       read the reference's first arc.
+     - The θ check cannot run without the reference's written tables, so
+       it fails there, as a check that cannot run must. The slew-form study
+       takes the reference's stage parameters as characterise does. Every
+       corner of CI writes its reference.
+     - The stop of ``make check-theta`` stays; ``flow.reference_stages`` in
+       ``scripts/slew_form_study.py``.
+   * - R3
+     - L
+     - No test ran the hand check of τ_P from a converged record that
+       missed a training point.
+     - A test on the recorded reference of fs_125C_1v50.
+     - ``test_hand_check_of_the_reference_runs_from_its_converged_fit``.
+   * - R4
+     - L
+     - Every cell waited for its four fits before its training check, so a
+       later stop could replace an earlier miss as the reason and cost
+       another minute.
+     - Only the reference inverter waits. Every other cell is judged at its
+       first miss.
+     - ``test_other_cell_is_judged_at_its_first_training_miss``.
+   * - R5
+     - L
+     - Under a prior the root mean square of the fade decision counted the
+       shape pulls.
+     - It is taken over the training misses alone.
+     - ``test_fade_decision_reads_the_misses_and_not_the_prior_pulls``.
+   * - R6
+     - L
+     - A standing reference record without an arc raised IndexError
+       instead of a clear error.
+     - It is read as garbled.
+     - ``test_reference_record_without_an_arc_is_garbled``.
+   * - R7
+     - L
+     - The Makefile named the wrong commit for the earlier study's figures,
+       and comments named the study of the cases loosely.
+     - Reworded: the earlier figures are a copy of ``reports/corners.json``
+       as committed at f176dc2 and written at 8642dc5, and the cases come
+       from a rerun of the study at f176dc2.
+     - ``Makefile``, ``stagefit.py``.

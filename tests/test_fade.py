@@ -184,16 +184,22 @@ def carried_fall_transition(reduced, centre=None, steepness=None):
     return prior.from_record(record, cell, PRIOR_CASE["corner"])["arcs"]["A->Y"]
 
 
-@pytest.mark.parametrize("reduced", [False, True])
-def test_reduced_prior_term_is_fitted_in_full_from_neutral_start(monkeypatch, reduced):
-    priors = carried_fall_transition(reduced)
+def prior_sample():
+    """The grid, and the recorded runs at the new corner of a first sample
+    of as many nodes as training with the prior reaches."""
     slews = np.array(PRIOR_CASE["grid"]["slews_ns"])
     loads = np.array(PRIOR_CASE["grid"]["loads_pf"])
     runs = {tuple(node): result for node, result in zip(PRIOR_CASE["nodes"],
                                                          PRIOR_CASE["results"])}
     nodes = sampler.initial_points(slews, loads, count=sampler.PRIOR_POINTS)
-    points = [[slews[i], loads[j]] for i, j in nodes]
-    results = [runs[(i, j)] for i, j in nodes]
+    return (slews, loads, [[slews[i], loads[j]] for i, j in nodes],
+            [runs[(i, j)] for i, j in nodes])
+
+
+@pytest.mark.parametrize("reduced", [False, True])
+def test_reduced_prior_term_is_fitted_in_full_from_neutral_start(monkeypatch, reduced):
+    priors = carried_fall_transition(reduced)
+    slews, loads, points, results = prior_sample()
 
     starts, lengths = [], []
     solve = stagefit.least_squares
@@ -230,13 +236,8 @@ def test_reduced_prior_term_is_fitted_in_full_from_neutral_start(monkeypatch, re
 def test_reduced_prior_shape_does_not_reach_the_new_fit():
     """Two reduced priors that differ only along the valley that the faded
     term left flat give the same slew term at the new corner."""
-    slews = np.array(PRIOR_CASE["grid"]["slews_ns"])
-    loads = np.array(PRIOR_CASE["grid"]["loads_pf"])
-    runs = {tuple(node): result for node, result in zip(PRIOR_CASE["nodes"],
-                                                         PRIOR_CASE["results"])}
-    nodes = sampler.initial_points(slews, loads, count=sampler.PRIOR_POINTS)
-    points = [[slews[i], loads[j]] for i, j in nodes]
-    values = [runs[(i, j)]["fall_transition"] for i, j in nodes]
+    slews, loads, points, results = prior_sample()
+    values = [result["fall_transition"] for result in results]
     fitted = []
     for centre, steepness in ((-2.0, 1.1), (-3.5, 5.0)):
         carried = carried_fall_transition(True, centre, steepness)["fall_transition"]

@@ -271,8 +271,8 @@ class PriorFigure:
 def shape_pull(limits, carried, form, unpulled=()):
     """Distance of each limit past the first PRIOR_FREE from the validation
     corner's, in spreads, for the residuals of a fit with a prior. The
-    positions in unpulled (fixed here, or fixed by the prior's own fit) are
-    not pulled."""
+    positions in unpulled (fixed here, or all of them when the prior's own
+    fit was reduced) are not pulled."""
     pull = []
     for position in range(PRIOR_FREE[form], len(carried)):
         if position in unpulled:
@@ -286,8 +286,7 @@ def shape_pull(limits, carried, form, unpulled=()):
 
 
 def fit_figure(kind, form, points, values, frame, stage=None, free_slope=False, load_share=1.0,
-               steepest=None, judged=True, prior=None, tau=None, effort=None, c_g=None,
-               fixed=None):
+               steepest=None, judged=True, prior=None, tau=None, effort=None, c_g=None):
     """Fit one figure. A delay takes its load slope from the stage (tau, g,
     theta) and only its parasitic part is free; with free_slope the slope is
     fitted too (the reference cell, and every transition). load_share is the
@@ -301,9 +300,8 @@ def fit_figure(kind, form, points, values, frame, stage=None, free_slope=False, 
     slope times c_g (the reference's falling edge), and effort None takes the
     fitted slope as the stage load slope (every delay).
 
-    fixed maps slew-term positions to values held out of the fit. A full
-    fit that reaches its evaluation count where a term of FADING fades is
-    ended as that reduced form (fade_decision)."""
+    A full fit that reaches its evaluation count where a term of FADING
+    fades is ended as that reduced form (fade_decision)."""
     points = np.asarray(points, dtype=float)
     values = np.asarray(values, dtype=float)
     if len(values) < 6:
@@ -377,13 +375,12 @@ def fit_figure(kind, form, points, values, frame, stage=None, free_slope=False, 
             raise FitError(f"{kind}: stage model parameters are not finite")
         return result, unpack
 
-    fixed = dict(fixed or {})
+    fixed, fade = {}, None
     result, unpack = solve(fixed)
-    fade = None
     if not result.success:
         stopped = (f"{kind}: the stage model did not converge, it stopped after "
                    f"{result.nfev} evaluations ({result.message})")
-        if result.status != 0 or form not in FADING or fixed:
+        if result.status != 0 or form not in FADING:
             raise FitError(stopped)
         fixed = dict(FADING[form])
         reduced, unpack = solve(fixed)
