@@ -12,7 +12,7 @@ import tomllib
 from pathlib import Path
 
 from ivcornerfit import cells as cell_table
-from ivcornerfit import flow, kit, stagefit
+from ivcornerfit import flow, kit, sampler, stagefit
 from ivcornerfit.corner import Corner
 from ivcornerfit.flow import REFERENCE_CELL
 from ivcornerfit.holdout import AUDIT_EXTRA, AUDIT_POINTS, AUDIT_TRIGGER
@@ -292,6 +292,11 @@ def median_runs(results, corners, arm, key):
     return statistics.median(runs) if runs else None
 
 
+# the flow's own default at a new corner: the validation corner's prior and
+# the sampler's count with it
+DEFAULT_ARM = f"prior-{sampler.PRIOR_POINTS}"
+
+
 def choose_default(results, corners, arms):
     """The arm that writes most cells in proof over the corners; of equal
     ones, the one with fewer training runs per arc, then the first name."""
@@ -503,14 +508,19 @@ def markdown(results, sets, arms, cells, run_sets, medians, command, commit, ear
                   f"{median_runs(results, sets['choosing'], chosen, 'training'):g} training runs "
                   "per arc. Of arms that write as many, the one with fewer training runs is "
                   "taken."]
+        if DEFAULT_ARM != chosen and DEFAULT_ARM in arms:
+            kept = totals(results, sets["choosing"], DEFAULT_ARM)
+            lines += ["", f"The default of the flow at a new corner is still {DEFAULT_ARM}, "
+                      f"which writes {kept['proof']} of {kept['cells']}. `signoff/pending` "
+                      "lists the difference as project:new_corner_default."]
         if "judging" in run_sets:
             counts = ", ".join(f"{arm} {totals(results, sets['judging'], arm)['proof']}"
                                for arm in arms)
-            lines += ["", "Over the judging set, run once after that choice, make proof wrote "
-                      f"these cells of {totals(results, sets['judging'], arms[0])['cells']} per "
-                      f"arm: {counts}. The choice is not revisited on these figures, because a "
-                      "change made after reading them would move the judging corners into the "
-                      "choosing set."]
+            lines += ["", "Over the judging set, run once after the choosing set, make proof "
+                      f"wrote these cells of {totals(results, sets['judging'], arms[0])['cells']} "
+                      f"per arm: {counts}. These figures choose nothing, because a change made "
+                      "after reading them would move the judging corners into the choosing "
+                      "set."]
     for name in SETS:
         if name not in run_sets:
             continue
