@@ -54,7 +54,7 @@ Each arc starts with 12 points of the kit's 7 by 7 grid (the four corners and a 
 
 ### 2.3 Validation corner as prior
 
-At a new corner every arc carries the fit of the same arc at tt_025C_1v80, which `make` characterises first in the same build at its default count. The prior is carried in the chapter's normalized coordinates x = ln(s / τ_P) and y = ln(g · h / θ), in which the two corners differ mainly by τ_P, θ and p. Its correction surface is evaluated at the validation corner's point with the same x and y, held at the edge of that corner's grid, and scaled by the new corner's bound. Intercept, load slope and the slew term are fitted from a first sample of 8 points (the four corners and a maximin design), against the measured values less the carried correction. The slew term's slow and fast limits are free, and so is a delay's centre. Its other limits are pulled towards the prior's by one residual each, with a spread of 0.5 for the centre (in ln r), 0.5 for ln steepness and 0.25 for ln q, so a small sample keeps the prior's shape and a large one can move it. Only the change of the correction is then fitted through the residuals. The 30 % cap applies to the carried part and the change together, against the new corner's stage model, so a wrong θ still shows. Refinement adds four points per round up to 20 points by default (`PRIOR_POINTS=N`), the smallest count at which the sparsity study wrote every cell at both new corners. The corner study of section 3.6 keeps that default, because over its choosing set it writes more cells than 36 runs with or without the prior.
+At a new corner every arc carries the fit of the same arc at tt_025C_1v80, which `make` characterises first in the same build at its default count. The prior is carried in the chapter's normalized coordinates x = ln(s / τ_P) and y = ln(g · h / θ), in which the two corners differ mainly by τ_P, θ and p. Its correction surface is evaluated at the validation corner's point with the same x and y, held at the edge of that corner's grid, and scaled by the new corner's bound. Intercept, load slope and the slew term are fitted from a first sample of 8 points (the four corners and a maximin design), against the measured values less the carried correction. The slew term's slow and fast limits are free, and so is a delay's centre. Its other limits are pulled towards the prior's by one residual each, with a spread of 0.5 for the centre (in ln r), 0.5 for ln steepness and 0.25 for ln q, so a small sample keeps the prior's shape and a large one can move it. Only the change of the correction is then fitted through the residuals. The 30 % cap applies to the carried part and the change together, against the new corner's stage model, so a wrong θ still shows. Refinement adds four points per round up to 20 points by default (`PRIOR_POINTS=N`), the smallest count at which the sparsity study wrote every cell at both new corners. Since the convergence repair the corner study of section 3.6 no longer backs that default: over its choosing set 36 runs without the prior write the most cells, and the default stands on the pending list (section 6) until the method's next change chooses it again.
 
 A fit with the prior that cannot stand at its own training points drops the prior. The arc then trains again as at the validation corner, from its 12 first points up to its count without a prior, and the runs of the prior's own picks are kept in the record as dropped. The choice reads only training points, and `make lib` and `make proof` share the fit records. A prior record that is missing, unreadable, of another cell or arc, from any corner but tt_025C_1v80, trained to another count than 36, from a changed netlist (`--netlist`, or a netlist whose digest differs from the kit's), or itself trained with a prior stops the characterisation with its reason. `PRIOR=none` trains a new corner without the prior, and `PRIOR=FOLDER` takes the fit records of another build. The training settings are kept in `build/fit/C/training.settings`, so a change of count or prior characterises again.
 
@@ -227,18 +227,24 @@ No count writes every cell at every corner without the prior, so the default wit
 
 ### 3.6 Corner study
 
-`make corners` characterises every cell, as a user would at a new corner, at the corners of `scripts/corner_sets.toml`, in three arms (36 runs without the prior, and 20 or 36 with it), each in a build of its own that runs `make lib` and then `make proof`. It writes `reports/corners.md` with the cells written by each, every arc's worst holdout share with its point, the audit's false accepts (cells that `make lib` writes and the holdout leaves out), the runs per arc, the kit median at the two shipped corners from signoff's reference check on a configuration of the study's own, and every cell left out with its worst point. The corner file was committed at 814155a, before any of its corners was run. The choosing set holds tt_025C_1v50, ss_125C_1v60, ss_n40C_1v50, ff_125C_1v95, sf_100C_1v65, fs_n40C_1v70 and the shipped ss_100C_1v40 and ff_n40C_1v65. The judging set holds tt_n40C_1v60, ff_025C_1v50, sf_n40C_1v95 and fs_125C_1v50. The table gives the cells written by `make lib` and `make proof` over each set (of 48 and of 24) and the false accepts, from the report written at commit 8642dc5, whose builds ran the source of commit b53fe85. The first audit's figures come from `make corners` at commit 0d33bc4 on the same fits, over the judging set run after the choice and for comparison only.
+`make corners` characterises every cell, as a user would at a new corner, at the corners of `scripts/corner_sets.toml`, in three arms (36 runs without the prior, and 20 or 36 with it), each in a build of its own that runs `make lib` and then `make proof`. It writes `reports/corners.md` with the cells written by each, every arc's worst holdout share with its point, the audit's false accepts (cells that `make lib` writes and the holdout leaves out), the fits that stopped or ended in reduced form, the runs per arc, the kit median at the two shipped corners from signoff's reference check on a configuration of the study's own, and every cell left out with its worst point.
 
-| set | arm | first audit: lib / proof, false accepts | directed audit: lib / proof, false accepts |
-|---|---|---|---|
-| choosing | plain-36 | 25 / 25, 0 | 25 / 25, 0 |
-| choosing | prior-20 | 42 / 35, 7 | 35 / 34, 1 |
-| choosing | prior-36 | 36 / 34, 2 | 33 / 33, 0 |
-| judging | plain-36 | 10 / 9, 1 | 10 / 9, 1 |
-| judging | prior-20 | 15 / 10, 5 | 12 / 10, 2 |
-| judging | prior-36 | 16 / 13, 3 | 14 / 13, 1 |
+The choosing set holds tt_025C_1v50, ss_125C_1v60, ss_n40C_1v50, ff_125C_1v95, sf_100C_1v65, fs_n40C_1v70, the shipped ss_100C_1v40 and ff_n40C_1v65, and the four corners of the first judging set (tt_n40C_1v60, ff_025C_1v50, sf_n40C_1v95 and fs_125C_1v50), which were read before the convergence repair and so moved. The judging set holds ss_025C_1v55, ff_100C_1v70, sf_025C_1v80 and fs_085C_1v60, named at commit 49234ba before any of them was run, and run once after the choosing set. The report was written at commit a8421e7 from builds that ran the source of commit 9fa05c6. The later commits changed no fit. Before the repair, a rerun of `make corners` at commit f176dc2 on this machine, from an empty run cache, gave the committed report of commit 8642dc5 again in every figure.
 
-The default at a new corner stays 20 runs with the prior, which writes the most cells over the choosing set. Over the judging set 36 runs with the prior wrote more (13 against 10), and that figure is reported as it fell. The directed audit ran a median of 9 points per arc over each set in every arm, and no arc's training and audit exceeded 48 runs. Two cells at the choosing corners were left out by the audit alone, at points that the holdout does not hold. Most cells left out in both sets are lost to a fall_transition fit that does not converge (section 6) or to a failed fit of the reference inverter, which stops the whole corner (sf_100C_1v65 without the prior and with 36 runs, and fs_125C_1v50 in every arm).
+The table gives the cells written by `make lib` and `make proof` (of 72 over the choosing set and 24 over the judging set), the false accepts, and the fits that stopped at their evaluation count, after the repair and, for the same twelve corners, before it.
+
+| set | arm | before: lib / proof, false accepts, cells left out by a stop | after: lib / proof, false accepts, stops | tables ended in reduced form |
+|---|---|---|---|---|
+| choosing | plain-36 | 35 / 34, 1, 23 | 59 / 58, 1, 0 | 14 |
+| choosing | prior-20 | 47 / 44, 3, 6 | 52 / 49, 3, 0 | 1 |
+| choosing | prior-36 | 47 / 46, 1, 7 | 58 / 57, 1, 0 | 1 |
+| judging | plain-36 | not run | 18 / 18, 0, 0 | 4 |
+| judging | prior-20 | not run | 16 / 14, 2, 0 | 0 |
+| judging | prior-36 | not run | 20 / 20, 0, 0 | 0 |
+
+No fit stopped at its evaluation count in any of the 48 builds. A reduced form stood for every stop, with a root mean square gap to the stopped fit of 0.006 of the bound at most (clkbufkapwr_8 at tt_025C_1v50 without the prior), against the limit of 0.01. Of the 20 cell corners that hold a reduced table, 11 pass the holdout, and 8 are left out by it at the slowest slews and smallest loads of that table, the misses of the two-stage arcs that section 6 lists. fs_125C_1v50 and sf_100C_1v65 no longer stop: where the reference inverter misses its training point, it alone is left out, and the other cells are written or judged against its stage parameters (1 or 2 of 6 at fs_125C_1v50, 3 or 4 of 6 at sf_100C_1v65).
+
+Over the choosing set 36 runs without the prior now write the most cells in `make proof` (58 of 72), against 57 for 36 runs with the prior and 49 for the default of 20 runs with it. Over the judging set the order was 36 runs with the prior, without it, and the default (20, 18 and 14 of 24). The default was not changed by this study, because 36 runs without the prior leave one cell out at each new corner of CI (inputiso1p_1 at tt_025C_1v50, 1.18 of the bound, and clkbufkapwr_8 at ss_125C_1v60, 1.07), where the default writes all six. It stands on the pending list as project:new_corner_default.
 
 ## 4 Sign-off
 
@@ -268,6 +274,7 @@ The checks in the table are the project's own. Each has tests in `tests/`.
 | both new corners absent from the kit | `ivcornerfit corners --absent tt_025C_1v50 ss_125C_1v60` | no shipped name or process, voltage and temperature |
 | corner sets of the corner study: every name parses, no corner named twice or in both sets under any spelling, the validation corner in neither, and shipped corners marked as the kit ships them | `make corners` | none allowed |
 | direct runs per arc in the records against the entries of a run cache that started empty | `make check-runs` | equal |
+| a transition fit that stopped at its evaluation count, ended in reduced form: converged, and its root mean square miss per training point against the stopped fit's (section 2.2) | `make lib` | 0.01 of the bound |
 | full-swing pin capacitance against a resistor-driven second simulation | `make test` | 1 % |
 | move of every written table entry when every run moves by one print quantum, and of the committed library's entries against the unperturbed refit (section 2.6) | `make test` | 0.1 % or 0.05 ps, whichever is larger |
 | no accuracy gate on the pending list | `ivcornerfit pending` | none allowed |
@@ -283,10 +290,10 @@ The rows of `signoff/pending` give every cell, corner, fault and part that is no
 | `project:correction_kink` | clkinvkapwr_16's cell_fall correction is clipped near 1.5 ns and 8 fF, and its load axis reaches 25 points with interpolation at 0.132 of the bound against a 0.1 share |
 | `project:edge_capacitance` | C_G and h of the stage model take the full-swing pin capacitance, so in the hand sum a falling output into a real input is over-predicted by up to 27 % per stage, and a rising one under-predicted by up to 9 % |
 | `project:hand_check_swaps` | the hand checks pass p of clkinvkapwr_1 taken from the other edge (-9.5 % against 10 %), and a clkinvkapwr_4 fit with its edges swapped in the path sum (+5.8 %), whose stage errors cancel over the path |
-| `project:transition_share_zero` | a transition fit whose slew share reaches zero creeps without converging and then does not stand. In the corner study a two-stage arc's A fall_transition did so in 16 of 48 cell corners of the choosing set without the prior and in 4 of 48 with the default prior, each time leaving its cell out |
-| `project:audit_false_accepts` | the directed audit of `make lib` still writes a cell that `make proof` leaves out at 1 of 48 cell corners of the corner study's choosing set and 2 of 24 of its judging set with the default prior (up to 1.12 of the bound), all outside CI |
-| `project:slow_input_load` | the slow-input term has no load dependence of its own, so at sf_100C_1v65 clkinvkapwr_1 misses cell_fall by 3.20 of the bound with the prior and its fit fails without it, which stops the corner, and at fs_125C_1v50 the reference fit fails in every arm (both outside CI) |
-| `project:stage_chain` | two-stage arcs are fitted as one stage, so their output transitions miss at the slowest slews and smallest loads of ss_n40C_1v50 (up to 1.44 of the bound, outside CI) |
+| `project:audit_false_accepts` | the directed audit of `make lib` still writes a cell that `make proof` leaves out at 3 of 72 cell corners of the corner study's choosing set and 2 of 24 of its judging set with the default prior (up to 1.12 of the bound), all outside CI |
+| `project:slow_input_load` | the slow-input term has no load dependence of its own, so at the study's skewed corners the slowest slews miss by up to 3.20 of the bound (clkinvkapwr_1's cell_fall at sf_100C_1v65 with the prior), and the reference inverter misses a training point at fs_125C_1v50 and sf_100C_1v65, which now leaves out only itself (all outside CI) |
+| `project:stage_chain` | two-stage arcs are fitted as one stage, so their output transitions miss at the slowest slews and smallest loads outside CI, up to 2.79 of the bound with the default prior (isobufsrc_2 at ss_100C_1v40) and 3.87 for a reduced fit without it (isobufsrc_2 at ss_025C_1v55) |
+| `project:new_corner_default` | over the corner study's choosing set 36 runs without the prior write the most cells (58 of 72), but the default at a new corner stays 20 runs with the prior (49 of 72), which writes every cell at both new corners of CI |
 | `project:theta:...inputiso1p_1/ss_125C_1v60/fall` | θ at a step input of inputiso1p_1's falling edge lies 13.4 % above the width ratio of its output nfet to the reference's at ss_125C_1v60 (limit 5 %), because the kit's nfet models are binned by width and the 0.65 um device draws 1.73 to 1.75 times the on-current of the 0.42 um one there (1.60 at tt_025C_1v80). `make check-theta` prints the row as a listed miss while the pending list names it. |
 
 ## 7 Tools
