@@ -44,10 +44,10 @@ SHAPE_SPREAD = {2: 0.5, 3: 0.5, 4: 0.25}    # centre (ln r), ln steepness, ln q
 # A transition's share at a fast input is its fast limit. Through two stages
 # the output's transition owes nothing to a fast input's, so that share
 # reaches zero, and where the share then changes sign the |s k| of the q-norm
-# has a kink along which least_squares creeps to its evaluation count (every
-# such stop in a rerun of the corner study at commit f176dc2 had a fast limit
-# between -0.043 and 0). Fixed at zero, the share keeps one sign and the fit
-# converges.
+# has a kink along which least_squares creeps to its evaluation count (in a
+# rerun of the corner study at commit f176dc2 every fall_transition that
+# stopped so had its fast limit between -0.044 and 0 at 3000 evaluations).
+# Fixed at zero, the share keeps one sign and the fit converges.
 FADING = {"transition": {1: 0.0}}
 
 # A reduced form stands for a full fit that stopped when its root mean

@@ -46,7 +46,7 @@ An arc through two or more stages (every positive-unate arc here, and both arcs 
 
 A fit stands when its least-squares solution converges (scipy's least_squares at tolerances of 1e-15, within 20000 evaluations) and its correction, after clipping, brings it within 0.5 of the bound at every training point. A fit that does not stand leaves its cell out with the arc and the reason, and the other cells of the corner are still written.
 
-One term can fade out at the optimum: a transition's fast-input share, the fast limit of its k(r). Through two stages the output's transition owes nothing to a fast input's, so that share reaches zero. Where it then changes sign inside the sampled range, |s · k| in the q-norm has a kink, and least_squares creeps along it to its evaluation count. Every such stop in a rerun of the corner study at commit f176dc2 had a fast limit between −0.043 and 0. A transition fit that reaches its evaluation count is therefore fitted again in reduced form, with the fast limit fixed at 0 and every other parameter free, from the same start and at the same tolerances. Fading is decided by the residuals: the reduced form stands for the fit when it converges and its root mean square miss per training point, in bounds, exceeds that of the full fit where it stopped by no more than 0.01, a prior's shape pulls left aside. It is then judged at its training points like any other fit. The fit record names the faded term and its value under `faded`, with the two root mean squares under `fade`. A fit that reaches its evaluation count for any other cause, a delay's or one whose reduced form stops too or fits worse, does not stand. A fit that converges in full keeps the full form, so its tables are unchanged. A prior whose fit ended in reduced form carries no slew-term shape, because the rest of its slew term lay in a valley that the faded term left flat: at a new corner the whole slew term starts from the neutral values and is fitted in full, with no pull towards the prior. Its correction surface is still carried.
+One term can fade out at the optimum: a transition's fast-input share, the fast limit of its k(r). Through two stages the output's transition owes nothing to a fast input's, so that share reaches zero. Where it then changes sign inside the sampled range, |s · k| in the q-norm has a kink, and least_squares creeps along it to its evaluation count. In a rerun of the corner study at commit f176dc2, every fall_transition that stopped so had its fast limit between −0.044 and 0 when refitted to 3000 evaluations. A transition fit that reaches its evaluation count is therefore fitted again in reduced form, with the fast limit fixed at 0 and every other parameter free, from the same start and at the same tolerances. Fading is decided by the residuals: the reduced form stands for the fit when it converges and its root mean square miss per training point, in bounds, exceeds that of the full fit where it stopped by no more than 0.01, a prior's shape pulls left aside. It is then judged at its training points like any other fit. The fit record names the faded term and its value under `faded`, with the two root mean squares under `fade`. A fit that reaches its evaluation count for any other cause, a delay's or one whose reduced form stops too or fits worse, does not stand. A fit that converges in full keeps the full form, so its tables are unchanged. A prior whose fit ended in reduced form carries no slew-term shape, because the rest of its slew term lay in a valley that the faded term left flat: at a new corner the whole slew term starts from the neutral values and is fitted in full, with no pull towards the prior. Its correction surface is still carried.
 
 The reference inverter gives τ_P, C_G and the inverter family's rising g. Its training check waits until its four fits have converged. When one then misses a training point, clkinvkapwr_1 alone is left out with its miss, and its fit record keeps the converged stage parameters and figures under `fit_failed.converged`. The other cells of the corner are characterised against them, and the hand check of τ_P runs from them. The corner stops only when they cannot be had: a fit of the reference that does not converge, or a load slope (τ_P, C_G, g or θ) that is not finite and positive.
 
