@@ -293,6 +293,7 @@ The rows of `signoff/pending` give every cell, corner, fault and part that is no
 | `project:audit_false_accepts` | the directed audit of `make lib` still writes a cell that `make proof` leaves out at 3 of 72 cell corners of the corner study's choosing set and 2 of 24 of its judging set with the default prior (up to 1.12 of the bound), all outside CI |
 | `project:slow_input_load` | the slow-input term has no load dependence of its own, so at the study's skewed corners the slowest slews miss by up to 3.20 of the bound (clkinvkapwr_1's cell_fall at sf_100C_1v65 with the prior), and the reference inverter misses a training point at fs_125C_1v50 and sf_100C_1v65, which now leaves out only itself (all outside CI) |
 | `project:stage_chain` | two-stage arcs are fitted as one stage, so their output transitions miss at the slowest slews and smallest loads outside CI, up to 2.79 of the bound with the default prior (isobufsrc_2 at ss_100C_1v40) and 3.87 for a reduced fit without it (isobufsrc_2 at ss_025C_1v55) |
+| `project:reduced_prior_correction` | a prior whose fit ended in reduced form still carries its correction surface, which was fitted against its own slew term, so two such priors along the valley that the faded term left flat give different fits at the new corner (a listed miss of `tests/test_fade.py`); no validation-corner fit is reduced today |
 | `project:new_corner_default` | over the corner study's choosing set 36 runs without the prior write the most cells (58 of 72), but the default at a new corner stays 20 runs with the prior (49 of 72), which writes every cell at both new corners of CI |
 | `project:theta:...inputiso1p_1/ss_125C_1v60/fall` | θ at a step input of inputiso1p_1's falling edge lies 13.4 % above the width ratio of its output nfet to the reference's at ss_125C_1v60 (limit 5 %), because the kit's nfet models are binned by width and the 0.65 um device draws 1.73 to 1.75 times the on-current of the 0.42 um one there (1.60 at tt_025C_1v80). `make check-theta` prints the row as a listed miss while the pending list names it. |
 
