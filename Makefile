@@ -36,7 +36,7 @@ REPORT    := build/reports/$(CORNER).md
 HANDCHECK := build/handcheck/$(CORNER).json
 HANDCELLS := $(CELLS:%=$(CELLDIR)/%.status)
 
-.PHONY: all venv test lib proof audit holdout check-cells check-runs check-theta check-hand report signoff \
+.PHONY: all venv test lib proof audit holdout check-runs check-theta check-hand report signoff \
         sample clean slew-form FORCE
 .DELETE_ON_ERROR:
 
@@ -210,9 +210,6 @@ relib:
 # Checks
 # ----------------------------------------------------------------------------
 
-check-cells: $(LIBRARY)
-	$(IVCF) read-check $(wildcard $(CELLDIR)/*.lib) $(LIBRARY)
-
 # The records' run counts against the cache entries, for a build made from an
 # empty cache. Every corner of CORNERS is counted, and the validation
 # corner's fits always.
@@ -237,7 +234,10 @@ $(REPORT): $(LIBRARY) $(HANDCHECK)
 	@mkdir -p $(dir $@)
 	$(IVCF) report --corner $(CORNER) --output $@
 
+# The merged libraries take the whole sign-off, and the one-cell files its
+# liberty check in a configuration of their own.
 signoff: $(LIBRARY)
+	signoff run signoff/ivcornerfit-cells.toml --only liberty
 	signoff run signoff/ivcornerfit.toml
 
 # the one-stage against two-stage study of the slew term, read from the build

@@ -338,7 +338,11 @@ def verdict_record(build, name, share, judge):
         measured = {kind: float(table.values[-1, -1]) / (1 + holdout.BOUND_SHARE * share)
                     for kind, table in written.items()}
         arc_name = f"{cell_arc.related_pin}->{cell_arc.output_pin}"
-        arcs.append(holdout.judge_arc(arc_name, written, [point], [measured]))
+        if judge == "holdout":
+            arcs.append(holdout.step_checked_holdout(
+                arc_name, written, [point], lambda points, divisor: [dict(measured)]))
+        else:
+            arcs.append(holdout.judge_arc(arc_name, written, [point], [measured]))
         per_arc[arc_name] = 1
     record = holdout.cell_verdict(name, CORNER, arcs)
     record.update(counts={"sessions": 1, "simulated": 8, "attempts": 8, "warnings": 0},
@@ -635,7 +639,8 @@ class TableBench:
     fit = None
     calls = []
 
-    def __init__(self, cell, arc, corner, conventions, subcircuit, folder, *args):
+    def __init__(self, cell, arc, corner, conventions, subcircuit, folder, *args,
+                 step_divisor=1):
         self.sessions, self.simulated, self.attempts, self.warnings = 1, 0, 0, 0
         index = [item.related_pin for item in cell.arcs].index(arc.related_pin)
         self.tables = {kind: flow.table_from(table)
@@ -681,7 +686,10 @@ def test_holdout_run_records_its_fit_and_counts(table_bench):
     # every untrained node, two points in each of the 36 kit cells and max_capacitance
     count = 49 - sampler.INITIAL_POINTS + 72 + 1
     assert record["points_per_arc"] == {"A->X": count, "SLEEP->X": count}
-    assert TableBench.calls == [("holdout_A", count), ("holdout_SLEEP", count)]
+    assert TableBench.calls == [("holdout_A", count), ("holdout_A_step4", 1),
+                                ("holdout_SLEEP", count), ("holdout_SLEEP_step4", 1)]
+    assert record["counts"]["simulated"] == 2 * (count + 1)
+    assert [arc["step_check"]["finer_step"] for arc in record["arcs"]] == [False, False]
 
 
 def test_audit_of_a_fit_without_spread_fails(table_bench):
@@ -788,6 +796,7 @@ def test_report_says_when_the_holdout_was_not_run(tmp_path):
     assert "| training | audit |" in first and f"| {INSIDE:.2f} |" in first
     assert "| not run |" in section(text, 2)
     assert "fit, audit and hand-check records" in text
+    assert "The step check was not run, because the holdout was not run" in first
 
 
 def test_report_keeps_the_holdout_when_it_was_run(tmp_path):
@@ -800,6 +809,39 @@ def test_report_keeps_the_holdout_when_it_was_run(tmp_path):
     assert "| training | holdout |" in first
     assert "| 0.50 |" in first and f"| {INSIDE:.2f} |" not in first
     assert "fit, audit, holdout and hand-check records" in text
+    step = first.split("### 1.1 ")[1]
+    assert "| lpflow_clkinvkapwr_4 | A->Y | holdout point |" in step
+    assert "| 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | no | 1 |" in step
+    assert f"The largest step share at {CORNER} is 0.000" in step
+    assert "No arc ran its holdout at the finer step." in step
+
+
+def test_report_names_an_arc_judged_at_the_finer_step(tmp_path):
+    build = small_build(tmp_path, audit=INSIDE, held=0.5)
+    path = flow.Paths(build, CORNER, INVERTER_4).holdout
+    record = flow.read_json(path, "holdout")
+    record["arcs"][0]["step_check"].update(
+        largest=0.25, finer_step=True, shares={kind: 0.25 for kind in holdout.TABLE_KINDS})
+    flow.write_json(path, record)
+    for name in WRITTEN["cells"]:
+        liberty(build, proof=True, name=name)
+    step = section(report(build), 1).split("### 1.1 ")[1]
+    assert "| 0.250 | 0.250 | 0.250 | 0.250 | 0.250 | yes | 1 |" in step
+    assert f"The largest step share at {CORNER} is 0.250, of lpflow_clkinvkapwr_4 A->Y." in step
+    assert "Judged at the finer step: lpflow_clkinvkapwr_4 A->Y." in step
+
+
+def test_report_of_a_holdout_without_a_step_check_fails(tmp_path):
+    build = small_build(tmp_path, audit=INSIDE, held=0.5)
+    path = flow.Paths(build, CORNER, INVERTER_4).holdout
+    record = flow.read_json(path, "holdout")
+    del record["arcs"][0]["step_check"]
+    flow.write_json(path, record)
+    for name in WRITTEN["cells"]:
+        liberty(build, proof=True, name=name)
+    with pytest.raises(FlowError, match="no step check of A->Y, so it was written by an "
+                                        "earlier flow"):
+        report(build)
 
 
 def test_report_with_the_holdout_of_some_cells_uses_the_audit(tmp_path):
@@ -808,6 +850,8 @@ def test_report_with_the_holdout_of_some_cells_uses_the_audit(tmp_path):
     first = section(report(build), 1)
     assert f"run for {names[0].split('__')[-1]} only" in first
     assert "| training | audit |" in first
+    unheld = ", ".join(name.split("__")[-1] for name in names[1:])
+    assert f"The step check was not run for {unheld}, whose holdout was not run." in first
 
 
 # ----------------------------------------------------------------------------

@@ -13,6 +13,7 @@ from ivcornerfit.decks import ArcBench
 from ivcornerfit.spice import Cache
 
 CASES = Path(__file__).parent / "cases"
+FOOTPRINT = re.compile(r'cell_footprint\s*:\s*"([^"]+)"\s*;\s*$')
 
 INVERTERS = [
     "sky130_fd_sc_hd__lpflow_clkinvkapwr_1",
@@ -135,6 +136,43 @@ def test_shipped_cells_load_in_order():
                 for pin in cell.pg_pins] == (KAPWR_PINS if kapwr else VPWR_PINS)
         assert (cell.related_power_pin, cell.related_ground_pin) == (power, "VGND")
         assert cell.power_down_function == f"(!{power}+VGND)"
+
+
+def test_footprints_match_the_kit():
+    path = kit.validation_liberty()
+    found = {}
+    cell = None
+
+    # Only cell heads and cell_footprint lines are parsed, so no shipped table value is read.
+    with open(path, errors="replace") as stream:
+        for number, line in enumerate(stream, start=1):
+            text = line.lstrip()
+            if text.startswith(("cell ", "cell(")):
+                head = kit.CELL_START.match(text)
+                assert head, f"{path.name} line {number}: cell head not read: {text.strip()}"
+                cell = head[1]
+            elif text.startswith("cell_footprint"):
+                footprint = FOOTPRINT.match(text)
+                assert footprint, f"{path.name} line {number}: not read: {text.strip()}"
+                assert cell is not None, f"{path.name} line {number}: footprint outside a cell"
+                found.setdefault(cell, []).append(footprint[1])
+
+    loaded = cells.load()
+    assert loaded
+    for name, described in loaded.items():
+        assert name in found, f"{path.name} gives no cell_footprint for {name}"
+        assert found[name] == [described.footprint], name
+
+
+@pytest.mark.parametrize("line", ["", 'footprint = ""', 'footprint = "  "', "footprint = 2"])
+def test_family_without_footprint_fails(tmp_path, line):
+    text = cells.DEFAULT_PATH.read_text()
+    given = 'footprint = "sky130_fd_sc_hd__isobufsrc"\n'
+    assert text.count(given) == 1
+    path = tmp_path / "cells.toml"
+    path.write_text(text.replace(given, line + "\n" if line else ""))
+    with pytest.raises(cells.CellError, match=r"family isobufsrc: .*footprint"):
+        cells.load(path)
 
 
 def test_isolation_family_loads():

@@ -104,6 +104,93 @@ def test_non_finite_direct(value):
 
 
 # ----------------------------------------------------------------------------
+# Step check
+# ----------------------------------------------------------------------------
+
+OTHER = ("cell 1,1", 0.0456, 0.0123)
+
+
+class SteppedRuns:
+    """Serves every point with one result at the normal step and another at
+    the finer step."""
+
+    def __init__(self, normal, finer):
+        self.results, self.calls = {1: normal, holdout.STEP_DIVISOR: finer}, []
+
+    def __call__(self, points, divisor):
+        self.calls.append((len(points), divisor))
+        return [dict(self.results[divisor]) for _ in points]
+
+
+def moved_by(share, value=0.1):
+    """A normal-step value that lies share of the bound from value."""
+    return value + share * holdout.bound(value)
+
+
+@pytest.mark.parametrize("share, finer", [(0.0999, False), (0.1001, True)])
+def test_step_share_at_the_limit(share, finer):
+    normal = direct(0.1, fall_transition=moved_by(share))
+    shares = holdout.step_shares(normal, direct(0.1))
+    assert shares["fall_transition"] == pytest.approx(share, rel=1e-9)
+    assert holdout.past_step_share(shares) == finer
+
+    runs = SteppedRuns(normal, direct(0.1))
+    result = holdout.step_checked_holdout("A->Y", flat_tables(0.1), [POINT, OTHER], runs)
+    check = result["step_check"]
+    assert check["finer_step"] == finer and check["largest"] == pytest.approx(share, rel=1e-9)
+    assert check["extra_runs"] == (2 if finer else 1)
+    assert runs.calls == [(2, 1), (1, 4)] + ([(2, 4)] if finer else [])
+
+
+def test_worst_point_either_order():
+    written = flat_tables(0.1)
+    near, far = direct(0.1, cell_fall=0.102), direct(0.1, rise_transition=0.09)
+    assert holdout.worst_point(written, [POINT, OTHER], [near, far]) == 1
+    assert holdout.worst_point(written, [OTHER, POINT], [far, near]) == 0
+
+    # equal shares need one position, because bilinear rounds apart elsewhere
+    twins = [("node 2,2", *POINT[1:]), ("node 1,1", *POINT[1:])]
+    assert holdout.worst_point(written, twins, [near, near]) == 1
+    assert holdout.worst_point(written, twins[::-1], [near, near]) == 0
+
+
+@pytest.mark.parametrize("finer", [
+    {"cell_fall": None}, {"cell_fall": math.nan}, {"cell_fall": math.inf},
+    {"cell_fall": "0.1"}, {"cell_fall": True},
+], ids=["missing", "nan", "inf", "text", "flag"])
+def test_garbled_finer_result_fails(finer):
+    result = direct(0.1, **finer)
+    if finer["cell_fall"] is None:
+        del result["cell_fall"]
+    with pytest.raises(HoldoutError, match="cell_fall"):
+        holdout.step_shares(direct(0.1), result)
+
+    def measure(points, divisor):
+        return [direct(0.1) if divisor == 1 else result for _ in points]
+    with pytest.raises(HoldoutError, match="cell_fall"):
+        holdout.step_checked_holdout("A->Y", flat_tables(0.1), [POINT], measure)
+
+
+def test_missing_finer_run_fails():
+    def measure(points, divisor):
+        return [direct(0.1) for _ in points] if divisor == 1 else []
+    with pytest.raises(HoldoutError, match="0 finer-step results"):
+        holdout.step_checked_holdout("A->Y", flat_tables(0.1), [POINT], measure)
+
+
+def test_arc_past_the_step_share_is_judged_at_the_finer_step():
+    """Inside the bound at the normal step, past it at the finer one."""
+    runs = SteppedRuns(direct(0.1), direct(0.1, cell_rise=0.1 / 1.06))
+    result = holdout.step_checked_holdout("A->Y", flat_tables(0.1), [POINT, OTHER], runs)
+    assert runs.calls == [(2, 1), (1, 4), (2, 4)]
+    assert result["step_check"]["finer_step"] and result["step_check"]["extra_runs"] == 2
+    assert result["step_check"]["normal_worst_share"] == pytest.approx(0, abs=1e-9)
+    assert not result["accepted"]
+    assert result["figures"]["cell_rise"]["worst"]["direct_ns"] == 0.1 / 1.06
+    assert result["figures"]["cell_fall"]["accepted"]
+
+
+# ----------------------------------------------------------------------------
 # Holdout points
 # ----------------------------------------------------------------------------
 

@@ -244,6 +244,7 @@ def test_power_intent_reads_alone(tmp_path, shipped, cell_name):
     (ISOBUFSRC,  "isolation_cell_data_pin : true;"),
     (INPUTISO,   "isolation_cell_enable_pin : true;"),
     (BUFFER,     "always_on : true;"),
+    (INVERTER_1, 'cell_footprint : "sky130_fd_sc_hd__clkinvkapwr";'),
 ])
 def test_missing_power_intent_fails(shipped, cell_name, line):
     cell = shipped[cell_name]
@@ -261,6 +262,33 @@ def test_isolation_on_unmarked_cell_fails(shipped):
                             "\n    always_on : true;\n    is_isolation_cell : true;")
     with pytest.raises(liberty.LibertyError, match="carries is_isolation_cell"):
         liberty.check_power_intent(cell, damaged)
+
+
+def test_footprint_written_after_area(shipped):
+    for cell in shipped.values():
+        lines = liberty.cell_group(cell, figures(cell)).splitlines()
+        assert lines[1].startswith("    area : ")
+        assert lines[2] == f'    cell_footprint : "{cell.footprint}";'
+        assert sum("cell_footprint" in line for line in lines) == 1
+
+
+def test_other_footprint_fails(shipped):
+    cell = shipped[INVERTER_1]
+    group = liberty.cell_group(cell, figures(cell))
+    damaged = group.replace('"sky130_fd_sc_hd__clkinvkapwr"', '"sky130_fd_sc_hd__clkbufkapwr"')
+    assert damaged != group
+    with pytest.raises(liberty.LibertyError, match="cell_footprint sky130_fd_sc_hd__clkbufkapwr"):
+        liberty.check_power_intent(cell, damaged)
+
+
+@pytest.mark.parametrize("footprint", [None, "", " "])
+def test_cell_without_footprint_is_refused(tmp_path, shipped, footprint):
+    cell = replace(shipped[BUFFER], footprint=footprint)
+    with pytest.raises(liberty.LibertyError, match=f"{BUFFER}: no cell_footprint"):
+        liberty.cell_group(cell, figures(cell))
+    with pytest.raises(liberty.LibertyError, match=BUFFER):
+        write(tmp_path, cell)
+    assert not (tmp_path / f"{BUFFER}.lib").exists()
 
 
 def test_isolation_cell_without_data_pin_fails(shipped):

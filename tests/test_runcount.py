@@ -27,6 +27,16 @@ def verdict(count):
     return {"cell": CELL, "points_per_arc": {"A->X": count, "SLEEP->X": count + 1}}
 
 
+def held(count, finer=()):
+    """A holdout verdict whose step check sent the arcs in finer to the
+    finer step."""
+    record = verdict(count)
+    record["arcs"] = [{"arc": name, "step_check": {"finer_step": name in finer,
+                                                   "extra_runs": points if name in finer else 1}}
+                      for name, points in record["points_per_arc"].items()]
+    return record
+
+
 def write(build, folder, record, corner=CORNER, cell=CELL):
     path = build / folder / corner / f"{cell}.json"
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -44,12 +54,12 @@ def fill_cache(build, count):
 def build(tmp_path):
     write(tmp_path, "fit", fit())
     write(tmp_path, "audit", verdict(8))
-    write(tmp_path, "holdout", verdict(100))
+    write(tmp_path, "holdout", held(100))
     return tmp_path
 
 
-# two pins, 16 + 36 training, 8 + 9 audit, 100 + 101 holdout
-TOTAL = 2 + 16 + 36 + 8 + 9 + 100 + 101
+# two pins, 16 + 36 training, 8 + 9 audit, 100 + 101 holdout, one step check per arc
+TOTAL = 2 + 16 + 36 + 8 + 9 + 100 + 101 + 2
 
 
 # ----------------------------------------------------------------------------
@@ -57,14 +67,16 @@ TOTAL = 2 + 16 + 36 + 8 + 9 + 100 + 101
 # ----------------------------------------------------------------------------
 
 def test_rows_count_training_prior_audit_and_holdout():
-    rows = runcount.arc_rows(fit(), verdict(8), verdict(100))
-    assert [(row["arc"], row["training"], row["prior_runs"], row["audit"], row["holdout"])
-            for row in rows] == [("A->X", 16, 36, 8, 100), ("SLEEP->X", 36, 0, 9, 101)]
+    rows = runcount.arc_rows(fit(), verdict(8), held(100, finer=("SLEEP->X",)))
+    assert [(row["arc"], row["training"], row["prior_runs"], row["audit"], row["holdout"],
+             row["step_runs"]) for row in rows] == [("A->X", 16, 36, 8, 100, 1),
+                                                    ("SLEEP->X", 36, 0, 9, 101, 101)]
 
 
 def test_rows_without_audit_or_holdout_say_not_run():
     rows = runcount.arc_rows(fit())
     assert {row["audit"] for row in rows} == {None} and {row["holdout"] for row in rows} == {None}
+    assert {row["step_runs"] for row in rows} == {None}
 
 
 def test_rows_of_a_failed_fit_count_its_training():
@@ -73,7 +85,7 @@ def test_rows_of_a_failed_fit_count_its_training():
                              "dropped": [[1, 1]] * 3}}
     assert runcount.arc_rows(failed, {"points_per_arc": {}}) == [
         {"cell": CELL, "arc": "A->X", "training": 20, "dropped": 3, "prior": False,
-         "prior_runs": 0, "audit": 0, "holdout": None}]
+         "prior_runs": 0, "audit": 0, "holdout": None, "step_runs": None}]
 
 
 def test_rows_of_a_failed_second_arc_keep_the_first():
@@ -99,7 +111,7 @@ def test_rows_of_a_verdict_without_an_arc_fail():
 
 
 def test_summary_takes_medians_and_counts_priors():
-    rows = runcount.arc_rows(fit(), verdict(8), verdict(100))
+    rows = runcount.arc_rows(fit(), verdict(8), held(100))
     median = runcount.summary(rows)
     assert median == {"training": 26, "prior_runs": 36, "training_with_prior": 16,
                       "audit": 8.5, "holdout": 100.5, "with_prior": 1}
@@ -123,6 +135,37 @@ def test_counts_equal_to_the_cache_pass(build):
 def test_one_entry_more_or_fewer_fails(build, entries):
     fill_cache(build, entries)
     with pytest.raises(RunCountError, match=f"count {TOTAL} direct runs but the cache"):
+        runcount.check_cache(build, {CORNER: [CELL]})
+
+
+def test_finer_holdout_is_counted_against_the_cache(build):
+    """SLEEP->X runs its 101 points again, its worst point among them."""
+    write(build, "holdout", held(100, finer=("SLEEP->X",)))
+    fill_cache(build, TOTAL + 100)
+    assert runcount.check_cache(build, {CORNER: [CELL]}) == TOTAL + 100
+    fill_cache(build, TOTAL + 101)
+    with pytest.raises(RunCountError, match=f"count {TOTAL + 100} direct runs"):
+        runcount.check_cache(build, {CORNER: [CELL]})
+
+
+def test_holdout_without_a_step_check_fails(build):
+    write(build, "holdout", verdict(100))
+    fill_cache(build, TOTAL - 2)
+    with pytest.raises(RunCountError, match="no step check, so it was written by an earlier"):
+        runcount.check_cache(build, {CORNER: [CELL]})
+
+
+@pytest.mark.parametrize("change", [
+    lambda check: check.update(extra_runs=101),
+    lambda check: check.update(finer_step=True),
+    lambda check: check.pop("finer_step"),
+], ids=["runs", "finer", "no flag"])
+def test_step_check_that_disagrees_with_its_points_fails(build, change):
+    record = held(100)
+    change(record["arcs"][1]["step_check"])
+    write(build, "holdout", record)
+    fill_cache(build, TOTAL)
+    with pytest.raises(RunCountError, match="step check of .* SLEEP->X"):
         runcount.check_cache(build, {CORNER: [CELL]})
 
 
@@ -196,7 +239,7 @@ def test_side_report_at_the_validation_corner_has_no_prior():
     record["prior"] = None
     text = "\n".join(sidereport.arc_run_lines("tt_025C_1v80", {CELL: record},
                                               {CELL: {"audit": verdict(8),
-                                                      "holdout": verdict(100)}}))
+                                                      "holdout": held(100)}}))
     assert "validation corner and trains without a prior" in text
     assert "| lpflow_isobufsrc_2 | A->X | 16 | 0 | none | 8 | 100 |" in text
 

@@ -14,8 +14,10 @@ import pytest
 
 from ivcornerfit import cells, cli, flow, holdout, kit, liberty, pendingcheck, secondroute
 from ivcornerfit.corner import Corner
+from ivcornerfit.decks import DriveBench
 from ivcornerfit.secondroute import (CAPACITANCE_GAP, CAPACITANCE_TOLERANCE, THETA_TOLERANCE,
                                      SecondRouteError)
+from ivcornerfit.spice import Cache, SpiceError, read_measures
 from ivcornerfit.tables import Table
 
 TESTS = Path(__file__).parent
@@ -34,7 +36,6 @@ BUFFER_8 = PREFIX + "clkbufkapwr_8"
 ISOBUF = PREFIX + "isobufsrc_2"
 INPUTISO = PREFIX + "inputiso1p_1"
 INVERTERS = [REFERENCE, INVERTER_4, INVERTER_16]
-JUDGED = [INVERTER_4, INVERTER_16, BUFFER_8, INPUTISO]
 EDGES = ("rise", "fall")
 
 
@@ -48,13 +49,24 @@ def subcircuits(table):
     return {cell: kit.subcircuit(cell) for cell in table}
 
 
-def fit_record(rise, fall):
-    return {"arcs": [{"stages": {"rise": {"theta": rise}, "fall": {"theta": fall}}}]}
-
-
-# load slopes of clkinvkapwr_1's written tables at tt, fastest slew (ns/pF)
+# load slopes of clkinvkapwr_1's written tables at tt, fastest slew (ns/pF),
+# and its DC drive currents there (A)
 REFERENCE_SLOPES = {"rise": 4.360, "fall": 5.136}
+REFERENCE_CURRENTS = {"rise": 2.25313e-4, "fall": -1.85374e-4}
+RISING_G = 0.844
 LOADS = [0.05, 0.1, 0.2]
+
+
+def stage(theta, g=1.0):
+    return {"tau_ns": 0.01268, "g": g, "theta": theta, "c_g_pf": 0.002448}
+
+
+def fit_record(cell, rise, fall, table):
+    """Every arc of the cell fitted with the thetas given, at the
+    reference's tau_P, C_G and rising g, so its load-slope ratio is theta."""
+    return {"arcs": [{"related_pin": arc.related_pin,
+                      "stages": {"rise": stage(rise, RISING_G), "fall": stage(fall)}}
+                     for arc in table[cell].arcs]}
 
 
 def step_table(slope, slew=0.01):
@@ -64,24 +76,33 @@ def step_table(slope, slew=0.01):
                                       [0.03 + 1.3 * slope * load for load in LOADS]])
 
 
-def reference_tables():
-    return {edge: step_table(REFERENCE_SLOPES[edge]) for edge in EDGES}
+def arc_tables(rise, fall):
+    return {"rise": step_table(REFERENCE_SLOPES["rise"] / rise),
+            "fall": step_table(REFERENCE_SLOPES["fall"] / fall)}
 
 
-def theta_case(cell, theta):
-    """Fit record and tables of a cell whose step-input theta is given per
-    edge, the fit's theta set a little apart so the two cannot be mixed up."""
-    rise, fall = theta
-    fit = fit_record(1.01 * rise, 0.99 * fall)
-    return fit, {"rise": step_table(REFERENCE_SLOPES["rise"] / rise),
-                 "fall": step_table(REFERENCE_SLOPES["fall"] / fall)}
+def drive(edge, ratio):
+    return {"edge": edge, "current_a": ratio * REFERENCE_CURRENTS[edge]}
 
 
-def judge(cell, theta, subcircuits, table):
-    fit, tables = theta_case(cell, theta)
-    return secondroute.theta_rows({REFERENCE: fit_record(1, 1), cell: fit},
-                                  {REFERENCE: reference_tables(), cell: tables},
-                                  subcircuits, REFERENCE, table)
+def theta_case(cell, ratios, table, fit=None, step=None):
+    """Fits, tables and DC results of the reference and one cell whose
+    current ratio is given per edge. The fit's load-slope ratio and theta at
+    a step default to the current ratio."""
+    fit, step = fit or ratios, step or ratios
+    fits = {REFERENCE: fit_record(REFERENCE, 1, 1, table), cell: fit_record(cell, *fit, table)}
+    tables = {REFERENCE: {"A": arc_tables(1, 1)},
+              cell: {arc.related_pin: arc_tables(*step) for arc in table[cell].arcs}}
+    drives = {(REFERENCE, "A", edge): drive(edge, 1) for edge in EDGES}
+    for arc in table[cell].arcs:
+        for edge, ratio in zip(EDGES, ratios):
+            drives[(cell, arc.related_pin, edge)] = drive(edge, ratio)
+    return fits, tables, drives
+
+
+def judge(cell, ratios, subcircuits, table, fit=None, step=None):
+    fits, tables, drives = theta_case(cell, ratios, table, fit, step)
+    return secondroute.theta_rows(fits, tables, drives, subcircuits, REFERENCE, table)
 
 
 def width_ratios(cell, subcircuits, table):
@@ -113,17 +134,12 @@ def test_buffer_ratios(subcircuits, table):
     assert width_ratios(BUFFER_8, subcircuits, table) == pytest.approx((8.0 / 1.68, 8.0))
 
 
-def test_nor_output_stage_gets_no_row_and_says_why(subcircuits, table):
-    fits, tables = {}, {}
-    for cell in (INVERTER_4, BUFFER_8):
-        fits[cell], tables[cell] = theta_case(cell, width_ratios(cell, subcircuits, table))
-    fits[ISOBUF], tables[ISOBUF] = fit_record(1.0, 1.0), None
-    tables[REFERENCE] = reference_tables()
-    rows = secondroute.theta_rows(fits, tables, subcircuits, REFERENCE, table)
-    assert {row["cell"] for row in rows} == {INVERTER_4, BUFFER_8}
-    notes = secondroute.theta_exclusions(fits, subcircuits, table)
-    assert [cell for cell, _ in notes] == [ISOBUF]
-    assert "a_251_21#" in notes[0][1] and "SLEEP" in notes[0][1]
+def test_nor_output_stage_has_no_width_ratio_and_says_why(subcircuits, table):
+    rows = judge(ISOBUF, (0.558, 3.195), subcircuits, table)
+    assert [(row["pin"], row["edge"]) for row in rows] == [
+        ("A", "rise"), ("A", "fall"), ("SLEEP", "rise"), ("SLEEP", "fall")]
+    assert all(row["passed"] and row["width_ratio"] is None for row in rows)
+    assert rows[0]["gates"] == ["SLEEP", "a_251_21#"]
 
 
 def test_spice_numbers():
@@ -147,40 +163,156 @@ def test_unreadable_netlist_line_fails(line, subcircuits, table):
 
 
 # ----------------------------------------------------------------------------
-# Theta at a step input
+# Theta against the drive current
 # ----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("cell", JUDGED)
+def test_current_ratio_against_a_hand_ratio(subcircuits, table):
+    # inputiso1p_1 and clkinvkapwr_1 at tt: 296.153 uA / 185.374 uA pulling
+    # down, 133.7345 uA / 225.313 uA pulling up
+    drives = WRITTEN["drives"]
+    assert drives[INPUTISO]["A"]["fall"]["current_a"] == -2.96153e-4
+    assert drives[REFERENCE]["A"]["fall"]["current_a"] == -1.85374e-4
+    assert drives[INPUTISO]["A"]["rise"]["current_a"] == 1.337345e-4
+    assert drives[REFERENCE]["A"]["rise"]["current_a"] == 2.25313e-4
+    recorded = {(name, pin, edge): drives[name][pin][edge]
+                for name in (REFERENCE, INPUTISO) for pin in drives[name] for edge in EDGES}
+    fits = {name: WRITTEN["cells"][name] for name in (REFERENCE, INPUTISO)}
+    tables = {REFERENCE: {"A": arc_tables(1, 1)},
+              INPUTISO: {pin: arc_tables(0.594, 1.598) for pin in ("A", "SLEEP")}}
+    rows = secondroute.theta_rows(fits, tables, recorded, subcircuits, REFERENCE, table)
+    ratios = {(row["pin"], row["edge"]): row["current_ratio"] for row in rows}
+    assert ratios[("A", "fall")] == pytest.approx(1.59760, abs=5e-5)
+    assert ratios[("A", "rise")] == pytest.approx(0.59355, abs=5e-5)
+
+
+@pytest.mark.parametrize("cell", [INVERTER_4, BUFFER_8, ISOBUF, INPUTISO])
 @pytest.mark.parametrize("share, passed", [(0.049, True), (0.051, False),
                                            (-0.049, True), (-0.051, False)])
-def test_theta_tolerance_edges(cell, share, passed, subcircuits, table):
+def test_route_tolerance_edges(cell, share, passed, subcircuits, table):
     assert THETA_TOLERANCE == 0.05
-    ratios = dict(zip(EDGES, width_ratios(cell, subcircuits, table)))
+    ratios = {"rise": 3.0, "fall": 4.0}
     for edge in EDGES:
-        theta = dict(ratios)
-        theta[edge] *= 1 + share
-        rows = judge(cell, (theta["rise"], theta["fall"]), subcircuits, table)
-        assert {row["edge"]: row["passed"] for row in rows} == \
+        fit = dict(ratios)
+        fit[edge] *= 1 + share
+        rows = judge(cell, (ratios["rise"], ratios["fall"]), subcircuits, table,
+                     fit=(fit["rise"], fit["fall"]))
+        assert {row["edge"]: row["passed"] for row in rows if row["pin"] == "A"} == \
             {other: passed if other == edge else True for other in EDGES}
         row = next(row for row in rows if row["edge"] == edge)
         assert row["error"] == pytest.approx(share)
-        assert row["theta"] == pytest.approx(theta[edge])
-        assert row["fit_theta"] == pytest.approx(theta[edge] * (1.01 if edge == "rise" else 0.99))
+        assert row["fit_ratio"] == pytest.approx(fit[edge])
+        assert row["current_ratio"] == pytest.approx(ratios[edge])
 
 
-@pytest.mark.parametrize("cell", JUDGED)
-def test_theta_factor_of_two_and_swapped_edges_fail(cell, subcircuits, table):
-    rise, fall = width_ratios(cell, subcircuits, table)
-    for theta in ((2 * rise, fall), (rise, fall / 2), (rise / 2, fall), (rise, 2 * fall)):
-        rows = judge(cell, theta, subcircuits, table)
-        assert [row["passed"] for row in rows].count(False) == 1, theta
-    assert not any(row["passed"] for row in judge(cell, (fall, rise), subcircuits, table))
+def test_theta_at_a_step_and_width_ratio_stand_beside(subcircuits, table):
+    rows = judge(INPUTISO, (0.601, 1.733), subcircuits, table, fit=(0.601, 1.733),
+                 step=(0.602, 1.755))
+    row = next(row for row in rows if row["pin"] == "A" and row["edge"] == "fall")
+    assert row["passed"]
+    assert row["theta"] == pytest.approx(1.755)
+    assert row["width_ratio"] == pytest.approx(0.65 / 0.42)
+    assert row["width_error"] == pytest.approx(0.134, abs=5e-4)
+    assert row["step_error"] == pytest.approx(1.755 / 1.733 - 1)
+
+
+@pytest.mark.parametrize("cell", [INVERTER_4, BUFFER_8, INPUTISO])
+def test_factor_of_two_fails(cell, subcircuits, table):
+    ratios = (3.5, 4.0)
+    for fit in ((7.0, 4.0), (3.5, 2.0), (1.75, 4.0), (3.5, 8.0)):
+        rows = [row for row in judge(cell, ratios, subcircuits, table, fit=fit)
+                if row["pin"] == "A"]
+        assert [row["passed"] for row in rows].count(False) == 1, fit
+
+
+def test_swapped_fit_edges_fail(subcircuits, table):
+    # clkinvkapwr_4's edges at tt differ by 12 %, clkbufkapwr_8's by 68 %
+    for cell, ratios in ((INVERTER_4, (3.561, 4.000)), (BUFFER_8, (4.748, 8.000))):
+        rows = judge(cell, ratios, subcircuits, table, fit=ratios[::-1])
+        assert not any(row["passed"] for row in rows), rows
+
+
+@pytest.mark.parametrize("swap", ["label", "sign", "reference"])
+def test_pull_up_current_taken_for_a_falling_output_fails(swap, subcircuits, table):
+    fits, tables, drives = theta_case(INVERTER_4, (3.561, 4.0), table)
+    if swap == "label":
+        drives[(INVERTER_4, "A", "fall")] = drives[(INVERTER_4, "A", "rise")]
+        message = "of the 'rise' edge"
+    elif swap == "sign":
+        drives[(INVERTER_4, "A", "fall")] = {"edge": "fall",
+                                             "current_a": drives[(INVERTER_4, "A", "rise")]
+                                             ["current_a"]}
+        message = "flows the way of the other edge"
+    else:
+        drives[(REFERENCE, "A", "fall")] = {"edge": "fall", "current_a": 2.25313e-4}
+        message = "flows the way of the other edge"
+    with pytest.raises(SecondRouteError, match=message):
+        secondroute.theta_rows(fits, tables, drives, subcircuits, REFERENCE, table)
+
+
+@pytest.mark.parametrize("record", [
+    None, {}, {"edge": "fall"}, {"edge": "fall", "current_a": "-7.4e-4"},
+    {"edge": "fall", "current_a": float("nan")}, {"edge": "fall", "current_a": 0.0},
+    {"edge": "fall", "current_a": True}, {"current_a": -7.4e-4},
+])
+def test_garbled_dc_result_fails(record, subcircuits, table):
+    fits, tables, drives = theta_case(INVERTER_4, (3.561, 4.0), table)
+    drives[(INVERTER_4, "A", "fall")] = record
+    with pytest.raises(SecondRouteError):
+        secondroute.theta_rows(fits, tables, drives, subcircuits, REFERENCE, table)
+
+
+@pytest.mark.parametrize("key", [(INVERTER_4, "A", "fall"), (REFERENCE, "A", "rise")])
+def test_missing_dc_result_fails(key, subcircuits, table):
+    fits, tables, drives = theta_case(INVERTER_4, (3.561, 4.0), table)
+    del drives[key]
+    with pytest.raises(SecondRouteError, match="no DC result of " + " ".join(key)):
+        secondroute.theta_rows(fits, tables, drives, subcircuits, REFERENCE, table)
+
+
+@pytest.mark.parametrize("lines", [
+    ["hold_voltage = 1.8", "input_voltage = 1.8"],
+    ["hold_current = garbled", "hold_voltage = 1.8", "input_voltage = 1.8"],
+    ["hold_current = nan", "hold_voltage = 1.8", "input_voltage = 1.8"],
+])
+def test_missing_or_garbled_dc_measure_fails(lines):
+    with pytest.raises(SpiceError, match="hold_current"):
+        read_measures(lines, DriveBench.EXPECTED, "drive")
+
+
+@pytest.mark.parametrize("cell, pin, edge, input_level, hold_level", [
+    (REFERENCE, "A",     "fall", 1.8, 1.8),
+    (REFERENCE, "A",     "rise", 0.0, 0.0),
+    (BUFFER_8,  "A",     "fall", 0.0, 1.8),
+    (ISOBUF,    "SLEEP", "fall", 1.8, 1.8),
+    (INPUTISO,  "SLEEP", "rise", 1.8, 0.0),
+])
+def test_drive_deck_holds_the_output_at_its_starting_rail(cell, pin, edge, input_level,
+                                                          hold_level, tmp_path, table):
+    arc = next(arc for arc in table[cell].arcs if arc.related_pin == pin)
+    bench = DriveBench(table[cell], arc, edge, Corner.parse(CORNER), kit.conventions(),
+                       kit.subcircuit(cell), tmp_path, None)
+    deck = bench.deck()
+    assert f"vrelated {pin} 0 {input_level:g}\n" in deck
+    assert f"vhold {arc.output_pin} 0 {hold_level:g}\n" in deck
+    for side, level in arc.side_state.items():
+        assert f"vside{side.lower()} {side} 0 {1.8 * level:g}" in deck
+    for pg_pin in table[cell].pg_pins:
+        assert f"v{pg_pin.name.lower()} {pg_pin.name} 0 " in deck
+
+
+def test_drive_run_gives_the_recorded_current(tmp_path, table):
+    arc = table[INVERTER_4].arcs[0]
+    bench = DriveBench(table[INVERTER_4], arc, "fall", Corner.parse(CORNER), kit.conventions(),
+                       kit.subcircuit(INVERTER_4), tmp_path / "drive", Cache(tmp_path / "cache"))
+    record = bench.measure()
+    assert record["current_a"] == pytest.approx(
+        WRITTEN["drives"][INVERTER_4]["A"]["fall"]["current_a"], rel=1e-4)
 
 
 # listed misses: a failing row that signoff/pending names, at its own corner only
-MISS_ROWS = [{"cell": INPUTISO, "edge": "fall", "passed": False},
-             {"cell": INPUTISO, "edge": "rise", "passed": True}]
-MISS_KEY = f"project:theta:{INPUTISO}/ss_125C_1v60/fall"
+MISS_ROWS = [{"cell": INPUTISO, "pin": "A", "edge": "fall", "passed": False},
+             {"cell": INPUTISO, "pin": "A", "edge": "rise", "passed": True}]
+MISS_KEY = f"project:theta:{INPUTISO}/ss_125C_1v60/A/fall"
 
 
 @pytest.mark.parametrize("pending, unlisted, stale", [
@@ -210,60 +342,66 @@ def test_theta_garbled_pending_list_fails(tmp_path):
 
 
 def test_theta_needs_matching_fastest_slews(subcircuits, table):
-    fit, tables = theta_case(INVERTER_4, width_ratios(INVERTER_4, subcircuits, table))
-    tables["fall"] = step_table(REFERENCE_SLOPES["fall"] / 4.0, slew=0.02)
+    fits, tables, drives = theta_case(INVERTER_4, (3.561, 4.0), table)
+    tables[INVERTER_4]["A"]["fall"] = step_table(REFERENCE_SLOPES["fall"] / 4.0, slew=0.02)
     with pytest.raises(SecondRouteError, match="fastest slew"):
-        secondroute.theta_rows({INVERTER_4: fit}, {REFERENCE: reference_tables(),
-                                                    INVERTER_4: tables},
-                               subcircuits, REFERENCE, table)
+        secondroute.theta_rows(fits, tables, drives, subcircuits, REFERENCE, table)
 
 
 @pytest.mark.parametrize("slope", [0.0, -1.0])
 def test_theta_of_a_flat_or_falling_table_fails(slope, subcircuits, table):
-    fit, tables = theta_case(INVERTER_4, width_ratios(INVERTER_4, subcircuits, table))
-    tables["rise"] = Table([0.01, 0.1], LOADS, [[0.3 + slope * load for load in LOADS]] * 2)
+    fits, tables, drives = theta_case(INVERTER_4, (3.561, 4.0), table)
+    tables[INVERTER_4]["A"]["rise"] = Table([0.01, 0.1], LOADS,
+                                            [[0.3 + slope * load for load in LOADS]] * 2)
     with pytest.raises(SecondRouteError, match="not positive"):
-        secondroute.theta_rows({INVERTER_4: fit}, {REFERENCE: reference_tables(),
-                                                    INVERTER_4: tables},
-                               subcircuits, REFERENCE, table)
+        secondroute.theta_rows(fits, tables, drives, subcircuits, REFERENCE, table)
 
 
-@pytest.mark.parametrize("fit", [
-    {},
-    {"arcs": []},
-    {"arcs": [{"stages": {"rise": {"theta": 1.0}}}]},
-    fit_record("4.76", 8.0),
-    fit_record(float("nan"), 8.0),
-    fit_record(4.76, -8.0),
-    fit_record(True, 8.0),
+@pytest.mark.parametrize("garble", [
+    lambda fit: {},
+    lambda fit: {"arcs": []},
+    lambda fit: {"arcs": fit["arcs"] * 2},
+    lambda fit: {"arcs": [{"related_pin": "A", "stages": {"rise": stage(4.76)}}]},
+    lambda fit: {"arcs": [{"related_pin": "A", "stages": {"rise": stage("4.76"),
+                                                          "fall": stage(8.0)}}]},
+    lambda fit: {"arcs": [{"related_pin": "A", "stages": {"rise": stage(float("nan")),
+                                                          "fall": stage(8.0)}}]},
+    lambda fit: {"arcs": [{"related_pin": "A", "stages": {"rise": stage(4.76),
+                                                          "fall": stage(-8.0)}}]},
+    lambda fit: {"arcs": [{"related_pin": "A", "stages": {"rise": stage(True),
+                                                          "fall": stage(8.0)}}]},
+    lambda fit: {"arcs": [{"related_pin": "A", "stages": {"rise": stage(4.76, g=0.0),
+                                                          "fall": stage(8.0)}}]},
 ])
-def test_theta_garbled_fit_fails(fit, subcircuits, table):
-    _, tables = theta_case(BUFFER_8, (4.76, 8.0))
+def test_theta_garbled_fit_fails(garble, subcircuits, table):
+    fits, tables, drives = theta_case(BUFFER_8, (4.76, 8.0), table)
+    fits[BUFFER_8] = garble(fits[BUFFER_8])
     with pytest.raises(SecondRouteError):
-        secondroute.theta_rows({BUFFER_8: fit}, {REFERENCE: reference_tables(), BUFFER_8: tables},
-                               subcircuits, REFERENCE, table)
+        secondroute.theta_rows(fits, tables, drives, subcircuits, REFERENCE, table)
 
 
 def test_theta_missing_input_fails(subcircuits, table):
-    fit, tables = theta_case(BUFFER_8, (4.76, 8.0))
-    both = {REFERENCE: reference_tables(), BUFFER_8: tables}
+    fits, tables, drives = theta_case(BUFFER_8, (4.76, 8.0), table)
+
+    def rows(fits=fits, tables=tables, subcircuits=subcircuits):
+        return secondroute.theta_rows(fits, tables, drives, subcircuits, REFERENCE, table)
+
     with pytest.raises(SecondRouteError, match="no written tables of the reference"):
-        secondroute.theta_rows({BUFFER_8: fit}, {BUFFER_8: tables}, subcircuits, REFERENCE, table)
+        rows(tables={BUFFER_8: tables[BUFFER_8]})
     with pytest.raises(SecondRouteError, match="no written tables of"):
-        secondroute.theta_rows({BUFFER_8: fit}, {REFERENCE: reference_tables()}, subcircuits,
-                               REFERENCE, table)
+        rows(tables={REFERENCE: tables[REFERENCE]})
+    with pytest.raises(SecondRouteError, match="no fit of the reference"):
+        rows(fits={BUFFER_8: fits[BUFFER_8]})
     with pytest.raises(SecondRouteError, match="no subcircuit"):
-        secondroute.theta_rows({BUFFER_8: fit}, both, {REFERENCE: subcircuits[REFERENCE]},
-                               REFERENCE, table)
+        rows(subcircuits={REFERENCE: subcircuits[REFERENCE]})
     with pytest.raises(SecondRouteError, match="no cell besides"):
-        secondroute.theta_rows({REFERENCE: {}, ISOBUF: {}}, both, subcircuits, REFERENCE, table)
+        rows(fits={REFERENCE: fits[REFERENCE]})
     with pytest.raises(SecondRouteError, match="not in the cell table"):
-        secondroute.theta_rows({"sky130_fd_sc_hd__inv_1": fit}, both,
-                               {**subcircuits, "sky130_fd_sc_hd__inv_1": kit.subcircuit(
-                                   "sky130_fd_sc_hd__inv_1")}, REFERENCE, table)
+        rows(fits={**fits, "sky130_fd_sc_hd__inv_1": fits[BUFFER_8]},
+             subcircuits={**subcircuits, "sky130_fd_sc_hd__inv_1": kit.subcircuit(
+                 "sky130_fd_sc_hd__inv_1")})
     with pytest.raises(SecondRouteError, match="no pfet or no nfet"):
-        secondroute.theta_rows({BUFFER_8: fit}, both, {**subcircuits, BUFFER_8: "* empty\n"},
-                               REFERENCE, table)
+        rows(subcircuits={**subcircuits, BUFFER_8: "* empty\n"})
 
 
 # ----------------------------------------------------------------------------
@@ -296,10 +434,13 @@ def isobuf_library(tmp_path, table):
 def test_written_tables_read_back(name, tmp_path, table):
     path = write_case(tmp_path / f"{name}.lib", name, table)
     tables = secondroute.written_tables(path, table[name])
-    first = WRITTEN["cells"][name]["arcs"][0]["tables"]
-    for edge, kind in (("rise", "cell_rise"), ("fall", "cell_fall")):
-        for axis in ("index_1", "index_2", "values"):
-            assert np.allclose(getattr(tables[edge], axis), first[kind][axis], rtol=0, atol=1e-10)
+    arcs = WRITTEN["cells"][name]["arcs"]
+    assert list(tables) == [arc["related_pin"] for arc in arcs]
+    for arc in arcs:
+        for edge, kind in (("rise", "cell_rise"), ("fall", "cell_fall")):
+            for axis in ("index_1", "index_2", "values"):
+                assert np.allclose(getattr(tables[arc["related_pin"]][edge], axis),
+                                   arc["tables"][kind][axis], rtol=0, atol=1e-10)
 
 
 def test_conditional_copy_is_not_read(isobuf_library, table):
@@ -310,7 +451,7 @@ def test_conditional_copy_is_not_read(isobuf_library, table):
     tail = tail[:first.start(1)] + "9.0000000000" + tail[first.end(1):]
     isobuf_library.write_text(head + 'when : "!SLEEP";' + tail)
     tables = secondroute.written_tables(isobuf_library, table[ISOBUF])
-    assert tables["rise"].values.tolist() == original["rise"].values.tolist()
+    assert tables["A"]["rise"].values.tolist() == original["A"]["rise"].values.tolist()
 
 
 def first_values(text):
@@ -385,19 +526,55 @@ def test_garbled_capacitance_fails(garble, message, isobuf_library):
 # Recorded build
 # ----------------------------------------------------------------------------
 
-def test_recorded_build_theta_and_capacitance(tmp_path, subcircuits, table):
-    paths = {name: write_case(tmp_path / f"{name}.lib", name, table) for name in table}
-    fits = WRITTEN["cells"]
-    tables = {name: secondroute.written_tables(paths[name], table[name]) for name in table}
-    rows = secondroute.theta_rows(fits, tables, subcircuits, REFERENCE, table)
-    assert sorted({row["cell"] for row in rows}) == sorted(JUDGED)
-    assert all(row["passed"] for row in rows), rows
+# Rows of the recorded tt build whose fitted load-slope ratio misses the
+# current ratio: the one-stage fit of each two-stage arc (clkbufkapwr_8 -5.2 %
+# and -7.0 %, isobufsrc_2's A fall -14.5 %, inputiso1p_1's falls -10.2 % and
+# -10.0 %). signoff/pending lists each.
+RECORDED_MISSES = [(BUFFER_8, "A", "rise"), (BUFFER_8, "A", "fall"), (ISOBUF, "A", "fall"),
+                   (INPUTISO, "A", "fall"), (INPUTISO, "SLEEP", "fall")]
+RECORDED_ROWS = [(name, pin, edge) for name, pins in WRITTEN["drives"].items() if name != REFERENCE
+                 for pin in pins for edge in EDGES]
 
+
+@pytest.fixture(scope="module")
+def recorded_libraries(tmp_path_factory, table):
+    folder = tmp_path_factory.mktemp("recorded")
+    return {name: write_case(folder / f"{name}.lib", name, table) for name in table}
+
+
+@pytest.fixture(scope="module")
+def recorded_rows(recorded_libraries, subcircuits, table):
+    tables = {name: secondroute.written_tables(path, table[name])
+              for name, path in recorded_libraries.items()}
+    drives = {(name, pin, edge): record for name, pins in WRITTEN["drives"].items()
+              for pin, edges in pins.items() for edge, record in edges.items()}
+    rows = secondroute.theta_rows(WRITTEN["cells"], tables, drives, subcircuits, REFERENCE, table)
+    return {(row["cell"], row["pin"], row["edge"]): row for row in rows}
+
+
+def test_recorded_build_has_a_row_for_every_arc_and_edge(recorded_rows):
+    assert sorted(recorded_rows) == sorted(RECORDED_ROWS)
+
+
+@pytest.mark.parametrize("key", [
+    pytest.param(key, marks=pytest.mark.xfail(
+        strict=True, reason=f"listed miss project:theta:{key[0]}/{CORNER}/{key[1]}/{key[2]}"))
+    if key in RECORDED_MISSES else key for key in RECORDED_ROWS])
+def test_recorded_build_fit_ratio_meets_the_current_ratio(key, recorded_rows):
+    row = recorded_rows[key]
+    assert row["passed"], f"fit ratio {row['fit_ratio']:.3f} against {row['current_ratio']:.3f}"
+
+
+def test_recorded_build_theta_at_a_step_meets_the_current_ratio(recorded_rows):
+    worst = max(abs(row["step_error"]) for row in recorded_rows.values())
+    assert worst < THETA_TOLERANCE, worst
+
+
+def test_recorded_build_capacitance(recorded_libraries):
     routes = {(name, pin): route for name, pins in WRITTEN["routes"].items()
               for pin, route in pins.items()}
-    written = {name: {"pin_capacitance_pf": {pin: secondroute.written_capacitance(paths[name],
-                                                                                  name, pin)}}
-               for name, pin in routes}
+    written = {name: {"pin_capacitance_pf": {pin: secondroute.written_capacitance(
+        recorded_libraries[name], name, pin)}} for name, pin in routes}
     rows = secondroute.capacitance_rows(written, routes)
     assert len(rows) == 4 and all(row["passed"] for row in rows), rows
 
@@ -451,8 +628,18 @@ def second_route(monkeypatch, capsys):
                 for name, pin in secondroute.enable_pins(cells)}
     monkeypatch.setattr(secondroute, "resistor_routes", recorded_routes)
 
-    def run(build):
-        status = cli.main(["second-route", "--corner", CORNER, "--build", str(build)])
+    def recorded_drives(fits, *args, **kwargs):
+        return {(name, pin, edge): record for name in fits
+                for pin, edges in WRITTEN["drives"][name].items()
+                for edge, record in edges.items()}
+    monkeypatch.setattr(secondroute, "drive_runs", recorded_drives)
+
+    def run(build, listed=()):
+        pending = Path(build) / "pending"
+        pending.write_text("".join(f"project:theta:{name}/{CORNER}/{pin}/{edge}  recorded miss\n"
+                                   for name, pin, edge in listed))
+        status = cli.main(["second-route", "--corner", CORNER, "--build", str(build),
+                           "--pending", str(pending)])
         output = capsys.readouterr()
         return status, output.out, output.err
     return run
@@ -460,28 +647,41 @@ def second_route(monkeypatch, capsys):
 
 def test_left_out_cells_are_named_and_skipped(tmp_path, table, second_route):
     build = recorded_build(tmp_path, table, fit_failed=[INVERTER_16], missed=[INPUTISO])
-    status, output, error = second_route(build)
+    kept = [key for key in RECORDED_MISSES if key[0] != INPUTISO]
+    status, output, error = second_route(build, kept)
     assert status == 0, output + error
     assert f"{INVERTER_16}: left out, the fit of A->Y did not stand: cell_rise: planted" in output
     assert f"{INPUTISO}: left out, the holdout did not accept it: A->X" in output
 
-    judged = {line.split()[0] for line in output.splitlines() if "theta_step" in line}
-    assert judged == {INVERTER_4, BUFFER_8}
+    judged = {line.split()[0] for line in output.splitlines() if "current ratio" in line}
+    assert judged == {INVERTER_4, BUFFER_8, ISOBUF}
     assert f"{ISOBUF} SLEEP:" in output and f"{INPUTISO} SLEEP:" not in output
+    assert output.count("FAIL, listed miss") == len(kept)
 
     args = argparse.Namespace(build=str(build), corner=CORNER, root=None)
     fits, verdicts, rows = cli.corner_records(args)
-    assert set(fits) == set(table) and {row["cell"] for row in rows} == {INVERTER_4, BUFFER_8}
+    assert set(fits) == set(table)
+    assert {row["cell"] for row in rows} == {INVERTER_4, BUFFER_8, ISOBUF}
+
+
+def test_unlisted_or_stale_theta_row_fails_the_command(tmp_path, table, second_route):
+    build = recorded_build(tmp_path, table)
+    status, output, _ = second_route(build, RECORDED_MISSES[1:])
+    assert status == 1 and output.count("  FAIL\n") == 1
+    status, output, _ = second_route(build, RECORDED_MISSES + [(INVERTER_4, "A", "fall")])
+    assert status == 1 and "pending row under which no theta row fails" in output
+    assert second_route(build, RECORDED_MISSES)[0] == 0
 
 
 def test_build_without_holdout_names_the_audit(tmp_path, table, second_route):
     build = recorded_build(tmp_path, table, missed=[INPUTISO], proof=False)
     assert not list((tmp_path / "holdout").glob("*/*.json"))
-    status, output, error = second_route(build)
+    status, output, error = second_route(build, [key for key in RECORDED_MISSES
+                                                 if key[0] != INPUTISO])
     assert status == 0, output + error
     assert f"{INPUTISO}: left out, the audit did not accept it: A->X" in output
-    judged = {line.split()[0] for line in output.splitlines() if "theta_step" in line}
-    assert judged == {INVERTER_4, INVERTER_16, BUFFER_8}
+    judged = {line.split()[0] for line in output.splitlines() if "current ratio" in line}
+    assert judged == {INVERTER_4, INVERTER_16, BUFFER_8, ISOBUF}
 
 
 def test_left_out_needs_the_audit_verdict():
@@ -500,7 +700,7 @@ def test_left_out_needs_the_audit_verdict():
 
 
 @pytest.mark.parametrize("fit_failed, missed, message", [
-    ([INVERTER_4, INVERTER_16], [BUFFER_8, INPUTISO], "no cell besides the reference"),
+    ([INVERTER_4, INVERTER_16], [BUFFER_8, INPUTISO, ISOBUF], "no cell besides the reference"),
     ([INPUTISO], [ISOBUF], "no cell has an isolation enable pin"),
     ([REFERENCE], [], "the reference .* is left out"),
 ])

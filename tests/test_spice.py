@@ -101,12 +101,37 @@ def test_cache_key_follows_included_model_file(tmp_path):
 # Live benches
 # ----------------------------------------------------------------------------
 
-def arc_bench(cell_name, tmp_path):
+def arc_bench(cell_name, tmp_path, **options):
     cell = cells.load()[cell_name]
     slews, loads = kit.index_grid(cell_name)
     return ArcBench(cell, cell.arcs[0], Corner.parse(CORNER), kit.conventions(),
                     kit.subcircuit(cell_name), tmp_path / "arc", Cache(tmp_path / "cache"),
-                    loads[-1])
+                    loads[-1], **options)
+
+
+def test_step_divisor_divides_the_first_step_and_the_rule(tmp_path):
+    normal = arc_bench(INVERTER_4, tmp_path)
+    finer = arc_bench(INVERTER_4, tmp_path, step_divisor=4)
+    point = Point(0.1, 0.01)
+    assert arc_bench(INVERTER_4, tmp_path, step_divisor=1).point_deck(point) == \
+        normal.point_deck(point)
+    assert finer.point_deck(point) != normal.point_deck(point)
+    first_step = normal.initial_plan(point)["step"]
+    assert finer.initial_plan(point)["step"] == pytest.approx(first_step / 4)
+
+    # an output transition of 0.02 ns sets the rule below the ramp
+    values = {"settled_first": 0.0, "settled_second": 1.8, "transition_fall": 0.02e-9,
+              "transition_rise": 0.03e-9}
+    plan = {"window": 2.0, "step": 0.002}
+    assert normal.next_plan(point, plan, values) is None
+    assert finer.next_plan(point, {**plan, "step": 0.0005}, values) is None
+    assert finer.next_plan(point, plan, values)["step"] == pytest.approx(0.9 * 0.0005)
+
+
+@pytest.mark.parametrize("divisor", [0, 2.5, True])
+def test_step_divisor_that_is_not_whole_fails(tmp_path, divisor):
+    with pytest.raises(SpiceError, match="step divisor"):
+        arc_bench(INVERTER_4, tmp_path, step_divisor=divisor)
 
 
 def test_arc_bench_and_failed_measure(tmp_path):

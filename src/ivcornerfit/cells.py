@@ -63,6 +63,7 @@ class Cell:
     is_isolation_cell: bool = False
     isolation_enable_pin: str | None = None
     isolation_data_pin: str | None = None
+    footprint: str | None = None
 
 
 # ----------------------------------------------------------------------------
@@ -278,8 +279,12 @@ def load_pg_pins(entries: list, where: str) -> list[PgPin]:
 
 def load_family(name: str, family: dict, supply_sets: dict) -> list[Cell]:
     where = f"family {name}"
-    require(family, {"supplies", "function", "inputs", "outputs", "cells"},
+    require(family, {"footprint", "supplies", "function", "inputs", "outputs", "cells"},
             {"always_on", "isolation"}, where)
+    footprint = family["footprint"]
+    if not isinstance(footprint, str) or not footprint.strip():
+        raise CellError(f"{where}: footprint must name the kit's cell_footprint, "
+                        f"found {footprint!r}")
     if family["supplies"] not in supply_sets:
         raise CellError(f"{where}: unknown supply set {family['supplies']!r}")
     supplies = supply_sets[family["supplies"]]
@@ -314,6 +319,7 @@ def load_family(name: str, family: dict, supply_sets: dict) -> list[Cell]:
             is_isolation_cell=isolation is not None,
             isolation_enable_pin=isolation["enable_pin"] if isolation else None,
             isolation_data_pin=isolation["data_pin"] if isolation else None,
+            footprint=footprint,
         ))
     return cells
 

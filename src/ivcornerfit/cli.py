@@ -8,7 +8,7 @@ from pathlib import Path
 
 from ivcornerfit import cells as cell_table
 from ivcornerfit import (analytic, environment, flow, handcheck, holdout, kit, pendingcheck,
-                         readcheck, reproduce, runcount, secondroute, sidereport)
+                         reproduce, runcount, secondroute, sidereport)
 from ivcornerfit.cells import CellError
 from ivcornerfit.corner import Corner
 from ivcornerfit.holdout import HoldoutError
@@ -141,15 +141,6 @@ def merge_command(args):
     return 0
 
 
-@command("read-check", "read each Liberty file alone in OpenSTA, failing on any complaint",
-         argument("files", nargs="+", metavar="FILE"))
-def read_check(args):
-    for path in args.files:
-        count = readcheck.read_in_sta(path)
-        print(f"{path}: {count} cells, read cleanly")
-    return 0
-
-
 def corner_fits(args):
     return {cell: flow.read_json(flow.Paths(args.build, args.corner, cell).fit, "fit")
             for cell in cell_table.load()}
@@ -160,8 +151,8 @@ def corner_verdicts(args, fits):
 
 
 def theta_judgement(args, fits, verdicts):
-    """theta rows from the written tables, with the cells kept and their
-    subcircuits; a cell left out gets no row."""
+    """theta rows from the written tables, the fits and the DC runs, with
+    the cells kept; a cell left out gets no row."""
     cells = cell_table.load()
     reasons = secondroute.left_out(fits, verdicts)
     kept = {cell: fit for cell, fit in fits.items() if cell not in reasons}
@@ -173,15 +164,28 @@ def theta_judgement(args, fits, verdicts):
     tables = {cell: secondroute.written_tables(flow.Paths(args.build, args.corner, cell).library,
                                                cells[cell])
               for cell in kept}
-    rows = secondroute.theta_rows(kept, tables, subcircuits, flow.REFERENCE_CELL, cells)
-    return rows, kept, subcircuits
+    build = Path(args.build)
+    drives = secondroute.drive_runs(kept, cells, Corner.parse(args.corner),
+                                    kit.conventions(args.root), build / "runs" / args.corner,
+                                    build / "cache", args.root)
+    rows = secondroute.theta_rows(kept, tables, drives, subcircuits, flow.REFERENCE_CELL, cells)
+    return rows, kept
 
 
 def corner_records(args):
     fits = corner_fits(args)
     verdicts = corner_verdicts(args, fits)
-    rows, *_ = theta_judgement(args, fits, verdicts)
+    rows, _ = theta_judgement(args, fits, verdicts)
     return fits, verdicts, rows
+
+
+def theta_line(row, verdict):
+    width = (f"width ratio {row['width_ratio']:.3f} ({row['device']} {row['width_um']:g} um, "
+             f"theta_step {100 * row['width_error']:+.2f} %)" if row["width_ratio"]
+             else f"no width ratio (output stage gated by {', '.join(row['gates'])})")
+    return (f"{row['cell']} {row['pin']} {row['edge']}: current ratio {row['current_ratio']:.3f}, "
+            f"fit ratio {row['fit_ratio']:.3f} ({100 * row['error']:+.2f} %), theta_step "
+            f"{row['theta']:.3f} ({100 * row['step_error']:+.2f} %), {width}{verdict}")
 
 
 @command("second-route", "compare theta and enable-pin capacitance with a second route",
@@ -198,18 +202,14 @@ def second_route(args):
     for cell, reason in secondroute.left_out(fits, verdicts).items():
         print(f"{cell}: left out, {reason}")
 
-    # theta against output-stage widths
-    theta_rows, kept, subcircuits = theta_judgement(args, fits, verdicts)
+    # fitted drive against the DC current
+    theta_rows, kept = theta_judgement(args, fits, verdicts)
     pending = pendingcheck.read_rows(args.pending) if args.pending else []
     unlisted, stale = secondroute.theta_misses(theta_rows, args.corner, pending)
     for row in theta_rows:
         key = secondroute.theta_key(row, args.corner)
         verdict = "" if row["passed"] else "  FAIL" if key in unlisted else "  FAIL, listed miss"
-        print(f"{row['cell']} {row['edge']}: theta_step {row['theta']:.3f} "
-              f"(fit {row['fit_theta']:.3f}), width ratio {row['width_ratio']:.3f} "
-              f"({row['device']} {row['width_um']:g} um), {100 * row['error']:+.2f} %{verdict}")
-    for cell, reason in secondroute.theta_exclusions(kept, subcircuits, cells):
-        print(f"{cell}: no theta row, {reason}")
+        print(theta_line(row, verdict))
     for key in stale:
         print(f"{key}: pending row under which no theta row fails, remove it")
 
@@ -424,8 +424,7 @@ def main(argv=None):
         return args.run(args)
     except (kit.KitError, flow.FlowError, SpiceError, FitError, HoldoutError,
             runcount.RunCountError,
-            LibertyError, CellError, readcheck.ReadError,
-            secondroute.SecondRouteError, pendingcheck.PendingError,
+            LibertyError, CellError, secondroute.SecondRouteError, pendingcheck.PendingError,
             handcheck.HandCheckError, analytic.AnalyticError,
             reproduce.ReproduceError, environment.BuildEnvironmentError) as error:
         print(f"error: {error}", file=sys.stderr)

@@ -20,7 +20,10 @@ SETTLE_SHARE = 0.01
 
 
 def template(name):
-    return (TEMPLATES / name).read_text()
+    try:
+        return (TEMPLATES / name).read_text()
+    except FileNotFoundError:
+        raise SpiceError(f"no deck template {name} in {TEMPLATES}") from None
 
 
 def fill(text, **fields):
@@ -109,14 +112,20 @@ class Bench:
 
 class ArcBench(Bench):
     """Delay and transition of both output edges of one arc. The related pin
-    rises first, so a negative-unate arc gives the falling output first."""
+    rises first, so a negative-unate arc gives the falling output first.
+    step_divisor makes the first step and the step rule that many times
+    finer; the deck text changes with it, so finer runs are cached apart."""
 
     def __init__(self, cell, arc, corner, conventions, subcircuit_text, run_folder, cache,
-                 largest_load, root=None):
+                 largest_load, root=None, step_divisor=1):
         super().__init__(cell, corner, conventions, subcircuit_text, run_folder, cache,
                          f"{cell.name} {arc.related_pin} to {arc.output_pin} at {corner.name}",
                          root)
+        if type(step_divisor) is not int or step_divisor < 1:
+            raise SpiceError(f"{cell.name}: step divisor {step_divisor!r} is not a whole "
+                             "number of 1 or more")
         self.arc = arc
+        self.step_divisor = step_divisor
         self.largest_load = largest_load
         self.first_edge = "fall" if arc.sense == "negative_unate" else "rise"
         self.second_edge = "rise" if self.first_edge == "fall" else "fall"
@@ -142,7 +151,7 @@ class ArcBench(Bench):
         window = ramp + 1.0 + 10.0 * share
         # a low guess of the output transition keeps the first run inside the step rule
         transition_guess = max(0.5 * (0.002 + 1.2 * share), 0.04 * point.slew)
-        step = min(ramp, transition_guess) / 10
+        step = min(ramp, transition_guess) / (10 * self.step_divisor)
         return {"window": window, "step": step}
 
     def commands(self, point, plan):
@@ -199,7 +208,7 @@ class ArcBench(Bench):
             raise SpiceError(f"{self.cell.name} at {point}: output transition {transition} ns "
                              "is not positive")
         ramp = min(self.ramp(point.slew, "rise"), self.ramp(point.slew, "fall"))
-        limit = min(ramp, transition) / 10
+        limit = min(ramp, transition) / (10 * self.step_divisor)
         if plan["step"] > limit * (1 + 1e-9):
             return {**plan, "step": 0.9 * limit}
         return None
@@ -589,3 +598,60 @@ class ChainBench(Bench):
             return record
         raise SpiceError(f"{self.folder}: chain input slew {slew:g} ns: no settled run "
                          f"within the step rule after {MAX_ATTEMPTS} attempts")
+
+
+# ----------------------------------------------------------------------------
+# Drive bench
+# ----------------------------------------------------------------------------
+
+class DriveBench(Bench):
+    """DC current of one output edge's driving devices. The related input
+    sits at the level it ends at for that edge, the side inputs hold the
+    arc's side state, and a source holds the output at the rail it starts
+    from, so the current is that of the devices which pull it away."""
+
+    EXPECTED = ["hold_current", "hold_voltage", "input_voltage"]
+
+    def __init__(self, cell, arc, edge, corner, conventions, subcircuit_text, run_folder, cache,
+                 root=None):
+        super().__init__(cell, corner, conventions, subcircuit_text, run_folder, cache,
+                         f"{cell.name} {arc.related_pin} to {arc.output_pin} {edge} drive "
+                         f"at {corner.name}", root)
+        if edge not in ("rise", "fall"):
+            raise SpiceError(f"{cell.name}: output edge {edge!r} is neither rise nor fall")
+        if arc.sense not in ("negative_unate", "positive_unate"):
+            raise SpiceError(f"{cell.name}: arc from {arc.related_pin} is {arc.sense}, "
+                             "which gives no input level for an output edge")
+        self.arc = arc
+        self.edge = edge
+        output_high_after = edge == "rise"
+        input_high_after = output_high_after == (arc.sense == "positive_unate")
+        self.input_level = corner.vdd if input_high_after else 0.0
+        self.hold_level = 0.0 if output_high_after else corner.vdd
+
+    def deck(self):
+        return fill(template("drive.sp"), **self.common_fields(), related=self.arc.related_pin,
+                    side_inputs=self.side_inputs(self.arc.side_state), output=self.arc.output_pin,
+                    input_level=f"{self.input_level:g}", hold_level=f"{self.hold_level:g}")
+
+    def measure(self):
+        """The holding source's current in A as ngspice gives it (positive
+        into the output's node of the source) and the levels it ran at."""
+        deck = self.deck()
+        key = self.key(deck)
+        record = self.cache.get(key)
+        if record is not None:
+            return record
+
+        self.prepare_folder()
+        values, _ = run_batch(self.folder, f"drive_{self.arc.related_pin}_{self.edge}.sp", deck,
+                              self.EXPECTED, f"{self.edge} drive")
+        for name, wanted in (("hold_voltage", self.hold_level),
+                             ("input_voltage", self.input_level)):
+            if abs(values[name] - wanted) > SETTLE_SHARE * self.corner.vdd:
+                raise SpiceError(f"{self.folder}: {self.edge} drive: {name} is "
+                                 f"{values[name]:g} V, {wanted:g} V was set")
+        record = {"edge": self.edge, "current_a": values["hold_current"],
+                  "hold_v": self.hold_level, "input_v": self.input_level}
+        self.cache.put(key, record)
+        return record

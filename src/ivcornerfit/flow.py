@@ -414,13 +414,13 @@ def trained_nodes(name, arc_fit, slews, loads):
 
 def holdout_arc(arc, arc_fit, fit, slews, loads, written, measure):
     """Every unseen kit node and off-node point of one arc, and the
-    max_capacitance point, run at once."""
+    max_capacitance point, run at once, with the step check of the worst."""
     name = f"{arc.related_pin}->{arc.output_pin}"
     trained = trained_nodes(name, arc_fit, slews, loads)
     points = holdout.holdout_points(slews, loads, trained, *shared_axes(name, written))
     points += holdout.max_capacitance_points(slews, loads,
                                              fit["max_capacitance_pf"][arc.output_pin])
-    return points, holdout.judge_arc(name, written, points, measure(points))
+    return points, holdout.step_checked_holdout(name, written, points, measure)
 
 
 def audit_arc(arc, arc_fit, fit, slews, loads, written, measure):
@@ -481,15 +481,25 @@ def judge_tables(cell_name, corner_name, build, root, judge, arc_judge):
     for arc, arc_fit in fit_arcs(cell, fit):
         name = f"{arc.related_pin}->{arc.output_pin}"
         written = {kind: table_from(record) for kind, record in arc_fit["tables"].items()}
-        bench = ArcBench(cell, arc, corner, conventions, subcircuit,
-                         paths.runs / f"{judge}_{arc.related_pin}", cache, loads[-1], root)
+        folder = paths.runs / f"{judge}_{arc.related_pin}"
+        benches = {1: ArcBench(cell, arc, corner, conventions, subcircuit, folder, cache,
+                               loads[-1], root)}
+
+        # a finer step runs in a session and folder of its own
+        def measure(points, divisor=1):
+            if divisor not in benches:
+                benches[divisor] = ArcBench(cell, arc, corner, conventions, subcircuit,
+                                            folder.with_name(f"{folder.name}_step{divisor}"),
+                                            cache, loads[-1], root, step_divisor=divisor)
+            return benches[divisor].measure([Point(slew, load) for _, slew, load in points])
+
         try:
-            points, verdict = arc_judge(
-                arc, arc_fit, fit, slews, loads, written,
-                lambda points: bench.measure([Point(slew, load) for _, slew, load in points]))
+            points, verdict = arc_judge(arc, arc_fit, fit, slews, loads, written, measure)
         finally:
-            bench.close()
-        add_counts(counts, bench)
+            for bench in benches.values():
+                bench.close()
+        for bench in benches.values():
+            add_counts(counts, bench)
 
         verdicts.append(verdict)
         per_arc[name] = len(points)

@@ -38,6 +38,11 @@ AROUND_CONE   = 0.5
 # first, where the fits of the choosing corners missed most.
 AROUND_SIDES = ("smaller", "slower", "faster", "larger")
 
+# The holdout's worst point is run again at a four times finer step. The
+# bound's budget leaves the direct runs' own step error a tenth of it.
+STEP_DIVISOR = 4
+STEP_SHARE   = 0.1
+
 
 class HoldoutError(RuntimeError):
     pass
@@ -348,6 +353,72 @@ def judge_arc(name, written, points, measured):
                          "accepted": worst["share"] <= 1.0}
     return {"arc": name, "figures": figures,
             "accepted": all(figure["accepted"] for figure in figures.values())}
+
+
+# ----------------------------------------------------------------------------
+# Step check
+# ----------------------------------------------------------------------------
+
+def worst_point(written, points, measured):
+    """Position of the point with the largest share of the bound over the
+    arc's four tables. Equal shares go to the first label in sorted order."""
+    if not points or len(points) != len(measured):
+        raise HoldoutError(f"{len(points)} points but {len(measured)} results")
+    shares = [point_share(written, point, result) for point, result in zip(points, measured)]
+    return min(range(len(points)), key=lambda position: (-shares[position], points[position][0]))
+
+
+def figure_value(result, kind, what):
+    value = result.get(kind) if isinstance(result, dict) else None
+    if (isinstance(value, bool) or not isinstance(value, (int, float))
+            or not math.isfinite(value)):
+        raise HoldoutError(f"the {what} run gives {kind} as {value!r}, not a finite number")
+    return float(value)
+
+
+def step_shares(normal, finer):
+    """How far each figure moves from the normal step to the finer one, in
+    units of the bound taken on the finer run."""
+    shares = {}
+    for kind in TABLE_KINDS:
+        moved = figure_value(normal, kind, "normal-step") - figure_value(finer, kind, "finer-step")
+        shares[kind] = abs(moved) / bound(finer[kind])
+    return shares
+
+
+def past_step_share(shares):
+    return max(shares.values()) > STEP_SHARE
+
+
+def step_checked_holdout(name, written, points, measure):
+    """The holdout of one arc with its own step error checked. measure(points,
+    divisor) runs the points at a step that many times finer. The worst point
+    is run at STEP_DIVISOR, and an arc whose figures move there by more than
+    STEP_SHARE of the bound runs every point at that step and is judged on
+    those runs. The worst point's finer run is then taken from the cache, so
+    the arc's extra runs are its point count."""
+    measured = list(measure(points, 1))
+    verdict = judge_arc(name, written, points, measured)
+
+    position = worst_point(written, points, measured)
+    label, slew, load = points[position]
+    finer = list(measure([points[position]], STEP_DIVISOR))
+    if len(finer) != 1:
+        raise HoldoutError(f"{name}: {len(finer)} finer-step results for the worst point {label}")
+    shares = step_shares(measured[position], finer[0])
+    check = {"label": label, "slew_ns": slew, "load_pf": load, "divisor": STEP_DIVISOR,
+             "limit": STEP_SHARE, "shares": shares, "largest": max(shares.values()),
+             "normal_ns": {kind: measured[position][kind] for kind in TABLE_KINDS},
+             "finer_ns": {kind: finer[0][kind] for kind in TABLE_KINDS},
+             "finer_step": past_step_share(shares), "extra_runs": 1}
+
+    if check["finer_step"]:
+        check["normal_worst_share"] = max(figure["worst"]["share"]
+                                          for figure in verdict["figures"].values())
+        verdict = judge_arc(name, written, points, list(measure(points, STEP_DIVISOR)))
+        check["extra_runs"] = len(points)
+    verdict["step_check"] = check
+    return verdict
 
 
 def worst_of(verdicts):

@@ -127,7 +127,11 @@ def check_figures(cell: cells.Cell, figures: CellFigures):
 
 def cell_group(cell: cells.Cell, figures: CellFigures) -> str:
     check_figures(cell, figures)
-    body = [f"area : {number(figures.area)};"]
+    if not isinstance(cell.footprint, str) or not cell.footprint.strip():
+        raise LibertyError(f"{cell.name}: no cell_footprint, so a resizer could not swap "
+                           "its drive (cells.toml gives one per family)")
+    body = [f"area : {number(figures.area)};",
+            f"cell_footprint : {quoted(cell.footprint)};"]
     if cell.always_on:
         body.append("always_on : true;")
     if cell.is_isolation_cell:
@@ -207,8 +211,15 @@ def pin_names(pins: list[str]) -> str:
 
 
 # A power-aware flow picks isolation and always-on cells by these attributes
-# alone, so the written group is read back and held to cells.toml both ways.
+# alone, and a resizer swaps drives by cell_footprint alone, so the written
+# group is read back and held to cells.toml both ways.
 def check_power_intent(cell: cells.Cell, group: str):
+    footprints = re.findall(rf'^{INDENT}cell_footprint : "([^"]*)";$', group, re.M)
+    if footprints != [cell.footprint]:
+        raise LibertyError(f"{cell.name}: written cell group has cell_footprint "
+                           f"{', '.join(footprints) or 'nowhere'}, cells.toml gives "
+                           f"{cell.footprint}")
+
     for attribute, wanted in (("always_on",         cell.always_on),
                               ("is_isolation_cell", cell.is_isolation_cell)):
         if carries(group, attribute, INDENT) != wanted:

@@ -26,11 +26,37 @@ def read(path, what):
     return record
 
 
+def step_runs(holdout, name):
+    """Extra runs of one arc's step check, as its holdout record gives them:
+    the worst point at the finer step, and the arc's other points as well
+    where it ran the whole holdout there."""
+    checks = [verdict.get("step_check") for verdict in holdout.get("arcs") or []
+              if isinstance(verdict, dict) and verdict.get("arc") == name]
+    if len(checks) > 1:
+        raise RunCountError(f"the holdout record of {holdout.get('cell')} holds {len(checks)} "
+                            f"verdicts of {name}")
+    if not checks or not isinstance(checks[0], dict):
+        raise RunCountError(f"the holdout record of {holdout.get('cell')} {name} has no step "
+                            "check, so it was written by an earlier flow; run make proof again")
+    check = checks[0]
+    finer = check.get("finer_step")
+    if not isinstance(finer, bool):
+        raise RunCountError(f"the step check of {holdout.get('cell')} {name} does not say "
+                            "whether the arc ran at the finer step")
+    counted = holdout["points_per_arc"][name] if finer else 1
+    if check.get("extra_runs") != counted:
+        raise RunCountError(f"the step check of {holdout.get('cell')} {name} records "
+                            f"{check.get('extra_runs')!r} extra runs, against {counted} from "
+                            "its points")
+    return counted
+
+
 def arc_rows(fit, audit=None, holdout=None):
     """Runs of every arc of one cell: training, runs dropped with a prior that
     could not stand, the validation corner's training that the prior
-    carried, audit and holdout (None when not run). A failed fit adds a row
-    for its failing arc beside the arcs trained before it."""
+    carried, audit, holdout and the holdout's step check (None when not
+    run). A failed fit adds a row for its failing arc beside the arcs
+    trained before it."""
     try:
         prior_runs = (fit.get("prior") or {}).get("runs") or {}
         rows = []
@@ -41,14 +67,16 @@ def arc_rows(fit, audit=None, holdout=None):
                          "dropped": len(arc.get("dropped", [])), "prior": used,
                          "prior_runs": prior_runs.get(name, 0) if used else 0,
                          "audit": audit["points_per_arc"][name] if audit else None,
-                         "holdout": holdout["points_per_arc"][name] if holdout else None})
+                         "holdout": holdout["points_per_arc"][name] if holdout else None,
+                         "step_runs": step_runs(holdout, name) if holdout else None})
         if "fit_failed" in fit:
             failure = fit["fit_failed"]
             rows.append({"cell": fit["cell"], "arc": failure["arc"],
                          "training": len(failure.get("training_points", [])),
                          "dropped": len(failure.get("dropped", [])), "prior": False,
                          "prior_runs": 0, "audit": 0 if audit else None,
-                         "holdout": 0 if holdout else None})
+                         "holdout": 0 if holdout else None,
+                         "step_runs": 0 if holdout else None})
     except (KeyError, TypeError) as error:
         raise RunCountError(f"records of {fit.get('cell')} lack {error}") from None
     return rows
@@ -93,7 +121,8 @@ def check_cache(build, corners):
     for corner_name, cells in corners.items():
         rows, capacitance = build_rows(build, corner_name, cells)
         counted += capacitance + sum(row["training"] + row["dropped"] + (row["audit"] or 0)
-                                     + (row["holdout"] or 0) for row in rows)
+                                     + (row["holdout"] or 0) + (row["step_runs"] or 0)
+                                     for row in rows)
     entries = cache_entries(build)
     if counted != entries:
         raise RunCountError(f"the records count {counted} direct runs but the cache of "

@@ -9,12 +9,12 @@ from pathlib import Path
 import numpy as np
 
 from . import kit
-from .decks import ResistorBench
+from .decks import DriveBench, ResistorBench
 from .spice import Cache
 from .tables import Table
 
-# Swapping the edges moves theta against its width ratio by 12 % on
-# clkinvkapwr_4 and by 40 % on clkbufkapwr_8, so a swap fails at this share.
+# Swapping the edges moves the drive-current ratio by 12 % on clkinvkapwr_4
+# and by 68 % on clkbufkapwr_8 at tt_025C_1v80, so a swap fails at this share.
 THETA_TOLERANCE = 0.05
 
 # The ramp figure of a SLEEP pin's rising edge lies 2.7 % to 5.2 % below the
@@ -292,11 +292,14 @@ def arc_tables(cell_group, output, related, kinds, where):
 
 def written_tables(path, cell):
     """cell_rise and cell_fall of the timing group without a condition from
-    the cell's first input to its output, keyed by output edge."""
+    each input with an arc to the output, keyed by pin and output edge."""
     where = f"{path} cell {cell.name}"
-    found = arc_tables(written_cell(path, cell.name), cell.outputs[0], cell.inputs[0],
-                       EDGE_TABLES.values(), where)
-    return {edge: found[kind] for edge, kind in EDGE_TABLES.items()}
+    group = written_cell(path, cell.name)
+    found = {}
+    for arc in cell.arcs:
+        tables = arc_tables(group, arc.output_pin, arc.related_pin, EDGE_TABLES.values(), where)
+        found[arc.related_pin] = {edge: tables[kind] for edge, kind in EDGE_TABLES.items()}
+    return found
 
 
 def written_capacitance(path, cell_name, pin):
@@ -355,7 +358,7 @@ def left_out(fits, verdicts):
 
 
 # ----------------------------------------------------------------------------
-# Theta against width ratio
+# Theta against the drive current
 # ----------------------------------------------------------------------------
 
 def step_slope(table, what):
@@ -370,60 +373,126 @@ def step_slope(table, what):
     return float(slope)
 
 
-def fit_theta(fit, cell, edge):
+def fit_stage(fit, cell, pin, edge):
+    """The delay stage of one edge of the arc from pin in a fit record."""
     try:
-        value = fit["arcs"][0]["stages"][edge]["theta"]
-    except (KeyError, IndexError, TypeError):
-        raise SecondRouteError(f"{cell}: fit has no theta of its {edge} stage") from None
-    return positive(value, f"{cell} fit {edge} theta")
+        arcs = [arc for arc in fit["arcs"] if arc["related_pin"] == pin]
+    except (KeyError, TypeError):
+        raise SecondRouteError(f"{cell}: fit has no arcs with related pins") from None
+    if len(arcs) != 1:
+        raise SecondRouteError(f"{cell}: fit holds {len(arcs)} arcs from {pin}, one wanted")
+    try:
+        stage = arcs[0]["stages"][edge]
+    except (KeyError, TypeError):
+        raise SecondRouteError(f"{cell}: fit has no {edge} stage of its arc from {pin}") from None
+    if not isinstance(stage, dict):
+        raise SecondRouteError(f"{cell}: {edge} stage of its arc from {pin} is {stage!r}")
+    return stage
 
 
-def theta_rows(fits, tables, subcircuits, reference, cells):
-    """theta at a step input of each edge of every cell with an inverter
-    output stage against the ratio of its output pfet (rising) or nfet
-    (falling) width to the reference inverter's, beside the fit's theta."""
+def load_slope(stage, what):
+    """tau_P g / (theta C_G) of a fitted stage, in ns/pF."""
+    figures = {name: positive(stage.get(name), f"{what} {name}")
+               for name in ("tau_ns", "g", "theta", "c_g_pf")}
+    return figures["tau_ns"] * figures["g"] / (figures["theta"] * figures["c_g_pf"])
+
+
+# The source holds the output at its starting rail, so a falling output's
+# pull-down draws current out of the source (negative in ngspice) and a
+# rising output's pull-up drives current into it.
+CURRENT_SIGN = {"rise": 1.0, "fall": -1.0}
+
+
+def drive_current(record, edge, what):
+    """Magnitude in A of the holding source's current for one output edge."""
+    if not isinstance(record, dict):
+        raise SecondRouteError(f"{what}: DC result {record!r} is not a record")
+    if record.get("edge") != edge:
+        raise SecondRouteError(f"{what}: DC result is of the {record.get('edge')!r} edge, "
+                               f"{edge} wanted")
+    value = record.get("current_a")
+    if (isinstance(value, bool) or not isinstance(value, (int, float))
+            or not math.isfinite(value) or value == 0):
+        raise SecondRouteError(f"{what}: DC current is {value!r}, not a non-zero number")
+    if value * CURRENT_SIGN[edge] < 0:
+        raise SecondRouteError(f"{what}: DC current {value:.4g} A flows the way of the other "
+                               f"edge, so the devices hold the output at its starting rail "
+                               f"instead of pulling it to its {edge} level")
+    return abs(float(value))
+
+
+def theta_rows(fits, tables, drives, subcircuits, reference, cells):
+    """One row per arc and output edge of every cell besides the reference:
+    the ratio of the cell's DC drive current to the reference's under the
+    same bias, judged against the fit's load-slope ratio to the reference.
+    theta at a step input from the written tables, and the ratio of the
+    output stage's widths where that stage is an inverter, stand beside it.
+    tables maps each cell to {pin: {edge: Table}}, and drives each
+    (cell, pin, edge) to its DC result."""
+    if reference not in fits:
+        raise SecondRouteError(f"no fit of the reference {reference}")
+    if reference not in tables:
+        raise SecondRouteError(f"no written tables of the reference {reference}")
+    reference_pin = cells[reference].arcs[0].related_pin if reference in cells else None
     reference_stage = stage_of(reference, subcircuits, cells)
     if not is_inverter(reference_stage):
         raise SecondRouteError(f"the reference {reference} has no inverter output stage")
-    if reference not in tables:
-        raise SecondRouteError(f"no written tables of the reference {reference}")
-    reference_tables = tables[reference]
 
-    # The chapter's drive is a step-input figure, so theta is the reference's
-    # load slope at the fastest slew over the cell's, both from written tables.
     rows = []
     for cell, fit in fits.items():
         if cell == reference:
             continue
         stage = stage_of(cell, subcircuits, cells)
-        if not is_inverter(stage):
-            continue
         if cell not in tables:
             raise SecondRouteError(f"no written tables of {cell}")
-        for edge, kind in EDGE_DEVICES:
-            table, reference_table = tables[cell][edge], reference_tables[edge]
-            if not math.isclose(table.index_1[0], reference_table.index_1[0], rel_tol=1e-9):
-                raise SecondRouteError(f"{cell} {EDGE_TABLES[edge]}: fastest slew "
-                                       f"{table.index_1[0]:g} ns, the reference's is "
-                                       f"{reference_table.index_1[0]:g} ns")
-            slope = step_slope(table, f"{cell} {EDGE_TABLES[edge]}")
-            reference_slope = step_slope(reference_table, f"{reference} {EDGE_TABLES[edge]}")
-            theta = reference_slope / slope
-            ratio = stage[kind] / reference_stage[kind]
-            error = theta / ratio - 1
-            rows.append({"cell": cell, "edge": edge, "theta": theta,
-                         "fit_theta": fit_theta(fit, cell, edge), "slope_ns_per_pf": slope,
-                         "reference_slope_ns_per_pf": reference_slope,
-                         "slew_ns": float(table.index_1[0]), "width_ratio": ratio,
-                         "device": kind, "width_um": stage[kind], "error": error,
-                         "passed": abs(error) <= THETA_TOLERANCE})
+        for arc in cells[cell].arcs:
+            pin = arc.related_pin
+            if pin not in tables[cell]:
+                raise SecondRouteError(f"no written tables of {cell} from {pin}")
+            for edge, kind in EDGE_DEVICES:
+                what = f"{cell} {pin} {edge}"
+                table = tables[cell][pin][edge]
+                reference_table = tables[reference][reference_pin][edge]
+                if not math.isclose(table.index_1[0], reference_table.index_1[0], rel_tol=1e-9):
+                    raise SecondRouteError(f"{what} {EDGE_TABLES[edge]}: fastest slew "
+                                           f"{table.index_1[0]:g} ns, the reference's is "
+                                           f"{reference_table.index_1[0]:g} ns")
+                reference_slope = step_slope(reference_table,
+                                             f"{reference} {EDGE_TABLES[edge]}")
+                theta = reference_slope / step_slope(table, f"{what} {EDGE_TABLES[edge]}")
+
+                fit_ratio = (load_slope(fit_stage(fits[reference], reference, reference_pin,
+                                                  edge), f"{reference} fit {edge}")
+                             / load_slope(fit_stage(fit, cell, pin, edge), f"{what} fit"))
+
+                for key in ((cell, pin, edge), (reference, reference_pin, edge)):
+                    if key not in drives:
+                        raise SecondRouteError(f"no DC result of {' '.join(key)}")
+                current = drive_current(drives[(cell, pin, edge)], edge, what)
+                reference_current = drive_current(drives[(reference, reference_pin, edge)],
+                                                  edge, f"{reference} {edge}")
+                current_ratio = current / reference_current
+                error = fit_ratio / current_ratio - 1
+
+                width_ratio = (stage[kind] / reference_stage[kind]
+                               if is_inverter(stage) else None)
+                rows.append({"cell": cell, "pin": pin, "edge": edge, "theta": theta,
+                             "fit_ratio": fit_ratio, "current_ratio": current_ratio,
+                             "current_a": current, "reference_current_a": reference_current,
+                             "error": error, "passed": abs(error) <= THETA_TOLERANCE,
+                             "step_error": theta / current_ratio - 1,
+                             "slew_ns": float(table.index_1[0]),
+                             "width_ratio": width_ratio, "device": kind,
+                             "width_um": stage[kind] if width_ratio else None,
+                             "width_error": theta / width_ratio - 1 if width_ratio else None,
+                             "gates": stage["gates"]})
     if not rows:
         raise SecondRouteError("no cell besides the reference has a theta to judge")
     return rows
 
 
 def theta_key(row, corner):
-    return f"project:theta:{row['cell']}/{corner}/{row['edge']}"
+    return f"project:theta:{row['cell']}/{corner}/{row['pin']}/{row['edge']}"
 
 
 def theta_misses(rows, corner, pending):
@@ -438,15 +507,21 @@ def theta_misses(rows, corner, pending):
     return unlisted, stale
 
 
-def theta_exclusions(fits, subcircuits, cells):
-    """Cells left without a theta row, each with the reason."""
-    notes = []
-    for cell in fits:
-        stage = stage_of(cell, subcircuits, cells)
-        if not is_inverter(stage):
-            notes.append((cell, f"output stage gated by {', '.join(stage['gates'])}, "
-                                "not an inverter"))
-    return notes
+def drive_runs(fits, cells, corner, conventions, runs, cache_folder, root=None):
+    """The DC result of every arc and output edge of the cells fitted,
+    keyed by (cell, pin, edge)."""
+    drives = {}
+    cache = Cache(cache_folder)
+    for name in fits:
+        if name not in cells:
+            raise SecondRouteError(f"{name} is not in the cell table")
+        for arc in cells[name].arcs:
+            for edge in EDGES:
+                bench = DriveBench(cells[name], arc, edge, corner, conventions,
+                                   kit.subcircuit(name, root),
+                                   Path(runs) / name / f"drive_{arc.related_pin}", cache, root)
+                drives[(name, arc.related_pin, edge)] = bench.measure()
+    return drives
 
 
 # ----------------------------------------------------------------------------

@@ -5,7 +5,7 @@
 from . import environment, flow, runcount, sampler
 from .corner import Corner
 from .flow import FlowError
-from .holdout import AUDIT_EXTRA, AUDIT_POINTS
+from .holdout import AUDIT_EXTRA, AUDIT_POINTS, STEP_DIVISOR, STEP_SHARE, TABLE_KINDS
 from .prior import VALIDATION_CORNER
 
 SWEEP_POINTS = 49
@@ -168,6 +168,59 @@ def holdout_note(verdicts):
     return f"The holdout was run for {', '.join(held)} only."
 
 
+def step_check_lines(corner_name, verdicts):
+    """The holdout's step check of every arc that the holdout judged. A
+    holdout record without it stops the report, because the holdout's runs
+    would then stand unchecked."""
+    lines = ["", "### 1.1 Step error of the holdout's runs", ""]
+    held = {cell: judged["holdout"] for cell, judged in verdicts.items() if "holdout" in judged}
+    if not held:
+        return lines + ["The step check was not run, because the holdout was not run in "
+                        "this build."]
+
+    lines += [f"The worst holdout point of each arc, the one with the largest share of the "
+              f"bound over its four tables, is run again with a maximum time step "
+              f"{STEP_DIVISOR} times finer. Each figure's move between the two runs is given "
+              "below as a share of the bound taken on the finer run. An arc whose largest "
+              f"share exceeds {STEP_SHARE:g} runs its whole holdout at the finer step and is "
+              "judged on those runs.", "",
+              "| cell | arc | point | slew (ns) | load (pF) | cell_rise | cell_fall | "
+              "rise_transition | fall_transition | largest | finer step | extra runs |",
+              "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    worst, finer = None, []
+    for cell, verdict in held.items():
+        for arc in verdict["arcs"]:
+            check = arc.get("step_check")
+            if not isinstance(check, dict):
+                raise FlowError(f"the holdout record of {cell} at {corner_name} holds no step "
+                                f"check of {arc.get('arc')}, so it was written by an earlier "
+                                "flow; run make proof again")
+            name = cell.split("__")[-1]
+            shares = " | ".join(f"{check['shares'][kind]:.3f}" for kind in TABLE_KINDS)
+            lines.append(f"| {name} | {arc['arc']} | {check['label']} | {check['slew_ns']:.4g} "
+                         f"| {check['load_pf']:.4g} | {shares} | {check['largest']:.3f} "
+                         f"| {'yes' if check['finer_step'] else 'no'} | {check['extra_runs']} |")
+            if worst is None or check["largest"] > worst[0]:
+                worst = (check["largest"], f"{name} {arc['arc']}")
+            if check["finer_step"]:
+                finer.append(f"{name} {arc['arc']}")
+
+    if worst is None:
+        lines += ["", "The holdout judged no arc, so no step check was run."]
+    else:
+        lines += ["", f"The largest step share at {corner_name} is {worst[0]:.3f}, "
+                  f"of {worst[1]}."]
+    if finer:
+        lines.append(f"Judged at the finer step: {', '.join(finer)}.")
+    elif worst is not None:
+        lines.append("No arc ran its holdout at the finer step.")
+    unheld = [cell.split("__")[-1] for cell in verdicts if cell not in held]
+    if unheld:
+        lines.append(f"The step check was not run for {', '.join(unheld)}, whose holdout was "
+                     "not run.")
+    return lines
+
+
 def verdict_text(judged):
     for judge, verdict in judged.items():
         if not verdict["accepted"]:
@@ -278,6 +331,7 @@ def markdown(corner_name, fits, verdicts, theta_rows, hand_check, command):
                   ""]
         lines += [f"- {fit['cell'].split('__')[-1]}: {fit['fit_failed']['arc']}, "
                   f"{fit['fit_failed']['reason']}" for fit in failed]
+    lines += step_check_lines(corner_name, verdicts)
 
     lines += ["", "## 2 Run counts", "",
               f"Direct runs per cell beside the {SWEEP_POINTS} points of one 7 by 7 sweep per arc. "
@@ -301,20 +355,28 @@ def markdown(corner_name, fits, verdicts, theta_rows, hand_check, command):
                      f"| {audit['wall_seconds']:.0f} | {held_seconds} |")
     lines += arc_run_lines(corner_name, fits, verdicts)
 
-    lines += ["", "## 3 Drive against width ratio", "",
-              "theta of each edge of every cell with an inverter output stage, taken at a step "
-              "input as the reference inverter's load slope over the cell's, both from the "
-              "written cell_rise or cell_fall table at its fastest slew between its two largest "
-              "loads. It is judged against the ratio of the output stage's pull-up (rising) or "
-              "pull-down (falling) width to the reference inverter's. The fit's theta, the "
-              "load slope of the stage model over all slews, is given beside it. isobufsrc_2's "
-              "output stage is a NOR gate and has no row.", "",
-              "| cell | edge | theta at a step | fit theta | width ratio | error (%) | within 5 % |",
-              "|---|---|---|---|---|---|---|"]
+    lines += ["", "## 3 Drive against the DC current", "",
+              "For each arc and output edge, a DC run holds the output at its starting rail "
+              "with the related input at its final level and the side inputs in the arc's side "
+              "state, and the current of the holding source is taken over clkinvkapwr_1's under "
+              "the same bias. That current ratio is judged against the fit's load-slope ratio to "
+              "clkinvkapwr_1, tau_P g / (theta C_G) of the reference over the cell's, within "
+              "5 %. theta at a step input, the reference's load slope over the cell's at the "
+              "fastest slew of the written cell_rise or cell_fall table, is given beside it, "
+              "with the output stage's pull-up (rising) or pull-down (falling) width over the "
+              "reference's where that stage is an inverter. The kit's device models are binned "
+              "by width, so the width ratio is not judged.", "",
+              "| cell | arc | edge | current ratio | fit ratio | error (%) | within 5 % "
+              "| theta at a step | against current (%) | width ratio | theta at a step against "
+              "width (%) |",
+              "|---|---|---|---|---|---|---|---|---|---|---|"]
     for row in theta_rows:
-        lines.append(f"| {row['cell'].split('__')[-1]} | {row['edge']} | {row['theta']:.3f} "
-                     f"| {row['fit_theta']:.3f} | {row['width_ratio']:.3f} "
-                     f"| {100 * row['error']:+.2f} | {'yes' if row['passed'] else 'no'} |")
+        width = (f"{row['width_ratio']:.3f} | {100 * row['width_error']:+.2f}"
+                 if row["width_ratio"] else f"none, gated by {', '.join(row['gates'])} | none")
+        lines.append(f"| {row['cell'].split('__')[-1]} | {row['pin']} | {row['edge']} "
+                     f"| {row['current_ratio']:.3f} | {row['fit_ratio']:.3f} "
+                     f"| {100 * row['error']:+.2f} | {'yes' if row['passed'] else 'no'} "
+                     f"| {row['theta']:.3f} | {100 * row['step_error']:+.2f} | {width} |")
     lines += hand_check_lines(hand_check)
     lines += max_capacitance_lines(hand_check)
     lines += capacitance_lines(fits)

@@ -11,8 +11,9 @@ pg_pins = [
 ]
 
 [family.broken]
-supplies = "vpwr"
-function = "(A&!)SLEEP"
-inputs   = ["A", "SLEEP"]
-outputs  = ["X"]
-cells    = ["sky130_fd_sc_hd__lpflow_isobufsrc_2"]
+footprint = "sky130_fd_sc_hd__isobufsrc"
+supplies  = "vpwr"
+function  = "(A&!)SLEEP"
+inputs    = ["A", "SLEEP"]
+outputs   = ["X"]
+cells     = ["sky130_fd_sc_hd__lpflow_isobufsrc_2"]

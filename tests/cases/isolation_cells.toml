@@ -14,6 +14,7 @@ pg_pins = [
 ]
 
 [family.isobufsrc]
+footprint = "sky130_fd_sc_hd__isobufsrc"
 supplies  = "vpwr"
 function  = "(A&!SLEEP)"
 inputs    = ["A", "SLEEP"]
@@ -22,6 +23,7 @@ isolation = { enable_pin = "SLEEP", data_pin = "A" }
 cells     = ["sky130_fd_sc_hd__lpflow_isobufsrc_2"]
 
 [family.inputiso1p]
+footprint = "sky130_fd_sc_hd__inputiso1p"
 supplies  = "vpwr"
 function  = "(A) | (SLEEP)"
 inputs    = ["A", "SLEEP"]

@@ -6,8 +6,8 @@
 # Usage: PYTHONPATH=src make_written_case.py BUILD CORNER OUTPUT
 # Writes each cell's figures from the fit records under BUILD, with every
 # table cut to its two fastest slews and three largest loads, and the
-# resistor-driven run of each enable pin, served from BUILD's cache where the
-# deck is unchanged.
+# resistor-driven run of each enable pin and the DC drive run of every arc and
+# output edge, served from BUILD's cache where the deck is unchanged.
 
 import json
 import sys
@@ -27,7 +27,7 @@ def cut(record):
 
 fits = {name: json.loads((build / "fit" / corner / f"{name}.json").read_text()) for name in table}
 record = {"generator": "tests/cases/make_written_case.py", "corner": corner, "cells": {},
-          "routes": {}}
+          "routes": {}, "drives": {}}
 for name, fit in fits.items():
     record["cells"][name] = {
         "area_um2": fit["area_um2"], "pin_capacitance_pf": fit["pin_capacitance_pf"],
@@ -42,4 +42,9 @@ routes = secondroute.resistor_routes(fits, table, Corner.parse(corner), kit.conv
                                      build / "runs" / corner, build / "cache")
 for (name, pin), route in routes.items():
     record["routes"].setdefault(name, {})[pin] = route
+
+drives = secondroute.drive_runs(fits, table, Corner.parse(corner), kit.conventions(),
+                                build / "runs" / corner, build / "cache")
+for (name, pin, edge), drive in drives.items():
+    record["drives"].setdefault(name, {}).setdefault(pin, {})[edge] = drive
 Path(output).write_text(json.dumps(record, indent=1, sort_keys=True) + "\n")

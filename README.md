@@ -14,6 +14,8 @@ Two commands do all the set-up on a fresh machine. Each first runs `scripts/inst
 | corner study of the method's defaults (section 3.6), not part of CI | `make corners`, then `make corners SET=judging STUDY_SETS="choosing judging"` |
 | tests | `make test` |
 
+The package can also be installed from a wheel (`pip install .`), which carries `cells.toml` and every deck template, so that `ivcornerfit characterise CELL --corner C --build DIR` runs from any folder. A template missing from the installed package stops the run with its name and folder.
+
 `.ci/run` is the CI job. It proves both new corners absent from the kit, runs the tests, builds the validation corner tt_025C_1v80 and the new corners tt_025C_1v50 and ss_125C_1v60 with `make proof-corners` from an empty cache, runs the checks of section 5 at each corner and `signoff`, and prints the pending list. It runs one make job per core (`nproc`), and every ngspice run keeps to one thread.
 
 ## 2 Operation
@@ -62,6 +64,8 @@ A fit with the prior that cannot stand at its own training points drops the prio
 
 Tables are written on the kit grid with every geometric midpoint, and a row or column is inserted wherever linear interpolation along one axis uses more than 0.1 of the bound, up to 25 points per axis. The holdout runs the kit's own netlist at every grid node that the fit never saw, at two points inside each of the 36 kit grid cells (at 0.3 of the cell in ln s and 0.7 in ln C, and mirrored at 0.7 and 0.3, off every dense node), and at the largest slew with the load of max_capacitance unless that is the grid's largest load, whose node training always holds. The table, interpolated bilinearly as OpenSTA does, must lie within 5 % or 2 ps of each run, whichever is larger. An arc that misses keeps its cell out of the library, and the cell is listed in `signoff/pending` with its worst point and error.
 
+The holdout's runs are the reference of the bound, so their own step error must stay inside it. At each arc's worst holdout point the run is repeated with its maximum time step and step rule four times finer, and no figure may move by more than 0.1 of the bound, taken on the finer run. An arc past that runs its whole holdout at the finer step and is judged on those runs. The holdout record keeps each arc's step check, the side report gives every arc's share and the corner's largest, and `make check-runs` counts the extra runs.
+
 The holdout proves the method and costs more runs than a sweep, so it is run by `make proof` and in CI, and not by `make lib`. Every build runs an audit instead, which judges each arc's tables by the same bound at points that neither the fit nor the holdout uses, placed where the fit is least determined. Its candidates sit at 0.08, 0.3, 0.7 and 0.92 of each kit grid cell in ln s and ln C, apart from the holdout's two positions, at least 0.05 of a dense interval from every dense node, and never just off a trained node. The first 9 points go, in this order, twice into the kit cell where the slowest slew meets the smallest load, just off the two untrained nodes of the slowest-slew edge and the two of the smallest-load edge that lie nearest that cell, once each into the slowest-slew row and the smallest-load column, and once into one of the three other corner kit cells. Within each place the candidate where the leave-one-out fits of training disagree most with the full fit is taken, and that spread is kept in the fit record. A point whose error lies past 0.7 of the bound (the fit's 0.5 and interpolation's 0.2 of the budget) and within the bound adds the nearest candidate on each side of it, towards smaller loads, slower slews, faster slews and larger loads in that order, up to 3 more points per arc and never past 48 runs of training, a dropped prior's runs and audit together, one below the 49 runs of a 7 by 7 sweep. The audit therefore runs 9 to 12 points per arc, and only an arc whose dropped prior left it more than 39 training runs can pass 48 with its first 9. A point past the bound ends the audit, because the cell is then left out. Every audit and holdout record holds the sha256 of the fit record that it judged, and a record of another fit stops the Liberty step.
 
 A holdout record of the current fit, left by `make holdout`, judges the cell in `make lib` as well, so the two modes never disagree on one fit. The status file of each cell names what judged it, as the table shows. `merge --proof` refuses any status that does not name the holdout, and `make check-theta`, `make check-hand` and `make report` read the records that the status names.
@@ -75,7 +79,7 @@ max_capacitance is the load at which the filled transition at the largest slew r
 
 `NETLIST_<cell>=FILE` characterises one cell from a netlist of its own (for example `make proof CORNER=tt_025C_1v80 CELLS=sky130_fd_sc_hd__lpflow_clkinvkapwr_4 NETLIST_sky130_fd_sc_hd__lpflow_clkinvkapwr_4=FILE`), while its audit and holdout still run the kit's netlist, so a changed netlist is judged against the kit's. The path and sha256 of the file are kept in `build/fit/C/CELL.netlist`, so a new file, an edit of it or a return to the kit's netlist characterises that cell again. The validation corner's fits are always made from the kit's netlist, because they serve as the prior.
 
-Each cell is written with its function as in the kit's Verilog view, timing_sense derived from the function, and `clock : "false"` on every input. An arc of a two-input cell is written twice with the same tables, once with `when` and `sdf_cond` set to its side state and once without a condition. The isolation cells carry is_isolation_cell, isolation_cell_enable_pin (SLEEP) and isolation_cell_data_pin (A), and the kapwr cells always_on with KAPWR as backup_power. The writer fails if a cell's written group lacks an attribute that `cells.toml` gives it.
+Each cell is written with its function as in the kit's Verilog view, timing_sense derived from the function, and `clock : "false"` on every input. An arc of a two-input cell is written twice with the same tables, once with `when` and `sdf_cond` set to its side state and once without a condition. The isolation cells carry is_isolation_cell, isolation_cell_enable_pin (SLEEP) and isolation_cell_data_pin (A), and the kapwr cells always_on with KAPWR as backup_power. Every cell carries the kit's cell_footprint of its family (for example `sky130_fd_sc_hd__clkinvkapwr`), which OpenROAD's resizer needs to swap one drive strength for another. `cells.toml` gives it once per family, and a test holds it to the kit's tt_025C_1v80 library. The writer fails if a cell's written group lacks an attribute that `cells.toml` gives it, and it refuses a cell without a footprint.
 
 ### 2.5 Analytic model and hand checks
 
@@ -119,7 +123,7 @@ The table gives the worst holdout point of each cell over its tables, as a share
 
 Over every delay and slew table, signoff's reference check gave a median error of 11.1 % against the kit's tables (limit 25 % for the plain netlists). Its logic, liberty and arcs items passed for all six cells (104 arc items), and the planted fault on isobufsrc_2's SLEEP sense was caught by its liberty senses item. τ_P is 12.68 ps and C_G 2.448 fF.
 
-θ at a step input lies within 0.6 % of the width ratio for clkinvkapwr_4, _16 and clkbufkapwr_8, and within +3.8 % for inputiso1p_1's falling edge. The fit's own θ of clkbufkapwr_8 lies 5.5 % and 7.0 % under the ratio, because the two-stage fit's load slope is a mean over all slews. The written SLEEP capacitances meet the resistor-driven run within 2.3 % in their mean, with rise above fall in both routes.
+The drive check of section 5 runs each cell's output stage in DC and takes its current over clkinvkapwr_1's. In the `make check-theta` of commit 7530363's CI build, the fit's load-slope ratio met that current ratio within 1 % for clkinvkapwr_4 and _16, and within 2.1 % for both arcs of isobufsrc_2's rising edge, its SLEEP arc's falling edge and both rising edges of inputiso1p_1. It missed for every two-stage arc whose fit carries a load slope averaged over all slews: clkbufkapwr_8 by -5.2 % rising and -7.0 % falling, isobufsrc_2's A arc falling by -14.5 % and inputiso1p_1's falling edges by -10.2 % and -10.0 %. θ at a step input, read from the written tables, met the current ratio within 3.7 % on every row. The written SLEEP capacitances meet the resistor-driven run within 2.3 % in their mean, with rise above fall in both routes.
 
 | pin | capacitance (fF) | rise (fF) | fall (fF) | resistor run rise, fall (fF) |
 |---|---|---|---|---|
@@ -177,7 +181,7 @@ The table gives the steps of that `.ci/run`, which took 1471 s (24.5 min) of its
 | absence proof of both new corners | 0 |
 | tests (`make test`) | 336 |
 | `make proof-corners` of the three corners from an empty cache | 869 |
-| run counts and per-cell reads in OpenSTA | 5 |
+| run counts and per-cell reads in OpenSTA (since replaced by signoff's read of the one-cell files) | 5 |
 | θ and SLEEP capacitance checks, three corners | 48 |
 | hand checks with the max_capacitance runs, three corners | 134 |
 | side reports | 3 |
@@ -248,7 +252,7 @@ Over the choosing set 36 runs without the prior now write the most cells in `mak
 
 ## 4 Sign-off
 
-The tool `signoff` is required. It reads the merged libraries, compares them with the kit's tables at the shipped corner, and simulates delay and slew again on and off the grid. The project's configuration is `signoff/ivcornerfit.toml`, which includes the locked `signoff/ivcornerfit.limits.toml`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands on the pending list `signoff/pending`, which CI prints. No release is cut while that list holds a row.
+The tool `signoff` is required. It reads every Liberty file that a build writes, compares the merged libraries with the kit's tables at the shipped corner, and simulates delay and slew again on and off the grid. The project writes no reader check of its own. The configuration `signoff/ivcornerfit.toml` takes the merged library of each corner through every check. signoff takes each cell once per corner, so the one-cell files of `build/lib/CORNER/cells/` cannot stand beside the merged library there, and `signoff/ivcornerfit-cells.toml` names them instead and is run with `--only liberty` (OpenSTA and Yosys read each file, and pins, areas, conditions and senses are compared). Both include the locked `signoff/ivcornerfit.limits.toml`, `make signoff` and `.ci/run` run both, and a failure of either fails CI. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands on the pending list `signoff/pending`, which CI prints. No release is cut while that list holds a row.
 
 The configuration names a library for each of the three corners and the planted faults in the table. signoff plants each in a copy of the project and its build, and the item named must fail there. The figures in brackets come from the faults' logs of the run of section 3.
 
@@ -266,8 +270,8 @@ The checks in the table are the project's own. Each has tests in `tests/`.
 |---|---|---|
 | audit of every table | `make lib` | 5 % or 2 ps, whichever is larger |
 | holdout of every table | `make proof` | 5 % or 2 ps, whichever is larger |
-| each per-cell library read alone in OpenSTA | `make check-cells` | no warning or error |
-| θ at a step input (the reference's load slope over the cell's, from the written tables at the fastest slew) against the ratio of the output stage's pull-up or pull-down width to clkinvkapwr_1's, for every cell with an inverter output stage | `make check-theta` | 5 % |
+| move of every figure at each arc's worst holdout point when the run's time step is four times finer (section 2.4) | `make proof` | 0.1 of the bound |
+| the fit's load-slope ratio of every arc and output edge to clkinvkapwr_1 (τ_P · g / (θ · C_G) of the reference over the cell's) against the ratio of the cell's DC current to clkinvkapwr_1's, with the related input at its final level, the side inputs in the arc's side state and the output held at its starting rail (`decks/drive.sp`), and θ at a step input and the width ratio printed beside it | `make check-theta` | 5 % |
 | written rise and fall capacitance of each SLEEP pin against a run driving it through a resistor: their mean, and the sign of their difference | `make check-theta` | 5 % |
 | reference stage at h = 1 and path sum against ngspice (section 2.5) | `make check-hand` | 10 % |
 | largest output transition of a direct run at max_capacitance and the largest slew against max_transition, for every written cell (section 2.4) | `make check-hand` | 5 % or 2 ps, whichever is larger |
@@ -276,6 +280,8 @@ The checks in the table are the project's own. Each has tests in `tests/`.
 | direct runs per arc in the records against the entries of a run cache that started empty | `make check-runs` | equal |
 | a transition fit that stopped at its evaluation count, ended in reduced form: converged, and its root mean square miss per training point against the stopped fit's (section 2.2) | `make lib` | 0.01 of the bound |
 | full-swing pin capacitance against a resistor-driven second simulation | `make test` | 1 % |
+| cell_footprint of every family in `cells.toml` against the kit's tt_025C_1v80 library | `make test` | equal |
+| every deck template and `cells.toml` that the code reads, in a wheel built from the repository | `make test` | none missing |
 | move of every written table entry when every run moves by one print quantum, and of the committed library's entries against the unperturbed refit (section 2.6) | `make test` | 0.1 % or 0.05 ps, whichever is larger |
 | no accuracy gate on the pending list | `ivcornerfit pending` | none allowed |
 
@@ -295,7 +301,7 @@ The rows of `signoff/pending` give every cell, corner, fault and part that is no
 | `project:stage_chain` | two-stage arcs are fitted as one stage, so their output transitions miss at the slowest slews and smallest loads outside CI, up to 2.79 of the bound with the default prior (isobufsrc_2 at ss_100C_1v40) and 3.87 for a reduced fit without it (isobufsrc_2 at ss_025C_1v55) |
 | `project:reduced_prior_correction` | a prior whose fit ended in reduced form still carries its correction surface, which was fitted against its own slew term, so two such priors along the valley that the faded term left flat give different fits at the new corner (a listed miss of `tests/test_fade.py`); no validation-corner fit is reduced today |
 | `project:new_corner_default` | over the corner study's choosing set 36 runs without the prior write the most cells (58 of 72), but the default at a new corner stays 20 runs with the prior (49 of 72), which writes every cell at both new corners of CI |
-| `project:theta:...inputiso1p_1/ss_125C_1v60/fall` | θ at a step input of inputiso1p_1's falling edge lies 13.4 % above the width ratio of its output nfet to the reference's at ss_125C_1v60 (limit 5 %), because the kit's nfet models are binned by width and the 0.65 um device draws 1.73 to 1.75 times the on-current of the 0.42 um one there (1.60 at tt_025C_1v80). `make check-theta` prints the row as a listed miss while the pending list names it. |
+| `project:theta:CELL/CORNER/PIN/EDGE` | the fit's load-slope ratio of each two-stage arc misses the DC current ratio, because the one-stage fit carries a load slope averaged over every slew: 14 rows over the three corners of CI, from -5.1 % to -14.5 % against a 5 % limit (clkbufkapwr_8 both edges, isobufsrc_2's A arc falling, inputiso1p_1 falling from either input). θ at a step input meets the current ratio within 2.5 % on each of them. At ss_125C_1v60 θ at a step input of inputiso1p_1's falling edge still lies 13.4 % above the width ratio of its output nfet, because the kit's nfet models are binned by width. `make check-theta` prints each row as a listed miss while the pending list names it. |
 
 ## 7 Tools
 
