@@ -48,9 +48,9 @@ the plan and the test or run that covers each one.
        (7.57 ps/fF rising, 1.62 ps/fF falling at tt), and the cell misses by
        21.8 % even with the full correction.
      - θ per cell and edge, and g per family, arc and edge (5.1).
-     - ``tests/test_secondroute.py::test_theta_per_edge_against_width_ratio``
-       for the inverters, and the holdout of isobufsrc_2 at all three corners
-       of CI, which writes the cell at each.
+     - ``tests/test_secondroute.py::test_route_tolerance_edges``, which
+       judges each edge of every cell apart, and the holdout of isobufsrc_2
+       at all three corners of CI, which writes the cell at each.
    * - R2
      - H
      - ngspice starts two OpenMP threads whatever OMP_NUM_THREADS says. Two
@@ -194,8 +194,9 @@ the case.
      - Per-cell Liberty files were fragments, which OpenSTA cannot read.
      - Each per-cell file is a complete one-cell library named
        ivcornerfit__CORNER__CELL (7.1).
-     - ``tests/test_liberty.py``, and the ``make check-cells`` step of CI,
-       which reads every per-cell file in OpenSTA.
+     - ``tests/test_liberty.py``, and signoff's liberty check of every
+       one-cell file in CI (``signoff/ivcornerfit-cells.toml``, run with
+       ``--only liberty``).
    * - S4
      - L-M
      - Pin capacitance had no check by a second route.
@@ -1083,3 +1084,63 @@ The table gives each finding with the test or run that covers it.
        as committed at f176dc2 and written at 8642dc5, and the cases come
        from a rerun of the study at f176dc2.
      - ``Makefile``, ``stagefit.py``.
+
+12 Findings on the checks in their place
+========================================
+
+The plan's review of the checks in their place (findings K1 and K3 of its
+section 6) asked for θ to be judged by the cell's own drive current and for
+the holdout's direct runs to be held to their share of the step error. The
+change runs each arc and output edge of every cell in DC, with the related
+input at its final level, the side inputs in the arc's side state and the
+output held at its starting rail, and judges the fit's load-slope ratio to
+clkinvkapwr_1 against the ratio of the holding source's currents within 5 %.
+Each arc's worst holdout point is run again at a step four times finer. The
+same change leaves every read of a written Liberty file to signoff, writes
+cell_footprint and ships every deck template in the wheel. It was then read
+by one reviewer who had no part in it. The table gives each finding with the
+test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 6 32 30 27
+
+   * - No
+     - Sev
+     - Failing case
+     - Fix
+     - Covered by
+   * - K1
+     - M
+     - The width ratio of the output devices is not the drive ratio: the
+       kit's device models are binned by width (inputiso1p_1's falling θ at a
+       step is 13.4 % above its nfet width ratio at ss_125C_1v60), and
+       isobufsrc_2's NOR output conducts through two of its four pull-down
+       nfets and a two-high pull-up stack.
+     - ``decks/drive.sp`` runs the cell itself in each arc's side state and
+       takes the holding source's current over clkinvkapwr_1's. The width
+       ratio stays printed. A current that flows the way of the other edge
+       fails the row.
+     - ``test_current_ratio_against_a_hand_ratio``,
+       ``test_pull_up_current_taken_for_a_falling_output_fails``,
+       ``test_route_tolerance_edges``, ``test_garbled_dc_result_fails`` and
+       ``test_missing_or_garbled_dc_measure_fails``; ``make check-theta`` at
+       every corner of CI. θ at a step input met the current ratio within
+       3.9 % on every row of the three corners, while the one-stage fit of
+       each two-stage arc missed it by -5.1 % to -14.5 % on 14 rows, which
+       stand on the pending list as ``project:theta:...``.
+   * - K3
+     - L
+     - The holdout's runs use the step rule of training, while the budget
+       gives the step 0.2 of the bound, so a table could pass the bound
+       against runs that err themselves.
+     - Each arc's worst holdout point is run at a step four times finer and
+       may move no figure by more than 0.1 of the bound, taken on the finer
+       run. An arc past that runs its whole holdout at the finer step.
+     - ``tests/test_holdout.py`` (shares of 0.0999 and 0.1001, the worst
+       point in both orders, a garbled finer run, an arc judged on its
+       finer runs) and ``tests/test_runcount.py``. In the proof build of
+       commit 5999419 the largest share was 0.108 at tt_025C_1v80
+       (inputiso1p_1 A->X rise_transition at 1.17 ns and 1.76 fF, which
+       then ran its 86 points at the finer step and stayed within 0.59 of
+       the bound), 0.064 at tt_025C_1v50 and 0.031 at ss_125C_1v60.
