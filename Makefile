@@ -235,10 +235,22 @@ $(REPORT): $(LIBRARY) $(HANDCHECK)
 	$(IVCF) report --corner $(CORNER) --output $@
 
 # The merged libraries take the whole sign-off, and the one-cell files its
-# liberty check in a configuration of their own.
+# liberty check in a variant of the same configuration.
+CELLS_VARIANT := -D part=-cells -D 'libraries=cells/*.lib' --only liberty
+
 signoff: $(LIBRARY)
-	signoff run signoff/ivcornerfit-cells.toml --only liberty
+	signoff run signoff/ivcornerfit.toml $(CELLS_VARIANT)
 	signoff run signoff/ivcornerfit.toml
+
+# signoff's liberty check of one built corner, any corner, from
+# configurations that name the cells written there
+CORNER_CONFIG := $(BUILD)/signoff-config
+
+.PHONY: signoff-corner
+signoff-corner: $(LIBRARY)
+	$(IVCF) signoff-config --corner $(CORNER) --build $(BUILD) --output $(CORNER_CONFIG)
+	signoff run $(CORNER_CONFIG)/ivcornerfit_$(CORNER).toml --only liberty
+	signoff run $(CORNER_CONFIG)/ivcornerfit_$(CORNER)_cells.toml --only liberty
 
 # the one-stage against two-stage study of the slew term, read from the build
 SLEWCELLS := sky130_fd_sc_hd__lpflow_clkbufkapwr_8 sky130_fd_sc_hd__lpflow_isobufsrc_2 \

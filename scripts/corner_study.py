@@ -12,7 +12,7 @@ import tomllib
 from pathlib import Path
 
 from ivcornerfit import cells as cell_table
-from ivcornerfit import flow, kit, sampler, stagefit
+from ivcornerfit import flow, kit, sampler, signoffconfig, stagefit
 from ivcornerfit.corner import Corner
 from ivcornerfit.flow import REFERENCE_CELL
 from ivcornerfit.holdout import AUDIT_EXTRA, AUDIT_POINTS, AUDIT_TRIGGER
@@ -230,15 +230,6 @@ def collect(study, corners, arms, cells):
 # Kit median at a shipped corner
 # ----------------------------------------------------------------------------
 
-def signoff_configuration(corner_name, library, cells):
-    corner = Corner.parse(corner_name)
-    names = ", ".join(f'"{cell}"' for cell in sorted(cells))
-    return (f'# configuration of the corner study, written by scripts/corner_study.py\n'
-            f'kind = "models"\nkit  = "sky130hd"\n\n[[corner]]\nname    = "{corner_name}"\n'
-            f'process = "{corner.process}"\nvdd     = {corner.vdd:.2f}\ntemp    = {corner.temp:g}\n'
-            f'lib     = ["{library}"]\n\n[library]\ncells = [{names}]\n')
-
-
 def kit_median(study, corner_name, arm, result):
     """signoff's reference check on the proof library of one build, from a
     configuration of the study's own that names the cells make proof wrote."""
@@ -252,7 +243,8 @@ def kit_median(study, corner_name, arm, result):
                          f"{len(written)} cells")
     name = f"corners_{corner_name}_{arm.replace('-', '_')}"
     path = Path(study) / f"{name}.toml"
-    path.write_text(signoff_configuration(corner_name, library, written))
+    path.write_text(signoffconfig.configuration(corner_name, [str(library)], written,
+                                                "configuration of the corner study"))
     run = subprocess.run(["signoff", "run", str(path), "--only", "reference"],
                          capture_output=True, text=True)
     report = Path("build/signoff") / name / "report.json"

@@ -83,7 +83,8 @@ FLAT = {kind: tables.Table([0.01, 1.5], [0.0005, 0.5], [[1.0, 1.0], [1.0, 1.0]])
 
 
 def direct(share):
-    return {kind: 1.0 / (1 + holdout.BOUND_SHARE * share) for kind in TABLE_KINDS}
+    return {**{kind: 1.0 / (1 + holdout.BOUND_SHARE * share) for kind in TABLE_KINDS},
+            "step_ns": 0.001}
 
 
 # ----------------------------------------------------------------------------
@@ -337,6 +338,7 @@ def verdict_record(build, name, share, judge):
         point = (f"{judge} point", float(first.index_1[-1]), float(first.index_2[-1]))
         measured = {kind: float(table.values[-1, -1]) / (1 + holdout.BOUND_SHARE * share)
                     for kind, table in written.items()}
+        measured["step_ns"] = 0.001
         arc_name = f"{cell_arc.related_pin}->{cell_arc.output_pin}"
         if judge == "holdout":
             arcs.append(holdout.step_checked_holdout(
@@ -650,8 +652,9 @@ class TableBench:
     def measure(self, points):
         TableBench.calls.append((self.folder.name, len(points)))
         self.simulated += len(points)
-        return [{kind: tables.bilinear(table, point.slew, point.load) * self.factor
-                 for kind, table in self.tables.items()} for point in points]
+        return [{**{kind: tables.bilinear(table, point.slew, point.load) * self.factor
+                    for kind, table in self.tables.items()}, "step_ns": 0.001}
+                for point in points]
 
     def close(self):
         pass
@@ -686,10 +689,13 @@ def test_holdout_run_records_its_fit_and_counts(table_bench):
     # every untrained node, two points in each of the 36 kit cells and max_capacitance
     count = 49 - sampler.INITIAL_POINTS + 72 + 1
     assert record["points_per_arc"] == {"A->X": count, "SLEEP->X": count}
-    assert TableBench.calls == [("holdout_A", count), ("holdout_A_step4", 1),
-                                ("holdout_SLEEP", count), ("holdout_SLEEP_step4", 1)]
-    assert record["counts"]["simulated"] == 2 * (count + 1)
+    checked = [len(arc["step_check"]["points"]) for arc in record["arcs"]]
+    assert all(1 <= number <= 9 for number in checked)
+    assert TableBench.calls == [("holdout_A", count), ("holdout_A_step4", checked[0]),
+                                ("holdout_SLEEP", count), ("holdout_SLEEP_step4", checked[1])]
+    assert record["counts"]["simulated"] == 2 * count + sum(checked)
     assert [arc["step_check"]["finer_step"] for arc in record["arcs"]] == [False, False]
+    assert [arc["step_check"]["extra_runs"] for arc in record["arcs"]] == checked
 
 
 def test_audit_of_a_fit_without_spread_fails(table_bench):
@@ -810,21 +816,28 @@ def test_report_keeps_the_holdout_when_it_was_run(tmp_path):
     assert "| 0.50 |" in first and f"| {INSIDE:.2f} |" not in first
     assert "fit, audit, holdout and hand-check records" in text
     step = first.split("### 1.1 ")[1]
-    assert "| lpflow_clkinvkapwr_4 | A->Y | holdout point |" in step
+    assert "| lpflow_clkinvkapwr_4 | A->Y | 1 | holdout point |" in step
     assert "| 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | no | 1 |" in step
     assert f"The largest step share at {CORNER} is 0.000" in step
     assert "No arc ran its holdout at the finer step." in step
 
 
-def test_report_names_an_arc_judged_at_the_finer_step(tmp_path):
+def step_checked_build(tmp_path, change):
+    """A proof build whose clkinvkapwr_4 holdout record has its first arc
+    changed before the cells are written."""
     build = small_build(tmp_path, audit=INSIDE, held=0.5)
     path = flow.Paths(build, CORNER, INVERTER_4).holdout
     record = flow.read_json(path, "holdout")
-    record["arcs"][0]["step_check"].update(
-        largest=0.25, finer_step=True, shares={kind: 0.25 for kind in holdout.TABLE_KINDS})
+    change(record["arcs"][0])
     flow.write_json(path, record)
     for name in WRITTEN["cells"]:
         liberty(build, proof=True, name=name)
+    return build
+
+
+def test_report_names_an_arc_judged_at_the_finer_step(tmp_path):
+    build = step_checked_build(tmp_path, lambda arc: arc["step_check"].update(
+        largest=0.25, finer_step=True, shares={kind: 0.25 for kind in holdout.TABLE_KINDS}))
     step = section(report(build), 1).split("### 1.1 ")[1]
     assert "| 0.250 | 0.250 | 0.250 | 0.250 | 0.250 | yes | 1 |" in step
     assert f"The largest step share at {CORNER} is 0.250, of lpflow_clkinvkapwr_4 A->Y." in step
@@ -832,13 +845,7 @@ def test_report_names_an_arc_judged_at_the_finer_step(tmp_path):
 
 
 def test_report_of_a_holdout_without_a_step_check_fails(tmp_path):
-    build = small_build(tmp_path, audit=INSIDE, held=0.5)
-    path = flow.Paths(build, CORNER, INVERTER_4).holdout
-    record = flow.read_json(path, "holdout")
-    del record["arcs"][0]["step_check"]
-    flow.write_json(path, record)
-    for name in WRITTEN["cells"]:
-        liberty(build, proof=True, name=name)
+    build = step_checked_build(tmp_path, lambda arc: arc.pop("step_check"))
     with pytest.raises(FlowError, match="no step check of A->Y, so it was written by an "
                                         "earlier flow"):
         report(build)
@@ -859,7 +866,11 @@ def test_report_with_the_holdout_of_some_cells_uses_the_audit(tmp_path):
 # ----------------------------------------------------------------------------
 
 @pytest.mark.parametrize("proof", [False, True])
-def test_report_command_reads_either_build(tmp_path, capsys, proof):
+def test_report_command_reads_either_build(tmp_path, capsys, monkeypatch, proof):
+    # the DC drive runs of the recorded build stand in for ngspice
+    monkeypatch.setattr(secondroute, "drive_runs", lambda fits, *args, **kwargs: {
+        (name, pin, edge): record for name in fits
+        for pin, edges in WRITTEN["drives"][name].items() for edge, record in edges.items()})
     build = small_build(tmp_path, audit=INSIDE, held=0.5 if proof else None)
     for name in WRITTEN["cells"]:
         liberty(build, proof=proof, name=name)

@@ -21,8 +21,8 @@ def flat_tables(value, **overrides):
             for kind in TABLE_KINDS}
 
 
-def direct(value, **overrides):
-    return {kind: overrides.get(kind, value) for kind in TABLE_KINDS}
+def direct(value, step_ns=0.001, **overrides):
+    return {**{kind: overrides.get(kind, value) for kind in TABLE_KINDS}, "step_ns": step_ns}
 
 
 def verdict(arc, shares):
@@ -138,8 +138,9 @@ def test_step_share_at_the_limit(share, finer):
     result = holdout.step_checked_holdout("A->Y", flat_tables(0.1), [POINT, OTHER], runs)
     check = result["step_check"]
     assert check["finer_step"] == finer and check["largest"] == pytest.approx(share, rel=1e-9)
-    assert check["extra_runs"] == (2 if finer else 1)
-    assert runs.calls == [(2, 1), (1, 4)] + ([(2, 4)] if finer else [])
+    checked = len(check["points"])
+    assert check["extra_runs"] == (2 if finer else checked)
+    assert runs.calls == [(2, 1), (checked, 4)] + ([(2, 4)] if finer else [])
 
 
 def test_worst_point_either_order():
@@ -176,6 +177,46 @@ def test_missing_finer_run_fails():
         return [direct(0.1) for _ in points] if divisor == 1 else []
     with pytest.raises(HoldoutError, match="0 finer-step results"):
         holdout.step_checked_holdout("A->Y", flat_tables(0.1), [POINT], measure)
+
+
+class PointRuns:
+    """Serves each point by its label, at the normal step and the finer one."""
+
+    def __init__(self, normal, finer):
+        self.results, self.calls = {1: normal, holdout.STEP_DIVISOR: finer}, []
+
+    def __call__(self, points, divisor):
+        self.calls.append(([label for label, _, _ in points], divisor))
+        return [dict(self.results[divisor][label]) for label, _, _ in points]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_loosest_step_is_checked_beside_the_worst_point(order):
+    # The worst point moves 0.03 of the bound at the finer step. The other
+    # point ran at a four times coarser step against the same bound and
+    # moves 0.103, so the arc must go to the finer step.
+    points = [POINT, OTHER][::order]
+    normal = {POINT[0]: direct(0.1, cell_fall=0.1015, rise_transition=moved_by(0.03)),
+              OTHER[0]: direct(0.1, step_ns=0.004, rise_transition=moved_by(0.103))}
+    finer = {POINT[0]: direct(0.1, cell_fall=0.1015), OTHER[0]: direct(0.1)}
+    runs = PointRuns(normal, finer)
+    result = holdout.step_checked_holdout("A->Y", flat_tables(0.1), points, runs)
+    check = result["step_check"]
+    assert sorted(entry["label"] for entry in check["points"]) == sorted([POINT[0], OTHER[0]])
+    assert check["label"] == OTHER[0] and check["largest"] == pytest.approx(0.103)
+    assert check["finer_step"] and check["extra_runs"] == 2
+    assert runs.calls[-1] == ([label for label, _, _ in points], holdout.STEP_DIVISOR)
+
+
+@pytest.mark.parametrize("step", [None, 0.0, math.nan, "0.001", True])
+def test_run_without_its_time_step_fails(step):
+    result = direct(0.1)
+    if step is None:
+        del result["step_ns"]
+    else:
+        result["step_ns"] = step
+    with pytest.raises(HoldoutError, match="time step"):
+        holdout.step_check_points(flat_tables(0.1), [POINT], [result])
 
 
 def test_arc_past_the_step_share_is_judged_at_the_finer_step():

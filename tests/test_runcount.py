@@ -32,6 +32,7 @@ def held(count, finer=()):
     finer step."""
     record = verdict(count)
     record["arcs"] = [{"arc": name, "step_check": {"finer_step": name in finer,
+                                                   "points": [{"label": "cell 0,0"}],
                                                    "extra_runs": points if name in finer else 1}}
                       for name, points in record["points_per_arc"].items()]
     return record

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import argparse
+import copy
 import hashlib
 import importlib.util
 import json
@@ -309,27 +310,63 @@ def test_drive_run_gives_the_recorded_current(tmp_path, table):
         WRITTEN["drives"][INVERTER_4]["A"]["fall"]["current_a"], rel=1e-4)
 
 
+@pytest.mark.parametrize("share, passed", [(0.049, True), (0.051, False),
+                                           (-0.049, True), (-0.051, False)])
+def test_theta_at_a_step_tolerance_edges(share, passed, subcircuits, table):
+    ratios = (3.561, 4.0)
+    rows = judge(INVERTER_4, ratios, subcircuits, table,
+                 step=(ratios[0], ratios[1] * (1 + share)))
+    rise, fall = rows
+    assert rise["step_passed"] and fall["step_passed"] == passed
+    assert fall["step_error"] == pytest.approx(share)
+    assert rise["passed"] and fall["passed"]
+
+
 # listed misses: a failing row that signoff/pending names, at its own corner only
-MISS_ROWS = [{"cell": INPUTISO, "pin": "A", "edge": "fall", "passed": False},
-             {"cell": INPUTISO, "pin": "A", "edge": "rise", "passed": True}]
+MISS_ROWS = [{"cell": INPUTISO, "pin": "A", "edge": "fall", "passed": False, "error": -0.080,
+              "step_passed": True},
+             {"cell": INPUTISO, "pin": "A", "edge": "rise", "passed": True, "error": -0.020,
+              "step_passed": True}]
 MISS_KEY = f"project:theta:{INPUTISO}/ss_125C_1v60/A/fall"
+MISS_REASON = "fit ratio 1.594 against 1.733 (-8.0 %, limit 5 %)"
 
 
 @pytest.mark.parametrize("pending, unlisted, stale", [
-    ([(MISS_KEY, "slow internal node")], [], []),
+    ([(MISS_KEY, MISS_REASON)], [], []),
     ([], [MISS_KEY], []),
-    ([(MISS_KEY.replace("ss_125C_1v60", "tt_025C_1v80"), "another corner")], [MISS_KEY], []),
-    ([(MISS_KEY, "slow internal node"), (MISS_KEY.replace("fall", "rise"), "passes")],
+    ([(MISS_KEY.replace("ss_125C_1v60", "tt_025C_1v80"), MISS_REASON)], [MISS_KEY], []),
+    ([(MISS_KEY, MISS_REASON), (MISS_KEY.replace("fall", "rise"), "(-2.0 %, limit 5 %)")],
      [], [MISS_KEY.replace("fall", "rise")]),
 ])
 def test_theta_listed_misses(pending, unlisted, stale):
-    assert secondroute.theta_misses(MISS_ROWS, "ss_125C_1v60", pending) == (unlisted, stale)
+    assert secondroute.theta_misses(MISS_ROWS, "ss_125C_1v60", pending) == (unlisted, stale, [])
 
 
 def test_theta_listed_row_that_passes_is_stale():
     rows = [{**row, "passed": True} for row in MISS_ROWS]
-    assert secondroute.theta_misses(rows, "ss_125C_1v60", [(MISS_KEY, "fixed")]) == \
-        ([], [MISS_KEY])
+    assert secondroute.theta_misses(rows, "ss_125C_1v60", [(MISS_KEY, MISS_REASON)]) == \
+        ([], [MISS_KEY], [])
+
+
+@pytest.mark.parametrize("error, moved", [(-0.0899, False), (-0.0901, True),
+                                          (-0.0701, False), (-0.0699, True), (-0.16, True)])
+def test_listed_miss_that_moves_past_a_point_fails(error, moved):
+    rows = [{**MISS_ROWS[0], "error": error}, MISS_ROWS[1]]
+    assert secondroute.theta_misses(rows, "ss_125C_1v60", [(MISS_KEY, MISS_REASON)]) == \
+        ([], [], [MISS_KEY] if moved else [])
+
+
+def test_listed_miss_of_theta_at_a_step_still_fails():
+    rows = [{**MISS_ROWS[0], "step_passed": False}, MISS_ROWS[1]]
+    assert secondroute.theta_misses(rows, "ss_125C_1v60", [(MISS_KEY, MISS_REASON)]) == \
+        ([MISS_KEY], [], [])
+
+
+@pytest.mark.parametrize("reason", ["slow internal node", "(-8.0 %)",
+                                    "(-8.0 %, limit 5 %) and (-7.0 %, limit 5 %)"])
+def test_listed_miss_without_its_recorded_error_fails(reason):
+    with pytest.raises(SecondRouteError, match="records no single error"):
+        secondroute.theta_misses(MISS_ROWS, "ss_125C_1v60", [(MISS_KEY, reason)])
 
 
 def test_theta_garbled_pending_list_fails(tmp_path):
@@ -565,6 +602,34 @@ def test_recorded_build_fit_ratio_meets_the_current_ratio(key, recorded_rows):
     assert row["passed"], f"fit ratio {row['fit_ratio']:.3f} against {row['current_ratio']:.3f}"
 
 
+def committed_pending():
+    return pendingcheck.read_rows(TESTS.parent / "signoff" / "pending")
+
+
+def test_recorded_build_meets_the_committed_pending_list(recorded_rows):
+    assert secondroute.theta_misses(list(recorded_rows.values()), CORNER,
+                                    committed_pending()) == ([], [], [])
+
+
+@pytest.mark.parametrize("plant", ["buffer edges swapped", "isobufsrc_2 A fall halved"])
+def test_listed_rows_catch_a_swapped_or_halved_fit(plant, recorded_libraries, subcircuits,
+                                                   table):
+    fits = copy.deepcopy(WRITTEN["cells"])
+    if plant == "buffer edges swapped":
+        stages = fits[BUFFER_8]["arcs"][0]["stages"]
+        stages["rise"]["theta"], stages["fall"]["theta"] = (stages["fall"]["theta"],
+                                                            stages["rise"]["theta"])
+    else:
+        fits[ISOBUF]["arcs"][0]["stages"]["fall"]["theta"] /= 2
+    tables = {name: secondroute.written_tables(path, table[name])
+              for name, path in recorded_libraries.items()}
+    drives = {(name, pin, edge): record for name, pins in WRITTEN["drives"].items()
+              for pin, edges in pins.items() for edge, record in edges.items()}
+    rows = secondroute.theta_rows(fits, tables, drives, subcircuits, REFERENCE, table)
+    unlisted, stale, moved = secondroute.theta_misses(rows, CORNER, committed_pending())
+    assert unlisted or stale or moved
+
+
 def test_recorded_build_theta_at_a_step_meets_the_current_ratio(recorded_rows):
     worst = max(abs(row["step_error"]) for row in recorded_rows.values())
     assert worst < THETA_TOLERANCE, worst
@@ -636,8 +701,11 @@ def second_route(monkeypatch, capsys):
 
     def run(build, listed=()):
         pending = Path(build) / "pending"
-        pending.write_text("".join(f"project:theta:{name}/{CORNER}/{pin}/{edge}  recorded miss\n"
-                                   for name, pin, edge in listed))
+        rows = dict(committed_pending())
+        pending.write_text("".join(
+            f"project:theta:{name}/{CORNER}/{pin}/{edge}  "
+            f"{rows.get(f'project:theta:{name}/{CORNER}/{pin}/{edge}', '(0.0 %, limit 5 %)')}\n"
+            for name, pin, edge in listed))
         status = cli.main(["second-route", "--corner", CORNER, "--build", str(build),
                            "--pending", str(pending)])
         output = capsys.readouterr()

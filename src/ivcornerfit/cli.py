@@ -8,7 +8,7 @@ from pathlib import Path
 
 from ivcornerfit import cells as cell_table
 from ivcornerfit import (analytic, environment, flow, handcheck, holdout, kit, pendingcheck,
-                         reproduce, runcount, secondroute, sidereport)
+                         reproduce, runcount, secondroute, sidereport, signoffconfig)
 from ivcornerfit.cells import CellError
 from ivcornerfit.corner import Corner
 from ivcornerfit.holdout import HoldoutError
@@ -205,13 +205,18 @@ def second_route(args):
     # fitted drive against the DC current
     theta_rows, kept = theta_judgement(args, fits, verdicts)
     pending = pendingcheck.read_rows(args.pending) if args.pending else []
-    unlisted, stale = secondroute.theta_misses(theta_rows, args.corner, pending)
+    unlisted, stale, moved = secondroute.theta_misses(theta_rows, args.corner, pending)
     for row in theta_rows:
         key = secondroute.theta_key(row, args.corner)
-        verdict = "" if row["passed"] else "  FAIL" if key in unlisted else "  FAIL, listed miss"
+        verdict = ("  FAIL, theta at a step" if not row["step_passed"]
+                   else "" if row["passed"] else "  FAIL" if key in unlisted
+                   else "  FAIL, listed miss that moved" if key in moved
+                   else "  FAIL, listed miss")
         print(theta_line(row, verdict))
     for key in stale:
         print(f"{key}: pending row under which no theta row fails, remove it")
+    for key in moved:
+        print(f"{key}: the error has moved from the one its pending row records")
 
     # enable pins against a resistor-driven run
     build = Path(args.build)
@@ -237,7 +242,8 @@ def second_route(args):
               f"{100 * rise['route_gap']:+.2f} %"
               f"{'' if rise['passed'] else '  FAIL'}"
               f"{'' if rise['distinct'] else ' (resistor edges too close to tell a swap)'}")
-    passed = not unlisted and not stale and all(row["passed"] for row in capacitance_rows)
+    passed = (not unlisted and not stale and not moved
+              and all(row["passed"] for row in capacitance_rows))
     return 0 if passed else 1
 
 
@@ -310,6 +316,16 @@ def report(args):
         miss = flow.first_miss(judged)
         if miss:
             print(f"left out by {miss[0]}: {miss[1]}")
+    return 0
+
+
+@command("signoff-config", "write signoff configurations of a built corner's libraries",
+         CORNER, BUILD,
+         argument("--output", required=True, metavar="FOLDER",
+                  help="folder of the configurations"))
+def signoff_config(args):
+    for path in signoffconfig.corner_configurations(args.corner, args.build, args.output):
+        print(path)
     return 0
 
 
@@ -426,7 +442,8 @@ def main(argv=None):
             runcount.RunCountError,
             LibertyError, CellError, secondroute.SecondRouteError, pendingcheck.PendingError,
             handcheck.HandCheckError, analytic.AnalyticError,
-            reproduce.ReproduceError, environment.BuildEnvironmentError) as error:
+            reproduce.ReproduceError, environment.BuildEnvironmentError,
+            signoffconfig.SignoffConfigError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
 

@@ -38,8 +38,9 @@ AROUND_CONE   = 0.5
 # first, where the fits of the choosing corners missed most.
 AROUND_SIDES = ("smaller", "slower", "faster", "larger")
 
-# The holdout's worst point is run again at a four times finer step. The
-# bound's budget leaves the direct runs' own step error a tenth of it.
+# The holdout's worst points, and those whose runs took the largest time step
+# against the bound, are run again at a four times finer step. The bound's
+# budget leaves the direct runs' own step error a tenth of it.
 STEP_DIVISOR = 4
 STEP_SHARE   = 0.1
 
@@ -390,27 +391,63 @@ def past_step_share(shares):
     return max(shares.values()) > STEP_SHARE
 
 
+def run_step(result, label):
+    value = result.get("step_ns") if isinstance(result, dict) else None
+    if (isinstance(value, bool) or not isinstance(value, (int, float))
+            or not math.isfinite(value) or value <= 0):
+        raise HoldoutError(f"the run at {label} gives its time step as {value!r}, not a "
+                           "positive number")
+    return float(value)
+
+
+def step_check_points(written, points, measured):
+    """Positions of the points whose runs the step check repeats, each once:
+    the worst point over the four tables, then for each table its worst
+    point and the point whose run took the largest time step against that
+    figure's bound. Equal keys go to the first label in sorted order."""
+    if not points or len(points) != len(measured):
+        raise HoldoutError(f"{len(points)} points but {len(measured)} results")
+    positions = [worst_point(written, points, measured)]
+    for kind in TABLE_KINDS:
+        shares = [bound_share(bilinear(written[kind], slew, load), figure_value(result, kind, label))
+                  for (label, slew, load), result in zip(points, measured)]
+        looseness = [run_step(result, label) / bound(figure_value(result, kind, label))
+                     for (label, _, _), result in zip(points, measured)]
+        for keys in (shares, looseness):
+            chosen = min(range(len(points)), key=lambda position: (-keys[position],
+                                                                   points[position][0]))
+            if chosen not in positions:
+                positions.append(chosen)
+    return positions
+
+
 def step_checked_holdout(name, written, points, measure):
     """The holdout of one arc with its own step error checked. measure(points,
-    divisor) runs the points at a step that many times finer. The worst point
-    is run at STEP_DIVISOR, and an arc whose figures move there by more than
-    STEP_SHARE of the bound runs every point at that step and is judged on
-    those runs. The worst point's finer run is then taken from the cache, so
-    the arc's extra runs are its point count."""
+    divisor) runs the points at a step that many times finer. The points of
+    step_check_points are run at STEP_DIVISOR, and an arc whose figures move
+    at any of them by more than STEP_SHARE of the bound runs every point at
+    that step and is judged on those runs. The checked points' finer runs
+    are then taken from the cache, so the arc's extra runs are its point
+    count."""
     measured = list(measure(points, 1))
     verdict = judge_arc(name, written, points, measured)
 
-    position = worst_point(written, points, measured)
-    label, slew, load = points[position]
-    finer = list(measure([points[position]], STEP_DIVISOR))
-    if len(finer) != 1:
-        raise HoldoutError(f"{name}: {len(finer)} finer-step results for the worst point {label}")
-    shares = step_shares(measured[position], finer[0])
-    check = {"label": label, "slew_ns": slew, "load_pf": load, "divisor": STEP_DIVISOR,
-             "limit": STEP_SHARE, "shares": shares, "largest": max(shares.values()),
-             "normal_ns": {kind: measured[position][kind] for kind in TABLE_KINDS},
-             "finer_ns": {kind: finer[0][kind] for kind in TABLE_KINDS},
-             "finer_step": past_step_share(shares), "extra_runs": 1}
+    positions = step_check_points(written, points, measured)
+    finer = list(measure([points[position] for position in positions], STEP_DIVISOR))
+    if len(finer) != len(positions):
+        raise HoldoutError(f"{name}: {len(finer)} finer-step results for {len(positions)} "
+                           "points of the step check")
+    checked = []
+    for position, result in zip(positions, finer):
+        label, slew, load = points[position]
+        shares = step_shares(measured[position], result)
+        checked.append({"label": label, "slew_ns": slew, "load_pf": load, "shares": shares,
+                        "largest": max(shares.values()),
+                        "normal_ns": {kind: measured[position][kind] for kind in TABLE_KINDS},
+                        "finer_ns": {kind: result[kind] for kind in TABLE_KINDS}})
+    most = max(checked, key=lambda entry: (entry["largest"], entry["label"]))
+    check = {**most, "divisor": STEP_DIVISOR, "limit": STEP_SHARE, "points": checked,
+             "finer_step": most["largest"] > STEP_SHARE, "extra_runs": len(checked)}
 
     if check["finer_step"]:
         check["normal_worst_share"] = max(figure["worst"]["share"]

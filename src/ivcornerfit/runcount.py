@@ -28,7 +28,7 @@ def read(path, what):
 
 def step_runs(holdout, name):
     """Extra runs of one arc's step check, as its holdout record gives them:
-    the worst point at the finer step, and the arc's other points as well
+    its checked points at the finer step, and the arc's other points as well
     where it ran the whole holdout there."""
     checks = [verdict.get("step_check") for verdict in holdout.get("arcs") or []
               if isinstance(verdict, dict) and verdict.get("arc") == name]
@@ -43,7 +43,10 @@ def step_runs(holdout, name):
     if not isinstance(finer, bool):
         raise RunCountError(f"the step check of {holdout.get('cell')} {name} does not say "
                             "whether the arc ran at the finer step")
-    counted = holdout["points_per_arc"][name] if finer else 1
+    points = check.get("points")
+    if not isinstance(points, list) or not points:
+        raise RunCountError(f"the step check of {holdout.get('cell')} {name} lists no points")
+    counted = holdout["points_per_arc"][name] if finer else len(points)
     if check.get("extra_runs") != counted:
         raise RunCountError(f"the step check of {holdout.get('cell')} {name} records "
                             f"{check.get('extra_runs')!r} extra runs, against {counted} from "

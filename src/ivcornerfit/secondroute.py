@@ -424,9 +424,10 @@ def drive_current(record, edge, what):
 def theta_rows(fits, tables, drives, subcircuits, reference, cells):
     """One row per arc and output edge of every cell besides the reference:
     the ratio of the cell's DC drive current to the reference's under the
-    same bias, judged against the fit's load-slope ratio to the reference.
-    theta at a step input from the written tables, and the ratio of the
-    output stage's widths where that stage is an inverter, stand beside it.
+    same bias, judged against the fit's load-slope ratio to the reference
+    and against theta at a step input from the written tables. The ratio of
+    the output stage's widths, where that stage is an inverter, stands
+    beside them.
     tables maps each cell to {pin: {edge: Table}}, and drives each
     (cell, pin, edge) to its DC result."""
     if reference not in fits:
@@ -476,11 +477,13 @@ def theta_rows(fits, tables, drives, subcircuits, reference, cells):
 
                 width_ratio = (stage[kind] / reference_stage[kind]
                                if is_inverter(stage) else None)
+                step_error = theta / current_ratio - 1
                 rows.append({"cell": cell, "pin": pin, "edge": edge, "theta": theta,
                              "fit_ratio": fit_ratio, "current_ratio": current_ratio,
                              "current_a": current, "reference_current_a": reference_current,
                              "error": error, "passed": abs(error) <= THETA_TOLERANCE,
-                             "step_error": theta / current_ratio - 1,
+                             "step_error": step_error,
+                             "step_passed": abs(step_error) <= THETA_TOLERANCE,
                              "slew_ns": float(table.index_1[0]),
                              "width_ratio": width_ratio, "device": kind,
                              "width_um": stage[kind] if width_ratio else None,
@@ -495,16 +498,41 @@ def theta_key(row, corner):
     return f"project:theta:{row['cell']}/{corner}/{row['pin']}/{row['edge']}"
 
 
+# A listed miss stands only while its error stays within this many percentage
+# points of the error that its pending row records. Builds repeat their tables
+# to 0.1 %, and a swapped edge or a halved theta moves the error by 25 points
+# or more.
+LISTED_DRIFT = 1.0
+
+RECORDED_ERROR = re.compile(r"\(([-+]?\d+(?:\.\d+)?) %, limit 5 %\)")
+
+
+def recorded_error(key, reason):
+    """The error in percent that a pending theta row records."""
+    found = RECORDED_ERROR.findall(reason)
+    if len(found) != 1:
+        raise SecondRouteError(f"pending row {key} records no single error in the form "
+                               f"'(E %, limit 5 %)': {reason!r}")
+    return float(found[0])
+
+
 def theta_misses(rows, corner, pending):
-    """Failing theta rows that no pending row lists, and pending rows of this
-    corner under which nothing fails. pending holds (key, reason) pairs as
-    pendingcheck.read_rows gives them."""
-    listed = {key for key, _ in pending
+    """Failing theta rows that no pending row lists, pending rows of this
+    corner under which nothing fails, and listed rows whose error has moved
+    more than LISTED_DRIFT from the one their row records. pending holds
+    (key, reason) pairs as pendingcheck.read_rows gives them. A row whose
+    theta at a step misses the current ratio is never listed: it fails as
+    unlisted whatever the pending list says."""
+    listed = {key: recorded_error(key, reason) for key, reason in pending
               if key.startswith("project:theta:") and f"/{corner}/" in key}
+    errors = {theta_key(row, corner): 100 * row["error"] for row in rows}
     failing = {theta_key(row, corner) for row in rows if not row["passed"]}
-    unlisted = sorted(failing - listed)
-    stale = sorted(listed - failing)
-    return unlisted, stale
+    step_failing = {theta_key(row, corner) for row in rows if not row["step_passed"]}
+    unlisted = sorted((failing - set(listed)) | step_failing)
+    stale = sorted(set(listed) - failing)
+    moved = sorted(key for key in set(listed) & failing
+                   if abs(errors[key] - listed[key]) > LISTED_DRIFT)
+    return unlisted, stale, moved
 
 
 def drive_runs(fits, cells, corner, conventions, runs, cache_folder, root=None):

@@ -178,15 +178,17 @@ def step_check_lines(corner_name, verdicts):
         return lines + ["The step check was not run, because the holdout was not run in "
                         "this build."]
 
-    lines += [f"The worst holdout point of each arc, the one with the largest share of the "
-              f"bound over its four tables, is run again with a maximum time step "
-              f"{STEP_DIVISOR} times finer. Each figure's move between the two runs is given "
-              "below as a share of the bound taken on the finer run. An arc whose largest "
-              f"share exceeds {STEP_SHARE:g} runs its whole holdout at the finer step and is "
-              "judged on those runs.", "",
-              "| cell | arc | point | slew (ns) | load (pF) | cell_rise | cell_fall | "
-              "rise_transition | fall_transition | largest | finer step | extra runs |",
-              "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    lines += [f"For each table of an arc, its worst holdout point and the point whose run "
+              f"took the largest time step against that figure's bound are run again with a "
+              f"maximum time step {STEP_DIVISOR} times finer. Each figure's move between the "
+              "two runs is taken as a share of the bound on the finer run, and the table gives "
+              "the checked point of each arc that moved most. An arc whose largest share "
+              f"exceeds {STEP_SHARE:g} runs its whole holdout at the finer step and is judged "
+              "on those runs.", "",
+              "| cell | arc | points checked | point that moved most | slew (ns) | load (pF) "
+              "| cell_rise | cell_fall | rise_transition | fall_transition | largest "
+              "| finer step | extra runs |",
+              "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     worst, finer = None, []
     for cell, verdict in held.items():
         for arc in verdict["arcs"]:
@@ -197,7 +199,8 @@ def step_check_lines(corner_name, verdicts):
                                 "flow; run make proof again")
             name = cell.split("__")[-1]
             shares = " | ".join(f"{check['shares'][kind]:.3f}" for kind in TABLE_KINDS)
-            lines.append(f"| {name} | {arc['arc']} | {check['label']} | {check['slew_ns']:.4g} "
+            lines.append(f"| {name} | {arc['arc']} | {len(check['points'])} | {check['label']} "
+                         f"| {check['slew_ns']:.4g} "
                          f"| {check['load_pf']:.4g} | {shares} | {check['largest']:.3f} "
                          f"| {'yes' if check['finer_step'] else 'no'} | {check['extra_runs']} |")
             if worst is None or check["largest"] > worst[0]:
@@ -361,22 +364,25 @@ def markdown(corner_name, fits, verdicts, theta_rows, hand_check, command):
               "state, and the current of the holding source is taken over clkinvkapwr_1's under "
               "the same bias. That current ratio is judged against the fit's load-slope ratio to "
               "clkinvkapwr_1, tau_P g / (theta C_G) of the reference over the cell's, within "
-              "5 %. theta at a step input, the reference's load slope over the cell's at the "
-              "fastest slew of the written cell_rise or cell_fall table, is given beside it, "
-              "with the output stage's pull-up (rising) or pull-down (falling) width over the "
-              "reference's where that stage is an inverter. The kit's device models are binned "
-              "by width, so the width ratio is not judged.", "",
+              "5 %, and so is theta at a step input, the reference's load slope over the "
+              "cell's at the fastest slew of the written cell_rise or cell_fall table. A miss "
+              "of the fit ratio can stand on the pending list with its error, and a miss of "
+              "theta at a step cannot. The output stage's pull-up (rising) or pull-down "
+              "(falling) width over the reference's is given beside them where that stage is an "
+              "inverter. The kit's device models are binned by width, so the width ratio is not "
+              "judged.", "",
               "| cell | arc | edge | current ratio | fit ratio | error (%) | within 5 % "
-              "| theta at a step | against current (%) | width ratio | theta at a step against "
-              "width (%) |",
-              "|---|---|---|---|---|---|---|---|---|---|---|"]
+              "| theta at a step | against current (%) | within 5 % | width ratio "
+              "| theta at a step against width (%) |",
+              "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for row in theta_rows:
         width = (f"{row['width_ratio']:.3f} | {100 * row['width_error']:+.2f}"
                  if row["width_ratio"] else f"none, gated by {', '.join(row['gates'])} | none")
         lines.append(f"| {row['cell'].split('__')[-1]} | {row['pin']} | {row['edge']} "
                      f"| {row['current_ratio']:.3f} | {row['fit_ratio']:.3f} "
                      f"| {100 * row['error']:+.2f} | {'yes' if row['passed'] else 'no'} "
-                     f"| {row['theta']:.3f} | {100 * row['step_error']:+.2f} | {width} |")
+                     f"| {row['theta']:.3f} | {100 * row['step_error']:+.2f} "
+                     f"| {'yes' if row['step_passed'] else 'no'} | {width} |")
     lines += hand_check_lines(hand_check)
     lines += max_capacitance_lines(hand_check)
     lines += capacitance_lines(fits)
