@@ -195,8 +195,8 @@ the case.
      - Each per-cell file is a complete one-cell library named
        ivcornerfit__CORNER__CELL (7.1).
      - ``tests/test_liberty.py``, and signoff's liberty check of every
-       one-cell file in CI (``signoff/ivcornerfit-cells.toml``, run with
-       ``--only liberty``).
+       one-cell file in CI (the cells variant of
+       ``signoff/ivcornerfit.toml``, run with ``--only liberty``).
    * - S4
      - L-M
      - Pin capacitance had no check by a second route.
@@ -1098,8 +1098,10 @@ clkinvkapwr_1 against the ratio of the holding source's currents within 5 %.
 Each arc's worst holdout point is run again at a step four times finer. The
 same change leaves every read of a written Liberty file to signoff, writes
 cell_footprint and ships every deck template in the wheel. It was then read
-by one reviewer who had no part in it. The table gives each finding with the
-test or run that covers it.
+by one reviewer who had no part in it, with probes in a copy of the project
+on the build of commit 7530363. The reviewer found the faults T1 to T5 below,
+and each was fixed before the CI run that closed the change. The table gives
+each finding with the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -1134,13 +1136,77 @@ test or run that covers it.
      - The holdout's runs use the step rule of training, while the budget
        gives the step 0.2 of the bound, so a table could pass the bound
        against runs that err themselves.
-     - Each arc's worst holdout point is run at a step four times finer and
-       may move no figure by more than 0.1 of the bound, taken on the finer
-       run. An arc past that runs its whole holdout at the finer step.
+     - Each arc's worst holdout points are run at a step four times finer
+       (see T2) and may move no figure by more than 0.1 of the bound, taken
+       on the finer run. An arc past that runs its whole holdout at the
+       finer step.
      - ``tests/test_holdout.py`` (shares of 0.0999 and 0.1001, the worst
        point in both orders, a garbled finer run, an arc judged on its
-       finer runs) and ``tests/test_runcount.py``. In the proof build of
-       commit 5999419 the largest share was 0.108 at tt_025C_1v80
-       (inputiso1p_1 A->X rise_transition at 1.17 ns and 1.76 fF, which
-       then ran its 86 points at the finer step and stayed within 0.59 of
-       the bound), 0.064 at tt_025C_1v50 and 0.031 at ss_125C_1v60.
+       finer runs) and ``tests/test_runcount.py``. In a proof build of
+       commit 5d93752 on this machine the largest share was 0.108
+       at tt_025C_1v80 (inputiso1p_1 A->X rise_transition at 1.17 ns and
+       1.76 fF), 0.087 at tt_025C_1v50 (inputiso1p_1 SLEEP->X) and 0.103 at
+       ss_125C_1v60 (inputiso1p_1 A->X at 1.17 ns and 0.668 fF).
+       inputiso1p_1 A->X at tt_025C_1v80 and ss_125C_1v60 and isobufsrc_2
+       A->X at tt_025C_1v80 (0.102) ran their holdout at the finer step,
+       where each arc's worst share moved by 0.001 of the bound at most and
+       every cell stayed written.
+   * - T1
+     - H
+     - A failing θ row that the pending list named passed whatever its size.
+       With clkbufkapwr_8's fitted edges swapped the rows moved to +32.3 %
+       and -33.4 %, and with isobufsrc_2's falling A-arc θ halved to
+       -57.3 %, and ``make check-theta`` still exited 0.
+     - θ at a step input, from the written tables, is judged against the
+       current ratio within 5 % on every row, and such a miss cannot be
+       listed. A listed miss of the fit ratio stands only while its error
+       lies within one percentage point of the error its pending row
+       records, and a row that records none fails.
+     - ``test_theta_at_a_step_tolerance_edges``,
+       ``test_listed_miss_that_moves_past_a_point_fails``,
+       ``test_listed_miss_of_theta_at_a_step_still_fails``,
+       ``test_listed_miss_without_its_recorded_error_fails``,
+       ``test_recorded_build_meets_the_committed_pending_list`` and
+       ``test_listed_rows_catch_a_swapped_or_halved_fit`` (both plants of
+       the finding against the committed pending list).
+   * - T2
+     - M
+     - The step check ran only the point with the largest share of the
+       bound, where the step error is small. At ss_125C_1v60 inputiso1p_1
+       A->X moved 0.031 there, but 0.103 at 1.17 ns and 0.668 fF
+       (rise_transition), a point that a run of the whole holdout at the
+       finer step found.
+     - For each table the worst point and the point whose run took the
+       largest time step against that figure's bound are run at the finer
+       step, and an arc past 0.1 at any of them runs its whole holdout
+       there.
+     - ``test_loosest_step_is_checked_beside_the_worst_point`` (both
+       orders) and ``test_run_without_its_time_step_fails``; the proof
+       build of CI.
+   * - T3
+     - M
+     - The one-cell files were read through a configuration of another
+       name, so a cell rightly left out needed a second pending row, which
+       nothing asked for, and its absence failed CI.
+     - The one-cell files are read by a variant of
+       ``signoff/ivcornerfit.toml`` (``-D part=-cells``), whose name stays
+       under the file's, so one ``ivcornerfit:liberty:CELL/CORNER/present``
+       row covers both.
+     - A probe with isobufsrc_2's one-cell file removed at ss_125C_1v60
+       and one pending row gave SIGNOFF OPEN, exit 0.
+   * - T4
+     - L
+     - After ``make check-cells`` was removed, a library written at a
+       corner outside CI was read by nothing.
+     - ``make signoff-corner CORNER=C`` writes a configuration of the merged
+       library and one of the one-cell files, each naming the cells written
+       there, and runs signoff's liberty check on both.
+     - ``tests/test_signoffconfig.py``, and a run on the prior-20 build of
+       ss_n40C_1v50 of the corner study (10 of 10 items in each).
+   * - T5
+     - L
+     - For one output edge both arcs of a two-input cell bias devices of
+       equal width, so the current route cannot tell their stages apart.
+     - Stated in README section 3.1. A stage taken from the other arc shows
+       only where the two arcs' fits differ by more than 5 %.
+     - None beyond ``make check-theta``.

@@ -64,7 +64,7 @@ A fit with the prior that cannot stand at its own training points drops the prio
 
 Tables are written on the kit grid with every geometric midpoint, and a row or column is inserted wherever linear interpolation along one axis uses more than 0.1 of the bound, up to 25 points per axis. The holdout runs the kit's own netlist at every grid node that the fit never saw, at two points inside each of the 36 kit grid cells (at 0.3 of the cell in ln s and 0.7 in ln C, and mirrored at 0.7 and 0.3, off every dense node), and at the largest slew with the load of max_capacitance unless that is the grid's largest load, whose node training always holds. The table, interpolated bilinearly as OpenSTA does, must lie within 5 % or 2 ps of each run, whichever is larger. An arc that misses keeps its cell out of the library, and the cell is listed in `signoff/pending` with its worst point and error.
 
-The holdout's runs are the reference of the bound, so their own step error must stay inside it. At each arc's worst holdout point the run is repeated with its maximum time step and step rule four times finer, and no figure may move by more than 0.1 of the bound, taken on the finer run. An arc past that runs its whole holdout at the finer step and is judged on those runs. The holdout record keeps each arc's step check, the side report gives every arc's share and the corner's largest, and `make check-runs` counts the extra runs.
+The holdout's runs are the reference of the bound, so their own step error must stay inside it. For each table of an arc, its worst holdout point and the point whose run took the largest time step against that figure's bound are run again with the maximum time step and step rule four times finer, and no figure may move by more than 0.1 of the bound, taken on the finer run. An arc past that runs its whole holdout at the finer step and is judged on those runs. The holdout record keeps each arc's step check, the side report gives every arc's share and the corner's largest, and `make check-runs` counts the extra runs.
 
 The holdout proves the method and costs more runs than a sweep, so it is run by `make proof` and in CI, and not by `make lib`. Every build runs an audit instead, which judges each arc's tables by the same bound at points that neither the fit nor the holdout uses, placed where the fit is least determined. Its candidates sit at 0.08, 0.3, 0.7 and 0.92 of each kit grid cell in ln s and ln C, apart from the holdout's two positions, at least 0.05 of a dense interval from every dense node, and never just off a trained node. The first 9 points go, in this order, twice into the kit cell where the slowest slew meets the smallest load, just off the two untrained nodes of the slowest-slew edge and the two of the smallest-load edge that lie nearest that cell, once each into the slowest-slew row and the smallest-load column, and once into one of the three other corner kit cells. Within each place the candidate where the leave-one-out fits of training disagree most with the full fit is taken, and that spread is kept in the fit record. A point whose error lies past 0.7 of the bound (the fit's 0.5 and interpolation's 0.2 of the budget) and within the bound adds the nearest candidate on each side of it, towards smaller loads, slower slews, faster slews and larger loads in that order, up to 3 more points per arc and never past 48 runs of training, a dropped prior's runs and audit together, one below the 49 runs of a 7 by 7 sweep. The audit therefore runs 9 to 12 points per arc, and only an arc whose dropped prior left it more than 39 training runs can pass 48 with its first 9. A point past the bound ends the audit, because the cell is then left out. Every audit and holdout record holds the sha256 of the fit record that it judged, and a record of another fit stops the Liberty step.
 
@@ -123,7 +123,7 @@ The table gives the worst holdout point of each cell over its tables, as a share
 
 Over every delay and slew table, signoff's reference check gave a median error of 11.1 % against the kit's tables (limit 25 % for the plain netlists). Its logic, liberty and arcs items passed for all six cells (104 arc items), and the planted fault on isobufsrc_2's SLEEP sense was caught by its liberty senses item. τ_P is 12.68 ps and C_G 2.448 fF.
 
-The drive check of section 5 runs each cell's output stage in DC and takes its current over clkinvkapwr_1's. In the `make check-theta` of commit 7530363's CI build, the fit's load-slope ratio met that current ratio within 1 % for clkinvkapwr_4 and _16, and within 2.1 % for both arcs of isobufsrc_2's rising edge, its SLEEP arc's falling edge and both rising edges of inputiso1p_1. It missed for every two-stage arc whose fit carries a load slope averaged over all slews: clkbufkapwr_8 by -5.2 % rising and -7.0 % falling, isobufsrc_2's A arc falling by -14.5 % and inputiso1p_1's falling edges by -10.2 % and -10.0 %. θ at a step input, read from the written tables, met the current ratio within 3.7 % on every row. The written SLEEP capacitances meet the resistor-driven run within 2.3 % in their mean, with rise above fall in both routes.
+The drive check of section 5 runs each cell's output stage in DC and takes its current over clkinvkapwr_1's. In the `make check-theta` of commit 7530363's CI build, the fit's load-slope ratio met that current ratio within 1 % for clkinvkapwr_4 and _16, and within 2.1 % for both arcs of isobufsrc_2's rising edge, its SLEEP arc's falling edge and both rising edges of inputiso1p_1. It missed for every two-stage arc whose fit carries a load slope averaged over all slews: clkbufkapwr_8 by -5.2 % rising and -7.0 % falling, isobufsrc_2's A arc falling by -14.5 % and inputiso1p_1's falling edges by -10.2 % and -10.0 %. θ at a step input, read from the written tables, met the current ratio within 3.7 % on every row, and it is held to the same 5 % on every row with no pending row allowed, so a swapped edge or a factor of 2 in the written tables fails whatever the fit ratio's listed misses say. A listed miss of the fit ratio stands only while its error stays within one percentage point of the error its pending row records. For one output edge both arcs of a two-input cell bias devices of equal width (isobufsrc_2's pull-downs, inputiso1p_1's output inverter), so the current ratio is that of the edge, and a stage taken from the other arc shows only where the two arcs' fits differ by more than 5 %. The written SLEEP capacitances meet the resistor-driven run within 2.3 % in their mean, with rise above fall in both routes.
 
 | pin | capacitance (fF) | rise (fF) | fall (fF) | resistor run rise, fall (fF) |
 |---|---|---|---|---|
@@ -149,7 +149,7 @@ Both new corners were proved absent from the kit, and every cell was written at 
 | ss_125C_1v60 | isobufsrc_2 | SLEEP->X rise_transition | 0.56 | -2.04 ps (-2.82 %) | 0.220 ns, 1.70 fF | 100.6 | SLEEP->X rise 1478 ps, 0.29 |
 | ss_125C_1v60 | inputiso1p_1 | A->X cell_fall | 0.47 | +17.04 ps (+2.33 %) | 1.17 ns, 4.62 fF | 108.1 | SLEEP->X rise 1499 ps, 0.01 |
 
-At tt_025C_1v80 max_capacitance lies below the grid's largest load only for isobufsrc_2 (140.6 fF, direct 1499 ps) and inputiso1p_1 (142.2 fF, direct 1500 ps). The other four cells keep the grid's largest load, where the direct transition lies below max_transition (1084 ps to 1397 ps). At ss_125C_1v60 clkinvkapwr_4's max_capacitance is 496.7 fF, against the 784.6 fF of the tt grid, whose transition there would lie far past 1.5 ns. signoff's arcs check passed all 312 items over the three corners, and its reference check, which only the validation corner has, gave the kit median of section 3.1. The θ check at a step input passed every row at both new corners but inputiso1p_1's falling edge at ss_125C_1v60 (+13.4 % against 5 %), a listed miss of section 6.
+At tt_025C_1v80 max_capacitance lies below the grid's largest load only for isobufsrc_2 (140.6 fF, direct 1499 ps) and inputiso1p_1 (142.2 fF, direct 1500 ps). The other four cells keep the grid's largest load, where the direct transition lies below max_transition (1084 ps to 1397 ps). At ss_125C_1v60 clkinvkapwr_4's max_capacitance is 496.7 fF, against the 784.6 fF of the tt grid, whose transition there would lie far past 1.5 ns. signoff's arcs check passed all 312 items over the three corners, and its reference check, which only the validation corner has, gave the kit median of section 3.1. In the `make check-theta` of commit 7530363's CI build, θ at a step input met the DC current ratio within 3.7 % at tt_025C_1v50 and 3.9 % at ss_125C_1v60, where it lies 13.4 % above the width ratio for inputiso1p_1's falling edge. The fit ratio missed the current ratio on the same two-stage arcs as at tt_025C_1v80 (at tt_025C_1v50 clkbufkapwr_8's falling edge alone), from -5.1 % to -13.8 %, each a listed miss of section 6. In a proof build of commit 5d93752 on this machine, the step check of section 2.4 gave largest shares of 0.108, 0.087 and 0.103 at tt_025C_1v80, tt_025C_1v50 and ss_125C_1v60. inputiso1p_1's A arc at tt_025C_1v80 and ss_125C_1v60 and isobufsrc_2's A arc at tt_025C_1v80 ran their holdout at the finer step, and every cell stayed written.
 
 ### 3.3 Cost
 
@@ -252,7 +252,7 @@ Over the choosing set 36 runs without the prior now write the most cells in `mak
 
 ## 4 Sign-off
 
-The tool `signoff` is required. It reads every Liberty file that a build writes, compares the merged libraries with the kit's tables at the shipped corner, and simulates delay and slew again on and off the grid. The project writes no reader check of its own. The configuration `signoff/ivcornerfit.toml` takes the merged library of each corner through every check. signoff takes each cell once per corner, so the one-cell files of `build/lib/CORNER/cells/` cannot stand beside the merged library there, and `signoff/ivcornerfit-cells.toml` names them instead and is run with `--only liberty` (OpenSTA and Yosys read each file, and pins, areas, conditions and senses are compared). Both include the locked `signoff/ivcornerfit.limits.toml`, `make signoff` and `.ci/run` run both, and a failure of either fails CI. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands on the pending list `signoff/pending`, which CI prints. No release is cut while that list holds a row.
+The tool `signoff` is required. It reads every Liberty file that a build writes, compares the merged libraries with the kit's tables at the shipped corner, and simulates delay and slew again on and off the grid. The project writes no reader check of its own. The configuration `signoff/ivcornerfit.toml` takes the merged library of each corner through every check. signoff takes each cell once per corner, so the one-cell files of `build/lib/CORNER/cells/` cannot stand beside the merged library there. A variant of the same configuration names them instead (`-D part=-cells -D 'libraries=cells/*.lib'`, reported as ivcornerfit-cells) and is run with `--only liberty`, in which OpenSTA and Yosys read each file and its pins, areas, conditions and senses are compared. The variant's name stays under the file's, so one pending row `ivcornerfit:liberty:CELL/CORNER/present` stands for a cell left out of both. At any other corner, `make signoff-corner CORNER=C` writes two configurations that name the cells written there, one for the merged library and one for the one-cell files, and runs signoff's liberty check on each. The configuration includes the locked `signoff/ivcornerfit.limits.toml`, `make signoff` and `.ci/run` run both, and a failure of either fails CI. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands on the pending list `signoff/pending`, which CI prints. No release is cut while that list holds a row.
 
 The configuration names a library for each of the three corners and the planted faults in the table. signoff plants each in a copy of the project and its build, and the item named must fail there. The figures in brackets come from the faults' logs of the run of section 3.
 
@@ -270,7 +270,7 @@ The checks in the table are the project's own. Each has tests in `tests/`.
 |---|---|---|
 | audit of every table | `make lib` | 5 % or 2 ps, whichever is larger |
 | holdout of every table | `make proof` | 5 % or 2 ps, whichever is larger |
-| move of every figure at each arc's worst holdout point when the run's time step is four times finer (section 2.4) | `make proof` | 0.1 of the bound |
+| move of every figure at each table's worst holdout point and at the point whose run took the largest step against the bound, when the time step is four times finer (section 2.4) | `make proof` | 0.1 of the bound |
 | the fit's load-slope ratio of every arc and output edge to clkinvkapwr_1 (τ_P · g / (θ · C_G) of the reference over the cell's) against the ratio of the cell's DC current to clkinvkapwr_1's, with the related input at its final level, the side inputs in the arc's side state and the output held at its starting rail (`decks/drive.sp`), and θ at a step input and the width ratio printed beside it | `make check-theta` | 5 % |
 | written rise and fall capacitance of each SLEEP pin against a run driving it through a resistor: their mean, and the sign of their difference | `make check-theta` | 5 % |
 | reference stage at h = 1 and path sum against ngspice (section 2.5) | `make check-hand` | 10 % |
