@@ -57,8 +57,9 @@ $(STAMP): pyproject.toml
 	$(VENV)/bin/pip install -q -e '.[test]'
 	touch $@
 
+# one pytest worker per core
 test: $(STAMP)
-	$(PY) -m pytest -v
+	$(PY) -m pytest -v -n auto
 
 # ----------------------------------------------------------------------------
 # Characterisation

@@ -290,11 +290,12 @@ def test_missing_or_garbled_dc_measure_fails(lines):
 def test_drive_deck_holds_the_output_at_its_starting_rail(cell, pin, edge, input_level,
                                                           hold_level, tmp_path, table):
     arc = next(arc for arc in table[cell].arcs if arc.related_pin == pin)
-    bench = DriveBench(table[cell], arc, edge, Corner.parse(CORNER), kit.conventions(),
+    bench = DriveBench(table[cell], arc, Corner.parse(CORNER), kit.conventions(),
                        kit.subcircuit(cell), tmp_path, None)
-    deck = bench.deck()
-    assert f"vrelated {pin} 0 {input_level:g}\n" in deck
-    assert f"vhold {arc.output_pin} 0 {hold_level:g}\n" in deck
+    deck = bench.point_deck(edge)
+    assert f"vrelated {pin} 0 0\n" in deck and f"vhold {arc.output_pin} 0 0\n" in deck
+    assert f"alter vrelated dc = {input_level:g}\n" in deck
+    assert f"alter vhold dc = {hold_level:g}\n" in deck
     for side, level in arc.side_state.items():
         assert f"vside{side.lower()} {side} 0 {1.8 * level:g}" in deck
     for pg_pin in table[cell].pg_pins:
@@ -303,11 +304,24 @@ def test_drive_deck_holds_the_output_at_its_starting_rail(cell, pin, edge, input
 
 def test_drive_run_gives_the_recorded_current(tmp_path, table):
     arc = table[INVERTER_4].arcs[0]
-    bench = DriveBench(table[INVERTER_4], arc, "fall", Corner.parse(CORNER), kit.conventions(),
+    bench = DriveBench(table[INVERTER_4], arc, Corner.parse(CORNER), kit.conventions(),
                        kit.subcircuit(INVERTER_4), tmp_path / "drive", Cache(tmp_path / "cache"))
-    record = bench.measure()
-    assert record["current_a"] == pytest.approx(
-        WRITTEN["drives"][INVERTER_4]["A"]["fall"]["current_a"], rel=1e-4)
+    records = bench.measure()
+    for edge in EDGES:
+        assert records[edge]["edge"] == edge
+        assert records[edge]["current_a"] == pytest.approx(
+            WRITTEN["drives"][INVERTER_4]["A"][edge]["current_a"], rel=1e-4)
+    assert bench.simulated == 2 and bench.session is None
+    assert DriveBench(table[INVERTER_4], arc, Corner.parse(CORNER), kit.conventions(),
+                      kit.subcircuit(INVERTER_4), tmp_path / "again",
+                      Cache(tmp_path / "cache")).measure() == records
+
+
+def test_drive_edge_that_is_neither_rise_nor_fall_fails(tmp_path, table):
+    bench = DriveBench(table[INVERTER_4], table[INVERTER_4].arcs[0], Corner.parse(CORNER),
+                       kit.conventions(), kit.subcircuit(INVERTER_4), tmp_path, None)
+    with pytest.raises(SpiceError, match="neither rise nor fall"):
+        bench.point_deck("up")
 
 
 @pytest.mark.parametrize("share, passed", [(0.049, True), (0.051, False),

@@ -605,53 +605,81 @@ class ChainBench(Bench):
 # ----------------------------------------------------------------------------
 
 class DriveBench(Bench):
-    """DC current of one output edge's driving devices. The related input
-    sits at the level it ends at for that edge, the side inputs hold the
-    arc's side state, and a source holds the output at the rail it starts
-    from, so the current is that of the devices which pull it away."""
+    """DC current of the driving devices of one arc, for each output edge.
+    The related input sits at the level it ends at for that edge, the side
+    inputs hold the arc's side state, and a source holds the output at the
+    rail it starts from, so the current is that of the devices which pull it
+    away. Both edges run in one live session."""
 
     EXPECTED = ["hold_current", "hold_voltage", "input_voltage"]
 
-    def __init__(self, cell, arc, edge, corner, conventions, subcircuit_text, run_folder, cache,
+    def __init__(self, cell, arc, corner, conventions, subcircuit_text, run_folder, cache,
                  root=None):
         super().__init__(cell, corner, conventions, subcircuit_text, run_folder, cache,
-                         f"{cell.name} {arc.related_pin} to {arc.output_pin} {edge} drive "
+                         f"{cell.name} {arc.related_pin} to {arc.output_pin} drive "
                          f"at {corner.name}", root)
-        if edge not in ("rise", "fall"):
-            raise SpiceError(f"{cell.name}: output edge {edge!r} is neither rise nor fall")
         if arc.sense not in ("negative_unate", "positive_unate"):
             raise SpiceError(f"{cell.name}: arc from {arc.related_pin} is {arc.sense}, "
                              "which gives no input level for an output edge")
         self.arc = arc
-        self.edge = edge
-        output_high_after = edge == "rise"
-        input_high_after = output_high_after == (arc.sense == "positive_unate")
-        self.input_level = corner.vdd if input_high_after else 0.0
-        self.hold_level = 0.0 if output_high_after else corner.vdd
+        self.session = None
+        self.simulated = 0
 
-    def deck(self):
+    def levels(self, edge):
+        """Related input and held output in V for one output edge."""
+        if edge not in ("rise", "fall"):
+            raise SpiceError(f"{self.cell.name}: output edge {edge!r} is neither rise nor fall")
+        output_high_after = edge == "rise"
+        input_high_after = output_high_after == (self.arc.sense == "positive_unate")
+        return (self.corner.vdd if input_high_after else 0.0,
+                0.0 if output_high_after else self.corner.vdd)
+
+    def circuit(self, points_text):
         return fill(template("drive.sp"), **self.common_fields(), related=self.arc.related_pin,
                     side_inputs=self.side_inputs(self.arc.side_state), output=self.arc.output_pin,
-                    input_level=f"{self.input_level:g}", hold_level=f"{self.hold_level:g}")
+                    points=points_text)
 
-    def measure(self):
-        """The holding source's current in A as ngspice gives it (positive
-        into the output's node of the source) and the levels it ran at."""
-        deck = self.deck()
-        key = self.key(deck)
-        record = self.cache.get(key)
-        if record is not None:
-            return record
+    def commands(self, edge):
+        input_level, hold_level = self.levels(edge)
+        return fill(template("drive_point.cmd"), input_level=f"{input_level:g}",
+                    hold_level=f"{hold_level:g}", related=self.arc.related_pin,
+                    output=self.arc.output_pin).strip().splitlines()
 
-        self.prepare_folder()
-        values, _ = run_batch(self.folder, f"drive_{self.arc.related_pin}_{self.edge}.sp", deck,
-                              self.EXPECTED, f"{self.edge} drive")
-        for name, wanted in (("hold_voltage", self.hold_level),
-                             ("input_voltage", self.input_level)):
+    def point_deck(self, edge):
+        return self.circuit("\n".join(self.commands(edge)))
+
+    def run_edge(self, edge):
+        if self.session is None:
+            self.prepare_folder()
+            self.session = Session(self.folder, "drive.sp", self.circuit(""))
+        values = self.session.measure(self.commands(edge), self.EXPECTED, f"{edge} drive")
+        input_level, hold_level = self.levels(edge)
+        for name, wanted in (("hold_voltage", hold_level), ("input_voltage", input_level)):
             if abs(values[name] - wanted) > SETTLE_SHARE * self.corner.vdd:
-                raise SpiceError(f"{self.folder}: {self.edge} drive: {name} is "
-                                 f"{values[name]:g} V, {wanted:g} V was set")
-        record = {"edge": self.edge, "current_a": values["hold_current"],
-                  "hold_v": self.hold_level, "input_v": self.input_level}
-        self.cache.put(key, record)
-        return record
+                raise SpiceError(f"{self.folder}: {edge} drive: {name} is {values[name]:g} V, "
+                                 f"{wanted:g} V was set")
+        return {"edge": edge, "current_a": values["hold_current"], "hold_v": hold_level,
+                "input_v": input_level}
+
+    def measure(self, edges=("rise", "fall")):
+        """The holding source's current in A as ngspice gives it (positive
+        into the output's node of the source) and the levels it ran at,
+        keyed by edge."""
+        records = {}
+        try:
+            for edge in edges:
+                key = self.key(self.point_deck(edge))
+                record = self.cache.get(key)
+                if record is None:
+                    record = self.run_edge(edge)
+                    self.simulated += 1
+                    self.cache.put(key, record)
+                records[edge] = record
+        finally:
+            self.close()
+        return records
+
+    def close(self):
+        if self.session is not None:
+            self.session.close()
+            self.session = None

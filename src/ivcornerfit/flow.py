@@ -414,7 +414,7 @@ def trained_nodes(name, arc_fit, slews, loads):
 
 def holdout_arc(arc, arc_fit, fit, slews, loads, written, measure):
     """Every unseen kit node and off-node point of one arc, and the
-    max_capacitance point, run at once, with the step check of the worst."""
+    max_capacitance point, run at once, with the holdout's step check."""
     name = f"{arc.related_pin}->{arc.output_pin}"
     trained = trained_nodes(name, arc_fit, slews, loads)
     points = holdout.holdout_points(slews, loads, trained, *shared_axes(name, written))

@@ -544,11 +544,10 @@ def drive_runs(fits, cells, corner, conventions, runs, cache_folder, root=None):
         if name not in cells:
             raise SecondRouteError(f"{name} is not in the cell table")
         for arc in cells[name].arcs:
-            for edge in EDGES:
-                bench = DriveBench(cells[name], arc, edge, corner, conventions,
-                                   kit.subcircuit(name, root),
-                                   Path(runs) / name / f"drive_{arc.related_pin}", cache, root)
-                drives[(name, arc.related_pin, edge)] = bench.measure()
+            bench = DriveBench(cells[name], arc, corner, conventions, kit.subcircuit(name, root),
+                               Path(runs) / name / f"drive_{arc.related_pin}", cache, root)
+            for edge, record in bench.measure(EDGES).items():
+                drives[(name, arc.related_pin, edge)] = record
     return drives
 
 

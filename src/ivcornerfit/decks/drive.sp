@@ -11,20 +11,14 @@
 * supplies and wells
 {supplies}
 
-* related input at its final level, side inputs held
-vrelated {related} 0 {input_level}
+* related input and output levels are set per edge, side inputs held
+vrelated {related} 0 0
 {side_inputs}
-
-* output held at the rail it starts from
-vhold {output} 0 {hold_level}
+vhold {output} 0 0
 
 xdut {ports} {cell}
 
 .control
-op
-let hold_current = i(vhold)
-let hold_voltage = v({output})
-let input_voltage = v({related})
-print hold_current hold_voltage input_voltage
+{points}
 .endc
 .end

@@ -16,7 +16,7 @@ Two commands do all the set-up on a fresh machine. Each first runs `scripts/inst
 
 The package can also be installed from a wheel (`pip install .`), which carries `cells.toml` and every deck template, so that `ivcornerfit characterise CELL --corner C --build DIR` runs from any folder. A template missing from the installed package stops the run with its name and folder.
 
-`.ci/run` is the CI job. It proves both new corners absent from the kit, runs the tests, builds the validation corner tt_025C_1v80 and the new corners tt_025C_1v50 and ss_125C_1v60 with `make proof-corners` from an empty cache, runs the checks of section 5 at each corner and `signoff`, and prints the pending list. It runs one make job per core (`nproc`), and every ngspice run keeps to one thread.
+`.ci/run` is the CI job. It proves both new corners absent from the kit, runs the tests, builds the validation corner tt_025C_1v80 and the new corners tt_025C_1v50 and ss_125C_1v60 with `make proof-corners` from an empty cache, runs the checks of section 5 at each corner and `signoff`, and prints the pending list. It runs one make job and one pytest worker per core (`nproc`), and every ngspice run keeps to one thread.
 
 ## 2 Operation
 
@@ -173,21 +173,22 @@ The next table gives the wall time of each cell's steps in that run, two make jo
 | isobufsrc_2 | 2 | 48 / 43 / 41 | 17 / 15 / 14 | 50 / 57 / 51 |
 | inputiso1p_1 | 2 | 43 / 31 / 35 | 14 / 16 / 16 | 33 / 45 / 46 |
 
-The table gives the steps of that `.ci/run`, which took 1471 s (24.5 min) of its 60 min limit.
+The table gives the steps of that `.ci/run`, which took 1471 s (24.5 min) of its 60 min limit, beside those of the `.ci/run` of commit 352e2da on a clean clone on this machine, pinned to two cores (`taskset -c 0,1`). That run passed with SIGNOFF PASS but took 3775 s, past the limit, because the suite, the holdout's step check and the DC runs had grown and this machine is slower. The tests therefore run one pytest worker per core (pytest-xdist, 768 s for the suite on two cores here), the checks of the three corners run side by side, and the two DC runs of each arc share one ngspice session.
 
-| step | time (s) |
-|---|---|
-| set-up (`make venv`) | 14 |
-| absence proof of both new corners | 0 |
-| tests (`make test`) | 336 |
-| `make proof-corners` of the three corners from an empty cache | 869 |
-| run counts and per-cell reads in OpenSTA (since replaced by signoff's read of the one-cell files) | 5 |
-| θ and SLEEP capacitance checks, three corners | 48 |
-| hand checks with the max_capacitance runs, three corners | 134 |
-| side reports | 3 |
-| signoff, with its three planted faults | 61 |
-| pending-list check | 1 |
-| whole `.ci/run` | 1471 |
+| step | time at 9213a30 (s) | time at 352e2da (s) |
+|---|---|---|
+| set-up (`make venv`) | 14 | 37 |
+| absence proof of both new corners | 0 | 1 |
+| tests (`make test`) | 336 | 1194 |
+| `make proof-corners` of the three corners from an empty cache | 869 | 1690 |
+| run counts | 5 | 2 |
+| θ, drive and SLEEP capacitance checks, three corners | 48 | 483 |
+| hand checks with the max_capacitance runs, three corners | 134 | 235 |
+| side reports | 3 | 8 |
+| signoff's liberty check of the one-cell files | not run | 2 |
+| signoff, with its three planted faults | 61 | 122 |
+| pending-list check | 1 | 1 |
+| whole `.ci/run` | 1471 | 3775 |
 
 ### 3.4 Hand checks
 
