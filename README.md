@@ -173,7 +173,7 @@ The next table gives the wall time of each cell's steps in that run, two make jo
 | isobufsrc_2 | 2 | 48 / 43 / 41 | 17 / 15 / 14 | 50 / 57 / 51 |
 | inputiso1p_1 | 2 | 43 / 31 / 35 | 14 / 16 / 16 | 33 / 45 / 46 |
 
-The table gives the steps of that `.ci/run`, which took 1471 s (24.5 min) of its 60 min limit, beside those of the `.ci/run` of commit 352e2da on a clean clone on this machine, pinned to two cores (`taskset -c 0,1`). That run passed with SIGNOFF PASS but took 3775 s, past the limit, because the suite, the holdout's step check and the DC runs had grown and this machine is slower. The tests therefore run one pytest worker per core (pytest-xdist, 768 s for the suite on two cores here), the checks of the three corners run side by side, and the two DC runs of each arc share one ngspice session.
+The table gives the steps of that `.ci/run`, which took 1471 s (24.5 min) of its 60 min limit, beside those of the `.ci/run` of commit 352e2da on a clean clone on this machine, pinned to two cores (`taskset -c 0,1`). That run passed with SIGNOFF PASS but took 3775 s, past the limit, because the suite, the holdout's step check and the DC runs had grown and this machine is slower. The tests therefore run one pytest worker per core (pytest-xdist; the suite of 352e2da took 768 s with two workers on two cores of this machine), the checks of the three corners run side by side, and the two DC runs of each arc share one ngspice session.
 
 | step | time at 9213a30 (s) | time at 352e2da (s) |
 |---|---|---|
