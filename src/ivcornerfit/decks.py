@@ -87,6 +87,16 @@ class Bench:
     def key(self, deck_text):
         return cache_key(deck_text, self.subcircuit_text, self.model_files, ngspice_version())
 
+    def cached(self, deck_text, run):
+        """The cached record of a deck, or the record of run(), then kept."""
+        key = self.key(deck_text)
+        record = self.cache.get(key)
+        if record is None:
+            record = run()
+            self.simulated += 1
+            self.cache.put(key, record)
+        return record
+
     def ramp(self, slew, edge):
         # full swing of a straight ramp whose threshold-to-threshold time is the slew
         lower, upper = self.slew_thresholds(edge)
@@ -240,16 +250,8 @@ class ArcBench(Bench):
                          f"no settled run within the step rule after {MAX_ATTEMPTS} attempts")
 
     def measure(self, points):
-        results = []
-        for point in points:
-            key = self.key(self.point_deck(point))
-            record = self.cache.get(key)
-            if record is None:
-                record = self.run_point(point)
-                self.simulated += 1
-                self.cache.put(key, record)
-            results.append(record)
-        return results
+        return [self.cached(self.point_deck(point), lambda point=point: self.run_point(point))
+                for point in points]
 
     @property
     def warnings(self):
@@ -665,19 +667,11 @@ class DriveBench(Bench):
         """The holding source's current in A as ngspice gives it (positive
         into the output's node of the source) and the levels it ran at,
         keyed by edge."""
-        records = {}
         try:
-            for edge in edges:
-                key = self.key(self.point_deck(edge))
-                record = self.cache.get(key)
-                if record is None:
-                    record = self.run_edge(edge)
-                    self.simulated += 1
-                    self.cache.put(key, record)
-                records[edge] = record
+            return {edge: self.cached(self.point_deck(edge), lambda edge=edge: self.run_edge(edge))
+                    for edge in edges}
         finally:
             self.close()
-        return records
 
     def close(self):
         if self.session is not None:
