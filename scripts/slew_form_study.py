@@ -89,7 +89,7 @@ def fit_forms(arc_fit, slews, loads, reference, depth):
     for form, shares in FORMS.items():
         try:
             figures, stages = stagefit.fit_arc(points, results, slews, loads, reference,
-                                               depth=depth, shares=shares)
+                                               depth=depth, shares=shares, slow_form="ratio")
             figures["theta"] = {edge: stage.theta for edge, stage in stages.items()}
         except stagefit.FitError as error:
             figures = str(error)

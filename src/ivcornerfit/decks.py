@@ -677,3 +677,76 @@ class DriveBench(Bench):
         if self.session is not None:
             self.session.close()
             self.session = None
+
+
+# ----------------------------------------------------------------------------
+# Transfer bench
+# ----------------------------------------------------------------------------
+
+class TransferBench(Bench):
+    """Static transfer curve of one arc. The related input is swept from 0 to
+    VDD in TRANSFER_STEPS equal steps with the side inputs at the arc's side
+    state and the output unloaded, and both node voltages are read back from
+    the data file the deck writes."""
+
+    TRANSFER_STEPS = 2000
+    DATA = "transfer.data"
+
+    def __init__(self, cell, arc, corner, conventions, subcircuit_text, run_folder, cache,
+                 root=None):
+        super().__init__(cell, corner, conventions, subcircuit_text, run_folder, cache,
+                         f"{cell.name} {arc.related_pin} to {arc.output_pin} transfer "
+                         f"at {corner.name}", root)
+        self.where = f"{cell.name} {arc.related_pin} to {arc.output_pin} at {corner.name}"
+        if arc.sense not in ("negative_unate", "positive_unate"):
+            raise SpiceError(f"{self.where}: arc is {arc.sense}, which has no single "
+                             "transfer curve")
+        self.arc = arc
+        self.simulated = 0
+
+    def deck(self):
+        return fill(template("transfer.sp"), **self.common_fields(), related=self.arc.related_pin,
+                    side_inputs=self.side_inputs(self.arc.side_state), output=self.arc.output_pin,
+                    step=f"{self.corner.vdd / self.TRANSFER_STEPS:.6e}", data=self.DATA)
+
+    def read_data(self, points):
+        path = self.folder / self.DATA
+        if not path.exists():
+            raise SpiceError(f"{self.where}: {path} was not written")
+        rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
+        names = [f"v({self.arc.related_pin})".lower(), f"v({self.arc.output_pin})".lower()]
+        if not rows or [name.lower() for name in rows[0][1:]] != names:
+            raise SpiceError(f"{self.where}: {path} does not hold {' and '.join(names)}")
+
+        input_v, output_v = [], []
+        for row in rows[1:]:
+            try:
+                values = [float(text) for text in row]
+            except ValueError:
+                raise SpiceError(f"{self.where}: {path} holds the row {' '.join(row)!r}") from None
+            if len(values) != 3 or not all(math.isfinite(value) for value in values):
+                raise SpiceError(f"{self.where}: {path} holds the row {' '.join(row)!r}, "
+                                 "not three finite numbers")
+            input_v.append(values[1])
+            output_v.append(values[2])
+        if not input_v or len(input_v) != points:
+            raise SpiceError(f"{self.where}: {path} holds {len(input_v)} points, "
+                             f"ngspice swept {points:g}")
+        return input_v, output_v
+
+    def run(self):
+        self.prepare_folder()
+
+        # A data file left by an earlier run would otherwise pass for this one.
+        (self.folder / self.DATA).unlink(missing_ok=True)
+        try:
+            values, _ = run_batch(self.folder, "transfer.sp", self.deck(), ["points"],
+                                  "transfer sweep")
+        except SpiceError as error:
+            raise SpiceError(f"{self.where}: {error}") from None
+        input_v, output_v = self.read_data(values["points"])
+        return {"input_v": input_v, "output_v": output_v, "vdd": self.corner.vdd}
+
+    def measure(self):
+        """Related input and output in V over the sweep, and the supply."""
+        return self.cached(self.deck(), self.run)

@@ -82,8 +82,9 @@ def figure_record(figure):
     """The fitted stage model of one table, as the fit record keeps it."""
     return {"intercept_ns": figure.intercept, "slope_ns_per_pf": figure.slope,
             "slew_term": list(figure.limits), "slew_load_share": figure.load_share,
+            "slew_term_names": list(stagefit.names_of(figure.form, figure.names)),
             "prior_tau_ns": figure.tau, "prior_effort_ns_per_pf": figure.effort,
-            "faded": {stagefit.SLEW_NAMES[position]: value
+            "faded": {stagefit.names_of(figure.form, figure.names)[position]: value
                       for position, value in sorted(figure.fixed.items())},
             "fade": figure.fade}
 

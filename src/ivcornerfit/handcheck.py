@@ -81,25 +81,35 @@ def figure_of(fit, kind):
     return figures[kind]
 
 
-def step_delay(fit, edge, load):
-    """tau_P (p + g h / theta), h = C_L / C_G, with the chapter's load delay
-    (equation 7.9-10) as its effort part."""
+def step_parts(fit, edge, load):
+    """tau_P p and tau_P g h / theta, h = C_L / C_G, with the chapter's load
+    delay (equation 7.9-10) as the effort part."""
     stage = stage_of(fit, edge)
     effort = analytic.load_delay(stage["tau_ns"] * stage["g"], load, stage["c_g_pf"],
                                  stage["theta"])
-    return stage["tau_ns"] * stage["p"] + effort
+    return stage["tau_ns"] * stage["p"], effort
+
+
+def step_delay(fit, edge, load):
+    return sum(step_parts(fit, edge, load))
+
+
+def figure_value(figure, form, intercept, load_term, slew):
+    return float(stagefit.term_value(intercept, load_term, slew, figure["slew_term"], form,
+                                     figure.get("slew_term_names"),
+                                     figure.get("slew_load_share", 1.0)))
 
 
 def stage_delay(fit, edge, slew, load):
     """Step delay plus the fitted input-slew term, in ns."""
-    limits = figure_of(fit, f"cell_{edge}")["slew_term"]
-    return float(stagefit.model_value(step_delay(fit, edge, load), slew, limits, "delay"))
+    return figure_value(figure_of(fit, f"cell_{edge}"), "delay", *step_parts(fit, edge, load),
+                        slew)
 
 
 def stage_transition(fit, edge, slew, load):
     figure = figure_of(fit, f"{edge}_transition")
-    step = figure["intercept_ns"] + figure["slope_ns_per_pf"] * load
-    return float(stagefit.model_value(step, slew, figure["slew_term"], "transition"))
+    return figure_value(figure, "transition", figure["intercept_ns"],
+                        figure["slope_ns_per_pf"] * load, slew)
 
 
 def input_capacitance(fit, pin):

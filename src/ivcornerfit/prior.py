@@ -31,16 +31,28 @@ def figure_from(kind, record, arc, frame):
     the arc's training runs exactly as the fit made it."""
     points = np.asarray(arc["training_points"], dtype=float)
     values = np.asarray([result[kind] for result in arc["training_results"]], dtype=float)
+    names = term_names(kind, record)
     figure = stagefit.FigureFit(kind, form_of(kind), float(record["intercept_ns"]),
                                 float(record["slope_ns_per_pf"]),
                                 tuple(float(value) for value in record["slew_term"]),
                                 points, values, frame, float(record["slew_load_share"]),
-                                fixed=faded_positions(kind, record))
+                                fixed=faded_positions(kind, record, names), names=names)
     figure.correction = figure.fit_correction()
     return figure
 
 
-def faded_positions(kind, record):
+def term_names(kind, record):
+    """The slew term's names, one per value. A record written before the
+    load form names none, and holds the ratio form."""
+    names = stagefit.names_of(form_of(kind), record.get("slew_term_names"))
+    terms = record["slew_term"]
+    if not isinstance(terms, list) or len(terms) != len(names):
+        raise PriorError(f"{kind}: slew term {terms!r} does not hold one value for each of "
+                         f"{', '.join(names)}")
+    return names
+
+
+def faded_positions(kind, record, names):
     """The slew-term positions that the fit fixed where a term faded, which
     are never carried as the prior's shape. A record written before terms
     could fade names none."""
@@ -49,11 +61,10 @@ def faded_positions(kind, record):
         raise PriorError(f"{kind}: faded terms {faded!r} are not a mapping")
     positions = {}
     for name, value in faded.items():
-        if name not in stagefit.SLEW_NAMES or isinstance(value, bool) \
-                or not isinstance(value, (int, float)):
+        if name not in names or isinstance(value, bool) or not isinstance(value, (int, float)):
             raise PriorError(f"{kind}: faded term {name!r} = {value!r} is not a slew-term "
                              "value")
-        positions[stagefit.SLEW_NAMES.index(name)] = float(value)
+        positions[names.index(name)] = float(value)
     return positions
 
 

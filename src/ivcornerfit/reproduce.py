@@ -133,11 +133,13 @@ def cell_moves(base, other):
 
 def prior_figure(figure):
     """The fields of one figure that prior.read uses; the faded terms only
-    where a term faded, as a record written before terms could fade has
-    none."""
+    where a term faded and the term names only where the record has them,
+    as records written before terms could fade or before the load form
+    have none."""
     kept = {name: figure[name] for name in PRIOR_FIGURE_FIELDS}
-    if figure.get("faded"):
-        kept["faded"] = figure["faded"]
+    for name in ("faded", "slew_term_names"):
+        if figure.get(name):
+            kept[name] = figure[name]
     return kept
 
 
@@ -536,7 +538,9 @@ def fade_case_fit(case, attempt):
     make_fade_cases.py) as train_arc makes it: with the validation corner's
     prior where the attempt took it, against the reference inverter's stage
     parameters that the corner's own fit gave. Returns fit_arc's figures and
-    stages, or raises its FitError. A garbled case fails."""
+    stages, or raises its FitError. A case recorded before the load form
+    names no slow-input form and was fitted in the ratio form. A garbled
+    case fails."""
     where = f"fade case {case.get('cell')} at {case.get('corner')}"
     if not isinstance(case, dict) or any(name not in case for name in FADE_CASE_FIELDS):
         raise ReproduceError(f"{where} lacks one of {', '.join(FADE_CASE_FIELDS)}")
@@ -567,4 +571,5 @@ def fade_case_fit(case, attempt):
             raise ReproduceError(f"{where}: {error}") from None
         priors = flow.arc_priors(carried, case["arc"])
     return stagefit.fit_arc(attempt["points"], results, slews, loads, reference,
-                            float(case["c_g_pf"]), case["stage_depth"], priors=priors)
+                            float(case["c_g_pf"]), case["stage_depth"], priors=priors,
+                            slow_form=case.get("slow_form", "ratio"))

@@ -47,8 +47,11 @@ SHAPE_SPREAD = {2: 0.5, 3: 0.5, 4: 0.25}    # centre (ln r), ln steepness, ln q
 # has a kink along which least_squares creeps to its evaluation count (in a
 # rerun of the corner study at commit f176dc2 every fall_transition that
 # stopped so had its fast limit between -0.044 and 0 at 3000 evaluations).
-# Fixed at zero, the share keeps one sign and the fit converges.
-FADING = {"transition": {1: 0.0}}
+# Fixed at zero, the share keeps one sign and the fit converges. The output
+# stage's lag of a two-stage delay fades the same way where the output stage
+# never follows its input, and its centre is then held at its start.
+FADING = {"transition": {"fast": 0.0},
+          "delay": {"output_slow": 0.0, "output_centre": -3.0}}
 
 # A reduced form stands for a full fit that stopped when its root mean
 # square miss per training point exceeds the stopped fit's by no more than
@@ -128,6 +131,65 @@ SLEW_UPPER = {"delay": [2, 2, 12, 10], "transition": [2, 2, 12, 10, 3]}
 
 
 # ----------------------------------------------------------------------------
+# Slow-input forms
+# ----------------------------------------------------------------------------
+
+# ratio: r = d_step / s, or the load-free part through two stages.
+# load: the slow-input lag carries the load apart from r. A stage's own
+# output capacitance under a slow ramp is not the one that its step delay's
+# parasitic part implies, so r of a one-stage arc and of every transition
+# weighs the parasitic and load parts of the step delay by a fitted
+# load_weight. Through two stages the input ramp reaches only the first
+# stage, whose r stays load-free, and the output stage, driven by the
+# internal node as it ramps with the input, adds a lag of its own,
+# s * output_slow / (1 + r_out / exp(output_centre)) with r_out = its load
+# term over s, which fades once that load term outgrows the slew.
+SLOW_FORMS = ("ratio", "load")
+SLOW_FORM = "load"
+TERM_START = {"load_weight": 0.5, "output_slow": 0.0, "output_centre": -3.0}
+TERM_LOWER = {"load_weight": 0.0, "output_slow": -2.0, "output_centre": -12.0}
+TERM_UPPER = {"load_weight": 1.0, "output_slow": 2.0, "output_centre": 12.0}
+
+
+def term_names(form, depth=1, slow_form=SLOW_FORM):
+    """The slew term's parameters of one figure, in the order of its limits."""
+    if slow_form not in SLOW_FORMS:
+        raise FitError(f"slow-input form {slow_form!r} is none of {', '.join(SLOW_FORMS)}")
+    names = SLEW_NAMES[:len(SLEW_START[form])]
+    if slow_form == "ratio":
+        return names
+    if form == "delay" and depth > 1:
+        return names + ("output_slow", "output_centre")
+    return names + ("load_weight",)
+
+
+def names_of(form, names=None):
+    """A record written before the load form names no terms: the ratio form."""
+    return tuple(names) if names else term_names(form, slow_form="ratio")
+
+
+def term_value(intercept, load_term, slew, limits, form="delay", names=None, load_share=1.0):
+    """The stage model of one figure at (slew, load), given the step delay's
+    parasitic part and its load term."""
+    names = names_of(form, names)
+    if len(limits) != len(names):
+        raise FitError(f"{len(limits)} slew-term values for the {len(names)} terms "
+                       f"{', '.join(names)}")
+    terms = dict(zip(names, limits))
+    step = intercept + load_term
+    if "load_weight" in terms:
+        weight = terms["load_weight"]
+        driver = (1 - weight) * intercept + weight * load_term
+    else:
+        driver = intercept + load_share * load_term
+    value = model_value(step, slew, limits, form, driver)
+    if "output_slow" in terms:
+        ratio = np.maximum(load_term, 0) / slew
+        value = value + slew * terms["output_slow"] / (1 + ratio * np.exp(-terms["output_centre"]))
+    return value
+
+
+# ----------------------------------------------------------------------------
 # Fit of one figure
 # ----------------------------------------------------------------------------
 
@@ -151,6 +213,7 @@ class FigureFit:
     prior: object = field(default=None, repr=False)
     tau: float = None                   # ns, this corner's tau, for the prior's coordinates
     effort: float = None                # ns/pF, the edge's stage load slope, or None for own
+    names: tuple = None                 # slew-term names, None for the ratio form
 
     def carried(self, slew, load, model):
         """The prior's correction at this corner, in ns, or zero without one."""
@@ -162,8 +225,8 @@ class FigureFit:
     def model(self, slew, load):
         slew = np.asarray(slew, dtype=float)
         load = np.asarray(load, dtype=float)
-        return model_value(self.intercept + self.slope * load, slew, self.limits, self.form,
-                           self.intercept + self.load_share * self.slope * load)
+        return term_value(self.intercept, self.slope * load, slew, self.limits, self.form,
+                          self.names, self.load_share)
 
     def scaled(self, slew, load):
         ln_s0, ln_s1, ln_c0, ln_c1 = self.frame
@@ -274,7 +337,7 @@ def shape_pull(limits, carried, form, unpulled=()):
     positions in unpulled (fixed here, or all of them when the prior's own
     fit was reduced) are not pulled."""
     pull = []
-    for position in range(PRIOR_FREE[form], len(carried)):
+    for position in range(PRIOR_FREE[form], len(SLEW_START[form])):
         if position in unpulled:
             continue
         if position == 3:
@@ -286,7 +349,8 @@ def shape_pull(limits, carried, form, unpulled=()):
 
 
 def fit_figure(kind, form, points, values, frame, stage=None, free_slope=False, load_share=1.0,
-               steepest=None, judged=True, prior=None, tau=None, effort=None, c_g=None):
+               steepest=None, judged=True, prior=None, tau=None, effort=None, c_g=None,
+               names=None):
     """Fit one figure. A delay takes its load slope from the stage (tau, g,
     theta) and only its parasitic part is free; with free_slope the slope is
     fitted too (the reference cell, and every transition). load_share is the
@@ -313,12 +377,18 @@ def fit_figure(kind, form, points, values, frame, stage=None, free_slope=False, 
     slew, load = points[:, 0], points[:, 1]
     weight = bound(values)
     fitted_share = load_share is None
+    names = names_of(form, names)
+    if prior is not None and names_of(form, prior.figure.names) != names:
+        carried = ", ".join(names_of(form, prior.figure.names))
+        raise FitError(f"{kind}: the prior's slew term ({carried}) is not of this fit's form "
+                       f"({', '.join(names)})")
+    added = names[len(SLEW_START[form]):]
 
     def coordinates(slope):
         return (slope * c_g if tau is None else tau), (slope if effort is None else effort)
 
     def solve(fixed):
-        free = [position for position in range(len(SLEW_START[form])) if position not in fixed]
+        free = [position for position in range(len(names)) if position not in fixed]
 
         def unpack(parameters):
             share = parameters[-1] if fitted_share else load_share
@@ -331,8 +401,7 @@ def fit_figure(kind, form, points, values, frame, stage=None, free_slope=False, 
 
         def residual(parameters):
             intercept, slope, limits, share = unpack(parameters)
-            model = model_value(intercept + slope * load, slew, limits, form,
-                                intercept + share * slope * load)
+            model = term_value(intercept, slope * load, slew, limits, form, names, share)
             if prior is not None:
                 cap = correction_cap(model)
                 carried = prior.share(slew, load, *coordinates(slope)) * bound(model)
@@ -347,13 +416,14 @@ def fit_figure(kind, form, points, values, frame, stage=None, free_slope=False, 
         # own fit ended in reduced form, the rest of its slew term lay in a
         # valley that the faded term left flat, so none of it is carried: the
         # term starts from the neutral values and is fitted in full.
-        slew_start = list(SLEW_START[form])
+        slew_start = list(SLEW_START[form]) + [TERM_START[name] for name in added]
         unpulled = set(fixed)
         if prior is not None and prior.figure.fixed:
             unpulled = set(range(len(slew_start)))
         elif prior is not None:
             slew_start = list(prior.figure.limits)
-        slew_lower, slew_upper = list(SLEW_LOWER[form]), list(SLEW_UPPER[form])
+        slew_lower = list(SLEW_LOWER[form]) + [TERM_LOWER[name] for name in added]
+        slew_upper = list(SLEW_UPPER[form]) + [TERM_UPPER[name] for name in added]
         if steepest is not None:
             slew_upper[3] = min(slew_upper[3], steepest)
             slew_start[3] = min(slew_start[3], steepest)
@@ -380,16 +450,16 @@ def fit_figure(kind, form, points, values, frame, stage=None, free_slope=False, 
     if not result.success:
         stopped = (f"{kind}: the stage model did not converge, it stopped after "
                    f"{result.nfev} evaluations ({result.message})")
-        if result.status != 0 or form not in FADING:
+        fixed = fading_positions(form, names)
+        if result.status != 0 or not fixed:
             raise FitError(stopped)
-        fixed = dict(FADING[form])
         reduced, unpack = solve(fixed)
-        fade = fade_decision(stopped, result, reduced, len(values), form)
+        fade = fade_decision(stopped, result, reduced, len(values), fixed, names)
         result = reduced
 
     intercept, slope, limits, share = unpack(result.x)
     figure = FigureFit(kind, form, float(intercept), float(slope), tuple(float(v) for v in limits),
-                       points, values, frame, float(share), fixed=fixed, fade=fade)
+                       points, values, frame, float(share), fixed=fixed, fade=fade, names=names)
     if prior is not None:
         figure.prior = prior
         figure.tau, effort_value = (float(value) for value in coordinates(slope))
@@ -406,14 +476,19 @@ def rms_share(result, count):
     return float(np.sqrt(np.mean(np.square(result.fun[:count]))))
 
 
-def fade_decision(stopped, full, reduced, count, form):
+def fading_positions(form, names):
+    """Positions and fixed values of the terms of FADING in this layout."""
+    return {names.index(name): value for name, value in FADING.get(form, {}).items()
+            if name in names}
+
+
+def fade_decision(stopped, full, reduced, count, fixed, names):
     """A full fit that reached its evaluation count stands as its reduced
     form when the reduced form converges and fits the training points no
     worse than the full fit where it stopped, within FADE_LIMIT of the bound
     in root mean square. Otherwise the full fit's stop is the reason it
     does not stand."""
-    faded = ", ".join(f"{SLEW_NAMES[position]} {value:g}"
-                      for position, value in FADING[form].items())
+    faded = ", ".join(f"{names[position]} {value:g}" for position, value in fixed.items())
     if not reduced.success:
         raise FitError(f"{stopped}; its reduced form ({faded}) did not converge either, it "
                        f"stopped after {reduced.nfev} evaluations")
@@ -457,7 +532,7 @@ def transition_kind(edge):
 
 
 def fit_arc(points, results, slews, loads, reference=None, c_g=None, depth=1, shares=None,
-            priors=None):
+            priors=None, slow_form=SLOW_FORM):
     """Fit the four tables of one arc.
 
     Without a reference this is the reference inverter: tau comes from its
@@ -466,7 +541,7 @@ def fit_arc(points, results, slews, loads, reference=None, c_g=None, depth=1, sh
     is fitted against the reference's tau and g. Every figure takes the load
     share of load_share_for(depth), unless shares gives one per form (delay,
     transition), as the slew-form study does. priors gives a PriorFigure per
-    table, from the validation corner.
+    table, from the validation corner. slow_form names the slow-input form.
     """
     points = np.asarray(points, dtype=float)
     frame = frame_of(slews, loads)
@@ -475,6 +550,7 @@ def fit_arc(points, results, slews, loads, reference=None, c_g=None, depth=1, sh
     if shares is None:
         shares = {form: load_share_for(depth) for form in ("delay", "transition")}
     priors = priors or {}
+    names = {form: term_names(form, depth, slow_form) for form in ("delay", "transition")}
     figures, stages = {}, {}
 
     for edge in ("fall", "rise"):
@@ -486,7 +562,7 @@ def fit_arc(points, results, slews, loads, reference=None, c_g=None, depth=1, sh
             tau = None if edge == "fall" else stages["fall"].tau
             figure = fit_figure(delay_kind(edge), "delay", points, delays, frame, free_slope=True,
                                 load_share=share, steepest=steepest, judged=judged, prior=prior,
-                                tau=tau, c_g=c_g)
+                                tau=tau, c_g=c_g, names=names["delay"])
             if edge == "fall":
                 tau = figure.slope * c_g
                 stage = Stage(tau=tau, c_g=c_g, g=1.0, theta=1.0, p=figure.intercept / tau)
@@ -497,11 +573,12 @@ def fit_arc(points, results, slews, loads, reference=None, c_g=None, depth=1, sh
             base = reference[edge]
             slope = fit_figure(delay_kind(edge), "delay", points, delays, frame, free_slope=True,
                                load_share=share, steepest=steepest, judged=False, prior=prior,
-                               tau=base.tau).slope
+                               tau=base.tau, names=names["delay"]).slope
             stage = Stage(tau=base.tau, c_g=base.c_g, g=base.g,
                           theta=base.tau * base.g / (base.c_g * slope), p=0.0)
             figure = fit_figure(delay_kind(edge), "delay", points, delays, frame, stage=stage,
-                                load_share=share, steepest=steepest, prior=prior, tau=base.tau)
+                                load_share=share, steepest=steepest, prior=prior, tau=base.tau,
+                                names=names["delay"])
             stage.p = figure.intercept / stage.tau
         stages[edge] = stage
         figures[delay_kind(edge)] = figure
@@ -510,7 +587,8 @@ def fit_arc(points, results, slews, loads, reference=None, c_g=None, depth=1, sh
         figures[transition_kind(edge)] = fit_figure(
             transition_kind(edge), "transition", points, transitions, frame, free_slope=True,
             load_share=shares["transition"], steepest=steepest, judged=judged,
-            prior=priors.get(transition_kind(edge)), tau=stage.tau, effort=stage.load_slope)
+            prior=priors.get(transition_kind(edge)), tau=stage.tau, effort=stage.load_slope,
+            names=names["transition"])
 
     # The reference inverter's training check waits until its four figures
     # have converged, so that a miss carries their stage parameters: its
