@@ -261,6 +261,13 @@ slew-form: $(SLEWCELLS:%=$(HOLD)/%.json)
 	PYTHONPATH=src $(PY) scripts/slew_form_study.py $(SLEWCELLS) --corner $(CORNER) \
 	    --output reports/slew_form_$(CORNER).md
 
+# the slow-input forms on the recorded cases
+SLOWCASES := tests/cases/sf_100C_1v65_slow_input.json tests/cases/ff_125C_1v95_slow_input.json
+
+.PHONY: slow-input
+slow-input: $(STAMP)
+	PYTHONPATH=src $(PY) scripts/slow_input_study.py $(SLOWCASES) --output reports/slow_input.md
+
 # The sparsity study: every cell trained at each cap and judged on the full
 # holdout, in a build of its own per corner, arm and cap. The runs come from
 # the shared cache, and the prior arm carries the validation corner's fits of

@@ -172,6 +172,41 @@ def theta_judgement(args, fits, verdicts):
     return rows, kept
 
 
+def slow_limit_judgement(args, fits, cells, pending):
+    """Input levels of every arc from its transfer curve, and the reference
+    inverter's fitted slow limits against them. Returns the unlisted, stale
+    and moved keys of the pending list."""
+    corner = Corner.parse(args.corner)
+    build = Path(args.build)
+    conventions = kit.conventions(args.root)
+    levels = secondroute.transfer_levels(fits, cells, corner, conventions,
+                                         build / "runs" / args.corner, build / "cache", args.root)
+    for (cell, pin), found in levels.items():
+        print(f"{cell} {pin}: transfer levels "
+              + ", ".join(f"V_{100 * share:.0f} {volts:.4f} V" for share, volts in found.items()))
+
+    reference = cells[flow.REFERENCE_CELL]
+    arc = reference.arcs[0]
+    figures = handcheck.arc_of(fits[flow.REFERENCE_CELL])["figures"]
+    rows = secondroute.slow_limit_rows(reference.name, figures,
+                                       levels[(reference.name, arc.related_pin)], corner.vdd,
+                                       conventions, arc.sense)
+    unlisted, stale, moved = secondroute.slow_limit_misses(rows, args.corner, pending)
+    for row in rows:
+        key = secondroute.slow_limit_key(row, args.corner)
+        verdict = ("" if row["passed"] else "  FAIL" if key in unlisted
+                   else "  FAIL, listed miss that moved" if key in moved
+                   else "  FAIL, listed miss")
+        print(f"{row['cell']} {row['table']}: slow limit fitted {row['fitted']:+.4f}, from the "
+              f"transfer curve {row['hand']:+.4f} of the slew, {100 * row['difference']:+.2f} % "
+              f"of the slew (limit {100 * secondroute.SLOW_LIMIT_TOLERANCE:g} %){verdict}")
+    for key in stale:
+        print(f"{key}: pending row under which no slow-limit row fails, remove it")
+    for key in moved:
+        print(f"{key}: the difference has moved from the one its pending row records")
+    return unlisted, stale, moved
+
+
 def corner_records(args):
     fits = corner_fits(args)
     verdicts = corner_verdicts(args, fits)
@@ -188,11 +223,12 @@ def theta_line(row, verdict):
             f"{row['theta']:.3f} ({100 * row['step_error']:+.2f} %), {width}{verdict}")
 
 
-@command("second-route", "compare theta and enable-pin capacitance with a second route",
+@command("second-route", "compare theta, slow-input limits and enable-pin capacitance with a "
+         "second route",
          CORNER, BUILD, ROOT,
          argument("--pending", metavar="FILE",
-                  help="pending list whose project:theta rows name failing theta rows as "
-                       "listed misses"))
+                  help="pending list whose project:theta and project:slow_limit rows name "
+                       "failing rows as listed misses"))
 def second_route(args):
     cells = cell_table.load()
     fits = corner_fits(args)
@@ -218,6 +254,9 @@ def second_route(args):
     for key in moved:
         print(f"{key}: the error has moved from the one its pending row records")
 
+    # slow-input limits against the transfer curve
+    slow_listing = slow_limit_judgement(args, fits, cells, pending)
+
     # enable pins against a resistor-driven run
     build = Path(args.build)
     routes = secondroute.resistor_routes(kept, {cell: cells[cell] for cell in kept},
@@ -242,7 +281,7 @@ def second_route(args):
               f"{100 * rise['route_gap']:+.2f} %"
               f"{'' if rise['passed'] else '  FAIL'}"
               f"{'' if rise['distinct'] else ' (resistor edges too close to tell a swap)'}")
-    passed = (not unlisted and not stale and not moved
+    passed = (not unlisted and not stale and not moved and not any(slow_listing)
               and all(row["passed"] for row in capacitance_rows))
     return 0 if passed else 1
 

@@ -285,7 +285,7 @@ def fill_arc(figures, slews, loads):
 
 
 def train_arc(arc, bench, slews, loads, reference, c_g, depth, points=sampler.MAX_POINTS,
-              prior_points=sampler.PRIOR_POINTS, priors=None):
+              prior_points=sampler.PRIOR_POINTS, priors=None, slow_form=stagefit.SLOW_FORM):
     """Sample, fit and fill one arc; a fit that cannot stand raises FitError.
 
     With priors the arc starts from a smaller sample and trains to
@@ -304,7 +304,7 @@ def train_arc(arc, bench, slews, loads, reference, c_g, depth, points=sampler.MA
         trained = [(slews[i], loads[j]) for i, j in chosen]
         try:
             figures, stages = stagefit.fit_arc(trained, results, slews, loads, reference, c_g,
-                                               depth, priors=priors)
+                                               depth, priors=priors, slow_form=slow_form)
         except stagefit.FitError as error:
             if priors:
                 # The prior cannot carry this arc, so it trains again as at the

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import flow, sampler, secondroute, stagefit
+from . import flow, holdout, sampler, secondroute, stagefit
 from . import prior as validation
 
 # ngspice prints 7 significant digits unless a deck sets numdgt, so two
@@ -573,3 +573,81 @@ def fade_case_fit(case, attempt):
     return stagefit.fit_arc(attempt["points"], results, slews, loads, reference,
                             float(case["c_g_pf"]), case["stage_depth"], priors=priors,
                             slow_form=case.get("slow_form", "ratio"))
+
+
+# ----------------------------------------------------------------------------
+# Slow-input cases
+# ----------------------------------------------------------------------------
+
+SLOW_CASE_FIELDS = ("corner", "c_g_pf", "training_limits", "arcs")
+SLOW_ARC_FIELDS = ("cell", "related_pin", "output_pin", "stage_depth", "grid", "nodes",
+                   "results", "off_node", "off_node_results")
+
+
+def judged_points(arc_case, trained):
+    """The kit nodes that training never read and the off-node points, with
+    their runs, in the holdout's form."""
+    slews = list(arc_case["grid"]["slews_ns"])
+    loads = list(arc_case["grid"]["loads_pf"])
+    points, results = [], []
+    for (slew, load), result in zip(arc_case["nodes"], arc_case["results"]):
+        node = (slews.index(slew), loads.index(load))
+        if node not in trained:
+            points.append((f"node {node[0]},{node[1]}", slew, load))
+            results.append(result)
+    if len(arc_case["off_node"]) != len(arc_case["off_node_results"]):
+        raise ReproduceError("the off-node points and their runs differ in count")
+    for (slew, load), result in zip(arc_case["off_node"], arc_case["off_node_results"]):
+        points.append((f"off node at {slew:g} ns, {load:g} pF", slew, load))
+        results.append(result)
+    return points, results
+
+
+def slow_input_replay(case, slow_form):
+    """Train every arc of a slow-input case (tests/cases/
+    make_slow_input_case.py) as make does without a prior, in one slow-input
+    form, the reference inverter first, and judge its tables at every point
+    that training never read. Per arc: the worst share of the bound with
+    its table and point, or the reason its fit did not stand."""
+    if not isinstance(case, dict) or any(name not in case for name in SLOW_CASE_FIELDS):
+        raise ReproduceError(f"the slow-input case lacks one of {', '.join(SLOW_CASE_FIELDS)}")
+    points, prior_points = training_limits(case)
+    reference, rows = None, []
+    for arc_case in case["arcs"]:
+        if not isinstance(arc_case, dict) or any(name not in arc_case
+                                                 for name in SLOW_ARC_FIELDS):
+            raise ReproduceError(f"an arc of the slow-input case lacks one of "
+                                 f"{', '.join(SLOW_ARC_FIELDS)}")
+        cell = flow.lookup(arc_case["cell"])
+        arc = next((arc for arc in cell.arcs if arc.related_pin == arc_case["related_pin"]), None)
+        name = f"{arc_case['related_pin']}->{arc_case['output_pin']}"
+        if arc is None or arc.output_pin != arc_case["output_pin"]:
+            raise ReproduceError(f"{cell.name} has no arc {name}")
+        is_reference = cell.name == flow.REFERENCE_CELL
+        if not is_reference and reference is None:
+            raise ReproduceError(f"{cell.name} comes before the reference inverter's stages")
+        slews = np.array(arc_case["grid"]["slews_ns"])
+        loads = np.array(arc_case["grid"]["loads_pf"])
+        bench = ReplayBench(arc_case["nodes"], arc_case["results"])
+        row = {"cell": cell.name, "arc": name}
+        try:
+            record = flow.train_arc(arc, bench, slews, loads, None if is_reference else reference,
+                                    case["c_g_pf"], arc_case["stage_depth"], points,
+                                    prior_points, None, slow_form)
+        except stagefit.FitError as error:
+            if is_reference and not hasattr(error, "stages"):
+                raise ReproduceError(f"the reference inverter's fit failed: {error}") from None
+            if is_reference:
+                reference = error.stages
+            rows.append({**row, "passed": False, "reason": str(error)})
+            continue
+        if is_reference:
+            reference = {edge: flow.stage_from(stage) for edge, stage in record["stages"].items()}
+        written = {kind: flow.table_from(table) for kind, table in record["tables"].items()}
+        judged, results = judged_points(arc_case, {tuple(node) for node in record["training"]})
+        verdict = holdout.judge_arc(name, written, judged, results)
+        kind, figure = max(verdict["figures"].items(), key=lambda item: item[1]["worst"]["share"])
+        rows.append({**row, "passed": verdict["accepted"], "table": kind,
+                     "training": len(record["training"]), "judged": len(judged),
+                     **figure["worst"]})
+    return rows

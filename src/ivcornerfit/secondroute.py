@@ -8,8 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
-from . import kit
-from .decks import DriveBench, ResistorBench
+from . import kit, stagefit, transfer
+from .decks import DriveBench, ResistorBench, TransferBench
 from .spice import Cache
 from .tables import Table
 
@@ -633,3 +633,136 @@ def capacitance_rows(written, routes):
                          "route_gap": route_gap, "distinct": distinct,
                          "same_sign": bool(same_sign), "passed": passed})
     return rows
+
+
+# ----------------------------------------------------------------------------
+# Slow-input limits against the static transfer curve
+# ----------------------------------------------------------------------------
+
+# Largest difference between a fitted slow-input limit and the transfer
+# curve's, as a share of the input slew. At tt_025C_1v80 the curve gives
+# -0.052 for clkinvkapwr_1's cell_fall and 0.056 for its transitions, so a
+# factor of 2 or a swapped edge moves a limit by 0.05 or more.
+SLOW_LIMIT_TOLERANCE = 0.025
+
+SLOW_LIMIT_ERROR = re.compile(r"\(([-+]?\d+(?:\.\d+)?) % of the slew, limit 2\.5 %\)")
+
+TABLE_KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+def threshold(conventions, name, edge):
+    return getattr(conventions, f"{name}_pct_{edge}") / 100
+
+
+def level_shares(conventions):
+    """Output shares of the supply whose input levels the limits need."""
+    return sorted({threshold(conventions, name, edge) for edge in EDGES
+                   for name in ("output_threshold", "slew_lower_threshold",
+                                "slew_upper_threshold")})
+
+
+def hand_slow_limits(levels, vdd, conventions, sense):
+    """Delay and transition over the input slew under a ramp slow enough for
+    the output to sit on its static transfer curve, per table. levels maps
+    output shares of vdd to the input voltage that holds the output there."""
+    if sense not in ("negative_unate", "positive_unate"):
+        raise SecondRouteError(f"an arc of sense {sense} has no slow-input limit")
+    limits = {}
+    for edge in EDGES:
+        opposite = "fall" if edge == "rise" else "rise"
+        input_edge = edge if sense == "positive_unate" else opposite
+
+        # input volts per unit of its slew
+        swing = (threshold(conventions, "slew_upper_threshold", input_edge)
+                 - threshold(conventions, "slew_lower_threshold", input_edge))
+        rate = swing * vdd / conventions.slew_derate_from_library
+
+        def level(name):
+            share = threshold(conventions, name, edge)
+            if share not in levels:
+                raise SecondRouteError(f"no input level for the output at {100 * share:g} %")
+            return levels[share]
+
+        start = threshold(conventions, "input_threshold", input_edge) * vdd
+        lag = level("output_threshold") - start
+        limits[f"cell_{edge}"] = (lag if input_edge == "rise" else -lag) / rate
+        limits[f"{edge}_transition"] = abs(level("slew_upper_threshold")
+                                           - level("slew_lower_threshold")) / rate
+    return limits
+
+
+def fitted_slow_limit(figure, kind):
+    """The slow limit of one figure of a fit record; the magnitude for a
+    transition, whose slew part enters its q-norm as |s k|."""
+    form = "delay" if kind.startswith("cell_") else "transition"
+    names = stagefit.names_of(form, figure.get("slew_term_names"))
+    terms = figure.get("slew_term")
+    if not isinstance(terms, list) or len(terms) != len(names):
+        raise SecondRouteError(f"{kind}: slew term {terms!r} does not match its names "
+                               f"{', '.join(names)}")
+    value = terms[names.index("slow")]
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise SecondRouteError(f"{kind}: slow limit {value!r} is not a number")
+    return abs(float(value)) if form == "transition" else float(value)
+
+
+def slow_limit_rows(cell, figures, levels, vdd, conventions, sense):
+    """Each table's fitted slow limit against the transfer curve's."""
+    hand = hand_slow_limits(levels, vdd, conventions, sense)
+    rows = []
+    for kind in TABLE_KINDS:
+        if kind not in figures:
+            raise SecondRouteError(f"{cell}: the fit has no {kind} figure")
+        fitted = fitted_slow_limit(figures[kind], kind)
+        difference = fitted - hand[kind]
+        rows.append({"cell": cell, "table": kind, "fitted": fitted, "hand": hand[kind],
+                     "difference": difference,
+                     "passed": abs(difference) <= SLOW_LIMIT_TOLERANCE})
+    return rows
+
+
+def slow_limit_key(row, corner):
+    return f"project:slow_limit:{row['cell']}/{corner}/{row['table']}"
+
+
+def slow_limit_misses(rows, corner, pending):
+    """Failing slow-limit rows that no pending row lists, pending rows of this
+    corner under which nothing fails, and listed rows whose difference has
+    moved more than LISTED_DRIFT points of the slew from the one recorded."""
+    listed = {}
+    for key, reason in pending:
+        if key.startswith("project:slow_limit:") and f"/{corner}/" in key:
+            found = SLOW_LIMIT_ERROR.findall(reason)
+            if len(found) != 1:
+                raise SecondRouteError(f"pending row {key} records no single difference in the "
+                                       f"form '(E % of the slew, limit 2.5 %)': {reason!r}")
+            listed[key] = float(found[0])
+    differences = {slow_limit_key(row, corner): 100 * row["difference"] for row in rows}
+    failing = {slow_limit_key(row, corner) for row in rows if not row["passed"]}
+    unlisted = sorted(failing - set(listed))
+    stale = sorted(set(listed) - failing)
+    moved = sorted(key for key in set(listed) & failing
+                   if abs(differences[key] - listed[key]) > LISTED_DRIFT)
+    return unlisted, stale, moved
+
+
+def transfer_levels(fits, cells, corner, conventions, runs, cache_folder, root=None):
+    """The input levels of every arc of the cells fitted, from one DC sweep
+    each, keyed by (cell, pin). A curve that crosses a level other than once
+    fails with its arc and level."""
+    shares = level_shares(conventions)
+    levels = {}
+    cache = Cache(cache_folder)
+    for name in fits:
+        if name not in cells:
+            raise SecondRouteError(f"{name} is not in the cell table")
+        for arc in cells[name].arcs:
+            bench = TransferBench(cells[name], arc, corner, conventions,
+                                  kit.subcircuit(name, root),
+                                  Path(runs) / name / f"transfer_{arc.related_pin}", cache, root)
+            try:
+                levels[(name, arc.related_pin)] = transfer.arc_levels(bench.measure(), shares,
+                                                                      bench.where)
+            except transfer.TransferError as error:
+                raise SecondRouteError(str(error)) from None
+    return levels
