@@ -72,8 +72,11 @@ PRIOR_POINTS ?=
 # the prior: auto (the validation corner's fit in this build), none, or a
 # folder of fit records
 PRIOR        ?= auto
+# the slow-input form of the slew term, ratio or load (the flow's default)
+SLOW_FORM    ?=
 training   = $(if $(POINTS),--points $(POINTS)) $(if $(PRIOR_POINTS),--prior-points $(PRIOR_POINTS)) \
-             --prior $(if $(filter auto none,$(PRIOR)),$(PRIOR),$(PRIOR)/$(1).json)
+             --prior $(if $(filter auto none,$(PRIOR)),$(PRIOR),$(PRIOR)/$(1).json) \
+             $(if $(SLOW_FORM),--slow-form $(SLOW_FORM))
 
 # A cell can be characterised from a netlist of its own, given as
 # NETLIST_<cell>=FILE, while its audit and holdout still run the kit's. The
@@ -226,8 +229,8 @@ check-theta: $(LIBRARY)
 # A failed check leaves no record, so the report cannot be written from it.
 check-hand: $(HANDCHECK)
 
-$(HANDCHECK): $(HANDCELLS) $(SOURCES)
-	$(IVCF) hand-check --corner $(CORNER)
+$(HANDCHECK): $(HANDCELLS) $(SOURCES) signoff/pending
+	$(IVCF) hand-check --corner $(CORNER) --pending signoff/pending
 
 report: $(REPORT)
 

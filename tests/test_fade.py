@@ -17,6 +17,10 @@ FADE = json.loads((CASES / "fade_cases.json").read_text())
 REPRODUCE = json.loads((CASES / "tt_025C_1v80_reproduce.json").read_text())
 PRIOR_CASE = json.loads((CASES / "ss_125C_1v60_prior.json").read_text())
 
+# the transition's fast limit, fixed where it fades in the ratio form
+RATIO_TRANSITION = stagefit.term_names("transition", slow_form="ratio")
+RATIO_FADE = (stagefit.fading_positions("transition", RATIO_TRANSITION), RATIO_TRANSITION)
+
 ATTEMPTS = [(case, attempt) for case in FADE["cases"] for attempt in case["attempts"]]
 
 
@@ -40,7 +44,8 @@ def test_recorded_fit_stands_or_fails_with_its_reason(entry):
     if "did not converge" in attempt["study_reason"]:
         figures, _ = reproduce.fade_case_fit(case, attempt)
         kind = attempt["study_reason"].split(":")[0]
-        assert figures[kind].fixed == stagefit.FADING["transition"]
+        assert figures[kind].fixed == stagefit.fading_positions(
+            "transition", stagefit.term_names("transition", slow_form="ratio")) == {1: 0.0}
         assert figures[kind].fade["stopped_evaluations"] == stagefit.MAX_EVALUATIONS
         for figure in figures.values():
             assert figure.fixed == {} or figure.fade is not None
@@ -122,19 +127,19 @@ def test_fade_decision_just_past_its_limit_on_each_side(step):
     full = outcome(stopped, count, success=False, status=0)
     reduced = outcome(stopped + stagefit.FADE_LIMIT + step, count)
     if step < 0:
-        decision = stagefit.fade_decision("stopped", full, reduced, count, "transition")
+        decision = stagefit.fade_decision("stopped", full, reduced, count, *RATIO_FADE)
         assert decision["reduced_rms_share"] - decision["stopped_rms_share"] == pytest.approx(
             stagefit.FADE_LIMIT + step)
     else:
         with pytest.raises(stagefit.FitError, match="worse in root mean square"):
-            stagefit.fade_decision("stopped", full, reduced, count, "transition")
+            stagefit.fade_decision("stopped", full, reduced, count, *RATIO_FADE)
 
 
 def test_fade_decision_reads_the_misses_and_not_the_prior_pulls():
     count = 12
     full = outcome(0.4, count, success=False, status=0, pulls=[0.1, 0.1, 0.1])
     reduced = outcome(0.405, count, pulls=[3.0, 3.0, 3.0])
-    decision = stagefit.fade_decision("stopped", full, reduced, count, "transition")
+    decision = stagefit.fade_decision("stopped", full, reduced, count, *RATIO_FADE)
     assert decision["stopped_rms_share"] == pytest.approx(0.4)
     assert decision["reduced_rms_share"] == pytest.approx(0.405)
 
@@ -142,7 +147,7 @@ def test_fade_decision_reads_the_misses_and_not_the_prior_pulls():
 def test_reduced_form_that_fits_better_stands():
     count = 20
     full = outcome(0.5, count, success=False, status=0)
-    decision = stagefit.fade_decision("stopped", full, outcome(0.3, count), count, "transition")
+    decision = stagefit.fade_decision("stopped", full, outcome(0.3, count), count, *RATIO_FADE)
     assert decision["reduced_rms_share"] < decision["stopped_rms_share"]
 
 
@@ -151,12 +156,12 @@ def test_reduced_form_that_stops_too_does_not_stand():
     full = outcome(0.4, count, success=False, status=0)
     with pytest.raises(stagefit.FitError, match="did not converge either"):
         stagefit.fade_decision("stopped", full, outcome(0.3, count, success=False, status=0),
-                               count, "transition")
+                               count, *RATIO_FADE)
 
 
 def test_stop_of_a_delay_does_not_stand(monkeypatch):
-    """No term of a delay fades, so its stop at the evaluation count is
-    still the reason it does not stand."""
+    """No term of a one-stage delay in the ratio form fades, so its stop at
+    the evaluation count is still the reason it does not stand."""
     record = REPRODUCE["cells"][flow.REFERENCE_CELL]
     arc = record["arcs"][0]
     grid = record["grid"]
@@ -216,14 +221,17 @@ def test_reduced_prior_term_is_fitted_in_full_from_neutral_start(monkeypatch, re
     # the fall transition's fit, second of the arc: intercept, slope, then the limits
     limits_start = starts[1][2:]
     carried = priors["fall_transition"].figure.limits
+    names = priors["fall_transition"].figure.names
     if reduced:
         assert carried[1] == 0.0
-        assert limits_start == pytest.approx(stagefit.SLEW_START["transition"])
+        neutral = stagefit.SLEW_START["transition"] + [stagefit.TERM_START[name]
+                                                       for name in names[5:]]
+        assert limits_start == pytest.approx(neutral)
         assert lengths[1] == len(points)
     else:
         steepest = stagefit.steepness_limit(slews)
         assert limits_start == pytest.approx([*carried[:3], min(carried[3], steepest),
-                                              carried[4]])
+                                              *carried[4:]])
         assert lengths[1] == len(points) + 3
     figure = figures["fall_transition"]
     assert figure.fixed == {} and figure.limits[1] > 0.1
@@ -314,3 +322,14 @@ def test_other_cell_is_judged_at_its_first_training_miss(monkeypatch):
                          np.array(record["grid"]["loads_pf"]), reference, c_g,
                          arc["stage_depth"])
     assert kinds == ["cell_fall", "cell_fall"]
+
+
+def test_terms_that_fade_in_each_layout():
+    """The output stage's lag is what fades in a two-stage delay of the load
+    form, and a one-stage delay has no term that fades."""
+    two_stage = stagefit.term_names("delay", 2, "load")
+    assert stagefit.fading_positions("delay", two_stage) == {
+        two_stage.index("output_slow"): 0.0, two_stage.index("output_centre"): -3.0}
+    assert stagefit.fading_positions("delay", stagefit.term_names("delay", 1, "load")) == {}
+    assert stagefit.fading_positions("transition",
+                                     stagefit.term_names("transition", 2, "load")) == {1: 0.0}

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import argparse
+import dataclasses
 import copy
 import hashlib
 import importlib.util
@@ -578,10 +579,10 @@ def test_garbled_capacitance_fails(garble, message, isobuf_library):
 # ----------------------------------------------------------------------------
 
 # Rows of the recorded tt build whose fitted load-slope ratio misses the
-# current ratio: the one-stage fit of each two-stage arc (clkbufkapwr_8 -5.2 %
-# and -7.0 %, isobufsrc_2's A fall -14.5 %, inputiso1p_1's falls -10.2 % and
-# -10.0 %). signoff/pending lists each.
-RECORDED_MISSES = [(BUFFER_8, "A", "rise"), (BUFFER_8, "A", "fall"), (ISOBUF, "A", "fall"),
+# current ratio: the one-stage fit of each two-stage arc (clkbufkapwr_8's fall
+# -7.1 %, isobufsrc_2's A fall -16.3 %, inputiso1p_1's falls -13.0 % and
+# -12.9 %). signoff/pending lists each.
+RECORDED_MISSES = [(BUFFER_8, "A", "fall"), (ISOBUF, "A", "fall"),
                    (INPUTISO, "A", "fall"), (INPUTISO, "SLEEP", "fall")]
 RECORDED_ROWS = [(name, pin, edge) for name, pins in WRITTEN["drives"].items() if name != REFERENCE
                  for pin in pins for edge in EDGES]
@@ -713,10 +714,17 @@ def second_route(monkeypatch, capsys):
                 for edge, record in edges.items()}
     monkeypatch.setattr(secondroute, "drive_runs", recorded_drives)
 
+    def recorded_levels(fits, *args, **kwargs):
+        return {(name, pin): {float(share): volts for share, volts in levels.items()}
+                for name in fits for pin, levels in WRITTEN["transfer"][name].items()}
+    monkeypatch.setattr(secondroute, "transfer_levels", recorded_levels)
+
     def run(build, listed=()):
         pending = Path(build) / "pending"
         rows = dict(committed_pending())
-        pending.write_text("".join(
+        slow_limits = "".join(f"{key}  {reason}\n" for key, reason in rows.items()
+                              if key.startswith("project:slow_limit:") and f"/{CORNER}/" in key)
+        pending.write_text(slow_limits + "".join(
             f"project:theta:{name}/{CORNER}/{pin}/{edge}  "
             f"{rows.get(f'project:theta:{name}/{CORNER}/{pin}/{edge}', '(0.0 %, limit 5 %)')}\n"
             for name, pin, edge in listed))
@@ -737,8 +745,10 @@ def test_left_out_cells_are_named_and_skipped(tmp_path, table, second_route):
 
     judged = {line.split()[0] for line in output.splitlines() if "current ratio" in line}
     assert judged == {INVERTER_4, BUFFER_8, ISOBUF}
-    assert f"{ISOBUF} SLEEP:" in output and f"{INPUTISO} SLEEP:" not in output
-    assert output.count("FAIL, listed miss") == len(kept)
+    assert f"{ISOBUF} SLEEP: written" in output and f"{INPUTISO} SLEEP: written" not in output
+    slow_limits = [key for key, _ in committed_pending()
+                   if key.startswith("project:slow_limit:") and f"/{CORNER}/" in key]
+    assert output.count("FAIL, listed miss") == len(kept) + len(slow_limits)
 
     args = argparse.Namespace(build=str(build), corner=CORNER, root=None)
     fits, verdicts, rows = cli.corner_records(args)
@@ -921,3 +931,138 @@ def test_capacitance_swap_patch_is_caught(tmp_path, table, patched_copy):
         {**written, "rise": written["fall"], "fall": written["rise"]}
     assert judge_file(product) is True
     assert judge_file(planted) is False
+
+
+# ----------------------------------------------------------------------------
+# Slow-input limits against the transfer curve
+# ----------------------------------------------------------------------------
+
+# input levels of clkinvkapwr_1's transfer curve at tt_025C_1v80, from the
+# transfer run of the second route (V)
+TT_LEVELS = {0.2: 0.8745, 0.5: 0.8441, 0.8: 0.8144}
+TT_VDD = 1.8
+
+
+def slow_figures(limits):
+    """Figures of a fit record in the ratio form with the given slow limits."""
+    return {kind: {"slew_term": [slow, 0.3, 0.0, 1.0] + ([0.7] if "transition" in kind else [])}
+            for kind, slow in limits.items()}
+
+
+def test_hand_slow_limits_by_hand():
+    conventions = kit.conventions()
+    assert secondroute.level_shares(conventions) == [0.2, 0.5, 0.8]
+    hand = secondroute.hand_slow_limits(TT_LEVELS, TT_VDD, conventions, "negative_unate")
+    # the input rises through 0.9 V while the output falls, at 0.6 VDD per slew
+    assert hand["cell_fall"] == pytest.approx((0.8441 - 0.9) / 1.08, abs=1e-12)
+    assert hand["cell_rise"] == pytest.approx((0.9 - 0.8441) / 1.08, abs=1e-12)
+    assert hand["rise_transition"] == pytest.approx((0.8745 - 0.8144) / 1.08, abs=1e-12)
+    assert hand["fall_transition"] == hand["rise_transition"]
+
+    # a buffer's output rises with its input
+    rising = {0.2: 0.80, 0.5: 0.95, 0.8: 1.10}
+    hand = secondroute.hand_slow_limits(rising, TT_VDD, conventions, "positive_unate")
+    assert hand["cell_rise"] == pytest.approx((0.95 - 0.9) / 1.08, abs=1e-12)
+    assert hand["cell_fall"] == pytest.approx(-(0.95 - 0.9) / 1.08, abs=1e-12)
+    assert hand["fall_transition"] == pytest.approx(0.30 / 1.08, abs=1e-12)
+
+
+@pytest.mark.parametrize("step, passed", [(-1e-6, True), (1e-6, False)])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_slow_limit_just_past_its_tolerance(step, passed, sign):
+    conventions = kit.conventions()
+    hand = secondroute.hand_slow_limits(TT_LEVELS, TT_VDD, conventions, "negative_unate")
+    shift = sign * (secondroute.SLOW_LIMIT_TOLERANCE + step)
+    limits = {kind: value for kind, value in hand.items()}
+    limits["cell_fall"] += shift
+    rows = secondroute.slow_limit_rows(REFERENCE, slow_figures(limits), TT_LEVELS, TT_VDD,
+                                       conventions, "negative_unate")
+    verdicts = {row["table"]: row["passed"] for row in rows}
+    assert verdicts.pop("cell_fall") is passed
+    assert all(verdicts.values())
+
+
+def test_slow_limit_catches_a_swapped_edge_or_a_factor_of_two():
+    conventions = kit.conventions()
+    hand = secondroute.hand_slow_limits(TT_LEVELS, TT_VDD, conventions, "negative_unate")
+    swapped = dict(hand, cell_rise=hand["cell_fall"], cell_fall=hand["cell_rise"])
+    doubled = dict(hand, rise_transition=2 * hand["rise_transition"])
+    halved = dict(hand, cell_fall=hand["cell_fall"] / 2)
+    for limits, failing in ((swapped, {"cell_rise", "cell_fall"}),
+                            (doubled, {"rise_transition"}), (halved, {"cell_fall"})):
+        rows = secondroute.slow_limit_rows(REFERENCE, slow_figures(limits), TT_LEVELS, TT_VDD,
+                                           conventions, "negative_unate")
+        assert {row["table"] for row in rows if not row["passed"]} == failing
+
+
+def test_slow_limit_of_the_load_form_is_read_by_name():
+    figures = slow_figures({"cell_rise": 0.05, "cell_fall": -0.05, "rise_transition": 0.05,
+                            "fall_transition": -0.05})
+    for kind, figure in figures.items():
+        figure["slew_term_names"] = ["slow", "fast", "centre", "steepness"] + (
+            ["ln_q"] if "transition" in kind else []) + ["load_weight"]
+        figure["slew_term"] = figure["slew_term"] + [0.3]
+    assert secondroute.fitted_slow_limit(figures["fall_transition"], "fall_transition") == 0.05
+    assert secondroute.fitted_slow_limit(figures["cell_fall"], "cell_fall") == -0.05
+
+
+@pytest.mark.parametrize("figure", [{}, {"slew_term": [0.1, 0.3]},
+                                    {"slew_term": [float("nan"), 0.3, 0.0, 1.0]},
+                                    {"slew_term": [0.1, 0.3, 0.0, 1.0, 0.4],
+                                     "slew_term_names": ["slow", "fast"]}])
+def test_garbled_slow_limit_fails(figure):
+    with pytest.raises(SecondRouteError):
+        secondroute.fitted_slow_limit(figure, "cell_rise")
+
+
+def test_missing_level_or_table_fails():
+    conventions = kit.conventions()
+    with pytest.raises(SecondRouteError, match="no input level"):
+        secondroute.hand_slow_limits({0.2: 0.87, 0.8: 0.81}, TT_VDD, conventions,
+                                     "negative_unate")
+    limits = secondroute.hand_slow_limits(TT_LEVELS, TT_VDD, conventions, "negative_unate")
+    del limits["rise_transition"]
+    with pytest.raises(SecondRouteError, match="no rise_transition"):
+        secondroute.slow_limit_rows(REFERENCE, slow_figures(limits), TT_LEVELS, TT_VDD,
+                                    conventions, "negative_unate")
+
+
+def test_slow_limit_listing():
+    conventions = kit.conventions()
+    hand = secondroute.hand_slow_limits(TT_LEVELS, TT_VDD, conventions, "negative_unate")
+    rows = secondroute.slow_limit_rows(REFERENCE, slow_figures(dict(hand, cell_rise=0.1)),
+                                       TT_LEVELS, TT_VDD, conventions, "negative_unate")
+    key = secondroute.slow_limit_key(rows[0], CORNER)
+    difference = 100 * rows[0]["difference"]
+    assert secondroute.slow_limit_misses(rows, CORNER, []) == ([key], [], [])
+    listed = [(key, f"fitted slow limit off the transfer curve's ({difference:+.2f} % of the "
+                    "slew, limit 2.5 %)")]
+    assert secondroute.slow_limit_misses(rows, CORNER, listed) == ([], [], [])
+    moved = [(key, f"({difference + 1.5:+.2f} % of the slew, limit 2.5 %)")]
+    assert secondroute.slow_limit_misses(rows, CORNER, moved) == ([], [], [key])
+    stale = [(key.replace("cell_rise", "cell_fall"), "(+3.00 % of the slew, limit 2.5 %)")]
+    assert secondroute.slow_limit_misses(rows, CORNER, stale)[1] == [stale[0][0]]
+    with pytest.raises(SecondRouteError, match="no single difference"):
+        secondroute.slow_limit_misses(rows, CORNER, [(key, "off by a lot")])
+
+
+def test_derate_scales_the_delay_limit_and_not_the_transition():
+    conventions = kit.conventions()
+    halved = dataclasses.replace(conventions, slew_derate_from_library=0.5)
+    full = secondroute.hand_slow_limits(TT_LEVELS, TT_VDD, conventions, "negative_unate")
+    derated = secondroute.hand_slow_limits(TT_LEVELS, TT_VDD, halved, "negative_unate")
+    assert derated["cell_fall"] == pytest.approx(full["cell_fall"] / 2, rel=1e-12)
+    assert derated["rise_transition"] == pytest.approx(full["rise_transition"], rel=1e-12)
+
+
+def test_limit_near_zero_is_marked_as_unable_to_tell_a_swap():
+    # input levels of clkinvkapwr_1 at ss_125C_1v60, from its transfer run (V)
+    levels, vdd = {0.2: 0.8319, 0.5: 0.8070, 0.8: 0.7835}, 1.6
+    conventions = kit.conventions()
+    hand = secondroute.hand_slow_limits(levels, vdd, conventions, "negative_unate")
+    swapped = dict(hand, cell_rise=hand["cell_fall"], cell_fall=hand["cell_rise"])
+    rows = secondroute.slow_limit_rows(REFERENCE, slow_figures(swapped), levels, vdd,
+                                       conventions, "negative_unate")
+    delays = [row for row in rows if row["table"].startswith("cell_")]
+    assert all(row["passed"] and not row["distinct"] for row in delays)
+    assert all(row["distinct"] for row in rows if row["table"].endswith("transition"))

@@ -101,12 +101,13 @@ def test_fit_takes_the_share_of_its_depth():
     case = json.loads((Path(__file__).parent / "cases" / "tt_025C_1v80_training.json").read_text())
     data = case["cells"]["sky130_fd_sc_hd__lpflow_clkinvkapwr_1"]
     figures, _ = stagefit.fit_arc(data["points"], data["results"], SLEWS, LOADS, None,
-                                  data["c_g_pf"], 1)
+                                  data["c_g_pf"], 1, slow_form="ratio")
     assert {figure.load_share for figure in figures.values()} == {1.0}
 
     # the load-free r cannot stand for the inverter, whose ramp meets the output stage
     with pytest.raises(FitError, match="misses its training point"):
-        stagefit.fit_arc(data["points"], data["results"], SLEWS, LOADS, None, data["c_g_pf"], 2)
+        stagefit.fit_arc(data["points"], data["results"], SLEWS, LOADS, None, data["c_g_pf"], 2,
+                         slow_form="ratio")
 
 
 def test_two_stage_slew_term_does_not_see_the_load():

@@ -8,7 +8,7 @@ from pathlib import Path
 
 from ivcornerfit import cells as cell_table
 from ivcornerfit import (analytic, environment, flow, handcheck, holdout, kit, pendingcheck,
-                         reproduce, runcount, secondroute, sidereport, signoffconfig)
+                         reproduce, runcount, secondroute, sidereport, signoffconfig, stagefit)
 from ivcornerfit.cells import CellError
 from ivcornerfit.corner import Corner
 from ivcornerfit.holdout import HoldoutError
@@ -84,10 +84,12 @@ def list_cells(args):
                   help="training runs per arc with the validation corner's prior"),
          argument("--prior", default="auto", metavar="FILE",
                   help="fit record to carry as prior: auto (the validation corner's fit in "
-                       "this build, none at the validation corner), none, or a file"))
+                       "this build, none at the validation corner), none, or a file"),
+         argument("--slow-form", choices=stagefit.SLOW_FORMS, default=stagefit.SLOW_FORM,
+                  help=f"slow-input form of the slew term (default {stagefit.SLOW_FORM})"))
 def characterise(args):
     record = flow.characterise(args.cell, args.corner, args.build, args.netlist, args.root,
-                               args.points, args.prior_points, args.prior)
+                               args.points, args.prior_points, args.prior, args.slow_form)
     counts = record["counts"]
     if "fit_failed" in record:
         failure = record["fit_failed"]
@@ -199,7 +201,8 @@ def slow_limit_judgement(args, fits, cells, pending):
                    else "  FAIL, listed miss")
         print(f"{row['cell']} {row['table']}: slow limit fitted {row['fitted']:+.4f}, from the "
               f"transfer curve {row['hand']:+.4f} of the slew, {100 * row['difference']:+.2f} % "
-              f"of the slew (limit {100 * secondroute.SLOW_LIMIT_TOLERANCE:g} %){verdict}")
+              f"of the slew (limit {100 * secondroute.SLOW_LIMIT_TOLERANCE:g} %){verdict}"
+              f"{'' if row['distinct'] else ' (too near zero to tell a swap or a factor of 2)'}")
     for key in stale:
         print(f"{key}: pending row under which no slow-limit row fails, remove it")
     for key in moved:
@@ -324,7 +327,10 @@ def print_hand_check(record):
 
 
 @command("hand-check", "check the fitted stage figures against the chapter's hand sums "
-         "and max_capacitance against a direct run", CORNER, BUILD, ROOT)
+         "and max_capacitance against a direct run", CORNER, BUILD, ROOT,
+         argument("--pending", metavar="FILE",
+                  help="pending list whose project:hand rows name failing reference and path "
+                       "rows as listed misses"))
 def hand_check(args):
     cells = cell_table.load()
     fits, left_out = {}, {}
@@ -334,8 +340,20 @@ def hand_check(args):
         if miss:
             left_out[cell] = f"by the {miss[0]}, {miss[1]}"
     record = handcheck.run(args.corner, args.build, fits, cells, args.root, left_out)
+    pending = pendingcheck.read_rows(args.pending) if args.pending else []
+    unlisted, stale, moved = handcheck.listed_misses(record, pending)
+    failing = {key for key, row in handcheck.judged_rows(record) if not row["passed"]}
+    record["listed"] = sorted(failing - set(unlisted))
+    record["passed"] = (not unlisted and not stale and not moved
+                        and record["max_capacitance"]["passed"])
     flow.write_json(flow.hand_check_path(args.build, args.corner), record)
     print_hand_check(record)
+    for key in sorted(failing):
+        verdict = ("FAIL" if key in unlisted else "listed miss that moved" if key in moved
+                   else "listed miss")
+        print(f"{key}: {verdict}")
+    for key in stale:
+        print(f"{key}: pending row under which no hand-check row fails, remove it")
     return 0 if record["passed"] else 1
 
 

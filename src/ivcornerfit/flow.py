@@ -185,7 +185,7 @@ def arc_priors(carried, name):
 
 
 def characterise(cell_name, corner_name, build, netlist=None, root=None, points=None,
-                 prior_points=None, prior="auto"):
+                 prior_points=None, prior="auto", slow_form=stagefit.SLOW_FORM):
     started = time.monotonic()
     cell = lookup(cell_name)
     corner = Corner.parse(corner_name)
@@ -239,7 +239,7 @@ def characterise(cell_name, corner_name, build, netlist=None, root=None, points=
         try:
             priors = arc_priors(carried, f"{arc.related_pin}->{arc.output_pin}")
             arcs.append(train_arc(arc, bench, slews, loads, reference, c_g, depth, points,
-                                  prior_points, priors))
+                                  prior_points, priors, slow_form))
         except stagefit.FitError as error:
             # a fit that cannot stand is a miss of this cell, not of the corner
             failure = {"arc": f"{arc.related_pin}->{arc.output_pin}", "reason": str(error),
@@ -259,6 +259,7 @@ def characterise(cell_name, corner_name, build, netlist=None, root=None, points=
         "pin_capacitance_pf": capacitance,
         "area_um2": kit.area(cell_name, root), "arcs": arcs, "counts": counts,
         "training_limits": {"without_prior": points, "with_prior": prior_points},
+        "slow_form": slow_form,
         "prior": None if source is None else {
             "record": str(source), "corner": carried["corner"], "runs": carried["runs"],
             "reason": carried["reason"]},

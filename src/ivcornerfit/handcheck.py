@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import math
+import re
 import time
 from pathlib import Path
 
@@ -325,6 +326,56 @@ def max_capacitance_check(cell, pin, fit, measured):
     return {"cell": cell, "pin": pin, "max_capacitance_pf": figures["load_pf"],
             "slew_ns": figures["slew_ns"], "arc": arc, "edge": kind.split("_")[0],
             **max_capacitance_row(figures["limit"], direct, figures["max_transition_ns"])}
+
+
+# ----------------------------------------------------------------------------
+# Listed misses
+# ----------------------------------------------------------------------------
+
+# A listed miss stands only while its error stays within this many percentage
+# points of the error that its pending row records.
+LISTED_DRIFT = 1.0
+
+RECORDED_ERROR = re.compile(r"\(([-+]?\d+(?:\.\d+)?) %, limit 10 %\)")
+
+
+def row_key(row, cell, corner):
+    figure = row.get("figure") or f"path_{row['input_edge']}"
+    return f"project:hand:{cell}/{corner}/{figure}/{row['slew_ns']:.6g}"
+
+
+def judged_rows(record):
+    """The reference and path rows of a hand-check record with their keys."""
+    corner = record["corner"]
+    rows = [(row_key(row, record["reference"]["cell"], corner), row)
+            for row in record["reference"]["rows"]]
+    if "not_run" not in record["path"]:
+        rows += [(row_key(row, "path", corner), row) for row in record["path"]["rows"]]
+    return rows
+
+
+def listed_misses(record, pending):
+    """Failing reference and path rows that no pending row lists, pending rows
+    of this corner under which nothing fails, and listed rows whose error has
+    moved more than LISTED_DRIFT from the one recorded. max_capacitance rows
+    are never listed."""
+    corner = record["corner"]
+    listed = {}
+    for key, reason in pending:
+        if key.startswith("project:hand:") and f"/{corner}/" in key:
+            found = RECORDED_ERROR.findall(reason)
+            if len(found) != 1:
+                raise HandCheckError(f"pending row {key} records no single error in the form "
+                                     f"'(E %, limit 10 %)': {reason!r}")
+            listed[key] = float(found[0])
+    rows = judged_rows(record)
+    failing = {key for key, row in rows if not row["passed"]}
+    errors = {key: 100 * row["error"] for key, row in rows}
+    unlisted = sorted(failing - set(listed))
+    stale = sorted(set(listed) - failing)
+    moved = sorted(key for key in set(listed) & failing
+                   if abs(errors[key] - listed[key]) > LISTED_DRIFT)
+    return unlisted, stale, moved
 
 
 # ----------------------------------------------------------------------------

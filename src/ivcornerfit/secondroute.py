@@ -642,7 +642,9 @@ def capacitance_rows(written, routes):
 # Largest difference between a fitted slow-input limit and the transfer
 # curve's, as a share of the input slew. At tt_025C_1v80 the curve gives
 # -0.052 for clkinvkapwr_1's cell_fall and 0.056 for its transitions, so a
-# factor of 2 or a swapped edge moves a limit by 0.05 or more.
+# factor of 2 or a swapped edge moves a limit by 0.05 or more there. Where a
+# limit lies within half the tolerance of zero (+-0.007 for the delays at
+# ss_125C_1v60) neither shows, and its row says so.
 SLOW_LIMIT_TOLERANCE = 0.025
 
 SLOW_LIMIT_ERROR = re.compile(r"\(([-+]?\d+(?:\.\d+)?) % of the slew, limit 2\.5 %\)")
@@ -672,7 +674,9 @@ def hand_slow_limits(levels, vdd, conventions, sense):
         opposite = "fall" if edge == "rise" else "rise"
         input_edge = edge if sense == "positive_unate" else opposite
 
-        # input volts per unit of its slew
+        # Input volts per unit of its slew. A table's transition is the
+        # measured time over the derate, which cancels the derate of the
+        # input ramp, so only the delay carries it.
         swing = (threshold(conventions, "slew_upper_threshold", input_edge)
                  - threshold(conventions, "slew_lower_threshold", input_edge))
         rate = swing * vdd / conventions.slew_derate_from_library
@@ -687,7 +691,7 @@ def hand_slow_limits(levels, vdd, conventions, sense):
         lag = level("output_threshold") - start
         limits[f"cell_{edge}"] = (lag if input_edge == "rise" else -lag) / rate
         limits[f"{edge}_transition"] = abs(level("slew_upper_threshold")
-                                           - level("slew_lower_threshold")) / rate
+                                           - level("slew_lower_threshold")) / (swing * vdd)
     return limits
 
 
@@ -717,7 +721,8 @@ def slow_limit_rows(cell, figures, levels, vdd, conventions, sense):
         difference = fitted - hand[kind]
         rows.append({"cell": cell, "table": kind, "fitted": fitted, "hand": hand[kind],
                      "difference": difference,
-                     "passed": abs(difference) <= SLOW_LIMIT_TOLERANCE})
+                     "passed": abs(difference) <= SLOW_LIMIT_TOLERANCE,
+                     "distinct": 2 * abs(hand[kind]) > SLOW_LIMIT_TOLERANCE})
     return rows
 
 

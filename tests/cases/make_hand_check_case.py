@@ -23,7 +23,8 @@ for cell in cells:
         "cell": cell, "grid": fit["grid"], "pin_capacitance_pf": fit["pin_capacitance_pf"],
         "arcs": [{"stages": arc["stages"],
                   "figures": {kind: {name: figure[name]
-                                     for name in ("intercept_ns", "slope_ns_per_pf", "slew_term")}
+                                     for name in ("intercept_ns", "slope_ns_per_pf", "slew_term",
+                                                  "slew_term_names")}
                               for kind, figure in arc["figures"].items()}}],
     }
 

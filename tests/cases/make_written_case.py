@@ -6,8 +6,9 @@
 # Usage: PYTHONPATH=src make_written_case.py BUILD CORNER OUTPUT
 # Writes each cell's figures from the fit records under BUILD, with every
 # table cut to its two fastest slews and three largest loads, and the
-# resistor-driven run of each enable pin and the DC drive run of every arc and
-# output edge, served from BUILD's cache where the deck is unchanged.
+# resistor-driven run of each enable pin, the DC drive run of every arc and
+# output edge and the input levels of every arc's transfer curve, served from
+# BUILD's cache where the deck is unchanged.
 
 import json
 import sys
@@ -27,14 +28,17 @@ def cut(record):
 
 fits = {name: json.loads((build / "fit" / corner / f"{name}.json").read_text()) for name in table}
 record = {"generator": "tests/cases/make_written_case.py", "corner": corner, "cells": {},
-          "routes": {}, "drives": {}}
+          "routes": {}, "drives": {}, "transfer": {}}
 for name, fit in fits.items():
     record["cells"][name] = {
         "area_um2": fit["area_um2"], "pin_capacitance_pf": fit["pin_capacitance_pf"],
         "max_capacitance_pf": fit["max_capacitance_pf"],
         "max_transition_ns": fit["max_transition_ns"],
         "arcs": [{"related_pin": arc["related_pin"], "stages": arc["stages"],
-                  "tables": {kind: cut(tables) for kind, tables in arc["tables"].items()}}
+                  "tables": {kind: cut(tables) for kind, tables in arc["tables"].items()},
+                  "figures": {kind: {name: figure[name]
+                                     for name in ("slew_term", "slew_term_names")}
+                              for kind, figure in arc["figures"].items()}}
                  for arc in fit["arcs"]],
     }
 
@@ -47,4 +51,9 @@ drives = secondroute.drive_runs(fits, table, Corner.parse(corner), kit.conventio
                                 build / "runs" / corner, build / "cache")
 for (name, pin, edge), drive in drives.items():
     record["drives"].setdefault(name, {}).setdefault(pin, {})[edge] = drive
+levels = secondroute.transfer_levels(fits, table, Corner.parse(corner), kit.conventions(),
+                                     build / "runs" / corner, build / "cache")
+for (name, pin), found in levels.items():
+    record["transfer"].setdefault(name, {})[pin] = {str(share): volts
+                                                    for share, volts in found.items()}
 Path(output).write_text(json.dumps(record, indent=1, sort_keys=True) + "\n")

@@ -42,13 +42,13 @@ The maximum time step is a tenth of the input ramp and of the measured output tr
 
 ### 2.2 Model
 
-For one output edge the step delay is d_step = τ_P · (p + g · h / θ), with h = C_L / C_G and C_G the full-swing input capacitance of clkinvkapwr_1 at the corner. θ is fixed to 1 for clkinvkapwr_1 and g to 1 for the falling edge of the inverter family. The delay at input transition s is d_step + s · k(r), r = d_step / s, where k(r) is a logistic step in ln r between a slow-input and a fast-input limit. Its 10 % to 90 % rise must span at least the widest slew interval of the grid, so that no step hides between sampled slews. The output transition has its own parasitic part and load slope, and its step part and slew part are combined as a q-norm, because under a slow input the two do not add. A thin-plate-spline surface through the training residuals corrects the model. It is clipped to 30 % of the model's value or 2 ps, whichever is larger, so a wrong θ shows as a miss.
+For one output edge the step delay is d_step = τ_P · (p + g · h / θ), with h = C_L / C_G and C_G the full-swing input capacitance of clkinvkapwr_1 at the corner. θ is fixed to 1 for clkinvkapwr_1 and g to 1 for the falling edge of the inverter family. The delay at input transition s is d_step + s · k(r), where k(r) is a logistic step in ln r between a slow-input and a fast-input limit. Its 10 % to 90 % rise must span at least the widest slew interval of the grid, so that no step hides between sampled slews. r is the stage's own lag over the input slew, r = ((1 − w) · τ_P p + w · τ_P g h / θ) / s, and the load weight w between 0 and 1 is fitted per table. With w = 1/2 this is r = d_step / s up to a constant factor, the ratio form of the first builds. Under a slow ramp the output switches while the input is still moving, and the lag it then needs is set by the load and the stage's own output capacitance, which is not the one that the parasitic part of the step delay implies. At sf_100C_1v65 the ratio form left clkinvkapwr_1's cell_fall 3.20 of the bound off at 1.5 ns and 3.6 fF, and its fitted slow limit already equalled the transfer curve's (section 2.5). The output transition has its own parasitic part and load slope, and its step part and slew part are combined as a q-norm, because under a slow input the two do not add. A thin-plate-spline surface through the training residuals corrects the model. It is clipped to 30 % of the model's value or 2 ps, whichever is larger, so a wrong θ shows as a miss.
 
-An arc through two or more stages (every positive-unate arc here, and both arcs of inputiso1p_1) sees the input ramp only at its first stage, whose load is internal. The number of stages is read from the kit's netlist. For such an arc r is taken from the load-free part of the fit, and the output stage's load term stands apart. `make slew-form` fits every arc of the three two-input and buffer cells in both forms on the same training points and writes the figures to `reports/slew_form_tt_025C_1v80.md`.
+An arc through two or more stages (every positive-unate arc here, and both arcs of inputiso1p_1) sees the input ramp only at its first stage, whose load is internal. The number of stages is read from the kit's netlist. For such an arc the delay's r is taken from the load-free part of the fit (w = 0), and the output stage's load term stands apart. The output stage is driven by the internal node, which under a slow input ramps with the input, so the delay adds the output stage's own lag, s · k_out / (1 + r_out / r_0) with r_out = τ_P g h / (θ s), which fades once the output stage's load term outgrows the slew. k_out and r_0 are fitted per table. Transitions of every arc take the load weight of a one-stage arc. `make slew-form` fits every arc of the three two-input and buffer cells in the ratio form with either r on the same training points and writes the figures to `reports/slew_form_tt_025C_1v80.md`, and `make slow-input` trains clkinvkapwr_1 and both arcs of inputiso1p_1 in both forms from the recorded runs of every kit node at sf_100C_1v65 and ff_125C_1v95 and writes `reports/slow_input.md`.
 
 A fit stands when its least-squares solution converges (scipy's least_squares at tolerances of 1e-15, within 20000 evaluations) and its correction, after clipping, brings it within 0.5 of the bound at every training point. A fit that does not stand leaves its cell out with the arc and the reason, and the other cells of the corner are still written.
 
-One term can fade out at the optimum: a transition's fast-input share, the fast limit of its k(r). Through two stages the output's transition owes nothing to a fast input's, so that share reaches zero. Where it then changes sign inside the sampled range, |s · k| in the q-norm has a kink, and least_squares creeps along it to its evaluation count. In a rerun of the corner study at commit f176dc2, every fall_transition that stopped so had its fast limit between −0.044 and 0 when refitted to 3000 evaluations. A transition fit that reaches its evaluation count is therefore fitted again in reduced form, with the fast limit fixed at 0 and every other parameter free, from the same start and at the same tolerances. Fading is decided by the residuals: the reduced form stands for the fit when it converges and its root mean square miss per training point, in bounds, exceeds that of the full fit where it stopped by no more than 0.01, a prior's shape pulls left aside. It is then judged at its training points like any other fit. The fit record names the faded term and its value under `faded`, with the two root mean squares under `fade`. A fit that reaches its evaluation count for any other cause, a delay's or one whose reduced form stops too or fits worse, does not stand. A fit that converges in full keeps the full form, so its tables are unchanged. A prior whose fit ended in reduced form carries no slew-term shape, because the rest of its slew term lay in a valley that the faded term left flat: at a new corner the whole slew term starts from the neutral values and is fitted in full, with no pull towards the prior. Its correction surface is still carried.
+Two terms can fade out at the optimum: a transition's fast-input share, the fast limit of its k(r), and the output stage's lag of a two-stage delay, which is fixed at k_out = 0 with ln r_0 = −3 where it fades. Through two stages the output's transition owes nothing to a fast input's, so that share reaches zero. Where it then changes sign inside the sampled range, |s · k| in the q-norm has a kink, and least_squares creeps along it to its evaluation count. In a rerun of the corner study at commit f176dc2, every fall_transition that stopped so had its fast limit between −0.044 and 0 when refitted to 3000 evaluations. A transition fit that reaches its evaluation count is therefore fitted again in reduced form, with the fast limit fixed at 0 and every other parameter free, from the same start and at the same tolerances. Fading is decided by the residuals: the reduced form stands for the fit when it converges and its root mean square miss per training point, in bounds, exceeds that of the full fit where it stopped by no more than 0.01, a prior's shape pulls left aside. It is then judged at its training points like any other fit. The fit record names the faded term and its value under `faded`, with the two root mean squares under `fade`. A fit that reaches its evaluation count for any other cause, a one-stage delay's or one whose reduced form stops too or fits worse, does not stand. A two-stage delay that stops is fitted again the same way with its output stage's lag fixed. A fit that converges in full keeps the full form, so its tables are unchanged. A prior whose fit ended in reduced form carries no slew-term shape, because the rest of its slew term lay in a valley that the faded term left flat: at a new corner the whole slew term starts from the neutral values and is fitted in full, with no pull towards the prior. Its correction surface is still carried.
 
 The reference inverter gives τ_P, C_G and the inverter family's rising g. Its training check waits until its four fits have converged. When one then misses a training point, clkinvkapwr_1 alone is left out with its miss, and its fit record keeps the converged stage parameters and figures under `fit_failed.converged`. The other cells of the corner are characterised against them, and the hand check of τ_P runs from them. The corner stops only when they cannot be had: a fit of the reference that does not converge, or a load slope (τ_P, C_G, g or θ) that is not finite and positive.
 
@@ -85,7 +85,7 @@ Each cell is written with its function as in the kit's Verilog view, timing_sens
 
 `src/ivcornerfit/analytic.py` holds the closed forms of the textbook chapter: the RC inverter delays t_LH = 2 R_P C_GC and t_HL = 2 R_N C_GC, the average stage delay t_apd = t_ipd / 2, the fan-out and path sums up to t_path = t_apd · Σ (m_i + f_i) / θ_i, and the cascaded-driver optimum. Its tests reproduce Examples 7.8-1, 7.9-1 and 7.9-4 to the digits the chapter prints. The optimum stage count is whichever of the floor and ceiling of ln(C_L / C_G), never below 1, gives the smaller n · α.
 
-The hand checks compare the fitted stage parameters with ngspice runs that the fit never used, and max_capacitance with a direct run at that load. All are run by `make check-hand`, and a check that cannot run or misses fails the build. The table gives them.
+The hand checks compare the fitted stage parameters with ngspice runs that the fit never used, and max_capacitance with a direct run at that load. All but the last row are run by `make check-hand`, and a check that cannot run, or misses without a pending row that lists it, fails the build. The table gives them.
 
 | check | fitted side | ngspice side | limit |
 |---|---|---|---|
@@ -93,8 +93,11 @@ The hand checks compare the fitted stage parameters with ngspice runs that the f
 | reference t_apd | t_apd = (t_LH + t_HL) / 2 of the same figures, formed in the analytic module | clkinvkapwr_1 driving a copy of itself, which drives a third copy, at the same slews | 10 % |
 | path sum | Σ τ_P (p_i + g · h_i / θ_i) plus each stage's slew term at the transition of the stage before it, with h_i the next input's capacitance over C_G | clkinvkapwr_1, _4 and _16 into 0.2 pF, driven at 0.01 ns and 0.651 ns | 10 % |
 | max_capacitance | max_transition, reached by the filled transition table at max_capacitance and the largest slew | each arc of every written cell's output at that load and slew (section 2.4) | 5 % or 2 ps |
+| slow-input limits | the slow limit of k(r) of clkinvkapwr_1's four tables (its magnitude for a transition) | the DC transfer curve: s · (V_50 − V_DD / 2) / (0.6 · V_DD) for a delay with a rising input (the sign turns for a falling one) and s · \|V_80 − V_20\| / (0.6 · V_DD) for a transition | 0.025 of the slew |
 
 Each limit of the first three rows is the specification's bound for whole timed paths. A factor of 2 in τ_P, p and g taken from the other edge, and a swapped slew term each move a reference figure past it. The fastest slew is not used for the reference stage, because at 0.01 ns the stage model without its correction lies 12 % under the run on the falling edge. A real input loads a falling output less than its full-swing charge does, so t_apd is judged against the copy and the single edges against the capacitor. The chapter's own step sum, without the slew terms, falls 30 % to 66 % short of ngspice and is reported beside the hand sum, not judged.
+
+The slow-input limits are checked by `make check-theta` (`ivcornerfit second-route`). One DC sweep of every arc (`decks/transfer.sp`, the related input from 0 to V_DD in 2000 steps, side inputs at the arc's side state, every pg pin driven, the output unloaded) gives V_20, V_50 and V_80, the input levels that hold the output at the library's slew and delay thresholds. A curve that crosses a level other than once fails with the arc and the level. The levels are a second route only and never enter a fit. At tt_025C_1v80 they give −0.052 for clkinvkapwr_1's cell_fall and 0.056 for its transitions, so a swapped edge or a factor of 2 moves a limit by 0.05 or more. The kit's slowest slew of 1.5 ns does not reach the static regime at the corners of CI, so a fitted limit is an extrapolation there, and a row that misses stands on the pending list as a listed miss with its difference (section 6). A failing row of the reference stage or of the path sum can be listed the same way, and a listed row stands only while its error stays within one percentage point of the recorded one.
 
 ### 2.6 Reproducible tables
 
