@@ -9,11 +9,12 @@ INITIAL_POINTS = 12
 ROUND_POINTS = 4
 MAX_POINTS = 36
 
-# With the validation corner's fit as prior the first sample is smaller. 20
-# runs is the smallest count of the sparsity study at which every cell passed
-# the full holdout at both new corners.
+# With the validation corner's fit as prior the first sample is smaller. The
+# prior trained to 36 runs wrote the most cells over the corner study's
+# choosing set in the load form (90 of 96, against 85 without the prior and
+# 48 with it at 20 runs).
 PRIOR_INITIAL_POINTS = 8
-PRIOR_POINTS = 20
+PRIOR_POINTS = 36
 
 
 def grid_distance(first, second, slews, loads):
