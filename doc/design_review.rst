@@ -1210,3 +1210,118 @@ each finding with the test or run that covers it.
      - Stated in README section 3.1. A stage taken from the other arc shows
        only where the two arcs' fits differ by more than 5 %.
      - None beyond ``make check-theta``.
+
+13 Findings on the slow-input term
+==================================
+
+The plan's review of the change for unseen corners (finding G2 of its
+section 5) found that the slow-input term, which reached the load only
+through r = d_step / s, could not follow how the lag under a slow input
+grows with the load. The change gives the term a load dependence of its own
+(README section 2.2). In a one-stage arc and in every transition, r weighs
+the parasitic and load parts of the step delay by a fitted load weight. In
+a two-stage delay r stays load-free, and the output stage adds its own lag,
+which fades once its load term outgrows the input slew. A DC sweep of every
+arc gives the input levels V_20, V_50 and V_80, against which the reference
+inverter's fitted slow limits are checked. The forms were compared on runs
+of every kit node and of the holdout's off-node points of clkinvkapwr_1 and
+both arcs of inputiso1p_1 at sf_100C_1v65 and ff_125C_1v95
+(``reports/slow_input.md``). The change was then read by one reviewer who
+had no part in it, with probes in a copy of the project on commit 9cfb6d5,
+and the reviewer found the faults S1 to S5 below. The table gives G2 and
+each finding with the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 6 32 30 27
+
+   * - No
+     - Sev
+     - Failing case
+     - Fix
+     - Covered by
+   * - G2
+     - H
+     - At sf_100C_1v65 the ratio form missed clkinvkapwr_1's cell_fall by
+       3.20 of the bound at 1.5 ns and 3.6 fF although its slow limit
+       matched the transfer curve, and inputiso1p_1's fits missed their own
+       training points at 1.5 ns (2.27 and 2.84 of the bound there, 1.31 and
+       1.11 at ff_125C_1v95). A failing reference fit stopped every cell of
+       its corner.
+     - The load form of README section 2.2. The levels of the transfer
+       curve are a second route for the fitted slow limits and never enter
+       a fit.
+     - ``tests/test_slow_input.py``: every arc of both cases passes in the
+       load form (worst 0.78 of the bound) and the reference fails in the
+       ratio form. The corner study at commit 92f4941 wrote 90 of 96 cell
+       corners over its choosing set with the new default, against 77 for
+       the best arm of the ratio form at a8421e7 (``reports/corners.md``).
+   * - S1
+     - H
+     - The fitted slow limits of clkinvkapwr_1 missed the transfer curve's
+       at every corner of CI (tt_025C_1v50 cell_fall +0.005 against -0.054,
+       wrong in sign). Direct runs at 0.5 fF show the static limit reached
+       only far past the grid: cell_fall over slew is +0.106 at 1.5 ns and
+       -0.040 at 50 ns against -0.054 from the curve.
+     - The kit's slowest slew of 1.5 ns leaves the limit an extrapolation.
+       Each row that misses is a listed miss with its difference
+       (``project:slow_limit:...``). Training runs past the grid's slowest
+       slew, which would give the fit the static regime, are not built.
+     - ``test_slow_limit_just_past_its_tolerance`` and
+       ``test_slow_limit_listing``; ``make check-theta`` at every corner of
+       CI.
+   * - S2
+     - M
+     - At ss_125C_1v60 the curve gives +-0.0073 for the delays, so a swapped
+       edge or a factor of 2 moves a limit by 0.015 at most, inside the
+       tolerance of 0.025. The two transitions share one curve, so their
+       swap never shows.
+     - A row whose limit lies within half the tolerance of zero is marked
+       as unable to tell a swap, and the comment states where the check
+       catches one.
+     - ``test_limit_near_zero_is_marked_as_unable_to_tell_a_swap`` and
+       ``test_slow_limit_catches_a_swapped_edge_or_a_factor_of_two``.
+   * - S3
+     - H
+     - The commit under review failed its tests (recorded priors of the
+       ratio form were refused by fits of the load form) and its hand check:
+       t_apd at 0.023 ns came out +10.17 % against the copy run at
+       tt_025C_1v80, +3.9 % in the ratio form.
+     - The recorded cases were written again from the build of the load
+       form, and cases kept in the ratio form are fitted in it. The t_apd
+       row is a listed miss against ``project:edge_capacitance``: the load
+       form meets the capacitor run within 1 %, and a real input loads the
+       falling output less than C_G does.
+     - ``test_reference_case_rows`` and ``test_listed_miss_of_a_reference_row``;
+       ``make check-hand`` at every corner of CI.
+   * - S4
+     - M
+     - The flow had no setting for the form and the fit record did not name
+       it, so the adoption rule could not be checked against the ratio form
+       on the grown choosing set.
+     - ``SLOW_FORM=ratio|load`` reaches ``ivcornerfit characterise
+       --slow-form``, is part of the training settings and is kept in the
+       fit record.
+     - ``test_slow_form_is_a_build_setting``. The ratio form's figures over
+       the grown choosing set are those of its study at a8421e7, whose fit
+       code differs from this commit's ratio form in comments only, while
+       the holdout has since gained the step check of K3. A rerun of the
+       ratio form at commit 9410e28 was stopped after 5 of 48 builds, so
+       the comparison is not made on one commit.
+   * - S5
+     - L
+     - The transition's hand limit took the slew derate, which its table
+       cancels, so a derate of 0.5 would halve it.
+     - Only the delay's limit carries the derate.
+     - ``test_derate_scales_the_delay_limit_and_not_the_transition``.
+
+After the review the change's own tests found one more fault, which stands
+as a listed miss. In the load form one print quantum in every run changes a
+refinement pick of clkbufkapwr_8 at tt_025C_1v80 under five of eight seeds
+and signs, and of inputiso1p_1's SLEEP arc, and the refit of the recorded tt
+case moves inputiso1p_1's SLEEP->X cell_fall by 0.34 %, 3.4 times a tenth of
+signoff's rebuilt bound. The load weight of a transition and the output
+stage's lag are weakly held by the data, so the fit moves along them. The
+cases are listed misses of ``tests/test_reproduce.py`` and stand on the
+pending list as ``project:reproducible_load_form``. Builds on this machine
+repeat their tables, and signoff's rebuilt check passed.

@@ -891,7 +891,10 @@ def test_hand_check_reads_the_verdicts_as_judged(tmp_path, monkeypatch):
 
     def run(corner_name, build, fits, cell_table, root=None, left_out=None):
         seen.append(dict(left_out))
-        return {"passed": True}
+        return {"passed": True, "corner": corner_name,
+                "reference": {"cell": handcheck.REFERENCE_CELL, "rows": []},
+                "path": {"not_run": "the test runs no path"},
+                "max_capacitance": {"passed": True, "rows": [], "left_out": {}}}
     monkeypatch.setattr(handcheck, "run", run)
     monkeypatch.setattr(cli, "print_hand_check", lambda record: None)
     command = ["hand-check", "--corner", CORNER, "--build", str(build)]

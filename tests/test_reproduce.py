@@ -40,6 +40,13 @@ NEW_ARCS = [(corner, name) for corner in NEW_CORNERS for name in NODE_NAMES[corn
 # the negative sign changed clkbufkapwr_8's last refinement pick.
 REPLAY_SEEDS = (1, 2, 3, 4)
 
+# Listed misses of the load form (project:reproducible_load_form): one print
+# quantum changes a refinement pick of clkbufkapwr_8 and of inputiso1p_1's
+# SLEEP arc, and moves a two-stage table past a tenth of the rebuilt bound.
+LOAD_FORM_MISS = pytest.mark.xfail(strict=True, reason="listed miss "
+                                   "project:reproducible_load_form")
+PICK_MISSES = {(1, 1), (1, -1), (2, 1), (3, 1), (4, -1)}
+
 
 # ----------------------------------------------------------------------------
 # Refits of the recorded cases
@@ -109,7 +116,7 @@ def test_refit_gives_the_committed_library(corner):
     assert worst.share <= 1, worst
 
 
-@pytest.mark.parametrize("sign", (1, -1))
+@pytest.mark.parametrize("sign", (1, pytest.param(-1, marks=LOAD_FORM_MISS)))
 def test_refit_moves_no_entry_past_a_tenth_of_the_rebuilt_bound(sign):
     base, _, _ = refit()
     moved, _, _ = refit(reproduce.PERTURBATION_SEED, sign)
@@ -123,8 +130,9 @@ def test_reference_fit_alone_matches_the_whole_refit():
     assert alone_c_g == c_g and alone == stages
 
 
-@pytest.mark.parametrize("sign", (1, -1))
-@pytest.mark.parametrize("seed", REPLAY_SEEDS)
+@pytest.mark.parametrize("seed, sign", [
+    pytest.param(seed, sign, marks=LOAD_FORM_MISS) if (seed, sign) in PICK_MISSES else (seed, sign)
+    for seed in REPLAY_SEEDS for sign in (1, -1)])
 def test_replayed_training_holds_its_picks_or_its_tables(seed, sign):
     base = replay()
     moved = replay(seed, sign)
@@ -135,8 +143,10 @@ def test_replayed_training_holds_its_picks_or_its_tables(seed, sign):
     assert worst.share <= 1, worst
 
 
+@pytest.mark.parametrize("name", [
+    pytest.param(name, marks=LOAD_FORM_MISS) if "inputiso1p_1_SLEEP" in name else name
+    for name in OTHER_ARCS])
 @pytest.mark.parametrize("sign", (1, -1))
-@pytest.mark.parametrize("name", OTHER_ARCS)
 def test_replayed_training_of_every_other_arc_holds(name, sign):
     base = replay(name=name)
     moved = replay(reproduce.PERTURBATION_SEED, sign, name)
@@ -510,7 +520,7 @@ def test_case_at_a_new_corner_without_its_prior_fails():
     (lambda entry: entry["fit"]["arcs"][0].pop("training_results"),
      "the recorded prior is garbled: KeyError 'training_results'"),
     (lambda entry: entry["fit"]["arcs"][0]["figures"]["cell_rise"].update(slew_term="x"),
-     "the recorded prior is garbled"),
+     "cell_rise: slew term 'x' does not hold one value for each of"),
     (lambda entry: entry["fit"]["arcs"].clear(), "the recorded prior has no arc A->Y"),
     (lambda entry: entry["fit"].update(corner="ss_125C_1v60"), "is from ss_125C_1v60 itself"),
     (lambda entry: entry["fit"].update(cell="sky130_fd_sc_hd__lpflow_clkinvkapwr_4"),

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ivcornerfit import reproduce, stagefit
+from ivcornerfit import cli, reproduce, stagefit
 from ivcornerfit.reproduce import ReproduceError
 
 CASES = Path(__file__).parent / "cases"
@@ -122,3 +122,16 @@ def test_term_names_of_each_form():
     assert stagefit.names_of("transition", None) == stagefit.term_names("transition", 1, "ratio")
     with pytest.raises(stagefit.FitError, match="slew-term values"):
         stagefit.term_value(0.01, 0.02, 0.1, (0.0, 0.3, 0.0), "delay")
+
+
+def test_slow_form_is_a_build_setting(capsys):
+    parser = cli.build_parser()
+    args = parser.parse_args(["characterise", "sky130_fd_sc_hd__lpflow_clkinvkapwr_1",
+                              "--corner", "tt_025C_1v80", "--slow-form", "ratio"])
+    assert args.slow_form == "ratio"
+    default = parser.parse_args(["characterise", "sky130_fd_sc_hd__lpflow_clkinvkapwr_1",
+                                 "--corner", "tt_025C_1v80"])
+    assert default.slow_form == stagefit.SLOW_FORM == "load"
+    with pytest.raises(SystemExit):
+        parser.parse_args(["characterise", "sky130_fd_sc_hd__lpflow_clkinvkapwr_1",
+                           "--corner", "tt_025C_1v80", "--slow-form", "curved"])

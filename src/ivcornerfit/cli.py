@@ -289,6 +289,13 @@ def second_route(args):
     return 0 if passed else 1
 
 
+def hand_verdict(record, row, cell):
+    if row["passed"]:
+        return ""
+    listed = handcheck.row_key(row, cell, record["corner"]) in record.get("listed", [])
+    return "  FAIL, listed miss" if listed else "  FAIL"
+
+
 def print_hand_check(record):
     reference = record["reference"]
     print(f"reference stage at h = 1, {reference['cell']} (within "
@@ -297,7 +304,7 @@ def print_hand_check(record):
         print(f"  slew {row['slew_ns']:g} ns {row['figure']:5}: fit {row['fitted_ns'] * 1e3:7.2f} ps, "
               f"into C_G {row['lumped_ns'] * 1e3:7.2f} ps, into a copy {row['copy_ns'] * 1e3:7.2f} ps, "
               f"{100 * row['error']:+6.2f} % against the {row['judged']}"
-              f"{'' if row['passed'] else '  FAIL'}")
+              f"{hand_verdict(record, row, reference['cell'])}")
     path = record["path"]
     if "not_run" in path:
         print(f"path sum not run: {path['not_run']}")
@@ -308,7 +315,7 @@ def print_hand_check(record):
             print(f"  slew {row['slew_ns']:g} ns, input {row['input_edge']}: hand {row['hand_ns'] * 1e3:7.2f} ps, "
                   f"ngspice {row['direct_ns'] * 1e3:7.2f} ps, {100 * row['error']:+6.2f} % "
                   f"(step sum {row['step_sum_ns'] * 1e3:.2f} ps, {100 * row['step_sum_error']:+.2f} %)"
-                  f"{'' if row['passed'] else '  FAIL'}")
+                  f"{hand_verdict(record, row, 'path')}")
 
     capacitance = record["max_capacitance"]
     print("max_capacitance at the largest slew, largest direct transition against "

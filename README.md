@@ -56,7 +56,7 @@ Each arc starts with 12 points of the kit's 7 by 7 grid (the four corners and a 
 
 ### 2.3 Validation corner as prior
 
-At a new corner every arc carries the fit of the same arc at tt_025C_1v80, which `make` characterises first in the same build at its default count. The prior is carried in the chapter's normalized coordinates x = ln(s / τ_P) and y = ln(g · h / θ), in which the two corners differ mainly by τ_P, θ and p. Its correction surface is evaluated at the validation corner's point with the same x and y, held at the edge of that corner's grid, and scaled by the new corner's bound. Intercept, load slope and the slew term are fitted from a first sample of 8 points (the four corners and a maximin design), against the measured values less the carried correction. The slew term's slow and fast limits are free, and so is a delay's centre. Its other limits are pulled towards the prior's by one residual each, with a spread of 0.5 for the centre (in ln r), 0.5 for ln steepness and 0.25 for ln q, so a small sample keeps the prior's shape and a large one can move it. Only the change of the correction is then fitted through the residuals. The 30 % cap applies to the carried part and the change together, against the new corner's stage model, so a wrong θ still shows. Refinement adds four points per round up to 20 points by default (`PRIOR_POINTS=N`), the smallest count at which the sparsity study wrote every cell at both new corners. Since the convergence repair the corner study of section 3.6 no longer backs that default: over its choosing set 36 runs without the prior write the most cells, and the default stands on the pending list (section 6) until the method's next change chooses it again.
+At a new corner every arc carries the fit of the same arc at tt_025C_1v80, which `make` characterises first in the same build at its default count. The prior is carried in the chapter's normalized coordinates x = ln(s / τ_P) and y = ln(g · h / θ), in which the two corners differ mainly by τ_P, θ and p. Its correction surface is evaluated at the validation corner's point with the same x and y, held at the edge of that corner's grid, and scaled by the new corner's bound. Intercept, load slope and the slew term are fitted from a first sample of 8 points (the four corners and a maximin design), against the measured values less the carried correction. The slew term's slow and fast limits are free, and so is a delay's centre. Its other limits are pulled towards the prior's by one residual each, with a spread of 0.5 for the centre (in ln r), 0.5 for ln steepness and 0.25 for ln q, so a small sample keeps the prior's shape and a large one can move it. The load weight and the output stage's lag start from the prior's values and are free. Only the change of the correction is then fitted through the residuals. The 30 % cap applies to the carried part and the change together, against the new corner's stage model, so a wrong θ still shows. Refinement adds four points per round up to 36 points by default (`PRIOR_POINTS=N`), the arm of the corner study of section 3.6 that wrote the most cells over its choosing set in the load form. At 20 runs the free load weight and output lag are not yet held by the sample, and the same study wrote 48 of 96 cell corners there (section 6).
 
 A fit with the prior that cannot stand at its own training points drops the prior. The arc then trains again as at the validation corner, from its 12 first points up to its count without a prior, and the runs of the prior's own picks are kept in the record as dropped. The choice reads only training points, and `make lib` and `make proof` share the fit records. A prior record that is missing, unreadable, of another cell or arc, from any corner but tt_025C_1v80, trained to another count than 36, from a changed netlist (`--netlist`, or a netlist whose digest differs from the kit's), or itself trained with a prior stops the characterisation with its reason. `PRIOR=none` trains a new corner without the prior, and `PRIOR=FOLDER` takes the fit records of another build. The training settings are kept in `build/fit/C/training.settings`, so a change of count or prior characterises again.
 
@@ -109,24 +109,24 @@ The numeric libraries run on one thread (`OPENBLAS_NUM_THREADS`, `OMP_NUM_THREAD
 
 ## 3 Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 9213a30, pinned to two cores (`taskset -c 0,1`) with one make job per core, except where a section names another run. Its three libraries are byte-identical to the committed samples `lib/ivcornerfit__tt_025C_1v80.lib`, `lib/ivcornerfit__tt_025C_1v50.lib` and `lib/ivcornerfit__ss_125C_1v60.lib`, and its side reports were `reports/tt_025C_1v80.md`, `reports/tt_025C_1v50.md` and `reports/ss_125C_1v60.md`, which have since been written again, with the directed audit's counts and wall times, by the `.ci/run` of commit ed5292f on a clean clone with eight make jobs (872 s in all, SIGNOFF PASS, libraries byte-identical to the samples). The tt_025C_1v80 library is also byte-identical to the sample of commit ed66469. Against the sample of commit 519062c, which another machine had written, clkbufkapwr_8's tables moved by up to 1.59 % (6.9 ps) and every other cell's by 0.002 % at most, because the fits now run to convergence (section 2.6). The study of the slew-term forms is `reports/slew_form_tt_025C_1v80.md`, the sparsity study `reports/sparsity.md` and the corner study `reports/corners.md`.
+The figures below come from the proof build of commit 41d1d7e on this machine (`make proof-corners` with two make jobs, the load form of section 2.2 with the prior trained to 36 runs), except where a section names another run. Its three libraries are the committed samples `lib/ivcornerfit__tt_025C_1v80.lib`, `lib/ivcornerfit__tt_025C_1v50.lib` and `lib/ivcornerfit__ss_125C_1v60.lib`, and its side reports `reports/tt_025C_1v80.md`, `reports/tt_025C_1v50.md` and `reports/ss_125C_1v60.md`. The study of the slow-input forms is `reports/slow_input.md`, that of the slew-term forms through two stages `reports/slew_form_tt_025C_1v80.md`, the sparsity study `reports/sparsity.md` and the corner study `reports/corners.md`.
 
 ### 3.1 Accuracy at tt_025C_1v80
 
-The table gives the worst holdout point of each cell over its tables, as a share of the bound (5 % or 2 ps, whichever is larger), and the median error of its delay and slew tables against the kit's, from signoff's reference table of the same run. Each arc had 36 training runs and 85 or 86 holdout points (13 untrained grid nodes, 72 off-node points, and one at max_capacitance for the two cells whose max_capacitance lies below the largest load). No cell was left out. The directed audit of section 2.4, run by `make proof` at commit b53fe85 on the same fits, gave 9 points to six arcs and 12 to clkbufkapwr_8 and isobufsrc_2's A arc, whose points past 0.7 of the bound added 3 each, and its worst point per cell lay between 0.22 and 0.78 of the bound (the first, random audit of 8 points gave 0.22 to 0.48).
+The table gives the worst holdout point of each cell over its tables, as a share of the bound (5 % or 2 ps, whichever is larger). Each arc had 36 training runs and 85 or 86 holdout points (13 untrained grid nodes, 72 off-node points, and one at max_capacitance for the two cells whose max_capacitance lies below the largest load). No cell was left out. The directed audit of section 2.4 gave 9 points to every arc but isobufsrc_2's A arc, whose points past 0.7 of the bound added 3, and its worst point per cell lay between 0.25 and 0.74 of the bound.
 
-| cell | worst arc and table | worst (bound) | error | point (slew, load) | kit median (%) |
-|---|---|---|---|---|---|
-| clkinvkapwr_1 | A->Y cell_rise | 0.50 | -1.23 ps (-2.51 %) | 0.0683 ns, 2.70 fF | 11.4 |
-| clkinvkapwr_4 | A->Y cell_fall | 0.65 | -10.25 ps (-3.26 %) | 0.507 ns, 97.6 fF | 9.4 |
-| clkinvkapwr_16 | A->Y cell_fall | 0.59 | +2.21 ps (+2.96 %) | 0.0531 ns, 140 fF | 20.8 |
-| clkbufkapwr_8 | A->X rise_transition | 0.81 | -1.82 ps (-4.06 %) | 1.17 ns, 2.57 fF | 16.7 |
-| isobufsrc_2 | A->X cell_fall | 0.74 | -19.27 ps (-3.68 %) | 1.17 ns, 1.70 fF | 4.5 |
-| inputiso1p_1 | A->X cell_fall | 0.59 | -15.36 ps (-2.94 %) | 1.17 ns, 1.76 fF | 13.3 |
+| cell | worst arc and table | worst (bound) | error | point (slew, load) |
+|---|---|---|---|---|
+| clkinvkapwr_1 | A->Y cell_fall | 0.54 | -9.96 ps (-2.71 %) | 0.651 ns, 26.4 fF |
+| clkinvkapwr_4 | A->Y cell_fall | 0.82 | -12.86 ps (-4.09 %) | 0.507 ns, 97.5 fF |
+| clkinvkapwr_16 | A->Y cell_fall | 0.74 | +11.21 ps (+3.72 %) | 0.282 ns, 574 fF |
+| clkbufkapwr_8 | A->X fall_transition | 0.41 | -1.49 ps (-2.03 %) | 0.836 ns, 52.6 fF |
+| isobufsrc_2 | A->X cell_fall | 0.74 | -19.03 ps (-3.69 %) | 1.17 ns, 0.663 fF |
+| inputiso1p_1 | A->X cell_fall | 0.57 | -18.12 ps (-2.85 %) | 0.836 ns, 46.9 fF |
 
 Over every delay and slew table, signoff's reference check gave a median error of 11.1 % against the kit's tables (limit 25 % for the plain netlists). Its logic, liberty and arcs items passed for all six cells (104 arc items), and the planted fault on isobufsrc_2's SLEEP sense was caught by its liberty senses item. τ_P is 12.68 ps and C_G 2.448 fF.
 
-The drive check of section 5 runs each cell's output stage in DC and takes its current over clkinvkapwr_1's. In the `make check-theta` of commit 7530363's CI build, the fit's load-slope ratio met that current ratio within 1 % for clkinvkapwr_4 and _16, and within 2.1 % for both arcs of isobufsrc_2's rising edge, its SLEEP arc's falling edge and both rising edges of inputiso1p_1. It missed for every two-stage arc whose fit carries a load slope averaged over all slews: clkbufkapwr_8 by -5.2 % rising and -7.0 % falling, isobufsrc_2's A arc falling by -14.5 % and inputiso1p_1's falling edges by -10.2 % and -10.0 %. θ at a step input, read from the written tables, met the current ratio within 3.7 % on every row, and it is held to the same 5 % on every row with no pending row allowed, so a swapped edge or a factor of 2 in the written tables fails whatever the fit ratio's listed misses say. A listed miss of the fit ratio stands only while its error stays within one percentage point of the error its pending row records. For one output edge both arcs of a two-input cell bias devices of equal width (isobufsrc_2's pull-downs, inputiso1p_1's output inverter), so the current ratio is that of the edge, and a stage taken from the other arc shows only where the two arcs' fits differ by more than 5 %. The written SLEEP capacitances meet the resistor-driven run within 2.3 % in their mean, with rise above fall in both routes.
+The drive check of section 5 runs each cell's output stage in DC and takes its current over clkinvkapwr_1's. In the `make check-theta` of the proof build of commit 41d1d7e, the fit's load-slope ratio met that current ratio within 1 % for clkinvkapwr_4 and _16, within 2 % for the rising edges of isobufsrc_2 and inputiso1p_1 and isobufsrc_2's SLEEP arc falling, and within 4.2 % for clkbufkapwr_8 rising. It missed for the falling edge of every two-stage arc, whose fit carries a load slope averaged over all slews: clkbufkapwr_8 by -7.1 %, isobufsrc_2's A arc by -16.3 % and inputiso1p_1's two arcs by -13.0 % and -12.9 %. θ at a step input, read from the written tables, met the current ratio within 3.3 % on every row, and it is held to the same 5 % on every row with no pending row allowed, so a swapped edge or a factor of 2 in the written tables fails whatever the fit ratio's listed misses say. A listed miss of the fit ratio stands only while its error stays within one percentage point of the error its pending row records. For one output edge both arcs of a two-input cell bias devices of equal width (isobufsrc_2's pull-downs, inputiso1p_1's output inverter), so the current ratio is that of the edge, and a stage taken from the other arc shows only where the two arcs' fits differ by more than 5 %. The written SLEEP capacitances meet the resistor-driven run within 2.3 % in their mean, with rise above fall in both routes.
 
 | pin | capacitance (fF) | rise (fF) | fall (fF) | resistor run rise, fall (fF) |
 |---|---|---|---|---|
@@ -135,24 +135,24 @@ The drive check of section 5 runs each cell's output stage in DC and takes its c
 
 ### 3.2 Accuracy at the new corners
 
-Both new corners were proved absent from the kit, and every cell was written at both. Each arc had 20 training runs with the validation corner's prior and 102 holdout points (29 untrained grid nodes, 72 off-node points and one at max_capacitance, which lies below the grid's largest load for every cell at both corners). The table gives each cell's worst holdout point as a share of the bound, and max_capacitance with the largest output transition of its direct run at the largest slew (1.5 ns) as a share of the bound around max_transition. The directed audit, in the prior-20 builds of `make corners` at commit b53fe85, which are the builds of CI, ran 9 points per arc but 12 for clkinvkapwr_1 and _4 at tt_025C_1v50, with a worst point per cell of 0.33 to 0.91 of the bound there and 0.36 to 0.63 at ss_125C_1v60.
+Both new corners were proved absent from the kit, and every cell was written at both. Each arc had 36 training runs with the validation corner's prior and 86 holdout points (13 untrained grid nodes, 72 off-node points and one at max_capacitance, which lies below the grid's largest load for every cell at both corners). The table gives each cell's worst holdout point as a share of the bound, and max_capacitance with the largest output transition of its direct run at the largest slew (1.5 ns) as a share of the bound around max_transition. The directed audit ran 9 points per arc, with a worst point per cell of 0.22 to 0.49 of the bound at tt_025C_1v50 and 0.26 to 0.38 at ss_125C_1v60.
 
 | corner | cell | worst arc and table | worst (bound) | error | point (slew, load) | max_capacitance (fF) | direct run at max_capacitance |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v50 | clkinvkapwr_1 | A->Y cell_fall | 0.75 | -4.45 ps (-3.74 %) | 0.651 ns, 0.50 fF | 161.9 | rise 1488 ps, 0.16 |
-| tt_025C_1v50 | clkinvkapwr_4 | A->Y cell_fall | 0.84 | -3.92 ps (-4.21 %) | 0.651 ns, 0.50 fF | 573.8 | rise 1492 ps, 0.10 |
-| tt_025C_1v50 | clkinvkapwr_16 | A->Y fall_transition | 0.79 | -1.58 ps (-4.74 %) | 0.0414 ns, 52.3 fF | 2305.3 | rise 1499 ps, 0.01 |
-| tt_025C_1v50 | clkbufkapwr_8 | A->X fall_transition | 0.54 | -1.07 ps (-4.27 %) | 0.507 ns, 0.73 fF | 765.9 | rise 1499 ps, 0.01 |
-| tt_025C_1v50 | isobufsrc_2 | SLEEP->X rise_transition | 0.62 | +12.39 ps (+3.12 %) | 0.651 ns, 21.7 fF | 89.1 | SLEEP->X rise 1483 ps, 0.23 |
-| tt_025C_1v50 | inputiso1p_1 | A->X fall_transition | 0.69 | -2.19 ps (-3.44 %) | 0.507 ns, 4.62 fF | 95.7 | SLEEP->X rise 1497 ps, 0.03 |
-| ss_125C_1v60 | clkinvkapwr_1 | A->Y fall_transition | 0.67 | +1.34 ps (+3.71 %) | 0.0953 ns, 1.81 fF | 124.1 | fall 1480 ps, 0.27 |
-| ss_125C_1v60 | clkinvkapwr_4 | A->Y cell_rise | 0.65 | -7.46 ps (-3.25 %) | 1.5 ns, 5.81 fF | 496.7 | fall 1481 ps, 0.26 |
-| ss_125C_1v60 | clkinvkapwr_16 | A->Y cell_rise | 0.64 | -17.48 ps (-3.22 %) | 0.836 ns, 376 fF | 2005.4 | fall 1494 ps, 0.09 |
-| ss_125C_1v60 | clkbufkapwr_8 | A->X rise_transition | 0.66 | +1.31 ps (+4.82 %) | 0.220 ns, 2.57 fF | 863.6 | rise 1500 ps, 0.00 |
-| ss_125C_1v60 | isobufsrc_2 | SLEEP->X rise_transition | 0.56 | -2.04 ps (-2.82 %) | 0.220 ns, 1.70 fF | 100.6 | SLEEP->X rise 1478 ps, 0.29 |
-| ss_125C_1v60 | inputiso1p_1 | A->X cell_fall | 0.47 | +17.04 ps (+2.33 %) | 1.17 ns, 4.62 fF | 108.1 | SLEEP->X rise 1499 ps, 0.01 |
+| tt_025C_1v50 | clkinvkapwr_1 | A->Y cell_fall | 0.39 | -9.21 ps (-1.93 %) | 0.651 ns, 26.4 fF | 162.2 | rise 1491 ps, 0.12 |
+| tt_025C_1v50 | clkinvkapwr_4 | A->Y cell_fall | 0.40 | +13.84 ps (+2.02 %) | 0.651 ns, 230 fF | 573.5 | rise 1491 ps, 0.12 |
+| tt_025C_1v50 | clkinvkapwr_16 | A->Y cell_rise | 0.42 | -0.87 ps (-2.09 %) | 0.0531 ns, 8.38 fF | 2305.1 | rise 1499 ps, 0.01 |
+| tt_025C_1v50 | clkbufkapwr_8 | A->X fall_transition | 0.50 | +0.99 ps (+3.81 %) | 0.363 ns, 4.25 fF | 766.5 | rise 1500 ps, 0.00 |
+| tt_025C_1v50 | isobufsrc_2 | A->X fall_transition | 0.69 | +1.38 ps (+4.13 %) | 0.507 ns, 0.663 fF | 89.7 | SLEEP->X rise 1491 ps, 0.12 |
+| tt_025C_1v50 | inputiso1p_1 | A->X fall_transition | 0.54 | +1.08 ps (+2.90 %) | 0.507 ns, 0.668 fF | 95.9 | SLEEP->X rise 1500 ps, 0.00 |
+| ss_125C_1v60 | clkinvkapwr_1 | A->Y cell_rise | 0.36 | +13.27 ps (+1.80 %) | 0.651 ns, 71 fF | 124.7 | fall 1486 ps, 0.18 |
+| ss_125C_1v60 | clkinvkapwr_4 | A->Y cell_rise | 0.50 | -10.29 ps (-2.50 %) | 0.651 ns, 67.5 fF | 497.5 | fall 1483 ps, 0.23 |
+| ss_125C_1v60 | clkinvkapwr_16 | A->Y cell_fall | 0.40 | -28.66 ps (-2.01 %) | 0.282 ns, 2351 fF | 2007.7 | fall 1495 ps, 0.06 |
+| ss_125C_1v60 | clkbufkapwr_8 | A->X rise_transition | 0.28 | -0.69 ps (-1.42 %) | 0.507 ns, 9.03 fF | 863.4 | rise 1499 ps, 0.01 |
+| ss_125C_1v60 | isobufsrc_2 | A->X fall_transition | 0.45 | +0.98 ps (+2.27 %) | 0.507 ns, 1.7 fF | 101.8 | SLEEP->X rise 1495 ps, 0.07 |
+| ss_125C_1v60 | inputiso1p_1 | A->X fall_transition | 0.42 | +0.89 ps (+2.11 %) | 0.507 ns, 0.668 fF | 108.1 | SLEEP->X rise 1500 ps, 0.00 |
 
-At tt_025C_1v80 max_capacitance lies below the grid's largest load only for isobufsrc_2 (140.6 fF, direct 1499 ps) and inputiso1p_1 (142.2 fF, direct 1500 ps). The other four cells keep the grid's largest load, where the direct transition lies below max_transition (1084 ps to 1397 ps). At ss_125C_1v60 clkinvkapwr_4's max_capacitance is 496.7 fF, against the 784.6 fF of the tt grid, whose transition there would lie far past 1.5 ns. signoff's arcs check passed all 312 items over the three corners, and its reference check, which only the validation corner has, gave the kit median of section 3.1. In the `make check-theta` of commit 7530363's CI build, θ at a step input met the DC current ratio within 3.7 % at tt_025C_1v50 and 3.9 % at ss_125C_1v60, where it lies 13.4 % above the width ratio for inputiso1p_1's falling edge. The fit ratio missed the current ratio on the same two-stage arcs as at tt_025C_1v80 (at tt_025C_1v50 clkbufkapwr_8's falling edge alone), from -5.1 % to -13.8 %, each a listed miss of section 6. In a proof build of commit 5d93752 on this machine, the step check of section 2.4 gave largest shares of 0.108, 0.087 and 0.103 at tt_025C_1v80, tt_025C_1v50 and ss_125C_1v60. inputiso1p_1's A arc at tt_025C_1v80 and ss_125C_1v60 and isobufsrc_2's A arc at tt_025C_1v80 ran their holdout at the finer step, and every cell stayed written.
+At tt_025C_1v80 max_capacitance lies below the grid's largest load only for isobufsrc_2 (140.6 fF, direct 1499 ps) and inputiso1p_1 (142.2 fF, direct 1500 ps). The other four cells keep the grid's largest load, where the direct transition lies below max_transition (1084 ps to 1397 ps). At ss_125C_1v60 clkinvkapwr_4's max_capacitance is 497.5 fF, against the 784.6 fF of the tt grid, whose transition there would lie far past 1.5 ns. signoff's arcs check passed all 312 items over the three corners, and its reference check, which only the validation corner has, gave the kit median of section 3.1. In the `make check-theta` of the same build, θ at a step input met the DC current ratio within 3.5 % at tt_025C_1v50 and 3.2 % at ss_125C_1v60, where it lies 12.9 % above the width ratio for inputiso1p_1's falling edge. The fit ratio missed the current ratio on the same four falling edges as at tt_025C_1v80, from -5.0 % to -16.4 %, each a listed miss of section 6. The step check of section 2.4 gave largest shares of 0.108, 0.087 and 0.103 at tt_025C_1v80, tt_025C_1v50 and ss_125C_1v60. inputiso1p_1's A arc at tt_025C_1v80 and ss_125C_1v60 and isobufsrc_2's A arc at tt_025C_1v80 ran their holdout at the finer step, and every cell stayed written.
 
 ### 3.3 Cost
 
@@ -199,25 +199,25 @@ The reference stage is clkinvkapwr_1 at h = 1. The table gives its fitted stage 
 
 | slew (ns) | figure | fit (ps) | into C_G (ps) | into a copy (ps) | error (%) |
 |---|---|---|---|---|---|
-| 0.0231 | t_LH | 27.29 | 28.35 | 27.59 | -3.73 against C_G |
-| 0.0231 | t_HL | 28.92 | 30.73 | 26.56 | -5.91 against C_G |
-| 0.0231 | t_apd | 28.10 | 29.54 | 27.08 | +3.80 against the copy |
-| 0.282 | t_LH | 102.05 | 101.79 | 102.38 | +0.25 against C_G |
-| 0.282 | t_HL | 76.88 | 77.04 | 66.32 | -0.21 against C_G |
-| 0.282 | t_apd | 89.46 | 89.41 | 84.35 | +6.06 against the copy |
+| 0.0231 | t_LH | 28.58 | 28.35 | 27.59 | +0.82 against C_G |
+| 0.0231 | t_HL | 31.08 | 30.73 | 26.56 | +1.14 against C_G |
+| 0.0231 | t_apd | 29.83 | 29.54 | 27.08 | +10.17 against the copy, a listed miss |
+| 0.282 | t_LH | 102.85 | 101.79 | 102.38 | +1.04 against C_G |
+| 0.282 | t_HL | 77.54 | 77.04 | 66.32 | +0.66 against C_G |
+| 0.282 | t_apd | 90.20 | 89.41 | 84.35 | +6.94 against the copy |
 
-The falling output of clkinvkapwr_1 is 16 % slower into a capacitor of C_G than into a copy of itself at both slews, while the rising one differs by 3 % or less. The path sum through clkinvkapwr_1, _4 and _16 into 0.2 pF is given in the next table.
+The falling output of clkinvkapwr_1 is 16 % slower into a capacitor of C_G than into a copy of itself at both slews, while the rising one differs by 3 % or less. The fitted model meets the capacitor runs within 1.2 %, so t_apd against the copy carries the whole of that gap, and at 0.023 ns it lies past the limit (`project:hand:...` rows of section 6, against `project:edge_capacitance`). The ratio form of the first builds lay 4 % to 6 % under the capacitor runs there, which hid the gap. The path sum through clkinvkapwr_1, _4 and _16 into 0.2 pF is given in the next table.
 
 | input slew (ns) | input edge | hand sum (ps) | ngspice (ps) | error (%) | step sum error (%) |
 |---|---|---|---|---|---|
-| 0.01 | rise | 240.07 | 243.58 | -1.44 | -30.38 |
-| 0.01 | fall | 228.12 | 229.87 | -0.76 | -30.15 |
-| 0.651 | rise | 438.19 | 409.96 | +6.88 | -58.63 |
-| 0.651 | fall | 481.06 | 466.38 | +3.15 | -65.57 |
+| 0.01 | rise | 243.43 | 243.58 | -0.06 | -27.10 |
+| 0.01 | fall | 230.56 | 229.87 | +0.30 | -27.08 |
+| 0.651 | rise | 438.82 | 409.96 | +7.04 | -56.69 |
+| 0.651 | fall | 483.79 | 466.38 | +3.73 | -64.06 |
 
-Stage by stage, the hand sum errs by -9 % to +27 % against the node-to-node delays of the same runs. Falling outputs into a real input are over-predicted and rising ones under-predicted, and the two largely cancel over the path. The side report gives every stage.
+Stage by stage, the hand sum errs against the node-to-node delays of the same runs, with falling outputs into a real input over-predicted and rising ones under-predicted, and the two largely cancel over the path. The side report gives every stage.
 
-At tt_025C_1v50 and ss_125C_1v60 the same checks passed with the reference figures between -5.92 % and +4.93 % and the path sums between -2.16 % and +4.59 % (τ_P of 15.28 ps and 21.55 ps). Their side reports give every row.
+At tt_025C_1v50 and ss_125C_1v60 the reference figures lay between +0.20 % and +8.75 % and between -0.60 % and +10.73 % (t_apd at 0.023 ns at ss_125C_1v60, a listed miss), and the path sums between -1.52 % and +4.36 % and between -1.06 % and +3.87 % (τ_P of 15.11 ps and 21.31 ps). Their side reports give every row.
 
 ### 3.5 Sparse training at the new corners
 
@@ -237,22 +237,20 @@ No count writes every cell at every corner without the prior, so the default wit
 
 `make corners` characterises every cell, as a user would at a new corner, at the corners of `scripts/corner_sets.toml`, in three arms (36 runs without the prior, and 20 or 36 with it), each in a build of its own that runs `make lib` and then `make proof`. It writes `reports/corners.md` with the cells written by each, every arc's worst holdout share with its point, the audit's false accepts (cells that `make lib` writes and the holdout leaves out), the fits that stopped or ended in reduced form, the runs per arc, the kit median at the two shipped corners from signoff's reference check on a configuration of the study's own, and every cell left out with its worst point.
 
-The choosing set holds tt_025C_1v50, ss_125C_1v60, ss_n40C_1v50, ff_125C_1v95, sf_100C_1v65, fs_n40C_1v70, the shipped ss_100C_1v40 and ff_n40C_1v65, and the four corners of the first judging set (tt_n40C_1v60, ff_025C_1v50, sf_n40C_1v95 and fs_125C_1v50), which were read before the convergence repair and so moved. The judging set holds ss_025C_1v55, ff_100C_1v70, sf_025C_1v80 and fs_085C_1v60, named at commit 49234ba before any of them was run, and run once after the choosing set. The report was written at commit a8421e7 from builds that ran the source of commit 9fa05c6. The later commits changed no fit. Before the repair, a rerun of `make corners` at commit f176dc2 on this machine, from an empty run cache, gave the committed report of commit 8642dc5 again in every figure.
+The choosing set holds tt_025C_1v50, ss_125C_1v60, ss_n40C_1v50, ff_125C_1v95, sf_100C_1v65, fs_n40C_1v70, the shipped ss_100C_1v40 and ff_n40C_1v65, the four corners of the first judging set (tt_n40C_1v60, ff_025C_1v50, sf_n40C_1v95 and fs_125C_1v50) and the four of the second (ss_025C_1v55, ff_100C_1v70, sf_025C_1v80 and fs_085C_1v60), which were read before the load form and so moved. The judging set holds ss_085C_1v50, ff_050C_1v85, sf_050C_1v55 and fs_n20C_1v90, named at commit 92f4941 before any of them was run, and run once after the default was chosen. The report was written from builds that ran the source of commit 92f4941, whose fits are those of later commits in every default. Its figures marked before are those of the study at commit a8421e7 in the ratio form, over the same sixteen corners, twelve of them then in its choosing set and four in its judging set.
 
-The table gives the cells written by `make lib` and `make proof` (of 72 over the choosing set and 24 over the judging set), the false accepts, and the fits that stopped at their evaluation count, after the repair and, for the same twelve corners, before it.
+The table gives the cells written by `make lib` and `make proof` (of 96 over the choosing set and 24 over the judging set) and the false accepts, in the ratio form and in the load form.
 
-| set | arm | before: lib / proof, false accepts, cells left out by a stop | after: lib / proof, false accepts, stops | tables ended in reduced form |
-|---|---|---|---|---|
-| choosing | plain-36 | 35 / 34, 1, 23 | 59 / 58, 1, 0 | 14 |
-| choosing | prior-20 | 47 / 44, 3, 6 | 52 / 49, 3, 0 | 1 |
-| choosing | prior-36 | 47 / 46, 1, 7 | 58 / 57, 1, 0 | 1 |
-| judging | plain-36 | not run | 18 / 18, 0, 0 | 4 |
-| judging | prior-20 | not run | 16 / 14, 2, 0 | 0 |
-| judging | prior-36 | not run | 20 / 20, 0, 0 | 0 |
+| set | arm | ratio form: lib / proof, false accepts | load form: lib / proof, false accepts |
+|---|---|---|---|
+| choosing | plain-36 | 77 / 76, 1 | 87 / 85, 2 |
+| choosing | prior-20 | 68 / 63, 5 | 61 / 48, 13 |
+| choosing | prior-36 | 78 / 77, 1 | 92 / 90, 2 |
+| judging | plain-36 | not run | 20 / 19, 1 |
+| judging | prior-20 | not run | 12 / 10, 2 |
+| judging | prior-36 | not run | 22 / 22, 0 |
 
-No fit stopped at its evaluation count in any of the 48 builds. A reduced form stood for every stop, with a root mean square gap to the stopped fit of 0.006 of the bound at most (clkbufkapwr_8 at tt_025C_1v50 without the prior), against the limit of 0.01. Of the 20 cell corners that hold a reduced table, 11 pass the holdout, and 8 are left out by it at the slowest slews and smallest loads of that table, the misses of the two-stage arcs that section 6 lists. fs_125C_1v50 and sf_100C_1v65 no longer stop: where the reference inverter misses its training point, it alone is left out, and the other cells are written or judged against its stage parameters (1 or 2 of 6 at fs_125C_1v50, 3 or 4 of 6 at sf_100C_1v65).
-
-Over the choosing set 36 runs without the prior now write the most cells in `make proof` (58 of 72), against 57 for 36 runs with the prior and 49 for the default of 20 runs with it. Over the judging set the order was 36 runs with the prior, without it, and the default (20, 18 and 14 of 24). The default was not changed by this study, because 36 runs without the prior leave one cell out at each new corner of CI (inputiso1p_1 at tt_025C_1v50, 1.18 of the bound, and clkbufkapwr_8 at ss_125C_1v60, 1.07), where the default writes all six. It stands on the pending list as project:new_corner_default.
+No fit stopped at its evaluation count or ended in reduced form in any of the 60 builds, and no prior was dropped. In the load form the reference inverter and the other one-stage arcs were written at every corner with the prior at 36 runs, and every cell left out in that arm holds a two-stage arc whose A->X tables miss at the slowest slews and smallest loads (section 6). The prior at 20 runs fell from 63 to 48 of 96, because the load weight and the output stage's lag are free under it and 20 runs do not yet hold them. The default at a new corner is therefore the prior trained to 36 runs, which wrote the most cells over the choosing set, and over the judging set it wrote 22 of 24 (isobufsrc_2 left out at fs_n20C_1v90, 1.15 of the bound, and at sf_050C_1v55 by its audit alone).
 
 ## 4 Sign-off
 
@@ -277,12 +275,14 @@ The checks in the table are the project's own. Each has tests in `tests/`.
 | move of every figure at each table's worst holdout point and at the point whose run took the largest step against the bound, when the time step is four times finer (section 2.4) | `make proof` | 0.1 of the bound |
 | the fit's load-slope ratio of every arc and output edge to clkinvkapwr_1 (τ_P · g / (θ · C_G) of the reference over the cell's) against the ratio of the cell's DC current to clkinvkapwr_1's, with the related input at its final level, the side inputs in the arc's side state and the output held at its starting rail (`decks/drive.sp`), and θ at a step input and the width ratio printed beside it | `make check-theta` | 5 % |
 | written rise and fall capacitance of each SLEEP pin against a run driving it through a resistor: their mean, and the sign of their difference | `make check-theta` | 5 % |
+| slow-input limits of clkinvkapwr_1's four tables against its DC transfer curve, and the input levels of every arc's curve, each crossed exactly once (`decks/transfer.sp`, section 2.5) | `make check-theta` | 0.025 of the slew |
 | reference stage at h = 1 and path sum against ngspice (section 2.5) | `make check-hand` | 10 % |
 | largest output transition of a direct run at max_capacitance and the largest slew against max_transition, for every written cell (section 2.4) | `make check-hand` | 5 % or 2 ps, whichever is larger |
 | both new corners absent from the kit | `ivcornerfit corners --absent tt_025C_1v50 ss_125C_1v60` | no shipped name or process, voltage and temperature |
 | corner sets of the corner study: every name parses, no corner named twice or in both sets under any spelling, the validation corner in neither, and shipped corners marked as the kit ships them | `make corners` | none allowed |
 | direct runs per arc in the records against the entries of a run cache that started empty | `make check-runs` | equal |
-| a transition fit that stopped at its evaluation count, ended in reduced form: converged, and its root mean square miss per training point against the stopped fit's (section 2.2) | `make lib` | 0.01 of the bound |
+| a transition fit, or a two-stage delay, that stopped at its evaluation count, ended in reduced form: converged, and its root mean square miss per training point against the stopped fit's (section 2.2) | `make lib` | 0.01 of the bound |
+| every arc of clkinvkapwr_1 and inputiso1p_1 trained in each slow-input form from the recorded runs at sf_100C_1v65 and ff_125C_1v95, judged at every kit node and off-node point that training never read | `make test`, `make slow-input` | 5 % or 2 ps, whichever is larger |
 | full-swing pin capacitance against a resistor-driven second simulation | `make test` | 1 % |
 | cell_footprint of every family in `cells.toml` against the kit's tt_025C_1v80 library | `make test` | equal |
 | every deck template and `cells.toml` that the code reads, in a wheel built from the repository | `make test` | none missing |
@@ -295,17 +295,19 @@ The rows of `signoff/pending` give every cell, corner, fault and part that is no
 
 | row | limit |
 |---|---|
-| `project:sparse_training` | no stop rule ends training early, so the validation corner trains 36 runs per arc and a new corner 20 with the prior, against an aim of 12 |
+| `project:sparse_training` | no stop rule ends training early, so the validation corner trains 36 runs per arc and a new corner 36 with the prior, against an aim of 12 |
 | `project:step_guess` | the first time-step guess ignores the cell, so some points run up to three times longer than needed |
 | `project:correction_kink` | clkinvkapwr_16's cell_fall correction is clipped near 1.5 ns and 8 fF, and its load axis reaches 25 points with interpolation at 0.132 of the bound against a 0.1 share |
 | `project:edge_capacitance` | C_G and h of the stage model take the full-swing pin capacitance, so in the hand sum a falling output into a real input is over-predicted by up to 27 % per stage, and a rising one under-predicted by up to 9 % |
 | `project:hand_check_swaps` | the hand checks pass p of clkinvkapwr_1 taken from the other edge (-9.5 % against 10 %), and a clkinvkapwr_4 fit with its edges swapped in the path sum (+5.8 %), whose stage errors cancel over the path |
-| `project:audit_false_accepts` | the directed audit of `make lib` still writes a cell that `make proof` leaves out at 3 of 72 cell corners of the corner study's choosing set and 2 of 24 of its judging set with the default prior (up to 1.12 of the bound), all outside CI |
-| `project:slow_input_load` | the slow-input term has no load dependence of its own, so at the study's skewed corners the slowest slews miss by up to 3.20 of the bound (clkinvkapwr_1's cell_fall at sf_100C_1v65 with the prior), and the reference inverter misses a training point at fs_125C_1v50 and sf_100C_1v65, which now leaves out only itself (all outside CI) |
-| `project:stage_chain` | two-stage arcs are fitted as one stage, so their output transitions miss at the slowest slews and smallest loads outside CI, up to 2.79 of the bound with the default prior (isobufsrc_2 at ss_100C_1v40) and 3.87 for a reduced fit without it (isobufsrc_2 at ss_025C_1v55) |
+| `project:audit_false_accepts` | the directed audit of `make lib` still writes a cell that `make proof` leaves out at 2 of 96 cell corners of the corner study's choosing set with the default prior (up to 1.03 of the bound), all outside CI |
+| `project:stage_chain` | two-stage arcs are fitted as one stage with the output stage's lag, so their A->X tables miss at the slowest slews and smallest loads outside CI, up to 1.24 of the bound with the default prior over the corner study's choosing set (isobufsrc_2's cell_fall at fs_125C_1v50) |
+| `project:prior_load_form` | the load weight and the output stage's lag are free under the prior, so at 20 runs the prior writes far fewer cells (48 of 96 over the choosing set) and two prior tests are listed misses (12 runs, and a carried correction ten times too large that is absorbed instead of dropped); the default trains the prior to 36 runs |
 | `project:reduced_prior_correction` | a prior whose fit ended in reduced form still carries its correction surface, which was fitted against its own slew term, so two such priors along the valley that the faded term left flat give different fits at the new corner (a listed miss of `tests/test_fade.py`); no validation-corner fit is reduced today |
-| `project:new_corner_default` | over the corner study's choosing set 36 runs without the prior write the most cells (58 of 72), but the default at a new corner stays 20 runs with the prior (49 of 72), which writes every cell at both new corners of CI |
-| `project:theta:CELL/CORNER/PIN/EDGE` | the fit's load-slope ratio of each two-stage arc misses the DC current ratio, because the one-stage fit carries a load slope averaged over every slew: 14 rows over the three corners of CI, from -5.1 % to -14.5 % against a 5 % limit (clkbufkapwr_8 both edges, isobufsrc_2's A arc falling, inputiso1p_1 falling from either input). θ at a step input meets the current ratio within 2.5 % on each of them. At ss_125C_1v60 θ at a step input of inputiso1p_1's falling edge still lies 13.4 % above the width ratio of its output nfet, because the kit's nfet models are binned by width. `make check-theta` prints each row as a listed miss while the pending list names it. |
+| `project:reproducible_load_form` | one print quantum in every run changes a refinement pick of clkbufkapwr_8 and of inputiso1p_1's SLEEP arc at tt_025C_1v80, and moves a table of each by more than a tenth of signoff's rebuilt bound, because the load weight of a transition and the output stage's lag are weakly held by the data (listed misses of `tests/test_reproduce.py`) |
+| `project:slow_limit:CELL/CORNER/TABLE` | clkinvkapwr_1's fitted slow-input limits miss the transfer curve's on 5 rows over the three corners of CI, by -2.51 % to +8.16 % of the slew against 2.5 %, because the kit's slowest slew of 1.5 ns leaves the static regime unreached and the limit extrapolated |
+| `project:hand:CELL/CORNER/FIGURE/SLEW` | t_apd of clkinvkapwr_1 at 0.023 ns lies +10.17 % (tt_025C_1v80) and +10.73 % (ss_125C_1v60) above the run driving a copy of itself, against 10 %, while the fitted model meets the capacitor runs within 1.2 % (`project:edge_capacitance`) |
+| `project:theta:CELL/CORNER/PIN/EDGE` | the fit's load-slope ratio of each two-stage arc's falling edge misses the DC current ratio, because the one-stage fit carries a load slope averaged over every slew: 12 rows over the three corners of CI, from -5.0 % to -16.4 % against a 5 % limit (clkbufkapwr_8, isobufsrc_2's A arc, inputiso1p_1 from either input). θ at a step input meets the current ratio within 3.5 % on every row. At ss_125C_1v60 θ at a step input of inputiso1p_1's falling edge still lies 12.9 % above the width ratio of its output nfet, because the kit's nfet models are binned by width. `make check-theta` prints each row as a listed miss while the pending list names it. |
 
 ## 7 Tools
 
