@@ -2,6 +2,8 @@
 # test_pendingcheck.py    accuracy gates never stand on the pending list
 # ----------------------------------------------------------------------------
 
+import re
+
 import pytest
 
 from ivcornerfit import pendingcheck
@@ -46,3 +48,31 @@ def test_missing_list_fails(tmp_path):
 
 def test_committed_list_passes():
     assert main(["pending"]) == 0
+
+
+# ----------------------------------------------------------------------------
+# Listed misses
+# ----------------------------------------------------------------------------
+
+RECORDED = re.compile(r"\(([-+]?\d+(?:\.\d+)?) %, limit 5 %\)")
+KEY = "project:theta:cell/tt_025C_1v80/A/fall"
+
+
+@pytest.mark.parametrize("recorded, moved", [(-6.0, False), (-5.999, True), (-8.0, False),
+                                             (-8.001, True)])
+def test_listed_miss_just_past_its_drift(recorded, moved):
+    pending = [(KEY, f"off ({recorded} %, limit 5 %)")]
+    result = pendingcheck.listed_misses(pending, "project:theta:", "tt_025C_1v80", RECORDED,
+                                        {KEY: -7.0}, {KEY})
+    assert result == ([], [], [KEY] if moved else [])
+
+
+def test_listed_misses_of_other_corners_and_stale_rows():
+    other = KEY.replace("tt_025C_1v80", "ss_125C_1v60")
+    stale = KEY.replace("/A/", "/SLEEP/")
+    pending = [(other, "no figure"), (stale, "(-6.0 %, limit 5 %)")]
+    assert pendingcheck.listed_misses(pending, "project:theta:", "tt_025C_1v80", RECORDED,
+                                      {KEY: -7.0}, {KEY}) == ([KEY], [stale], [])
+    with pytest.raises(pendingcheck.PendingError, match="no single error"):
+        pendingcheck.listed_misses([(KEY, "(-6 %, limit 5 %) (-7 %, limit 5 %)")],
+                                   "project:theta:", "tt_025C_1v80", RECORDED, {KEY: -7.0}, {KEY})

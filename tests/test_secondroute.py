@@ -1042,7 +1042,7 @@ def test_slow_limit_listing():
     assert secondroute.slow_limit_misses(rows, CORNER, moved) == ([], [], [key])
     stale = [(key.replace("cell_rise", "cell_fall"), "(+3.00 % of the slew, limit 2.5 %)")]
     assert secondroute.slow_limit_misses(rows, CORNER, stale)[1] == [stale[0][0]]
-    with pytest.raises(SecondRouteError, match="no single difference"):
+    with pytest.raises(SecondRouteError, match="no single error"):
         secondroute.slow_limit_misses(rows, CORNER, [(key, "off by a lot")])
 
 

@@ -7,7 +7,7 @@ import re
 import time
 from pathlib import Path
 
-from . import analytic, holdout, kit, stagefit
+from . import analytic, holdout, kit, pendingcheck, stagefit
 from .corner import Corner
 from .decks import ArcBench, ChainBench, Point
 from .spice import Cache
@@ -332,10 +332,6 @@ def max_capacitance_check(cell, pin, fit, measured):
 # Listed misses
 # ----------------------------------------------------------------------------
 
-# A listed miss stands only while its error stays within this many percentage
-# points of the error that its pending row records.
-LISTED_DRIFT = 1.0
-
 RECORDED_ERROR = re.compile(r"\(([-+]?\d+(?:\.\d+)?) %, limit 10 %\)")
 
 
@@ -357,26 +353,13 @@ def judged_rows(record):
 def listed_misses(record, pending):
     """Failing reference and path rows that no pending row lists, pending rows
     of this corner under which nothing fails, and listed rows whose error has
-    moved more than LISTED_DRIFT from the one recorded. max_capacitance rows
-    are never listed."""
-    corner = record["corner"]
-    listed = {}
-    for key, reason in pending:
-        if key.startswith("project:hand:") and f"/{corner}/" in key:
-            found = RECORDED_ERROR.findall(reason)
-            if len(found) != 1:
-                raise HandCheckError(f"pending row {key} records no single error in the form "
-                                     f"'(E %, limit 10 %)': {reason!r}")
-            listed[key] = float(found[0])
+    moved more than pendingcheck.LISTED_DRIFT from the one recorded.
+    max_capacitance rows are never listed."""
     rows = judged_rows(record)
     failing = {key for key, row in rows if not row["passed"]}
     errors = {key: 100 * row["error"] for key, row in rows}
-    unlisted = sorted(failing - set(listed))
-    stale = sorted(set(listed) - failing)
-    moved = sorted(key for key in set(listed) & failing
-                   if abs(errors[key] - listed[key]) > LISTED_DRIFT)
-    return unlisted, stale, moved
-
+    return pendingcheck.listed_misses(pending, "project:hand:", record["corner"],
+                                      RECORDED_ERROR, errors, failing, HandCheckError)
 
 # ----------------------------------------------------------------------------
 # Runs

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import kit, stagefit, transfer
+from . import kit, pendingcheck, stagefit, transfer
 from .decks import DriveBench, ResistorBench, TransferBench
 from .spice import Cache
 from .tables import Table
@@ -498,41 +498,25 @@ def theta_key(row, corner):
     return f"project:theta:{row['cell']}/{corner}/{row['pin']}/{row['edge']}"
 
 
-# A listed miss stands only while its error stays within this many percentage
-# points of the error that its pending row records. Builds repeat their tables
-# to 0.1 %, and a swapped edge or a halved theta moves the error by 25 points
-# or more.
-LISTED_DRIFT = 1.0
-
 RECORDED_ERROR = re.compile(r"\(([-+]?\d+(?:\.\d+)?) %, limit 5 %\)")
-
-
-def recorded_error(key, reason):
-    """The error in percent that a pending theta row records."""
-    found = RECORDED_ERROR.findall(reason)
-    if len(found) != 1:
-        raise SecondRouteError(f"pending row {key} records no single error in the form "
-                               f"'(E %, limit 5 %)': {reason!r}")
-    return float(found[0])
 
 
 def theta_misses(rows, corner, pending):
     """Failing theta rows that no pending row lists, pending rows of this
     corner under which nothing fails, and listed rows whose error has moved
-    more than LISTED_DRIFT from the one their row records. pending holds
+    more than pendingcheck.LISTED_DRIFT from the one their row records.
+    Builds repeat their tables to 0.1 %, and a swapped edge or a halved theta
+    moves the error by 25 points or more. pending holds
     (key, reason) pairs as pendingcheck.read_rows gives them. A row whose
     theta at a step misses the current ratio is never listed: it fails as
     unlisted whatever the pending list says."""
-    listed = {key: recorded_error(key, reason) for key, reason in pending
-              if key.startswith("project:theta:") and f"/{corner}/" in key}
     errors = {theta_key(row, corner): 100 * row["error"] for row in rows}
     failing = {theta_key(row, corner) for row in rows if not row["passed"]}
     step_failing = {theta_key(row, corner) for row in rows if not row["step_passed"]}
-    unlisted = sorted((failing - set(listed)) | step_failing)
-    stale = sorted(set(listed) - failing)
-    moved = sorted(key for key in set(listed) & failing
-                   if abs(errors[key] - listed[key]) > LISTED_DRIFT)
-    return unlisted, stale, moved
+    unlisted, stale, moved = pendingcheck.listed_misses(pending, "project:theta:", corner,
+                                                        RECORDED_ERROR, errors, failing,
+                                                        SecondRouteError)
+    return sorted(set(unlisted) | step_failing), stale, moved
 
 
 def drive_runs(fits, cells, corner, conventions, runs, cache_folder, root=None):
@@ -733,23 +717,12 @@ def slow_limit_key(row, corner):
 def slow_limit_misses(rows, corner, pending):
     """Failing slow-limit rows that no pending row lists, pending rows of this
     corner under which nothing fails, and listed rows whose difference has
-    moved more than LISTED_DRIFT points of the slew from the one recorded."""
-    listed = {}
-    for key, reason in pending:
-        if key.startswith("project:slow_limit:") and f"/{corner}/" in key:
-            found = SLOW_LIMIT_ERROR.findall(reason)
-            if len(found) != 1:
-                raise SecondRouteError(f"pending row {key} records no single difference in the "
-                                       f"form '(E % of the slew, limit 2.5 %)': {reason!r}")
-            listed[key] = float(found[0])
+    moved more than pendingcheck.LISTED_DRIFT points of the slew from the one
+    recorded."""
     differences = {slow_limit_key(row, corner): 100 * row["difference"] for row in rows}
     failing = {slow_limit_key(row, corner) for row in rows if not row["passed"]}
-    unlisted = sorted(failing - set(listed))
-    stale = sorted(set(listed) - failing)
-    moved = sorted(key for key in set(listed) & failing
-                   if abs(differences[key] - listed[key]) > LISTED_DRIFT)
-    return unlisted, stale, moved
-
+    return pendingcheck.listed_misses(pending, "project:slow_limit:", corner, SLOW_LIMIT_ERROR,
+                                      differences, failing, SecondRouteError)
 
 def transfer_levels(fits, cells, corner, conventions, runs, cache_folder, root=None):
     """The input levels of every arc of the cells fitted, from one DC sweep
