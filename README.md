@@ -221,17 +221,17 @@ At tt_025C_1v50 and ss_125C_1v60 the reference figures lay between +0.20 % and +
 
 ### 3.5 Sparse training at the new corners
 
-`make study` characterises every cell with training capped at 12 to 36 runs in steps of 4 and judges each on the full holdout, at tt_025C_1v80 without a prior and at the two new corners with and without it. Its run at commit cdd6da3 gave the counts of cells written below (of 6).
+`make study` characterises every cell with training capped at 12 to 36 runs in steps of 4 and judges each on the full holdout, at tt_025C_1v80 without a prior and at the two new corners with and without it. Its run at commit 92f4941, in the load form, gave the counts of cells written below (of 6).
 
 | corner | arm | 12 | 16 | 20 | 24 | 28 | 32 | 36 |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | plain | 0 | 0 | 0 | 2 | 4 | 6 | 6 |
-| tt_025C_1v50 | plain | 0 | 0 | 2 | 4 | 4 | 5 | 5 |
-| tt_025C_1v50 | prior | 3 | 5 | 6 | 6 | 6 | 6 | 6 |
-| ss_125C_1v60 | plain | 0 | 0 | 2 | 3 | 6 | 6 | 5 |
-| ss_125C_1v60 | prior | 2 | 4 | 6 | 6 | 6 | 6 | 6 |
+| tt_025C_1v80 | plain | 0 | 1 | 1 | 3 | 4 | 5 | 6 |
+| tt_025C_1v50 | plain | 0 | 0 | 1 | 2 | 3 | 5 | 6 |
+| tt_025C_1v50 | prior | 1 | 2 | 5 | 6 | 6 | 6 | 6 |
+| ss_125C_1v60 | plain | 0 | 0 | 1 | 2 | 4 | 4 | 5 |
+| ss_125C_1v60 | prior | 1 | 4 | 5 | 5 | 6 | 6 | 6 |
 
-No count writes every cell at every corner without the prior, so the default without it stays at 36. With the prior every cell is written at both new corners from 20 runs, so 20 is the default there, with a worst holdout share of 0.84 (clkinvkapwr_4 at tt_025C_1v50) and 0.67 (clkinvkapwr_1 at ss_125C_1v60). The aim of 12 runs per arc is not met. At 36 runs without the prior, inputiso1p_1 misses at tt_025C_1v50 (1.13 of the bound) and clkbufkapwr_8 at ss_125C_1v60 (1.07). The shape of the prior's slew term and its count were chosen on these holdout figures, so the study is not an unseen test of that choice.
+No count writes every cell at every corner without the prior, so the default without it stays at 36. With the prior every cell is written at both new corners from 28 runs, against 20 in the ratio form at commit cdd6da3. The default with the prior is 36, which the corner study of section 3.6 chose over its wider set of corners. The aim of 12 runs per arc is not met.
 
 ### 3.6 Corner study
 
