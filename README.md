@@ -124,7 +124,7 @@ The table gives the worst holdout point of each cell over its tables, as a share
 | isobufsrc_2 | A->X cell_fall | 0.74 | -19.03 ps (-3.69 %) | 1.17 ns, 0.663 fF |
 | inputiso1p_1 | A->X cell_fall | 0.57 | -18.12 ps (-2.85 %) | 0.836 ns, 46.9 fF |
 
-Over every delay and slew table, signoff's reference check gave a median error of 11.1 % against the kit's tables (limit 25 % for the plain netlists). Its logic, liberty and arcs items passed for all six cells (104 arc items), and the planted fault on isobufsrc_2's SLEEP sense was caught by its liberty senses item. τ_P is 12.68 ps and C_G 2.448 fF.
+Over every delay and slew table, signoff's reference check in the `.ci/run` of commit 19c1b7f on a clean clone gave a median error of 11.3 % against the kit's tables over 18528 entries (limit 25 % for the plain netlists), furthest for clkinvkapwr_16 at 21.5 %. Its logic, liberty and arcs items passed for all six cells, and its three planted faults were caught. τ_P is 12.52 ps and C_G 2.448 fF.
 
 The drive check of section 5 runs each cell's output stage in DC and takes its current over clkinvkapwr_1's. In the `make check-theta` of the proof build of commit 41d1d7e, the fit's load-slope ratio met that current ratio within 1 % for clkinvkapwr_4 and _16, within 2 % for the rising edges of isobufsrc_2 and inputiso1p_1 and isobufsrc_2's SLEEP arc falling, and within 4.2 % for clkbufkapwr_8 rising. It missed for the falling edge of every two-stage arc, whose fit carries a load slope averaged over all slews: clkbufkapwr_8 by -7.1 %, isobufsrc_2's A arc by -16.3 % and inputiso1p_1's two arcs by -13.0 % and -12.9 %. θ at a step input, read from the written tables, met the current ratio within 3.3 % on every row, and it is held to the same 5 % on every row with no pending row allowed, so a swapped edge or a factor of 2 in the written tables fails whatever the fit ratio's listed misses say. A listed miss of the fit ratio stands only while its error stays within one percentage point of the error its pending row records. For one output edge both arcs of a two-input cell bias devices of equal width (isobufsrc_2's pull-downs, inputiso1p_1's output inverter), so the current ratio is that of the edge, and a stage taken from the other arc shows only where the two arcs' fits differ by more than 5 %. The written SLEEP capacitances meet the resistor-driven run within 2.3 % in their mean, with rise above fall in both routes.
 
@@ -156,16 +156,16 @@ At tt_025C_1v80 max_capacitance lies below the grid's largest load only for isob
 
 ### 3.3 Cost
 
-Each arc took one live ngspice session for training, one for the audit and one for the holdout, and each cell one batch run per input for pin capacitance. The table gives the direct runs per arc beside the 49 runs of a 7 by 7 sweep. The holdout proves the method and is run by `make proof` and in CI. `make check-runs` found the 3140 runs that the records of the three corners count equal to the entries of the run cache.
+Each arc took one live ngspice session for training, one for the audit and one for the holdout, and each cell one batch run per input for pin capacitance. The table gives the direct runs per arc beside the 49 runs of a 7 by 7 sweep. The holdout proves the method and is run by `make proof` and in CI. In the `.ci/run` of commit 19c1b7f, `make check-runs` found the 3547 runs that the records of the three corners count equal to the entries of the run cache.
 
 | arc | training | audit | holdout | sweep |
 |---|---|---|---|---|
 | every arc at tt_025C_1v80 (validation corner) | 36 | 9 to 12 | 85 or 86 | 49 |
-| every arc at tt_025C_1v50 and ss_125C_1v60, with the prior | 20 | 9 to 12 | 102 | 49 |
+| every arc at tt_025C_1v50 and ss_125C_1v60, with the prior | 36 | 9 | 86 | 49 |
 
-The audit counts are those of the directed audit at commit b53fe85 (sections 3.1 and 3.2), and the other figures those of the run of 9213a30, whose fits are the same. A user's `make lib` at a new corner therefore costs 29 to 32 runs per arc, and the first new corner also pays the validation corner's 36, 65 to 68 in all. Without the prior a new corner would cost 45 to 48 per arc (the sparsity study of commit cdd6da3 left one cell out at each new corner at that count, and the corner study three, whose fall_transition fits did not converge), so once the validation corner has been run for its own sake the prior saves runs from the first new corner on. Counting the validation corner's runs in the cost, it saves them from the third new corner on (36 + 3 · 29 = 123 against 3 · 45 = 135 with 9 audit points per arc).
+The figures are those of the proof build of commit 41d1d7e. A user's `make lib` at a new corner therefore costs 45 runs per arc, with the prior or without it, and the first new corner also pays the validation corner's 36. In the ratio form the prior at 20 runs cost 29 to 32 runs per arc, but in the load form 20 runs leave the new terms of the slew term unheld (section 3.6), so the prior no longer saves runs. It is kept because it writes the most cells.
 
-The next table gives the wall time of each cell's steps in that run, two make jobs side by side.
+The next table gives the wall time of each cell's steps in the run of commit 9213a30, in the ratio form with the prior at 20 runs, two make jobs side by side.
 
 | cell | arcs | characterise (s), tt_025C_1v80 / tt_025C_1v50 / ss_125C_1v60 | audit (s) | holdout (s) |
 |---|---|---|---|---|
@@ -176,7 +176,7 @@ The next table gives the wall time of each cell's steps in that run, two make jo
 | isobufsrc_2 | 2 | 48 / 43 / 41 | 17 / 15 / 14 | 50 / 57 / 51 |
 | inputiso1p_1 | 2 | 43 / 31 / 35 | 14 / 16 / 16 | 33 / 45 / 46 |
 
-The table gives the steps of that `.ci/run`, which took 1471 s (24.5 min) of its 60 min limit, beside those of the `.ci/run` of commit 352e2da on a clean clone on this machine, pinned to two cores (`taskset -c 0,1`). That run passed with SIGNOFF PASS but took 3775 s, past the limit, because the suite, the holdout's step check and the DC runs had grown and this machine is slower. The tests therefore run one pytest worker per core (pytest-xdist; the suite of 352e2da took 768 s with two workers on two cores of this machine), the checks of the three corners run side by side, and the two DC runs of each arc share one ngspice session.
+The `.ci/run` of commit 19c1b7f on a clean clone of this machine with eight cores took 1512 s (tests 630 s, `make proof-corners` 532 s, θ and slow-limit checks 159 s, hand checks 78 s, signoff 73 s) and passed with SIGNOFF PASS. It was not timed on two cores. The table gives the steps of the run of commit 9213a30, which took 1471 s (24.5 min) of its 60 min limit, beside those of the `.ci/run` of commit 352e2da on a clean clone on this machine, pinned to two cores (`taskset -c 0,1`). That run passed with SIGNOFF PASS but took 3775 s, past the limit, because the suite, the holdout's step check and the DC runs had grown and this machine is slower. The tests therefore run one pytest worker per core (pytest-xdist; the suite of 352e2da took 768 s with two workers on two cores of this machine), the checks of the three corners run side by side, and the two DC runs of each arc share one ngspice session.
 
 | step | time at 9213a30 (s) | time at 352e2da (s) |
 |---|---|---|
