@@ -12,6 +12,13 @@ export OPENBLAS_NUM_THREADS = 1
 export OMP_NUM_THREADS      = 1
 export MKL_NUM_THREADS      = 1
 
+# the same BLAS and numpy kernels on every x86-64 machine with AVX2 and FMA,
+# as the package sets them for scripts that load numpy first
+ifneq ($(shell grep -qw avx2 /proc/cpuinfo 2>/dev/null && grep -qw fma /proc/cpuinfo && echo yes),)
+export OPENBLAS_CORETYPE        = Haswell
+endif
+export NPY_DISABLE_CPU_FEATURES = X86_V4 AVX512_ICL AVX512_SPR
+
 CORNER     ?= tt_025C_1v80
 VALIDATION := tt_025C_1v80
 BUILD      ?= build
@@ -51,15 +58,16 @@ all: lib
 
 venv: $(STAMP)
 
-$(STAMP): pyproject.toml
+$(STAMP): pyproject.toml constraints.txt
 	scripts/install-tools
 	$(PYTHON) -m venv $(VENV)
-	$(VENV)/bin/pip install -q -e '.[test]'
+	$(VENV)/bin/pip install -q -c constraints.txt -e '.[test]'
 	touch $@
 
-# one pytest worker per core
+# One pytest worker per core. An idle worker takes queued tests from a busy
+# one, because a few refits and replays take far longer than the rest.
 test: $(STAMP)
-	$(PY) -m pytest -v -n auto
+	$(PY) -m pytest -v -n auto --dist worksteal
 
 # ----------------------------------------------------------------------------
 # Characterisation

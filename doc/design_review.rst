@@ -19,8 +19,10 @@ after measuring, section 5 the findings on the hand checks, section 6 the
 cases met in building the buffer and isolation cells, section 7 the review of
 that build, section 8 the findings on sparse training, section 9 the
 finding on tables that moved between machines, section 10 the findings on
-the audit and the corner study, and section 11 the findings on fits that
-converge.
+the audit and the corner study, section 11 the findings on fits that
+converge, section 12 the findings on the checks in their place, section 13
+the findings on the slow-input term, and section 14 the findings on the drive
+families, the holdout's search and the CI budget.
 
 Severity is given as H (high), M (medium) or L (low), and a range such as M-H
 lies between two grades. Section numbers refer to the ivcornerfit
@@ -1325,3 +1327,170 @@ stage's lag are weakly held by the data, so the fit moves along them. The
 cases are listed misses of ``tests/test_reproduce.py`` and stand on the
 pending list as ``project:reproducible_load_form``. Builds on this machine
 repeat their tables, and signoff's rebuilt check passed.
+
+14 Findings on the drive families, the holdout's search and the CI budget
+==========================================================================
+
+After five corners outside every named set wrote 29 of 30 cells in proof,
+the plan changed its sections 3, 6.2, 9.5, 10.2 and 12 (further drive
+families with committed libraries, a holdout that searches around its near
+misses, chain sizing, the CI budget on two cores). One reviewer who had no
+part in the change read the specification, the whole plan and the built
+code and found the faults L1 to L5. The table gives each with the test or
+run that covers it, or the pending row of a part not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 6 32 30 27
+
+   * - No
+     - Sev
+     - Failing case
+     - Fix
+     - Covered by
+   * - L1
+     - H
+     - Chain sizing tapered by input capacitance with α / ln α. The
+       clkbufkapwr inputs grow only from 2.1 to 7.4 fF over drives 1 to 16,
+       and each buffer carries a parasitic delay of about 7 to 12 τ_P, so at
+       100 fF and 0.1 ns the rule picks 1, 16, 16 (437 and 450 ps from the
+       kit's tables) where one clkbufkapwr_16 takes 198 and 213 ps.
+     - α minimizes (α + p) / ln α with the family's fitted p, every chain up
+       to n + 1 stages is timed from the tables, and a pick more than 10 %
+       slower in ngspice than the fastest chain is a listed miss (9.5).
+     - Not built: ``project:chain_sizing``.
+   * - L2
+     - H
+     - The budget of 45 minutes on two cores did not add up. A clean clone
+       of 5346c65 pinned to two cores took 3632 s, its tests alone 1525 s,
+       and with two pytest workers one test deleted a figure from a recorded
+       case that a later test on the same worker read, so the suite failed
+       there while it passed on eight workers.
+     - Every row is set from a measured two-core run of the current commit
+       (10.2). Each test reads its own copy of a recorded case, and a guard
+       at the end of the session fails the suite when a shared case or its
+       file was changed. Refits, replays and ngspice fixtures that several
+       tests judge are made once per session and shared by the workers. The
+       fit batches its finite-difference Jacobian and keeps its carried
+       prior, with byte-identical libraries, and each arc's DC runs share
+       one ngspice session.
+     - ``tests/test_recorded.py`` (a test that changes a shared case fails
+       its session on one and two workers, one that changes its own copy
+       passes, a session run is made once over two workers);
+       ``tests/test_fit_cost.py``; the suite in reverse order and on one,
+       two and eight workers; the step table of a clean clone's
+       ``.ci/run`` pinned to two cores (README section 3.3).
+   * - L3
+     - M
+     - Committed family libraries were tied to no code, so a change to the
+       correction clip that moves only a clipping drive's tables would pass
+       both a replay of one cell per family and signoff's re-simulation of
+       the old tables.
+     - CI fits every committed family cell again from its committed runs
+       and a ``[[rebuilt]]`` entry of a second configuration holds the
+       committed files to that rewrite (3).
+     - Not built: ``project:drive_families``.
+   * - L4
+     - M
+     - The project cannot lock its own families limits, so a missing cell
+       could be dropped from them with no pending row.
+     - The families limits are locked when the first family is filed, and
+       a test holds the list to the further cells of ``cells.toml`` (3).
+     - Not built: ``project:drive_families``.
+   * - L5
+     - L
+     - The holdout's search depends on table values near its trigger:
+       isobufsrc_2's A->X fall_transition at tt_025C_1v50 lies at 0.69 of
+       the bound, within signoff's rebuilt tolerance of 0.7.
+     - The same points are claimed only for equal tables, the side report
+       lists the added points, and a replay with the tables moved by one
+       print quantum lists each arc whose points or verdict change (6.2).
+     - Not built: the holdout's search is the next repair. It belongs to
+       the unseen-points gate, so it stands on no pending row.
+
+The repair of L2 (a guard and per-test copies of the recorded cases, runs
+shared by the pytest workers, a batched Jacobian and a kept prior in the
+fit, pinned numeric kernels, and one DC session per arc) was then read by
+one reviewer who had no part in it, with probes in a copy of the project.
+The reviewer found the faults T1 to T9 below. The fit itself was found
+bit-for-bit equal to the code before the repair on every recorded case and
+fade attempt probed, with the kernels held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 6 32 30 27
+
+   * - No
+     - Sev
+     - Failing case
+     - Fix
+     - Covered by
+   * - T1
+     - H
+     - A pending row for the holdout's search named the unseen-points gate,
+       which the pending check refuses.
+     - The row was dropped. The weakness stands in the closing note of the
+       repair and in the plan (6.2), and the search is the next repair.
+     - ``tests/test_pendingcheck.py::test_committed_list_passes``
+   * - T2
+     - H
+     - The strict lists of pick changes in ``tests/test_reproduce.py`` were
+       those of an Intel Xeon; on the AMD EPYC five cases failed with and
+       without the repair.
+     - The recorded cases, samples and lists were made again with the
+       pinned kernels, and ``project:reproducible_load_form`` gives this
+       machine's figures.
+     - ``tests/test_reproduce.py``
+   * - T3
+     - M-H
+     - The tables follow the scipy release: under scipy 1.16.3 against
+       1.17.1 every fit of the recorded ss_125C_1v60 case changed and
+       inputiso1p_1's SLEEP->X fall_transition moved 0.51 %, while the
+       package asked only for scipy 1.16 or newer.
+     - ``constraints.txt`` pins numpy and scipy for ``make venv``.
+     - ``tests/test_environment.py::test_numeric_libraries_are_the_constrained_releases``
+   * - T4
+     - M
+     - numpy 2.3.5 names no target X86_V4, so the pin left its AVX-512
+       kernels on with only a hidden ImportWarning, and no record said so.
+     - The side report's BLAS column names numpy's dispatch targets and the
+       OpenBLAS core, and a numpy that still dispatches AVX-512 kernels
+       stops the fit.
+     - ``test_avx512_dispatch_is_refused``, ``test_avx2_dispatch_stands``
+       and ``test_blas_names_the_core_and_the_dispatch``
+   * - T5
+     - M
+     - OpenBLAS runs a forced core without checking it: a forced SkylakeX
+       core died with an illegal instruction on this AVX2 machine, so a
+       forced Haswell core would kill a machine without AVX2.
+     - The core is forced only where ``/proc/cpuinfo`` lists avx2 and fma.
+     - ``test_avx2_machine_needs_both_flags`` and
+       ``test_avx2_machine_without_cpuinfo_keeps_its_own_kernels``
+   * - T6
+     - L
+     - A test that wrote a case's file before any test read it passed the
+       guard.
+     - The guard compares every file of ``tests/cases`` with the digests
+       taken as the session began.
+     - ``test_file_written_before_any_read_fails_the_session``
+   * - T7
+     - L
+     - The shared folder of session runs was chosen by an inherited
+       environment variable, so a pytest started inside a worker kept its
+       runs outside its own session.
+     - The fixture asks pytest-xdist's own worker input.
+     - ``test_session_run_is_made_once_and_every_reader_gets_a_copy``
+   * - T8
+     - L
+     - The batched fit was held to the plain one only within a tenth of the
+       rebuilt bound, while the claim is equality.
+     - The test asserts equal tables.
+     - ``test_batched_jacobian_gives_the_plain_fit``
+   * - T9
+     - L
+     - pytest-reverse was added but nothing ran the suite in reverse.
+     - The suite was run once in reverse order and on one, two and eight
+       workers at the submitted commit, and the closing note of the repair
+       names every order dependency found. CI runs the suite in
+       pytest-xdist's order only.
+     - The closing note of the repair.

@@ -12,6 +12,8 @@ import argparse
 import sys
 from pathlib import Path
 
+# the package sets numpy's threads and kernels, so it loads first
+import ivcornerfit  # noqa: F401
 import numpy as np
 
 from ivcornerfit import cells as cell_table

@@ -2,7 +2,6 @@
 # conftest.py    shared fixtures of the tests
 # ----------------------------------------------------------------------------
 
-import os
 import re
 import shutil
 import subprocess
@@ -10,11 +9,12 @@ from pathlib import Path
 
 import pytest
 
-# Test modules import numpy ahead of ivcornerfit, so the package's own thread
-# settings come too late for them and are made here as well.
-os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
-os.environ.setdefault("OMP_NUM_THREADS", "1")
-os.environ.setdefault("MKL_NUM_THREADS", "1")
+# Test modules import numpy ahead of ivcornerfit, so the package, which sets
+# the thread counts and kernels of numpy's and scipy's BLAS, loads first.
+import ivcornerfit  # noqa: F401
+import recorded
+from session_runs import SessionRuns
+
 
 ROOT = Path(__file__).parents[1]
 
@@ -36,3 +36,27 @@ def patched_copy(tmp_path):
         assert copy.read_text() != source.read_text()
         return copy
     return apply
+
+
+# ----------------------------------------------------------------------------
+# Recorded cases and session runs
+# ----------------------------------------------------------------------------
+
+@pytest.fixture(scope="session", autouse=True)
+def recorded_cases_unchanged():
+    """Fails the session when a test changed a recorded case that other
+    tests read, or the case's file."""
+    yield
+    found = recorded.changed()
+    if found:
+        pytest.fail("a test changed a recorded case: " + "; ".join(found), pytrace=False)
+
+
+@pytest.fixture(scope="session")
+def session_runs(request, tmp_path_factory):
+    """The refits and replays of the session, shared by its workers. Each
+    pytest-xdist worker's temporary folder lies inside the session's."""
+    root = tmp_path_factory.getbasetemp()
+    if hasattr(request.config, "workerinput"):
+        root = root.parent
+    return SessionRuns(root / "session-runs")

@@ -2,7 +2,6 @@
 # test_audit.py    audit points and the verdict of a cell
 # ----------------------------------------------------------------------------
 
-import copy
 import hashlib
 import json
 import math
@@ -11,14 +10,15 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+import recorded
 from ivcornerfit import (cells, cli, flow, handcheck, holdout, kit, sampler, secondroute,
                          sidereport, tables)
 from ivcornerfit.flow import FlowError
 from ivcornerfit.holdout import NODE_CLEARANCE, TABLE_KINDS, HoldoutError
 
-CASES = Path(__file__).parent / "cases"
-WRITTEN = json.loads((CASES / "tt_025C_1v80_written.json").read_text())
-CORNER = WRITTEN["corner"]
+WRITTEN = "tt_025C_1v80_written.json"
+CORNER = recorded.shared(WRITTEN)["corner"]
+CELL_NAMES = tuple(recorded.shared(WRITTEN)["cells"])
 PREFIX = "sky130_fd_sc_hd__lpflow_"
 INVERTER_4 = PREFIX + "clkinvkapwr_4"
 ISOBUF = PREFIX + "isobufsrc_2"
@@ -307,7 +307,7 @@ def test_worst_point_in_either_order():
 # ----------------------------------------------------------------------------
 
 def fit_record(name):
-    record = {"cell": name, "corner": CORNER, **copy.deepcopy(WRITTEN["cells"][name])}
+    record = {"cell": name, "corner": CORNER, **recorded.load(WRITTEN)["cells"][name]}
     slews, loads = kit.index_grid(name)
     record["grid"] = {"slews_ns": list(slews), "loads_pf": list(loads)}
     record["counts"] = {"sessions": 1, "simulated": 36, "attempts": 36, "warnings": 0}
@@ -356,7 +356,7 @@ def verdict_record(build, name, share, judge):
 def small_build(build, audit=None, held=None, names=None):
     """Fit, audit and holdout records of the named cells (all by default),
     each judged at the share of the bound given; None writes no record."""
-    for name in names or WRITTEN["cells"]:
+    for name in names or CELL_NAMES:
         paths = flow.Paths(build, CORNER, name)
         flow.write_json(paths.fit, fit_record(name))
         for judge, share in (("audit", audit), ("holdout", held)):
@@ -414,17 +414,17 @@ def test_early_stop_with_passing_audit_and_failing_holdout(tmp_path):
     assert lines[1:] == ["judged by audit and holdout"]
 
     # in CI the cell is left out of the merged library and listed
-    for name in WRITTEN["cells"]:
+    for name in CELL_NAMES:
         if name != INVERTER_4:
             flow.write_json(flow.Paths(build, CORNER, name).holdout,
                             verdict_record(build, name, 0.5, "holdout"))
             liberty(build, proof=True, name=name)
     merged = tmp_path / "merged.lib"
     written = flow.merge_corner(CORNER, build, merged, proof=True)
-    assert paths.library not in written and len(written) == len(WRITTEN["cells"]) - 1
+    assert paths.library not in written and len(written) == len(CELL_NAMES) - 1
     assert INVERTER_4 not in merged.read_text()
     fits = {name: flow.read_json(flow.Paths(build, CORNER, name).fit, "fit")
-            for name in WRITTEN["cells"]}
+            for name in CELL_NAMES}
     verdicts = {name: flow.judged_verdicts(name, CORNER, build) for name in fits}
     assert set(secondroute.left_out(fits, verdicts)) == {INVERTER_4}
     assert "the holdout did not accept it" in secondroute.left_out(fits, verdicts)[INVERTER_4]
@@ -535,13 +535,13 @@ def test_fit_failure_is_left_out_by_both(tmp_path):
 
 def judged_build(build, proof_cells):
     small_build(build, audit=INSIDE, held=INSIDE)
-    for name in WRITTEN["cells"]:
+    for name in CELL_NAMES:
         liberty(build, proof=name in proof_cells, name=name)
     return build
 
 
 def test_merge_with_proof_refuses_a_status_of_make_lib(tmp_path):
-    names = list(WRITTEN["cells"])
+    names = list(CELL_NAMES)
     build = judged_build(tmp_path, proof_cells=names[1:])
     merged = tmp_path / "merged.lib"
     with pytest.raises(FlowError, match=f"{names[0]}.status was judged by the audit alone"):
@@ -561,7 +561,7 @@ def test_merge_with_proof_refuses_a_status_of_make_lib(tmp_path):
                          ids=["old accepted", "old left out", "empty", "other judge",
                               "no judges", "holdout alone", "two lines"])
 def test_merge_refuses_a_garbled_status(tmp_path, text):
-    build = judged_build(tmp_path, proof_cells=list(WRITTEN["cells"]))
+    build = judged_build(tmp_path, proof_cells=list(CELL_NAMES))
     flow.Paths(build, CORNER, ISOBUF).status.write_text(text)
     with pytest.raises(FlowError, match="isobufsrc_2.status"):
         flow.merge_corner(CORNER, build, tmp_path / "merged.lib")
@@ -577,14 +577,14 @@ def test_merge_refuses_an_accepted_cell_without_its_library(tmp_path):
 def test_cli_passes_the_proof(tmp_path, capsys):
     build = small_build(tmp_path, audit=INSIDE)
     common = ["--corner", CORNER, "--build", str(build)]
-    for name in WRITTEN["cells"]:
+    for name in CELL_NAMES:
         assert cli.main(["liberty", name, *common]) == 0
     merged = str(tmp_path / "merged.lib")
     assert cli.main(["merge", *common, "--output", merged]) == 0
     assert cli.main(["merge", *common, "--output", merged, "--proof"]) == 2
     assert "judged by the audit alone" in capsys.readouterr().err
     small_build(tmp_path, audit=INSIDE, held=PAST)
-    for name in WRITTEN["cells"]:
+    for name in CELL_NAMES:
         assert cli.main(["liberty", name, *common, "--proof"]) == 0
     assert cli.main(["merge", *common, "--output", merged, "--proof"]) == 2
     assert "no cell was accepted" in capsys.readouterr().err
@@ -786,7 +786,7 @@ HAND = {"tau_ns": 0.0127, "reference": {"cell": PREFIX + "clkinvkapwr_1", "toler
 
 def report(build):
     fits = {name: flow.read_json(flow.Paths(build, CORNER, name).fit, "fit")
-            for name in WRITTEN["cells"]}
+            for name in CELL_NAMES}
     verdicts = {name: flow.judged_verdicts(name, CORNER, build) for name in fits}
     return sidereport.markdown(CORNER, fits, verdicts, [], HAND, "test")
 
@@ -807,7 +807,7 @@ def test_report_says_when_the_holdout_was_not_run(tmp_path):
 
 def test_report_keeps_the_holdout_when_it_was_run(tmp_path):
     build = small_build(tmp_path, audit=INSIDE, held=0.5)
-    for name in WRITTEN["cells"]:
+    for name in CELL_NAMES:
         liberty(build, proof=True, name=name)
     text = report(build)
     first = section(text, 1)
@@ -830,7 +830,7 @@ def step_checked_build(tmp_path, change):
     record = flow.read_json(path, "holdout")
     change(record["arcs"][0])
     flow.write_json(path, record)
-    for name in WRITTEN["cells"]:
+    for name in CELL_NAMES:
         liberty(build, proof=True, name=name)
     return build
 
@@ -852,7 +852,7 @@ def test_report_of_a_holdout_without_a_step_check_fails(tmp_path):
 
 
 def test_report_with_the_holdout_of_some_cells_uses_the_audit(tmp_path):
-    names = list(WRITTEN["cells"])
+    names = list(CELL_NAMES)
     build = judged_build(tmp_path, proof_cells=names[:1])
     first = section(report(build), 1)
     assert f"run for {names[0].split('__')[-1]} only" in first
@@ -868,11 +868,12 @@ def test_report_with_the_holdout_of_some_cells_uses_the_audit(tmp_path):
 @pytest.mark.parametrize("proof", [False, True])
 def test_report_command_reads_either_build(tmp_path, capsys, monkeypatch, proof):
     # the DC drive runs of the recorded build stand in for ngspice
-    monkeypatch.setattr(secondroute, "drive_runs", lambda fits, *args, **kwargs: {
-        (name, pin, edge): record for name in fits
-        for pin, edges in WRITTEN["drives"][name].items() for edge, record in edges.items()})
+    drives = recorded.load(WRITTEN)["drives"]
+    monkeypatch.setattr(secondroute, "dc_runs", lambda driven, curved, *args, **kwargs: ({
+        (name, pin, edge): record for name in driven
+        for pin, edges in drives[name].items() for edge, record in edges.items()}, {}))
     build = small_build(tmp_path, audit=INSIDE, held=0.5 if proof else None)
-    for name in WRITTEN["cells"]:
+    for name in CELL_NAMES:
         liberty(build, proof=proof, name=name)
     flow.write_json(flow.hand_check_path(build, CORNER), {**HAND, "passed": True})
     output = tmp_path / "report.md"
@@ -885,7 +886,7 @@ def test_report_command_reads_either_build(tmp_path, capsys, monkeypatch, proof)
 
 def test_hand_check_reads_the_verdicts_as_judged(tmp_path, monkeypatch):
     build = small_build(tmp_path, audit=INSIDE, held=PAST)
-    for name in WRITTEN["cells"]:
+    for name in CELL_NAMES:
         liberty(build, proof=False, name=name)
     seen = []
 

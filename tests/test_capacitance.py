@@ -2,11 +2,11 @@
 # test_capacitance.py    pin capacitance against resistor-driven runs
 # ----------------------------------------------------------------------------
 
-import json
 from pathlib import Path
 
 import pytest
 
+import recorded
 from ivcornerfit import cells, kit, secondroute
 from ivcornerfit.corner import Corner
 from ivcornerfit.decks import CapacitanceBench, ResistorBench
@@ -38,9 +38,8 @@ def capacitance_bench(cell_name, pin, folder):
                             slew, load, largest)
 
 
-@pytest.fixture(scope="module")
-def inverter(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("inverter")
+def measure_inverter(folder):
+    folder.mkdir(parents=True)
     cell = cells.load()[INVERTER]
     corner = Corner.parse(CORNER)
     subcircuit = kit.subcircuit(INVERTER)
@@ -64,9 +63,7 @@ def inverter(tmp_path_factory):
     return figures, second_rise, second_fall
 
 
-@pytest.fixture(scope="module")
-def enable_pins(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("enable")
+def measure_enable_pins(folder):
     fits, routes = {}, {}
     for cell_name, pin in ENABLE_PINS:
         figures = capacitance_bench(cell_name, pin, folder / cell_name).measure()
@@ -78,6 +75,19 @@ def enable_pins(tmp_path_factory):
         fits[cell_name] = {"pin_capacitance_pf": {pin: figures}}
         routes[(cell_name, pin)] = bench.measure()
     return fits, routes
+
+
+# The runs are made once per session, whichever worker asks first.
+@pytest.fixture(scope="module")
+def inverter(session_runs):
+    return session_runs.get(("capacitance", INVERTER), measure_inverter,
+                            session_runs.folder / "capacitance_inverter")
+
+
+@pytest.fixture(scope="module")
+def enable_pins(session_runs):
+    return session_runs.get(("capacitance", tuple(ENABLE_PINS)), measure_enable_pins,
+                            session_runs.folder / "capacitance_enable")
 
 
 # ----------------------------------------------------------------------------
@@ -98,7 +108,7 @@ def test_second_route_catches_factor_of_two(inverter):
 
 
 def test_full_swing_is_the_reference_c_g(inverter):
-    case = json.loads((CASES / "tt_025C_1v80_training.json").read_text())
+    case = recorded.load("tt_025C_1v80_training.json")
     assert inverter[0]["capacitance"] == pytest.approx(case["cells"][INVERTER]["c_g_pf"], rel=1e-9)
 
 

@@ -2,23 +2,23 @@
 # test_environment.py    build environment of a record and its report
 # ----------------------------------------------------------------------------
 
-import copy
-import json
 import os
 import subprocess
 import sys
 from pathlib import Path
 
+import numpy
 import pytest
+import scipy
 
 import ivcornerfit
+import recorded
 from ivcornerfit import cells, environment, holdout, sampler, sidereport, spice, tables
 from ivcornerfit.environment import BuildEnvironmentError
 from ivcornerfit.flow import FlowError
 
-CASES = Path(__file__).parent / "cases"
-WRITTEN = json.loads((CASES / "tt_025C_1v80_written.json").read_text())
-CORNER = WRITTEN["corner"]
+WRITTEN = "tt_025C_1v80_written.json"
+CORNER = recorded.shared(WRITTEN)["corner"]
 PREFIX = "sky130_fd_sc_hd__lpflow_"
 INVERTER_1 = PREFIX + "clkinvkapwr_1"
 INVERTER_4 = PREFIX + "clkinvkapwr_4"
@@ -107,6 +107,72 @@ def test_fresh_process_runs_one_thread():
     assert result.stdout.split() == ["1", "1", "1"]
 
 
+def test_fresh_process_takes_the_avx2_kernels():
+    """The package pins OpenBLAS to its Haswell kernels on a machine with AVX2
+    and FMA, and numpy to no AVX-512 dispatch, before numpy loads, and
+    OpenBLAS says which core it took."""
+    names = ("OPENBLAS_CORETYPE", "NPY_DISABLE_CPU_FEATURES")
+    clean = {key: value for key, value in os.environ.items() if key not in names}
+    clean["PYTHONPATH"] = str(Path(ivcornerfit.__file__).parents[1])
+    clean["OPENBLAS_VERBOSE"] = "2"
+    script = ("import os, ivcornerfit, numpy, scipy.linalg; "
+              "from ivcornerfit import environment; "
+              "print(os.environ.get('OPENBLAS_CORETYPE', 'unset')); "
+              "print(not set(environment.numpy_dispatch()) & set(environment.AVX512_TARGETS))")
+    result = subprocess.run([sys.executable, "-c", script], env=clean, capture_output=True,
+                            text=True, timeout=60)
+    assert result.returncode == 0, result.stderr
+    core = "Haswell" if ivcornerfit.avx2_machine() else "unset"
+    assert result.stdout.split() == [core, "True"]
+    if ivcornerfit.avx2_machine():
+        assert "Core: Haswell" in result.stdout + result.stderr
+
+
+@pytest.mark.parametrize("flags, pinned", [
+    ("fpu sse2 avx fma avx2 bmi2", True),
+    ("fpu sse2 avx avx2 bmi2", False),
+    ("fpu sse2 avx fma", False),
+    ("fpu sse2 avx fma avx2x", False),
+])
+def test_avx2_machine_needs_both_flags(tmp_path, flags, pinned):
+    cpuinfo = tmp_path / "cpuinfo"
+    cpuinfo.write_text(f"processor\t: 0\nmodel name\t: test\nflags\t\t: {flags}\n")
+    assert ivcornerfit.avx2_machine(cpuinfo) is pinned
+
+
+def test_avx2_machine_without_cpuinfo_keeps_its_own_kernels(tmp_path):
+    assert not ivcornerfit.avx2_machine(tmp_path / "none")
+    (tmp_path / "garbled").write_text("no flags here\n")
+    assert not ivcornerfit.avx2_machine(tmp_path / "garbled")
+
+
+@pytest.mark.parametrize("dispatched", [["X86_V3", "X86_V4"], ["X86_V4", "X86_V3"],
+                                        ["AVX512_SKX"], ["X86_V3", "AVX512_ICL"]])
+def test_avx512_dispatch_is_refused(dispatched):
+    with pytest.raises(BuildEnvironmentError, match="kernels although NPY_DISABLE_CPU_FEATURES"):
+        environment.check_kernels(dispatched)
+
+
+@pytest.mark.parametrize("dispatched", [[], ["X86_V3"], ["AVX2", "FMA3"]])
+def test_avx2_dispatch_stands(dispatched):
+    environment.check_kernels(dispatched)
+
+
+def test_numeric_libraries_are_the_constrained_releases():
+    """The recorded cases and committed samples hold only for the numpy and
+    scipy releases that they were made with."""
+    pinned = dict(line.split("==") for line in
+                  (Path(__file__).parents[1] / "constraints.txt").read_text().split()
+                  if "==" in line)
+    running = {"numpy": numpy.__version__, "scipy": scipy.__version__}
+    assert running == pinned
+
+
+def test_blas_names_the_core_and_the_dispatch():
+    described = environment.blas()
+    assert "; OpenBLAS core " in described and "; numpy dispatch " in described
+
+
 # ----------------------------------------------------------------------------
 # Read-back
 # ----------------------------------------------------------------------------
@@ -137,12 +203,13 @@ def test_reader_refuses(record, message):
 # ----------------------------------------------------------------------------
 
 def fit_record(name, built):
-    record = {"cell": name, "corner": CORNER, **copy.deepcopy(WRITTEN["cells"][name])}
+    written = recorded.load(WRITTEN)["cells"][name]
+    record = {"cell": name, "corner": CORNER, **written}
     record.update(counts={"sessions": 1, "simulated": 36, "attempts": 36, "warnings": 0},
                   wall_seconds=30.0)
     if built is not None:
         record["environment"] = dict(built)
-    slews, loads = (WRITTEN["cells"][name]["arcs"][0]["tables"]["cell_rise"][index]
+    slews, loads = (written["arcs"][0]["tables"]["cell_rise"][index]
                     for index in ("index_1", "index_2"))
     for arc, cell_arc in zip(record["arcs"], cells.load()[name].arcs):
         arc["related_pin"], arc["output_pin"] = cell_arc.related_pin, cell_arc.output_pin

@@ -2,30 +2,44 @@
 # test_fade.py    fits that end as their reduced form where a term fades
 # ----------------------------------------------------------------------------
 
-import copy
 import json
-from pathlib import Path
 from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
+import recorded
 from ivcornerfit import cells, flow, handcheck, prior, reproduce, sampler, stagefit
 
-CASES = Path(__file__).parent / "cases"
-FADE = json.loads((CASES / "fade_cases.json").read_text())
-REPRODUCE = json.loads((CASES / "tt_025C_1v80_reproduce.json").read_text())
-PRIOR_CASE = json.loads((CASES / "ss_125C_1v60_prior.json").read_text())
+FADE = "fade_cases.json"
+REPRODUCE = "tt_025C_1v80_reproduce.json"
+PRIOR_CASE = "ss_125C_1v60_prior.json"
 
 # the transition's fast limit, fixed where it fades in the ratio form
 RATIO_TRANSITION = stagefit.term_names("transition", slow_form="ratio")
 RATIO_FADE = (stagefit.fading_positions("transition", RATIO_TRANSITION), RATIO_TRANSITION)
 
-ATTEMPTS = [(case, attempt) for case in FADE["cases"] for attempt in case["attempts"]]
+# attempts as (case index, attempt index)
+ATTEMPTS = [(i, j) for i, case in enumerate(recorded.shared(FADE)["cases"])
+            for j in range(len(case["attempts"]))]
+
+
+def fade_cases():
+    return recorded.load(FADE)["cases"]
+
+
+def reproduce_case():
+    return recorded.load(REPRODUCE)
+
+
+def prior_case():
+    return recorded.load(PRIOR_CASE)
 
 
 def name_of(entry):
-    case, attempt = entry
+    i, j = entry
+    case = recorded.shared(FADE)["cases"][i]
+    attempt = case["attempts"][j]
     return (f"{case['cell'].split('__')[-1]}-{case['corner']}-"
             f"{'prior' if attempt['prior'] else 'plain'}-{len(attempt['points'])}")
 
@@ -40,7 +54,9 @@ def test_recorded_fit_stands_or_fails_with_its_reason(entry):
     count now ends as the reduced form, which converges and stands; the
     reference inverter's miss of a training point keeps its reason and its
     converged stage parameters."""
-    case, attempt = entry
+    i, j = entry
+    case = fade_cases()[i]
+    attempt = case["attempts"][j]
     if "did not converge" in attempt["study_reason"]:
         figures, _ = reproduce.fade_case_fit(case, attempt)
         kind = attempt["study_reason"].split(":")[0]
@@ -57,7 +73,7 @@ def test_recorded_fit_stands_or_fails_with_its_reason(entry):
 
 
 def test_reference_miss_gives_the_stages_that_the_other_cells_take():
-    case = next(case for case in FADE["cases"] if case["cell"] == flow.REFERENCE_CELL)
+    case = next(case for case in fade_cases() if case["cell"] == flow.REFERENCE_CELL)
     with pytest.raises(stagefit.FitError) as error:
         reproduce.fade_case_fit(case, case["attempts"][-1])
     record = {"fit_failed": {"arc": case["arc"], "reason": str(error.value),
@@ -71,8 +87,8 @@ def test_reference_miss_gives_the_stages_that_the_other_cells_take():
 @pytest.mark.parametrize("garble", ["no_attempts", "short_results", "no_grid", "text_value",
                                     "prior_missing"])
 def test_garbled_recorded_case_fails(garble):
-    case = copy.deepcopy(next(case for case in FADE["cases"]
-                              if any(attempt["prior"] for attempt in case["attempts"])))
+    case = next(case for case in fade_cases()
+                if any(attempt["prior"] for attempt in case["attempts"]))
     attempt = case["attempts"][0]
     if garble == "no_attempts":
         del case["attempts"]
@@ -96,8 +112,9 @@ def test_live_slew_share_keeps_the_full_form():
     """Every fit of every arc of the recorded tt case converges in full, so
     its tables are those of the full form (the reproducibility test holds
     them to the committed library)."""
-    reference, c_g = reproduce.reference_fit(REPRODUCE)
-    for cell_name, record in REPRODUCE["cells"].items():
+    case = reproduce_case()
+    reference, c_g = reproduce.reference_fit(case)
+    for cell_name, record in case["cells"].items():
         grid = record["grid"]
         for arc in record["arcs"]:
             figures, _ = stagefit.fit_arc(
@@ -162,7 +179,7 @@ def test_reduced_form_that_stops_too_does_not_stand():
 def test_stop_of_a_delay_does_not_stand(monkeypatch):
     """No term of a one-stage delay in the ratio form fades, so its stop at
     the evaluation count is still the reason it does not stand."""
-    record = REPRODUCE["cells"][flow.REFERENCE_CELL]
+    record = reproduce_case()["cells"][flow.REFERENCE_CELL]
     arc = record["arcs"][0]
     grid = record["grid"]
     monkeypatch.setattr(stagefit, "MAX_EVALUATIONS", 3)
@@ -178,7 +195,8 @@ def test_stop_of_a_delay_does_not_stand(monkeypatch):
 # ----------------------------------------------------------------------------
 
 def carried_fall_transition(reduced, centre=None, steepness=None):
-    record = copy.deepcopy(PRIOR_CASE["prior"])
+    case = prior_case()
+    record = case["prior"]
     figure = record["arcs"][0]["figures"]["fall_transition"]
     if reduced:
         figure["slew_term"][1] = 0.0
@@ -186,16 +204,16 @@ def carried_fall_transition(reduced, centre=None, steepness=None):
     if centre is not None:
         figure["slew_term"][2:4] = [centre, steepness]
     cell = cells.load()[flow.REFERENCE_CELL]
-    return prior.from_record(record, cell, PRIOR_CASE["corner"])["arcs"]["A->Y"]
+    return prior.from_record(record, cell, case["corner"])["arcs"]["A->Y"]
 
 
 def prior_sample():
     """The grid, and the recorded runs at the new corner of a first sample
     of as many nodes as training with the prior reaches."""
-    slews = np.array(PRIOR_CASE["grid"]["slews_ns"])
-    loads = np.array(PRIOR_CASE["grid"]["loads_pf"])
-    runs = {tuple(node): result for node, result in zip(PRIOR_CASE["nodes"],
-                                                         PRIOR_CASE["results"])}
+    case = prior_case()
+    slews = np.array(case["grid"]["slews_ns"])
+    loads = np.array(case["grid"]["loads_pf"])
+    runs = {tuple(node): result for node, result in zip(case["nodes"], case["results"])}
     nodes = sampler.initial_points(slews, loads, count=sampler.PRIOR_POINTS)
     return (slews, loads, [[slews[i], loads[j]] for i, j in nodes],
             [runs[(i, j)] for i, j in nodes])
@@ -216,7 +234,7 @@ def test_reduced_prior_term_is_fitted_in_full_from_neutral_start(monkeypatch, re
 
     monkeypatch.setattr(stagefit, "least_squares", recorded)
     figures, _ = stagefit.fit_arc(points, results, slews, loads, None,
-                                  PRIOR_CASE["prior"]["c_g_pf"], 1, priors=priors)
+                                  prior_case()["prior"]["c_g_pf"], 1, priors=priors)
 
     # the fall transition's fit, second of the arc: intercept, slope, then the limits
     limits_start = starts[1][2:]
@@ -259,10 +277,11 @@ def test_reduced_prior_shape_does_not_reach_the_new_fit():
 
 @pytest.mark.parametrize("faded", [[], {"fast": "0"}, {"speed": 0.0}, {"fast": True}])
 def test_garbled_faded_terms_of_a_prior_fail(faded):
-    record = copy.deepcopy(PRIOR_CASE["prior"])
+    case = prior_case()
+    record = case["prior"]
     record["arcs"][0]["figures"]["rise_transition"]["faded"] = faded
     with pytest.raises(prior.PriorError, match="faded term"):
-        prior.from_record(record, cells.load()[flow.REFERENCE_CELL], PRIOR_CASE["corner"])
+        prior.from_record(record, cells.load()[flow.REFERENCE_CELL], case["corner"])
 
 
 # ----------------------------------------------------------------------------
@@ -270,7 +289,7 @@ def test_garbled_faded_terms_of_a_prior_fail(faded):
 # ----------------------------------------------------------------------------
 
 def reference_miss_record():
-    case = next(case for case in FADE["cases"] if case["cell"] == flow.REFERENCE_CELL)
+    case = next(case for case in fade_cases() if case["cell"] == flow.REFERENCE_CELL)
     with pytest.raises(stagefit.FitError) as error:
         reproduce.fade_case_fit(case, case["attempts"][-1])
     record = {"cell": flow.REFERENCE_CELL, "corner": case["corner"], "arcs": [],
@@ -304,10 +323,11 @@ def test_other_cell_is_judged_at_its_first_training_miss(monkeypatch):
     """Only the reference inverter waits for all four fits before its
     training check. Another cell's miss stops its arc at once, with the
     miss as the reason."""
-    reference, c_g = reproduce.reference_fit(REPRODUCE)
-    record = REPRODUCE["cells"]["sky130_fd_sc_hd__lpflow_clkinvkapwr_4"]
+    case = reproduce_case()
+    reference, c_g = reproduce.reference_fit(case)
+    record = case["cells"]["sky130_fd_sc_hd__lpflow_clkinvkapwr_4"]
     arc = record["arcs"][0]
-    results = copy.deepcopy(arc["results"])
+    results = arc["results"]
     results[5]["cell_fall"] *= 2.0
     kinds = []
     fit = stagefit.fit_figure

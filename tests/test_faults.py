@@ -3,12 +3,12 @@
 # ----------------------------------------------------------------------------
 
 import importlib.util
-import json
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+import recorded
 from ivcornerfit import kit, stagefit
 
 TESTS    = Path(__file__).parent
@@ -16,7 +16,6 @@ ROOT     = TESTS.parent
 FITTER   = ROOT / "src" / "ivcornerfit" / "stagefit.py"
 NO_THETA = TESTS / "faults" / "no_theta_term.patch"
 X0_LONG  = TESTS / "faults" / "clkinvkapwr_4_x0_long.py"
-TRAINING = json.loads((TESTS / "cases" / "tt_025C_1v80_training.json").read_text())
 
 REFERENCE = "sky130_fd_sc_hd__lpflow_clkinvkapwr_1"
 INVERTER_4 = "sky130_fd_sc_hd__lpflow_clkinvkapwr_4"
@@ -33,7 +32,7 @@ def load(path, name):
 
 
 def fitted(module, cell, reference=None):
-    data = TRAINING["cells"][cell]
+    data = recorded.load("tt_025C_1v80_training.json")["cells"][cell]
     grid = data["grid"]
     return module.fit_arc(data["points"], data["results"], np.array(grid["slews_ns"]),
                           np.array(grid["loads_pf"]), reference, data["c_g_pf"])

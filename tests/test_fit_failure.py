@@ -4,20 +4,21 @@
 
 import hashlib
 import json
-from pathlib import Path
 
 import numpy as np
 import pytest
 
+# A fixture below is called recorded, so the module takes another name.
+import recorded as recorded_cases
 from ivcornerfit import cli, flow, stagefit
-
-CASES = Path(__file__).parent / "cases"
-TRAINING = json.loads((CASES / "tt_025C_1v80_training.json").read_text())
-UNFITTABLE = json.loads((CASES / "unfittable_training.json").read_text())
 
 CORNER = "tt_025C_1v80"
 REFERENCE = flow.REFERENCE_CELL
 CELL = "sky130_fd_sc_hd__lpflow_clkinvkapwr_4"
+
+
+def training(cell, name="tt_025C_1v80_training.json"):
+    return recorded_cases.load(name)["cells"][cell]
 
 
 # ----------------------------------------------------------------------------
@@ -65,7 +66,7 @@ def figures_of(record):
 
 def reference_fit(build):
     """The reference inverter's stage record, fitted from its recorded runs."""
-    data = TRAINING["cells"][REFERENCE]
+    data = training(REFERENCE)
     grid = data["grid"]
     _, stages = stagefit.fit_arc(data["points"], data["results"], np.array(grid["slews_ns"]),
                                  np.array(grid["loads_pf"]), None, data["c_g_pf"])
@@ -117,7 +118,7 @@ def left_out(build, capsys):
 # ----------------------------------------------------------------------------
 
 def test_unfittable_record_leaves_cell_out(recorded, capsys):
-    record = UNFITTABLE["cells"][CELL]
+    record = training(CELL, "unfittable_training.json")
     build = recorded(record, figures_of(record))
     reason, output = left_out(build, capsys)
     assert "not finite" in reason
@@ -125,7 +126,7 @@ def test_unfittable_record_leaves_cell_out(recorded, capsys):
 
 
 def test_fit_stopped_short_of_its_points_leaves_cell_out(recorded, capsys, monkeypatch):
-    record = TRAINING["cells"][CELL]
+    record = training(CELL)
     build = recorded(record, figures_of(record))
     monkeypatch.setattr(stagefit, "MAX_EVALUATIONS", 1)
     reason, _ = left_out(build, capsys)
@@ -136,7 +137,7 @@ def test_fit_stopped_short_of_its_points_leaves_cell_out(recorded, capsys, monke
 
 
 def test_same_record_fits_with_the_product_count(recorded, capsys):
-    record = TRAINING["cells"][CELL]
+    record = training(CELL)
     build = recorded(record, figures_of(record))
     assert cli.main(["characterise", CELL, "--corner", CORNER, "--build", str(build)]) == 0
     fit = flow.read_json(flow.Paths(build, CORNER, CELL).fit, "fit")
@@ -144,7 +145,7 @@ def test_same_record_fits_with_the_product_count(recorded, capsys):
 
 
 def test_failed_reference_stops_other_cells(recorded, capsys):
-    record = TRAINING["cells"][CELL]
+    record = training(CELL)
     build = recorded(record, figures_of(record))
     flow.write_json(flow.Paths(build, CORNER, REFERENCE).fit,
                     {"cell": REFERENCE, "arcs": [],
@@ -154,7 +155,7 @@ def test_failed_reference_stops_other_cells(recorded, capsys):
 
 
 def test_fit_failure_record_without_reason_fails(recorded, capsys):
-    record = TRAINING["cells"][CELL]
+    record = training(CELL)
     build = recorded(record, figures_of(record))
     paths = flow.Paths(build, CORNER, CELL)
     flow.write_json(paths.fit, {"cell": CELL, "arcs": [], "fit_failed": {"arc": "A->Y"}})
@@ -184,7 +185,7 @@ def reference_missed(build, change=None):
 
 
 def test_reference_training_miss_leaves_only_itself_out(recorded, capsys):
-    record = TRAINING["cells"][CELL]
+    record = training(CELL)
     build = recorded(record, figures_of(record))
     stages = reference_missed(build)
     assert cli.main(["characterise", CELL, "--corner", CORNER, "--build", str(build)]) == 0
@@ -205,7 +206,7 @@ def test_reference_training_miss_leaves_only_itself_out(recorded, capsys):
 @pytest.mark.parametrize("change", [{"tau_ns": -0.01}, {"tau_ns": float("inf")}, {"g": 0.0},
                                     {"c_g_pf": float("nan")}, {"theta": None}])
 def test_reference_slope_not_finite_and_positive_stops_the_corner(recorded, capsys, change):
-    record = TRAINING["cells"][CELL]
+    record = training(CELL)
     build = recorded(record, figures_of(record))
     reference_missed(build, change)
     assert cli.main(["characterise", CELL, "--corner", CORNER, "--build", str(build)]) == 2

@@ -3,25 +3,28 @@
 # ----------------------------------------------------------------------------
 
 import copy
-import json
 import math
-from pathlib import Path
 
 import pytest
 
+import recorded
 from ivcornerfit import cells, cli, flow, handcheck, kit, sidereport
 from ivcornerfit.corner import Corner
 from ivcornerfit.handcheck import HandCheckError
 from ivcornerfit.spice import Cache, SpiceError
 
-CASE = json.loads((Path(__file__).parent / "cases" / "tt_025C_1v80_hand_check.json").read_text())
-ORIGINAL = copy.deepcopy(CASE)
+HAND_CHECK = "tt_025C_1v80_hand_check.json"
+CORNER = recorded.shared(HAND_CHECK)["corner"]
 REFERENCE = handcheck.REFERENCE_CELL
 MAX_TRANSITION = 1.5
 
 
+def case():
+    return recorded.load(HAND_CHECK)
+
+
 def fit(cell=REFERENCE):
-    return copy.deepcopy(CASE["fits"][cell])
+    return case()["fits"][cell]
 
 
 def by_slew(runs):
@@ -29,7 +32,7 @@ def by_slew(runs):
 
 
 def measured(part, run=None):
-    runs = CASE[part]["measured"]
+    runs = case()[part]["measured"]
     return by_slew(runs[run] if run else runs)
 
 
@@ -39,13 +42,14 @@ def reference(fit_record=None, lumped=None, copy_runs=None, edges=None):
     return handcheck.reference_check(fit_record or fit(),
                                      lumped or scaled_runs(measured("reference", "capacitor")),
                                      copy_runs or scaled_runs(measured("reference", "copy")),
-                                     edges or CASE["reference"]["output_edges"])
+                                     edges or case()["reference"]["output_edges"])
 
 
 def path(fits=None, values=None, edges=None):
-    fits = fits or [fit(cell) for cell in CASE["path"]["cells"]]
-    return handcheck.path_check(fits, CASE["path"]["pins"], edges or CASE["path"]["edges"],
-                                CASE["path"]["load_pf"], values or measured("path"))
+    path_case = case()["path"]
+    fits = fits or [fit(cell) for cell in path_case["cells"]]
+    return handcheck.path_check(fits, path_case["pins"], edges or path_case["edges"],
+                                path_case["load_pf"], values or measured("path"))
 
 
 def scale_tau(fit_record, factor):
@@ -135,7 +139,7 @@ def test_reference_case_rows():
     input loads the falling output less than C_G does."""
     result = handcheck.reference_check(fit(), measured("reference", "capacitor"),
                                        measured("reference", "copy"),
-                                       CASE["reference"]["output_edges"])
+                                       case()["reference"]["output_edges"])
     failed = [(row["figure"], row["slew_ns"]) for row in result["rows"] if not row["passed"]]
     assert failed == [("t_apd", 0.0230506)]
     for slew in measured("reference", "copy"):
@@ -180,9 +184,10 @@ def scaled_runs(runs, errors=None):
     errors = errors or {"rise": 0.0, "fall": 0.0}
     record = fit()
     c_g = record["arcs"][0]["stages"]["fall"]["c_g_pf"]
+    output_edges = case()["reference"]["output_edges"]
     scaled = copy.deepcopy(runs)
     for slew, values in scaled.items():
-        for in_edge, edge in CASE["reference"]["output_edges"].items():
+        for in_edge, edge in output_edges.items():
             fitted = handcheck.stage_delay(record, edge, slew, c_g)
             values[f"delay_0_{in_edge}"] = fitted / (1 + errors[edge])
     return scaled
@@ -229,7 +234,7 @@ def test_path_case_passes():
 
 @pytest.mark.parametrize("factor", [2.0, 0.5])
 def test_path_catches_factor_of_two(factor):
-    fits = [scale_tau(fit(cell), factor) for cell in CASE["path"]["cells"]]
+    fits = [scale_tau(fit(cell), factor) for cell in case()["path"]["cells"]]
     assert not path(fits)["passed"]
 
 
@@ -240,12 +245,13 @@ def test_path_catches_swapped_edge():
 @pytest.mark.parametrize("share, passed", [(0.999, True), (1.001, False)])
 @pytest.mark.parametrize("sign", [1, -1])
 def test_path_just_past_the_limit(share, passed, sign):
-    fits = [fit(cell) for cell in CASE["path"]["cells"]]
-    runs = copy.deepcopy(measured("path"))
+    path_case = case()["path"]
+    fits = [fit(cell) for cell in path_case["cells"]]
+    runs = measured("path")
     for slew, values in runs.items():
         for in_edge in ("rise", "fall"):
-            hand, _, _ = handcheck.path_sum(fits, CASE["path"]["pins"], CASE["path"]["edges"][in_edge],
-                                            slew, CASE["path"]["load_pf"])
+            hand, _, _ = handcheck.path_sum(fits, path_case["pins"], path_case["edges"][in_edge],
+                                            slew, path_case["load_pf"])
             values[f"path_{in_edge}"] = hand / (1 + sign * share * handcheck.PATH_TOLERANCE)
     assert path(fits, runs)["passed"] is passed
 
@@ -255,13 +261,13 @@ def test_path_just_past_the_limit(share, passed, sign):
 # clkinvkapwr_4 with its edges swapped moves the path sum by 6 % only.
 @pytest.mark.xfail(strict=True, reason="path sum passes a swapped clkinvkapwr_4 fit (+5.8 %)")
 def test_path_catches_swapped_inner_stage():
-    fits = [fit(cell) for cell in CASE["path"]["cells"]]
+    fits = [fit(cell) for cell in case()["path"]["cells"]]
     fits[1] = swap_edges(fits[1])
     assert not path(fits)["passed"]
 
 
 def test_path_without_drive_fails():
-    fits = [fit(cell) for cell in CASE["path"]["cells"]]
+    fits = [fit(cell) for cell in case()["path"]["cells"]]
     for record in fits:
         for stage in record["arcs"][0]["stages"].values():
             stage["theta"] = 1.0
@@ -269,7 +275,7 @@ def test_path_without_drive_fails():
 
 
 def test_path_missing_capacitance_fails():
-    fits = [fit(cell) for cell in CASE["path"]["cells"]]
+    fits = [fit(cell) for cell in case()["path"]["cells"]]
     del fits[1]["pin_capacitance_pf"]
     with pytest.raises(HandCheckError):
         path(fits)
@@ -324,15 +330,16 @@ class RecordedChain:
     """Stands in for a chain bench and serves the case's reference and path runs."""
 
     def __init__(self, stages, load):
+        served = case()
         if load == handcheck.PATH_LOAD_PF:
-            self.edges = copy.deepcopy(ORIGINAL["path"]["edges"])
-            runs = ORIGINAL["path"]["measured"]
+            self.edges = served["path"]["edges"]
+            runs = served["path"]["measured"]
         else:
             self.edges = {"rise": ["rise", "fall"], "fall": ["fall", "rise"]}
             # the capacitor runs serve the copy too, so that the reference rows
             # pass and the record's other parts are what a test reads
-            runs = ORIGINAL["reference"]["measured"]["capacitor"]
-        self.runs = by_slew(copy.deepcopy(runs))
+            runs = served["reference"]["measured"]["capacitor"]
+        self.runs = by_slew(runs)
 
     def measure(self, slew):
         return self.runs[slew]
@@ -362,7 +369,8 @@ def every_fit():
     cell, each with max_capacitance inside its grid."""
     fits = {}
     for name, cell in cells.load().items():
-        record = copy.deepcopy(ORIGINAL["fits"].get(name, ORIGINAL["fits"][REFERENCE]))
+        recorded_fits = case()["fits"]
+        record = recorded_fits.get(name, recorded_fits[REFERENCE])
         record["cell"] = name
         loads = record["grid"]["loads_pf"]
         record["max_transition_ns"] = MAX_TRANSITION
@@ -596,10 +604,10 @@ def test_side_report_refuses_a_record_without_max_capacitance(part):
 def test_listed_miss_of_a_reference_row():
     reference_record = handcheck.reference_check(fit(), measured("reference", "capacitor"),
                                                  measured("reference", "copy"),
-                                                 CASE["reference"]["output_edges"])
-    record = {"corner": CASE["corner"], "reference": reference_record,
+                                                 case()["reference"]["output_edges"])
+    record = {"corner": CORNER, "reference": reference_record,
               "path": {"not_run": "a path cell is left out"}}
-    key = f"project:hand:{REFERENCE}/{CASE['corner']}/t_apd/0.0230506"
+    key = f"project:hand:{REFERENCE}/{CORNER}/t_apd/0.0230506"
     row = next(row for row in reference_record["rows"] if not row["passed"])
     error = 100 * row["error"]
     assert handcheck.listed_misses(record, []) == ([key], [], [])
@@ -609,7 +617,7 @@ def test_listed_miss_of_a_reference_row():
     assert handcheck.listed_misses(record, moved) == ([], [], [key])
     stale = key.replace("0.0230506", "0.282311")
     assert handcheck.listed_misses(record, listed + [(stale, "(+10.5 %, limit 10 %)")])[1] == [stale]
-    other_corner = key.replace(CASE["corner"], "ss_125C_1v60")
+    other_corner = key.replace(CORNER, "ss_125C_1v60")
     assert handcheck.listed_misses(record, listed + [(other_corner, "no figure")]) == ([], [], [])
     with pytest.raises(HandCheckError, match="no single error"):
         handcheck.listed_misses(record, [(key, "past the limit")])

@@ -2,34 +2,39 @@
 # test_prior.py    validation-corner fit carried to a new corner
 # ----------------------------------------------------------------------------
 
-import copy
 import json
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+import recorded
 from ivcornerfit import cells, flow, holdout, prior, sampler, stagefit
 
-CASES = Path(__file__).parent / "cases"
-CASE = json.loads((CASES / "ss_125C_1v60_prior.json").read_text())
+PRIOR_CASE = "ss_125C_1v60_prior.json"
+SHARED = recorded.shared(PRIOR_CASE)  # read at import only
 
 CELL = cells.load()[flow.REFERENCE_CELL]
 OTHER = cells.load()["sky130_fd_sc_hd__lpflow_clkinvkapwr_4"]
-CORNER = CASE["corner"]
-SLEWS = np.array(CASE["grid"]["slews_ns"])
-LOADS = np.array(CASE["grid"]["loads_pf"])
-C_G = CASE["prior"]["c_g_pf"]
+CORNER = SHARED["corner"]
+SLEWS = np.array(SHARED["grid"]["slews_ns"])
+LOADS = np.array(SHARED["grid"]["loads_pf"])
+C_G = SHARED["prior"]["c_g_pf"]
+
+
+def case():
+    return recorded.load(PRIOR_CASE)
 
 
 def write_prior(tmp_path, record=None, text=None):
     path = tmp_path / "prior.json"
-    path.write_text(text if text is not None else json.dumps(record or CASE["prior"]))
+    path.write_text(text if text is not None else json.dumps(record or case()["prior"]))
     return path
 
 
 def node_runs():
-    return {(i, j): result for (i, j), result in zip(CASE["nodes"], CASE["results"])}
+    runs = case()
+    return {(i, j): result for (i, j), result in zip(runs["nodes"], runs["results"])}
 
 
 class NodeBench:
@@ -78,14 +83,14 @@ def test_garbled_prior_fails(tmp_path, text):
 
 
 def test_prior_with_a_missing_field_fails(tmp_path):
-    record = copy.deepcopy(CASE["prior"])
+    record = case()["prior"]
     del record["arcs"][0]["figures"]["cell_fall"]["slew_term"]
     with pytest.raises(prior.PriorError, match="garbled"):
         prior.read(write_prior(tmp_path, record), CELL, CORNER)
 
 
 def test_prior_with_unequal_runs_fails(tmp_path):
-    record = copy.deepcopy(CASE["prior"])
+    record = case()["prior"]
     record["arcs"][0]["training_results"].pop()
     with pytest.raises(prior.PriorError, match="36 training points but 35 results"):
         prior.read(write_prior(tmp_path, record), CELL, CORNER)
@@ -102,25 +107,25 @@ def test_prior_from_the_target_corner_is_refused(tmp_path):
 
 
 def test_prior_from_another_corner_is_refused(tmp_path):
-    record = dict(CASE["prior"], corner="tt_025C_1v50")
+    record = dict(case()["prior"], corner="tt_025C_1v50")
     with pytest.raises(prior.PriorError, match="only the validation corner"):
         prior.read(write_prior(tmp_path, record), CELL, CORNER)
 
 
 def test_prior_from_a_changed_netlist_is_refused(tmp_path):
-    record = dict(CASE["prior"], netlist="build/faults/clkinvkapwr_4_x0_long.spice")
+    record = dict(case()["prior"], netlist="build/faults/clkinvkapwr_4_x0_long.spice")
     with pytest.raises(prior.PriorError, match="changed netlist never becomes a prior"):
         prior.read(write_prior(tmp_path, record), CELL, CORNER)
 
 
 def test_prior_trained_with_a_prior_is_refused(tmp_path):
-    record = dict(CASE["prior"], prior={"corner": "tt_025C_1v80"})
+    record = dict(case()["prior"], prior={"corner": "tt_025C_1v80"})
     with pytest.raises(prior.PriorError, match="itself trained with a prior"):
         prior.read(write_prior(tmp_path, record), CELL, CORNER)
 
 
 def test_failed_fit_gives_no_prior_and_its_reason(tmp_path):
-    record = dict(CASE["prior"], fit_failed={"arc": "A->Y", "reason": "cell_fall: misses"})
+    record = dict(case()["prior"], fit_failed={"arc": "A->Y", "reason": "cell_fall: misses"})
     read = prior.read(write_prior(tmp_path, record), CELL, CORNER)
     assert read["arcs"] is None
     assert "did not stand (cell_fall: misses)" in read["reason"]
@@ -286,17 +291,17 @@ def test_a_failed_fit_after_a_dropped_prior_keeps_its_reason(carried, monkeypatc
 def test_prior_from_another_netlist_digest_is_refused(tmp_path):
     with pytest.raises(prior.PriorError, match="digest differs from the kit's"):
         prior.read(write_prior(tmp_path), CELL, CORNER, "0" * 64)
-    digest = CASE["prior"]["netlist_sha256"]
+    digest = case()["prior"]["netlist_sha256"]
     assert prior.read(write_prior(tmp_path), CELL, CORNER, digest)["arcs"]
 
 
 def test_prior_matches_the_kit_netlist_digest():
-    assert CASE["prior"]["netlist_sha256"] == flow.netlist_digest(flow.kit.subcircuit(CELL.name))
+    assert case()["prior"]["netlist_sha256"] == flow.netlist_digest(flow.kit.subcircuit(CELL.name))
 
 
 @pytest.mark.parametrize("count", [sampler.MAX_POINTS - 4, sampler.MAX_POINTS + 4, None])
 def test_prior_trained_to_another_count_is_refused(tmp_path, count):
-    record = copy.deepcopy(CASE["prior"])
+    record = case()["prior"]
     record["training_limits"]["without_prior"] = count
     with pytest.raises(prior.PriorError, match=f"trained to {count} runs per arc"):
         prior.read(write_prior(tmp_path, record), CELL, CORNER)
@@ -318,7 +323,7 @@ def test_prior_choice_reads_no_holdout_or_audit(tmp_path):
     """The prior is chosen from the validation corner's fit record alone, so
     a holdout or audit record beside it changes nothing."""
     paths = flow.Paths(tmp_path, "tt_025C_1v80", CELL.name)
-    flow.write_json(paths.fit, CASE["prior"])
+    flow.write_json(paths.fit, case()["prior"])
     before = prior.read(flow.prior_path(tmp_path, CELL.name, CORNER, "auto"), CELL, CORNER)
     flow.write_json(paths.holdout, {"cell": CELL.name, "accepted": False})
     flow.write_json(paths.audit, {"cell": CELL.name, "accepted": False})

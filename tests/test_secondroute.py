@@ -4,16 +4,15 @@
 
 import argparse
 import dataclasses
-import copy
 import hashlib
 import importlib.util
-import json
 import re
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+import recorded
 from ivcornerfit import cells, cli, flow, holdout, kit, liberty, pendingcheck, secondroute
 from ivcornerfit.corner import Corner
 from ivcornerfit.decks import DriveBench
@@ -23,13 +22,12 @@ from ivcornerfit.spice import Cache, SpiceError, read_measures
 from ivcornerfit.tables import Table
 
 TESTS = Path(__file__).parent
-CASES = TESTS / "cases"
 FAULT = TESTS / "faults" / "capacitance_swap.patch"
 WRITER = TESTS.parent / "src" / "ivcornerfit" / "liberty.py"
 
 # figures of the tt build with tables cut near the step-input corner
-WRITTEN = json.loads((CASES / "tt_025C_1v80_written.json").read_text())
-CORNER = WRITTEN["corner"]
+WRITTEN = "tt_025C_1v80_written.json"
+CORNER = recorded.shared(WRITTEN)["corner"]
 PREFIX = "sky130_fd_sc_hd__lpflow_"
 REFERENCE = PREFIX + "clkinvkapwr_1"
 INVERTER_4 = PREFIX + "clkinvkapwr_4"
@@ -39,6 +37,10 @@ ISOBUF = PREFIX + "isobufsrc_2"
 INPUTISO = PREFIX + "inputiso1p_1"
 INVERTERS = [REFERENCE, INVERTER_4, INVERTER_16]
 EDGES = ("rise", "fall")
+
+
+def written_case():
+    return recorded.load(WRITTEN)
 
 
 @pytest.fixture(scope="module")
@@ -171,14 +173,15 @@ def test_unreadable_netlist_line_fails(line, subcircuits, table):
 def test_current_ratio_against_a_hand_ratio(subcircuits, table):
     # inputiso1p_1 and clkinvkapwr_1 at tt: 296.153 uA / 185.374 uA pulling
     # down, 133.7345 uA / 225.313 uA pulling up
-    drives = WRITTEN["drives"]
+    case = written_case()
+    drives = case["drives"]
     assert drives[INPUTISO]["A"]["fall"]["current_a"] == -2.96153e-4
     assert drives[REFERENCE]["A"]["fall"]["current_a"] == -1.85374e-4
     assert drives[INPUTISO]["A"]["rise"]["current_a"] == 1.337345e-4
     assert drives[REFERENCE]["A"]["rise"]["current_a"] == 2.25313e-4
     recorded = {(name, pin, edge): drives[name][pin][edge]
                 for name in (REFERENCE, INPUTISO) for pin in drives[name] for edge in EDGES}
-    fits = {name: WRITTEN["cells"][name] for name in (REFERENCE, INPUTISO)}
+    fits = {name: case["cells"][name] for name in (REFERENCE, INPUTISO)}
     tables = {REFERENCE: {"A": arc_tables(1, 1)},
               INPUTISO: {pin: arc_tables(0.594, 1.598) for pin in ("A", "SLEEP")}}
     rows = secondroute.theta_rows(fits, tables, recorded, subcircuits, REFERENCE, table)
@@ -307,11 +310,14 @@ def test_drive_run_gives_the_recorded_current(tmp_path, table):
     arc = table[INVERTER_4].arcs[0]
     bench = DriveBench(table[INVERTER_4], arc, Corner.parse(CORNER), kit.conventions(),
                        kit.subcircuit(INVERTER_4), tmp_path / "drive", Cache(tmp_path / "cache"))
-    records = bench.measure()
+    try:
+        records = bench.measure()
+    finally:
+        bench.close()
     for edge in EDGES:
         assert records[edge]["edge"] == edge
         assert records[edge]["current_a"] == pytest.approx(
-            WRITTEN["drives"][INVERTER_4]["A"][edge]["current_a"], rel=1e-4)
+            written_case()["drives"][INVERTER_4]["A"][edge]["current_a"], rel=1e-4)
     assert bench.simulated == 2 and bench.session is None
     assert DriveBench(table[INVERTER_4], arc, Corner.parse(CORNER), kit.conventions(),
                       kit.subcircuit(INVERTER_4), tmp_path / "again",
@@ -462,7 +468,7 @@ def test_theta_missing_input_fails(subcircuits, table):
 
 def case_figures(name, table, writer=liberty):
     """The recorded figure set of one cell, for the writer module given."""
-    data = WRITTEN["cells"][name]
+    data = written_case()["cells"][name]
     arcs = [writer.ArcTables(arc=arc, **{kind: Table(**record)
                                           for kind, record in arc_data["tables"].items()})
             for arc, arc_data in zip(table[name].arcs, data["arcs"])]
@@ -482,11 +488,11 @@ def isobuf_library(tmp_path, table):
     return write_case(tmp_path / f"{ISOBUF}.lib", ISOBUF, table)
 
 
-@pytest.mark.parametrize("name", list(WRITTEN["cells"]))
+@pytest.mark.parametrize("name", list(recorded.shared(WRITTEN)["cells"]))
 def test_written_tables_read_back(name, tmp_path, table):
     path = write_case(tmp_path / f"{name}.lib", name, table)
     tables = secondroute.written_tables(path, table[name])
-    arcs = WRITTEN["cells"][name]["arcs"]
+    arcs = written_case()["cells"][name]["arcs"]
     assert list(tables) == [arc["related_pin"] for arc in arcs]
     for arc in arcs:
         for edge, kind in (("rise", "cell_rise"), ("fall", "cell_fall")):
@@ -548,7 +554,7 @@ def test_missing_library_or_cell_fails(tmp_path, isobuf_library, table):
 
 
 def test_written_capacitance_reads_back(isobuf_library):
-    for pin, figures in WRITTEN["cells"][ISOBUF]["pin_capacitance_pf"].items():
+    for pin, figures in written_case()["cells"][ISOBUF]["pin_capacitance_pf"].items():
         written = secondroute.written_capacitance(isobuf_library, ISOBUF, pin)
         assert written == pytest.approx(figures, abs=1e-10)
         assert written["rise"] != pytest.approx(written["fall"], rel=0.05)
@@ -584,8 +590,8 @@ def test_garbled_capacitance_fails(garble, message, isobuf_library):
 # -12.9 %). signoff/pending lists each.
 RECORDED_MISSES = [(BUFFER_8, "A", "fall"), (ISOBUF, "A", "fall"),
                    (INPUTISO, "A", "fall"), (INPUTISO, "SLEEP", "fall")]
-RECORDED_ROWS = [(name, pin, edge) for name, pins in WRITTEN["drives"].items() if name != REFERENCE
-                 for pin in pins for edge in EDGES]
+RECORDED_ROWS = [(name, pin, edge) for name, pins in recorded.shared(WRITTEN)["drives"].items()
+                 if name != REFERENCE for pin in pins for edge in EDGES]
 
 
 @pytest.fixture(scope="module")
@@ -598,9 +604,10 @@ def recorded_libraries(tmp_path_factory, table):
 def recorded_rows(recorded_libraries, subcircuits, table):
     tables = {name: secondroute.written_tables(path, table[name])
               for name, path in recorded_libraries.items()}
-    drives = {(name, pin, edge): record for name, pins in WRITTEN["drives"].items()
+    case = written_case()
+    drives = {(name, pin, edge): record for name, pins in case["drives"].items()
               for pin, edges in pins.items() for edge, record in edges.items()}
-    rows = secondroute.theta_rows(WRITTEN["cells"], tables, drives, subcircuits, REFERENCE, table)
+    rows = secondroute.theta_rows(case["cells"], tables, drives, subcircuits, REFERENCE, table)
     return {(row["cell"], row["pin"], row["edge"]): row for row in rows}
 
 
@@ -629,7 +636,8 @@ def test_recorded_build_meets_the_committed_pending_list(recorded_rows):
 @pytest.mark.parametrize("plant", ["buffer edges swapped", "isobufsrc_2 A fall halved"])
 def test_listed_rows_catch_a_swapped_or_halved_fit(plant, recorded_libraries, subcircuits,
                                                    table):
-    fits = copy.deepcopy(WRITTEN["cells"])
+    case = written_case()
+    fits = case["cells"]
     if plant == "buffer edges swapped":
         stages = fits[BUFFER_8]["arcs"][0]["stages"]
         stages["rise"]["theta"], stages["fall"]["theta"] = (stages["fall"]["theta"],
@@ -638,7 +646,7 @@ def test_listed_rows_catch_a_swapped_or_halved_fit(plant, recorded_libraries, su
         fits[ISOBUF]["arcs"][0]["stages"]["fall"]["theta"] /= 2
     tables = {name: secondroute.written_tables(path, table[name])
               for name, path in recorded_libraries.items()}
-    drives = {(name, pin, edge): record for name, pins in WRITTEN["drives"].items()
+    drives = {(name, pin, edge): record for name, pins in case["drives"].items()
               for pin, edges in pins.items() for edge, record in edges.items()}
     rows = secondroute.theta_rows(fits, tables, drives, subcircuits, REFERENCE, table)
     unlisted, stale, moved = secondroute.theta_misses(rows, CORNER, committed_pending())
@@ -651,7 +659,7 @@ def test_recorded_build_theta_at_a_step_meets_the_current_ratio(recorded_rows):
 
 
 def test_recorded_build_capacitance(recorded_libraries):
-    routes = {(name, pin): route for name, pins in WRITTEN["routes"].items()
+    routes = {(name, pin): route for name, pins in written_case()["routes"].items()
               for pin, route in pins.items()}
     written = {name: {"pin_capacitance_pf": {pin: secondroute.written_capacitance(
         recorded_libraries[name], name, pin)}} for name, pin in routes}
@@ -664,7 +672,7 @@ def test_recorded_build_capacitance(recorded_libraries):
 # ----------------------------------------------------------------------------
 
 def missed_verdict(name):
-    arc = WRITTEN["cells"][name]["arcs"][0]
+    arc = written_case()["cells"][name]["arcs"][0]
     written = {kind: Table(**record) for kind, record in arc["tables"].items()}
     corner = written["cell_rise"]
     point = ("node", float(corner.index_1[0]), float(corner.index_2[-1]))
@@ -686,7 +694,7 @@ def recorded_build(build, table, fit_failed=(), missed=(), proof=True):
                         for judge in (flow.PROOF_JUDGES if proof else flow.USE_JUDGES)}
         else:
             flow.write_json(paths.fit, {"cell": name, "corner": CORNER,
-                                        **WRITTEN["cells"][name]})
+                                        **written_case()["cells"][name]})
             accepted = {"cell": name, "corner": CORNER, "accepted": True}
             judged = missed_verdict(name) if name in missed else dict(accepted)
             verdicts = {"audit": accepted, "holdout": judged} if proof else {"audit": judged}
@@ -703,21 +711,21 @@ def recorded_build(build, table, fit_failed=(), missed=(), proof=True):
 
 @pytest.fixture
 def second_route(monkeypatch, capsys):
+    case = written_case()
+
     def recorded_routes(fits, cells, *args, **kwargs):
-        return {(name, pin): WRITTEN["routes"][name][pin]
+        return {(name, pin): case["routes"][name][pin]
                 for name, pin in secondroute.enable_pins(cells)}
     monkeypatch.setattr(secondroute, "resistor_routes", recorded_routes)
 
-    def recorded_drives(fits, *args, **kwargs):
-        return {(name, pin, edge): record for name in fits
-                for pin, edges in WRITTEN["drives"][name].items()
-                for edge, record in edges.items()}
-    monkeypatch.setattr(secondroute, "drive_runs", recorded_drives)
-
-    def recorded_levels(fits, *args, **kwargs):
-        return {(name, pin): {float(share): volts for share, volts in levels.items()}
-                for name in fits for pin, levels in WRITTEN["transfer"][name].items()}
-    monkeypatch.setattr(secondroute, "transfer_levels", recorded_levels)
+    def recorded_dc_runs(driven, curved, *args, **kwargs):
+        drives = {(name, pin, edge): record for name in driven
+                  for pin, edges in case["drives"][name].items()
+                  for edge, record in edges.items()}
+        levels = {(name, pin): {float(share): volts for share, volts in levels.items()}
+                  for name in curved for pin, levels in case["transfer"][name].items()}
+        return drives, levels
+    monkeypatch.setattr(secondroute, "dc_runs", recorded_dc_runs)
 
     def run(build, listed=()):
         pending = Path(build) / "pending"
@@ -817,7 +825,7 @@ def test_missing_library_of_an_accepted_cell_fails(tmp_path, table, second_route
 # ----------------------------------------------------------------------------
 
 # resistor-run figures of isobufsrc_2's SLEEP pin at tt
-ROUTE = {edge: WRITTEN["routes"][ISOBUF]["SLEEP"][edge] for edge in EDGES}
+ROUTE = {edge: recorded.shared(WRITTEN)["routes"][ISOBUF]["SLEEP"][edge] for edge in EDGES}
 
 
 def capacitance_record(rise, fall, capacitance=0.004047):
@@ -845,7 +853,7 @@ def test_capacitance_mean_tolerance_edges(share, passed):
 
 
 def test_recorded_ramp_figures_pass():
-    figures = WRITTEN["cells"][ISOBUF]["pin_capacitance_pf"]["SLEEP"]
+    figures = written_case()["cells"][ISOBUF]["pin_capacitance_pf"]["SLEEP"]
     rows = compare(figures["rise"], figures["fall"])
     assert rows[0]["error"] < -0.04 and verdict(rows)
 
@@ -911,8 +919,9 @@ def test_enable_pins_of_the_table(table):
 
 def judge_file(path):
     figures = secondroute.written_capacitance(path, ISOBUF, "SLEEP")
+    route = written_case()["routes"][ISOBUF]["SLEEP"]
     rows = secondroute.capacitance_rows({ISOBUF: {"pin_capacitance_pf": {"SLEEP": figures}}},
-                                        {(ISOBUF, "SLEEP"): WRITTEN["routes"][ISOBUF]["SLEEP"]})
+                                        {(ISOBUF, "SLEEP"): route})
     return verdict(rows)
 
 

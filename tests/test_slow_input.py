@@ -2,20 +2,16 @@
 # test_slow_input.py    slow-input forms on the recorded cases
 # ----------------------------------------------------------------------------
 
-import copy
-import json
 import math
-from pathlib import Path
 
 import numpy as np
 import pytest
 
+import recorded
 from ivcornerfit import cli, reproduce, stagefit
 from ivcornerfit.reproduce import ReproduceError
 
-CASES = Path(__file__).parent / "cases"
-SLOW_CASES = {name: json.loads((CASES / f"{name}_slow_input.json").read_text())
-              for name in ("sf_100C_1v65", "ff_125C_1v95")}
+SLOW_CORNERS = ("ff_125C_1v95", "sf_100C_1v65")
 FRAME = (math.log(0.01), math.log(1.5), math.log(0.0005), math.log(0.19))
 
 
@@ -23,9 +19,13 @@ FRAME = (math.log(0.01), math.log(1.5), math.log(0.0005), math.log(0.19))
 # Recorded cases
 # ----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("corner", sorted(SLOW_CASES))
+def slow_case(corner):
+    return recorded.load(f"{corner}_slow_input.json")
+
+
+@pytest.mark.parametrize("corner", SLOW_CORNERS)
 def test_load_form_passes_every_arc_of_the_case(corner):
-    rows = reproduce.slow_input_replay(SLOW_CASES[corner], "load")
+    rows = reproduce.slow_input_replay(slow_case(corner), "load")
     assert [row["arc"] for row in rows] == ["A->Y", "A->X", "SLEEP->X"]
     failed = [f"{row['cell']} {row['arc']}: {row.get('reason', row.get('share'))}"
               for row in rows if not row["passed"]]
@@ -34,28 +34,28 @@ def test_load_form_passes_every_arc_of_the_case(corner):
 
 
 def test_ratio_form_misses_the_reference_at_the_skewed_corner():
-    rows = reproduce.slow_input_replay(SLOW_CASES["sf_100C_1v65"], "ratio")
+    rows = reproduce.slow_input_replay(slow_case("sf_100C_1v65"), "ratio")
     assert not rows[0]["passed"] and "misses its training point" in rows[0]["reason"]
 
 
 def test_garbled_case_fails():
-    case = copy.deepcopy(SLOW_CASES["ff_125C_1v95"])
+    case = slow_case("ff_125C_1v95")
     del case["arcs"][1]["off_node_results"]
     with pytest.raises(ReproduceError, match="lacks one of"):
         reproduce.slow_input_replay(case, "load")
 
-    case = copy.deepcopy(SLOW_CASES["ff_125C_1v95"])
+    case = slow_case("ff_125C_1v95")
     case["arcs"] = case["arcs"][1:]
     with pytest.raises(ReproduceError, match="before the reference inverter"):
         reproduce.slow_input_replay(case, "load")
 
-    case = copy.deepcopy(SLOW_CASES["ff_125C_1v95"])
+    case = slow_case("ff_125C_1v95")
     case["arcs"][0]["off_node_results"].pop()
     with pytest.raises(ReproduceError, match="differ in count"):
         reproduce.slow_input_replay(case, "load")
 
     with pytest.raises(ReproduceError, match="slow-input form 'curved' is none of"):
-        reproduce.slow_input_replay(SLOW_CASES["ff_125C_1v95"], "curved")
+        reproduce.slow_input_replay(slow_case("ff_125C_1v95"), "curved")
 
 
 # ----------------------------------------------------------------------------

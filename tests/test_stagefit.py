@@ -2,13 +2,12 @@
 # test_stagefit.py    stage depth, slew term form and its steepness
 # ----------------------------------------------------------------------------
 
-import json
 import math
-from pathlib import Path
 
 import numpy as np
 import pytest
 
+import recorded
 from ivcornerfit import cells, kit, stagefit
 from ivcornerfit.kit import KitError
 from ivcornerfit.stagefit import FitError
@@ -98,7 +97,7 @@ def test_load_share_by_depth():
 
 
 def test_fit_takes_the_share_of_its_depth():
-    case = json.loads((Path(__file__).parent / "cases" / "tt_025C_1v80_training.json").read_text())
+    case = recorded.load("tt_025C_1v80_training.json")
     data = case["cells"]["sky130_fd_sc_hd__lpflow_clkinvkapwr_1"]
     figures, _ = stagefit.fit_arc(data["points"], data["results"], SLEWS, LOADS, None,
                                   data["c_g_pf"], 1, slow_form="ratio")
@@ -200,7 +199,7 @@ def test_training_miss_just_past_fails():
 # ----------------------------------------------------------------------------
 
 def reference_fall_case():
-    case = json.loads((Path(__file__).parent / "cases" / "tt_025C_1v80_training.json").read_text())
+    case = recorded.load("tt_025C_1v80_training.json")
     record = case["cells"]["sky130_fd_sc_hd__lpflow_clkinvkapwr_1"]
     slews = np.array(record["grid"]["slews_ns"])
     loads = np.array(record["grid"]["loads_pf"])

@@ -9,7 +9,7 @@ import pytest
 
 from ivcornerfit import flow, kit
 from ivcornerfit.corner import Corner
-from ivcornerfit.decks import TransferBench
+from ivcornerfit.decks import DriveBench
 from ivcornerfit.spice import Cache, SpiceError
 from ivcornerfit.transfer import TransferError, arc_levels, levels
 
@@ -89,24 +89,26 @@ def test_record_without_a_field_fails():
 
 def transfer_bench(tmp_path, arc=None):
     cell = flow.lookup(INVERTER_1)
-    return TransferBench(cell, arc or cell.arcs[0], Corner.parse(CORNER), kit.conventions(),
-                         kit.subcircuit(INVERTER_1), tmp_path / "transfer",
-                         Cache(tmp_path / "cache"))
+    return DriveBench(cell, arc or cell.arcs[0], Corner.parse(CORNER), kit.conventions(),
+                      kit.subcircuit(INVERTER_1), tmp_path / "transfer", Cache(tmp_path / "cache"))
 
 
 def test_arc_without_a_sense_is_refused(tmp_path):
     arc = dataclasses.replace(flow.lookup(INVERTER_1).arcs[0], sense="non_unate")
-    with pytest.raises(SpiceError, match=f"{INVERTER_1} A to Y at {CORNER}: arc is non_unate"):
+    with pytest.raises(SpiceError, match=f"{INVERTER_1}: arc from A is non_unate"):
         transfer_bench(tmp_path, arc)
 
 
 def test_inverter_transfer_curve(tmp_path):
     bench = transfer_bench(tmp_path)
-    record = bench.measure()
+    try:
+        record = bench.transfer()
+    finally:
+        bench.close()
     vdd = record["vdd"]
     assert vdd == pytest.approx(1.8)
     assert (tmp_path / "transfer" / ".spiceinit").read_text() == "set num_threads=1\n"
-    assert len(record["input_v"]) == len(record["output_v"]) == TransferBench.TRANSFER_STEPS + 1
+    assert len(record["input_v"]) == len(record["output_v"]) == DriveBench.TRANSFER_STEPS + 1
     assert record["input_v"][0] == 0.0 and record["input_v"][-1] == pytest.approx(vdd)
     assert record["output_v"][0] > 0.99 * vdd and record["output_v"][-1] < 0.01 * vdd
 
@@ -117,5 +119,20 @@ def test_inverter_transfer_curve(tmp_path):
     found = arc_levels(record, (lower, middle, upper), f"{INVERTER_1} A to Y")
     assert 0 < found[upper] < found[middle] < found[lower] < vdd
 
-    assert bench.measure() == record
-    assert bench.simulated == 1
+    assert bench.transfer() == record
+    assert bench.simulated == 1 and bench.session is None
+
+
+def test_drive_and_transfer_share_one_session(tmp_path):
+    """Both held-output runs and the sweep of the unloaded copy load the
+    models once, and the sweep sees the copy and not the held output."""
+    bench = transfer_bench(tmp_path)
+    try:
+        drives = bench.measure()
+        record = bench.transfer()
+        assert bench.session.points == 3
+    finally:
+        bench.close()
+    assert drives["fall"]["current_a"] < 0 < drives["rise"]["current_a"]
+    assert record["output_v"][0] > 0.99 * record["vdd"]
+    assert bench.simulated == 3

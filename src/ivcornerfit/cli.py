@@ -152,37 +152,42 @@ def corner_verdicts(args, fits):
     return {cell: flow.judged_verdicts(cell, args.corner, args.build) for cell in fits}
 
 
-def theta_judgement(args, fits, verdicts):
-    """theta rows from the written tables, the fits and the DC runs, with
-    the cells kept; a cell left out gets no row."""
-    cells = cell_table.load()
+def kept_fits(fits, verdicts):
+    """The fits of the cells kept; the reference must be among them."""
     reasons = secondroute.left_out(fits, verdicts)
-    kept = {cell: fit for cell, fit in fits.items() if cell not in reasons}
     if flow.REFERENCE_CELL in reasons:
         raise secondroute.SecondRouteError(f"the reference {flow.REFERENCE_CELL} is left out, "
                                            f"so no theta can be judged: "
                                            f"{reasons[flow.REFERENCE_CELL]}")
+    return {cell: fit for cell, fit in fits.items() if cell not in reasons}
+
+
+def dc_records(args, driven, curved=()):
+    """The drives of the cells in driven and the transfer levels of those in
+    curved, each arc in one live session."""
+    build = Path(args.build)
+    return secondroute.dc_runs(list(driven), list(curved), cell_table.load(),
+                               Corner.parse(args.corner), kit.conventions(args.root),
+                               build / "runs" / args.corner, build / "cache", args.root)
+
+
+def theta_judgement(args, kept, drives):
+    """theta rows from the written tables, the fits and the DC runs of the
+    cells kept; a cell left out gets no row."""
+    cells = cell_table.load()
     subcircuits = {cell: kit.subcircuit(cell, args.root) for cell in kept}
     tables = {cell: secondroute.written_tables(flow.Paths(args.build, args.corner, cell).library,
                                                cells[cell])
               for cell in kept}
-    build = Path(args.build)
-    drives = secondroute.drive_runs(kept, cells, Corner.parse(args.corner),
-                                    kit.conventions(args.root), build / "runs" / args.corner,
-                                    build / "cache", args.root)
-    rows = secondroute.theta_rows(kept, tables, drives, subcircuits, flow.REFERENCE_CELL, cells)
-    return rows, kept
+    return secondroute.theta_rows(kept, tables, drives, subcircuits, flow.REFERENCE_CELL, cells)
 
 
-def slow_limit_judgement(args, fits, cells, pending):
-    """Input levels of every arc from its transfer curve, and the reference
-    inverter's fitted slow limits against them. Returns the unlisted, stale
-    and moved keys of the pending list."""
+def slow_limit_judgement(args, fits, cells, pending, levels):
+    """The reference inverter's fitted slow limits against the input levels
+    of its transfer curve, with every arc's levels printed. Returns the
+    unlisted, stale and moved keys of the pending list."""
     corner = Corner.parse(args.corner)
-    build = Path(args.build)
     conventions = kit.conventions(args.root)
-    levels = secondroute.transfer_levels(fits, cells, corner, conventions,
-                                         build / "runs" / args.corner, build / "cache", args.root)
     for (cell, pin), found in levels.items():
         print(f"{cell} {pin}: transfer levels "
               + ", ".join(f"V_{100 * share:.0f} {volts:.4f} V" for share, volts in found.items()))
@@ -213,8 +218,9 @@ def slow_limit_judgement(args, fits, cells, pending):
 def corner_records(args):
     fits = corner_fits(args)
     verdicts = corner_verdicts(args, fits)
-    rows, _ = theta_judgement(args, fits, verdicts)
-    return fits, verdicts, rows
+    kept = kept_fits(fits, verdicts)
+    drives, _ = dc_records(args, kept)
+    return fits, verdicts, theta_judgement(args, kept, drives)
 
 
 def theta_line(row, verdict):
@@ -241,8 +247,10 @@ def second_route(args):
     for cell, reason in secondroute.left_out(fits, verdicts).items():
         print(f"{cell}: left out, {reason}")
 
-    # fitted drive against the DC current
-    theta_rows, kept = theta_judgement(args, fits, verdicts)
+    # fitted drive against the DC current, and the transfer curves
+    kept = kept_fits(fits, verdicts)
+    drives, levels = dc_records(args, kept, fits)
+    theta_rows = theta_judgement(args, kept, drives)
     pending = pendingcheck.read_rows(args.pending) if args.pending else []
     unlisted, stale, moved = secondroute.theta_misses(theta_rows, args.corner, pending)
     for row in theta_rows:
@@ -258,7 +266,7 @@ def second_route(args):
         print(f"{key}: the error has moved from the one its pending row records")
 
     # slow-input limits against the transfer curve
-    slow_listing = slow_limit_judgement(args, fits, cells, pending)
+    slow_listing = slow_limit_judgement(args, fits, cells, pending, levels)
 
     # enable pins against a resistor-driven run
     build = Path(args.build)

@@ -607,19 +607,25 @@ class ChainBench(Bench):
 # ----------------------------------------------------------------------------
 
 class DriveBench(Bench):
-    """DC current of the driving devices of one arc, for each output edge.
-    The related input sits at the level it ends at for that edge, the side
+    """DC runs of one arc in one live session. For each output edge the
+    related input sits at the level it ends at for that edge, the side
     inputs hold the arc's side state, and a source holds the output at the
     rail it starts from, so the current is that of the devices which pull it
-    away. Both edges run in one live session."""
+    away. An unloaded copy of the cell beside it, with the same side inputs,
+    gives the arc's static transfer curve: its related input is swept from 0
+    to VDD in TRANSFER_STEPS equal steps, and both node voltages are read
+    back from the data file the session writes."""
 
     EXPECTED = ["hold_current", "hold_voltage", "input_voltage"]
+    TRANSFER_STEPS = 2000
+    DATA = "transfer.data"
 
     def __init__(self, cell, arc, corner, conventions, subcircuit_text, run_folder, cache,
                  root=None):
         super().__init__(cell, corner, conventions, subcircuit_text, run_folder, cache,
                          f"{cell.name} {arc.related_pin} to {arc.output_pin} drive "
                          f"at {corner.name}", root)
+        self.where = f"{cell.name} {arc.related_pin} to {arc.output_pin} at {corner.name}"
         if arc.sense not in ("negative_unate", "positive_unate"):
             raise SpiceError(f"{cell.name}: arc from {arc.related_pin} is {arc.sense}, "
                              "which gives no input level for an output edge")
@@ -636,9 +642,16 @@ class DriveBench(Bench):
         return (self.corner.vdd if input_high_after else 0.0,
                 0.0 if output_high_after else self.corner.vdd)
 
+    def sweep_node(self, pin):
+        return f"sweep_{pin}"
+
     def circuit(self, points_text):
+        swept = (self.arc.related_pin, self.arc.output_pin)
+        sweep_ports = " ".join(self.sweep_node(port) if port in swept else port
+                               for port in self.ports)
         return fill(template("drive.sp"), **self.common_fields(), related=self.arc.related_pin,
                     side_inputs=self.side_inputs(self.arc.side_state), output=self.arc.output_pin,
+                    sweep_related=self.sweep_node(self.arc.related_pin), sweep_ports=sweep_ports,
                     points=points_text)
 
     def commands(self, edge):
@@ -647,14 +660,26 @@ class DriveBench(Bench):
                     hold_level=f"{hold_level:g}", related=self.arc.related_pin,
                     output=self.arc.output_pin).strip().splitlines()
 
+    def transfer_commands(self):
+        return fill(template("transfer_sweep.cmd"), vdd=f"{self.corner.vdd:g}",
+                    step=f"{self.corner.vdd / self.TRANSFER_STEPS:.6e}", data=self.DATA,
+                    related=self.sweep_node(self.arc.related_pin),
+                    output=self.sweep_node(self.arc.output_pin)).strip().splitlines()
+
     def point_deck(self, edge):
         return self.circuit("\n".join(self.commands(edge)))
 
-    def run_edge(self, edge):
+    def transfer_deck(self):
+        return self.circuit("\n".join(self.transfer_commands()))
+
+    def open(self):
         if self.session is None:
             self.prepare_folder()
             self.session = Session(self.folder, "drive.sp", self.circuit(""))
-        values = self.session.measure(self.commands(edge), self.EXPECTED, f"{edge} drive")
+        return self.session
+
+    def run_edge(self, edge):
+        values = self.open().measure(self.commands(edge), self.EXPECTED, f"{edge} drive")
         input_level, hold_level = self.levels(edge)
         for name, wanted in (("hold_voltage", hold_level), ("input_voltage", input_level)):
             if abs(values[name] - wanted) > SETTLE_SHARE * self.corner.vdd:
@@ -663,58 +688,13 @@ class DriveBench(Bench):
         return {"edge": edge, "current_a": values["hold_current"], "hold_v": hold_level,
                 "input_v": input_level}
 
-    def measure(self, edges=("rise", "fall")):
-        """The holding source's current in A as ngspice gives it (positive
-        into the output's node of the source) and the levels it ran at,
-        keyed by edge."""
-        try:
-            return {edge: self.cached(self.point_deck(edge), lambda edge=edge: self.run_edge(edge))
-                    for edge in edges}
-        finally:
-            self.close()
-
-    def close(self):
-        if self.session is not None:
-            self.session.close()
-            self.session = None
-
-
-# ----------------------------------------------------------------------------
-# Transfer bench
-# ----------------------------------------------------------------------------
-
-class TransferBench(Bench):
-    """Static transfer curve of one arc. The related input is swept from 0 to
-    VDD in TRANSFER_STEPS equal steps with the side inputs at the arc's side
-    state and the output unloaded, and both node voltages are read back from
-    the data file the deck writes."""
-
-    TRANSFER_STEPS = 2000
-    DATA = "transfer.data"
-
-    def __init__(self, cell, arc, corner, conventions, subcircuit_text, run_folder, cache,
-                 root=None):
-        super().__init__(cell, corner, conventions, subcircuit_text, run_folder, cache,
-                         f"{cell.name} {arc.related_pin} to {arc.output_pin} transfer "
-                         f"at {corner.name}", root)
-        self.where = f"{cell.name} {arc.related_pin} to {arc.output_pin} at {corner.name}"
-        if arc.sense not in ("negative_unate", "positive_unate"):
-            raise SpiceError(f"{self.where}: arc is {arc.sense}, which has no single "
-                             "transfer curve")
-        self.arc = arc
-        self.simulated = 0
-
-    def deck(self):
-        return fill(template("transfer.sp"), **self.common_fields(), related=self.arc.related_pin,
-                    side_inputs=self.side_inputs(self.arc.side_state), output=self.arc.output_pin,
-                    step=f"{self.corner.vdd / self.TRANSFER_STEPS:.6e}", data=self.DATA)
-
     def read_data(self, points):
         path = self.folder / self.DATA
         if not path.exists():
             raise SpiceError(f"{self.where}: {path} was not written")
         rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
-        names = [f"v({self.arc.related_pin})".lower(), f"v({self.arc.output_pin})".lower()]
+        names = [f"v({self.sweep_node(self.arc.related_pin)})".lower(),
+                 f"v({self.sweep_node(self.arc.output_pin)})".lower()]
         if not rows or [name.lower() for name in rows[0][1:]] != names:
             raise SpiceError(f"{self.where}: {path} does not hold {' and '.join(names)}")
 
@@ -734,19 +714,41 @@ class TransferBench(Bench):
                              f"ngspice swept {points:g}")
         return input_v, output_v
 
-    def run(self):
-        self.prepare_folder()
+    def run_transfer(self):
+        session = self.open()
 
         # A data file left by an earlier run would otherwise pass for this one.
         (self.folder / self.DATA).unlink(missing_ok=True)
         try:
-            values, _ = run_batch(self.folder, "transfer.sp", self.deck(), ["points"],
-                                  "transfer sweep")
+            values = session.measure(self.transfer_commands(), ["points"], "transfer sweep")
         except SpiceError as error:
             raise SpiceError(f"{self.where}: {error}") from None
         input_v, output_v = self.read_data(values["points"])
         return {"input_v": input_v, "output_v": output_v, "vdd": self.corner.vdd}
 
-    def measure(self):
+    def measure(self, edges=("rise", "fall")):
+        """The holding source's current in A as ngspice gives it (positive
+        into the output's node of the source) and the levels it ran at,
+        keyed by edge. The session stays open for the transfer curve until
+        close()."""
+        try:
+            return {edge: self.cached(self.point_deck(edge), lambda edge=edge: self.run_edge(edge))
+                    for edge in edges}
+        except SpiceError:
+            self.close()
+            raise
+
+    def transfer(self):
         """Related input and output in V over the sweep, and the supply."""
-        return self.cached(self.deck(), self.run)
+        try:
+            return self.cached(self.transfer_deck(), self.run_transfer)
+        except SpiceError:
+            self.close()
+            raise
+
+    def close(self):
+        if self.session is not None:
+            self.session.close()
+            self.session = None
+
+

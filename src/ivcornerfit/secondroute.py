@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from . import kit, pendingcheck, stagefit, transfer
-from .decks import DriveBench, ResistorBench, TransferBench
+from .decks import DriveBench, ResistorBench
 from .spice import Cache
 from .tables import Table
 
@@ -519,20 +519,35 @@ def theta_misses(rows, corner, pending):
     return sorted(set(unlisted) | step_failing), stale, moved
 
 
-def drive_runs(fits, cells, corner, conventions, runs, cache_folder, root=None):
-    """The DC result of every arc and output edge of the cells fitted,
-    keyed by (cell, pin, edge)."""
-    drives = {}
+def dc_runs(driven, curved, cells, corner, conventions, runs, cache_folder, root=None):
+    """DC runs of every arc of the cells named, one live session per arc:
+    the held-output drive of each output edge of the cells in driven, keyed
+    by (cell, pin, edge), and the input levels of the transfer curve of the
+    cells in curved, keyed by (cell, pin). A curve that crosses a level
+    other than once fails with its arc and level."""
+    shares = level_shares(conventions)
+    drives, levels = {}, {}
     cache = Cache(cache_folder)
-    for name in fits:
+    for name in dict.fromkeys([*driven, *curved]):
         if name not in cells:
             raise SecondRouteError(f"{name} is not in the cell table")
         for arc in cells[name].arcs:
             bench = DriveBench(cells[name], arc, corner, conventions, kit.subcircuit(name, root),
                                Path(runs) / name / f"drive_{arc.related_pin}", cache, root)
-            for edge, record in bench.measure(EDGES).items():
-                drives[(name, arc.related_pin, edge)] = record
-    return drives
+            try:
+                if name in driven:
+                    for edge, record in bench.measure(EDGES).items():
+                        drives[(name, arc.related_pin, edge)] = record
+                curve = bench.transfer() if name in curved else None
+            finally:
+                bench.close()
+            if curve is None:
+                continue
+            try:
+                levels[(name, arc.related_pin)] = transfer.arc_levels(curve, shares, bench.where)
+            except transfer.TransferError as error:
+                raise SecondRouteError(str(error)) from None
+    return drives, levels
 
 
 # ----------------------------------------------------------------------------
@@ -723,24 +738,3 @@ def slow_limit_misses(rows, corner, pending):
     failing = {slow_limit_key(row, corner) for row in rows if not row["passed"]}
     return pendingcheck.listed_misses(pending, "project:slow_limit:", corner, SLOW_LIMIT_ERROR,
                                       differences, failing, SecondRouteError)
-
-def transfer_levels(fits, cells, corner, conventions, runs, cache_folder, root=None):
-    """The input levels of every arc of the cells fitted, from one DC sweep
-    each, keyed by (cell, pin). A curve that crosses a level other than once
-    fails with its arc and level."""
-    shares = level_shares(conventions)
-    levels = {}
-    cache = Cache(cache_folder)
-    for name in fits:
-        if name not in cells:
-            raise SecondRouteError(f"{name} is not in the cell table")
-        for arc in cells[name].arcs:
-            bench = TransferBench(cells[name], arc, corner, conventions,
-                                  kit.subcircuit(name, root),
-                                  Path(runs) / name / f"transfer_{arc.related_pin}", cache, root)
-            try:
-                levels[(name, arc.related_pin)] = transfer.arc_levels(bench.measure(), shares,
-                                                                      bench.where)
-            except transfer.TransferError as error:
-                raise SecondRouteError(str(error)) from None
-    return levels

@@ -311,6 +311,12 @@ class PriorFigure:
     figure: FigureFit
     tau: float          # ns, the validation corner's tau
     effort: float       # ns/pF, the edge's stage load slope there
+    memo: dict = field(default_factory=dict, repr=False, compare=False)
+
+    # A fit evaluates the carried correction at the same points and
+    # coordinates thousands of times, so the last few are kept. A kept share
+    # is read-only, because every caller that reads it shares the array.
+    MEMO_SIZE = 8
 
     def share(self, slew, load, tau, effort):
         """The validation corner's clipped correction at the point with the
@@ -318,8 +324,21 @@ class PriorFigure:
         if not (tau > 0 and effort > 0):
             raise FitError(f"{self.figure.kind}: no prior coordinates for tau {tau}, "
                            f"effort {effort}")
-        slew = np.atleast_1d(np.asarray(slew, dtype=float)) * self.tau / tau
-        load = np.atleast_1d(np.asarray(load, dtype=float)) * (effort / tau) * (self.tau / self.effort)
+        slew = np.atleast_1d(np.asarray(slew, dtype=float))
+        load = np.atleast_1d(np.asarray(load, dtype=float))
+        key = (slew.shape, slew.tobytes(), load.shape, load.tobytes(), float(tau), float(effort))
+        found = self.memo.get(key)
+        if found is None:
+            found = self.carried_share(slew, load, tau, effort)
+            found.flags.writeable = False
+            if len(self.memo) >= self.MEMO_SIZE:
+                self.memo.pop(next(iter(self.memo)))
+            self.memo[key] = found
+        return found
+
+    def carried_share(self, slew, load, tau, effort):
+        slew = slew * self.tau / tau
+        load = load * (effort / tau) * (self.tau / self.effort)
 
         # the surface is held at the edge of the validation corner's grid, not
         # extrapolated past it
@@ -335,7 +354,8 @@ def shape_pull(limits, carried, form, unpulled=()):
     """Distance of each limit past the first PRIOR_FREE from the validation
     corner's, in spreads, for the residuals of a fit with a prior. The
     positions in unpulled (fixed here, or all of them when the prior's own
-    fit was reduced) are not pulled."""
+    fit was reduced) are not pulled. Limits given as columns of several
+    parameter sets give one column of distances per set."""
     pull = []
     for position in range(PRIOR_FREE[form], len(SLEW_START[form])):
         if position in unpulled:
@@ -399,18 +419,39 @@ def fit_figure(kind, form, points, values, frame, stage=None, free_slope=False, 
             limits.update(zip(free, parameters[len(parameters) - len(free):]))
             return intercept, slope, tuple(limits[position] for position in sorted(limits)), share
 
-        def residual(parameters):
-            intercept, slope, limits, share = unpack(parameters)
+        def carried_shares(slope):
+            if np.ndim(slope) == 0:
+                return prior.share(slew, load, *coordinates(slope))
+            if tau is not None and effort is not None:
+                return prior.share(slew, load, tau, effort)
+            return np.vstack([prior.share(slew, load, *coordinates(value))
+                              for value in slope[:, 0]])
+
+        # Each row of the matrix is one set of parameters, held as a column
+        # of one value per row, so every set takes the same arithmetic as a
+        # fit of it alone.
+        def residuals(matrix):
+            intercept, slope, limits, share = unpack(
+                [matrix[:, position:position + 1] for position in range(matrix.shape[1])])
             model = term_value(intercept, slope * load, slew, limits, form, names, share)
             if prior is not None:
                 cap = correction_cap(model)
-                carried = prior.share(slew, load, *coordinates(slope)) * bound(model)
+                carried = carried_shares(slope) * bound(model)
                 model = model + np.clip(carried, -cap, cap)
             misses = (model - values) / weight
             if prior is None:
                 return misses
-            return np.concatenate([misses, shape_pull(limits, prior.figure.limits, form,
-                                                      unpulled)])
+            pulls = shape_pull(limits, prior.figure.limits, form, unpulled)
+            if len(pulls) == 0:
+                return misses
+            return np.concatenate([misses, pulls[:, :, 0].T], axis=1)
+
+        def residual(parameters):
+            return residuals(parameters[np.newaxis, :])[0]
+
+        # The finite-difference Jacobian takes every shifted set in one call.
+        def shifted(function, vectors):
+            return list(residuals(np.array(list(vectors))))
 
         # A prior's shape starts the fit and pulls on it. Where the prior's
         # own fit ended in reduced form, the rest of its slew term lay in a
@@ -440,7 +481,8 @@ def fit_figure(kind, form, points, values, frame, stage=None, free_slope=False, 
         if fitted_share:
             start, lower, upper = start + [0.5], lower + [0.0], upper + [1.0]
         result = least_squares(residual, start, bounds=(lower, upper), max_nfev=MAX_EVALUATIONS,
-                               ftol=FIT_TOLERANCE, xtol=FIT_TOLERANCE, gtol=FIT_TOLERANCE)
+                               ftol=FIT_TOLERANCE, xtol=FIT_TOLERANCE, gtol=FIT_TOLERANCE,
+                               workers=shifted)
         if not np.all(np.isfinite(result.x)):
             raise FitError(f"{kind}: stage model parameters are not finite")
         return result, unpack

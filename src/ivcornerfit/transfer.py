@@ -83,7 +83,7 @@ def levels(input_v, output_v, vdd, shares, where):
 
 
 def arc_levels(bench_result, shares, where):
-    """levels() of a TransferBench record."""
+    """levels() of the transfer record of a drive bench."""
     if not isinstance(bench_result, dict):
         raise TransferError(f"{where}: transfer record {bench_result!r} is not a mapping")
     missing = [field for field in FIELDS if field not in bench_result]

@@ -24,6 +24,8 @@ import json
 import sys
 from pathlib import Path
 
+# the package sets numpy's threads and kernels, so it loads first
+import ivcornerfit  # noqa: F401
 import numpy as np
 
 from ivcornerfit import cells, flow, kit, reproduce, sampler

@@ -47,12 +47,10 @@ routes = secondroute.resistor_routes(fits, table, Corner.parse(corner), kit.conv
 for (name, pin), route in routes.items():
     record["routes"].setdefault(name, {})[pin] = route
 
-drives = secondroute.drive_runs(fits, table, Corner.parse(corner), kit.conventions(),
-                                build / "runs" / corner, build / "cache")
+drives, levels = secondroute.dc_runs(list(fits), list(fits), table, Corner.parse(corner),
+                                     kit.conventions(), build / "runs" / corner, build / "cache")
 for (name, pin, edge), drive in drives.items():
     record["drives"].setdefault(name, {}).setdefault(pin, {})[edge] = drive
-levels = secondroute.transfer_levels(fits, table, Corner.parse(corner), kit.conventions(),
-                                     build / "runs" / corner, build / "cache")
 for (name, pin), found in levels.items():
     record["transfer"].setdefault(name, {})[pin] = {str(share): volts
                                                     for share, volts in found.items()}

@@ -1,6 +1,6 @@
 * {title}
 * ----------------------------------------------------------------------------
-* drive.sp    output current with the output held at its starting rail
+* drive.sp    held output current and transfer curve of one arc
 * ----------------------------------------------------------------------------
 
 .lib "{model_library}" {process}
@@ -17,6 +17,11 @@ vrelated {related} 0 0
 vhold {output} 0 0
 
 xdut {ports} {cell}
+
+* an unloaded copy with its related input swept, side inputs shared
+vsweep {sweep_related} 0 0
+
+xsweep {sweep_ports} {cell}
 
 .control
 {points}

@@ -4,7 +4,7 @@ ivcornerfit re-characterises the lpflow cells of sky130_fd_sc_hd at corners for 
 
 ## 1 Set-up
 
-Two commands do all the set-up on a fresh machine. Each first runs `scripts/install-tools`, which installs the Debian packages of ngspice and Yosys where they are missing and stops if OpenSTA or `signoff` is not on PATH, and then makes a Python 3.11 virtual environment in `build/venv` with the package, numpy and scipy.
+Two commands do all the set-up on a fresh machine. Each first runs `scripts/install-tools`, which installs the Debian packages of ngspice and Yosys where they are missing and stops if OpenSTA or `signoff` is not on PATH, and then makes a Python 3.11 virtual environment in `build/venv` with the package and the numpy and scipy releases that `constraints.txt` names, because the fit's last bits follow those releases (section 2.6).
 
 | purpose | command |
 |---|---|
@@ -97,7 +97,7 @@ The hand checks compare the fitted stage parameters with ngspice runs that the f
 
 Each limit of the first three rows is the specification's bound for whole timed paths. A factor of 2 in τ_P, p and g taken from the other edge, and a swapped slew term each move a reference figure past it. The fastest slew is not used for the reference stage, because at 0.01 ns the stage model without its correction lies 12 % under the run on the falling edge. A real input loads a falling output less than its full-swing charge does, so t_apd is judged against the copy and the single edges against the capacitor. The chapter's own step sum, without the slew terms, falls 30 % to 66 % short of ngspice and is reported beside the hand sum, not judged.
 
-The slow-input limits are checked by `make check-theta` (`ivcornerfit second-route`). One DC sweep of every arc (`decks/transfer.sp`, the related input from 0 to V_DD in 2000 steps, side inputs at the arc's side state, every pg pin driven, the output unloaded) gives V_20, V_50 and V_80, the input levels that hold the output at the library's slew and delay thresholds. A curve that crosses a level other than once fails with the arc and the level. The levels are a second route only and never enter a fit. At tt_025C_1v80 they give −0.052 for clkinvkapwr_1's cell_fall and 0.056 for its transitions, so a swapped edge or a factor of 2 moves a limit by 0.05 or more. The kit's slowest slew of 1.5 ns does not reach the static regime at the corners of CI, so a fitted limit is an extrapolation there, and a row that misses stands on the pending list as a listed miss with its difference (section 6). A failing row of the reference stage or of the path sum can be listed the same way, and a listed row stands only while its error stays within one percentage point of the recorded one.
+The slow-input limits are checked by `make check-theta` (`ivcornerfit second-route`). Each arc's DC runs, the drive runs of section 5 with the output held and this sweep of the unloaded copy beside it, share one live ngspice session, so the models are loaded once per arc. One DC sweep of every arc (an unloaded copy of the cell in `decks/drive.sp`, the related input from 0 to V_DD in 2000 steps, side inputs at the arc's side state, every pg pin driven) gives V_20, V_50 and V_80, the input levels that hold the output at the library's slew and delay thresholds. A curve that crosses a level other than once fails with the arc and the level. The levels are a second route only and never enter a fit. At tt_025C_1v80 they give −0.052 for clkinvkapwr_1's cell_fall and 0.056 for its transitions, so a swapped edge or a factor of 2 moves a limit by 0.05 or more. The kit's slowest slew of 1.5 ns does not reach the static regime at the corners of CI, so a fitted limit is an extrapolation there, and a row that misses stands on the pending list as a listed miss with its difference (section 6). A failing row of the reference stage or of the path sum can be listed the same way, and a listed row stands only while its error stays within one percentage point of the recorded one.
 
 ### 2.6 Reproducible tables
 
@@ -105,11 +105,13 @@ A build gives the same tables from the same runs on any machine. ngspice prints 
 
 At a new corner each cell of a training case carries the prior that `characterise` read: the fields of the validation corner's fit record that the prior reader uses, with the corner, runs and reason that the new corner's fit record names. The refit and the replay pass it through the same reader and give each arc its priors as `characterise` does, so a replay drops a prior that cannot stand, and an unperturbed replay that keeps or drops the prior otherwise than the build fails. The recorded prior's own runs are not moved by the test. A node case names its prior by the sha256 of that fit and takes it from the training case of its corner, and a case whose prior is missing, garbled, of another cell or corner, or read otherwise than the build recorded is refused with its reason. `ivcornerfit reproduce CASE [--nodes FILE ...] [--seeds N,N] [--library FILE]` gives the same figures for a recorded case, and `tests/cases/make_reproduce_case.py` and `tests/cases/make_node_case.py` record the cases from a build. The design review (section 9) gives the replays of all eight arcs at 16 seeds before and after the fits ran to convergence.
 
-The numeric libraries run on one thread (`OPENBLAS_NUM_THREADS`, `OMP_NUM_THREADS` and `MKL_NUM_THREADS` are 1), and the side report names the ngspice, numpy and scipy versions, their BLAS and the processor of the build, so a difference between two builds can be traced to its machine.
+The numeric libraries run on one thread (`OPENBLAS_NUM_THREADS`, `OMP_NUM_THREADS` and `MKL_NUM_THREADS` are 1), and the side report names the ngspice, numpy and scipy versions, their BLAS and the processor of the build, so a difference between two builds can be traced to its machine. OpenBLAS and numpy otherwise choose their kernels by processor, and the fit is sensitive to that: from the same ngspice runs, to the last digit, an Intel Xeon and an AMD EPYC made different refinement picks for inputiso1p_1's SLEEP arc at tt_025C_1v80, and on the AMD EPYC OpenBLAS's Sandybridge kernels gave that arc other tables than its Haswell kernels. The package, the Makefile and the tests therefore hold OpenBLAS to its Haswell kernels (`OPENBLAS_CORETYPE=Haswell`) and numpy to no AVX-512 dispatch (`NPY_DISABLE_CPU_FEATURES`), which every x86-64 machine with AVX2 runs. This was measured on the AMD EPYC only, where the pin changes no table; the same tables on an Intel Xeon with the pin have not been shown. A machine without AVX2 and FMA keeps its own OpenBLAS kernels, because OpenBLAS runs a forced core without checking it, and a numpy that still dispatches AVX-512 kernels stops the fit with its release and targets. The releases matter as much as the kernels: a refit of the recorded ss_125C_1v60 case under scipy 1.16.3 against 1.17.1 changed every fit and moved inputiso1p_1's SLEEP->X fall_transition by 0.51 %, so `make venv` installs the releases of `constraints.txt`, and a test holds the running ones to it. The side report's BLAS column names the OpenBLAS core asked for and numpy's dispatch targets.
+
+The fit's own cost is cut without changing its arithmetic. least_squares takes its finite-difference Jacobian from scipy's own step rule, and a map given as its `workers` evaluates every shifted parameter set in one batched call, each row with the same operations as a set alone. The prior's carried correction is kept for its last few points and coordinates, which most fits evaluate thousands of times. A proof build of the three corners of CI before and after this change wrote byte-identical libraries and fit records on the AMD EPYC (section 3.3), and `tests/test_fit_cost.py` holds a batched fit to scipy's plain one within a tenth of signoff's rebuilt bound.
 
 ## 3 Results
 
-The figures below come from the proof build of commit 41d1d7e on this machine (`make proof-corners` with two make jobs, the load form of section 2.2 with the prior trained to 36 runs), except where a section names another run. Its three libraries are the committed samples `lib/ivcornerfit__tt_025C_1v80.lib`, `lib/ivcornerfit__tt_025C_1v50.lib` and `lib/ivcornerfit__ss_125C_1v60.lib`, and its side reports `reports/tt_025C_1v80.md`, `reports/tt_025C_1v50.md` and `reports/ss_125C_1v60.md`. The study of the slow-input forms is `reports/slow_input.md`, that of the slew-term forms through two stages `reports/slew_form_tt_025C_1v80.md`, the sparsity study `reports/sparsity.md` and the corner study `reports/corners.md`.
+The figures below come from the proof build of commit 41d1d7e on an Intel Xeon (`make proof-corners` with two make jobs, the load form of section 2.2 with the prior trained to 36 runs), except where a section names another run. The committed samples and side reports were written again by a proof build of the source that pinned the numeric kernels (section 2.6), on an AMD EPYC with four make jobs. Against the samples of 41d1d7e only inputiso1p_1's SLEEP->X tables moved by more than the last printed digit (by up to 0.69 % at tt_025C_1v80, and by one more dense slew point at tt_025C_1v50), because the two processors' kernels made different refinement picks for that arc, and the figures of that arc below are those of the new build. Its three libraries are the committed samples `lib/ivcornerfit__tt_025C_1v80.lib`, `lib/ivcornerfit__tt_025C_1v50.lib` and `lib/ivcornerfit__ss_125C_1v60.lib`, and its side reports `reports/tt_025C_1v80.md`, `reports/tt_025C_1v50.md` and `reports/ss_125C_1v60.md`. The study of the slow-input forms is `reports/slow_input.md`, that of the slew-term forms through two stages `reports/slew_form_tt_025C_1v80.md`, the sparsity study `reports/sparsity.md` and the corner study `reports/corners.md`.
 
 ### 3.1 Accuracy at tt_025C_1v80
 
@@ -126,7 +128,7 @@ The table gives the worst holdout point of each cell over its tables, as a share
 
 Over every delay and slew table, signoff's reference check in the `.ci/run` of commit 19c1b7f on a clean clone gave a median error of 11.3 % against the kit's tables over 18528 entries (limit 25 % for the plain netlists), furthest for clkinvkapwr_16 at 21.5 %. Its logic, liberty and arcs items passed for all six cells, and its three planted faults were caught. τ_P is 12.52 ps and C_G 2.448 fF.
 
-The drive check of section 5 runs each cell's output stage in DC and takes its current over clkinvkapwr_1's. In the `make check-theta` of the proof build of commit 41d1d7e, the fit's load-slope ratio met that current ratio within 1 % for clkinvkapwr_4 and _16, within 2 % for the rising edges of isobufsrc_2 and inputiso1p_1 and isobufsrc_2's SLEEP arc falling, and within 4.2 % for clkbufkapwr_8 rising. It missed for the falling edge of every two-stage arc, whose fit carries a load slope averaged over all slews: clkbufkapwr_8 by -7.1 %, isobufsrc_2's A arc by -16.3 % and inputiso1p_1's two arcs by -13.0 % and -12.9 %. θ at a step input, read from the written tables, met the current ratio within 3.3 % on every row, and it is held to the same 5 % on every row with no pending row allowed, so a swapped edge or a factor of 2 in the written tables fails whatever the fit ratio's listed misses say. A listed miss of the fit ratio stands only while its error stays within one percentage point of the error its pending row records. For one output edge both arcs of a two-input cell bias devices of equal width (isobufsrc_2's pull-downs, inputiso1p_1's output inverter), so the current ratio is that of the edge, and a stage taken from the other arc shows only where the two arcs' fits differ by more than 5 %. The written SLEEP capacitances meet the resistor-driven run within 2.3 % in their mean, with rise above fall in both routes.
+The drive check of section 5 runs each cell's output stage in DC and takes its current over clkinvkapwr_1's. In the `make check-theta` of the proof build of commit 41d1d7e, the fit's load-slope ratio met that current ratio within 1 % for clkinvkapwr_4 and _16, within 2 % for the rising edges of isobufsrc_2 and inputiso1p_1 and isobufsrc_2's SLEEP arc falling, and within 4.2 % for clkbufkapwr_8 rising. It missed for the falling edge of every two-stage arc, whose fit carries a load slope averaged over all slews: clkbufkapwr_8 by -7.1 %, isobufsrc_2's A arc by -16.3 % and inputiso1p_1's A and SLEEP arcs by -13.0 % and -10.0 %. θ at a step input, read from the written tables, met the current ratio within 3.3 % on every row, and it is held to the same 5 % on every row with no pending row allowed, so a swapped edge or a factor of 2 in the written tables fails whatever the fit ratio's listed misses say. A listed miss of the fit ratio stands only while its error stays within one percentage point of the error its pending row records. For one output edge both arcs of a two-input cell bias devices of equal width (isobufsrc_2's pull-downs, inputiso1p_1's output inverter), so the current ratio is that of the edge, and a stage taken from the other arc shows only where the two arcs' fits differ by more than 5 %. The written SLEEP capacitances meet the resistor-driven run within 2.3 % in their mean, with rise above fall in both routes.
 
 | pin | capacitance (fF) | rise (fF) | fall (fF) | resistor run rise, fall (fF) |
 |---|---|---|---|---|
@@ -275,7 +277,7 @@ The checks in the table are the project's own. Each has tests in `tests/`.
 | move of every figure at each table's worst holdout point and at the point whose run took the largest step against the bound, when the time step is four times finer (section 2.4) | `make proof` | 0.1 of the bound |
 | the fit's load-slope ratio of every arc and output edge to clkinvkapwr_1 (τ_P · g / (θ · C_G) of the reference over the cell's) against the ratio of the cell's DC current to clkinvkapwr_1's, with the related input at its final level, the side inputs in the arc's side state and the output held at its starting rail (`decks/drive.sp`), and θ at a step input and the width ratio printed beside it | `make check-theta` | 5 % |
 | written rise and fall capacitance of each SLEEP pin against a run driving it through a resistor: their mean, and the sign of their difference | `make check-theta` | 5 % |
-| slow-input limits of clkinvkapwr_1's four tables against its DC transfer curve, and the input levels of every arc's curve, each crossed exactly once (`decks/transfer.sp`, section 2.5) | `make check-theta` | 0.025 of the slew |
+| slow-input limits of clkinvkapwr_1's four tables against its DC transfer curve, and the input levels of every arc's curve, each crossed exactly once (`decks/drive.sp`, section 2.5) | `make check-theta` | 0.025 of the slew |
 | reference stage at h = 1 and path sum against ngspice (section 2.5) | `make check-hand` | 10 % |
 | largest output transition of a direct run at max_capacitance and the largest slew against max_transition, for every written cell (section 2.4) | `make check-hand` | 5 % or 2 ps, whichever is larger |
 | both new corners absent from the kit | `ivcornerfit corners --absent tt_025C_1v50 ss_125C_1v60` | no shipped name or process, voltage and temperature |
@@ -287,6 +289,8 @@ The checks in the table are the project's own. Each has tests in `tests/`.
 | cell_footprint of every family in `cells.toml` against the kit's tt_025C_1v80 library | `make test` | equal |
 | every deck template and `cells.toml` that the code reads, in a wheel built from the repository | `make test` | none missing |
 | move of every written table entry when every run moves by one print quantum, and of the committed library's entries against the unperturbed refit (section 2.6) | `make test` | 0.1 % or 0.05 ps, whichever is larger |
+| every recorded case under `tests/cases`, its file and the object that test modules share, against the file as the session found it, at the end of each session on every pytest worker | `make test` | unchanged |
+| numpy and scipy against the releases of `constraints.txt`, and numpy's dispatch against AVX-512 kernels before a fit record is written | `make test`, `make lib` | equal, none |
 | no accuracy gate on the pending list | `ivcornerfit pending` | none allowed |
 
 ## 6 Known limits
@@ -304,7 +308,7 @@ The rows of `signoff/pending` give every cell, corner, fault and part that is no
 | `project:stage_chain` | two-stage arcs are fitted as one stage with the output stage's lag, so their A->X tables miss at the slowest slews and smallest loads outside CI, up to 1.24 of the bound with the default prior over the corner study's choosing set (isobufsrc_2's cell_fall at fs_125C_1v50) |
 | `project:prior_load_form` | the load weight and the output stage's lag are free under the prior, so at 20 runs the prior writes far fewer cells (48 of 96 over the choosing set) and two prior tests are listed misses (12 runs, and a carried correction ten times too large that is absorbed instead of dropped); the default trains the prior to 36 runs |
 | `project:reduced_prior_correction` | a prior whose fit ended in reduced form still carries its correction surface, which was fitted against its own slew term, so two such priors along the valley that the faded term left flat give different fits at the new corner (a listed miss of `tests/test_fade.py`); no validation-corner fit is reduced today |
-| `project:reproducible_load_form` | one print quantum in every run changes a refinement pick of clkbufkapwr_8 and of inputiso1p_1's SLEEP arc at tt_025C_1v80, and moves a table of each by more than a tenth of signoff's rebuilt bound, because the load weight of a transition and the output stage's lag are weakly held by the data (listed misses of `tests/test_reproduce.py`) |
+| `project:reproducible_load_form` | one print quantum in every run changes a refinement pick of clkbufkapwr_8 and of inputiso1p_1's SLEEP arc at tt_025C_1v80, and moves a table of each by more than a tenth of signoff's rebuilt bound, because the load weight of a transition and the output stage's lag are weakly held by the data (listed misses of `tests/test_reproduce.py`); which seeds change a pick depended on the processor before the kernels were pinned (section 2.6) |
 | `project:slow_limit:CELL/CORNER/TABLE` | clkinvkapwr_1's fitted slow-input limits miss the transfer curve's on 5 rows over the three corners of CI, by -2.51 % to +8.16 % of the slew against 2.5 %, because the kit's slowest slew of 1.5 ns leaves the static regime unreached and the limit extrapolated |
 | `project:hand:CELL/CORNER/FIGURE/SLEW` | t_apd of clkinvkapwr_1 at 0.023 ns lies +10.17 % (tt_025C_1v80) and +10.73 % (ss_125C_1v60) above the run driving a copy of itself, against 10 %, while the fitted model meets the capacitor runs within 1.2 % (`project:edge_capacitance`) |
 | `project:theta:CELL/CORNER/PIN/EDGE` | the fit's load-slope ratio of each two-stage arc's falling edge misses the DC current ratio, because the one-stage fit carries a load slope averaged over every slew: 12 rows over the three corners of CI, from -5.0 % to -16.4 % against a 5 % limit (clkbufkapwr_8, isobufsrc_2's A arc, inputiso1p_1 from either input). θ at a step input meets the current ratio within 3.5 % on every row. At ss_125C_1v60 θ at a step input of inputiso1p_1's falling edge still lies 12.9 % above the width ratio of its output nfet, because the kit's nfet models are binned by width. `make check-theta` prints each row as a listed miss while the pending list names it. |

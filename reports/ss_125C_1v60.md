@@ -40,10 +40,10 @@ Each row gives one table with its stage parameters, training and holdout counts,
 | lpflow_inputiso1p_1 | A->X | 2 | rise_transition | 0.589 | 0.655 | 2.479 | 36 | 86 | 0.11 | +0.56 | +0.44 | 0.5065 | 0.004615 | 0.09 | 18x13 | 0.097 |
 | lpflow_inputiso1p_1 | A->X | 2 | cell_fall | 1.546 | 1.000 | 12.207 | 36 | 86 | 0.20 | +1.00 | +4.20 | 0.05313 | 0.02386 | 0.40 | 18x13 | 0.097 |
 | lpflow_inputiso1p_1 | A->X | 2 | fall_transition | 1.546 | 1.000 | 12.207 | 36 | 86 | 0.42 | +2.11 | +0.89 | 0.5065 | 0.0006681 | 0.32 | 18x13 | 0.097 |
-| lpflow_inputiso1p_1 | SLEEP->X | 2 | cell_rise | 0.588 | 0.655 | 2.715 | 36 | 86 | 0.13 | -0.63 | -0.84 | 0.1573 | 0.0009834 | 0.11 | 18x13 | 0.090 |
-| lpflow_inputiso1p_1 | SLEEP->X | 2 | rise_transition | 0.588 | 0.655 | 2.715 | 36 | 86 | 0.25 | -1.47 | -0.49 | 0.2823 | 0.001314 | 0.10 | 18x13 | 0.090 |
-| lpflow_inputiso1p_1 | SLEEP->X | 2 | cell_fall | 1.547 | 1.000 | 11.789 | 36 | 86 | 0.30 | -1.51 | -9.99 | 1.168 | 0.001756 | 0.32 | 18x13 | 0.090 |
-| lpflow_inputiso1p_1 | SLEEP->X | 2 | fall_transition | 1.547 | 1.000 | 11.789 | 36 | 86 | 0.22 | +1.08 | +2.14 | 0.6507 | 0.02386 | 0.29 | 18x13 | 0.090 |
+| lpflow_inputiso1p_1 | SLEEP->X | 2 | cell_rise | 0.589 | 0.655 | 2.716 | 36 | 86 | 0.13 | -0.63 | -0.84 | 0.1573 | 0.0009834 | 0.11 | 18x13 | 0.090 |
+| lpflow_inputiso1p_1 | SLEEP->X | 2 | rise_transition | 0.589 | 0.655 | 2.716 | 36 | 86 | 0.24 | -1.45 | -0.48 | 0.2823 | 0.001314 | 0.10 | 18x13 | 0.090 |
+| lpflow_inputiso1p_1 | SLEEP->X | 2 | cell_fall | 1.597 | 1.000 | 11.841 | 36 | 86 | 0.27 | -1.34 | -8.81 | 1.168 | 0.001756 | 0.33 | 18x13 | 0.090 |
+| lpflow_inputiso1p_1 | SLEEP->X | 2 | fall_transition | 1.597 | 1.000 | 11.841 | 36 | 86 | 0.21 | +1.05 | +0.79 | 0.5065 | 0.004615 | 0.29 | 18x13 | 0.090 |
 
 ### 1.1 Step error of the holdout's runs
 
@@ -69,12 +69,12 @@ Direct runs per cell beside the 49 points of one 7 by 7 sweep per arc. Training,
 
 | cell | verdict | training runs | audit runs | holdout runs | sessions | model warnings | characterise (s) | audit (s) | holdout (s) |
 |---|---|---|---|---|---|---|---|---|---|
-| lpflow_clkinvkapwr_1 | accepted | 0 | 0 | 0 | 0 | 0 | 5 | 0 | 2 |
-| lpflow_clkinvkapwr_4 | accepted | 0 | 0 | 0 | 0 | 0 | 6 | 0 | 2 |
-| lpflow_clkinvkapwr_16 | accepted | 0 | 0 | 0 | 0 | 0 | 6 | 0 | 2 |
-| lpflow_clkbufkapwr_8 | accepted | 0 | 0 | 0 | 0 | 0 | 15 | 0 | 2 |
-| lpflow_isobufsrc_2 | accepted | 0 | 0 | 0 | 0 | 0 | 28 | 0 | 3 |
-| lpflow_inputiso1p_1 | accepted | 0 | 0 | 0 | 0 | 0 | 25 | 0 | 4 |
+| lpflow_clkinvkapwr_1 | accepted | 36 | 9 | 92 | 4 | 0 | 19 | 7 | 22 |
+| lpflow_clkinvkapwr_4 | accepted | 36 | 9 | 91 | 4 | 0 | 28 | 10 | 41 |
+| lpflow_clkinvkapwr_16 | accepted | 36 | 9 | 92 | 4 | 0 | 68 | 14 | 130 |
+| lpflow_clkbufkapwr_8 | accepted | 36 | 9 | 92 | 4 | 0 | 41 | 11 | 68 |
+| lpflow_isobufsrc_2 | accepted | 72 | 18 | 186 | 8 | 0 | 54 | 17 | 68 |
+| lpflow_inputiso1p_1 | accepted | 72 | 18 | 264 | 8 | 0 | 45 | 13 | 88 |
 
 Direct runs per arc, counted from the records whatever the cache held. The prior column gives the validation corner's training runs that an arc carried as its prior, and dropped the runs of a prior that could not stand, made before the arc trained again without it. A 7 by 7 sweep takes 49 runs.
 
@@ -109,8 +109,8 @@ For each arc and output edge, a DC run holds the output at its starting rail wit
 | lpflow_isobufsrc_2 | SLEEP | fall | 3.465 | 3.502 | +1.06 | yes | 3.476 | +0.32 | yes | none, gated by SLEEP, a_251_21# | none |
 | lpflow_inputiso1p_1 | A | rise | 0.601 | 0.589 | -2.10 | yes | 0.600 | -0.19 | yes | 0.595 | +0.82 |
 | lpflow_inputiso1p_1 | A | fall | 1.733 | 1.546 | -10.79 | no | 1.747 | +0.81 | yes | 1.548 | +12.86 |
-| lpflow_inputiso1p_1 | SLEEP | rise | 0.601 | 0.588 | -2.13 | yes | 0.600 | -0.21 | yes | 0.595 | +0.80 |
-| lpflow_inputiso1p_1 | SLEEP | fall | 1.733 | 1.547 | -10.70 | no | 1.747 | +0.82 | yes | 1.548 | +12.86 |
+| lpflow_inputiso1p_1 | SLEEP | rise | 0.601 | 0.589 | -2.09 | yes | 0.600 | -0.25 | yes | 0.595 | +0.76 |
+| lpflow_inputiso1p_1 | SLEEP | fall | 1.733 | 1.597 | -7.84 | no | 1.747 | +0.85 | yes | 1.548 | +12.90 |
 
 ## 4 Hand checks of the stage model
 
@@ -185,4 +185,4 @@ Every fit record names the ngspice, numpy and scipy versions, their BLAS and the
 
 | ngspice | numpy | scipy | BLAS | processor | cells |
 |---|---|---|---|---|---|
-| 45 | 2.4.6 | 1.17.1 | numpy scipy-openblas 0.3.31.188.0; scipy scipy-openblas 0.3.30 | Intel(R) Xeon(R) Processor @ 2.00GHz | lpflow_clkinvkapwr_1, lpflow_clkinvkapwr_4, lpflow_clkinvkapwr_16, lpflow_clkbufkapwr_8, lpflow_isobufsrc_2, lpflow_inputiso1p_1 |
+| 45 | 2.4.6 | 1.17.1 | numpy scipy-openblas 0.3.31.188.0; scipy scipy-openblas 0.3.30 | AMD EPYC | lpflow_clkinvkapwr_1, lpflow_clkinvkapwr_4, lpflow_clkinvkapwr_16, lpflow_clkbufkapwr_8, lpflow_isobufsrc_2, lpflow_inputiso1p_1 |

@@ -40,10 +40,10 @@ Each row gives one table with its stage parameters, training and holdout counts,
 | lpflow_inputiso1p_1 | A->X | 2 | rise_transition | 0.582 | 0.994 | 2.911 | 36 | 86 | 0.10 | +0.89 | +0.19 | 0.09533 | 0.0006681 | 0.07 | 18x13 | 0.092 |
 | lpflow_inputiso1p_1 | A->X | 2 | cell_fall | 1.375 | 1.000 | 15.677 | 36 | 86 | 0.38 | +1.88 | +7.03 | 0.02305 | 0.02386 | 0.38 | 18x13 | 0.092 |
 | lpflow_inputiso1p_1 | A->X | 2 | fall_transition | 1.375 | 1.000 | 15.677 | 36 | 86 | 0.54 | +2.90 | +1.08 | 0.5065 | 0.0006681 | 0.23 | 18x13 | 0.092 |
-| lpflow_inputiso1p_1 | SLEEP->X | 2 | cell_rise | 0.582 | 0.994 | 3.137 | 36 | 86 | 0.10 | -0.52 | -0.94 | 0.3627 | 0.0009834 | 0.09 | 16x13 | 0.093 |
-| lpflow_inputiso1p_1 | SLEEP->X | 2 | rise_transition | 0.582 | 0.994 | 3.137 | 36 | 86 | 0.07 | +0.67 | +0.14 | 0.09533 | 0.0006681 | 0.06 | 16x13 | 0.093 |
-| lpflow_inputiso1p_1 | SLEEP->X | 2 | cell_fall | 1.378 | 1.000 | 15.763 | 36 | 86 | 0.11 | -0.55 | -3.07 | 0.01 | 0.06271 | 0.30 | 16x13 | 0.093 |
-| lpflow_inputiso1p_1 | SLEEP->X | 2 | fall_transition | 1.378 | 1.000 | 15.763 | 36 | 86 | 0.46 | +2.51 | +0.93 | 0.5065 | 0.0006681 | 0.24 | 16x13 | 0.093 |
+| lpflow_inputiso1p_1 | SLEEP->X | 2 | cell_rise | 0.583 | 0.994 | 3.138 | 36 | 86 | 0.10 | -0.52 | -0.94 | 0.3627 | 0.0009834 | 0.09 | 17x13 | 0.093 |
+| lpflow_inputiso1p_1 | SLEEP->X | 2 | rise_transition | 0.583 | 0.994 | 3.138 | 36 | 86 | 0.07 | +0.67 | +0.14 | 0.09533 | 0.0006681 | 0.06 | 17x13 | 0.093 |
+| lpflow_inputiso1p_1 | SLEEP->X | 2 | cell_fall | 1.425 | 1.000 | 15.808 | 36 | 86 | 0.31 | +1.57 | +11.35 | 1.168 | 0.0006681 | 0.32 | 17x13 | 0.093 |
+| lpflow_inputiso1p_1 | SLEEP->X | 2 | fall_transition | 1.425 | 1.000 | 15.808 | 36 | 86 | 0.47 | +2.51 | +0.93 | 0.5065 | 0.0006681 | 0.24 | 17x13 | 0.093 |
 
 ### 1.1 Step error of the holdout's runs
 
@@ -69,12 +69,12 @@ Direct runs per cell beside the 49 points of one 7 by 7 sweep per arc. Training,
 
 | cell | verdict | training runs | audit runs | holdout runs | sessions | model warnings | characterise (s) | audit (s) | holdout (s) |
 |---|---|---|---|---|---|---|---|---|---|
-| lpflow_clkinvkapwr_1 | accepted | 0 | 0 | 0 | 0 | 0 | 6 | 0 | 2 |
-| lpflow_clkinvkapwr_4 | accepted | 0 | 0 | 0 | 0 | 0 | 6 | 0 | 2 |
-| lpflow_clkinvkapwr_16 | accepted | 0 | 0 | 0 | 0 | 0 | 6 | 0 | 2 |
-| lpflow_clkbufkapwr_8 | accepted | 0 | 0 | 0 | 0 | 0 | 9 | 0 | 2 |
-| lpflow_isobufsrc_2 | accepted | 0 | 0 | 0 | 0 | 0 | 27 | 0 | 3 |
-| lpflow_inputiso1p_1 | accepted | 0 | 0 | 0 | 0 | 0 | 27 | 0 | 3 |
+| lpflow_clkinvkapwr_1 | accepted | 36 | 9 | 91 | 4 | 0 | 19 | 8 | 21 |
+| lpflow_clkinvkapwr_4 | accepted | 36 | 9 | 91 | 4 | 0 | 25 | 9 | 36 |
+| lpflow_clkinvkapwr_16 | accepted | 36 | 9 | 93 | 4 | 0 | 63 | 14 | 136 |
+| lpflow_clkbufkapwr_8 | accepted | 36 | 9 | 92 | 4 | 0 | 40 | 12 | 66 |
+| lpflow_isobufsrc_2 | accepted | 72 | 18 | 183 | 8 | 0 | 54 | 16 | 72 |
+| lpflow_inputiso1p_1 | accepted | 72 | 18 | 184 | 8 | 0 | 50 | 16 | 55 |
 
 Direct runs per arc, counted from the records whatever the cache held. The prior column gives the validation corner's training runs that an arc carried as its prior, and dropped the runs of a prior that could not stand, made before the arc trained again without it. A 7 by 7 sweep takes 49 runs.
 
@@ -109,8 +109,8 @@ For each arc and output edge, a DC run holds the output at its starting rail wit
 | lpflow_isobufsrc_2 | SLEEP | fall | 3.180 | 3.179 | -0.01 | yes | 3.163 | -0.52 | yes | none, gated by SLEEP, a_251_21# | none |
 | lpflow_inputiso1p_1 | A | rise | 0.592 | 0.582 | -1.74 | yes | 0.590 | -0.39 | yes | 0.595 | -0.88 |
 | lpflow_inputiso1p_1 | A | fall | 1.590 | 1.375 | -13.52 | no | 1.572 | -1.16 | yes | 1.548 | +1.55 |
-| lpflow_inputiso1p_1 | SLEEP | rise | 0.592 | 0.582 | -1.67 | yes | 0.590 | -0.44 | yes | 0.595 | -0.92 |
-| lpflow_inputiso1p_1 | SLEEP | fall | 1.590 | 1.378 | -13.33 | no | 1.569 | -1.34 | yes | 1.548 | +1.36 |
+| lpflow_inputiso1p_1 | SLEEP | rise | 0.592 | 0.583 | -1.61 | yes | 0.590 | -0.41 | yes | 0.595 | -0.89 |
+| lpflow_inputiso1p_1 | SLEEP | fall | 1.590 | 1.425 | -10.36 | no | 1.584 | -0.39 | yes | 1.548 | +2.33 |
 
 ## 4 Hand checks of the stage model
 
@@ -162,7 +162,7 @@ Each arc of every written output is run once at its max_capacitance and the grid
 | lpflow_clkinvkapwr_16 | Y | 2.3051 | reaches max_transition | A->Y | rise | 1.4990 | 1.5 | 0.01 | yes |
 | lpflow_clkbufkapwr_8 | X | 0.7665 | reaches max_transition | A->X | rise | 1.5003 | 1.5 | 0.00 | yes |
 | lpflow_isobufsrc_2 | X | 0.0897 | reaches max_transition | SLEEP->X | rise | 1.4913 | 1.5 | 0.12 | yes |
-| lpflow_inputiso1p_1 | X | 0.0959 | reaches max_transition | SLEEP->X | rise | 1.4999 | 1.5 | 0.00 | yes |
+| lpflow_inputiso1p_1 | X | 0.0959 | reaches max_transition | SLEEP->X | rise | 1.4997 | 1.5 | 0.00 | yes |
 
 ## 5 Pin capacitance
 
@@ -185,4 +185,4 @@ Every fit record names the ngspice, numpy and scipy versions, their BLAS and the
 
 | ngspice | numpy | scipy | BLAS | processor | cells |
 |---|---|---|---|---|---|
-| 45 | 2.4.6 | 1.17.1 | numpy scipy-openblas 0.3.31.188.0; scipy scipy-openblas 0.3.30 | Intel(R) Xeon(R) Processor @ 2.00GHz | lpflow_clkinvkapwr_1, lpflow_clkinvkapwr_4, lpflow_clkinvkapwr_16, lpflow_clkbufkapwr_8, lpflow_isobufsrc_2, lpflow_inputiso1p_1 |
+| 45 | 2.4.6 | 1.17.1 | numpy scipy-openblas 0.3.31.188.0; scipy scipy-openblas 0.3.30 | AMD EPYC | lpflow_clkinvkapwr_1, lpflow_clkinvkapwr_4, lpflow_clkinvkapwr_16, lpflow_clkbufkapwr_8, lpflow_isobufsrc_2, lpflow_inputiso1p_1 |

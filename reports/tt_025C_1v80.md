@@ -40,10 +40,10 @@ Each row gives one table with its stage parameters, training and holdout counts,
 | lpflow_inputiso1p_1 | A->X | 2 | rise_transition | 0.582 | 0.848 | 2.549 | 36 | 86 | 0.18 | -1.57 | -0.35 | 0.1225 | 0.001314 | 0.10 | 19x17 | 0.096 |
 | lpflow_inputiso1p_1 | A->X | 2 | cell_fall | 1.391 | 1.000 | 13.074 | 36 | 86 | 0.57 | -2.85 | -18.12 | 0.836 | 0.04692 | 0.37 | 19x17 | 0.096 |
 | lpflow_inputiso1p_1 | A->X | 2 | fall_transition | 1.391 | 1.000 | 13.074 | 36 | 86 | 0.38 | -2.04 | -0.75 | 0.1573 | 0.002585 | 0.39 | 19x17 | 0.096 |
-| lpflow_inputiso1p_1 | SLEEP->X | 2 | cell_rise | 0.582 | 0.848 | 2.783 | 36 | 86 | 0.25 | -1.23 | -1.77 | 1.168 | 0.001756 | 0.09 | 19x14 | 0.095 |
-| lpflow_inputiso1p_1 | SLEEP->X | 2 | rise_transition | 0.582 | 0.848 | 2.783 | 36 | 86 | 0.17 | +0.97 | +0.34 | 0.06826 | 0.002585 | 0.10 | 19x14 | 0.095 |
-| lpflow_inputiso1p_1 | SLEEP->X | 2 | cell_fall | 1.391 | 1.000 | 11.894 | 36 | 86 | 0.51 | -2.54 | -12.02 | 1.168 | 0.0006681 | 0.32 | 19x14 | 0.095 |
-| lpflow_inputiso1p_1 | SLEEP->X | 2 | fall_transition | 1.391 | 1.000 | 11.894 | 36 | 86 | 0.54 | -2.70 | -1.97 | 0.6507 | 0.009078 | 0.31 | 19x14 | 0.095 |
+| lpflow_inputiso1p_1 | SLEEP->X | 2 | cell_rise | 0.582 | 0.848 | 2.784 | 36 | 86 | 0.24 | -1.22 | -1.75 | 1.168 | 0.001756 | 0.09 | 19x14 | 0.095 |
+| lpflow_inputiso1p_1 | SLEEP->X | 2 | rise_transition | 0.582 | 0.848 | 2.784 | 36 | 86 | 0.17 | +0.98 | +0.34 | 0.06826 | 0.002585 | 0.10 | 19x14 | 0.095 |
+| lpflow_inputiso1p_1 | SLEEP->X | 2 | cell_fall | 1.437 | 1.000 | 11.944 | 36 | 86 | 0.51 | -2.53 | -12.00 | 1.168 | 0.0006681 | 0.34 | 19x14 | 0.095 |
+| lpflow_inputiso1p_1 | SLEEP->X | 2 | fall_transition | 1.437 | 1.000 | 11.944 | 36 | 86 | 0.44 | -2.22 | -1.63 | 0.6507 | 0.009078 | 0.30 | 19x14 | 0.095 |
 
 ### 1.1 Step error of the holdout's runs
 
@@ -69,12 +69,12 @@ Direct runs per cell beside the 49 points of one 7 by 7 sweep per arc. Training,
 
 | cell | verdict | training runs | audit runs | holdout runs | sessions | model warnings | characterise (s) | audit (s) | holdout (s) |
 |---|---|---|---|---|---|---|---|---|---|
-| lpflow_clkinvkapwr_1 | accepted | 0 | 0 | 0 | 0 | 0 | 4 | 0 | 2 |
-| lpflow_clkinvkapwr_4 | accepted | 0 | 0 | 0 | 0 | 0 | 4 | 0 | 1 |
-| lpflow_clkinvkapwr_16 | accepted | 0 | 0 | 0 | 0 | 0 | 4 | 0 | 1 |
-| lpflow_clkbufkapwr_8 | accepted | 0 | 0 | 0 | 0 | 0 | 29 | 0 | 2 |
-| lpflow_isobufsrc_2 | accepted | 0 | 0 | 0 | 0 | 0 | 22 | 1 | 5 |
-| lpflow_inputiso1p_1 | accepted | 0 | 0 | 0 | 0 | 0 | 34 | 0 | 4 |
+| lpflow_clkinvkapwr_1 | accepted | 36 | 9 | 91 | 4 | 0 | 17 | 6 | 19 |
+| lpflow_clkinvkapwr_4 | accepted | 36 | 9 | 89 | 4 | 0 | 23 | 8 | 31 |
+| lpflow_clkinvkapwr_16 | accepted | 36 | 9 | 91 | 4 | 0 | 51 | 20 | 126 |
+| lpflow_clkbufkapwr_8 | accepted | 36 | 9 | 90 | 4 | 0 | 44 | 8 | 52 |
+| lpflow_isobufsrc_2 | accepted | 72 | 21 | 265 | 8 | 0 | 46 | 14 | 113 |
+| lpflow_inputiso1p_1 | accepted | 72 | 18 | 263 | 8 | 0 | 48 | 14 | 83 |
 
 Direct runs per arc, counted from the records whatever the cache held. The prior column gives the validation corner's training runs that an arc carried as its prior, and dropped the runs of a prior that could not stand, made before the arc trained again without it. A 7 by 7 sweep takes 49 runs.
 
@@ -109,8 +109,8 @@ For each arc and output edge, a DC run holds the output at its starting rail wit
 | lpflow_isobufsrc_2 | SLEEP | fall | 3.195 | 3.204 | +0.27 | yes | 3.186 | -0.29 | yes | none, gated by SLEEP, a_251_21# | none |
 | lpflow_inputiso1p_1 | A | rise | 0.594 | 0.582 | -1.95 | yes | 0.592 | -0.24 | yes | 0.595 | -0.53 |
 | lpflow_inputiso1p_1 | A | fall | 1.598 | 1.391 | -12.96 | no | 1.603 | +0.31 | yes | 1.548 | +3.55 |
-| lpflow_inputiso1p_1 | SLEEP | rise | 0.594 | 0.582 | -1.92 | yes | 0.592 | -0.25 | yes | 0.595 | -0.54 |
-| lpflow_inputiso1p_1 | SLEEP | fall | 1.598 | 1.391 | -12.91 | no | 1.602 | +0.29 | yes | 1.548 | +3.53 |
+| lpflow_inputiso1p_1 | SLEEP | rise | 0.594 | 0.582 | -1.89 | yes | 0.592 | -0.25 | yes | 0.595 | -0.54 |
+| lpflow_inputiso1p_1 | SLEEP | fall | 1.598 | 1.437 | -10.04 | no | 1.601 | +0.23 | yes | 1.548 | +3.47 |
 
 ## 4 Hand checks of the stage model
 
@@ -162,7 +162,7 @@ Each arc of every written output is run once at its max_capacitance and the grid
 | lpflow_clkinvkapwr_16 | Y | 2.3511 | grid's largest load | A->Y | rise | 1.0845 | 1.5 | 7.66 | yes |
 | lpflow_clkbufkapwr_8 | X | 0.9503 | grid's largest load | A->X | rise | 1.2550 | 1.5 | 3.90 | yes |
 | lpflow_isobufsrc_2 | X | 0.1406 | reaches max_transition | SLEEP->X | rise | 1.4995 | 1.5 | 0.01 | yes |
-| lpflow_inputiso1p_1 | X | 0.1422 | reaches max_transition | SLEEP->X | rise | 1.5000 | 1.5 | 0.00 | yes |
+| lpflow_inputiso1p_1 | X | 0.1422 | reaches max_transition | SLEEP->X | rise | 1.5001 | 1.5 | 0.00 | yes |
 
 ## 5 Pin capacitance
 
@@ -185,4 +185,4 @@ Every fit record names the ngspice, numpy and scipy versions, their BLAS and the
 
 | ngspice | numpy | scipy | BLAS | processor | cells |
 |---|---|---|---|---|---|
-| 45 | 2.4.6 | 1.17.1 | numpy scipy-openblas 0.3.31.188.0; scipy scipy-openblas 0.3.30 | Intel(R) Xeon(R) Processor @ 2.00GHz | lpflow_clkinvkapwr_1, lpflow_clkinvkapwr_4, lpflow_clkinvkapwr_16, lpflow_clkbufkapwr_8, lpflow_isobufsrc_2, lpflow_inputiso1p_1 |
+| 45 | 2.4.6 | 1.17.1 | numpy scipy-openblas 0.3.31.188.0; scipy scipy-openblas 0.3.30 | AMD EPYC | lpflow_clkinvkapwr_1, lpflow_clkinvkapwr_4, lpflow_clkinvkapwr_16, lpflow_clkbufkapwr_8, lpflow_isobufsrc_2, lpflow_inputiso1p_1 |
