@@ -106,18 +106,21 @@ def test_file_written_before_any_read_fails_the_session(tmp_path):
     assert "small.json: its file was written" in finished.stdout
 
 
-def snapshot_of(monkeypatch, cases):
+def snapshot_of(monkeypatch, cases, **files):
+    """A case folder with the files given, as the guard finds it when its
+    session begins."""
+    cases.mkdir(exist_ok=True)
+    for name, text in files.items():
+        (cases / f"{name}.json").write_text(text)
     monkeypatch.setattr(recorded, "CASES", cases)
     monkeypatch.setattr(recorded, "SNAPSHOT", recorded.digests(cases))
     monkeypatch.setattr(recorded, "TEXTS", {})
     monkeypatch.setattr(recorded, "SHARED", {})
+    return cases
 
 
 def test_case_that_is_gone_or_appeared_is_named(tmp_path, monkeypatch):
-    cases = tmp_path / "cases"
-    cases.mkdir()
-    (cases / "gone.json").write_text("{}")
-    snapshot_of(monkeypatch, cases)
+    cases = snapshot_of(monkeypatch, tmp_path / "cases", gone="{}")
     recorded.shared("gone.json")
     (cases / "gone.json").unlink()
     (cases / "new.json").write_text("{}")
@@ -125,10 +128,7 @@ def test_case_that_is_gone_or_appeared_is_named(tmp_path, monkeypatch):
 
 
 def test_unchanged_cases_give_no_finding(tmp_path, monkeypatch):
-    cases = tmp_path / "cases"
-    cases.mkdir()
-    (cases / "same.json").write_text('{"runs": [1.0, NaN]}')
-    snapshot_of(monkeypatch, cases)
+    snapshot_of(monkeypatch, tmp_path / "cases", same='{"runs": [1.0, NaN]}')
     recorded.shared("same.json")
     assert recorded.changed() == []
 
@@ -139,8 +139,7 @@ def test_missing_case_fails():
 
 
 def test_garbled_case_fails(tmp_path, monkeypatch):
-    snapshot_of(monkeypatch, tmp_path)
-    (tmp_path / "garbled.json").write_text('{"runs": [1.0,')
+    snapshot_of(monkeypatch, tmp_path, garbled='{"runs": [1.0,')
     with pytest.raises(json.JSONDecodeError):
         recorded.load("garbled.json")
 

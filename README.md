@@ -111,7 +111,7 @@ The fit's own cost is cut without changing its arithmetic. least_squares takes i
 
 ## 3 Results
 
-The figures below come from the proof build of commit 41d1d7e on an Intel Xeon (`make proof-corners` with two make jobs, the load form of section 2.2 with the prior trained to 36 runs), except where a section names another run. The committed samples and side reports were written again by a proof build of the source that pinned the numeric kernels (section 2.6), on an AMD EPYC with four make jobs. Against the samples of 41d1d7e only inputiso1p_1's SLEEP->X tables moved by more than the last printed digit (by up to 0.69 % at tt_025C_1v80, and by one more dense slew point at tt_025C_1v50), because the two processors' kernels made different refinement picks for that arc, and the figures of that arc below are those of the new build. Its three libraries are the committed samples `lib/ivcornerfit__tt_025C_1v80.lib`, `lib/ivcornerfit__tt_025C_1v50.lib` and `lib/ivcornerfit__ss_125C_1v60.lib`, and its side reports `reports/tt_025C_1v80.md`, `reports/tt_025C_1v50.md` and `reports/ss_125C_1v60.md`. The study of the slow-input forms is `reports/slow_input.md`, that of the slew-term forms through two stages `reports/slew_form_tt_025C_1v80.md`, the sparsity study `reports/sparsity.md` and the corner study `reports/corners.md`.
+The figures below come from the proof build of commit 41d1d7e on an Intel Xeon (`make proof-corners` with two make jobs, the load form of section 2.2 with the prior trained to 36 runs), except where a section names another run. The committed samples were written again by a proof build of the source that pinned the numeric kernels (section 2.6), on an AMD EPYC with four make jobs, and the `.ci/run` of commit 1429b78 on a clean clone of the same machine with eight cores wrote them again byte for byte; its side reports are the committed ones. Against the samples of 41d1d7e only inputiso1p_1's SLEEP->X tables moved by more than the last printed digit (by up to 0.69 % at tt_025C_1v80, and by one more dense slew point at tt_025C_1v50), because the two processors' kernels made different refinement picks for that arc, and the figures of that arc below are those of the new build. Its three libraries are the committed samples `lib/ivcornerfit__tt_025C_1v80.lib`, `lib/ivcornerfit__tt_025C_1v50.lib` and `lib/ivcornerfit__ss_125C_1v60.lib`, and its side reports `reports/tt_025C_1v80.md`, `reports/tt_025C_1v50.md` and `reports/ss_125C_1v60.md`. The study of the slow-input forms is `reports/slow_input.md`, that of the slew-term forms through two stages `reports/slew_form_tt_025C_1v80.md`, the sparsity study `reports/sparsity.md` and the corner study `reports/corners.md`.
 
 ### 3.1 Accuracy at tt_025C_1v80
 
@@ -126,7 +126,7 @@ The table gives the worst holdout point of each cell over its tables, as a share
 | isobufsrc_2 | A->X cell_fall | 0.74 | -19.03 ps (-3.69 %) | 1.17 ns, 0.663 fF |
 | inputiso1p_1 | A->X cell_fall | 0.57 | -18.12 ps (-2.85 %) | 0.836 ns, 46.9 fF |
 
-Over every delay and slew table, signoff's reference check in the `.ci/run` of commit 19c1b7f on a clean clone gave a median error of 11.3 % against the kit's tables over 18528 entries (limit 25 % for the plain netlists), furthest for clkinvkapwr_16 at 21.5 %. Its logic, liberty and arcs items passed for all six cells, and its three planted faults were caught. τ_P is 12.52 ps and C_G 2.448 fF.
+Over every delay and slew table, signoff's reference check in the `.ci/run` of commit 1429b78 on a clean clone gave a median error of 11.3 % against the kit's tables over 18528 entries, as at commit 19c1b7f (limit 25 % for the plain netlists), furthest for clkinvkapwr_16 at 21.5 %. Its logic, liberty and arcs items passed for all six cells, and its three planted faults were caught. τ_P is 12.52 ps and C_G 2.448 fF.
 
 The drive check of section 5 runs each cell's output stage in DC and takes its current over clkinvkapwr_1's. In the `make check-theta` of the proof build of commit 41d1d7e, the fit's load-slope ratio met that current ratio within 1 % for clkinvkapwr_4 and _16, within 2 % for the rising edges of isobufsrc_2 and inputiso1p_1 and isobufsrc_2's SLEEP arc falling, and within 4.2 % for clkbufkapwr_8 rising. It missed for the falling edge of every two-stage arc, whose fit carries a load slope averaged over all slews: clkbufkapwr_8 by -7.1 %, isobufsrc_2's A arc by -16.3 % and inputiso1p_1's A and SLEEP arcs by -13.0 % and -10.0 %. θ at a step input, read from the written tables, met the current ratio within 3.3 % on every row, and it is held to the same 5 % on every row with no pending row allowed, so a swapped edge or a factor of 2 in the written tables fails whatever the fit ratio's listed misses say. A listed miss of the fit ratio stands only while its error stays within one percentage point of the error its pending row records. For one output edge both arcs of a two-input cell bias devices of equal width (isobufsrc_2's pull-downs, inputiso1p_1's output inverter), so the current ratio is that of the edge, and a stage taken from the other arc shows only where the two arcs' fits differ by more than 5 %. The written SLEEP capacitances meet the resistor-driven run within 2.3 % in their mean, with rise above fall in both routes.
 
@@ -158,7 +158,7 @@ At tt_025C_1v80 max_capacitance lies below the grid's largest load only for isob
 
 ### 3.3 Cost
 
-Each arc took one live ngspice session for training, one for the audit and one for the holdout, and each cell one batch run per input for pin capacitance. The table gives the direct runs per arc beside the 49 runs of a 7 by 7 sweep. The holdout proves the method and is run by `make proof` and in CI. In the `.ci/run` of commit 19c1b7f, `make check-runs` found the 3547 runs that the records of the three corners count equal to the entries of the run cache.
+Each arc took one live ngspice session for training, one for the audit and one for the holdout, and each cell one batch run per input for pin capacitance. The table gives the direct runs per arc beside the 49 runs of a 7 by 7 sweep. The holdout proves the method and is run by `make proof` and in CI. In the `.ci/run` of commit 1429b78, as of 19c1b7f, `make check-runs` found the 3547 runs that the records of the three corners count equal to the entries of the run cache.
 
 | arc | training | audit | holdout | sweep |
 |---|---|---|---|---|
@@ -178,22 +178,23 @@ The next table gives the wall time of each cell's steps in the run of commit 921
 | isobufsrc_2 | 2 | 48 / 43 / 41 | 17 / 15 / 14 | 50 / 57 / 51 |
 | inputiso1p_1 | 2 | 43 / 31 / 35 | 14 / 16 / 16 | 33 / 45 / 46 |
 
-The `.ci/run` of commit 19c1b7f on a clean clone of this machine with eight cores took 1512 s (tests 630 s, `make proof-corners` 532 s, θ and slow-limit checks 159 s, hand checks 78 s, signoff 73 s) and passed with SIGNOFF PASS. It was not timed on two cores. The table gives the steps of the run of commit 9213a30, which took 1471 s (24.5 min) of its 60 min limit, beside those of the `.ci/run` of commit 352e2da on a clean clone on this machine, pinned to two cores (`taskset -c 0,1`). That run passed with SIGNOFF PASS but took 3775 s, past the limit, because the suite, the holdout's step check and the DC runs had grown and this machine is slower. The tests therefore run one pytest worker per core (pytest-xdist; the suite of 352e2da took 768 s with two workers on two cores of this machine), the checks of the three corners run side by side, and the two DC runs of each arc share one ngspice session.
+The table gives every step of `.ci/run` on a clean clone of commit 1429b78 with an empty HOME, once with eight cores and once pinned to two (`taskset -c 0,1`, so that `nproc` gives 2, two make jobs and two pytest workers), both on an AMD EPYC with nothing else running, beside the two-core budget of the plan. Both runs passed with SIGNOFF PASS (rebuilt 3 of 3, kit median 11.3 %). The column before gives the clean clone of commit 5346c65 pinned to two cores on the Intel Xeon of the earlier builds, with the one order dependency of its tests mended. That run took 3632 s, past the limit.
 
-| step | time at 9213a30 (s) | time at 352e2da (s) |
-|---|---|---|
-| set-up (`make venv`) | 14 | 37 |
-| absence proof of both new corners | 0 | 1 |
-| tests (`make test`) | 336 | 1194 |
-| `make proof-corners` of the three corners from an empty cache | 869 | 1690 |
-| run counts | 5 | 2 |
-| θ, drive and SLEEP capacitance checks, three corners | 48 | 483 |
-| hand checks with the max_capacitance runs, three corners | 134 | 235 |
-| side reports | 3 | 8 |
-| signoff's liberty check of the one-cell files | not run | 2 |
-| signoff, with its three planted faults | 61 | 122 |
-| pending-list check | 1 | 1 |
-| whole `.ci/run` | 1471 | 3775 |
+| step | budget on 2 cores (s) | 5346c65, 2 cores, Intel Xeon (s) | 1429b78, 2 cores (s) | 1429b78, 8 cores (s) |
+|---|---|---|---|---|
+| set-up and absence proof | 40 | 32 | 27 | 24 |
+| tests (`make test`) | 600 | 1525 | 420 | 127 |
+| `make proof-corners` of the three corners from an empty cache | 1440 | 1693 | 1059 | 433 |
+| run counts | | | 1 | 2 |
+| θ, drive, slow-limit and SLEEP capacitance checks | 150 | 186 | 101 | 59 |
+| hand checks with the max_capacitance runs | 90 | 87 | 77 | 53 |
+| side reports, timed paths, mapping, SDF and SPEF (reports only, the rest is not built) | 180 | 3 | 2 | 2 |
+| signoff of the merged libraries with the planted faults, and of the one-cell files | 120 | 103 | 75 | 51 |
+| signoff of committed family libraries (not built) | 60 | | | |
+| pending-list check | 20 | 2 | 1 | 1 |
+| whole `.ci/run` | 2700 | 3632 | 1763 | 752 |
+
+Every step lies inside its row. The tests fell because each refit and replay that several tests judge is made once per session and shared by the pytest workers, where every worker used to make all the new corners' refits and replays again with two processes of its own, and because the fit takes its finite-difference Jacobian in one batched call and keeps its carried prior (section 2.6). The same change took the proof from 1208 s to 1058 s in two-core runs of the source before and after it on this machine, with other jobs on the other cores and the same libraries written. The θ checks fell because each arc's drive runs and transfer sweep share one ngspice session, whose model load takes about 7 s. The first time-step guess still ignores the cell (`project:step_guess`), and the proof's runs are the next lever when the parts still to come need room. The suite passed on one, two and eight pytest workers and in reverse order on one and two (section 5).
 
 ### 3.4 Hand checks
 

@@ -69,12 +69,12 @@ Direct runs per cell beside the 49 points of one 7 by 7 sweep per arc. Training,
 
 | cell | verdict | training runs | audit runs | holdout runs | sessions | model warnings | characterise (s) | audit (s) | holdout (s) |
 |---|---|---|---|---|---|---|---|---|---|
-| lpflow_clkinvkapwr_1 | accepted | 36 | 9 | 91 | 4 | 0 | 19 | 8 | 21 |
-| lpflow_clkinvkapwr_4 | accepted | 36 | 9 | 91 | 4 | 0 | 25 | 9 | 36 |
-| lpflow_clkinvkapwr_16 | accepted | 36 | 9 | 93 | 4 | 0 | 63 | 14 | 136 |
-| lpflow_clkbufkapwr_8 | accepted | 36 | 9 | 92 | 4 | 0 | 40 | 12 | 66 |
-| lpflow_isobufsrc_2 | accepted | 72 | 18 | 183 | 8 | 0 | 54 | 16 | 72 |
-| lpflow_inputiso1p_1 | accepted | 72 | 18 | 184 | 8 | 0 | 50 | 16 | 55 |
+| lpflow_clkinvkapwr_1 | accepted | 36 | 9 | 91 | 4 | 0 | 18 | 7 | 19 |
+| lpflow_clkinvkapwr_4 | accepted | 36 | 9 | 91 | 4 | 0 | 26 | 7 | 32 |
+| lpflow_clkinvkapwr_16 | accepted | 36 | 9 | 93 | 4 | 0 | 57 | 12 | 111 |
+| lpflow_clkbufkapwr_8 | accepted | 36 | 9 | 92 | 4 | 0 | 38 | 10 | 53 |
+| lpflow_isobufsrc_2 | accepted | 72 | 18 | 183 | 8 | 0 | 52 | 14 | 53 |
+| lpflow_inputiso1p_1 | accepted | 72 | 18 | 184 | 8 | 0 | 42 | 13 | 43 |
 
 Direct runs per arc, counted from the records whatever the cache held. The prior column gives the validation corner's training runs that an arc carried as its prior, and dropped the runs of a prior that could not stand, made before the arc trained again without it. A 7 by 7 sweep takes 49 runs.
 
@@ -185,4 +185,4 @@ Every fit record names the ngspice, numpy and scipy versions, their BLAS and the
 
 | ngspice | numpy | scipy | BLAS | processor | cells |
 |---|---|---|---|---|---|
-| 45 | 2.4.6 | 1.17.1 | numpy scipy-openblas 0.3.31.188.0; scipy scipy-openblas 0.3.30 | AMD EPYC | lpflow_clkinvkapwr_1, lpflow_clkinvkapwr_4, lpflow_clkinvkapwr_16, lpflow_clkbufkapwr_8, lpflow_isobufsrc_2, lpflow_inputiso1p_1 |
+| 45 | 2.4.6 | 1.17.1 | numpy scipy-openblas 0.3.31.188.0; scipy scipy-openblas 0.3.30; OpenBLAS core Haswell; numpy dispatch X86_V3 | AMD EPYC | lpflow_clkinvkapwr_1, lpflow_clkinvkapwr_4, lpflow_clkinvkapwr_16, lpflow_clkbufkapwr_8, lpflow_isobufsrc_2, lpflow_inputiso1p_1 |

@@ -69,12 +69,12 @@ Direct runs per cell beside the 49 points of one 7 by 7 sweep per arc. Training,
 
 | cell | verdict | training runs | audit runs | holdout runs | sessions | model warnings | characterise (s) | audit (s) | holdout (s) |
 |---|---|---|---|---|---|---|---|---|---|
-| lpflow_clkinvkapwr_1 | accepted | 36 | 9 | 91 | 4 | 0 | 17 | 6 | 19 |
-| lpflow_clkinvkapwr_4 | accepted | 36 | 9 | 89 | 4 | 0 | 23 | 8 | 31 |
-| lpflow_clkinvkapwr_16 | accepted | 36 | 9 | 91 | 4 | 0 | 51 | 20 | 126 |
-| lpflow_clkbufkapwr_8 | accepted | 36 | 9 | 90 | 4 | 0 | 44 | 8 | 52 |
-| lpflow_isobufsrc_2 | accepted | 72 | 21 | 265 | 8 | 0 | 46 | 14 | 113 |
-| lpflow_inputiso1p_1 | accepted | 72 | 18 | 263 | 8 | 0 | 48 | 14 | 83 |
+| lpflow_clkinvkapwr_1 | accepted | 36 | 9 | 91 | 4 | 0 | 15 | 7 | 22 |
+| lpflow_clkinvkapwr_4 | accepted | 36 | 9 | 89 | 4 | 0 | 25 | 10 | 41 |
+| lpflow_clkinvkapwr_16 | accepted | 36 | 9 | 91 | 4 | 0 | 56 | 23 | 122 |
+| lpflow_clkbufkapwr_8 | accepted | 36 | 9 | 90 | 4 | 0 | 50 | 10 | 60 |
+| lpflow_isobufsrc_2 | accepted | 72 | 21 | 265 | 8 | 0 | 58 | 17 | 112 |
+| lpflow_inputiso1p_1 | accepted | 72 | 18 | 263 | 8 | 0 | 60 | 15 | 74 |
 
 Direct runs per arc, counted from the records whatever the cache held. The prior column gives the validation corner's training runs that an arc carried as its prior, and dropped the runs of a prior that could not stand, made before the arc trained again without it. A 7 by 7 sweep takes 49 runs.
 
@@ -185,4 +185,4 @@ Every fit record names the ngspice, numpy and scipy versions, their BLAS and the
 
 | ngspice | numpy | scipy | BLAS | processor | cells |
 |---|---|---|---|---|---|
-| 45 | 2.4.6 | 1.17.1 | numpy scipy-openblas 0.3.31.188.0; scipy scipy-openblas 0.3.30 | AMD EPYC | lpflow_clkinvkapwr_1, lpflow_clkinvkapwr_4, lpflow_clkinvkapwr_16, lpflow_clkbufkapwr_8, lpflow_isobufsrc_2, lpflow_inputiso1p_1 |
+| 45 | 2.4.6 | 1.17.1 | numpy scipy-openblas 0.3.31.188.0; scipy scipy-openblas 0.3.30; OpenBLAS core Haswell; numpy dispatch X86_V3 | AMD EPYC | lpflow_clkinvkapwr_1, lpflow_clkinvkapwr_4, lpflow_clkinvkapwr_16, lpflow_clkbufkapwr_8, lpflow_isobufsrc_2, lpflow_inputiso1p_1 |
