@@ -12,13 +12,6 @@ export OPENBLAS_NUM_THREADS = 1
 export OMP_NUM_THREADS      = 1
 export MKL_NUM_THREADS      = 1
 
-# the same BLAS and numpy kernels on every x86-64 machine with AVX2 and FMA,
-# as the package sets them for scripts that load numpy first
-ifneq ($(shell grep -qw avx2 /proc/cpuinfo 2>/dev/null && grep -qw fma /proc/cpuinfo && echo yes),)
-export OPENBLAS_CORETYPE        = Haswell
-endif
-export NPY_DISABLE_CPU_FEATURES = X86_V4 AVX512_ICL AVX512_SPR
-
 CORNER     ?= tt_025C_1v80
 VALIDATION := tt_025C_1v80
 BUILD      ?= build

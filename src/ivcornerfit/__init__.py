@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import os
+from pathlib import Path
 
 # The thread counts are read once, when numpy loads its BLAS, so they are set
 # here ahead of every import of numpy. A value already in the environment wins.
@@ -19,7 +20,7 @@ os.environ.setdefault("MKL_NUM_THREADS", "1")
 # them keeps its own kernels, and its fit records say so.
 def avx2_machine(cpuinfo="/proc/cpuinfo"):
     try:
-        lines = open(cpuinfo).read().splitlines()
+        lines = Path(cpuinfo).read_text().splitlines()
     except OSError:
         return False
     flags = next((line.partition(":")[2].split() for line in lines if line.startswith("flags")),

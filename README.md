@@ -105,7 +105,7 @@ A build gives the same tables from the same runs on any machine. ngspice prints 
 
 At a new corner each cell of a training case carries the prior that `characterise` read: the fields of the validation corner's fit record that the prior reader uses, with the corner, runs and reason that the new corner's fit record names. The refit and the replay pass it through the same reader and give each arc its priors as `characterise` does, so a replay drops a prior that cannot stand, and an unperturbed replay that keeps or drops the prior otherwise than the build fails. The recorded prior's own runs are not moved by the test. A node case names its prior by the sha256 of that fit and takes it from the training case of its corner, and a case whose prior is missing, garbled, of another cell or corner, or read otherwise than the build recorded is refused with its reason. `ivcornerfit reproduce CASE [--nodes FILE ...] [--seeds N,N] [--library FILE]` gives the same figures for a recorded case, and `tests/cases/make_reproduce_case.py` and `tests/cases/make_node_case.py` record the cases from a build. The design review (section 9) gives the replays of all eight arcs at 16 seeds before and after the fits ran to convergence.
 
-The numeric libraries run on one thread (`OPENBLAS_NUM_THREADS`, `OMP_NUM_THREADS` and `MKL_NUM_THREADS` are 1), and the side report names the ngspice, numpy and scipy versions, their BLAS and the processor of the build, so a difference between two builds can be traced to its machine. OpenBLAS and numpy otherwise choose their kernels by processor, and the fit is sensitive to that: from the same ngspice runs, to the last digit, an Intel Xeon and an AMD EPYC made different refinement picks for inputiso1p_1's SLEEP arc at tt_025C_1v80, and on the AMD EPYC OpenBLAS's Sandybridge kernels gave that arc other tables than its Haswell kernels. The package, the Makefile and the tests therefore hold OpenBLAS to its Haswell kernels (`OPENBLAS_CORETYPE=Haswell`) and numpy to no AVX-512 dispatch (`NPY_DISABLE_CPU_FEATURES`), which every x86-64 machine with AVX2 runs. This was measured on the AMD EPYC only, where the pin changes no table; the same tables on an Intel Xeon with the pin have not been shown. A machine without AVX2 and FMA keeps its own OpenBLAS kernels, because OpenBLAS runs a forced core without checking it, and a numpy that still dispatches AVX-512 kernels stops the fit with its release and targets. The releases matter as much as the kernels: a refit of the recorded ss_125C_1v60 case under scipy 1.16.3 against 1.17.1 changed every fit and moved inputiso1p_1's SLEEP->X fall_transition by 0.51 %, so `make venv` installs the releases of `constraints.txt`, and a test holds the running ones to it. The side report's BLAS column names the OpenBLAS core asked for and numpy's dispatch targets.
+The numeric libraries run on one thread (`OPENBLAS_NUM_THREADS`, `OMP_NUM_THREADS` and `MKL_NUM_THREADS` are 1), and the side report names the ngspice, numpy and scipy versions, their BLAS and the processor of the build, so a difference between two builds can be traced to its machine. OpenBLAS and numpy otherwise choose their kernels by processor, and the fit is sensitive to that: from the same ngspice runs, to the last digit, an Intel Xeon and an AMD EPYC made different refinement picks for inputiso1p_1's SLEEP arc at tt_025C_1v80, and on the AMD EPYC OpenBLAS's Sandybridge kernels gave that arc other tables than its Haswell kernels. The package, which the tests and every script load ahead of numpy, therefore holds OpenBLAS to its Haswell kernels (`OPENBLAS_CORETYPE=Haswell`) and numpy to no AVX-512 dispatch (`NPY_DISABLE_CPU_FEATURES`), which every x86-64 machine with AVX2 runs. This was measured on the AMD EPYC only, where the pin changes no table; the same tables on an Intel Xeon with the pin have not been shown. A machine without AVX2 and FMA keeps its own OpenBLAS kernels, because OpenBLAS runs a forced core without checking it, and a numpy that still dispatches AVX-512 kernels stops the fit with its release and targets. The releases matter as much as the kernels: a refit of the recorded ss_125C_1v60 case under scipy 1.16.3 against 1.17.1 changed every fit and moved inputiso1p_1's SLEEP->X fall_transition by 0.51 %, so `make venv` installs the releases of `constraints.txt`, and a test holds the running ones to it. The side report's BLAS column names the OpenBLAS core asked for and numpy's dispatch targets.
 
 The fit's own cost is cut without changing its arithmetic. least_squares takes its finite-difference Jacobian from scipy's own step rule, and a map given as its `workers` evaluates every shifted parameter set in one batched call, each row with the same operations as a set alone. The prior's carried correction is kept for its last few points and coordinates, which most fits evaluate thousands of times. A proof build of the three corners of CI before and after this change wrote byte-identical libraries and fit records on the AMD EPYC (section 3.3), and `tests/test_fit_cost.py` holds a batched fit to scipy's plain one within a tenth of signoff's rebuilt bound.
 
