@@ -1,6 +1,6 @@
 # ivcornerfit
 
-ivcornerfit re-characterises the lpflow cells of sky130_fd_sc_hd at corners for which the kit ships no Liberty. It runs ngspice on a sparse sample of input-slew and load points for each timing arc, fits the stage-delay model of the textbook chapter on propagation delay and capacitive loading (sections 7.8.7 and 7.9.2) with an input-slew term, fills NLDM tables from the fit, and proves the tables against direct ngspice runs at points that the fit never saw. A cell is written only when every such point agrees. One Liberty file is written per cell and corner, and make merges them into one library per corner that OpenSTA and Yosys read.
+ivcornerfit re-characterises the lpflow cells of sky130_fd_sc_hd at corners for which the kit ships no Liberty. It runs ngspice on a sparse sample of input-slew and load points for each timing arc, fits the stage-delay model of the textbook chapter on propagation delay and capacitive loading (sections 7.8.7 and 7.9.2) with an input-slew term, fills NLDM tables from the fit, and proves the tables against direct ngspice runs at points that the fit never saw. A cell is written only when every such point agrees. Every run simulates the kit's plain SPICE netlist of the cell, which carries no wiring capacitance and no junction areas or perimeters, so the tables are faster than the laid-out cells. One Liberty file is written per cell and corner, and make merges them into one library per corner that OpenSTA and Yosys read.
 
 ## 1 Set-up
 
@@ -62,7 +62,7 @@ A fit with the prior that cannot stand at its own training points drops the prio
 
 ### 2.4 Tables, audit and holdout
 
-Tables are written on the kit grid with every geometric midpoint, and a row or column is inserted wherever linear interpolation along one axis uses more than 0.1 of the bound, up to 25 points per axis. The holdout runs the kit's own netlist at every grid node that the fit never saw, at two points inside each of the 36 kit grid cells (at 0.3 of the cell in ln s and 0.7 in ln C, and mirrored at 0.7 and 0.3, off every dense node), and at the largest slew with the load of max_capacitance unless that is the grid's largest load, whose node training always holds. The table, interpolated bilinearly as OpenSTA does, must lie within 5 % or 2 ps of each run, whichever is larger. An arc that misses keeps its cell out of the library, and the cell is listed in `signoff/pending` with its worst point and error.
+Tables are written on the kit grid with every geometric midpoint, and a row or column is inserted wherever linear interpolation along one axis uses more than 0.1 of the bound, up to 25 points per axis. The holdout runs the kit's plain netlist at every grid node that the fit never saw, at two points inside each of the 36 kit grid cells (at 0.3 of the cell in ln s and 0.7 in ln C, and mirrored at 0.7 and 0.3, off every dense node), and at the largest slew with the load of max_capacitance unless that is the grid's largest load, whose node training always holds. The table, interpolated bilinearly as OpenSTA does, must lie within 5 % or 2 ps of each run, whichever is larger. An arc that misses keeps its cell out of the library, and the cell is listed in `signoff/pending` with its worst point and error.
 
 The holdout's runs are the reference of the bound, so their own step error must stay inside it. For each table of an arc, its worst holdout point and the point whose run took the largest time step against that figure's bound are run again with the maximum time step and step rule four times finer, and no figure may move by more than 0.1 of the bound, taken on the finer run. An arc past that runs its whole holdout at the finer step and is judged on those runs. The holdout record keeps each arc's step check, the side report gives every arc's share and the corner's largest, and `make check-runs` counts the extra runs.
 
@@ -75,7 +75,7 @@ A holdout record of the current fit, left by `make holdout`, judges the cell in 
 | `make lib` | `accepted by audit` | `left out by audit: ...`, then `judged by audit` |
 | `make proof` | `accepted by audit and holdout` | one `left out by audit: ...` or `left out by holdout: ...` line per miss, then `judged by audit and holdout` |
 
-max_capacitance is the load at which the filled transition at the largest slew reaches max_transition (1.5 ns), and no more than the grid's largest load. `make check-hand` confirms it at each corner with one direct run of every arc of the output at that load and the largest slew, on the kit's own netlist. The largest transition of those runs must lie within 5 % or 2 ps of max_transition where max_capacitance lies below the grid's largest load, and must not exceed max_transition by more than that bound where it is the largest load. The runs are taken from the run cache when the holdout or training already holds the point.
+max_capacitance is the load at which the filled transition at the largest slew reaches max_transition (1.5 ns), and no more than the grid's largest load. `make check-hand` confirms it at each corner with one direct run of every arc of the output at that load and the largest slew, on the kit's plain netlist. The largest transition of those runs must lie within 5 % or 2 ps of max_transition where max_capacitance lies below the grid's largest load, and must not exceed max_transition by more than that bound where it is the largest load. The runs are taken from the run cache when the holdout or training already holds the point.
 
 `NETLIST_<cell>=FILE` characterises one cell from a netlist of its own (for example `make proof CORNER=tt_025C_1v80 CELLS=sky130_fd_sc_hd__lpflow_clkinvkapwr_4 NETLIST_sky130_fd_sc_hd__lpflow_clkinvkapwr_4=FILE`), while its audit and holdout still run the kit's netlist, so a changed netlist is judged against the kit's. The path and sha256 of the file are kept in `build/fit/C/CELL.netlist`, so a new file, an edit of it or a return to the kit's netlist characterises that cell again. The validation corner's fits are always made from the kit's netlist, because they serve as the prior.
 
@@ -126,7 +126,7 @@ The table gives the worst holdout point of each cell over its tables, as a share
 | isobufsrc_2 | A->X cell_fall | 0.74 | -19.03 ps (-3.69 %) | 1.17 ns, 0.663 fF |
 | inputiso1p_1 | A->X cell_fall | 0.57 | -18.12 ps (-2.85 %) | 0.836 ns, 46.9 fF |
 
-Over every delay and slew table, signoff's reference check in the `.ci/run` of commit 1429b78 on a clean clone gave a median error of 11.3 % against the kit's tables over 18528 entries, as at commit 19c1b7f (limit 25 % for the plain netlists), furthest for clkinvkapwr_16 at 21.5 %. Its logic, liberty and arcs items passed for all six cells, and its three planted faults were caught. τ_P is 12.52 ps and C_G 2.448 fF.
+Over every delay and slew table, signoff's reference check in the `.ci/run` of commit 1429b78 on a clean clone gave a median error of 11.3 % against the kit's tables over 18528 entries, as at commit 19c1b7f (limit 25 % for the plain netlists, which carry no wiring or junction parasitics), furthest for clkinvkapwr_16 at 21.5 %. Its logic, liberty and arcs items passed for all six cells, and its three planted faults were caught. τ_P is 12.52 ps and C_G 2.448 fF.
 
 The drive check of section 5 runs each cell's output stage in DC and takes its current over clkinvkapwr_1's. In the `make check-theta` of the proof build of commit 41d1d7e, the fit's load-slope ratio met that current ratio within 1 % for clkinvkapwr_4 and _16, within 2 % for the rising edges of isobufsrc_2 and inputiso1p_1 and isobufsrc_2's SLEEP arc falling, and within 4.2 % for clkbufkapwr_8 rising. It missed for the falling edge of every two-stage arc, whose fit carries a load slope averaged over all slews: clkbufkapwr_8 by -7.1 %, isobufsrc_2's A arc by -16.3 % and inputiso1p_1's A and SLEEP arcs by -13.0 % and -10.0 %. θ at a step input, read from the written tables, met the current ratio within 3.3 % on every row, and it is held to the same 5 % on every row with no pending row allowed, so a swapped edge or a factor of 2 in the written tables fails whatever the fit ratio's listed misses say. A listed miss of the fit ratio stands only while its error stays within one percentage point of the error its pending row records. For one output edge both arcs of a two-input cell bias devices of equal width (isobufsrc_2's pull-downs, inputiso1p_1's output inverter), so the current ratio is that of the edge, and a stage taken from the other arc shows only where the two arcs' fits differ by more than 5 %. The written SLEEP capacitances meet the resistor-driven run within 2.3 % in their mean, with rise above fall in both routes.
 
